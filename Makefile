@@ -1,0 +1,46 @@
+# ALPCAL build
+
+CELLS := pfd cpump calsw loopfilt vi mult delay_cell replica outbuf divbuf div2 divcount bias
+WIRE_FF ?= 0.15
+BUILD ?= build
+PYTHON ?= python3
+
+XSCHEM_HOME := $(abspath $(BUILD)/home)
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --tcl 'set undo_type memory'
+
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+
+.PHONY: all setup cells wire2x test lock signoff clean
+.DELETE_ON_ERROR:
+
+all: cells
+
+cells: $(NETLISTS)
+
+# netlist a leaf, then add its wire load
+$(BUILD)/cells/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym xschemrc scripts/wireload.py
+	@mkdir -p $(BUILD)/xschem $(BUILD)/cells $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(BUILD)/xschem) -N $*.spice $<
+	@test -s $(BUILD)/xschem/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
+	$(PYTHON) scripts/wireload.py --ff $(WIRE_FF) $(BUILD)/xschem/$*.spice > $@
+
+# every wire load doubled
+wire2x:
+	$(MAKE) cells BUILD=build/wire2x WIRE_FF=0.30
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# typical closed-loop lock and its plot
+lock: setup cells
+	$(PYTHON) benches/loop.py --corner tt --run-dir $(BUILD)/loop/tt
+	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/tt/lock.txt doc/plots/lock_tt.png
+
+signoff: cells
+	signoff run signoff/pll.toml
+
+clean:
+	rm -rf build
