@@ -1,0 +1,265 @@
+#!/usr/bin/env python3
+"""Bias generator currents and start-up"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spicerun  # noqa: E402
+
+ROOT = spicerun.ROOT
+OUTPUTS = ("icp", "irep", "iped")
+
+# receiving diodes, nfin of an nmos_lvt l=40n
+LOADS = {"icp": 2, "irep": 2, "iped": 4}
+
+RAMP = 10e-9
+EDGE = 100e-12
+
+# en rises in 1 ns, because a 100 ps edge stops ngspice at ff with a time step too small
+EN_EDGE = 1e-9
+SETTLE_HIGH = 100e-9
+EN_RISE = 50e-9
+FAST_STOP = 400e-9
+TOLERANCE = 0.01
+START_LIMIT = 200e-9
+
+# pedestal filter time constant at res_scale = cap_scale = 1
+FILTER_TAU = 2.5e-6
+
+
+def settling_time(times, values, final, tolerance=TOLERANCE):
+    """Last time the waveform is outside the band, or None if it ends outside"""
+    last = 0.0
+    for time, value in zip(times, values):
+        if abs(value / final - 1) > tolerance:
+            last = time
+    if last >= times[-1]:
+        return None
+    return last
+
+
+def value_at(times, values, when):
+    for index, time in enumerate(times):
+        if time >= when:
+            return values[index]
+    raise spicerun.SimulationError(f"waveform ends before {when:g} s")
+
+
+class BiasBench:
+    def __init__(self, run_dir, corner):
+        self.run_dir = Path(run_dir)
+        self.corner = corner
+        self.header, self.cells = spicerun.prepare(self.run_dir, corner)
+        self.vdd, self.temp = spicerun.corner_values(corner)
+
+    def scale(self, name):
+        """A passive scale as the corner header sets it"""
+        match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", Path(self.header).read_text())
+        if not match:
+            raise spicerun.SimulationError(f"{self.header} sets no {name}")
+        return float(match.group(1))
+
+    def run(self, name, body, control):
+        text = [
+            f"* bias {name}",
+            "",
+            f".include {self.header}",
+            f".include {self.cells}",
+            ".option method=trap",
+            "",
+            *body,
+            "",
+            ".control",
+            "set num_threads=1",
+            *control,
+            ".endc",
+            ".end",
+            "",
+        ]
+        path = self.run_dir / f"{name}.sp"
+        path.write_text("\n".join(text))
+        return spicerun.run(path, self.run_dir)
+
+    def loads(self, skip=None):
+        lines = ["* receiving diodes through current probes"]
+        for output, nfin in LOADS.items():
+            if output != skip:
+                lines.append(f"vm{output} {output} d{output} 0")
+                lines.append(f"Nd{output} d{output} d{output} 0 0 nmos_lvt l=40n nfin={nfin}")
+        return lines
+
+    def static(self, name, en, settle=0):
+        """Output currents, vmid and supply current at DC"""
+        body = [
+            "vsupply vdd 0 {vdd}",
+            f"ren {'vdd' if en else '0'} en 300",
+            f"rsettle {'vdd' if settle else '0'} settle 300",
+            "xbias en settle icp iped irep vmid vdd 0 bias",
+            "",
+            *self.loads(),
+        ]
+        control = ["op"]
+        control += [f"echo \"{output}_a = $&i(vm{output})\"" for output in OUTPUTS]
+        control += ["echo \"vmid_dc = $&v(vmid)\"", "echo \"supply_a = $&i(vsupply)\""]
+        found = spicerun.figures(self.run(name, body, control))
+        keys = [f"{output}_a" for output in OUTPUTS] + ["vmid_dc", "supply_a"]
+        missing = [key for key in keys if key not in found]
+        if missing:
+            raise spicerun.SimulationError(f"{name}: no value for {', '.join(missing)}")
+        return found
+
+    def compliance(self, output):
+        """Output current with its pin held at 0.3 V and at 0.45 V"""
+        body = [
+            "vsupply vdd 0 {vdd}",
+            "ren vdd en 300",
+            "rsettle 0 settle 300",
+            "xbias en settle icp iped irep vmid vdd 0 bias",
+            "",
+            *self.loads(skip=output),
+            f"vm{output} {output} 0 0.3",
+        ]
+        control = []
+        for level in (30, 45):
+            control += [f"alter vm{output} dc = {level / 100}", "op",
+                        f"echo \"at_{level} = $&i(vm{output})\""]
+        found = spicerun.figures(self.run(f"compliance_{output}", body, control))
+        return found["at_30"], found["at_45"]
+
+    def transient(self, name, sources, stop, max_step):
+        body = [*sources, "xbias en settle icp iped irep vmid vdd 0 bias", "", *self.loads()]
+        vectors = " ".join(f"i(vm{output})" for output in OUTPUTS)
+        control = [
+            f"tran {max_step} {stop:.6g} 0 {max_step}",
+            f"wrdata {name}.txt {vectors}",
+        ]
+        self.run(name, body, control)
+        columns = []
+        for line in (self.run_dir / f"{name}.txt").read_text().splitlines():
+            fields = line.split()
+            if fields:
+                columns.append([float(field) for field in fields])
+        if not columns or columns[-1][0] < stop * 0.999:
+            raise spicerun.SimulationError(f"{name}: waveform ends early")
+        times = [row[0] for row in columns]
+        waves = {output: [row[2 * index + 1] for row in columns] for index, output in enumerate(OUTPUTS)}
+        return times, waves
+
+    def supply_ramp(self, settle_high):
+        """Supply ramped from zero with en = 1"""
+        settle = (f"vsettle settles 0 pwl(0 0 {RAMP:.6g} {{vdd}} {settle_high:.6g} {{vdd}} "
+                  f"{settle_high + EDGE:.6g} 0)")
+        return [
+            f"vsupply vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
+            "* en follows the supply",
+            f"ven ens 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
+            "ren ens en 300",
+            settle if settle_high else "vsettle settles 0 0",
+            "rsettle settles settle 300",
+        ]
+
+    def enable_rise(self):
+        """en rising with the supply up"""
+        return [
+            "vsupply vdd 0 {vdd}",
+            f"ven ens 0 pwl(0 0 {EN_RISE:.6g} 0 {EN_RISE + EN_EDGE:.6g} {{vdd}})",
+            "ren ens en 300",
+            f"vsettle settles 0 pwl(0 {{vdd}} {EN_RISE + SETTLE_HIGH:.6g} {{vdd}} "
+            f"{EN_RISE + SETTLE_HIGH + EDGE:.6g} 0)",
+            "rsettle settles settle 300",
+        ]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spicerun.CORNERS))
+    parser.add_argument("--run-dir", default=None)
+    args = parser.parse_args()
+    if os.environ.get("SIGNOFF_DIR") and not args.corner:
+        run_dir, corner = os.environ["SIGNOFF_DIR"], None
+    else:
+        corner = args.corner or "tt"
+        run_dir = args.run_dir or str(ROOT / "build" / "bias_start" / corner)
+    bench = BiasBench(run_dir, corner)
+    print(f"bias bench in {run_dir}, vdd {bench.vdd} V, {bench.temp} C", flush=True)
+
+    # currents, vmid and power at DC
+    print("operating point with en = 1", flush=True)
+    on = bench.static("op_on", en=1)
+    final = {output: on[f"{output}_a"] for output in OUTPUTS}
+    for output in OUTPUTS:
+        print(f"{output}_ua = {final[output] * 1e6:.4f}")
+    print(f"vmid_v = {on['vmid_dc']:.5f}")
+    print(f"vmid_error_mv = {(on['vmid_dc'] - bench.vdd / 2) * 1e3:.3f}")
+    print(f"power_uw = {-on['supply_a'] * bench.vdd * 1e6:.3f}", flush=True)
+
+    # power-down
+    print("operating point with en = 0", flush=True)
+    off = bench.static("op_off", en=0)
+    print(f"off_current_na = {sum(abs(off[f'{output}_a']) for output in OUTPUTS) * 1e9:.4f}")
+    print(f"off_power_uw = {-off['supply_a'] * bench.vdd * 1e6:.4f}", flush=True)
+
+    # output compliance
+    worst = 0.0
+    for output in OUTPUTS:
+        print(f"compliance of {output} over 0.3 to 0.45 V", flush=True)
+        low, high = bench.compliance(output)
+        change = (high - low) / final[output]
+        print(f"{output} at 0.3 V {low * 1e6:.3f} uA, at 0.45 V {high * 1e6:.3f} uA")
+        worst = max(worst, abs(change))
+    print(f"compliance_pct = {worst * 100:.3f}", flush=True)
+
+    # start from a supply ramp, settle = 1 for the first 100 ns
+    print("supply ramp with en = 1 and settle = 1", flush=True)
+    times, waves = bench.transient("ramp", bench.supply_ramp(SETTLE_HIGH), FAST_STOP, "10p")
+    ramp_times = {output: settling_time(times, waves[output], final[output]) for output in OUTPUTS}
+    before = value_at(times, waves["iped"], SETTLE_HIGH - 1e-9)
+    after = [value for time, value in zip(times, waves["iped"]) if SETTLE_HIGH < time < SETTLE_HIGH + 50e-9]
+    step = max(after, key=lambda value: abs(value - before)) - before
+    if ramp_times["iped"] is not None:
+        print(f"iped_settle_ns = {ramp_times['iped'] * 1e9:.3f}")
+    print(f"iped_step_na = {step * 1e9:.4f}")
+    print(f"iped_step_pct = {step / final['iped'] * 100:.4f}", flush=True)
+
+    # start from en rising with the supply up
+    print("en rising with the supply up", flush=True)
+    times, waves = bench.transient("enable", bench.enable_rise(), FAST_STOP, "10p")
+    enable_times = {output: settling_time(times, waves[output], final[output]) for output in OUTPUTS}
+    if None not in enable_times.values():
+        print(f"en_settle_ns = {(max(enable_times.values()) - EN_RISE) * 1e9:.3f}")
+
+    started = all(
+        time is not None and time < limit
+        for times_found, limit in ((ramp_times, START_LIMIT), (enable_times, EN_RISE + START_LIMIT))
+        for time in times_found.values()
+    )
+    print(f"start_ok = {int(started)}", flush=True)
+
+    # the same ramp with settle held at 0, at most 0.5 ns a step because 2 ns steps abort at ff
+    stop = 9 * FILTER_TAU * bench.scale("res_scale") * bench.scale("cap_scale")
+    print(f"supply ramp with settle = 0 over {stop * 1e6:.1f} us", flush=True)
+    times, waves = bench.transient("slow", bench.supply_ramp(0), stop, "0.5n")
+    slow = settling_time(times, waves["iped"], final["iped"])
+    if slow is None:
+        print("iped never settles with settle = 0", flush=True)
+        started = False
+    else:
+        print(f"iped_settle_slow_ns = {slow * 1e9:.1f}")
+
+    if not started or ramp_times["iped"] is None:
+        print("bias failed to start or settle", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spicerun.SimulationError as error:
+        print(f"bias bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,19 @@
+* VCO core
+
+.subckt vco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd vss
+
+* convert the control voltage
+xvi vctrl vmid iped vihalf ivi vdd vss vi
+
+* scale by the band
+xmult ivi band4 band3 band2 band1 band0 iring vdd vss mult
+
+* ring and its bias
+xrep iring irep vbp vbn vdd vss replica
+xd1 outp outn p1 n1 vbp vbn vdd vss delay_cell
+xd2 p1 n1 p2 n2 vbp vbn vdd vss delay_cell
+xd3 p2 n2 p3 n3 vbp vbn vdd vss delay_cell
+* cross the last stage back to close the ring
+xd4 p3 n3 outn outp vbp vbn vdd vss delay_cell
+
+.ends vco
