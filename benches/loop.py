@@ -113,6 +113,9 @@ class Loop:
     def initial(self, vctrl=None, closed=True):
         """Start the ring off balance and the PFD idle"""
         lines = [".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}"]
+        if "vco" in self.behavioural:
+            # the bench oscillator's phase integrator has no DC path
+            lines = [".ic v(xpll.xvco.phase)=0"]
         if closed:
             lines.append(".ic v(xpll.up)=0 v(xpll.dn)=0 v(xpll.upb)={vdd} v(xpll.dnb)={vdd}")
         if vctrl is not None:

@@ -9,7 +9,11 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import numpy as np  # noqa: E402
+
 import spicerun  # noqa: E402
+from model import measure  # noqa: E402
 
 DUTY_GHZ = 5.0
 BAND_LOW_GHZ = 2.3
@@ -66,6 +70,7 @@ Cbump out 0 {BUMP_FF}f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 tran {STEP_PS / 2}p {stop_ns}n 0 {STEP_PS}p uic
 let supply = -i(vsupply) * v(vdd)
 meas tran power_w avg supply from={stop_ns * 1e3 - window}p to={stop_ns}n
@@ -106,100 +111,19 @@ print input_f
 
 
 def read_waveform(path):
-    """Columns of a wrdata file with a single time scale and a name row"""
+    """Time, bump and gate columns of the bench's waveform"""
     path = Path(path)
     if not path.exists():
         raise spicerun.SimulationError(f"no waveform written: {path}")
-    rows = path.read_text().split("\n")
-    names = rows[0].split()
-    columns = [[] for _ in names]
-    for row in rows[1:]:
-        fields = row.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise spicerun.SimulationError(f"garbled row in {path}: {row!r}")
-        for column, field in zip(columns, fields):
-            column.append(float(field))
-    if len(columns[0]) < 100:
-        raise spicerun.SimulationError(f"waveform too short in {path}")
-    return columns
+    data = measure.read_wrdata(path)
+    return data["time"], data["v(out)"], data["v(xbuffer.gate_p)"]
 
 
-def crossings(times, values, level, rising):
-    """Interpolated times where values cross level in one direction"""
-    found = []
-    for index in range(len(values) - 1):
-        before = values[index] - level
-        after = values[index + 1] - level
-        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
-            share = before / (before - after)
-            found.append(times[index] + share * (times[index + 1] - times[index]))
-    return found
-
-
-def cycle_duties(times, values, level):
-    """(start time, duty in percent) of every full cycle, rising edge to rising edge"""
-    rises = crossings(times, values, level, True)
-    falls = crossings(times, values, level, False)
-    cycles = []
-    fall_index = 0
-    for start, end in zip(rises, rises[1:]):
-        while fall_index < len(falls) and falls[fall_index] <= start:
-            fall_index += 1
-        inside = [fall for fall in falls[fall_index:] if fall < end]
-        if len(inside) != 1:
-            raise spicerun.SimulationError(f"cycle at {start * 1e9:.3f} ns has {len(inside)} falling edges")
-        cycles.append((start, 100 * (inside[0] - start) / (end - start)))
-    return cycles
-
-
-def final_duty(cycles, count=FINAL_CYCLES):
-    """Duty over the last cycles, high time over total time"""
-    if len(cycles) < 2 * count:
-        raise spicerun.SimulationError(f"only {len(cycles)} cycles at the output")
-    return sum(duty for _, duty in cycles[-count:]) / count
-
-
-def settle_time(cycles, final, band=SETTLE_BAND_PCT):
-    """Start of the first cycle after which every duty stays within band of final"""
-    settled = cycles[-1][0]
-    for start, duty in reversed(cycles):
-        if abs(duty - final) > band:
-            break
-        settled = start
-    return settled
-
-
-def window_mean(times, values, start):
-    """Time average of values from start to the end of the run"""
-    area = 0.0
-    for index in range(len(times) - 1):
-        if times[index] >= start:
-            step = times[index + 1] - times[index]
-            area += 0.5 * (values[index] + values[index + 1]) * step
-    return area / (times[-1] - start)
-
-
-def edge_times(times, values, vdd, count=FINAL_CYCLES):
-    """Mean 20 to 80 % rise and fall times over the last edges"""
-    low, high = 0.2 * vdd, 0.8 * vdd
-    rise_starts = crossings(times, values, low, True)
-    rise_ends = crossings(times, values, high, True)
-    fall_starts = crossings(times, values, high, False)
-    fall_ends = crossings(times, values, low, False)
-
-    def mean_span(starts, ends):
-        spans = []
-        for start in starts[-count - 1:]:
-            later = [end for end in ends if end > start]
-            if later:
-                spans.append(later[0] - start)
-        if len(spans) < count // 2:
-            raise spicerun.SimulationError("too few full edges at the output")
-        return sum(spans) / len(spans)
-
-    return mean_span(rise_starts, rise_ends), mean_span(fall_starts, fall_ends)
+def final_duty(duties, count=FINAL_CYCLES):
+    """Duty over the last cycles"""
+    if len(duties) < 2 * count:
+        raise spicerun.SimulationError(f"only {len(duties)} cycles at the output")
+    return float(np.mean(duties[-count:]))
 
 
 def simulate(name, text, run_dir):
@@ -239,16 +163,17 @@ def main():
     title = f"outbuf duty at {DUTY_GHZ} GHz into the bump"
     simulate("duty", transient_deck(title, header, cells, DUTY_GHZ, DUTY_NS, data.name), run_dir)
     time_s, out, gate = read_waveform(data)
-    cycles = cycle_duties(time_s, out, vdd / 2)
-    results["duty_pct"] = final_duty(cycles)
-    settled = settle_time(cycles, results["duty_pct"])
+    starts, duties = measure.cycle_duty_percent(time_s, out, vdd / 2)
+    results["duty_pct"] = final_duty(duties)
+    settled = measure.settle_time(starts, duties, results["duty_pct"], SETTLE_BAND_PCT)
     if settled > 0.7 * DUTY_NS * 1e-9:
         raise spicerun.SimulationError(f"duty still moving at {settled * 1e9:.1f} ns of {DUTY_NS} ns")
     results["settle_ns"] = settled * 1e9
-    rise, fall = edge_times(time_s, out, vdd)
+    final = time_s >= starts[-FINAL_CYCLES]
+    rise, fall = measure.rise_fall_times(time_s[final], out[final], 0.0, vdd)
     results["rise_ps"] = rise * 1e12
     results["fall_ps"] = fall * 1e12
-    results["gate_mv"] = 1e3 * window_mean(time_s, gate, cycles[-FINAL_CYCLES][0])
+    results["gate_mv"] = 1e3 * measure.window_average(time_s, gate, starts[-FINAL_CYCLES])
 
     # same drive with a 20 mV offset on inn
     data = run_dir / "offset.dat"
@@ -256,7 +181,7 @@ def main():
     title = f"outbuf duty at {DUTY_GHZ} GHz with {OFFSET * 1e3:.0f} mV on inn"
     simulate("offset", transient_deck(title, header, cells, DUTY_GHZ, DUTY_NS, data.name, OFFSET), run_dir)
     time_s, out, _ = read_waveform(data)
-    results["duty_offset_pct"] = final_duty(cycle_duties(time_s, out, vdd / 2))
+    results["duty_offset_pct"] = final_duty(measure.cycle_duty_percent(time_s, out, vdd / 2)[1])
 
     # supply power at 4 GHz
     data = run_dir / "power.dat"
@@ -277,6 +202,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SimulationError as error:
+    except (spicerun.SimulationError, ValueError) as error:
         print(f"outbuf_duty failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,8 +29,10 @@ Findings on the plan
      - ``xschem/loopfilt.sch`` and ``xschem/cpump.sch`` carry these values.
        ``benches/loop_behavioural.py`` closes the loop on them at tt and
        prints the linear-model bandwidth and peaking at RC 0.64, 1 and 1.44.
-       ``benches/vco.py`` prints alpha kappa over the selectable bands. The
-       model rows stay open (``pll:spec:bandwidth_low``,
+       ``benches/vco.py`` prints alpha kappa over the selectable bands:
+       0.83 to 0.90 at tt, 0.41 to 0.59 at ss and 1.00 to 1.05 at ff, a
+       spread of 2.6 to 1 over corners against the 2 to 1 of the plan
+       (``loop_gain_spread``). The model rows stay open (``pll:spec:bandwidth_low``,
        ``pll:spec:bandwidth_high``, ``pll:spec:peaking``).
    * - R2
      - A 40-cycle transistor run ends inside the slow R C1 tail, and a preset
@@ -70,6 +72,9 @@ Findings on the plan
      - lead and lag from the order of the ref and fb edges, each sampled
        60 ps late and retimed on the falling edge of ref.
      - ``benches/pfd_window.py`` prints lead and lag at 0, +-30 and +-90 ps.
+       Both are low at 0 and +-30 ps, only lead is set with ref 90 ps early,
+       and only lag with fb 90 ps early, at tt, ss and ff. The reset delay
+       is 56 ps at tt, 76 ps at ss and 45 ps at ff.
    * - R7
      - A plain converter pair gave 3 to 3.7 % sigma of duty at 5 GHz.
      - blocks duty
@@ -83,7 +88,10 @@ Findings on the plan
      - Branches sized for 8kT gamma/(I Veff) under 2e-16 /Hz in all, the
        pedestal filtered below 100 kHz.
      - ``benches/vco.py`` prints each branch's current and overdrive from an
-       operating point. The jitter shares come with the model
+       operating point. At tt the V-I output carries 1.88 mA at 0.24 V and
+       the multiplier input 1.94 mA at 0.20 V, 1.56e-16 /Hz in all. At ss
+       the sum is 2.58e-16 /Hz, above the rule, and stays open
+       (``r8_branch_noise_ss``). The jitter shares come with the model
        (``pll:spec:jitter``).
    * - R9
      - The filter resistor's noise goes as Kvco/Icp, 1.0 ps at 20 uA.
@@ -151,4 +159,5 @@ Cases from the second reading
      - With vihalf set, the last race runs 160 counts, which leaves about
        5.6 %. The datasheet restates the drift allowance.
      - Not built yet (``review_residual_vihalf``). ``benches/vco.py``
-       prints the pull with vihalf (PULL_VIHALF).
+       prints the pull with vihalf: +-5.7 % at tt, +-3.6 % at ss and
+       +-6.8 % at ff at the 4 GHz band (sign-off run of the vco bench).

@@ -169,6 +169,47 @@ def duty_percent(time, voltage, level):
     return 100 * np.sum(high) / (rising[-1] - rising[0])
 
 
+def cycle_duty_percent(time, voltage, level):
+    """Start and duty in percent of every whole cycle, rising edge to rising edge"""
+    rising = edge_times(time, voltage, level, "rising")
+    falling = edge_times(time, voltage, level, "falling")
+    if rising.size < 2:
+        raise ValueError(f"cycle duty needs two rising edges, found {rising.size}")
+    duties = np.empty(rising.size - 1)
+    for index, (start, end) in enumerate(zip(rising[:-1], rising[1:])):
+        inside = falling[(falling > start) & (falling < end)]
+        if inside.size != 1:
+            raise ValueError(f"cycle at {start:.6g} s has {inside.size} falling edges")
+        duties[index] = 100 * (inside[0] - start) / (end - start)
+    return rising[:-1], duties
+
+
+def settle_time(starts, values, final, band):
+    """Start of the first sample after which every value stays within band of final"""
+    starts = _samples("starts", starts, 1)
+    values = _samples("values", values, 1)
+    if starts.shape != values.shape:
+        raise ValueError(f"{starts.size} starts but {values.size} values")
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return float(starts[0])
+    if outside[-1] == values.size - 1:
+        raise ValueError("the last value is still outside the band")
+    return float(starts[outside[-1] + 1])
+
+
+def window_average(time, values, start):
+    """Time average of values from start to the end of the record"""
+    time = _samples("time", time, 2)
+    values = _samples("values", values, 2)
+    if time.shape != values.shape:
+        raise ValueError(f"time has {time.size} samples, values has {values.size}")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start} lies outside the record")
+    grid, level = _window(time, values, start, time[-1])
+    return _trapezoid(grid, level) / (time[-1] - start)
+
+
 def rise_fall_times(time, voltage, low, high, lower=0.2, upper=0.8):
     """Mean rise and fall times between the lower and upper fractions of the swing"""
     if not high > low:

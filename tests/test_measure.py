@@ -421,3 +421,39 @@ def test_worst():
         report(f"worst must reject: {name}")
         with pytest.raises(ValueError):
             measure.worst(values, kind)
+
+
+def test_cycle_duty_and_settling():
+    print("cycle duty of a train that moves from 40 % to 48 %")
+    period = 200e-12
+    highs = [80e-12] * 5 + [96e-12] * 15
+    time, voltage = [], []
+    for index, high in enumerate(highs):
+        start = index * period
+        time += [start, start + 1e-12, start + high, start + high + 1e-12]
+        voltage += [0.0, 1.0, 1.0, 0.0]
+    time.append(len(highs) * period)
+    voltage.append(0.0)
+    time.append(len(highs) * period + 1e-12)
+    voltage.append(1.0)
+    starts, duties = measure.cycle_duty_percent(np.array(time), np.array(voltage), 0.5)
+    assert duties[0] == pytest.approx(40.0, abs=0.01)
+    assert duties[-1] == pytest.approx(48.0, abs=0.01)
+    settled = measure.settle_time(starts, duties, 48.0, 0.5)
+    assert settled == pytest.approx(5 * period, abs=2e-12)
+
+
+def test_settle_time_rejects_unsettled():
+    print("settle_time must reject a record that ends outside the band")
+    with pytest.raises(ValueError):
+        measure.settle_time([0, 1, 2], [1.0, 1.0, 3.0], 1.0, 0.5)
+    with pytest.raises(ValueError):
+        measure.settle_time([0, 1], [1.0], 1.0, 0.5)
+
+
+def test_window_average():
+    print("average of a ramp over its second half")
+    time = np.linspace(0, 1e-9, 101)
+    assert measure.window_average(time, time * 1e9, 0.5e-9) == pytest.approx(0.75, abs=1e-9)
+    with pytest.raises(ValueError):
+        measure.window_average(time, time, 2e-9)

@@ -97,3 +97,78 @@ with no capacitance, which stalled ngspice. That node carries 0.5 fF.
 had no DC state. Two small PMOS devices in each flip-flop hold the internal
 nodes high during reset, so the counter is defined at any clock level, and
 every bench holds rstb low through the operating point.
+
+## Output buffer
+
+**Idle oscillation.** With the cross-coupled pair on the first-stage outputs,
+the buffer oscillated rail to rail with no input at every corner: the latch
+flipped, the feedback resistor pulled the gate after it, and the cycle
+repeated. The cross-coupling moved to the second-stage outputs, whose gates
+have no feedback.
+
+**High-pass corner too high.** 4 fF with 800 kOhm gave a corner of 1.1 GHz
+at ff, because the self-biased inverter's gain (about 17 at -40 C) divides
+the feedback resistor. 8 fF with 2 MOhm gives 82 to 224 MHz, at the cost of
+17 to 35 ns of settling from power-up.
+
+**Duty spread from single devices.** One device a stage gave an estimated
+duty sigma of 0.97 %, and the final driver alone 0.6 %, because its drive
+mismatch shifts the slow edges at the bump. Every stage is now 3 to 8
+repeated instances, and 20 seeds give 0.40 to 0.52 % sigma on the buffer
+alone.
+
+**Duty moved over corners.** With a fanout of about 15 into the bump the duty
+ran from 49.4 % at ss to 51.1 % at ff. A steeper taper (4/4, then eight 11/12
+inverters) brought it to 49.9 to 50.7 %.
+
+## Closed loop
+
+**Pull over step short at ss, range high at ss.** The first ring ran at
+3.26 GHz at band 0 at ss, so the range began at 3.09 GHz, and kappa fell at
+ss to give a pull over step of 1.89. Three attempts were recorded with the
+vco bench at ss: the first cut (430 Ohm, 340-fin gate load) gave 3.09 GHz and
+1.89; 350 Ohm and a 380-fin gate load gave 2.81 GHz and 1.997; 320 Ohm with
+the same load gave 2.81 GHz and 2.035, which meets both rows at every corner.
+
+**Power measure never read.** ngspice's meas prints its value with the
+window after it, so the line did not read as a figure and the first 36-minute
+lock run ended without a power figure. The bench echoes the measured value on
+a line of its own.
+
+**Time step too small at a 5 ps maximum step.** With the real output buffer
+in the loop, ngspice aborted at 5 ps steps, and the frequency at 5 ps read
+0.2 % below the 1 ps value at 4 GHz. Every run of the loop bench uses 2 ps,
+for the open-loop preset and the closed loop alike, which reads 0.025 % below
+1 ps.
+
+**Cost of a corner.** The loop bench simulates 791 transistors. At tt the
+closed 40-cycle run took 81,000 time points, and the whole bench 2851 s of
+ngspice analysis (about 50 minutes a corner on one core). The operating point
+alone takes 12 to 19 s a run, because the divide-by-2 and the latches have no
+single DC state until the counter is held in reset.
+
+**Error grows in the first cycle.** The phase error rises from 100 ps to
+about 120 ps over the first two reference cycles at tt before the loop pulls
+it back. The likely cause is the ring's start from its kicked state, which
+runs a little slow before the open-loop preset's measuring window begins.
+The cause has not been isolated. The pre-run that times the first feedback
+edge starts from the same state, so the step at the first edge is 100 ps.
+
+## Phase detector and pump
+
+**Dynamic nodes leaking at 125 C.** slvt devices leak 13 to 34 nA a fin at
+ss and 125 C, so a dynamic flip-flop node drifted within a fraction of a
+reference cycle. Every dynamic node has a hold device, so the flip-flops are
+static.
+
+**Reset delay spread.** With minimum inverters the reset delay spread 1.86
+times from ff to ss, because the scaled wire load dominated. Delay stages of
+eight fins bring it to 1.71 times (44.6 to 76.3 ps).
+
+**Pump mismatch at ss.** The first pump missed by 9 to 11 % at ss, from low
+cascode output resistance at 125 C and an offset in the copy chain. A replica
+stack with two small trim amplifiers brought it to 3.7 %.
+
+**Leakage from the idle doubling branch.** An off cascode in the icp2x branch
+leaked about 1 uA into the pump output at ss, 2 to 4 % of the up current. The
+branch's source gates are turned off as well.
