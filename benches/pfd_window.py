@@ -14,7 +14,7 @@ START = 1e-9
 CYCLES = 3
 EDGE = 20e-12
 
-# fb edge relative to ref in ps, and the lead, lag levels expected
+# fb edge relative to ref in ps, and the expected lead and lag levels
 CASES = (
     (0, 0, 0),
     (30, 0, 0),

@@ -141,9 +141,12 @@ in the loop, ngspice aborted at 5 ps steps, and the frequency at 5 ps read
 for the open-loop preset and the closed loop alike, which reads 0.025 % below
 1 ps.
 
-**Cost of a corner.** The loop bench simulates 791 transistors. At tt the
-closed 40-cycle run took 81,000 time points, and the whole bench 2851 s of
-ngspice analysis (about 50 minutes a corner on one core). The operating point
+**Cost of a corner.** The loop bench simulates 799 transistors. At tt the
+closed 40-cycle run took 81,000 time points, and the whole bench 2258 to 2851
+s of ngspice analysis in two sign-off runs (40 to 50 minutes a corner on one
+core), which is over the 30 minutes a corner that the plan allowed. CI runs
+the three corners side by side on 8 cores in about 52 minutes; on a 2-core
+machine the sign-off would take over 2 hours. The operating point
 alone takes 12 to 19 s a run, because the divide-by-2 and the latches have no
 single DC state until the counter is held in reset.
 
