@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock signoff clean
+.PHONY: all setup cells wire2x test lock signoff clean logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -41,6 +41,19 @@ lock: setup cells
 
 signoff: cells
 	signoff run signoff/pll.toml
+
+# controller sequences on a behavioural loop in Icarus
+logic-sequence:
+	@mkdir -p $(BUILD)/logic
+	iverilog -g2012 -I benches/logic -o $(BUILD)/logic/sequence.vvp benches/logic/timescale.sv rtl/*.sv benches/logic/sequence_tb.sv
+	vvp -n $(BUILD)/logic/sequence.vvp > $(BUILD)/logic/sequence.log
+	@grep -E "^sequence (checks|failed)" $(BUILD)/logic/sequence.log
+	@grep -q "^sequence failed = 0$$" $(BUILD)/logic/sequence.log
+
+# controller read and synthesised by yosys, with no latch
+logic-synth:
+	@mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/synth.log -p "read_slang rtl/*.sv; synth -top pll_ctrl; check -assert; select -assert-none t:*latch*"
 
 clean:
 	rm -rf build
