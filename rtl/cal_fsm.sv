@@ -87,11 +87,11 @@ module cal_fsm #(
   assign fb_used = drained ? fb_count : '0;
   assign error   = (fb_used > ref_count) ? fb_used - ref_count : ref_count - fb_used;
 
-  // search result after this race, and the lowest of the three closest bands
+  // keep or clear the bit of this race and find the lowest of the three closest bands
   assign searched        = (fb_used > ref_count) ? result : candidate;
   assign first_neighbour = (searched == 5'd0) ? 5'd0 : (searched == 5'd31) ? 5'd29 : searched - 5'd1;
 
-  // error of the band kept after this race, and half its pull in counts
+  // compare the error of the band kept so far with half its pull in counts
   assign kept_error    = (error < best_error) ? error : best_error;
   assign allowed_error = fine ? WIDTH'(FINE_COUNT / 16) : WIDTH'(CLOSEST_COUNT / 8);
 
@@ -175,7 +175,7 @@ module cal_fsm #(
             end
           end
 
-          // hold the new band; run rises two cycles later and reaches both counters two cycles after that
+          // hold the new band for two cycles, then raise run, which reaches both counters two cycles later
           SETTLE:
             if (timer == SETTLE_CYCLES - 3) begin
               state   <= RACE;
@@ -251,6 +251,7 @@ module cal_fsm #(
             if (locked) begin
               lock_seen  <= 1'b1;
               second_try <= 1'b0;
+              gave_up    <= 1'b0;
               timer      <= '0;
             end else if (lock_seen) begin
               // recalibrate after a loss that lasts
@@ -264,7 +265,7 @@ module cal_fsm #(
             end else if (gave_up) begin
               timer <= '0;
             end else if (timer == TIMEOUT_CYCLES - 1) begin
-              // lock timeout: recalibrate once, then give up with cal_fail
+              // recalibrate on the first lock timeout, give up with cal_fail on the second
               timeout <= 1'b1;
               timer   <= '0;
               if (second_try) begin

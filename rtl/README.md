@@ -88,7 +88,7 @@ feedback counter reports, through a third synchroniser, that it has stopped,
 and then compares its count with the reference count. This stop adds 3 to 4
 cycles to each race when fb runs near the reference frequency, so a
 calibration takes about 353 cycles (1.41 us) from the release of reset to the
-fall of `cal`, against 337 in the plan's step table. The wait is limited to
+fall of `cal`, 16 more than the 25 + 5 x 36 + 3 x 44 of its steps. The wait is limited to
 16 cycles. A feedback counter that never started or never stopped in that
 time counts as 0, so a dead or very slow oscillator ends the calibration with
 cal_fail instead of a hang.
@@ -133,7 +133,7 @@ after the first missing feedback edge.
 | Event | Action |
 |---|---|
 | no lock 500 cycles after the loop closes | lock_timeout set, calibration runs again |
-| a second timeout without a lock between | cal_fail set, the loop stays closed and no further calibration starts |
+| a second timeout without a lock between | cal_fail set, the loop stays closed and no further calibration starts until the loop locks or a write restarts it |
 | lock lost and not regained within 64 cycles | calibration runs again |
 
 ## Clock domains
