@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock signoff clean logic-sequence logic-synth
+.PHONY: all setup cells wire2x test lock signoff clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -41,6 +41,10 @@ lock: setup cells
 
 signoff: cells
 	signoff run signoff/pll.toml
+
+# whole logic bench, co-simulation included
+logic: setup
+	$(PYTHON) benches/logic.py --run-dir $(BUILD)/logic/run
 
 # controller sequences on a behavioural loop in Icarus
 logic-sequence:
