@@ -76,6 +76,7 @@ module cal_fsm #(
   logic [WIDTH-1:0] error;
   logic [4:0]       searched;
   logic [4:0]       first_neighbour;
+  logic             closer;
   logic [WIDTH-1:0] kept_error;
   logic [WIDTH-1:0] allowed_error;
 
@@ -91,8 +92,13 @@ module cal_fsm #(
   assign searched        = (fb_used > ref_count) ? result : candidate;
   assign first_neighbour = (searched == 5'd0) ? 5'd0 : (searched == 5'd31) ? 5'd29 : searched - 5'd1;
 
+  // A tie between two bands that both count below the reference goes to
+  // the later, higher band, which is then the closer one. Other ties keep
+  // the earlier band.
+  assign closer = (error < best_error) || (error == best_error && fb_used < ref_count);
+
   // compare the error of the band kept so far with half its pull in counts
-  assign kept_error    = (error < best_error) ? error : best_error;
+  assign kept_error    = closer ? error : best_error;
   assign allowed_error = fine ? WIDTH'(FINE_COUNT / 16) : WIDTH'(CLOSEST_COUNT / 8);
 
   assign cal_busy = (state != IDLE) && (state != TRACK);
@@ -216,14 +222,14 @@ module cal_fsm #(
                   band      <= searched | (5'b00001 << (index - 1'b1));
                 end
               end else begin
-                if (error < best_error) begin
+                if (closer) begin
                   best       <= candidate;
                   best_error <= error;
                 end
                 if (index == 3'd2) begin
                   state <= CLOSE;
                   rstb  <= 1'b0;
-                  band  <= (error < best_error) ? candidate : best;
+                  band  <= closer ? candidate : best;
                   if (kept_error > allowed_error)
                     cal_fail <= 1'b1;
                 end else begin

@@ -94,8 +94,9 @@ time counts as 0, so a dead or very slow oscillator ends the calibration with
 cal_fail instead of a hang.
 
 At the ends of the band range the closest-band step races bands 0, 1 and 2,
-or 29, 30 and 31, so band 0 and band 31 are always raced. Ties keep the lower
-band.
+or 29, 30 and 31, so band 0 and band 31 are always raced. When two bands
+miss by the same count and both count below the reference, the higher band is
+kept, because it is then the closer one. Other ties keep the lower band.
 
 With vihalf set when calibration starts, the three races of the closest-band
 step run 160 counts each (about 713 cycles in all), which cuts the counting
