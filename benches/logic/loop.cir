@@ -63,10 +63,11 @@ aref_fall ref ref_n inverter
 alead lead_early ref_n null null lead null flop
 alag lag_early ref_n null null lag null flop
 
-* controller and its test sequence
+* controller and its test sequence, with 20 ps from a clock edge to its
+* outputs in place of the 1 ns that d_cosim gives by default
 acontrol [ref fb lead lag] [en settle cal calb band4 band3 band2 band1 band0 ndiv2 ndiv1 ndiv0
 + icp2x vihalf rstb force_high force_low kick done] sequence
-.model sequence d_cosim simulation="ivlng" sim_args=["cosim.vvp" @PLUSARGS@]
+.model sequence d_cosim simulation="ivlng" delay=20p sim_args=["cosim.vvp" @PLUSARGS@]
 
 * controls to analog levels
 aanalog [en cal band4 band3 band2 band1 band0 icp2x vihalf kick done up dn]
