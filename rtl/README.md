@@ -87,8 +87,9 @@ counting window opens. After `run` falls the controller waits until the
 feedback counter reports, through a third synchroniser, that it has stopped,
 and then compares its count with the reference count. This stop adds 3 to 4
 cycles to each race when fb runs near the reference frequency, so a
-calibration takes about 353 cycles (1.41 us) from the release of reset to the
-fall of `cal`, 16 more than the 25 + 5 x 36 + 3 x 44 of its steps. The wait is limited to
+calibration takes 350 to 362 cycles (about 1.42 us) from the release of reset
+to the fall of `cal`, some 18 more than the 25 + 5 x 36 + 3 x 44 of its
+steps. The wait is limited to
 16 cycles. A feedback counter that never started or never stopped in that
 time counts as 0, so a dead or very slow oscillator ends the calibration with
 cal_fail instead of a hang.
@@ -180,3 +181,26 @@ the control window of +-0.13 V. XSPICE dividers by 2 and by D with `rstb`,
 an XSPICE PFD with lead and lag, and a behavioural pump that rolls off 0.2 V
 from each rail close the loop. The filter has C1 and C2 cut by 4 and R doubled from the PLL's values,
 which keeps the damping and halves the acquisition time.
+
+## Results
+
+Every figure below comes from one run of the logic bench,
+`signoff sim signoff/pll.toml logic --corner tt`, on the behavioural loop
+above. None is from transistors.
+
+| Figure | Limit | Result |
+|---|---|---|
+| failures (118 checks of the sequence bench and the 14 co-simulation runs, 9 residual limits) | 0 | 0 |
+| unknown_outputs after reset | 0 | 0 |
+| worst_residual_pct over the 8 targets of the sweep | 7.5 | 4.70 (band 0 and 1 midway, N = 12 and 16) |
+| residual with vihalf, target midway between bands 0 and 1, alpha 0.85 | 5.89 | 5.00 |
+| release of reset to the fall of cal | | 349 to 362 cycles, 711 with vihalf |
+| cal_done to locked (power-up, N = 12, N = 20, end bands, vihalf) | 500 | 79 to 123 cycles |
+| fb stopped high or low to lol_sticky, counted from the first missing edge | 4 | 4 cycles |
+| lock after a kick of the control node or a stopped fb | | 47 cycles without recalibration, about 520 with one |
+| lock timeout and second timeout after cal_done (pump off) | 500 | 498, 497 cycles (read through the register port) |
+| cpu_s of the whole bench | 300 (budget) | 159.5 |
+
+The unreachable case keeps band 31, 30 % below the target, with cal_fail
+set. The end-band cases keep band 0 at N = 12 (7.0 % above the target) and
+band 31 at N = 20 (7.0 % below), with cal_fail low, and lock.
