@@ -20,7 +20,7 @@ LOGIC = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl"
 FREF_GHZ = 0.25
 
-# the budget of the residual: half a step at band 0 plus one count in 40
+# residual budget, half a step at band 0 and one count in 40
 RESIDUAL_LIMIT_PCT = 7.5
 
 CHECK = re.compile(r"^check (\S+) (pass|FAIL) \((.*)\)$")
@@ -274,18 +274,17 @@ def main():
 
     compile_all(run_dir)
 
-    # behavioural sequences and reset test in Icarus
-    for image, name in (("sequence.vvp", "sequence"),):
-        print(f"running {name} in Icarus", flush=True)
-        try:
-            checks, failed, lines = parse_checks(run_icarus(image, run_dir), name)
-            print(f"  {checks} checks, {failed} failed")
-            for line in lines:
-                print(f"  {line}")
-            failures += failed
-        except (BenchError, ValueError) as error:
-            print(f"  {name} could not be judged: {error}")
-            failures += 1
+    # run the behavioural sequences and the reset test in Icarus
+    print("running the sequences in Icarus", flush=True)
+    try:
+        checks, failed, lines = parse_checks(run_icarus("sequence.vvp", run_dir), "sequence")
+        print(f"  {checks} checks, {failed} failed")
+        for line in lines:
+            print(f"  {line}")
+        failures += failed
+    except (BenchError, ValueError) as error:
+        print(f"  the sequences could not be judged: {error}")
+        failures += 1
 
     print("running the reset test in Icarus", flush=True)
     try:
@@ -295,7 +294,7 @@ def main():
         print(f"  reset test could not be judged: {error}")
         failures += 1
 
-    # co-simulation cases
+    # run the co-simulation cases
     template = (LOGIC / "loop.cir").read_text()
     for case in cases():
         if args.only and case.name not in args.only:
