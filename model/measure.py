@@ -317,3 +317,29 @@ def worst(values, kind="max"):
     array = _samples("values", numbers, 1)
     index = int(np.argmax(array) if kind == "max" else np.argmin(array))
     return float(array[index]), keys[index]
+
+
+def interval_average(time, values, start, stop):
+    """Time average of values from start to stop, both inside the record"""
+    time = _samples("time", time, 2)
+    values = _samples("values", values, 2)
+    if time.shape != values.shape:
+        raise ValueError(f"time has {time.size} samples, values has {values.size}")
+    _increasing("time", time)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"interval {start} to {stop} lies outside the record {time[0]} to {time[-1]}")
+    grid, level = _window(time, values, start, stop)
+    return _trapezoid(grid, level) / (stop - start)
+
+
+def crossing_slopes(time, voltage, level, edge="rising", span=2e-12):
+    """Slope of the voltage at each crossing of level, from the samples span either side"""
+    if not span > 0:
+        raise ValueError("span must be positive")
+    crossings = edge_times(time, voltage, level, edge)
+    crossings = crossings[(crossings - span > time[0]) & (crossings + span < time[-1])]
+    if crossings.size == 0:
+        raise ValueError(f"no whole {edge} crossing of {level}")
+    after = np.interp(crossings + span, time, voltage)
+    before = np.interp(crossings - span, time, voltage)
+    return (after - before) / (2 * span)

@@ -126,6 +126,22 @@ def ring_timing_coefficients(white_rate, node_isf, node_flicker, nodes):
     return white, flicker
 
 
+def edge_timing(frequency, input_psd, slew, edge_time, edge_rate, grid):
+    """Timing density of a switching stage from its input-referred noise, s^2/Hz on grid
+
+    Noise at an offset below the edge rate moves the crossing directly, so its
+    1/f part gives F / (f slew^2). The white part is sampled once an edge over
+    the stage's band 0.5 / edge_time and folds into a flat 2 W B / (slew^2 rate).
+    """
+    for label, quantity in (("slew", slew), ("edge time", edge_time), ("edge rate", edge_rate)):
+        if not (math.isfinite(quantity) and quantity > 0):
+            raise ValueError(f"{label} must be positive, got {quantity!r}")
+    white, flicker = white_and_flicker(frequency, input_psd)
+    grid = np.asarray(grid, dtype=float)
+    band = 0.5 / edge_time
+    return flicker / (grid * slew ** 2) + 2 * white * band / (slew ** 2 * edge_rate)
+
+
 class Budget:
     """Output timing density of each noise source through the loop"""
 
@@ -147,10 +163,9 @@ class Budget:
         free = (white_rate + flicker_rate / self.frequency) / (2 * np.pi * self.frequency) ** 2
         self.sources[name] = free * self.error
 
-    def control_voltage(self, name, voltage_psd):
-        """Noise referred to the oscillator's control input, V^2/Hz"""
-        phase = (self.loop.kvco / self.frequency) ** 2 * np.asarray(voltage_psd, dtype=float)
-        self.sources[name] = self._phase_to_timing(phase) * self.error
+    def oscillator_rate(self, name, rate_psd):
+        """Noise of the oscillator's timing rate, (s/s)^2/Hz on the budget grid"""
+        self.sources[name] = self._on_grid(name, rate_psd) / (2 * np.pi * self.frequency) ** 2 * self.error
 
     def filter_resistor(self, name, voltage_psd):
         """Noise voltage in series with the filter resistor, V^2/Hz"""
@@ -162,15 +177,19 @@ class Budget:
         phase = (2 * np.pi * self.loop.n / self.loop.icp) ** 2 * np.asarray(current_psd, dtype=float)
         self.sources[name] = self._phase_to_timing(phase) * self.closed
 
-    def reference_timing(self, name, edge_jitter_s):
-        """White timing noise added to every compare at the PFD"""
-        density = 2 * edge_jitter_s ** 2 / self.loop.fref
-        self.sources[name] = density * self.closed * np.ones_like(self.frequency)
+    def reference_timing(self, name, timing_psd):
+        """Timing noise added to every compare at the PFD, s^2/Hz on the budget grid"""
+        self.sources[name] = self._on_grid(name, timing_psd) * self.closed
 
-    def output_timing(self, name, edge_jitter_s):
-        """White timing noise added to every output edge after the loop"""
-        density = 2 * edge_jitter_s ** 2 / self.f_out
-        self.sources[name] = density * np.ones_like(self.frequency)
+    def output_timing(self, name, timing_psd):
+        """Timing noise added to every output edge after the loop, s^2/Hz on the budget grid"""
+        self.sources[name] = self._on_grid(name, timing_psd)
+
+    def _on_grid(self, name, psd):
+        psd = np.asarray(psd, dtype=float)
+        if psd.shape != self.frequency.shape or np.any(psd < 0) or not np.all(np.isfinite(psd)):
+            raise ValueError(f"{name}: the density must be finite, at least zero and on the budget grid")
+        return psd
 
     def total(self):
         if not self.sources:

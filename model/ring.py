@@ -13,6 +13,10 @@ def kick_shifts(rising, falling, kicks, settle):
     that came more than settle before it. Crossings closer than settle after
     a kick are dropped. Returns the period, the shifts, the phase of each kick
     after the rising crossing (0 to 1), and the rms residual of the fit.
+
+    The duty term d may drift through the record, because slow bias nodes
+    are still settling after the ring starts, so it is fitted as a quadratic
+    in time. A constant d would leave an alternating residual of tens of fs.
     """
     rising = measure._edges(rising, 3)
     falling = measure._edges(falling, 3)
@@ -37,7 +41,9 @@ def kick_shifts(rising, falling, kicks, settle):
 
     # one step column for each kick
     steps = (times[:, None] > kicks[None, :] + settle).astype(float)
-    design = np.column_stack((np.ones(times.size), count / 2, is_falling, steps))[keep]
+    drift = (times - times[0]) / (times[-1] - times[0])
+    base = (np.ones(times.size), count / 2, is_falling, is_falling * drift, is_falling * drift ** 2)
+    design = np.column_stack(base + (steps,))[keep]
     for index, kick in enumerate(kicks):
         following = kicks[index + 1] + settle if index + 1 < kicks.size else np.inf
         between = np.count_nonzero(keep & (times > kick + settle) & (times < following))
@@ -49,7 +55,7 @@ def kick_shifts(rising, falling, kicks, settle):
     solution, _, rank, _ = np.linalg.lstsq(design, times[keep], rcond=None)
     if rank < design.shape[1]:
         raise ValueError("the crossings do not separate every kick")
-    offset, period, _, shifts = solution[0], solution[1], solution[2], solution[3:]
+    offset, period, shifts = solution[0], solution[1], solution[len(base):]
     residual = float(np.sqrt(np.mean((design @ solution - times[keep]) ** 2)))
 
     # phase of each kick after the last rising crossing, the earlier shifts included

@@ -457,3 +457,24 @@ def test_window_average():
     assert measure.window_average(time, time * 1e9, 0.5e-9) == pytest.approx(0.75, abs=1e-9)
     with pytest.raises(ValueError):
         measure.window_average(time, time, 2e-9)
+
+
+def test_interval_average_of_a_ramp():
+    print("mean of a ramp from 1 to 3 ns is its value at 2 ns")
+    time = np.linspace(0, 4e-9, 41)
+    ramp = 0.1 * time / 1e-9
+    assert measure.interval_average(time, ramp, 1e-9, 3e-9) == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        measure.interval_average(time, ramp, 3e-9, 5e-9)
+
+
+def test_crossing_slopes_of_a_sine():
+    print("slope of 0.1 sin(2 pi 4 GHz t) at its rising and falling zeros")
+    time = np.linspace(0, 2e-9, 20001)
+    wave = 0.1 * np.sin(2 * np.pi * 4e9 * time)
+    rising = measure.crossing_slopes(time, wave, 0.0, "rising")
+    falling = measure.crossing_slopes(time, wave, 0.0, "falling")
+    assert rising == pytest.approx(0.1 * 2 * np.pi * 4e9, rel=1e-3)
+    assert falling == pytest.approx(-0.1 * 2 * np.pi * 4e9, rel=1e-3)
+    with pytest.raises(ValueError):
+        measure.crossing_slopes(time, wave, 0.5, "rising")

@@ -85,14 +85,15 @@ def test_pump_noise_inside_the_loop():
     assert budget.sources["pump"][0] == pytest.approx(1e-24 / (35e-6 * 250e6) ** 2, rel=1e-3)
 
 
-def test_control_noise_outside_the_loop():
-    print("far outside the loop, control noise reads as (Kvco / f)^2 S_v")
+def test_rate_noise_matches_white_coefficient():
+    print("a flat timing-rate density reads like the ring's white coefficient")
     loop = loop_model.Loop(icp=35e-6, kvco=3.5e9, n=16, r=3.45e3, c1=70e-12, c2=70e-12 / 30)
     budget = noise.Budget(loop, 4e9, GRID)
-    budget.control_voltage("bias", 1e-16 * np.ones_like(GRID))
-    index = np.searchsorted(GRID, 5e9)
-    phase = (3.5e9 / GRID[index]) ** 2 * 1e-16
-    assert budget.sources["bias"][index] == pytest.approx(phase / (2 * math.pi * 4e9) ** 2, rel=1e-3)
+    budget.oscillator_rate("bias", 2e-15 * np.ones_like(GRID))
+    budget.oscillator_timing("ring", 2e-15, 0.0)
+    assert budget.sources["bias"] == pytest.approx(budget.sources["ring"], rel=1e-12)
+    with pytest.raises(ValueError):
+        budget.oscillator_rate("bad", np.ones(3))
 
 
 def test_resistor_noise_at_low_frequency():
@@ -104,12 +105,28 @@ def test_resistor_noise_at_low_frequency():
 
 
 def test_output_edge_noise_is_flat():
-    print("0.1 ps on every 4 GHz edge gives 0.1 ps x sqrt(2 x 99.9 MHz / 4 GHz)")
+    print("0.1 ps of white noise on every 4 GHz edge gives 0.1 ps x sqrt(2 x 99.9 MHz / 4 GHz)")
     loop = loop_model.Loop(icp=35e-6, kvco=3.5e9, n=16, r=3.45e3, c1=70e-12, c2=70e-12 / 30)
     budget = noise.Budget(loop, 4e9, GRID)
-    budget.output_timing("buffer", 0.1e-12)
+    budget.output_timing("buffer", 2 * (0.1e-12) ** 2 / 4e9 * np.ones_like(GRID))
     total, _ = budget.jitter()
     assert total == pytest.approx(0.1e-12 * math.sqrt(2 * 99.9e6 / 4e9), rel=1e-6)
+
+
+def test_edge_timing_of_white_input_noise():
+    print("white input noise 1e-16 V^2/Hz, 10 ps edges, 10 V/ns: 2 W (0.5 / 10 ps) / (slew^2 4 GHz)")
+    frequency = np.logspace(6, 11, 26)
+    density = noise.edge_timing(frequency, 1e-16 * np.ones_like(frequency), 1e10, 10e-12, 4e9, GRID)
+    assert density == pytest.approx(2 * 1e-16 * 5e10 / (1e20 * 4e9) * np.ones_like(GRID), rel=1e-6)
+
+
+def test_edge_timing_of_flicker_input_noise():
+    print("1/f input noise reads as F / (f slew^2), with no folding")
+    frequency = np.logspace(6, 11, 26)
+    density = noise.edge_timing(frequency, 1e-9 / frequency, 1e10, 10e-12, 4e9, GRID)
+    assert density == pytest.approx(1e-9 / (GRID * 1e20), rel=1e-6)
+    with pytest.raises(ValueError):
+        noise.edge_timing(frequency, 1e-9 / frequency, 0.0, 10e-12, 4e9, GRID)
 
 
 @pytest.mark.parametrize("frequency, psd", [

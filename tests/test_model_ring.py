@@ -39,7 +39,8 @@ def test_kick_phases_walk_round_the_cycle():
     print("kicks spaced 2.05 periods apart step 0.05 of a cycle each")
     rising, falling, kicks = synthetic(np.zeros(20))
     _, _, phases, _ = ring.kick_shifts(rising, falling, kicks, settle=PERIOD)
-    assert phases == pytest.approx(np.mod(np.arange(20) * 0.05, 1.0), abs=1e-9)
+    wrapped = np.mod(phases - np.arange(20) * 0.05 + 0.5, 1.0) - 0.5
+    assert wrapped == pytest.approx(np.zeros(20), abs=1e-9)
 
 
 def test_shift_sign_is_kept():

@@ -1,0 +1,79 @@
+"""Values and nets read from netlists"""
+
+from pathlib import Path
+
+import pytest
+
+from model import netlist
+
+CASES = Path(__file__).resolve().parent / "cases"
+PARAMS = {"res_scale": 1.2, "cap_scale": 0.8}
+
+
+def test_values_with_suffixes_and_parameters():
+    print("SPICE values: suffixes, meg against m, quoted and braced expressions")
+    assert netlist.value("3.45k", {}) == pytest.approx(3450)
+    assert netlist.value("2meg", {}) == pytest.approx(2e6)
+    assert netlist.value("2m", {}) == pytest.approx(2e-3)
+    assert netlist.value("'70p*cap_scale'", PARAMS) == pytest.approx(56e-12)
+    assert netlist.value("{1e-12*(1+res_scale)}", PARAMS) == pytest.approx(2.2e-12)
+
+
+@pytest.mark.parametrize("text", ["3.45x*", "'70p*other'", "''", "__import__('os')"])
+def test_garbled_value_fails(text):
+    print(f"value {text!r} is refused")
+    with pytest.raises(ValueError):
+        netlist.value(text, PARAMS)
+
+
+def test_loop_filter_by_ports():
+    print("R from vctrl to vc1, C1 and C2 to vss with the wire loads, at res 1.2 and cap 0.8")
+    subckts = netlist.read_subckts(CASES / "model_filter.spice")
+    r, c1, c2 = netlist.loop_filter(subckts["loopfilt"], PARAMS)
+    assert r == pytest.approx(4140)
+    assert c1 == pytest.approx(56e-12 + 0.15e-15)
+    assert c2 == pytest.approx(0.8 * (2.33e-12 + 0.15e-15))
+
+
+def test_included_netlist_is_followed(tmp_path):
+    print("an .include is followed, so a cell list reads like its cells")
+    top = tmp_path / "cells.spice"
+    top.write_text(f'* cells\n.include "{CASES / "model_filter.spice"}"\n')
+    assert set(netlist.read_subckts(top)) == {"loopfilt", "stage", "buffer", "ring"}
+
+
+def test_ring_and_bias_nets():
+    print("ring nodes are the stage outputs, bias nets the ports every stage shares")
+    subckts = netlist.read_subckts(CASES / "model_filter.spice")
+    nodes, bias = netlist.ring_nets(subckts["ring"], subckts["stage"])
+    assert nodes == ["p1", "n1", "outn", "outp"]
+    assert bias == {"vbp": "vbp", "vbn": "vbn"}
+
+
+def test_first_stage_through_a_capacitor():
+    print("the first stage of an AC-coupled input is found behind its capacitor")
+    subckts = netlist.read_subckts(CASES / "model_filter.spice")
+    assert netlist.first_stage(subckts["buffer"], "in") == ["out"]
+    assert netlist.first_stage(subckts["stage"], "inp") == ["outn"]
+
+
+def test_missing_resistor_fails(tmp_path):
+    print("a filter without its resistor is refused")
+    path = tmp_path / "filter.spice"
+    path.write_text(".subckt loopfilt vctrl vc1 vdd vss\nC1 vc1 vss 70p\nC2 vctrl vss 2p\n.ends\n")
+    with pytest.raises(ValueError):
+        netlist.loop_filter(netlist.read_subckts(path)["loopfilt"], PARAMS)
+
+
+def test_unterminated_subckt_fails(tmp_path):
+    print("a .subckt with no .ends is refused")
+    path = tmp_path / "cut.spice"
+    path.write_text(".subckt loopfilt vctrl vc1 vdd vss\nR1 vctrl vc1 3k\n")
+    with pytest.raises(ValueError):
+        netlist.read_subckts(path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    print("a netlist that is not there is refused")
+    with pytest.raises(ValueError):
+        netlist.read_subckts(tmp_path / "none.spice")
