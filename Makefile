@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock signoff clean
+.PHONY: all setup cells wire2x test lock noise-plot signoff clean
 .DELETE_ON_ERROR:
 
 all: cells
@@ -38,6 +38,11 @@ test: setup
 lock: setup cells
 	$(PYTHON) benches/loop.py --corner tt --run-dir $(BUILD)/loop/tt
 	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/tt/lock.txt doc/plots/lock_tt.png
+
+# phase noise by source at tt, from the model bench run by hand
+noise-plot: setup cells
+	$(PYTHON) benches/model.py --corner tt --run-dir $(BUILD)/model/tt --spectra $(BUILD)/model/tt/spectra.txt
+	$(PYTHON) benches/plot_noise.py $(BUILD)/model/tt/spectra.txt doc/plots/phase_noise.png 4e9
 
 signoff: cells
 	signoff run signoff/pll.toml

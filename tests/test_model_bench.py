@@ -1,0 +1,93 @@
+"""Figures computed inside the model bench"""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+spec = importlib.util.spec_from_file_location("model_bench", BENCH)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def pulses(starts, width, stop=20e-9, step=1e-12):
+    time = np.arange(0, stop, step)
+    level = np.zeros_like(time)
+    for start in starts:
+        level[(time >= start) & (time < start + width)] = 0.7
+    return time, level
+
+
+def test_both_on_time_of_overlapping_pulses():
+    print("up 100 ps wide, down 57 ps wide starting 43 ps later: both on for 57 ps")
+    time, up = pulses([1e-9, 5e-9], 100e-12)
+    _, down = pulses([1.043e-9, 5.043e-9], 57e-12)
+    overlap = bench.both_on_times(time, up, down, 0.35)
+    assert overlap == pytest.approx([57e-12, 57e-12], abs=2e-12)
+
+
+def test_both_on_time_with_down_first():
+    print("down first and up last gives the same overlap")
+    time, down = pulses([1e-9], 100e-12)
+    _, up = pulses([1.043e-9], 57e-12)
+    assert bench.both_on_times(time, up, down, 0.35) == pytest.approx([57e-12], abs=2e-12)
+
+
+def test_no_overlap_fails():
+    print("pulses that never overlap mean the reset was not seen")
+    time, up = pulses([1e-9], 50e-12)
+    _, down = pulses([3e-9], 50e-12)
+    with pytest.raises(ValueError):
+        bench.both_on_times(time, up, down, 0.35)
+
+
+def test_curve_through_a_power_law():
+    print("frequency against current as I^0.8 reads back between the measured points")
+    currents = np.array([0.6e-3, 1.2e-3, 1.8e-3, 2.4e-3])
+    curve = bench.monotone_log_curve(currents, 4e9 * (currents / 1.2e-3) ** 0.8)
+    assert curve(1.5e-3) == pytest.approx(4e9 * 1.25 ** 0.8, rel=1e-9)
+    assert curve([0.6e-3, 2.4e-3]) == pytest.approx([4e9 * 0.5 ** 0.8, 4e9 * 2 ** 0.8], rel=1e-9)
+    with pytest.raises(ValueError):
+        curve(5e-3)
+
+
+def test_curve_that_falls_fails():
+    print("a frequency that falls as the current rises is refused")
+    with pytest.raises(ValueError):
+        bench.monotone_log_curve([1e-3, 2e-3, 3e-3], [3e9, 2e9, 4e9])
+
+
+def test_nearest_band_both_sides():
+    print("the nearest band at vmid wins whether it lies above or below the target")
+    assert bench.nearest_band([3.8e9, 3.95e9, 4.2e9], 4e9) == (1, pytest.approx(0.15e9))
+    assert bench.nearest_band([3.8e9, 4.05e9, 4.2e9], 4e9) == (1, pytest.approx(0.15e9))
+    assert bench.nearest_band([3.9e9, 4.3e9], 4e9)[0] == 0
+    assert bench.nearest_band([3.7e9, 4.05e9], 4e9)[0] == 1
+
+
+def test_lock_offset_by_log_interpolation():
+    print("lock point between two control voltages, on log frequency")
+    offsets = [-0.02, 0.0, 0.02]
+    frequencies = [3.8e9, 4.0e9, 4.2e9]
+    assert bench.lock_offset(offsets, frequencies, 4.0e9) == pytest.approx(0.0, abs=1e-12)
+    expected = 0.02 * np.log(4.1e9 / 4.0e9) / np.log(4.2e9 / 4.0e9)
+    assert bench.lock_offset(offsets, frequencies, 4.1e9) == pytest.approx(expected, rel=1e-9)
+    assert bench.lock_offset(offsets, frequencies, 4.5e9) is None
+    with pytest.raises(ValueError):
+        bench.lock_offset(offsets, [4.2e9, 4.0e9, 3.8e9], 4.0e9)
+
+
+def test_spectra_file_is_read_and_checked(tmp_path):
+    print("the plot reads the bench's spectra and refuses a garbled one")
+    spec_plot = importlib.util.spec_from_file_location("plot_noise", BENCH.parent / "plot_noise.py")
+    plot = importlib.util.module_from_spec(spec_plot)
+    spec_plot.loader.exec_module(plot)
+    good = tmp_path / "good.txt"
+    good.write_text("# frequency ring total\n1e4 1e-30 2e-30\n1e5 1e-31 2e-31\n")
+    assert plot.read_spectra(good)["total"] == pytest.approx([2e-30, 2e-31])
+    bad = tmp_path / "bad.txt"
+    bad.write_text("# frequency ring total\n1e4 1e-30\n1e5 1e-31 2e-31\n")
+    with pytest.raises(ValueError):
+        plot.read_spectra(bad)
