@@ -40,9 +40,10 @@ lock: setup cells
 	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/tt/lock.txt doc/plots/lock_tt.png
 
 # phase noise by source at tt, from the model bench run by hand
+MODEL_RUN ?= $(BUILD)/model/tt
 noise-plot: setup cells
-	$(PYTHON) benches/model.py --corner tt --run-dir $(BUILD)/model/tt --spectra $(BUILD)/model/tt/spectra.txt
-	$(PYTHON) benches/plot_noise.py $(BUILD)/model/tt/spectra.txt doc/plots/phase_noise.png 4e9
+	$(PYTHON) benches/model.py --corner tt --run-dir $(MODEL_RUN) --spectra $(MODEL_RUN)/spectra.txt
+	$(PYTHON) benches/plot_noise.py $(MODEL_RUN)/spectra.txt doc/plots/phase_noise.png 4e9
 
 signoff: cells
 	signoff run signoff/pll.toml
