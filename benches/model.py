@@ -477,7 +477,34 @@ class Bench:
             trips[port] = float(crossing[0])
         return trips
 
-    def block_noise(self, band, vctrl, node_voltages, pump_out, trips, stages, pfd_holds, sensitivity):
+    def pfd_noise(self, stages, holds, trips):
+        """Input-referred noise of the PFD's ref and fb stages at their trip points
+
+        Each stage gets its own deck, because a second operating point in a
+        session that holds the PFD fails source stepping at ff.
+        """
+        spectra = {}
+        for port, stage in stages.items():
+            levels = {name: (f"dc {trips[name]:.6f} ac 1" if name == port else "0") for name in stages}
+            body = "\n".join([
+                "vpfd vdd_pfd 0 {vdd}",
+                f"vref ref 0 {levels['ref']}",
+                f"vfb fb 0 {levels['fb']}",
+                self.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "up", "upb": "upb", "dn": "dn",
+                                              "dnb": "dnb", "lead": "lead", "lag": "lag", "vdd": "vdd_pfd",
+                                              "vss": "0"}),
+                holds,
+                "",
+            ])
+            control = ["option sparse", "set wr_singlescale", "set wr_vecnames", "set numdgt=10",
+                       f"noise v(xpfd.{stage}) v{port} {EDGE_NOISE}", "setplot noise1",
+                       f"wrdata noise_pfd_{port}.txt inoise_spectrum"]
+            self.simulate(f"pfd_noise_{port}", body + "\n", "\n".join(control) + "\n")
+            data = measure.read_wrdata(self.run_dir / f"noise_pfd_{port}.txt")
+            spectra[f"pfd_{port}"] = (data["frequency"], data["inoise_spectrum"] ** 2)
+        return spectra
+
+    def block_noise(self, band, vctrl, node_voltages, pump_out, sensitivity):
         """Noise of the oscillator's bias chain, pump, filter resistor and edge input stages"""
         kicked = self.ring_nodes.index("outp")
         holds = [f"vhold{index} {self.hierarchical(node)} 0 dc {node_voltages[index]:.6f}"
@@ -503,15 +530,6 @@ class Bench:
                     self.instance("xlf", "loopfilt", {"vctrl": "rctl", "vc1": "rzero", "vdd": "vdd", "vss": "0"}),
                     "vholdr rzero 0 dc {vdd/2}",
                     "",
-                    "* PFD with its inputs at their trip points",
-                    "vpfd vdd_pfd 0 {vdd}",
-                    f"vref ref 0 dc {trips['ref']:.6f} ac 1",
-                    f"vfb fb 0 dc {trips['fb']:.6f} ac 1",
-                    self.instance("xpfd", "pfd", {"ref": "ref", "fb": "fb", "up": "pup", "upb": "pupb", "dn": "pdn",
-                                                  "dnb": "pdnb", "lead": "lead", "lag": "lag", "vdd": "vdd_pfd",
-                                                  "vss": "0"}),
-                    pfd_holds,
-                    "",
                 ]))
         runs = [(f"v(rate{len(self.bias_nets)})", "vctrl_src", BIAS_NOISE, "bias", "onoise_spectrum")]
         runs += [
@@ -519,8 +537,7 @@ class Bench:
             ("v(rctl)", "vctrl_src", "dec 1 1e3 1e4", "resistor", "onoise_spectrum"),
         ]
         edges = {"outbuf": "xob." + self.stage_behind("outbuf", "inp"),
-                 "divbuf": "xdb." + self.stage_behind("divbuf", "inp"),
-                 "pfd_ref": f"xpfd.{stages['ref']}", "pfd_fb": f"xpfd.{stages['fb']}"}
+                 "divbuf": "xdb." + self.stage_behind("divbuf", "inp")}
         runs += [(f"v({net})", "vctrl_src", EDGE_NOISE, name, "onoise_spectrum") for name, net in edges.items()]
         control = ["option sparse", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
         for index, (output, source, sweep, name, vector) in enumerate(runs):
@@ -838,8 +855,8 @@ def main():
     print("noise of the bias chain, pump, filter resistor and edge stages", flush=True)
     stages, pfd_holds = bench.pfd_stage_holds()
     trips = bench.trip_points(stages, pfd_holds)
-    spectra, gains = bench.block_noise(band, bench.vmid + offset, node_voltages[0], bench.vmid + offset,
-                                       trips, stages, pfd_holds, sensitivity)
+    spectra, gains = bench.block_noise(band, bench.vmid + offset, node_voltages[0], bench.vmid + offset, sensitivity)
+    spectra.update(bench.pfd_noise(stages, pfd_holds, trips))
     predicted = -lock_hz[NOMINAL_RATIO] * sum(rate * gain for rate, gain in zip(sensitivity, gains.values()))
     print(f"Kvco from the ISF and the bias nets' DC gains {predicted / 1e9:.3f} GHz/V, "
           f"measured {kvco[NOMINAL_RATIO] / 1e9:.3f} GHz/V")

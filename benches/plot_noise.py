@@ -48,8 +48,10 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
     for name, density in spectra.items():
         level = 10 * np.log10(np.maximum((2 * math.pi * f_out) ** 2 * density / 2, 1e-30))
-        axes.semilogx(frequency, level, label=LABELS.get(name, name),
-                      linewidth=2.0 if name == "total" else 1.0, color="black" if name == "total" else None)
+        if name == "total":
+            axes.semilogx(frequency, level, label=LABELS[name], linewidth=1.6, color="black", linestyle="--")
+        else:
+            axes.semilogx(frequency, level, label=LABELS.get(name, name), linewidth=1.0)
     axes.axvspan(frequency[0], 100e3, color="grey", alpha=0.12)
     axes.set_xlim(frequency[0], frequency[-1])
     axes.set_ylim(-170, -60)
