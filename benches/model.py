@@ -42,6 +42,10 @@ ISF_STEP = 1.25e-12
 WARM_UP = 1.5e-9
 CLEAN_PERIODS = 6
 
+# limits of the bench's own checks on the ISF fit and the bias-net sensitivities
+ISF_RESIDUAL = 0.05
+KVCO_AGREEMENT = 0.3
+
 # noise analyses
 NOISE_PHASES = 20
 RING_NOISE = "dec 4 1e4 1e9"
@@ -817,6 +821,9 @@ def main():
     period, shifts, kick_phases, residual = ring.kick_shifts(rising, falling, kicks,
                                                              KICK_SETTLE_PERIODS * period_guess)
     isf = shifts / KICK_CHARGE
+    if residual > ISF_RESIDUAL * float(np.sqrt(np.mean(shifts ** 2))):
+        raise spicerun.SimulationError(f"the kick fit leaves {residual * 1e15:.1f} fs, over "
+                                       f"{ISF_RESIDUAL * 100:.0f} % of the rms shift, so the ISF is not usable")
     print(f"free-running period {period * 1e12:.3f} ps, fit residual {residual * 1e15:.2f} fs, "
           f"shifts {shifts.min() * 1e12:+.3f} to {shifts.max() * 1e12:+.3f} ps")
 
@@ -860,6 +867,9 @@ def main():
     predicted = -lock_hz[NOMINAL_RATIO] * sum(rate * gain for rate, gain in zip(sensitivity, gains.values()))
     print(f"Kvco from the ISF and the bias nets' DC gains {predicted / 1e9:.3f} GHz/V, "
           f"measured {kvco[NOMINAL_RATIO] / 1e9:.3f} GHz/V")
+    if abs(predicted / kvco[NOMINAL_RATIO] - 1) > KVCO_AGREEMENT:
+        raise spicerun.SimulationError("the ISF and bias sensitivities do not reproduce the measured Kvco within "
+                                       f"{KVCO_AGREEMENT * 100:.0f} %, so the noise weighting is not trusted")
 
     # PFD reset, counter edges and power of the pump side
     print("PFD, pump and counter transient", flush=True)
