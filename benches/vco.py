@@ -1,58 +1,437 @@
 #!/usr/bin/env python3
-"""VCO range and gain bench"""
+"""VCO range, gain, swing and headroom bench"""
 
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
+from model import measure  # noqa: E402
 
 ROOT = spicerun.ROOT
 FREF = 250e6
 RATIOS = (12, 14, 16, 18, 20)
 NOMINAL_RATIO = 16
 WINDOW = 0.13
-SLOPE_STEP = 0.02
-MEASURED_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
-BAND_SETTLE = 1.0e-9
-VCTRL_SETTLE = 0.5e-9
-CYCLES = 6
+DELTA = 0.01
+SWEEP = 0.15
+CURVE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+BAND_SETTLE = 1.2e-9
+VCTRL_SETTLE = 0.8e-9
+START_SETTLE = 2.0e-9
+CYCLES = 4
 EDGE = 100e-12
+MAX_STEP = 2e-12
 BOLTZMANN = 1.380649e-23
 
+# rough band-0 frequency at vmid for sizing the windows only, by corner
+BAND0_GHZ = {"tt": 1.4, "ss": 0.97, "ff": 2.0}
+
+# current sources of the core: cell, label, drain, gate, source (None matches any net)
+SOURCES = (
+    ("vi", "pedestal sink", "iout", "pg", "vss"),
+    ("vi", "vctrl sink", "iout", "nx", "vss"),
+    ("vi", "switched sink", "iout", "gb", "vss"),
+    ("vi", "vctrl driver", "x", "yx", "vdd"),
+    ("vi", "vctrl driver copy", "nx", "yx", "vdd"),
+    ("vi", "vctrl amplifier mirror", "yx", "mx", "vdd"),
+    ("vi", "vmid driver", "xm", "ym", "vdd"),
+    ("vi", "vmid driver copy", "nm", "ym", "vdd"),
+    ("vi", "vmid amplifier mirror", "ym", "mm", "vdd"),
+    ("mult", "unit", "iout", None, "vdd"),
+    ("replica", "tail", "rtail", "vbn", "vss"),
+    ("replica", "amplifier mirror", "vbp", "am", "vdd"),
+    ("delay_cell", "tail", "tail", "vbn", "vss"),
+)
+
+# a device of a row carrying less than this is switched off and left out
+OFF_CURRENT = 1e-7
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# netlist reading
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    name: str
+    cell: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    local: tuple
+
+    @property
+    def probe(self):
+        return f"n.{self.path}.{self.name.lower()}"
+
+    @property
+    def pmos(self):
+        return self.model.lower().startswith("pmos")
+
+
+def read_netlist(path, seen=None):
+    """Text of a netlist with every .include expanded in place"""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise BenchError(f"{path}: included twice")
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise BenchError(f"{path}: no such netlist")
+    out = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".include":
+            if len(fields) < 2:
+                raise BenchError(f"{path}: .include without a file")
+            target = Path(fields[1].strip("\"'"))
+            if not target.is_absolute():
+                target = path.parent / target
+            out.append(read_netlist(target, seen))
+        else:
+            out.append(line)
+    return "\n".join(out)
+
+
+def parse_subckts(text):
+    """Every subcircuit of a netlist as name: (ports, cards), names in lower case"""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not joined:
+                raise BenchError("continuation line with nothing before it")
+            joined[-1] += " " + stripped[1:]
+        else:
+            joined.append(stripped)
+    subckts = {}
+    current = None
+    for line in joined:
+        fields = line.lower().split()
+        if fields[0] == ".subckt":
+            if current is not None:
+                raise BenchError(f"subckt {fields[1]} opens inside {current}")
+            if len(fields) < 2:
+                raise BenchError(".subckt without a name")
+            current = fields[1]
+            ports = [field for field in fields[2:] if "=" not in field]
+            subckts[current] = (ports, [])
+        elif fields[0] == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            current = None
+        elif current is not None:
+            subckts[current][1].append(fields)
+    if current is not None:
+        raise BenchError(f"subckt {current} has no .ends")
+    return subckts
+
+
+def flatten(subckts, cell, path, nets):
+    """MOS devices under one instance, with their nets named from the top"""
+    if cell not in subckts:
+        raise BenchError(f"no subckt {cell}")
+    ports, cards = subckts[cell]
+    if len(ports) != len(nets):
+        raise BenchError(f"{path}: {len(nets)} nets for the {len(ports)} ports of {cell}")
+    mapping = dict(zip(ports, nets))
+
+    def net(name):
+        if name in mapping:
+            return mapping[name]
+        if name in ("0", "gnd"):
+            return "0"
+        return f"{path}.{name}"
+
+    devices = []
+    for fields in cards:
+        kind = fields[0][0]
+        if kind in "nm":
+            if len(fields) < 6:
+                raise BenchError(f"{path}: short device card {' '.join(fields)}")
+            drain, gate, source = fields[1:4]
+            devices.append(Device(path, fields[0], cell, net(drain), net(gate), net(source), fields[5],
+                                  (drain, gate, source)))
+        elif kind == "x":
+            nodes = [field for field in fields[1:] if "=" not in field]
+            child, child_nets = nodes[-1], nodes[:-1]
+            devices += flatten(subckts, child, f"{path}.{fields[0]}", [net(name) for name in child_nets])
+    return devices
+
+
+def match_sources(devices, table=SOURCES):
+    """Each row of the table with the devices whose nets it names; a row with none fails"""
+    rows = []
+    for cell, label, drain, gate, source in table:
+        found = [device for device in devices if device.cell == cell
+                 and all(want is None or want == have
+                         for want, have in zip((drain, gate, source), device.local))]
+        if not found:
+            raise BenchError(f"no device in {cell} with drain {drain}, gate {gate}, source {source} ({label})")
+        rows.append((cell, label, found))
+    return rows
+
+
+def margin(device, voltages, vdssat):
+    """Drain-source voltage and its margin over vdssat"""
+    vds = voltages[device.drain] - voltages[device.source]
+    if device.pmos:
+        vds = -vds
+    return vds, vds - vdssat
+
+
+def headroom(rows, voltages, vdssat, current):
+    """Worst conducting device of each row: cell, label, count, Vds, vdssat, margin"""
+    table = []
+    for cell, label, found in rows:
+        worst = None
+        active = [device for device in found if abs(current[device]) >= OFF_CURRENT]
+        for device in active:
+            vds, room = margin(device, voltages, vdssat[device])
+            if worst is None or room < worst[2]:
+                worst = (vds, vdssat[device], room)
+        if worst is None:
+            raise BenchError(f"{cell} {label}: no device conducts")
+        table.append((cell, label, len(active)) + worst)
+    return table
+
+
+def noise_groups(devices):
+    """Branches of the current path: name, devices, and the current their noise is taken against"""
+    return [
+        ("V-I output and mult input",
+         [device for device in devices if (device.cell == "vi" and device.local[0] == "iout")
+          or (device.cell == "mult" and device.local[0] == device.local[1] == "iin")], "vi"),
+        ("mult output", [device for device in devices if device.cell == "mult" and device.local[0] == "iout"], "own"),
+        ("vbn diode", [device for device in devices if device.cell == "replica" and device.local[0] == "iin"], "own"),
+        ("ring tails", [device for device in devices if device.cell == "delay_cell" and device.local[0] == "tail"],
+         "own"),
+    ]
+
+
+# the VCO level with its supplies split and its inner currents metered
+
+def metered_level(text, subckts):
+    """vco as vco_metered, with vi and mult on their own supply and meters on ivi and iring"""
+    out = []
+    meters = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            fields[1] = "vco_metered"
+            line = " ".join(fields) + " vdd_vimult vdd_ring METERS"
+        elif fields and fields[0].lower().startswith("x"):
+            cell = fields[-1].lower()
+            if cell not in subckts:
+                raise BenchError(f"vco instance {fields[0]} of unknown cell {cell}")
+            ports = subckts[cell][0]
+            if len(ports) != len(fields) - 2:
+                raise BenchError(f"vco instance {fields[0]} has the wrong number of nets")
+            fields[1 + ports.index("vdd")] = "vdd_vimult" if cell in ("vi", "mult") else "vdd_ring"
+            if cell in ("vi", "mult"):
+                position = 1 + ports.index("iout")
+                meters.append((cell, fields[position]))
+                fields[position] += "_meter"
+            line = " ".join(fields)
+        out.append(line)
+    if [cell for cell, _ in meters] != ["vi", "mult"]:
+        raise BenchError("vco level must hold one vi and then one mult")
+    ports = " ".join(f"{net}_meter {net}" for _, net in meters)
+    return "\n".join(out).replace("METERS", ports) + "\n", [net for _, net in meters]
+
+
+def vco_instance(inner):
+    ports = " ".join(f"{net}_meter {net}" for net in inner)
+    meters = "\n".join(f"vmeter_{net} {net}_meter {net} 0" for net in inner)
+    return (
+        "vvimult vdd_vimult 0 {vdd}\n"
+        "vring vdd_ring 0 {vdd}\n"
+        f"{meters}\n"
+        "xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd 0"
+        f" vdd_vimult vdd_ring {ports} vco_metered\n"
+    )
+
+
+def bias_lines():
+    return [
+        "vdd vdd 0 {vdd}",
+        "ven en 0 {vdd}",
+        "vsettle settle 0 0",
+        "xbias en settle icp iped irep vmid vdd 0 bias",
+        "* pump current into a diode, as the pump takes it",
+        "Nicp icp icp 0 0 nmos_slvt l=40n nfin=4",
+    ]
+
+
+class Core:
+    """The corner's files, the VCO level and its devices"""
+
+    def __init__(self, run_dir, corner, extra=(), build=None):
+        self.run_dir = Path(run_dir)
+        self.corner = corner
+        self.extra = [Path(path).resolve() for path in extra]
+        self.header, self.cells = spicerun.prepare(self.run_dir, corner, Path(build).resolve() if build else None)
+        self.vdd, self.temperature = spicerun.corner_values(corner)
+        text = read_netlist(self.cells)
+        for path in self.extra:
+            text += "\n" + read_netlist(path)
+        level = (ROOT / "spice/vco.spice").read_text()
+        self.subckts = parse_subckts(text + "\n" + level)
+        metered, self.inner = metered_level(level, self.subckts)
+        self.level = self.run_dir / "vco_metered.spice"
+        self.level.write_text(metered)
+        self.subckts.update(parse_subckts(metered))
+        self.meter = {net: f"i(vmeter_{net})" for net in self.inner}
+        top = ["vctrl", "vmid", "vihalf", "band4", "band3", "band2", "band1", "band0", "iped", "irep",
+               "outp", "outn", "vdd", "0", "vdd_vimult", "vdd_ring"]
+        top += [name for net in self.inner for name in (f"{net}_meter", net)]
+        self.devices = flatten(self.subckts, "vco_metered", "xvco", top)
+
+    def includes(self):
+        lines = [f".include {self.header}", f".include {self.cells}", f".include {self.level}"]
+        lines += [f".include {path}" for path in self.extra]
+        return lines
+
+    def run(self, name, text):
+        deck = self.run_dir / f"{name}.sp"
+        deck.write_text(text)
+        return spicerun.run(deck, self.run_dir)
+
+
+# operating points
+
+def band_sources(vdd, band):
+    return [f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
+
+
+def sweep_currents(core, bands, vihalf=0):
+    """Ring current over vmid +- SWEEP in DELTA steps, one DC sweep a band"""
+    lines = [f"* VCO bench: ring current by band and control voltage, vihalf {vihalf}", ""]
+    lines += core.includes() + [""] + bias_lines()
+    lines += [
+        "evctrl vctrl offset vmid 0 1",
+        "voffset offset 0 0",
+        *[f"vband{bit} band{bit} 0 0" for bit in range(5)],
+        f"vvihalf vihalf 0 {{{'vdd' if vihalf else 0}}}",
+        vco_instance(core.inner),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+    ]
+    steps = round(SWEEP / DELTA)
+    ring = core.meter[core.inner[1]]
+    for band in bands:
+        lines += band_sources(core.vdd, band)
+        lines += [f"dc voffset {-steps * DELTA:.4f} {steps * DELTA:.4f} {DELTA:.4f}",
+                  f"let ring = abs({ring})",
+                  f"wrdata sweep_h{vihalf}_b{band}.txt ring"]
+    lines += ["rusage time", ".endc", ".end", ""]
+    core.run(f"sweep_h{vihalf}", "\n".join(lines))
+    currents = {}
+    for band in bands:
+        data = read_sweep(core.run_dir / f"sweep_h{vihalf}_b{band}.txt")
+        for offset, current in data:
+            if current <= 0:
+                raise BenchError(f"band {band}, offset {offset:+.2f} V: no ring current")
+            currents[(band, round(offset, 3))] = current
+    return currents
+
+
+def read_sweep(path):
+    try:
+        data = measure.read_wrdata(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from None
+    names = list(data)
+    if len(names) != 2:
+        raise BenchError(f"{path}: expected a sweep and one vector, found {names}")
+    return list(zip(data[names[0]], data[names[1]]))
+
+
+def operating_points(core, points, probes):
+    """Values of probes (name, expression) at each (band, offset, vihalf)"""
+    lines = ["* VCO bench: operating points", ""] + core.includes() + [""] + bias_lines()
+    lines += [
+        "evctrl vctrl offset vmid 0 1",
+        "voffset offset 0 0",
+        *[f"vband{bit} band{bit} 0 0" for bit in range(5)],
+        "vvihalf vihalf 0 0",
+        vco_instance(core.inner),
+        ".control",
+        "set num_threads=1",
+    ]
+    for index, (band, offset, vihalf) in enumerate(points):
+        lines.append(f"alter voffset dc={offset:.6g}")
+        lines += band_sources(core.vdd, band)
+        lines += [f"alter vvihalf dc={core.vdd if vihalf else 0}", "op"]
+        # write to a file of its own, since ngspice's notes can land inside a line of its log
+        for name, expression in probes:
+            lines += [f"let p{index}_{name} = {expression}",
+                      f'echo "p{index}_{name} = $&p{index}_{name}" >> operating_values.txt']
+    lines += ["rusage time", ".endc", ".end", ""]
+    values_file = core.run_dir / "operating_values.txt"
+    values_file.unlink(missing_ok=True)
+    core.run("operating", "\n".join(lines))
+    if not values_file.is_file():
+        raise BenchError(f"{values_file}: not written")
+    found = spicerun.figures(values_file.read_text())
+    values = []
+    for index in range(len(points)):
+        row = {}
+        for name, _ in probes:
+            key = f"p{index}_{name}"
+            if key not in found:
+                raise BenchError(f"operating point {points[index]}: no value for {name}")
+            row[name] = found[key]
+        values.append(row)
+    return values
+
+
+def node_probe(net):
+    return "0" if net == "0" else f"v({net})"
+
+
+
+# transient frequency
 
 @dataclass
 class Window:
     band: int
-    vctrl: float
-    vihalf: int = 0
-    relative: bool = True
+    offset: float
     start: float = 0.0
     settle: float = 0.0
     end: float = 0.0
 
 
-def guess_ghz(band):
-    """Rough tt frequency, used only to size the windows"""
-    return 2.5 * ((8 + band) / 8) ** 0.65
-
-
-def plan(windows, cycles=CYCLES, slow=0.6):
-    """Lay the windows end to end, each long enough for its cycles at a slow corner"""
+def plan(windows, band0_ghz, cycles=CYCLES):
+    """Lay the windows end to end, each long enough for its cycles at 0.7 of the guessed speed"""
     time_now = 300e-12
     previous = None
     for window in windows:
-        band_changed = previous is None or window.band != previous.band or window.vihalf != previous.vihalf
+        changed = previous is None or window.band != previous.band
         window.start = time_now
-        window.settle = time_now + (BAND_SETTLE if band_changed else VCTRL_SETTLE)
-        window.end = window.settle + (cycles + 1.5) / (slow * guess_ghz(window.band) * 1e9)
-        # keep every breakpoint on a 1 ps grid, since ngspice can stall on a breakpoint a hair off its time step
-        window.end = round(window.end * 1e12) * 1e-12
+        window.settle = time_now + (START_SETTLE if previous is None else BAND_SETTLE if changed else VCTRL_SETTLE)
+        guess = band0_ghz * 1e9 * (8 + window.band) / 8 * (1 + 0.9 * window.offset)
+        window.end = window.settle + (cycles + 1.5) / (0.7 * guess)
+        # keep every breakpoint on a 1 ps grid, since ngspice can stall on a breakpoint a hair off its step
+        window.start, window.settle, window.end = (round(value * 1e12) * 1e-12 for value in
+                                                   (window.start, window.settle, window.end))
         time_now = window.end
         previous = window
     return time_now
@@ -70,160 +449,102 @@ def stepped(windows, value):
     return "v = " + " + ".join(terms)
 
 
-def deck_text(header, cells, windows, title, extra=(), max_step=2e-12):
-    relative = windows[0].relative
-    if any(window.relative != relative for window in windows):
-        raise ValueError("mixed relative and absolute control voltages in one deck")
-    lines = [
-        f"* VCO bench: {title}",
-        "",
-        f".include {header}",
-        f".include {cells}",
-        f".include {ROOT}/spice/vco.spice",
-        f".include {ROOT}/spice/divider.spice",
-    ]
-    lines += [f".include {Path(path).resolve()}" for path in extra]
+def transient_deck(core, windows, title):
+    lines = [f"* VCO bench: {title}", ""] + core.includes() + [
+        f".include {ROOT}/spice/divider.spice", ""] + bias_lines()
     lines += [
         "",
-        "* supply and bias",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vsettle settle 0 0",
-        "xbias en settle icp iped irep vmid vdd 0 bias",
-        "Nicp icp icp 0 0 nmos_slvt l=40n nfin=4",
-        "",
-        "* control voltage, about vmid or absolute",
-        f"evctrl vctrl_src offset vmid 0 {1 if relative else 0}",
+        "* control voltage about vmid through the filter's source resistance",
+        "evctrl vctrl_src offset vmid 0 1",
         "rvctrl vctrl_src vctrl 100",
-        f"boffset offset 0 {stepped(windows, lambda w: w.vctrl)}",
+        f"boffset offset 0 {stepped(windows, lambda w: w.offset)}",
         "",
-        "* band bits and gain trim through a resistor",
+        "* band bits through a resistor",
     ]
     for bit in range(5):
         lines.append(f"bband{bit} band{bit}_src 0 {stepped(windows, lambda w, bit=bit: (w.band >> bit) & 1)}")
         lines.append(f"eband{bit} band{bit}_drv 0 band{bit}_src 0 {{vdd}}")
         lines.append(f"rband{bit} band{bit}_drv band{bit} 1k")
     lines += [
-        f"bvihalf vihalf_src 0 {stepped(windows, lambda w: w.vihalf)}",
-        "evihalf vihalf_drv 0 vihalf_src 0 {vdd}",
-        "rvihalf vihalf_drv vihalf 1k",
-        "",
-        "xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd 0 vco",
-        "",
-        "* output buffer into the bump, and the divider at N = 16",
+        "rvihalf vihalf 0 1k",
+        vco_instance(core.inner),
+        "* output buffer into the bump",
         "xob outp outn clk_out vdd 0 outbuf",
         "cbump clk_out 0 100f",
-        "* hold the counter in reset through the operating point",
-        "vrstb rstb_src 0 pwl(0 0 300p 0 320p {vdd})",
-        "rrstb rstb_src rstb 1k",
-        "vndiv2 ndiv2 0 0",
-        "vndiv1 ndiv1 0 {vdd}",
-        "vndiv0 ndiv0 0 0",
-        "xdiv outp outn rstb ndiv2 ndiv1 ndiv0 fb vdd 0 divider",
+        "* the divider's buffer and first stage, which load the ring",
+        "xbuf outp outn clk vdd 0 divbuf",
+        "xdiv2 clk half halfb vdd 0 div2",
         "",
         "* kick the ring off its symmetric point",
-        ".ic v(xvco.p2)={vdd} v(xvco.n2)=0",
+        ".ic v(outp)={vdd} v(outn)={vdd-0.3}",
         "",
         ".option method=trap",
         ".control",
         "set num_threads=1",
-        f"tran {max_step:.3e} {round(windows[-1].end * 1e12)}p 0 {max_step:.3e}",
+        f"tran {MAX_STEP:.3e} {round(windows[-1].end * 1e12)}p 0 {MAX_STEP:.3e}",
     ]
     for index, window in enumerate(windows):
         span = f"from={round(window.settle * 1e12)}p to={round(window.end * 1e12)}p"
         lines.append(f"meas tran w{index}_first when v(outp)=v(outn) rise=1 {span}")
         lines.append(f"meas tran w{index}_second when v(outp)=v(outn) rise=2 {span}")
         lines.append(f"meas tran w{index}_last when v(outp)=v(outn) rise=last {span}")
-    lines += [".endc", ".end", ""]
+        lines.append(f"meas tran w{index}_top max v(outp) {span}")
+        lines.append(f"meas tran w{index}_bottom min v(outp) {span}")
+    lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def frequencies(log, count):
-    """Frequency of each window from its first, second and last rising crossing"""
-    found = spicerun.figures(log)
-    result = []
+MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+                     r"(?:\s+at=\s*[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)?\s*$")
+
+
+def measures(log):
+    """Every 'name = number' line of a log, with or without the 'at=' of a max or min"""
+    found = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def window_results(found, count):
+    """Frequency and single-ended swing of each window"""
+    results = []
     for index in range(count):
-        names = [f"w{index}_first", f"w{index}_second", f"w{index}_last"]
+        names = [f"w{index}_{part}" for part in ("first", "second", "last", "top", "bottom")]
         missing = [name for name in names if name not in found]
         if missing:
-            raise spicerun.SimulationError(f"window {index}: no value for {', '.join(missing)}")
-        first, second, last = (found[name] for name in names)
+            raise BenchError(f"window {index}: no value for {', '.join(missing)}")
+        first, second, last, top, bottom = (found[name] for name in names)
         period = second - first
         if period <= 0:
-            raise spicerun.SimulationError(f"window {index}: no oscillation")
+            raise BenchError(f"window {index}: no oscillation")
         cycles = round((last - first) / period)
         if cycles < 3:
-            raise spicerun.SimulationError(f"window {index}: only {cycles} cycles measured")
+            raise BenchError(f"window {index}: only {cycles} cycles measured")
         mean = (last - first) / cycles
         # a first period far from the mean means the window had not settled
         if abs(period - mean) > 0.01 * mean:
-            raise spicerun.SimulationError(f"window {index}: period drifts {100 * (period / mean - 1):.2f} %")
-        result.append(1.0 / mean)
-    return result
+            raise BenchError(f"window {index}: period drifts {100 * (period / mean - 1):.2f} %")
+        results.append((1.0 / mean, top - bottom))
+    return results
 
 
-def simulate(windows, run_dir, name, corner=None, extra=(), cycles=CYCLES, max_step=2e-12):
-    header, cells = spicerun.prepare(run_dir, corner)
-    plan(windows, cycles)
-    deck = Path(run_dir) / f"{name}.sp"
-    deck.write_text(deck_text(header, cells, windows, name, extra, max_step))
-    log = spicerun.run(deck, run_dir)
-    return frequencies(log, len(windows))
+def ring_frequencies(core, points, band0_ghz, name):
+    windows = [Window(band, offset) for band, offset in points]
+    plan(windows, band0_ghz)
+    found = measures(core.run(name, transient_deck(core, windows, name)))
+    return window_results(found, len(windows))
 
 
-def measure_frequency(vctrl, band, run_dir, corner=None, vihalf=0, extra=(), cycles=40, max_step=1e-12):
-    """Frequency of the loaded VCO at an absolute vctrl and a band, in Hz"""
-    windows = [Window(band, vctrl, vihalf, relative=False)]
-    return simulate(windows, run_dir, f"frequency_b{band}", corner, extra, cycles, max_step)[0]
-
-
-def ring_currents(points, run_dir, corner=None, extra=()):
-    """Ring bias current from the multiplier at each (band, offset, vihalf), from operating points"""
-    # the loads hang on the ring outputs only, so they are left out of these DC solutions
-    header, cells = spicerun.prepare(run_dir, corner)
-    lines = [
-        "* VCO bench: ring current over bands and control voltage",
-        "",
-        f".include {header}",
-        f".include {cells}",
-        f".include {ROOT}/spice/vco.spice",
-        "",
-        "vdd vdd 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vsettle settle 0 0",
-        "xbias en settle icp iped irep vmid vdd 0 bias",
-        "Nicp icp icp 0 0 nmos_slvt l=40n nfin=4",
-        "evctrl vctrl offset vmid 0 1",
-        "voffset offset 0 0",
-        *[f"vband{bit} band{bit} 0 0" for bit in range(5)],
-        "vvihalf vihalf 0 0",
-        "xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd 0 vco",
-        "",
-        ".control",
-        "set num_threads=1",
-    ]
-    vdd = spicerun.corner_values(corner)[0]
-    for index, (band, offset, vihalf) in enumerate(points):
-        lines.append(f"alter voffset dc={offset:.6g}")
-        for bit in range(5):
-            lines.append(f"alter vband{bit} dc={vdd if (band >> bit) & 1 else 0}")
-        lines.append(f"alter vvihalf dc={vdd if vihalf else 0}")
-        lines += ["op", f"echo \"ring_{index} = $&@n.xvco.xrep.n1[ids]\""]
-    lines += [".endc", ".end", ""]
-    deck = Path(run_dir) / "currents.sp"
-    deck.write_text("\n".join(lines))
-    found = spicerun.figures(spicerun.run(deck, run_dir))
-    currents = []
-    for index in range(len(points)):
-        if f"ring_{index}" not in found or found[f"ring_{index}"] <= 0:
-            raise spicerun.SimulationError(f"operating point {points[index]}: no ring current")
-        currents.append(found[f"ring_{index}"])
-    return currents
-
+# the figures
 
 def monotone_curve(xs, ys):
     """Monotone cubic (Fritsch and Carlson) through sorted points"""
     count = len(xs)
+    if count < 2 or any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+        raise BenchError("a curve needs two or more points in rising order")
     slopes = [(ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]) for i in range(count - 1)]
     tangents = [slopes[0]] + [(slopes[i - 1] + slopes[i]) / 2 for i in range(1, count - 1)] + [slopes[-1]]
     for i, slope in enumerate(slopes):
@@ -237,7 +558,7 @@ def monotone_curve(xs, ys):
 
     def curve(x):
         if not xs[0] - 1e-9 <= x <= xs[-1] + 1e-9:
-            raise spicerun.SimulationError(f"ring current {math.exp(x):.3e} A lies outside the measured span")
+            raise BenchError(f"ring current {math.exp(x):.3e} A lies outside the measured span")
         i = max(0, min(count - 2, next((k for k in range(count - 1) if x <= xs[k + 1]), count - 2)))
         width = xs[i + 1] - xs[i]
         t = (x - xs[i]) / width
@@ -268,72 +589,60 @@ def coverage(bands, low, high):
     return cover_low, cover_high
 
 
-def operating_point(run_dir, corner, band, extra=()):
-    """Branch noise of the V-I output and multiplier input, and block power"""
-    header, cells = spicerun.prepare(run_dir, corner)
-    level = (ROOT / "spice/vco.spice").read_text()
-    split = []
-    for line in level.splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x"):
-            group = "vimult" if fields[-1] in ("vi", "mult") else "ring"
-            fields[-3] = f"vdd_{group}"
-            line = " ".join(fields)
-        elif fields and fields[0].lower() == ".subckt":
-            fields[1] = "vco_split"
-            fields[-2:-2] = ["vdd_vimult", "vdd_ring"]
-            line = " ".join(fields)
-        split.append(line)
-    (Path(run_dir) / "vco_split.spice").write_text("\n".join(split) + "\n")
-    bits = " ".join("{vdd}" if (band >> bit) & 1 else "0" for bit in (4, 3, 2, 1, 0))
-    deck = "\n".join([
-        "* VCO bench: operating point",
-        "",
-        f".include {header}",
-        f".include {cells}",
-        f".include {Path(run_dir).resolve() / 'vco_split.spice'}",
-        *[f".include {Path(path).resolve()}" for path in extra],
-        "",
-        "vdd vdd 0 {vdd}",
-        "vvimult vdd_vimult 0 {vdd}",
-        "vring vdd_ring 0 {vdd}",
-        "ven en 0 {vdd}",
-        "vsettle settle 0 0",
-        "xbias en settle icp iped irep vmid vdd 0 bias",
-        "Nicp icp icp 0 0 nmos_slvt l=40n nfin=4",
-        "evctrl vctrl 0 vmid 0 1",
-        "vvihalf vihalf 0 0",
-        *[f"vband{bit} band{bit} 0 {value}" for bit, value in zip((4, 3, 2, 1, 0), bits.split())],
-        "xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd_vimult vdd_ring vdd 0 vco_split",
-        "",
-        ".control",
-        "set num_threads=1",
-        "op",
-        "let mult_i = 0",
-        *[f"let mult_i = mult_i + @n.xvco.xmult.n{index}[ids]" for index in range(1, 9)],
-        "echo \"vi_output_ma = $&@n.xvco.xvi.n2[ids]\"",
-        "echo \"vi_output_vgs = $&v(xvco.xvi.pg)\"",
-        "echo \"vi_output_vth = $&@n.xvco.xvi.n2[vth]\"",
-        "echo \"mult_input_ma = $&mult_i\"",
-        "let mult_vsg = v(vdd_vimult) - v(xvco.ivi)",
-        "echo \"mult_input_vsg = $&mult_vsg\"",
-        "echo \"mult_input_vth = $&@n.xvco.xmult.n1[vth]\"",
-        "echo \"vimult_supply = $&i(vvimult)\"",
-        "echo \"ring_supply = $&i(vring)\"",
-        "echo \"supply_v = $&v(vdd)\"",
-        ".endc",
-        ".end",
-        "",
-    ])
-    path = Path(run_dir) / "operating_point.sp"
-    path.write_text(deck)
-    found = spicerun.figures(spicerun.run(path, run_dir))
-    needed = ("vi_output_ma", "vi_output_vgs", "vi_output_vth", "mult_input_ma", "mult_input_vsg",
-              "mult_input_vth", "vimult_supply", "ring_supply", "supply_v")
-    missing = [name for name in needed if name not in found]
-    if missing:
-        raise spicerun.SimulationError(f"operating point: no value for {', '.join(missing)}")
-    return found
+def coverage_bands(bands, low, high):
+    """The bands that set the low and the high end of the coverage"""
+    cover_low, cover_high = coverage(bands, low, high)
+    band_low = bands[0]
+    band_high = next(band for band in bands if high[band] == cover_high)
+    return band_low, band_high
+
+
+def pull_ratios(bands, low, mid, high):
+    """Pull over step of each selectable band below 31"""
+    ratios = {}
+    for band in bands:
+        if band == 31:
+            continue
+        step = mid[band + 1] - mid[band]
+        if step <= 0:
+            raise BenchError(f"band {band + 1} is not faster than band {band} at vmid")
+        ratios[band] = (high[band] - low[band]) / step
+    if not ratios:
+        raise BenchError("no selectable band below 31")
+    return ratios
+
+
+def log_slope(lower, upper, step):
+    """Slope of the natural log between two positive values 2 step apart"""
+    if lower <= 0 or upper <= 0:
+        raise BenchError("a log slope needs positive values")
+    return math.log(upper / lower) / (2 * step)
+
+
+def gains(current, frequency, band, offset, step=DELTA):
+    """alpha, kappa and Kvco/f at one point, from currents and frequencies step either side"""
+    below, above = (band, round(offset - step, 3)), (band, round(offset + step, 3))
+    kappa = log_slope(current[below], current[above], step)
+    kvco_over_f = log_slope(frequency(current[below]), frequency(current[above]), step)
+    if kappa <= 0:
+        raise BenchError(f"band {band}, offset {offset:+.2f} V: ring current does not rise with vctrl")
+    return kvco_over_f / kappa, kappa, kvco_over_f
+
+
+def relative_error_pct(estimate, simulated):
+    if simulated == 0:
+        raise BenchError("a simulated value of zero")
+    return 100 * (estimate - simulated) / simulated
+
+
+def branch_noise(devices, kelvin):
+    """4kT gamma gm / I^2 summed over (gm, I) pairs, gamma = 1, each against its own I"""
+    total = 0.0
+    for gm, current in devices:
+        if current <= 0 or gm < 0:
+            raise BenchError("a noise branch needs a positive current and gm")
+        total += 4 * BOLTZMANN * kelvin * gm / current ** 2
+    return total
 
 
 def main():
@@ -341,93 +650,157 @@ def main():
     parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="corner for a run by hand")
     parser.add_argument("--run-dir", default="build/run/vco", help="run folder for a run by hand")
     parser.add_argument("--include", action="append", default=[], help="extra netlist to include")
+    parser.add_argument("--cells", help="folder of cell netlists for a run by hand (default build/cells)")
     args = parser.parse_args()
 
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     corner = None if under_signoff else (args.corner or "tt")
+    corner_name = os.environ.get("SIGNOFF_CORNER", corner or "tt")
     run_dir = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else Path(args.run_dir)
-    _, temperature = spicerun.corner_values(corner)
+    core = Core(run_dir, corner, args.include, None if under_signoff else args.cells)
+    band0_ghz = BAND0_GHZ.get(corner_name, BAND0_GHZ["ss"])
+    kelvin = core.temperature + 273.15
 
-    # ring current at every band and control voltage
-    offsets = (-WINDOW, -SLOPE_STEP, 0.0, SLOPE_STEP, WINDOW)
-    points = [(band, offset, 0) for band in range(32) for offset in offsets]
-    print(f"operating points at {len(points)} bands and control voltages", flush=True)
-    current = dict(zip(points, ring_currents(points, run_dir, corner, args.include)))
+    # ring current of every band over the window
+    print(f"ring current of 32 bands over vmid +-{SWEEP} V", flush=True)
+    current = sweep_currents(core, range(32))
 
     # frequency against ring current, measured with the real loads
-    measured = [(band, 0.0) for band in MEASURED_BANDS] + [(0, -WINDOW), (31, WINDOW)]
-    print(f"measuring the loaded ring at {len(measured)} points", flush=True)
-    windows = [Window(band, offset) for band, offset in measured]
-    found = simulate(windows, run_dir, "ring", corner, args.include)
-    pairs = sorted((math.log(current[(band, offset, 0)]), math.log(frequency))
-                   for (band, offset), frequency in zip(measured, found))
-    curve = monotone_curve([x for x, _ in pairs], [y for _, y in pairs])
-    print("band  offset V  ring uA  measured GHz")
-    for (band, offset), frequency in zip(measured, found):
-        print(f"{band:4d}  {offset:+8.3f}  {current[(band, offset, 0)] * 1e6:7.2f}  {frequency / 1e9:12.4f}")
+    curve_points = [(0, -SWEEP)] + [(band, 0.0) for band in CURVE_BANDS] + [(31, SWEEP)]
+    print(f"transient of the loaded ring at {len(curve_points)} points", flush=True)
+    measured = ring_frequencies(core, curve_points, band0_ghz, "curve")
+    pairs = sorted((math.log(current[point]), math.log(frequency))
+                   for point, (frequency, _) in zip(curve_points, measured))
+    fit = monotone_curve([x for x, _ in pairs], [y for _, y in pairs])
 
-    def ghz(key):
-        return math.exp(curve(math.log(current[key]))) / 1e9
+    def frequency(amps):
+        return math.exp(fit(math.log(amps)))
 
-    low = [ghz((band, -WINDOW, 0)) for band in range(32)]
-    mid = [ghz((band, 0.0, 0)) for band in range(32)]
-    high = [ghz((band, WINDOW, 0)) for band in range(32)]
+    def ghz(band, offset):
+        return frequency(current[(band, round(offset, 3))]) / 1e9
+
+    print("band  offset V  ring uA  GHz  swing V")
+    for (band, offset), (found, swing) in zip(curve_points, measured):
+        print(f"{band:4d}  {offset:+8.3f}  {current[(band, offset)] * 1e6:7.2f}  {found / 1e9:7.4f}  {swing:.4f}")
+
+    low = [ghz(band, -WINDOW) for band in range(32)]
+    mid = [ghz(band, 0.0) for band in range(32)]
+    high = [ghz(band, WINDOW) for band in range(32)]
     print("band  f(vmid-0.13)  f(vmid)  f(vmid+0.13)  GHz, from the ring current and the measured curve")
     for band in range(32):
         print(f"{band:4d}  {low[band]:12.4f}  {mid[band]:7.4f}  {high[band]:12.4f}")
 
-    # pick the bands the search can reach
+    # the bands the search can reach, and their gains
     bands = selectable(mid)
     band_4ghz = min(range(32), key=lambda band: abs(mid[band] - NOMINAL_RATIO * FREF / 1e9))
     print(f"selectable bands: {' '.join(str(band) for band in bands)}", flush=True)
-
-    # slope at vmid, and the pull with vihalf
-    alpha_kappa = {}
+    print("band  offset V  alpha  kappa /V  Kvco/f /V")
+    table = []
     for band in bands:
-        below, above = ghz((band, -SLOPE_STEP, 0)), ghz((band, SLOPE_STEP, 0))
-        alpha_kappa[band] = math.log(above / below) / (2 * SLOPE_STEP)
-    kvco = (ghz((band_4ghz, SLOPE_STEP, 0)) - ghz((band_4ghz, -SLOPE_STEP, 0))) * 1e9 / (2 * SLOPE_STEP)
-    halved = [(band_4ghz, offset, 1) for offset in (-WINDOW, 0.0, WINDOW)]
-    current.update(zip(halved, ring_currents(halved, run_dir, corner, args.include)))
-    half_low, half_mid, half_high = (ghz(key) for key in halved)
-    pull_vihalf = 100 * (half_high - half_low) / 2 / half_mid
+        for offset in (-WINDOW, 0.0, WINDOW):
+            alpha, kappa, kvco_over_f = gains(current, frequency, band, offset)
+            table.append((alpha, kappa, kvco_over_f))
+            print(f"{band:4d}  {offset:+8.3f}  {alpha:5.3f}  {kappa:8.3f}  {kvco_over_f:9.3f}")
+    alphas, kappas, kvcos = zip(*table)
 
-    # range and pull over the selectable bands
+    # range and pull, interpolated
+    ratios = pull_ratios(bands, low, mid, high)
+    worst = min(ratios, key=ratios.get)
+    band_low, band_high = coverage_bands(bands, low, high)
     cover_low, cover_high = coverage(bands, low, high)
-    ratios = [(high[band] - low[band]) / (mid[band + 1] - mid[band]) for band in bands if band < 31]
-    if any(mid[band + 1] <= mid[band] for band in bands if band < 31):
-        print("a band is not faster than the one below it")
-    pull_over_step = min(ratios)
 
-    # operating point at the 4 GHz band
-    print(f"operating point at band {band_4ghz}", flush=True)
-    point = operating_point(run_dir, corner, band_4ghz, args.include)
-    kelvin = temperature + 273.15
-    branches = (
-        ("vi output", point["vi_output_ma"], point["vi_output_vgs"] - point["vi_output_vth"]),
-        ("mult input", abs(point["mult_input_ma"]), point["mult_input_vsg"] - abs(point["mult_input_vth"])),
-    )
-    noise = 0.0
-    for name, current, overdrive in branches:
-        share = 8 * BOLTZMANN * kelvin / (current * overdrive)
-        noise += share
-        print(f"{name}: {current * 1e3:.3f} mA at {overdrive:.3f} V overdrive, 8kT/(I Veff) = {share:.3e} /Hz")
-    supply = point["supply_v"]
+    # the same figures from transient runs at the points that set them
+    checks = sorted({(band_low, -WINDOW), (band_high, WINDOW), (worst, -WINDOW), (worst, WINDOW),
+                     (worst, 0.0), (worst + 1, 0.0)})
+    print(f"transient check at {len(checks)} points", flush=True)
+    checked = dict(zip(checks, ring_frequencies(core, checks, band0_ghz, "check")))
+    simulated = {point: found / 1e9 for point, (found, _) in checked.items()}
+    print("band  offset V  interpolated GHz  simulated GHz  error %")
+    for point in checks:
+        estimate = ghz(*point)
+        print(f"{point[0]:4d}  {point[1]:+8.3f}  {estimate:16.4f}  {simulated[point]:13.4f}"
+              f"  {relative_error_pct(estimate, simulated[point]):7.3f}")
+    cover_low_sim = simulated[(band_low, -WINDOW)]
+    cover_high_sim = simulated[(band_high, WINDOW)]
+    pull_sim = ((simulated[(worst, WINDOW)] - simulated[(worst, -WINDOW)])
+                / (simulated[(worst + 1, 0.0)] - simulated[(worst, 0.0)]))
+    swings = [swing for (band, _), (_, swing) in list(zip(curve_points, measured)) + list(checked.items())
+              if band in bands]
 
-    print(f"cover_low_ghz = {cover_low:.4f}")
-    print(f"cover_high_ghz = {cover_high:.4f}")
-    print(f"pull_over_step = {pull_over_step:.4f}")
+    # pull with vihalf at the 4 GHz band
+    print(f"vihalf at band {band_4ghz}", flush=True)
+    halved = sweep_currents(core, [band_4ghz], vihalf=1)
+    half = [frequency(halved[(band_4ghz, offset)]) for offset in (-WINDOW, 0.0, WINDOW)]
+    pull_vihalf = 100 * (half[2] - half[0]) / 2 / half[1]
+
+    # headroom at the ends and the middle of the window, lowest and highest selectable band
+    rows = match_sources(core.devices)
+    nets = sorted({net for _, _, found in rows for device in found for net in (device.drain, device.source)})
+    probes = [(f"v{index}", node_probe(net)) for index, net in enumerate(nets)]
+    flat = [device for _, _, found in rows for device in found]
+    probes += [(f"s{index}", f"@{device.probe}[vdssat]") for index, device in enumerate(flat)]
+    probes += [(f"d{index}", f"@{device.probe}[ids]") for index, device in enumerate(flat)]
+    groups = noise_groups(core.devices)
+    noisy = [device for _, members, _ in groups for device in members]
+    probes += [(f"g{index}", f"@{device.probe}[gm]") for index, device in enumerate(noisy)]
+    probes += [(f"i{index}", f"@{device.probe}[ids]") for index, device in enumerate(noisy)]
+    probes += [("ivi", f"abs({core.meter[core.inner[0]]})"), ("vimult", "i(vvimult)"), ("ring", "i(vring)")]
+    points = [(band, offset, 0) for band in (bands[0], bands[-1]) for offset in (-WINDOW, 0.0, WINDOW)]
+    points.append((band_4ghz, 0.0, 0))
+    print(f"operating points at {len(points)} points", flush=True)
+    values = operating_points(core, points, probes)
+
+    print("band  offset V  cell  device  count  Vds V  vdssat V  margin V")
+    least = None
+    for (band, offset, _), row in zip(points[:-1], values[:-1]):
+        voltages = {net: row[f"v{index}"] for index, net in enumerate(nets)}
+        vdssat = {device: row[f"s{index}"] for index, device in enumerate(flat)}
+        current = {device: row[f"d{index}"] for index, device in enumerate(flat)}
+        for cell, label, count, vds, saturation, room in headroom(rows, voltages, vdssat, current):
+            print(f"{band:4d}  {offset:+8.3f}  {cell}  {label}  {count}  {vds:.3f}  {saturation:.3f}  {room:+.3f}")
+            if least is None or room < least[0]:
+                least = (room, band, offset, cell, label)
+    print(f"least margin: {least[3]} {least[4]} at band {least[1]}, offset {least[2]:+.2f} V")
+
+    # noise of each branch and power at the 4 GHz band
+    nominal = values[-1]
+    shares = {}
+    position = 0
+    for name, members, reference in groups:
+        pairs = []
+        for device in members:
+            pairs.append((nominal[f"g{position}"], abs(nominal[f"i{position}"])))
+            position += 1
+        total = sum(current for _, current in pairs if current >= OFF_CURRENT)
+        against = nominal["ivi"] if reference == "vi" else total
+        shares[name] = branch_noise([(gm, against) for gm, current in pairs if current >= OFF_CURRENT], kelvin)
+        print(f"{name}: {len(pairs)} devices, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
+    noise = shares["V-I output and mult input"]
+
+    print(f"cover_low_ghz = {cover_low_sim:.4f}")
+    print(f"cover_low_error_pct = {relative_error_pct(cover_low, cover_low_sim):.3f}")
+    print(f"cover_high_ghz = {cover_high_sim:.4f}")
+    print(f"cover_high_error_pct = {relative_error_pct(cover_high, cover_high_sim):.3f}")
+    print(f"pull_over_step = {pull_sim:.4f}")
+    print(f"pull_over_step_error_pct = {relative_error_pct(ratios[worst], pull_sim):.3f}")
+    print(f"pull_over_step_band = {worst}")
     print(f"band0_vmid_ghz = {mid[0]:.4f}")
     print(f"band31_vmid_ghz = {mid[31]:.4f}")
-    print(f"alpha_kappa_min = {min(alpha_kappa.values()):.4f}")
-    print(f"alpha_kappa_max = {max(alpha_kappa.values()):.4f}")
-    print(f"alpha_kappa_spread = {max(alpha_kappa.values()) / min(alpha_kappa.values()):.4f}")
+    print(f"alpha_min = {min(alphas):.4f}")
+    print(f"alpha_max = {max(alphas):.4f}")
+    print(f"kappa_min = {min(kappas):.4f}")
+    print(f"kappa_max = {max(kappas):.4f}")
+    print(f"kvco_over_f_min = {min(kvcos):.4f}")
+    print(f"kvco_over_f_max = {max(kvcos):.4f}")
+    print(f"swing_min_v = {min(swings):.4f}")
+    print(f"swing_max_v = {max(swings):.4f}")
     print(f"pull_vihalf_pct = {pull_vihalf:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"headroom_min_v = {least[0]:.4f}")
     print(f"band_4ghz = {band_4ghz}")
     print(f"branch_noise_per_hz = {noise:.4e}")
-    print(f"vimult_power_mw = {-point['vimult_supply'] * supply * 1e3:.4f}")
-    print(f"ring_power_mw = {-point['ring_supply'] * supply * 1e3:.4f}")
+    print(f"chain_noise_per_hz = {sum(shares.values()):.4e}")
+    print(f"vimult_power_mw = {-nominal['vimult'] * core.vdd * 1e3:.4f}")
+    print(f"ring_power_mw = {-nominal['ring'] * core.vdd * 1e3:.4f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 
@@ -435,6 +808,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SimulationError as error:
+    except (BenchError, spicerun.SimulationError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         sys.exit(1)

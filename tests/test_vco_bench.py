@@ -1,0 +1,332 @@
+"""Functions of the vco bench"""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import vco  # noqa: E402
+
+LEAF = """\
+.subckt leaf a b vdd vss
+N1 a b vss vss nmos_slvt l=40n nfin=4
+N2 b b vdd vdd pmos_slvt l=40n
++ nfin=2
+.ends
+"""
+
+TOP = """\
+.subckt top in out vdd vss
+x1 in mid vdd vss leaf
+x2 mid out vdd vss leaf
+.ends
+"""
+
+
+def test_read_netlist_follows_includes(tmp_path):
+    print("includes are expanded in place, relative to the including file")
+    (tmp_path / "leaf.spice").write_text(LEAF)
+    (tmp_path / "all.spice").write_text('* cells\n.include "leaf.spice"\n' + TOP)
+    text = vco.read_netlist(tmp_path / "all.spice")
+    assert ".subckt leaf" in text and ".subckt top" in text
+    assert text.index(".subckt leaf") < text.index(".subckt top")
+
+
+def test_read_netlist_missing_include_fails(tmp_path):
+    print("a missing included file fails")
+    (tmp_path / "all.spice").write_text(".include nothere.spice\n")
+    with pytest.raises(vco.BenchError):
+        vco.read_netlist(tmp_path / "all.spice")
+
+
+def test_parse_subckts_joins_continuations():
+    print("ports, cards and continuation lines of two subckts")
+    subckts = vco.parse_subckts(LEAF + TOP)
+    assert subckts["leaf"][0] == ["a", "b", "vdd", "vss"]
+    assert subckts["leaf"][1][1][-1] == "nfin=2"
+    assert len(subckts["top"][1]) == 2
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt leaf a b\nN1 a b 0 0 nmos_slvt\n",
+    ".ends\n",
+    ".subckt one a\n.subckt two b\n.ends\n.ends\n",
+    "+ nfin=2\n",
+])
+def test_parse_subckts_garbled_fails(text):
+    print("an unclosed, unopened or nested subckt, or a stray continuation, fails")
+    with pytest.raises(vco.BenchError):
+        vco.parse_subckts(text)
+
+
+def test_flatten_names_nets_from_the_top():
+    print("device nets are mapped through two levels")
+    subckts = vco.parse_subckts(LEAF + TOP)
+    devices = vco.flatten(subckts, "top", "xt", ["vin", "vout", "vdd", "0"])
+    assert len(devices) == 4
+    first = devices[0]
+    assert (first.drain, first.gate, first.source) == ("vin", "xt.mid", "0")
+    assert first.local == ("a", "b", "vss")
+    assert first.probe == "n.xt.x1.n1"
+    second_pmos = devices[3]
+    assert second_pmos.pmos and (second_pmos.drain, second_pmos.source) == ("vout", "vdd")
+
+
+def test_flatten_unknown_cell_or_wrong_nets_fails():
+    print("an unknown cell or a wrong net count fails")
+    subckts = vco.parse_subckts(LEAF + TOP)
+    with pytest.raises(vco.BenchError):
+        vco.flatten(subckts, "other", "x", ["a"])
+    with pytest.raises(vco.BenchError):
+        vco.flatten(subckts, "leaf", "x", ["a", "b", "vdd"])
+
+
+def test_match_sources_by_nets():
+    print("rows find their devices by drain, gate and source; a row with none fails")
+    devices = vco.flatten(vco.parse_subckts(LEAF + TOP), "top", "xt", ["vin", "vout", "vdd", "0"])
+    rows = vco.match_sources(devices, (("leaf", "sink", None, "b", "vss"),))
+    assert len(rows[0][2]) == 2
+    with pytest.raises(vco.BenchError):
+        vco.match_sources(devices, (("leaf", "missing", "a", "a", "vss"),))
+
+
+def test_margin_sign_of_nmos_and_pmos():
+    print("Vds and margin for an NMOS and a PMOS, 0.30 V and 0.20 V")
+    nmos = vco.Device("x", "n1", "c", "d", "g", "s", "nmos_slvt", ("d", "g", "s"))
+    pmos = vco.Device("x", "n2", "c", "d", "g", "s", "pmos_slvt", ("d", "g", "s"))
+    voltages = {"d": 0.35, "s": 0.05}
+    assert vco.margin(nmos, voltages, 0.2) == pytest.approx((0.30, 0.10))
+    voltages = {"d": 0.45, "s": 0.65}
+    assert vco.margin(pmos, voltages, 0.15) == pytest.approx((0.20, 0.05))
+
+
+def test_headroom_keeps_the_worst_device_in_either_order():
+    print("the worst of two devices in a row, listed both ways round")
+    first = vco.Device("x", "n1", "c", "d1", "g", "0", "nmos_slvt", ("d1", "g", "vss"))
+    second = vco.Device("x", "n2", "c", "d2", "g", "0", "nmos_slvt", ("d2", "g", "vss"))
+    voltages = {"d1": 0.30, "d2": 0.25, "0": 0.0}
+    vdssat = {first: 0.15, second: 0.15}
+    current = {first: 1e-4, second: 1e-4}
+    for order in ([first, second], [second, first]):
+        table = vco.headroom([("c", "sink", order)], voltages, vdssat, current)
+        assert table == [("c", "sink", 2, pytest.approx(0.25), 0.15, pytest.approx(0.10))]
+
+
+def test_headroom_leaves_out_devices_switched_off():
+    print("a device with no current is left out, and a row with none conducting fails")
+    on = vco.Device("x", "n1", "c", "d1", "g", "0", "nmos_slvt", ("d1", "g", "vss"))
+    off = vco.Device("x", "n2", "c", "d2", "g", "0", "nmos_slvt", ("d2", "g", "vss"))
+    voltages = {"d1": 0.30, "d2": 0.05, "0": 0.0}
+    vdssat = {on: 0.15, off: 0.15}
+    table = vco.headroom([("c", "sink", [on, off])], voltages, vdssat, {on: 1e-4, off: 1e-12})
+    assert table == [("c", "sink", 1, pytest.approx(0.30), 0.15, pytest.approx(0.15))]
+    with pytest.raises(vco.BenchError):
+        vco.headroom([("c", "sink", [off])], voltages, vdssat, {off: 0.0})
+
+
+LEVEL = """\
+* VCO core
+
+.subckt vco vctrl vdd vss
+xvi vctrl ivi vdd vss vi
+xmult ivi iring vdd vss mult
+xrep iring vdd vss replica
+.ends vco
+"""
+
+CELLS = """\
+.subckt vi vctrl iout vdd vss
+.ends
+.subckt mult iin iout vdd vss
+.ends
+.subckt replica iin vdd vss
+.ends
+"""
+
+
+def test_metered_level_splits_supplies_and_meters():
+    print("vi and mult move to their own supply and their outputs gain a meter")
+    text, inner = vco.metered_level(LEVEL, vco.parse_subckts(CELLS))
+    assert inner == ["ivi", "iring"]
+    assert ".subckt vco_metered vctrl vdd vss vdd_vimult vdd_ring ivi_meter ivi iring_meter iring" in text
+    assert "xvi vctrl ivi_meter vdd_vimult vss vi" in text
+    assert "xmult ivi iring_meter vdd_vimult vss mult" in text
+    assert "xrep iring vdd_ring vss replica" in text
+
+
+def test_metered_level_without_mult_fails():
+    print("a level without the mult fails")
+    level = LEVEL.replace("xmult ivi iring vdd vss mult\n", "")
+    with pytest.raises(vco.BenchError):
+        vco.metered_level(level, vco.parse_subckts(CELLS))
+
+
+def test_measures_read_max_and_min_lines():
+    print("measures with and without 'at=', and a garbled line left out")
+    log = ("w0_top              =  6.873925e-01 at=  1.656560e-09\n"
+           "w0_first = 1.5e-09\n"
+           "w0_bad = 3 at= 2 more\n")
+    assert vco.measures(log) == {"w0_top": 0.6873925, "w0_first": 1.5e-09}
+
+
+def window_log(first, period, cycles, top=0.70, bottom=0.40, index=0):
+    return {f"w{index}_first": first, f"w{index}_second": first + period,
+            f"w{index}_last": first + cycles * period, f"w{index}_top": top, f"w{index}_bottom": bottom}
+
+
+def test_window_results_frequency_and_swing():
+    print("a 250 ps period over 5 cycles is 4 GHz with a 0.3 V swing")
+    found = window_log(1e-9, 250e-12, 5)
+    [(frequency, swing)] = vco.window_results(found, 1)
+    assert frequency == pytest.approx(4e9)
+    assert swing == pytest.approx(0.30)
+
+
+def test_window_results_failures():
+    print("a missing measure, no oscillation, too few cycles or a drifting period fails")
+    found = window_log(1e-9, 250e-12, 5)
+    del found["w0_bottom"]
+    with pytest.raises(vco.BenchError):
+        vco.window_results(found, 1)
+    with pytest.raises(vco.BenchError):
+        vco.window_results(window_log(1e-9, 0.0, 5), 1)
+    with pytest.raises(vco.BenchError):
+        vco.window_results(window_log(1e-9, 250e-12, 2), 1)
+    drifting = window_log(1e-9, 250e-12, 5)
+    drifting["w0_last"] = 1e-9 + 5 * 260e-12
+    with pytest.raises(vco.BenchError):
+        vco.window_results(drifting, 1)
+
+
+def test_plan_lays_windows_on_a_picosecond_grid():
+    print("windows follow each other, the first and a band change settle longer than a vctrl step")
+    windows = [vco.Window(0, 0.0), vco.Window(0, 0.13), vco.Window(8, 0.0)]
+    end = vco.plan(windows, 1.5)
+    assert windows[0].settle - windows[0].start == pytest.approx(vco.START_SETTLE)
+    assert windows[1].settle - windows[1].start == pytest.approx(vco.VCTRL_SETTLE)
+    assert windows[2].settle - windows[2].start == pytest.approx(vco.BAND_SETTLE)
+    assert windows[1].start == windows[0].end and windows[2].start == windows[1].end
+    assert end == windows[2].end
+    for window in windows:
+        assert abs(window.end * 1e12 - round(window.end * 1e12)) < 1e-6
+    # the slower band 0 gets the longer measurement span
+    assert (windows[0].end - windows[0].settle) > (windows[2].end - windows[2].settle)
+
+
+def test_stepped_source_changes_only_on_a_change():
+    print("one tanh step for each change of value")
+    windows = [vco.Window(0, 0.0, start=0.3e-9), vco.Window(0, 0.13, start=2e-9), vco.Window(3, 0.13, start=4e-9)]
+    text = vco.stepped(windows, lambda w: w.offset)
+    assert text.startswith("v = 0 + ") and text.count("tanh") == 1 and "0.065" in text
+    assert vco.stepped(windows, lambda w: w.band).count("tanh") == 1
+
+
+def test_log_slope_known_and_bad():
+    print("a tenfold rise over 0.2 V is ln 10 / 0.2 per volt")
+    assert vco.log_slope(1.0, 10.0, 0.1) == pytest.approx(math.log(10) / 0.2)
+    with pytest.raises(vco.BenchError):
+        vco.log_slope(-1.0, 10.0, 0.1)
+
+
+def test_gains_of_a_power_law():
+    print("I = I0 exp(0.9 v) and f = c I^0.95 give alpha 0.95, kappa 0.9, Kvco/f 0.855")
+    current = {(5, round(offset / 100, 3)): 1e-4 * math.exp(0.9 * offset / 100) for offset in range(-15, 16)}
+
+    def frequency(amps):
+        return 3e13 * amps ** 0.95
+
+    for offset in (-0.13, 0.0, 0.13):
+        alpha, kappa, kvco_over_f = vco.gains(current, frequency, 5, offset)
+        assert alpha == pytest.approx(0.95, rel=1e-6)
+        assert kappa == pytest.approx(0.9, rel=1e-6)
+        assert kvco_over_f == pytest.approx(0.855, rel=1e-6)
+
+
+def test_gains_of_a_falling_current_fail():
+    print("a ring current that falls with vctrl fails")
+    current = {(0, round(offset / 100, 3)): 1e-4 * (1 - offset / 100) for offset in range(-15, 16)}
+    with pytest.raises(vco.BenchError):
+        vco.gains(current, lambda amps: 1e13 * amps, 0, 0.0)
+
+
+def test_pull_ratios_and_worst_in_either_order():
+    print("pull over step of each band, and the worst found whichever band holds it")
+    mid = [3.0, 3.3, 3.7, 4.0]
+    low = [2.6, 2.9, 3.3, 3.5]
+    high = [3.4, 3.7, 4.1, 4.5]
+    ratios = vco.pull_ratios([0, 1, 2], low, mid, high)
+    assert ratios == {0: pytest.approx(0.8 / 0.3), 1: pytest.approx(0.8 / 0.4), 2: pytest.approx(0.8 / 0.3)}
+    assert min(ratios, key=ratios.get) == 1
+    narrow_first = vco.pull_ratios([0, 1, 2], [2.9, 2.9, 3.3, 3.5], mid, high)
+    assert min(narrow_first, key=narrow_first.get) == 0
+    assert narrow_first[0] == pytest.approx(0.5 / 0.3)
+    assert vco.pull_ratios([30, 31], [0.0] * 32, [float(band) for band in range(32)],
+                           [2.0] * 32) == {30: pytest.approx(2.0)}
+
+
+def test_pull_ratios_failures():
+    print("a band slower than the one below, or only band 31, fails")
+    with pytest.raises(vco.BenchError):
+        vco.pull_ratios([0], [2.0, 2.0], [3.0, 2.9], [4.0, 4.0])
+    with pytest.raises(vco.BenchError):
+        vco.pull_ratios([31], [0.0] * 32, [1.0] * 32, [2.0] * 32)
+
+
+def test_coverage_bands_at_a_gap():
+    print("the band that ends the coverage is the last before a gap")
+    low = [2.0, 2.5, 3.0, 4.5]
+    high = [2.8, 3.3, 3.8, 5.5]
+    assert vco.coverage_bands([0, 1, 2, 3], low, high) == (0, 2)
+    assert vco.coverage_bands([1, 2], low, high) == (1, 2)
+
+
+def test_relative_error_sign():
+    print("an estimate 1 % high gives +1 %, 1 % low gives -1 %")
+    assert vco.relative_error_pct(3.03, 3.0) == pytest.approx(1.0)
+    assert vco.relative_error_pct(2.97, 3.0) == pytest.approx(-1.0)
+    with pytest.raises(vco.BenchError):
+        vco.relative_error_pct(1.0, 0.0)
+
+
+def test_branch_noise_known_value():
+    print("two branches of 10 mS at 2 mA and 125 C")
+    kelvin = 398.15
+    single = 4 * vco.BOLTZMANN * kelvin * 10e-3 / 2e-3 ** 2
+    assert single == pytest.approx(5.5e-16, rel=0.01)
+    assert vco.branch_noise([(10e-3, 2e-3), (10e-3, 2e-3)], kelvin) == pytest.approx(2 * single)
+    with pytest.raises(vco.BenchError):
+        vco.branch_noise([(10e-3, 0.0)], kelvin)
+
+
+def test_read_sweep_missing_or_garbled(tmp_path):
+    print("a sweep file that is missing, garbled or has the wrong vectors fails")
+    with pytest.raises(vco.BenchError):
+        vco.read_sweep(tmp_path / "none.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" v-sweep ring\n-0.15 7.2e-05\n-0.14 x\n")
+    with pytest.raises(vco.BenchError):
+        vco.read_sweep(garbled)
+    good = tmp_path / "good.txt"
+    good.write_text(" v-sweep ring\n-0.15 7.2e-05\n-0.14 7.3e-05\n")
+    assert vco.read_sweep(good) == [(-0.15, 7.2e-05), (-0.14, 7.3e-05)]
+    wide = tmp_path / "wide.txt"
+    wide.write_text(" v-sweep ring other\n-0.15 7.2e-05 1\n")
+    with pytest.raises(vco.BenchError):
+        vco.read_sweep(wide)
+
+
+def test_noise_groups_by_cell_and_nets():
+    print("each branch of the current path is found by its cell and nets")
+    def device(cell, drain, gate, source="vss"):
+        return vco.Device("x", f"n{cell}{drain}{gate}", cell, drain, gate, source, "nmos_slvt", (drain, gate, source))
+    devices = [device("vi", "iout", "pg"), device("vi", "nx", "nx"), device("mult", "iin", "iin", "vdd"),
+               device("mult", "iout", "iin", "vdd"), device("replica", "iin", "vbn"),
+               device("delay_cell", "tail", "vbn"), device("delay_cell", "outp", "inn", "tail")]
+    groups = {name: (members, reference) for name, members, reference in vco.noise_groups(devices)}
+    assert [member.local for member in groups["V-I output and mult input"][0]] == [
+        ("iout", "pg", "vss"), ("iin", "iin", "vdd")]
+    assert groups["V-I output and mult input"][1] == "vi"
+    assert len(groups["mult output"][0]) == 1 and len(groups["vbn diode"][0]) == 1
+    assert [member.local[0] for member in groups["ring tails"][0]] == ["tail"]
