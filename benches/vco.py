@@ -11,9 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicerun  # noqa: E402
-from model import measure  # noqa: E402
 
 ROOT = spicerun.ROOT
 FREF = 250e6
@@ -22,17 +20,17 @@ NOMINAL_RATIO = 16
 WINDOW = 0.13
 DELTA = 0.01
 SWEEP = 0.15
-CURVE_BANDS = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+CURVE_BANDS = (0, 3, 6, 12, 18, 24, 31)
 BAND_SETTLE = 1.2e-9
 VCTRL_SETTLE = 0.8e-9
 START_SETTLE = 2.0e-9
-CYCLES = 4
+CYCLES = 3
 EDGE = 100e-12
 MAX_STEP = 2e-12
 BOLTZMANN = 1.380649e-23
 
 # rough band-0 frequency at vmid for sizing the windows only, by corner
-BAND0_GHZ = {"tt": 1.4, "ss": 0.97, "ff": 2.0}
+BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
 
 # current sources of the core: cell, label, drain, gate, source (None matches any net)
 SOURCES = (
@@ -320,6 +318,7 @@ def band_sources(vdd, band):
 
 def sweep_currents(core, bands, vihalf=0):
     """Ring current over vmid +- SWEEP in DELTA steps, one DC sweep a band"""
+    bands = list(bands)
     lines = [f"* VCO bench: ring current by band and control voltage, vihalf {vihalf}", ""]
     lines += core.includes() + [""] + bias_lines()
     lines += [
@@ -334,34 +333,57 @@ def sweep_currents(core, bands, vihalf=0):
         "set wr_vecnames",
         "set numdgt=12",
     ]
-    steps = round(SWEEP / DELTA)
+    # one continuous sweep a band, since each new DC analysis starts its operating point afresh
     ring = core.meter[core.inner[1]]
     for band in bands:
         lines += band_sources(core.vdd, band)
-        lines += [f"dc voffset {-steps * DELTA:.4f} {steps * DELTA:.4f} {DELTA:.4f}",
+        lines += [f"dc voffset {-SWEEP:.4f} {SWEEP:.4f} {DELTA:.4f}",
                   f"let ring = abs({ring})",
                   f"wrdata sweep_h{vihalf}_b{band}.txt ring"]
     lines += ["rusage time", ".endc", ".end", ""]
     core.run(f"sweep_h{vihalf}", "\n".join(lines))
     currents = {}
     for band in bands:
-        data = read_sweep(core.run_dir / f"sweep_h{vihalf}_b{band}.txt")
-        for offset, current in data:
+        for offset, current in read_sweep(core.run_dir / f"sweep_h{vihalf}_b{band}.txt"):
             if current <= 0:
                 raise BenchError(f"band {band}, offset {offset:+.2f} V: no ring current")
             currents[(band, round(offset, 3))] = current
+    expected = {(band, offset) for band in bands for offset in sweep_offsets()}
+    missing = expected - set(currents)
+    if missing:
+        raise BenchError(f"ring current missing at {len(missing)} points, for example {sorted(missing)[0]}")
     return currents
 
 
-def read_sweep(path):
-    try:
-        data = measure.read_wrdata(path)
-    except (OSError, ValueError) as error:
-        raise BenchError(str(error)) from None
-    names = list(data)
-    if len(names) != 2:
-        raise BenchError(f"{path}: expected a sweep and one vector, found {names}")
-    return list(zip(data[names[0]], data[names[1]]))
+def sweep_offsets():
+    """Offsets from vmid that one sweep visits"""
+    steps = round(SWEEP / DELTA)
+    return [round(index * DELTA, 3) for index in range(-steps, steps + 1)]
+
+
+def read_sweep(path, columns=2):
+    """Rows of a DC sweep written by wrdata with its header"""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path}: not written")
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise BenchError(f"{path}: last line has no newline, so the file may be cut off")
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data")
+    if len(lines[0]) != columns or any(field[0].isdigit() or field[0] in "+-." for field in lines[0]):
+        raise BenchError(f"{path}: expected a header of {columns} names, found {' '.join(lines[0])}")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=1):
+        try:
+            row = tuple(float(field) for field in fields)
+        except ValueError:
+            raise BenchError(f"{path}: row {number} is not numeric") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path}: row {number} has {len(row)} fields or a value that is not finite")
+        rows.append(row)
+    return rows
 
 
 def operating_points(core, points, probes):
@@ -420,7 +442,7 @@ class Window:
 
 
 def plan(windows, band0_ghz, cycles=CYCLES):
-    """Lay the windows end to end, each long enough for its cycles at 0.7 of the guessed speed"""
+    """Lay the windows end to end, each long enough for its cycles at 0.8 of the guessed speed"""
     time_now = 300e-12
     previous = None
     for window in windows:
@@ -428,7 +450,7 @@ def plan(windows, band0_ghz, cycles=CYCLES):
         window.start = time_now
         window.settle = time_now + (START_SETTLE if previous is None else BAND_SETTLE if changed else VCTRL_SETTLE)
         guess = band0_ghz * 1e9 * (8 + window.band) / 8 * (1 + 0.9 * window.offset)
-        window.end = window.settle + (cycles + 1.5) / (0.7 * guess)
+        window.end = window.settle + (cycles + 1.5) / (0.8 * guess)
         # keep every breakpoint on a 1 ps grid, since ngspice can stall on a breakpoint a hair off its step
         window.start, window.settle, window.end = (round(value * 1e12) * 1e-12 for value in
                                                    (window.start, window.settle, window.end))
@@ -744,7 +766,8 @@ def main():
     noisy = [device for _, members, _ in groups for device in members]
     probes += [(f"g{index}", f"@{device.probe}[gm]") for index, device in enumerate(noisy)]
     probes += [(f"i{index}", f"@{device.probe}[ids]") for index, device in enumerate(noisy)]
-    probes += [("ivi", f"abs({core.meter[core.inner[0]]})"), ("vimult", "i(vvimult)"), ("ring", "i(vring)")]
+    probes += [("ivi", f"abs({core.meter[core.inner[0]]})"), ("vimult", "i(vvimult)"), ("ring", "i(vring)"),
+               ("iped", "v(iped)"), ("irep", "v(irep)")]
     points = [(band, offset, 0) for band in (bands[0], bands[-1]) for offset in (-WINDOW, 0.0, WINDOW)]
     points.append((band_4ghz, 0.0, 0))
     print(f"operating points at {len(points)} points", flush=True)
@@ -797,6 +820,8 @@ def main():
     print(f"pull_vihalf_pct = {pull_vihalf:.4f}")
     print(f"headroom_min_v = {least[0]:.4f}")
     print(f"band_4ghz = {band_4ghz}")
+    print(f"iped_pin_v = {nominal['iped']:.4f}")
+    print(f"irep_pin_v = {nominal['irep']:.4f}")
     print(f"branch_noise_per_hz = {noise:.4e}")
     print(f"chain_noise_per_hz = {sum(shares.values()):.4e}")
     print(f"vimult_power_mw = {-nominal['vimult'] * core.vdd * 1e3:.4f}")

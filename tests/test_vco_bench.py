@@ -301,20 +301,25 @@ def test_branch_noise_known_value():
 
 
 def test_read_sweep_missing_or_garbled(tmp_path):
-    print("a sweep file that is missing, garbled or has the wrong vectors fails")
+    print("a sweep file that is missing, cut off, garbled or of the wrong width fails")
     with pytest.raises(vco.BenchError):
         vco.read_sweep(tmp_path / "none.txt")
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" v-sweep ring\n-0.15 7.2e-05\n-0.14 x\n")
-    with pytest.raises(vco.BenchError):
-        vco.read_sweep(garbled)
+    cases = {
+        "garbled": " v-sweep ring\n-0.15 7.2e-05\n-0.14 x\n",
+        "cut": " v-sweep ring\n-0.15 7.2e-05\n-0.14 7.3e",
+        "headless": "-0.15 7.2e-05\n-0.14 7.3e-05\n",
+        "wide": " v-sweep ring other\n-0.15 7.2e-05 1\n",
+        "short": " v-sweep ring\n-0.15\n",
+        "nan": " v-sweep ring\n-0.15 nan\n",
+    }
+    for name, text in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(vco.BenchError):
+            vco.read_sweep(path)
     good = tmp_path / "good.txt"
     good.write_text(" v-sweep ring\n-0.15 7.2e-05\n-0.14 7.3e-05\n")
     assert vco.read_sweep(good) == [(-0.15, 7.2e-05), (-0.14, 7.3e-05)]
-    wide = tmp_path / "wide.txt"
-    wide.write_text(" v-sweep ring other\n-0.15 7.2e-05 1\n")
-    with pytest.raises(vco.BenchError):
-        vco.read_sweep(wide)
 
 
 def test_noise_groups_by_cell_and_nets():
@@ -330,3 +335,12 @@ def test_noise_groups_by_cell_and_nets():
     assert groups["V-I output and mult input"][1] == "vi"
     assert len(groups["mult output"][0]) == 1 and len(groups["vbn diode"][0]) == 1
     assert [member.local[0] for member in groups["ring tails"][0]] == ["tail"]
+
+
+def test_sweep_offsets_cover_every_point_the_gains_use():
+    print("the swept offsets hold each end and the middle of the window, a step either side")
+    swept = set(vco.sweep_offsets())
+    for offset in (-vco.WINDOW, 0.0, vco.WINDOW):
+        for side in (-vco.DELTA, 0.0, vco.DELTA):
+            assert round(offset + side, 3) in swept
+    assert -vco.SWEEP in swept and vco.SWEEP in swept and len(swept) == 31
