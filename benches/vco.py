@@ -778,8 +778,8 @@ def main():
     for (band, offset, _), row in zip(points[:-1], values[:-1]):
         voltages = {net: row[f"v{index}"] for index, net in enumerate(nets)}
         vdssat = {device: row[f"s{index}"] for index, device in enumerate(flat)}
-        current = {device: row[f"d{index}"] for index, device in enumerate(flat)}
-        for cell, label, count, vds, saturation, room in headroom(rows, voltages, vdssat, current):
+        drain = {device: row[f"d{index}"] for index, device in enumerate(flat)}
+        for cell, label, count, vds, saturation, room in headroom(rows, voltages, vdssat, drain):
             print(f"{band:4d}  {offset:+8.3f}  {cell}  {label}  {count}  {vds:.3f}  {saturation:.3f}  {room:+.3f}")
             if least is None or room < least[0]:
                 least = (room, band, offset, cell, label)
@@ -794,9 +794,9 @@ def main():
         for device in members:
             pairs.append((nominal[f"g{position}"], abs(nominal[f"i{position}"])))
             position += 1
-        total = sum(current for _, current in pairs if current >= OFF_CURRENT)
-        against = nominal["ivi"] if reference == "vi" else total
-        shares[name] = branch_noise([(gm, against) for gm, current in pairs if current >= OFF_CURRENT], kelvin)
+        conducting = [(gm, amps) for gm, amps in pairs if amps >= OFF_CURRENT]
+        against = nominal["ivi"] if reference == "vi" else sum(amps for _, amps in conducting)
+        shares[name] = branch_noise([(gm, against) for gm, _ in conducting], kelvin)
         print(f"{name}: {len(pairs)} devices, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
     noise = shares["V-I output and mult input"]
 
