@@ -356,37 +356,43 @@ C {lab_pin.sym} 4340 1200 0 0 {name=l224 lab=pa_r}
 C {lab_pin.sym} 4380 1230 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 4380 1200 0 0 {name=l226 lab=vss}
 T {nfin=1 l=40n   mirror load} 4430 1160 0 0 0.2 0.2 {}
-C {nfet.sym} 4880 1200 0 0 {name=Nbtn model=nmos_slvt l=40n nfin=4}
+C {nfet.sym} 4880 1200 0 0 {name=Nbtn model=nmos_slvt l=40n nfin=24}
 C {lab_pin.sym} 4900 1170 0 0 {name=l227 lab=bt}
 C {lab_pin.sym} 4860 1200 0 0 {name=l228 lab=vbn}
 C {lab_pin.sym} 4900 1230 0 0 {name=l229 lab=vss}
 C {lab_pin.sym} 4900 1200 0 0 {name=l230 lab=vss}
-T {nfin=4 l=40n   follower tail, 10 uA} 4950 1160 0 0 0.2 0.2 {}
-C {nfet.sym} 200 1440 0 0 {name=Nban model=nmos_slvt l=20n nfin=4}
+T {nfin=24 l=40n   follower tail, 60 uA: sinks or sources the whole 35 uA the switches steer} 4950 1160 0 0 0.2 0.2 {}
+C {nfet.sym} 200 1440 0 0 {name=Nban model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 220 1410 0 0 {name=l231 lab=ba}
 C {lab_pin.sym} 180 1440 0 0 {name=l232 lab=out}
 C {lab_pin.sym} 220 1470 0 0 {name=l233 lab=bt}
 C {lab_pin.sym} 220 1440 0 0 {name=l234 lab=vss}
-T {nfin=4   input pair, low Vgs for a low out} 270 1400 0 0 0.2 0.2 {}
-C {nfet.sym} 720 1440 0 0 {name=Nbbn model=nmos_slvt l=20n nfin=4}
+T {nfin=24   input pair, 2.5 uA a fin keeps Vgs low for a low out} 270 1400 0 0 0.2 0.2 {}
+C {nfet.sym} 720 1440 0 0 {name=Nbbn model=nmos_slvt l=20n nfin=24}
 C {lab_pin.sym} 740 1410 0 0 {name=l235 lab=dummy}
 C {lab_pin.sym} 700 1440 0 0 {name=l236 lab=dummy}
 C {lab_pin.sym} 740 1470 0 0 {name=l237 lab=bt}
 C {lab_pin.sym} 740 1440 0 0 {name=l238 lab=vss}
-T {nfin=4   input pair, unity feedback} 790 1400 0 0 0.2 0.2 {}
-C {pfet.sym} 1240 1440 0 0 {name=Nbap model=pmos_slvt l=40n nfin=2}
+T {nfin=24   input pair, unity feedback} 790 1400 0 0 0.2 0.2 {}
+C {pfet.sym} 1240 1440 0 0 {name=Nbap model=pmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1260 1410 0 0 {name=l239 lab=ba}
 C {lab_pin.sym} 1220 1440 0 0 {name=l240 lab=ba}
 C {lab_pin.sym} 1260 1470 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 1260 1440 0 0 {name=l242 lab=vdd}
-T {nfin=2 l=40n   mirror load} 1310 1400 0 0 0.2 0.2 {}
-C {pfet.sym} 1760 1440 0 0 {name=Nbbp model=pmos_slvt l=40n nfin=2}
+T {nfin=12 l=40n   mirror load, 2.5 uA a fin} 1310 1400 0 0 0.2 0.2 {}
+C {pfet.sym} 1760 1440 0 0 {name=Nbbp model=pmos_slvt l=40n nfin=12}
 C {lab_pin.sym} 1780 1410 0 0 {name=l243 lab=dummy}
 C {lab_pin.sym} 1740 1440 0 0 {name=l244 lab=ba}
 C {lab_pin.sym} 1780 1470 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 1780 1440 0 0 {name=l246 lab=vdd}
-T {nfin=2 l=40n   mirror load} 1830 1400 0 0 0.2 0.2 {}
-C {capa.sym} 2280 1440 0 0 {name=Cd value="'20f*cap_scale'" m=1}
+T {nfin=12 l=40n   mirror output, sources up to the whole tail into dummy} 1830 1400 0 0 0.2 0.2 {}
+C {capa.sym} 2280 1440 0 0 {name=Cd value="'200f*cap_scale'" m=1}
 C {lab_pin.sym} 2280 1410 0 0 {name=l247 lab=dummy}
 C {lab_pin.sym} 2280 1470 0 0 {name=l248 lab=vss}
-T {20f: holds dummy through a lone pulse} 2320 1400 0 0 0.2 0.2 {}
+T {200f: holds dummy within 15 mV of out through a 150 ps pulse, while the follower catches up} 2320 1400 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 1440 0 0 {name=Nbtn2 model=nmos_slvt l=40n nfin=24}
+C {lab_pin.sym} 2820 1410 0 0 {name=l249 lab=bt}
+C {lab_pin.sym} 2780 1440 0 0 {name=l250 lab=vbn2}
+C {lab_pin.sym} 2820 1470 0 0 {name=l251 lab=vss}
+C {lab_pin.sym} 2820 1440 0 0 {name=l252 lab=vss}
+T {nfin=24 l=40n   second follower tail on vbn2, 120 uA in all with icp2x} 2870 1400 0 0 0.2 0.2 {}
