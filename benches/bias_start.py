@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """Bias generator currents and start-up"""
 
-import argparse
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
 
-ROOT = spicerun.ROOT
 OUTPUTS = ("icp", "irep", "iped")
 
 # receiving diodes, nfin of an nmos_lvt l=40n
@@ -19,22 +15,33 @@ LOADS = {"icp": 2, "irep": 2, "iped": 4}
 
 RAMP = 10e-9
 EDGE = 100e-12
+SEED = 1
+SIGMA = 0.02
 
 # en rises in 1 ns, because a 100 ps edge stops ngspice at ff with a time step too small
 EN_EDGE = 1e-9
 SETTLE_HIGH = 100e-9
 EN_RISE = 50e-9
-FAST_STOP = 400e-9
+RAMP_STOP = 160e-9
+ENABLE_STOP = 140e-9
+MAX_STEP = "20p"
+# the fall of settle stops ngspice at ff with steps of 20 ps, so the ramp run keeps 10 ps
+RAMP_STEP = "10p"
 TOLERANCE = 0.01
-START_LIMIT = 200e-9
+START_LIMIT = 100e-9
 
-# pedestal filter time constant at res_scale = cap_scale = 1
-FILTER_TAU = 2.5e-6
+# the controller starts the band search when start-up ends, 25 reference cycles after power-up
+SEARCH_START = 100e-9
+SLOW_STOP = 110e-9
 
 
 def settling_time(times, values, final, tolerance=TOLERANCE):
     """Last time the waveform is outside the band, or None if it ends outside"""
-    last = 0.0
+    if len(times) == 0 or len(times) != len(values):
+        raise ValueError(f"{len(times)} times but {len(values)} values")
+    if final == 0:
+        raise ValueError("final value must not be zero")
+    last = times[0]
     for time, value in zip(times, values):
         if abs(value / final - 1) > tolerance:
             last = time
@@ -51,39 +58,15 @@ def value_at(times, values, when):
 
 
 class BiasBench:
-    def __init__(self, run_dir, corner):
-        self.run_dir = Path(run_dir)
-        self.corner = corner
-        self.header, self.cells = spicerun.prepare(self.run_dir, corner)
-        self.vdd, self.temp = spicerun.corner_values(corner)
+    def __init__(self, setup):
+        self.setup = setup
+        self.vdd = setup.vdd
 
-    def scale(self, name):
-        """A passive scale as the corner header sets it"""
-        match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", Path(self.header).read_text())
-        if not match:
-            raise spicerun.SimulationError(f"{self.header} sets no {name}")
-        return float(match.group(1))
-
-    def run(self, name, body, control):
-        text = [
-            f"* bias {name}",
-            "",
-            f".include {self.header}",
-            f".include {self.cells}",
-            ".option method=trap",
-            "",
-            *body,
-            "",
-            ".control",
-            "set num_threads=1",
-            *control,
-            ".endc",
-            ".end",
-            "",
-        ]
-        path = self.run_dir / f"{name}.sp"
-        path.write_text("\n".join(text))
-        return spicerun.run(path, self.run_dir)
+    def run(self, name, body, control, cells=None):
+        text = spicerun.deck_text(f"bias {name}", [self.setup.header, cells or self.setup.cells], body, control)
+        path = self.setup.run_dir / f"{name}.sp"
+        path.write_text(text)
+        return spicerun.run(path, self.setup.run_dir)
 
     def loads(self, skip=None):
         lines = ["* receiving diodes through current probes"]
@@ -93,7 +76,7 @@ class BiasBench:
                 lines.append(f"Nd{output} d{output} d{output} 0 0 nmos_lvt l=40n nfin={nfin}")
         return lines
 
-    def static(self, name, en, settle=0):
+    def static(self, name, en, settle=0, cells=None):
         """Output currents, vmid and supply current at DC"""
         body = [
             "vsupply vdd 0 {vdd}",
@@ -104,14 +87,11 @@ class BiasBench:
             *self.loads(),
         ]
         control = ["op"]
-        control += [f"echo \"{output}_a = $&i(vm{output})\"" for output in OUTPUTS]
-        control += ["echo \"vmid_dc = $&v(vmid)\"", "echo \"supply_a = $&i(vsupply)\""]
-        found = spicerun.figures(self.run(name, body, control))
+        control += [f'echo "{output}_a = $&i(vm{output})"' for output in OUTPUTS]
+        control += ['echo "vmid_dc = $&v(vmid)"', 'echo "supply_a = $&i(vsupply)"']
+        found = spicerun.figures(self.run(name, body, control, cells))
         keys = [f"{output}_a" for output in OUTPUTS] + ["vmid_dc", "supply_a"]
-        missing = [key for key in keys if key not in found]
-        if missing:
-            raise spicerun.SimulationError(f"{name}: no value for {', '.join(missing)}")
-        return found
+        return dict(zip(keys, spicerun.need(found, keys, name)))
 
     def compliance(self, output):
         """Output current with its pin held at 0.3 V and at 0.45 V"""
@@ -126,29 +106,19 @@ class BiasBench:
         ]
         control = []
         for level in (30, 45):
-            control += [f"alter vm{output} dc = {level / 100}", "op",
-                        f"echo \"at_{level} = $&i(vm{output})\""]
+            control += [f"alter vm{output} dc = {level / 100}", "op", f'echo "at_{level} = $&i(vm{output})"']
         found = spicerun.figures(self.run(f"compliance_{output}", body, control))
-        return found["at_30"], found["at_45"]
+        return tuple(spicerun.need(found, ["at_30", "at_45"], f"compliance_{output}"))
 
     def transient(self, name, sources, stop, max_step):
         body = [*sources, "xbias en settle icp iped irep vmid vdd 0 bias", "", *self.loads()]
-        vectors = " ".join(f"i(vm{output})" for output in OUTPUTS)
-        control = [
-            f"tran {max_step} {stop:.6g} 0 {max_step}",
-            f"wrdata {name}.txt {vectors}",
-        ]
+        vectors = [f"i(vm{output})" for output in OUTPUTS]
+        control = [f"tran {max_step} {stop:.6g} 0 {max_step}", *spicerun.wrdata_lines(f"{name}.txt", vectors)]
         self.run(name, body, control)
-        columns = []
-        for line in (self.run_dir / f"{name}.txt").read_text().splitlines():
-            fields = line.split()
-            if fields:
-                columns.append([float(field) for field in fields])
-        if not columns or columns[-1][0] < stop * 0.999:
-            raise spicerun.SimulationError(f"{name}: waveform ends early")
-        times = [row[0] for row in columns]
-        waves = {output: [row[2 * index + 1] for row in columns] for index, output in enumerate(OUTPUTS)}
-        return times, waves
+        data = spicerun.read_waves(self.setup.run_dir / f"{name}.txt", vectors)
+        if data["time"][-1] < stop * 0.999:
+            raise spicerun.SimulationError(f"{name}: waveform ends at {data['time'][-1]:.4g} s of {stop:.4g} s")
+        return list(data["time"]), {output: list(data[f"i(vm{output})"]) for output in OUTPUTS}
 
     def supply_ramp(self, settle_high):
         """Supply ramped from zero with en = 1"""
@@ -176,17 +146,9 @@ class BiasBench:
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(spicerun.CORNERS))
-    parser.add_argument("--run-dir", default=None)
-    args = parser.parse_args()
-    if os.environ.get("SIGNOFF_DIR") and not args.corner:
-        run_dir, corner = os.environ["SIGNOFF_DIR"], None
-    else:
-        corner = args.corner or "tt"
-        run_dir = args.run_dir or str(ROOT / "build" / "bias_start" / corner)
-    bench = BiasBench(run_dir, corner)
-    print(f"bias bench in {run_dir}, vdd {bench.vdd} V, {bench.temp} C", flush=True)
+    setup = spicerun.bench_setup(__doc__, "bias_start")
+    bench = BiasBench(setup)
+    print(f"bias bench in {setup.run_dir}, corner {setup.label}, vdd {setup.vdd} V, {setup.temp} C", flush=True)
 
     # currents, vmid and power at DC
     print("operating point with en = 1", flush=True)
@@ -195,14 +157,22 @@ def main():
     for output in OUTPUTS:
         print(f"{output}_ua = {final[output] * 1e6:.4f}")
     print(f"vmid_v = {on['vmid_dc']:.5f}")
-    print(f"vmid_error_mv = {(on['vmid_dc'] - bench.vdd / 2) * 1e3:.3f}")
-    print(f"power_uw = {-on['supply_a'] * bench.vdd * 1e6:.3f}", flush=True)
+    print(f"vmid_error_mv = {(on['vmid_dc'] - setup.vdd / 2) * 1e3:.3f}")
+    print(f"power_uw = {-on['supply_a'] * setup.vdd * 1e6:.3f}", flush=True)
+
+    # vmid and icp with the fixed mismatch seed on every bias device
+    print(f"operating point with mismatch seed {SEED} of {SIGMA * 1e3:.0f} mV on the bias", flush=True)
+    cells = setup.run_dir / "cells_mismatch.spice"
+    cells.write_text(spicerun.with_mismatch(setup.cells, ["bias"], SEED, SIGMA))
+    spread = bench.static("op_mismatch", en=1, cells=cells)
+    print(f"vmid_mismatch_mv = {(spread['vmid_dc'] - on['vmid_dc']) * 1e3:.3f}")
+    print(f"icp_mismatch_pct = {(spread['icp_a'] / final['icp'] - 1) * 100:.3f}", flush=True)
 
     # power-down
     print("operating point with en = 0", flush=True)
     off = bench.static("op_off", en=0)
     print(f"off_current_na = {sum(abs(off[f'{output}_a']) for output in OUTPUTS) * 1e9:.4f}")
-    print(f"off_power_uw = {-off['supply_a'] * bench.vdd * 1e6:.4f}", flush=True)
+    print(f"off_power_uw = {-off['supply_a'] * setup.vdd * 1e6:.4f}", flush=True)
 
     # output compliance
     worst = 0.0
@@ -216,19 +186,21 @@ def main():
 
     # start from a supply ramp, settle = 1 for the first 100 ns
     print("supply ramp with en = 1 and settle = 1", flush=True)
-    times, waves = bench.transient("ramp", bench.supply_ramp(SETTLE_HIGH), FAST_STOP, "10p")
+    times, waves = bench.transient("ramp", bench.supply_ramp(SETTLE_HIGH), RAMP_STOP, RAMP_STEP)
     ramp_times = {output: settling_time(times, waves[output], final[output]) for output in OUTPUTS}
     before = value_at(times, waves["iped"], SETTLE_HIGH - 1e-9)
     after = [value for time, value in zip(times, waves["iped"]) if SETTLE_HIGH < time < SETTLE_HIGH + 50e-9]
     step = max(after, key=lambda value: abs(value - before)) - before
     if ramp_times["iped"] is not None:
         print(f"iped_settle_ns = {ramp_times['iped'] * 1e9:.3f}")
+    print(f"iped_at_search_pct = {value_at(times, waves['iped'], SEARCH_START) / final['iped'] * 100:.3f}")
     print(f"iped_step_na = {step * 1e9:.4f}")
     print(f"iped_step_pct = {step / final['iped'] * 100:.4f}", flush=True)
 
     # start from en rising with the supply up
     print("en rising with the supply up", flush=True)
-    times, waves = bench.transient("enable", bench.enable_rise(), FAST_STOP, "10p")
+    # end the run before settle falls, since the operating point with en rising is all it judges
+    times, waves = bench.transient("enable", bench.enable_rise(), ENABLE_STOP, MAX_STEP)
     enable_times = {output: settling_time(times, waves[output], final[output]) for output in OUTPUTS}
     if None not in enable_times.values():
         print(f"en_settle_ns = {(max(enable_times.values()) - EN_RISE) * 1e9:.3f}")
@@ -240,16 +212,11 @@ def main():
     )
     print(f"start_ok = {int(started)}", flush=True)
 
-    # the same ramp with settle held at 0, at most 0.5 ns a step because 2 ns steps abort at ff
-    stop = 9 * FILTER_TAU * bench.scale("res_scale") * bench.scale("cap_scale")
-    print(f"supply ramp with settle = 0 over {stop * 1e6:.1f} us", flush=True)
-    times, waves = bench.transient("slow", bench.supply_ramp(0), stop, "0.5n")
-    slow = settling_time(times, waves["iped"], final["iped"])
-    if slow is None:
-        print("iped never settles with settle = 0", flush=True)
-        started = False
-    else:
-        print(f"iped_settle_slow_ns = {slow * 1e9:.1f}")
+    # the same ramp with settle held at 0: the pedestal when the search would start
+    print(f"supply ramp with settle = 0 over {SLOW_STOP * 1e9:.0f} ns", flush=True)
+    times, waves = bench.transient("slow", bench.supply_ramp(0), SLOW_STOP, MAX_STEP)
+    print(f"iped_at_search_slow_pct = {value_at(times, waves['iped'], SEARCH_START) / final['iped'] * 100:.3f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}", flush=True)
 
     if not started or ramp_times["iped"] is None:
         print("bias failed to start or settle", file=sys.stderr)
@@ -260,6 +227,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spicerun.SimulationError as error:
+    except (spicerun.SimulationError, ValueError) as error:
         print(f"bias bench failed: {error}", file=sys.stderr)
         sys.exit(1)

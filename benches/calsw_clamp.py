@@ -46,6 +46,22 @@ def settle_after(times, error, start, band=BAND):
     return float(times[outside[-1]] - start)
 
 
+def worst_clamp(runs, limit=CLAMP_LIMIT):
+    """Longest settling of each node over the runs, and the nodes that miss the limit.
+
+    A node that never settles in a run counts as that run's whole calibration.
+    """
+    worst = {}
+    missed = set()
+    for result, hold in runs:
+        for node in ("vctrl", "vc1"):
+            time = result[node]
+            if time is None or time > limit:
+                missed.add(node)
+            worst[node] = max(worst.get(node, 0.0), hold if time is None else time)
+    return worst, sorted(missed)
+
+
 def high_time(times, level, threshold):
     """Total time that a logic level spends above the threshold"""
     times = np.asarray(times, dtype=float)
@@ -190,31 +206,25 @@ def main():
           f"mismatch seed {SEED} of {options.mismatch_mv:g} mV on calsw", flush=True)
 
     # clamp from either side of vmid
-    worst = {"vctrl": 0.0, "vc1": 0.0}
+    runs = []
     release = 0.0
     fast = 0.0
     charge = 0.0
-    failed = []
-    hold = CAL_HOLD
     for offset in (OFFSET, -OFFSET):
-        print(f"calibration of {hold * 1e9:.0f} ns from vmid {offset * 1e3:+.0f} mV", flush=True)
-        found = bench.clamp(offset, hold)
+        print(f"calibration of {CAL_HOLD * 1e9:.0f} ns from vmid {offset * 1e3:+.0f} mV", flush=True)
+        found = bench.clamp(offset, CAL_HOLD)
         print(f"idle vmid {found['idle']:.5f} V, fast clamp on for {found['fast_s'] * 1e9:.2f} ns, "
               f"offset at release {found['release'] * 1e3:.3f} mV")
+        for node in ("vctrl", "vc1"):
+            if found[node] is None:
+                print(f"{node} never stays within {BAND * 1e3:.0f} mV of the idle vmid before cal falls")
+            else:
+                print(f"{node} within {BAND * 1e3:.0f} mV of the idle vmid after {found[node] * 1e9:.3f} ns")
+        runs.append((found, CAL_HOLD))
         release = max(release, found["release"])
         fast = max(fast, found["fast_s"])
         charge = max(charge, found["charge_c"])
-        for node in ("vctrl", "vc1"):
-            time = found[node]
-            if time is None:
-                print(f"{node} never stays within {BAND * 1e3:.0f} mV of the idle vmid before cal falls")
-                failed.append(node)
-                worst[node] = max(worst[node], hold)
-                continue
-            print(f"{node} within {BAND * 1e3:.0f} mV of the idle vmid after {time * 1e9:.3f} ns")
-            worst[node] = max(worst[node], time)
-            if time > CLAMP_LIMIT:
-                failed.append(node)
+    worst, failed = worst_clamp(runs)
 
     # report a node that never settles as the whole calibration
     print(f"clamp_vctrl_ns = {worst['vctrl'] * 1e9:.3f}")

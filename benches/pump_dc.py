@@ -116,6 +116,14 @@ def mismatch_pct(up, down):
     return 100.0 * abs(up - down) / (0.5 * (up + down))
 
 
+def worst_mismatch(points, centre, window=WINDOW):
+    """Largest up/down mismatch over out within the window around centre, from (out, up, down) points"""
+    inside = [mismatch_pct(up, down) for volts, up, down in points if abs(volts - centre) <= window + 1e-9]
+    if not inside:
+        raise ValueError(f"no sweep point within {window} V of {centre} V")
+    return max(inside)
+
+
 def window_edges(points, limit):
     """Widest run of out voltages around the middle point whose mismatch stays under the limit"""
     middle = len(points) // 2
@@ -181,8 +189,7 @@ def main():
     for double in (0, 1):
         points = list(zip(sweep, data[f"i(vup{double})"], -data[f"i(vdn{double})"]))
         at_mid = min(points, key=lambda point: abs(point[0] - vmid))
-        inside = [point for point in points if abs(point[0] - vmid) <= WINDOW + 1e-9]
-        worst = max(mismatch_pct(up, down) for _, up, down in inside)
+        worst = worst_mismatch(points, vmid)
         spread = [(volts, mismatch_pct(up, down)) for volts, up, down in points]
         edges = window_edges(spread, MISMATCH_LIMIT_PCT)
         suffix = "" if double == 0 else "_2x"
