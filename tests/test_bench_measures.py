@@ -80,3 +80,40 @@ def test_clamp_settle_after():
     assert settled == pytest.approx(0.0, abs=1e-12)
     settled = calsw_clamp.settle_after(times, error, 0.0)
     assert settled == pytest.approx(9e-9, abs=1e-12)
+
+
+def test_ring_frequency_from_its_crossings():
+    print("ring frequency from the first, second and last crossing of each window")
+    log = ("w0_first = 1.0e-9\nw0_second = 1.25e-9\nw0_last = 2.5e-9\n"
+           "w1_first = 2.0e-9\nw1_second = 2.2e-9\nw1_last = 3.2e-9\n")
+    assert vco.frequencies(log, 2) == pytest.approx([4.0e9, 5.0e9], rel=1e-9)
+
+
+def test_ring_frequency_rejects_bad_records():
+    print("a missing crossing, swapped crossings, too few cycles and a drifting period all fail")
+    with pytest.raises(Exception, match="no value"):
+        vco.frequencies("w0_first = 1e-9\nw0_last = 2e-9\n", 1)
+    with pytest.raises(Exception, match="no oscillation"):
+        vco.frequencies("w0_first = 1.25e-9\nw0_second = 1.0e-9\nw0_last = 2.5e-9\n", 1)
+    with pytest.raises(Exception, match="cycles"):
+        vco.frequencies("w0_first = 1.0e-9\nw0_second = 1.25e-9\nw0_last = 1.5e-9\n", 1)
+    with pytest.raises(Exception, match="drifts"):
+        vco.frequencies("w0_first = 1.0e-9\nw0_second = 1.26e-9\nw0_last = 2.5e-9\n", 1)
+
+
+def test_bias_value_at_a_time():
+    print("value at the first sample at or after the time, and a record that ends early fails")
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    values = [0.0, 1.0, 2.0, 3.0]
+    assert bias_start.value_at(times, values, 1.5e-9) == 2.0
+    assert bias_start.value_at(times, values, 2e-9) == 2.0
+    with pytest.raises(Exception):
+        bias_start.value_at(times, values, 4e-9)
+
+
+def test_bias_settling_rejects_bad_input():
+    print("unequal lengths and a zero final value fail")
+    with pytest.raises(ValueError):
+        bias_start.settling_time([0.0, 1.0], [1.0], 1.0)
+    with pytest.raises(ValueError):
+        bias_start.settling_time([0.0, 1.0], [1.0, 1.0], 0.0)
