@@ -3,10 +3,16 @@ Design review
 
 The plan of the PLL was reviewed before any circuit was drawn, and the plan was
 changed for each fault that a reviewer could show with a worked case. A second
-reading of the revised plan found four more cases (C1 to C4). The table keeps
-each finding with its severity, the fix, and the test or run that covers it
-in this repository. Where the part is not built yet, the row names the entry
-of ``signoff/pending`` that keeps it open.
+reading of the revised plan found four more cases (C1 to C4). The first loop
+on transistors was then reviewed (L1 to L10), and the plan revised after it
+was read once more (P1 to P5). Each table keeps the finding with its
+severity, the fix, and the test or run that covers it in this repository.
+Where the part is not built yet, the row names the bench that will cover it
+and the entry of ``signoff/pending`` that keeps it open.
+
+A figure from a block bench comes from ``signoff sim signoff/pll.toml BENCH
+--corner CORNER`` on the schematic of this revision, which runs the same
+command that ``signoff run`` runs.
 
 Findings on the plan
 --------------------
@@ -38,8 +44,9 @@ Findings on the plan
      - A 40-cycle transistor run ends inside the slow R C1 tail, and a preset
        1 to 2 mV off adds 20 to 45 ps.
      - risks lock
-     - Preset bisected on the same VCO subcircuit to 0.03 % of N fref, .ic on
-       vctrl and C1, a 100 ps step, a settling run on behavioural blocks.
+     - Preset found by a secant search on the same VCO subcircuit to 0.03 % of
+       N fref, .ic on vctrl and C1, a 100 ps step, a settling run on
+       behavioural blocks.
      - ``benches/loop.py`` prints the preset error, the phase error of each of
        the 40 cycles and lock_error_ps over the last ten (row lock_typical).
        The model start from the same offset comes with the model
@@ -71,15 +78,19 @@ Findings on the plan
      - blocks lock indication
      - lead and lag from the order of the ref and fb edges, each sampled
        60 ps late and retimed on the falling edge of ref.
-     - ``benches/pfd_window.py`` prints lead and lag at 0, +-30 and +-90 ps.
-       Both are low at 0 and +-30 ps, only lead is set with ref 90 ps early,
-       and only lag with fb 90 ps early, at tt, ss and ff. The reset delay
-       is 56 ps at tt, 76 ps at ss and 45 ps at ff.
+     - ``benches/pfd_window.py`` (rows ``pfd_lead_lag``,
+       ``pfd_reset_delay_min`` and ``pfd_reset_delay_max``) prints lead and
+       lag at 0, +-30 and +-90 ps. Both are low at 0 and +-30 ps, only lead
+       is set with ref 90 ps early, and only lag with fb 90 ps early, at tt,
+       ss and ff. The reset delay is 56.4 ps at tt, 76.2 ps at ss and
+       44.6 ps at ff.
    * - R7
      - A plain converter pair gave 3 to 3.7 % sigma of duty at 5 GHz.
      - blocks duty
      - Ring outputs AC-coupled into self-biased inverters.
-     - ``benches/outbuf_duty.py`` prints the duty at 5 GHz. The 20-seed duty
+     - ``benches/outbuf_duty.py`` (rows ``outbuf_duty_low`` and
+       ``outbuf_duty_high``) prints the duty at 5 GHz without mismatch:
+       50.41 % at tt, 49.87 % at ss and 50.67 % at ff. The 20-seed duty
        bench is not built yet (``pll:spec:duty_low``, ``pll:spec:duty_high``).
    * - R8
      - The V-I and multiplier input branches at 0.35 mA gave 2.9 to 3.6 ps of
@@ -97,8 +108,9 @@ Findings on the plan
      - The filter resistor's noise goes as Kvco/Icp, 1.0 ps at 20 uA.
      - degrades jitter
      - Icp raised to 35 uA.
-     - ``benches/pump_dc.py`` prints the pump current. Jitter shares come
-       with the model (``pll:spec:jitter``).
+     - ``benches/pump_dc.py`` prints the pump current, 35.2 uA up and down at
+       tt from a 10 uA reference. Jitter shares come with the model
+       (``pll:spec:jitter``).
    * - R10
      - With vihalf the pull is +-6 %, and a loop that loses lock after a good
        search had no timeout.
@@ -128,12 +140,14 @@ Cases from the second reading
      - blocks lock_time
      - A switch bypasses the filter resistor while settle is high during
        start-up. The controller releases settle before the first race.
-     - ``benches/bias_start.py`` starts the bias from off at each corner.
-       With settle high, iped settles within 1 % in 39 ns at tt, 62 ns at
-       ss and 25 ns at ff, and steps by less than 0.05 % when settle falls.
-       Held low, it takes 8.8 to 17.7 us. The controller's start-up step and
-       the model's lock time are not built yet (``controller``,
-       ``pll:spec:lock_time``).
+     - ``benches/bias_start.py`` (rows ``bias_start`` and
+       ``bias_pedestal_settle``) starts the bias from a supply ramp at each
+       corner. With settle high, iped settles within 1 % in 39 ns at tt,
+       62 ns at ss and 25 ns at ff, and steps by less than 0.05 % when settle
+       falls. With settle held low, iped has reached only 0.07 %, 2.1 % and
+       0.003 % of its value when the search would start at 100 ns. The
+       controller's start-up step and the model's lock time are not built
+       yet (``controller``, ``pll:spec:lock_time``).
    * - C2
      - When the ring or divider stops with fb high, lead stays low and lag
        holds its last value, so locked stays high with no output clock.
@@ -161,3 +175,187 @@ Cases from the second reading
      - Not built yet (``review_residual_vihalf``). ``benches/vco.py``
        prints the pull with vihalf: +-5.7 % at tt, +-3.6 % at ss and
        +-6.8 % at ff at the 4 GHz band (sign-off run of the vco bench).
+
+Findings on the first loop
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ss the multiplier's PMOS input diode leaves 0.25 to 0.30 V on the
+       V-I output node, which puts the V-I sink mirror and its cascodes, the
+       pedestal sink, the multiplier's output cascode and the replica
+       amplifier in triode. alpha kappa over vmid +-0.13 V runs from 0.24 /V
+       (ss) to 1.26 /V (ff), 5.3 to 1, where the vco bench near vmid printed
+       2.6 to 1.
+     - blocks bandwidth_low, risks lock at ss
+     - Rework the oscillator's current path so that every source and
+       cascode of the V-I converter, multiplier, replica and ring stays 50 mV
+       above its vdssat at 0.665 V and 125 C over the whole window and every
+       selectable band, with alpha kappa within 2 to 1.
+     - The vco bench will print alpha, kappa and alpha kappa at three points
+       of the window on every selectable band and a headroom table at ss. It
+       is being reworked and has not been run on this revision
+       (``loop_gain_spread``, ``ring_headroom``).
+   * - L2
+     - The ring swings 0.13 to 0.18 V at ss, 0.23 V at tt and 0.27 V at ff
+       against 0.3 V, because the PMOS load sits just above threshold at ss,
+       and its gate-capacitor load depends on the swing level.
+     - degrades jitter and gain spread
+     - Set the swing to about 0.3 V at ss from a resistor-defined reference,
+       and load the ring with a capacitor that does not depend on voltage.
+     - The vco bench will print the swing at each corner. Not run yet
+       (``ring_headroom``).
+   * - L3
+     - The loop bench released the divider 0.6 ns after an unbalanced start
+       of the ring, so the first feedback periods ran 0.5, 0.8 and 0.3 % slow
+       (tt, ss, ff) and the phase error grew from 100 ps to 121, 139 and
+       113 ps before the loop acted.
+     - blocks agreement
+     - Let the ring settle with the divider in reset, then release it and
+       place the reference 100 ps ahead of the first whole feedback period.
+     - The loop bench will print the first feedback periods against the
+       settled one. Not run yet (``pll:spec:agreement``).
+   * - L4
+     - The open-loop preset on 4 ns windows to 0.03 % misses a closed-loop
+       frequency error of about -0.065 % at ss, worth about 37 of the 41 ps
+       over the last ten cycles.
+     - risks lock at ss, agreement
+     - Preset on a later and longer window with the pump idle, by secant
+       steps to about 0.01 % (P4), and give the model the closed-loop
+       frequency error measured from the feedback periods.
+     - The loop bench will print the preset error and the closed-loop
+       frequency error. Not run yet (``pll:spec:agreement``).
+   * - L5
+     - The lock error over the last ten of 40 cycles is the undershoot of
+       the pole-zero doublet, not a static offset, which is only -2 to
+       -4.5 ps for the PFD, pump and divider together. The statement that
+       the transistor divider adds an 11 ps static error has no support.
+     - wrong statement in the docs
+     - Take the static offset from the PFD and pump bench and correct the
+       text.
+     - The pump bench (PFD and pump in lock) is not built yet and will print
+       the static offset at each corner (``pll:spec:spur``).
+   * - L6
+     - The calibration clamp's Nk1 and Nk2 drew 3.8 mA at tt (2.9 at ss, 5.3
+       at ff) for the whole calibration, and Nt1 and Nt2 dragged vmid, a
+       20 kOhm source, onto vc1. With 20 mV of offset on Nk1, C1 kept 7.4 mV
+       at release, about 0.6 % of frequency.
+     - degrades calibration residual
+     - An RC delay in the cell ends the fast clamp 21, 31 and 13 ns after
+       cal rises (tt, ss, ff), so it takes 80, 92 and 70 pC a calibration.
+       The replica reaches vc1 through an isolation gate that opens before
+       the replica stops, and each replica switch is four repeated
+       instances. The bench judges against the idle vmid.
+     - ``benches/calsw_clamp.py`` (rows ``clamp_vctrl`` and ``clamp_vc1``)
+       with mismatch seed 1 on the cell. vctrl and vc1 stay 10.3 to 11.0 mV
+       off the idle vmid, so both rows miss at every corner and stay open
+       (``pll:spec:clamp_vctrl``, ``pll:spec:clamp_vc1``). Without mismatch
+       (``--mismatch-mv 0``) both are within 1 mV after 9.6, 17.0 and 5.4 ns.
+       The bias bench reads the idle vmid itself 23 to 30 mV off its matched
+       value with mismatch seed 1 on the bias.
+   * - L7
+     - The pump's dummy-node follower had a 10 uA tail and could not source
+       the 28 to 47 uA imbalance, so at a 94 ps error the charge fell 12 %,
+       9.5 % and 19 % short (tt, ss, ff).
+     - degrades acquisition and agreement
+     - Follower tail of 60 uA, with a second 60 uA on icp2x, and a 200 fF
+       hold on the dummy node.
+     - ``benches/pump_dc.py`` (rows ``pump_charge_large_*``) drives the pump
+       with PFD-like pulses. At 94 ps it delivers 99.0, 99.3 and 98.6 % of
+       the DC current per ps (tt, ss, ff), and 98.9, 99.4 and 97.8 % with
+       icp2x. At 10 ps it delivers 100.4 to 100.7 %.
+   * - L8
+     - The range rows and pull_over_step map operating-point currents
+       through a curve fitted to 11 transient points. At ss pull_over_step
+       is 2.035 against 2.0, a 1.8 % margin on points never simulated in
+       transient.
+     - sign-off figure not simulated
+     - Simulate the ends of the worst band in transient and print the
+       interpolation error beside each figure.
+     - The vco bench. Not run yet on this revision.
+   * - L9
+     - The loop bench took about 38 minutes a corner, and CI 39 to 52
+       minutes on 8 cores. On a 2-core machine, within CI's 120 minutes,
+       the whole specification would not land.
+     - blocks landing on a 2-core machine
+     - Hold CI to about 200 core-minutes, faults included, with the loop
+       bench near 20 minutes a corner (P4, P5).
+     - Every bench prints ``cpu_s``. The six block benches take 270 s of
+       CPU at tt, 261 s at ss and 238 s at ff between them. The loop bench's
+       cost is not run yet.
+   * - L10
+     - Seven README figures and the C1 and R6 figures came from block
+       benches run by hand with no log, three benches exited 0 when their
+       own criteria failed, failures.md quoted 20-seed figures that no bench
+       made, and spicerun's pattern for a failed measure never matched.
+     - records a figure that no run makes
+     - Each block bench is a command bench of ``signoff/pll.toml`` with the
+       project's rows, exits non-zero when its criterion fails, and shares
+       its deck writing and failure checks in ``benches/spicerun.py``.
+     - The rows named above for pfd_window, divider, calsw_clamp,
+       bias_start, pump_dc and outbuf_duty. ``tests/test_block_benches.py``
+       and ``tests/test_bench_measures.py`` test each bench function with a
+       known answer.
+
+Findings on the revised plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A cascoded NMOS sink under the multiplier's PMOS diode, each at
+       0.2 V of overdrive and 50 mV above vdssat, needs 0.77 to 0.91 V at
+       ss, so L1's headroom rule cannot close on that stack.
+     - blocks L1's fix
+     - Run the branches at 0.1 V and 3.6 mA, or change the current path so
+       that no PMOS diode stacks on a cascoded sink. Power budget 12 mW.
+     - The vco bench's headroom table at ss and the loop bench's power
+       row. Not run yet.
+   * - P2
+     - A 2 to 1 spread from 0.55 to 1.1 times the nominal gain passes a
+       spread test but gives 3.4 MHz at ss.
+     - blocks bandwidth_low
+     - Hold Kvco/f between 0.67 and 1.33 /V at every point of the window,
+       every selectable band and every corner.
+     - The vco bench's Kvco/f table and the model's bandwidth rows. Not run
+       yet (``pll:spec:bandwidth_low``, ``pll:spec:bandwidth_high``).
+   * - P3
+     - With vihalf the residual is 5.1 to 5.8 % and the pull 5.6 to 6.5 %,
+       so only 0.5 to 0.7 % is left for drift near band 0, which the clamp's
+       offset (L6) can use up. A target midway between bands 0 and 1 at ff
+       can time out twice and raise cal_fail.
+     - false failure with a trim set
+     - The datasheet states the drift allowance by band, and the logic
+       bench runs vihalf at a target midway between bands 0 and 1.
+     - The logic bench and the datasheet are not built yet
+       (``controller``, ``datasheet``). The clamp's share comes from
+       ``benches/calsw_clamp.py`` (L6).
+   * - P4
+     - A preset to 0.005 % by bisection takes about 13 runs, which with the
+       40 cycles puts the loop bench at 25 minutes a corner or more.
+     - blocks the CI budget
+     - Preset to 0.01 % by secant steps from the measured Kvco in three
+       runs, with the loop bench held to 20 minutes a corner.
+     - The loop bench prints its cost. Not run yet.
+   * - P5
+     - The bench budgets sum to 150 core-minutes, and the faults, which
+       rerun their rows at every corner, add 50 to 80.
+     - blocks landing on a 2-core machine
+     - About 200 core-minutes in all, each fault aimed at the shortest
+       bench that shows it.
+     - ``.ci/run`` is to print the total of the benches' ``cpu_s``. Not run yet.

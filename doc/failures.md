@@ -1,7 +1,8 @@
 # Design failures
 
 Each failure met while the design was built, with its cause and the fix. The
-newest entries are at the end of each section.
+newest entries are at the end of each section. A figure names the bench that
+makes it, and every figure is from the schematic.
 
 ## Benches
 
@@ -12,8 +13,8 @@ non-overlapping, each opening 120 mV to one side of the crossing.
 
 **Phase errors snapped to the time grid.** Behavioural latch states of 1 fF
 were below ngspice's charge tolerance, so their edges were never resolved and
-the phase error moved in steps of about 2 ps. The states are 1 pF now, with
-edges of about 10 ps and a 5 ps maximum step.
+the phase error moved in steps of the time grid. The states are 1 pF now, and
+the bench runs with a 5 ps maximum step.
 
 **Waveform files refused.** At wrdata's default of 8 digits, the short steps
 after a pulse breakpoint print the same time twice, and the reader rightly
@@ -22,8 +23,37 @@ writes a waveform.
 
 **Operating point of the whole loop.** The dynamic nodes of the divide-by-2
 and the latches of the PFD and counter have no single DC state, so gmin
-stepping fails and ngspice falls back to source stepping, about 3000
-iterations (12 to 19 s) for every run of the closed loop.
+stepping fails and ngspice falls back to source stepping, which takes
+thousands of iterations for every run of the closed loop.
+
+**Failed measures passed as figures.** The benches looked for a failed
+measure with a pattern that ngspice 45 never prints. It reports one as
+`Error: measure  NAME  when(WHEN) : out of interval` followed by the measure
+line and `failed!`, and `benches/spicerun.py` now matches both lines, so a
+failed measure voids the run unless the bench lists it as allowed to fail.
+
+**Analyses run twice and windows clipped.** The PFD and pump decks held a
+dot-analysis and also called `run`, so ngspice ran every analysis twice. The
+PFD deck also averaged its supply current over a window that ran past the end
+of the transient, which ngspice clips without a message. Every block bench
+now runs its analysis from `.control` alone, `spicerun` refuses a deck with
+both, and every averaging window is checked against the length of the run.
+
+**Block benches too slow for CI.** The six block benches took several times
+the five minutes a corner that CI can spend on them, most of it in the PFD
+window bench, which ran each phase error twice at a 1 ps step. One transient now
+covers all phase errors of the PFD at a 2 ns reference period, the divider
+counts every code in one run with the ring phase driven piecewise, the output
+buffer starts from its operating point, and the slow bias run stops once the
+search would start. Each bench prints its cost as `cpu_s`.
+
+**Time step stalls at logic edges.** With the ASAP7 models, ngspice can stop
+with a time step too small when a switch or a small logic node moves after a
+longer step, most often where a switch with no voltage across it opens. The
+clamp bench stalled at the cal edges at ff with trap at steps of 4 and 10 ps,
+so it runs gear at 5 ps and drives en and settle straight from sources. The
+PFD window bench stalled on a ref edge at ff at 2 ps and runs at 1 ps. The
+bias ramp stalled at the fall of settle at ff at 20 ps and keeps 10 ps.
 
 ## Bias and calibration switches
 
@@ -34,26 +64,60 @@ and 5meg.
 
 **Pedestal frozen low at the end of start-up.** A 1 pF cap on the reference
 divider and a 5 uA amplifier tail delayed the start-up past the 100 ns that
-settle is held, so iped froze 40 % low when settle fell. The cap is 0.05 pF,
-the tail 10 uA, and the start-up kick releases at 45 % of the current.
+settle is held, so iped froze well below its value when settle fell. The cap
+is 0.05 pF, the tail 10 uA, and the start-up kick releases at 45 % of the
+current. The bias bench now reads iped within 1 % 39, 62 and 25 ns after the
+supply ramp (tt, ss, ff).
 
-**Clamp switch leaking 1.6 uA at ss.** With SW2 behind a floating driver node,
-that node rose towards vdd while cal was low, and the PMOS of the vc1 switch
-sat at Vgs = 0. The driver switches were moved onto vc1, NMOS above and PMOS
-below, so both are held off with negative Vgs. The leakage is 14.5 nA at ss.
+**Clamp switch leaking at ss.** With SW2 behind a floating driver node, that
+node rose towards vdd while cal was low, and the PMOS of the vc1 switch sat at
+Vgs = 0. The driver switches were moved onto vc1, NMOS above and PMOS below,
+so both are held off with negative Vgs. The fast clamp now reaches vc1
+through an isolation gate whose open devices also sit between two mid-rail
+nodes. The clamp bench reads 9.6 nA into the filter at ss with mismatch
+seed 1.
 
-**Bias current spread under mismatch.** Plain 5 uA PMOS outputs gave 21 %
-sigma of icp under 20 mV threshold mismatch (tt, 20 seeds). Each output is
-now a set of degenerated 1.25 uA units fed by an amplifier with eight input
-devices a side, and the spread is 6.8 %.
+**Bias current spread under mismatch.** Plain 5 uA PMOS outputs spread
+widely under 20 mV threshold mismatch. Each output is now a set of
+degenerated 1.25 uA units fed by an amplifier with eight input devices a
+side. With mismatch seed 1 on the bias, the bias bench reads icp 4.2 % low at
+tt.
 
 **Output compliance at ss.** A PMOS cascode on the outputs left saturation
-above 0.38 V at ss. It was replaced by source degeneration, which holds the
+at ss. It was replaced by source degeneration, and the bias bench reads the
 current within 6.8 % from 0.3 to 0.45 V at ss.
 
 **Time step too small at ff.** A 100 ps en edge and 2 ns steps right after
 the supply ramp stopped ngspice at ff. The bench drives en with a 1 ns edge
-and limits the slow run to 0.5 ns steps.
+and limits the ramp run to 10 ps steps and the other runs to 20 ps.
+
+**Clamp driven for the whole calibration.** The fast clamp, a divider of 64
+Ohm resistors and large switches that copies the bias vmid divider, drew
+several mA from the first to the last cycle of cal. Its NMOS switch sat at a
+Vgs of vdd/2, so 20 mV of threshold offset on it moved the clamped level by
+several mV. The vmid tie then pulled vmid onto vc1, and the old bench judged
+the clamp against that dragged vmid, so the offset never showed. An RC delay
+in the cell now ends the fast clamp 21, 31 and 13 ns after cal rises (tt, ss,
+ff), the replica switches are four repeated instances each, and the bench
+judges vctrl and vc1 against the idle vmid taken before cal rises. Without
+mismatch (the clamp bench with `--mismatch-mv 0`) both are within 1 mV after
+9.6, 17.0 and 5.4 ns. With mismatch seed 1 on the cell, the fast clamp leaves
+them 10.3 to 11.0 mV off the idle vmid,
+which misses the 20 ns row at every corner and stays open in
+`signoff/pending`.
+
+**Fast clamp kicked C1 as it stopped.** The replica's NMOS and PMOS halves
+turned off one inverter delay apart, and the RC ramp turned them off slowly,
+so for a moment one half pushed its whole current into C1 and moved it far
+outside the 1 mV band. Three inverters now square the RC ramp, and the
+replica reaches vc1 through an isolation gate that opens before the replica
+stops.
+
+**vmid moves under mismatch.** The bias vmid divider has its switches at
+mid-rail, where the 20 mV threshold offset of a device is a large share of
+its overdrive. With mismatch seed 1 on the bias, the bias bench reads vmid
+28, 23 and 30 mV off its matched value (tt, ss, ff). The clamp's replica
+copies that divider without its mismatch, so it cannot follow this shift.
 
 ## Oscillator
 
@@ -61,22 +125,21 @@ and limits the slow run to 0.5 ns steps.
 The pair's gates were exchanged.
 
 **Replica error at band 0.** The NMOS-input amplifier could not pull vbn
-below its own tail node at the lowest current, which left 20 mV of replica
-error. A high-Vgs pair, narrower ring tails (which lift vbn) and a mirror that
-centres its diode voltage fixed it. About 10 mV of offset from DIBL remains.
+below its own tail node at the lowest current, which left a replica error. A
+high-Vgs pair, narrower ring tails (which lift vbn) and a mirror that centres
+its diode voltage fixed it. A small offset from DIBL remains.
 
 **Slow vbn after a band step.** 10 uA into a large decoupling device took
 several nanoseconds to settle vbn. The amplifier tail is four times irep and
 the decoupling device 50 fins.
 
 **Low V-I gain.** The vctrl-side copies of the V-I converter were in triode
-at the output (about 0.25 V), so kappa was only 0.8 /V. They were widened to
-60 fins and the source resistors lowered from 750 to 430 Ohm.
+at the output, so kappa was low. They were widened to 60 fins and the source
+resistors lowered from 750 to 430 Ohm.
 
 **Range shifted up when hot.** At ss and 125 C the slvt threshold falls, the
-swing that the symmetric load sets shrinks, and ss becomes the fastest corner
-at band 0 (3.26 GHz at vmid). The range at ss starts at 3.09 GHz and the
-pull over step falls to 1.89, so both rows stay open (see signoff/pending).
+swing that the symmetric load sets shrinks, and ss became the fastest corner
+at band 0. The attempts that followed are recorded under the closed loop.
 
 ## Divider
 
@@ -87,8 +150,9 @@ trip point skewed by 22 mV and a weak cross-coupled pair make an idle buffer
 rest at a logic level.
 
 **Resistive load on the ring.** A 100k bias resistor around the self-biased
-inverter looked like about 10 kOhm at the ring node, because the inverter's
-gain divides it. It is 500k.
+inverter looked far smaller at the ring node, because the inverter's gain
+divides it. It is 500k, and the divider bench reads 32.5 kOhm in parallel
+with 0.51 fF at the ring node at tt.
 
 **Time step too small at ff.** The bench's load inverter had an output node
 with no capacitance, which stalled ngspice. That node carries 0.5 fF.
@@ -98,6 +162,14 @@ had no DC state. Two small PMOS devices in each flip-flop hold the internal
 nodes high during reset, so the counter is defined at any clock level, and
 every bench holds rstb low through the operating point.
 
+**Release latency differed by a clock.** rstb is asynchronous to the ring,
+so a release that lands just before a clock edge takes one clock less than
+one just after it, and at ff two releases a fraction of a ring cycle apart
+took different numbers of clocks. The divider has no reset on its
+divide-by-2, so the bench now
+releases the second time at the ring phase of the first and an even number
+of ring cycles later, where any difference is an error.
+
 ## Output buffer
 
 **Idle oscillation.** With the cross-coupled pair on the first-stage outputs,
@@ -106,20 +178,26 @@ flipped, the feedback resistor pulled the gate after it, and the cycle
 repeated. The cross-coupling moved to the second-stage outputs, whose gates
 have no feedback.
 
-**High-pass corner too high.** 4 fF with 800 kOhm gave a corner of 1.1 GHz
-at ff, because the self-biased inverter's gain (about 17 at -40 C) divides
-the feedback resistor. 8 fF with 2 MOhm gives 82 to 224 MHz, at the cost of
-17 to 35 ns of settling from power-up.
+**High-pass corner too high.** 4 fF with 800 kOhm put the coupling corner
+near the ring frequency at ff, because the self-biased inverter's gain
+divides the feedback resistor. With 8 fF and 2 MOhm the output buffer bench
+reads 145, 82 and 224 MHz (tt, ss, ff).
 
-**Duty spread from single devices.** One device a stage gave an estimated
-duty sigma of 0.97 %, and the final driver alone 0.6 %, because its drive
-mismatch shifts the slow edges at the bump. Every stage is now 3 to 8
-repeated instances, and 20 seeds give 0.40 to 0.52 % sigma on the buffer
-alone.
+**Duty spread from single devices.** One device a stage spread the duty
+under mismatch, and the final driver most, because its drive mismatch shifts
+the slow edges at the bump. Every stage is now 3 to 8 repeated instances. The
+20-seed duty bench that judges this is not built yet.
 
 **Duty moved over corners.** With a fanout of about 15 into the bump the duty
-ran from 49.4 % at ss to 51.1 % at ff. A steeper taper (4/4, then eight 11/12
-inverters) brought it to 49.9 to 50.7 %.
+moved by more than a percent from ss to ff. A steeper taper (4/4, then eight
+11/12 inverters) holds it at 49.87, 50.41 and 50.67 % at ss, tt and ff in the
+output buffer bench, without mismatch.
+
+**Slow drift of the gate level.** Started from its operating point, the
+buffer's duty still drifts for some 20 ns, because the swing moves the mean
+level of the self-biased gates through the feedback resistor. The bench runs
+32 ns, takes the last 20 cycles, and fails if the duty has not stayed within
+0.1 % of them by 80 % of the run.
 
 ## Closed loop
 
@@ -131,24 +209,21 @@ vco bench at ss: the first cut (430 Ohm, 340-fin gate load) gave 3.09 GHz and
 the same load gave 2.81 GHz and 2.035, which meets both rows at every corner.
 
 **Power measure never read.** ngspice's meas prints its value with the
-window after it, so the line did not read as a figure and the first 36-minute
-lock run ended without a power figure. The bench echoes the measured value on
-a line of its own.
+window after it, so the line did not read as a figure and the first lock run
+ended without a power figure. The bench echoes the measured value on a line
+of its own.
 
 **Time step too small at a 5 ps maximum step.** With the real output buffer
-in the loop, ngspice aborted at 5 ps steps, and the frequency at 5 ps read
-0.2 % below the 1 ps value at 4 GHz. Every run of the loop bench uses 2 ps,
-for the open-loop preset and the closed loop alike, which reads 0.025 % below
-1 ps.
+in the loop, ngspice aborted at 5 ps steps, and the ring frequency moved with
+the step. Every run of the loop bench uses 2 ps, for the open-loop preset and
+the closed loop alike.
 
 **Cost of a corner.** The loop bench simulates 799 transistors. At tt the
 closed 40-cycle run took 81,000 time points, and the whole bench 2258 to 2851
-s of ngspice analysis in two sign-off runs (40 to 50 minutes a corner on one
-core), which is over the 30 minutes a corner that the plan allowed. CI runs
-the three corners side by side on 8 cores in about 52 minutes; on a 2-core
-machine the sign-off would take over 2 hours. The operating point
-alone takes 12 to 19 s a run, because the divide-by-2 and the latches have no
-single DC state until the counter is held in reset.
+s of ngspice analysis in two sign-off runs, which is over the 30 minutes a
+corner that was allowed. The operating point alone takes many seconds a run,
+because the divide-by-2 and the latches have no single DC state until the
+counter is held in reset.
 
 **Error grows in the first cycle.** The phase error rises from 100 ps to
 about 120 ps over the first two reference cycles at tt before the loop pulls
@@ -159,19 +234,29 @@ edge starts from the same state, so the step at the first edge is 100 ps.
 
 ## Phase detector and pump
 
-**Dynamic nodes leaking at 125 C.** slvt devices leak 13 to 34 nA a fin at
-ss and 125 C, so a dynamic flip-flop node drifted within a fraction of a
-reference cycle. Every dynamic node has a hold device, so the flip-flops are
-static.
+**Dynamic nodes leaking at 125 C.** slvt devices leak strongly at ss and
+125 C, so a dynamic flip-flop node drifted within a fraction of a reference
+cycle. Every dynamic node has a hold device, so the flip-flops are static.
 
-**Reset delay spread.** With minimum inverters the reset delay spread 1.86
-times from ff to ss, because the scaled wire load dominated. Delay stages of
-eight fins bring it to 1.71 times (44.6 to 76.3 ps).
+**Reset delay spread.** With minimum inverters the reset delay spread widely
+from ff to ss, because the scaled wire load dominated. Delay stages of eight
+fins bring it to 56.4 ps at tt, 76.2 ps at ss and 44.6 ps at ff in
+the PFD window bench.
 
-**Pump mismatch at ss.** The first pump missed by 9 to 11 % at ss, from low
-cascode output resistance at 125 C and an offset in the copy chain. A replica
-stack with two small trim amplifiers brought it to 3.7 %.
+**Pump mismatch at ss.** The first pump missed the 5 % mismatch at ss, from
+low cascode output resistance at 125 C and an offset in the copy chain. A
+replica stack with two small trim amplifiers brought it to 3.8 % at ss
+(4.1 % with icp2x) in the pump bench.
 
 **Leakage from the idle doubling branch.** An off cascode in the icp2x branch
-leaked about 1 uA into the pump output at ss, 2 to 4 % of the up current. The
-branch's source gates are turned off as well.
+leaked into the pump output at ss. The branch's source gates are turned off
+as well.
+
+**Charge short at large phase errors.** The dummy-node follower had a 10 uA
+tail, while the switches steer the whole 35 uA (70 uA with icp2x) onto the
+dummy node whenever up and dn differ. At a long pulse the dummy node sagged,
+the idle source's cascode node followed it, and the charge fell short. The
+follower's tail is now 60 uA, with a second 60 uA on icp2x, and a 200 fF
+hold keeps the dummy node within tens of mV of out while the follower
+catches up. At 94 ps of error the pump bench reads 99.0, 99.3 and 98.6 % of
+the DC current per ps (tt, ss, ff), and 98.9, 99.4 and 97.8 % with icp2x.
