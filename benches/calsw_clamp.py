@@ -196,9 +196,9 @@ class ClampBench:
 
 
 def main():
-    setup = spicerun.bench_setup(__doc__, "calsw_clamp", extra=[
-        ("--mismatch-mv", {"type": float, "default": SIGMA * 1e3, "help": "threshold sigma on calsw (default 20)"}),
-    ])
+    mismatch = ("--mismatch-mv", {"type": float, "default": SIGMA * 1e3,
+                                  "help": "threshold sigma on the calsw devices, 20 by default"})
+    setup = spicerun.bench_setup(__doc__, "calsw_clamp", extra=[mismatch])
     options = setup.options
     bench = ClampBench(setup, options.mismatch_mv * 1e-3)
     mid = setup.vdd / 2

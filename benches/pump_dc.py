@@ -102,7 +102,8 @@ def transient_deck(setup, table):
             *[f"xd{pin}{double} {pin}_src {pin}{double} vdd 0 driver" for pin in ("up", "upb", "dn", "dnb")],
             f"ib{double} vdd ibias{double} 10u",
             f"vm{double} pout{double} out 0",
-            f"xcp{double} up{double} upb{double} dn{double} dnb{double} ibias{double} {enable} pout{double} vdd 0 cpump",
+            f"xcp{double} up{double} upb{double} dn{double} dnb{double} ibias{double} {enable} pout{double} "
+            "vdd 0 cpump",
         ]
     stop = FIRST + len(ERRORS_PS) * PERIOD
     control = [
