@@ -257,8 +257,9 @@ Findings on the first loop
      - ``benches/calsw_clamp.py`` (rows ``clamp_vctrl`` and ``clamp_vc1``)
        with mismatch seed 1 on the cell. vctrl and vc1 stay 10.3 to 11.0 mV
        off the idle vmid, so both rows miss at every corner and stay open
-       (``pll:spec:clamp_vctrl``, ``pll:spec:clamp_vc1``). Without mismatch
-       (``--mismatch-mv 0``) both are within 1 mV after 9.6, 17.0 and 5.4 ns.
+       (``pll:spec:clamp_vctrl``, ``pll:spec:clamp_vc1``). Run by hand
+       without mismatch (``--mismatch-mv 0``), both are within 1 mV after
+       9.6, 17.0 and 5.4 ns.
        The bias bench reads the idle vmid itself 23 to 30 mV off its matched
        value with mismatch seed 1 on the bias.
    * - L7

@@ -100,8 +100,8 @@ the clamp against that dragged vmid, so the offset never showed. An RC delay
 in the cell now ends the fast clamp 21, 31 and 13 ns after cal rises (tt, ss,
 ff), the replica switches are four repeated instances each, and the bench
 judges vctrl and vc1 against the idle vmid taken before cal rises. Without
-mismatch (the clamp bench with `--mismatch-mv 0`) both are within 1 mV after
-9.6, 17.0 and 5.4 ns. With mismatch seed 1 on the cell, the fast clamp leaves
+mismatch (the clamp bench run by hand with `--mismatch-mv 0`) both are within
+1 mV after 9.6, 17.0 and 5.4 ns. With mismatch seed 1 on the cell, the fast clamp leaves
 them 10.3 to 11.0 mV off the idle vmid,
 which misses the 20 ns row at every corner and stays open in
 `signoff/pending`.
