@@ -57,21 +57,27 @@ Findings on the plan
      - risks lock_time
      - Equal synchronised start and stop, decision on the fb count at the
        reference count, last step over the band and both neighbours.
-     - Not built yet (``controller``). ``benches/loop.py`` and
-       ``benches/vco.py`` select the band the same way at vmid.
+     - ``rtl/race_counter.sv`` and ``rtl/cal_fsm.sv``. The logic bench
+       sweeps eight targets at N = 12, 16 and 20 through d_cosim: worst
+       residual 4.70 % against 7.5 %.
    * - R4
      - Acquisition follows the slow pole, so cold start at ss took 2.6 to
        2.9 us against its budget.
      - risks lock_time
      - Acquisition budgeted at 1.15 us at ss, calibration shortened, 2.5 us
        in all.
-     - Not built yet (``pll:spec:lock_time``).
+     - The model bench counts the calibration as the controller runs it,
+       with up to four cycles a race for the feedback counter's stop (370
+       cycles), then acquisition from the worst residual and the lock count
+       (row ``lock_time``).
    * - R5
      - cal_fail judged at vmid gave false failures at the ends of the range.
      - false failure
      - End bands raced in the last step, cal_fail on a miss of more than half
        the pull or a second lock timeout. See C3 for the remaining fault.
-     - Not built yet (``controller``, ``pll:spec:logic_bench``).
+     - Logic bench: end bands at N = 12 and N = 20 (band 0 and band 31,
+       7 % outside, cal_fail low, locked) and an oscillator that cannot
+       reach the target (cal_fail high).
    * - R6
      - lead and lag read up and dn after the reset pulse had cleared them, so
        both were set at zero phase error.
@@ -98,12 +104,11 @@ Findings on the plan
      - blocks jitter
      - Branches sized for 8kT gamma/(I Veff) under 2e-16 /Hz in all, the
        pedestal filtered below 100 kHz.
-     - ``benches/vco.py`` prints each branch's current and overdrive from an
-       operating point. At tt the V-I output carries 1.88 mA at 0.24 V and
-       the multiplier input 1.94 mA at 0.20 V, 1.56e-16 /Hz in all. At ss
-       the sum is 2.58e-16 /Hz, above the rule, and stays open
-       (``r8_branch_noise_ss``). The jitter shares come with the model
-       (``pll:spec:jitter``).
+     - ``benches/vco.py`` prints the rule's figure from operating points
+       (row ``vco_branch_noise``): 1.28e-16, 1.79e-16 and 0.88e-16 /Hz at
+       tt, ss and ff on the new core. The pedestal filter is not below
+       100 kHz (``vco_chain_noise``). The jitter shares come from the model
+       bench (``pll:spec:jitter``).
    * - R9
      - The filter resistor's noise goes as Kvco/Icp, 1.0 ps at 20 uA.
      - degrades jitter
@@ -117,8 +122,9 @@ Findings on the plan
      - wrong logic state
      - A 500-cycle lock timeout recalibrates once, and the vihalf pull is
        stated in the datasheet.
-     - ``benches/vco.py`` prints the pull with vihalf. The timeout is not
-       built yet (``controller``).
+     - ``benches/vco.py`` prints the pull with vihalf. Logic bench case
+       no_lock (pump off): lock_timeout, one recalibration, then cal_fail and
+       no third calibration.
 
 Cases from the second reading
 -----------------------------
@@ -146,8 +152,7 @@ Cases from the second reading
        62 ns at ss and 25 ns at ff, and steps by less than 0.05 % when settle
        falls. With settle held low, iped has reached only 0.07 %, 2.1 % and
        0.003 % of its value when the search would start at 100 ns. The
-       controller's start-up step and the model's lock time are not built
-       yet (``controller``, ``pll:spec:lock_time``).
+       controller holds settle for its 25 start-up cycles.
    * - C2
      - When the ring or divider stops with fb high, lead stays low and lag
        holds its last value, so locked stays high with no output clock.
@@ -155,7 +160,8 @@ Cases from the second reading
      - A bit toggled by fb and sampled on the falling edge of ref, unchanged
        for four cycles, declares loss of lock. The logic bench stops fb high
        and low.
-     - Not built yet (``review_fb_stuck_lock``).
+     - Logic bench case main: with fb stopped high and low, lol_sticky is
+       set four cycles after the first missing edge, then the loop relocks.
    * - C3
      - At N = 12 on a part whose band 0 runs at 2.58 GHz, the search ends at
        band 1 and the last step keeps band 2, 2.8 % from target. Band 0,
@@ -163,7 +169,8 @@ Cases from the second reading
        and raises cal_fail on a good calibration.
      - false failure
      - cal_fail judges only the band finally kept.
-     - Not built yet (``review_cal_fail_kept_band``).
+     - Sequence bench case kept_near (a neighbour misses by 9 counts, the
+       kept band by 4, cal_fail low) and the logic bench's end_band_12.
    * - C4
      - The calibration residual is half a step at band 0 (6.25 % of
        current, 5 % of frequency) plus one count in 40 (2.5 %), 7.5 % in
@@ -172,9 +179,11 @@ Cases from the second reading
      - blocks lock with vihalf
      - With vihalf set, the last race runs 160 counts, which leaves about
        5.6 %. The datasheet restates the drift allowance.
-     - Not built yet (``review_residual_vihalf``). ``benches/vco.py``
-       prints the pull with vihalf: +-5.7 % at tt, +-3.6 % at ss and
-       +-6.8 % at ff at the 4 GHz band (sign-off run of the vco bench).
+     - The controller runs 160-count races with vihalf, and the logic bench
+       keeps the residual at 5.00 %. ``benches/vco.py`` prints the pull with
+       vihalf on the new core: +-7.5 % at tt, +-6.2 % at ss and +-7.0 % at ff
+       at the 4 GHz band. The datasheet is not written yet
+       (``review_residual_vihalf``).
 
 Findings on the first loop
 --------------------------
@@ -200,10 +209,12 @@ Findings on the first loop
        cascode of the V-I converter, multiplier, replica and ring stays 50 mV
        above its vdssat at 0.665 V and 125 C over the whole window and every
        selectable band, with alpha kappa within 2 to 1.
-     - The vco bench will print alpha, kappa and alpha kappa at three points
-       of the window on every selectable band and a headroom table at ss. It
-       is being reworked and has not been run on this revision
-       (``loop_gain_spread``, ``ring_headroom``).
+     - The current path was rebuilt (see the review of the core below). The
+       vco bench prints alpha, kappa and Kvco/f at three points of the window
+       on every selectable band and a headroom table by nets. Its sign-off
+       sims on the new core give a least headroom of 117, 52 and 146 mV and
+       Kvco/f of 0.99 to 1.31, 0.74 to 1.23 and 0.94 to 1.19 /V (tt, ss,
+       ff; rows ``vco_headroom``, ``vco_gain_low``, ``vco_gain_high``).
    * - L2
      - The ring swings 0.13 to 0.18 V at ss, 0.23 V at tt and 0.27 V at ff
        against 0.3 V, because the PMOS load sits just above threshold at ss,
@@ -211,8 +222,11 @@ Findings on the first loop
      - degrades jitter and gain spread
      - Set the swing to about 0.3 V at ss from a resistor-defined reference,
        and load the ring with a capacitor that does not depend on voltage.
-     - The vco bench will print the swing at each corner. Not run yet
-       (``ring_headroom``).
+     - The swing is set by a divider of vdd (0.55 vdd) through the replica,
+       and each output carries an ideal 47 fF times cap_scale. The vco bench
+       prints the swing: 0.26 to 0.33 V at tt, 0.216 to 0.260 V at ss and
+       0.34 to 0.39 V at ff over the selectable bands, so the ss row
+       ``ring_swing_low`` is unmet and listed.
    * - L3
      - The loop bench released the divider 0.6 ns after an unbalanced start
        of the ring, so the first feedback periods ran 0.5, 0.8 and 0.3 % slow
@@ -281,7 +295,10 @@ Findings on the first loop
      - sign-off figure not simulated
      - Simulate the ends of the worst band in transient and print the
        interpolation error beside each figure.
-     - The vco bench. Not run yet on this revision.
+     - The vco bench simulates in transient the points that set
+       cover_low, cover_high and pull_over_step and prints the interpolation
+       error beside each: at most 0.24 % at the three corners on the new
+       core.
    * - L9
      - The loop bench took about 38 minutes a corner, and CI 39 to 52
        minutes on 8 cores. On a 2-core machine, within CI's 120 minutes,
@@ -325,16 +342,20 @@ Findings on the revised plan
      - blocks L1's fix
      - Run the branches at 0.1 V and 3.6 mA, or change the current path so
        that no PMOS diode stacks on a cascoded sink. Power budget 12 mW.
-     - The vco bench's headroom table at ss and the loop bench's power
-       row. Not run yet.
+     - No PMOS diode stacks on a cascoded sink in the new core: every sink
+       at the V-I output is one device. The vco bench's headroom table gives
+       52 mV least at ss. The loop bench at tt measured 5.23 mW for the
+       whole PLL on the new core.
    * - P2
      - A 2 to 1 spread from 0.55 to 1.1 times the nominal gain passes a
        spread test but gives 3.4 MHz at ss.
      - blocks bandwidth_low
      - Hold Kvco/f between 0.67 and 1.33 /V at every point of the window,
        every selectable band and every corner.
-     - The vco bench's Kvco/f table and the model's bandwidth rows. Not run
-       yet (``pll:spec:bandwidth_low``, ``pll:spec:bandwidth_high``).
+     - The vco bench's Kvco/f rows (0.74 to 1.31 /V over the corners) and
+       the model bench, which gave 7.24 to 7.70 MHz at tt and 5.34 to
+       6.67 MHz at ss on the new core before its noise step stopped (see
+       ``doc/failures.md``).
    * - P3
      - With vihalf the residual is 5.1 to 5.8 % and the pull 5.6 to 6.5 %,
        so only 0.5 to 0.7 % is left for drift near band 0, which the clamp's
@@ -343,9 +364,10 @@ Findings on the revised plan
      - false failure with a trim set
      - The datasheet states the drift allowance by band, and the logic
        bench runs vihalf at a target midway between bands 0 and 1.
-     - The logic bench and the datasheet are not built yet
-       (``controller``, ``datasheet``). The clamp's share comes from
-       ``benches/calsw_clamp.py`` (L6).
+     - The logic bench runs vihalf at a target midway between bands 0 and 1
+       (alpha 0.85): residual 5.00 % against 5.89 %, cal_fail low, locked.
+       The datasheet is not written yet (``review_residual_vihalf``). The
+       clamp's share comes from ``benches/calsw_clamp.py`` (L6).
    * - P4
      - A preset to 0.005 % by bisection takes about 13 runs, which with the
        40 cycles puts the loop bench at 25 minutes a corner or more.
@@ -360,3 +382,86 @@ Findings on the revised plan
      - About 200 core-minutes in all, each fault aimed at the shortest
        bench that shows it.
      - ``.ci/run`` is to print the total of the benches' ``cpu_s``. Not run yet.
+
+Review of the oscillator core
+-----------------------------
+
+The rebuilt current path of the V-I converter, multiplier, replica and delay
+cell was reviewed before it was drawn, by one reviewer who had only the
+specification and the changed plan. The reviewer worked from single-device
+operating points at each corner, a small circuit of the V-I output, a
+20,000-seed Monte Carlo of the multiplier and a loop model for jitter, so
+every jitter and duty figure below is an estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - K1
+     - Noise of a swing reference made as irep times a resistor goes straight
+       into the frequency: about 1e-14 /Hz at ss, 49 times the branch rule.
+     - blocks jitter
+     - The swing reference is a 1.76 k and 1.44 k divider of vdd with a
+       0.8 k source and 20 pF to vdd, about 1.3e-16 /Hz at ss and filtered
+       above 10 MHz. A slower filter would outlast the start-up, because the
+       replica has no settle pin.
+     - model bench, jitter shares (``pll:spec:jitter``)
+   * - K2
+     - The V-I loop's amplifier at 0.6 to 2.5 uA has 45 to 78 nV/rtHz of
+       input noise, which acts as noise on vctrl.
+     - blocks jitter
+     - The amplifier runs at 20 to 100 uA a side (59 uA at vmid, ss), about
+       7 nV/rtHz at vmid.
+     - model bench, jitter shares
+   * - K3
+     - One mismatch pair, the replica tail against the vbn diode, moves
+       every band by about 30 % sigma at ss, and band 31 clears 5.0 GHz by
+       only 9.7 %.
+     - blocks range under mismatch
+     - The vbn diode, the replica tail and the pedestal sink are eight
+       instances each, so offsets are averaged, not cancelled. No mismatch
+       run of the vco bench exists.
+     - listed as ``vco_mismatch_range``
+   * - K4
+     - The branch rule leaves out the path that carries the ring current.
+       Over the whole path the figure is several times the rule.
+     - risks jitter
+     - The vco bench prints every branch: 7.4e-16 to 7.8e-16 /Hz over the
+       whole path against 1.28e-16 to 1.79e-16 for the two branches of the
+       rule. The multiplier output now runs at twice the tail current. The
+       pedestal filter stays near 20 ns, because vi has no settle pin.
+     - ``vco_branch_noise`` row; listed as ``vco_chain_noise``
+   * - K5
+     - A single-fin multiplier unit varies by 25 % sigma at ff, and 72 % of
+       ff seeds had a selectable band pulling less than twice its step.
+     - risks range
+     - Each unit is two instances, and the lowest selectable band at ff is
+       band 4, which pulls 2.93 times its step without mismatch.
+     - vco bench pull_over_step; listed as ``vco_mismatch_range``
+   * - K6
+     - With ss transistors and passives at -20 %, the sinks at the V-I
+       output fall under saturation and the iped pin needs 0.50 to 0.53 V.
+     - risks range and bandwidth at the crossing
+     - The multiplier input is 900 fins and the pedestal diode three fins,
+       so at ss the sinks keep more than 0.2 V and iped sits at 0.33 V. The
+       crossing itself was not run.
+     - vco bench headroom table and iped pin voltage
+   * - K7
+     - With 0.3 V of swing each 28 mV pair offset costs about 3 % of duty,
+       about 4.2 % sigma in all at 5 GHz.
+     - risks duty
+     - The ring pair is four instances a side. The 20-seed duty bench is
+       not built yet.
+     - ``pll:spec:duty_low``, ``pll:spec:duty_high``
+   * - K8
+     - The plan's range table gave 2.7 GHz for cover_low at ss, put alpha
+       in the pull-over-step formula and irep at 8.4 uA.
+     - wrong statement
+     - The measured figures replace the table: cover_low 2.50 GHz at ss,
+       lowest selectable band at ff is band 4.
+     - vco bench

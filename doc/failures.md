@@ -141,6 +141,49 @@ resistors lowered from 750 to 430 Ohm.
 swing that the symmetric load sets shrinks, and ss became the fastest corner
 at band 0. The attempts that followed are recorded under the closed loop.
 
+**No headroom at ss in the first-cut core.** At 0.665 V and 125 C the
+multiplier's PMOS input diode took 0.37 to 0.41 V, so the V-I pedestal sink
+sat 28 mV under vdssat, its gate-at-vdd cascodes and vihalf switches 170 mV
+under and the replica amplifier's tail 75 mV under. The V-I now holds vctrl
+across a resistor with a PMOS driver from vdd, every sink at the V-I output is
+a single device, and the replica amplifier has a resistor tail.
+
+**A follower cannot take vctrl over the window.** vctrl runs 0.20 to 0.46 V
+at ss, so an NMOS follower's source is near 0 V at the bottom and a PMOS
+follower's source near vdd at the top. A flipped voltage follower failed at
+both ends. The input is now an amplifier that drives a PMOS rvt driver, whose
+gate sits low enough for the amplifier's mirror.
+
+**DIBL in the V-I copy mirror.** With an NMOS driver holding x at vctrl and
+the resistor to vdd, the copy ran at a fixed Vds while the driver's followed
+vctrl, and the slope of current against vctrl changed by 30 % over the
+window. With a PMOS driver and the resistor to vss the slope changes by 15 %.
+
+**Band switches took the units' headroom.** Series PMOS switches under the
+multiplier units dropped 40 to 78 mV at band 31. The groups are switched at
+the gate now, and the units keep 74 mV or more at ss.
+
+**Microamp amplifiers too slow for the bench windows.** With 1 to 4 uA in the
+V-I and replica amplifiers, the first period after a band step was 2 to 4 %
+off the settled one. Both run near 0.1 mA a side now, which also brings
+their input noise to a few nV/rtHz.
+
+**Swing lost at speed, bands reversed at low current.** With a load that is
+mostly the vbp device, the outputs reach only 0.15 to 0.24 V at 4 to 5 GHz
+at ss. A bigger load diode raised that, but at tt and ff it then carried most
+of the band 0 to 4 tail current, the replica lost control of vbp, and band 0
+ran faster than band 4. The diode is 8 fins, and the swing at ss (0.22 to
+0.26 V) stays listed.
+
+**Operating-point values cut by ngspice notes.** ngspice writes its
+gmin-stepping notes to stderr, which landed inside echoed lines of the log.
+The vco bench writes its probes to a file of its own.
+
+**Nested band sweep stopped.** A sweep of the band through decoded bit
+sources stopped with a time step too small at a band step, and one DC
+analysis a point took 1.5 s each. The vco bench runs one continuous sweep a
+band.
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
@@ -260,3 +303,61 @@ follower's tail is now 60 uA, with a second 60 uA on icp2x, and a 200 fF
 hold keeps the dummy node within tens of mV of out while the follower
 catches up. At 94 ps of error the pump bench reads 99.0, 99.3 and 98.6 % of
 the DC current per ps (tt, ss, ff), and 98.9, 99.4 and 97.8 % with icp2x.
+
+## Logic
+
+**A case statement on a string stopped vvp inside ngspice.** Icarus compiled
+a `case` on a `string`, and vvp stopped on an assertion inside d_cosim. The
+sequence reads its plusarg into a vector and picks the case with an if chain.
+
+**A plusarg with an equals sign broke the deck.** ngspice read
+`+case=main` in `sim_args` as a parameter expression. Plusargs carry no
+equals sign (`+case_main`).
+
+**Progress lines cut into the checks.** ngspice writes its progress to stderr
+without a newline, and merged into stdout it split check lines. The logic
+bench reads stdout alone and scans both streams for errors.
+
+**Flip-flops never left X.** A reset declared with the value 0 gives no
+negative edge at time 0, so the asynchronous resets never fired. Every
+testbench asserts reset with an edge.
+
+**The behavioural loop locked on any band.** With no limit on the pump and
+the oscillator, vctrl ran far outside the control window and the loop locked
+on a band twice the target, so a wrong band search passed the lock checks.
+The bench oscillator answers only over vmid +-0.13 V and its pump rolls off
+0.2 V from each rail.
+
+**Controller outputs 1 ns late.** d_cosim's default output delay made every
+controller output reach ngspice 1 ns late, so the divider restarted 1 ns
+after the reference edge. The bench sets 20 ps.
+
+**Tie at the end band.** Bands 30 and 31 tied at N = 20 and the lower was
+kept, 8.9 % off instead of 7 %. When two tied bands both count below the
+reference, the higher one is kept.
+
+## Model
+
+**Operating points slow in the model decks.** Every operating point of the
+oscillator decks went through dynamic gmin stepping, about 2000 iterations.
+Source stepping first (`.options gminsteps=0`) reaches the same solution in
+under 500.
+
+**Second operating point failed at ff.** In a session that also held the PFD,
+the second .noise operating point failed source stepping at ff, and ngspice
+fell back to a transient operating point that ran past the time limit. Each
+PFD input stage has its own noise deck.
+
+**ISF fit left 35 fs.** The duty of the differential output drifts while slow
+bias nodes settle after the ring starts, which left an alternating residual
+in the kick fit. A quadratic duty term brought it to 3 to 11 fs on the
+first-loop core.
+
+**Divider buffer jitter overstated.** Referring the divider buffer's noise to
+its input by its gain at the offset frequency gave 3.6 ps, because its
+coupling corner lies near 16 MHz. Each edge stage is referred by its gain at
+the edge rate.
+
+**Kick fit on the new core.** On the rebuilt oscillator core the kick fit of
+the model bench left 26.8 fs at tt and 27.8 fs at ss, over the bench's own
+5 % bound, so the bench stops before its noise figures.
