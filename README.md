@@ -8,96 +8,92 @@ a pre-layout design on the ASAP7 predictive FinFET PDK at 0.7 V +-5 %, from
 
 The oscillator is a four-stage differential ring with symmetric loads and
 replica bias, fed by a V-I converter and a 5-bit binary-weighted current
-multiplier that sets its band. A controller (not built yet) opens the loop,
-clamps the control node to mid-rail and races a reference counter against a
-feedback counter to pick the band, so the loop only has to pull out the
-band's quantisation and drift and the oscillator gain stays small.
+multiplier that sets its band. The V-I converter holds vctrl across a
+resistor with a local loop, so its gain does not depend on device
+transconductance, and the replica holds the ring's swing at a fixed share of
+the supply. A controller (`rtl/`) opens the loop, clamps the control node to
+mid-rail and races a reference counter against a feedback counter to pick the
+band, so the loop only has to pull out the band's quantisation and drift and
+the oscillator gain stays small.
 
 ```
 ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replica) -+-> OUTBUF -> clk_out (bump 100 fF)
         ^            LF: R - C1, C2  |           ^ band[4:0]                          +-> DIVBUF -> /2 (TSPC) -> /D (6..10) -+
         +---------------------- fb --+--------------------------------------------------------------------------------------+
- BIAS -> CP, V-I, replica, vmid   SW2 - vmid (cal)
+ BIAS -> CP, V-I, replica, vmid   SW2 - vmid (cal)          controller (ref, fb, lead, lag) -> band, cal, settle, ndiv, trims
 ```
 
 ## Results
 
-Figures are from the schematic (leaf netlists from xschem with 0.15 fF on
-every net) unless marked otherwise. Each names the bench that made it. The
-vco and loop figures come from `signoff run signoff/pll.toml` on this
-revision, the others from the block benches run by hand at each corner. A
-corner is tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20 %) or ff
-(0.735 V, -40 C, R and C -20 %).
+Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
+every net) or from the model, as the last column says, and each names the
+bench that made it. Block figures come from `signoff sim signoff/pll.toml
+BENCH --corner C` on this revision. A corner is tt (0.70 V, 25 C), ss
+(0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
+Rows not met are listed in `signoff/pending`, which CI prints on every run.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.56 to 5.57 GHz | 2.81 to 5.37 GHz | 2.47 to 5.72 GHz | vco bench, schematic |
-| Pull over step, worst selectable band | 2 or more | 3.59 | 2.04 | 4.31 | vco bench, schematic |
-| Band 0 and band 31 at vmid | | 2.39, 6.65 GHz | 2.98, 6.65 GHz | 2.18, 6.67 GHz | vco bench, schematic |
-| alpha kappa over the selectable bands | | 0.83 to 0.90 /V | 0.41 to 0.59 /V | 1.00 to 1.05 /V | vco bench, schematic |
-| Pull with vihalf at the 4 GHz band | | +-5.7 % | +-3.6 % | +-6.8 % | vco bench, schematic |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps or less | 14.9 ps | 41.2 ps | 17.9 ps | loop bench, schematic |
-| Power at 4 GHz, buffer included | 20 mW or less | 4.15 mW | 3.00 mW | 6.05 mW | loop bench, schematic |
-| Preset error of the open-loop frequency | 0.03 % | 0.013 % | 0.002 % | 0.003 % | loop bench, schematic |
-| Pump current up, down | 35 uA | 35.6, 35.6 uA | 28.1, 27.9 uA | 46.8, 46.8 uA | loop bench, schematic |
-| Oscillator gain at the lock point | | 3.36 GHz/V | 2.03 GHz/V | 4.02 GHz/V | loop bench, schematic |
-| Phase error after 2 us, fitted bench blocks | | 1.0 ps | 0.3 ps | 0.6 ps | loop bench settling run, behavioural |
-| Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.4 % | 49.9 % | 50.7 % | benches/outbuf_duty.py, schematic, ideal ring drive |
-| Rise and fall at the bump, 20 to 80 % | | 15.2, 13.9 ps | 22.5, 19.2 ps | 10.8, 10.4 ps | benches/outbuf_duty.py, schematic |
-| PFD reset delay | 40 to 80 ps | 56 ps | 76 ps | 45 ps | benches/pfd_window.py, schematic |
-| lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | benches/pfd_window.py, schematic |
-| Pump up/down mismatch over vmid +-0.13 V | 5 % | 0.25 % | 3.7 % | 0.08 % | benches/pump_dc.py, schematic |
-| Clamp of vctrl and vc1 to vmid, to 1 mV | 20 ns | 6.0 ns | 11.2 ns | 3.3 ns | benches/calsw_clamp.py, schematic |
-| Divider ratio errors, N = 12 to 20 | 0 | 0 | 0 | 0 | benches/divider.py, schematic |
+| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.50 to 5.92 GHz | 2.50 to 5.63 GHz | 2.46 to 5.92 GHz | vco bench, schematic, transient at the ends |
+| Pull over step, worst selectable band | 2 or more | 4.26 | 5.45 | 2.93 | vco bench, schematic, transient |
+| Band 0 and band 31 at vmid | | 1.33, 7.39 GHz | 1.10, 5.20 GHz | 1.98, 10.74 GHz | vco bench, schematic |
+| Kvco/f over vmid +-0.13 V and the selectable bands | 0.67 to 1.33 /V | 0.99 to 1.31 /V | 0.74 to 1.23 /V | 0.94 to 1.19 /V | vco bench, schematic |
+| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.26 to 0.33 V | 0.22 to 0.26 V | 0.34 to 0.39 V | vco bench, schematic |
+| Least headroom of the core's current sources | 50 mV | 117 mV | 52 mV | 146 mV | vco bench, schematic |
+| Pull with vihalf at the 4 GHz band | | +-7.5 % | +-6.2 % | +-6.9 % | vco bench, schematic |
+| 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.28e-16 | 1.79e-16 | 0.88e-16 | vco bench, schematic operating points |
+| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 7.24, 7.70 MHz | 5.34, 6.67 MHz | not run yet | model bench, model on schematic block figures |
+| Peaking over N and band | 2 dB | 0.86 dB | 0.83 dB | not run yet | model bench, model |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 23.4 ps | not run yet | not run yet | loop bench, schematic |
+| Power at 4 GHz, buffer included | 20 mW | 5.23 mW | | | loop bench, schematic |
+| Oscillator gain at the lock point, N = 16 | | 4.72 GHz/V | | | loop bench, schematic |
+| Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
+| Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
+| Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
+| Residual with vihalf, target midway between bands 0 and 1 | 5.89 % | 5.00 % | | | logic bench, behavioural loop |
+| Calibration, release of reset to the fall of cal | | 350 to 362 cycles | | | logic bench, behavioural loop |
+| PFD reset delay | 40 to 80 ps | 56.4 ps | 76.2 ps | 44.6 ps | pfd_window, schematic |
+| lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
+| Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
+| Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 99.0 (98.9) % | 99.3 (99.4) % | 98.6 (97.8) % | pump_dc, schematic |
+| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | never, 11.0 mV off | never, 10.5 mV off | never, 10.3 mV off | calsw_clamp, schematic |
+| The same without mismatch | | 9.6 ns | 17.0 ns | 5.4 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
+| Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
+| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 39.3 ns | 62.2 ns | 25.0 ns | bias_start, schematic |
+| Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
+| Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
 
-The loop bench bisects vctrl on the open-loop VCO with its loads, presets
-vctrl and C1 to it, starts the reference 100 ps ahead of the first feedback
-edge, and runs 40 reference cycles on 799 transistors. At tt the whole bench
-(15 ngspice runs, 105,738 time points of the closed loop and open-loop runs)
-took 2258 s of ngspice analysis on one core, about 40 minutes of wall time a
-corner. The plot below is the tt run.
+The loop bench figures at tt come from one `signoff sim` of the loop bench on
+the new oscillator core (947 transistors, 2609 s of ngspice analysis). The
+phase error passes through its largest value, -23.7 ps, at cycle 27 and is
+returning at cycle 40. The error left over the last ten cycles is the
+undershoot of the loop's pole-zero doublet, not a static offset.
 
-![Lock transient at tt](doc/plots/lock_tt.png)
+The model bench's noise step does not yet run on the new core (see
+`doc/failures.md`), so no jitter estimate of this revision is given. On the
+first-loop oscillator the same bench estimated 15.7, 23.3 and 11.6 ps at tt,
+ss and ff, led by noise on the delay cells' bias nets. Every jitter figure of
+this project is a model estimate. The ASAP7 cards set no noise parameters, so
+BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
+noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
+reference is taken as noiseless and supply noise is not estimated.
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves come from 11 measured points a corner (bands 0 to 31 in
-steps of 4 at vmid, and the two ends of the range), with every other band and
-control voltage interpolated on frequency against ring current.
-
-The ring's swing and the headroom of its tail and pair at 0.665 V have not
-been measured on the final sizing. No jitter figure is given yet: the model bench that estimates it from
-simulated sensitivities and device noise is not built, and ngspice's devices
-are silent in transient, so no transistor run shows random jitter.
-
-### Blocks swapped one at a time
-
-The loop was first closed on behavioural blocks at tt and then moved to
-transistors a block at a time. Every run starts from its own preset with the
-reference 100 ps early (`benches/loop.py --behavioural`).
-
-| Blocks on transistors | Oscillator gain | Worst error, last 10 cycles | Error at cycle 40 |
-|---|---|---|---|
-| none (`benches/loop_behavioural.py`) | 3.84 GHz/V | 11.6 ps | -11.6 ps |
-| PFD, pump, bias, switches, filter, buffer | 3.59 GHz/V | 11.1 ps | -11.1 ps |
-| the above and the VCO | 3.37 GHz/V | 3.4 ps | -3.4 ps |
-| all, the divider too | 3.36 GHz/V | 14.9 ps | -14.9 ps |
-
-The transistor divider moved the end of the run by about 11 ps. The cause
-has not been isolated. Its output edge reaches the PFD with another slope and
-driver than the bench source on ref, so a static offset is the likely one,
-and a longer transistor run would show whether the error stays there.
-The swap runs used the same PFD netlist as the sign-off run.
-
-
-Rows that are not met yet, and parts not built yet, are listed in
-`signoff/pending`, which CI prints on every run.
+The tuning curves come from nine transient points a corner (bands 0, 3, 6,
+12, 18, 24 and 31 at vmid, and the two ends of the range), with every other
+band and control voltage interpolated on frequency against ring current. The
+points that set the range and the pull over step are simulated again, and
+the vco bench prints the interpolation error of each.
 
 ## Getting started
 
 The machine needs ngspice 45 with OSDI, xschem, the ASAP7 PDK under
-`$PDK_ROOT` (`/opt/pdk` by default), GNU make and Python 3.11. The sign-off
-tool `signoff` must be on the path: the project needs it and does not ship it.
+`$PDK_ROOT` (`/opt/pdk` by default), GNU make and Python 3.11. The logic bench also needs Icarus Verilog 13 with
+ngspice's d_cosim bridge (`ivlng.so` and `ivlng.vpi` in
+`/usr/local/lib/ngspice`), OpenVAF, and yosys with read_slang. The sign-off
+tool `signoff` must be on the path: the project needs it and does not ship
+it, and only its SIGNOFF PASS is a sign-off.
 
 Run the typical closed-loop lock, which builds the netlists, locks the
 transistor PLL at tt and N = 16, and writes `doc/plots/lock_tt.png`:
@@ -135,11 +131,12 @@ signoff sim signoff/pll.toml loop --corner tt
 |---|---|
 | `xschem/` | leaf schematics and the nfet and pfet symbols |
 | `spice/` | hand-written levels: `vco.spice`, `divider.spice`, `pll.spice` |
-| `benches/` | bench scripts and the behavioural blocks of the bench loop |
-| `model/` | measurements on waveforms |
+| `benches/` | bench scripts, the behavioural blocks of the bench loop, and the logic bench (`benches/logic/`) |
+| `rtl/` | SystemVerilog controller, one module a file, with its ports, registers and sequence in `rtl/README.md` |
+| `model/` | the loop model (transfer functions, noise, cold start, phase step) and measurements on waveforms |
 | `scripts/` | netlisting helpers |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | pytest suite and its inputs (`tests/cases/`) |
+| `tests/` | pytest suite, its inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | design review, failures, plots |
 
 `make cells` netlists every leaf into `build/cells/` and adds the wire load.
