@@ -35,12 +35,13 @@ LOCK_TOLERANCE = 0.01
 
 # charge kicks into the ring
 KICKS = 20
-KICK_CHARGE = 0.3e-15
+KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 4e-12
 KICK_SETTLE_PERIODS = 1.0
 ISF_STEP = 1.25e-12
 WARM_UP = 1.5e-9
-CLEAN_PERIODS = 6
+SETTLED_PERIODS = 4
+LEAD_PERIODS = 2
 
 # limits of the bench's own checks on the ISF fit and the bias-net sensitivities
 ISF_RESIDUAL = 0.05
@@ -343,15 +344,19 @@ class Bench:
 
     # charge kicks into the free-running ring
 
-    def kick_run(self, band, offset, frequency):
-        """One transient with KICKS charge kicks into outp, and the clean cycles before them"""
+    def kick_run(self, band, offset, frequency, sign=1):
+        """One transient with KICKS charge kicks into outp, each of the sign given
+
+        Only the run with negative kicks keeps the ring nodes, bias nets and
+        supply currents, for the settled cycles at its end.
+        """
         if "outp" not in self.ring_nodes:
             raise spicerun.SimulationError("the VCO port outp is not a ring node, so it cannot be kicked")
         period = 1 / frequency
-        first = WARM_UP + CLEAN_PERIODS * period + 0.37 * period
+        first = WARM_UP + LEAD_PERIODS * period + 0.37 * period
         kicks = first + np.arange(KICKS) * (2 + 1 / KICKS) * period
-        stop = kicks[-1] + 3 * period
-        peak = 2 * KICK_CHARGE / KICK_WIDTH
+        stop = kicks[-1] + (SETTLED_PERIODS + 2) * period
+        peak = 2 * sign * KICK_CHARGE / KICK_WIDTH
         points = ["0 0"]
         for kick in kicks:
             points += [f"{(kick - KICK_WIDTH / 2) * 1e12:.3f}p 0", f"{kick * 1e12:.3f}p {peak:.6g}",
@@ -362,18 +367,20 @@ class Bench:
                 + "* charge kicks, triangles of KICK_CHARGE each\n" + pulse + "\n"
                 + f".ic v({self.hierarchical(self.ring_nodes[0])})={{vdd}} "
                 + f"v({self.hierarchical(self.ring_nodes[1])})=0\n")
-        vectors = {"diff": "v(outp)-v(outn)", "clk_out": "v(clk_out)", "clk": "v(clk)", "half": "v(half)"}
-        for index, node in enumerate(self.ring_nodes):
-            vectors[f"node{index}"] = f"v({self.hierarchical(node)})"
-        for index, net in enumerate(self.bias_nets.values()):
-            vectors[f"bias{index}"] = f"v({self.hierarchical(net)})"
-        for source in ("vvdd", "vring", "vbias", "vout", "vdiv"):
-            vectors[f"supply_{source}"] = f"i({source})"
+        vectors = {"diff": "v(outp)-v(outn)"}
+        if sign < 0:
+            for index, node in enumerate(self.ring_nodes):
+                vectors[f"node{index}"] = f"v({self.hierarchical(node)})"
+            for index, net in enumerate(self.bias_nets.values()):
+                vectors[f"bias{index}"] = f"v({self.hierarchical(net)})"
+            for source in ("vvdd", "vring", "vbias", "vout", "vdiv"):
+                vectors[f"supply_{source}"] = f"i({source})"
+        name = "kick" if sign > 0 else "kick_negative"
         control = [f"tran {ISF_STEP:.3e} {stop * 1e12:.0f}p 0 {ISF_STEP:.3e}"]
-        control += [f"let {name} = {expression}" for name, expression in vectors.items()]
-        control += ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"wrdata kick.txt {' '.join(vectors)}"]
-        self.simulate("kick", body, "\n".join(control) + "\n", ".options method=trap klu\n")
-        return measure.read_wrdata(self.run_dir / "kick.txt"), kicks
+        control += [f"let {vector} = {expression}" for vector, expression in vectors.items()]
+        control += ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"wrdata {name}.txt {' '.join(vectors)}"]
+        self.simulate(name, body, "\n".join(control) + "\n", ".options method=trap klu\n")
+        return measure.read_wrdata(self.run_dir / f"{name}.txt"), kicks
 
     # noise at bias points
 
@@ -813,39 +820,43 @@ def main():
     band, offset, loop = selected[NOMINAL_RATIO], offsets[NOMINAL_RATIO], loops[NOMINAL_RATIO]
     print(f"{KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC into outp on band {band}", flush=True)
     data, kicks = bench.kick_run(band, offset, lock_hz[NOMINAL_RATIO])
-    time_axis = data["time"]
-    rising = measure.edge_times(time_axis, data["diff"], 0.0, "rising")
-    falling = measure.edge_times(time_axis, data["diff"], 0.0, "falling")
-    rising, falling = rising[rising > WARM_UP], falling[falling > WARM_UP]
+    print("the same kicks with the opposite sign", flush=True)
+    negative_data, _ = bench.kick_run(band, offset, lock_hz[NOMINAL_RATIO], sign=-1)
+    crossings = []
+    for run in (data, negative_data):
+        for direction in ("rising", "falling"):
+            edges = measure.edge_times(run["time"], run["diff"], 0.0, direction)
+            crossings.append(edges[edges > WARM_UP])
     period_guess = 1 / lock_hz[NOMINAL_RATIO]
-    period, shifts, kick_phases, residual = ring.kick_shifts(rising, falling, kicks,
-                                                             KICK_SETTLE_PERIODS * period_guess)
+    period, shifts, kick_phases, residual = ring.kick_shifts(*crossings, kicks, KICK_SETTLE_PERIODS * period_guess)
     isf = shifts / KICK_CHARGE
     if residual > ISF_RESIDUAL * float(np.sqrt(np.mean(shifts ** 2))):
         raise spicerun.SimulationError(f"the kick fit leaves {residual * 1e15:.1f} fs, over "
                                        f"{ISF_RESIDUAL * 100:.0f} % of the rms shift, so the ISF is not usable")
-    print(f"free-running period {period * 1e12:.3f} ps, fit residual {residual * 1e15:.2f} fs, "
-          f"shifts {shifts.min() * 1e12:+.3f} to {shifts.max() * 1e12:+.3f} ps")
+    print(f"mean period {period * 1e12:.3f} ps, fit residual {residual * 1e15:.2f} fs, "
+          f"shifts {shifts.min() * 1e12:+.3f} to {shifts.max() * 1e12:+.3f} ps, mean {shifts.mean() * 1e12:+.3f} ps")
 
-    # take the clean cycles before the kicks
-    clean = rising[rising < kicks[0] - period]
-    if clean.size < 3:
-        raise spicerun.SimulationError("fewer than three clean cycles before the first kick")
-    start, stop = clean[0], clean[-1]
+    # take the cycles after the last kick has settled, where the loads have settled furthest
+    settled = crossings[2][-(SETTLED_PERIODS + 1):]
+    if settled.size < SETTLED_PERIODS + 1 or settled[0] < kicks[-1] + KICK_SETTLE_PERIODS * period_guess:
+        raise spicerun.SimulationError(f"fewer than {SETTLED_PERIODS} settled cycles after the last kick")
+    start, stop = settled[0], settled[-1]
+    local_period = (stop - start) / SETTLED_PERIODS
+    time_axis = negative_data["time"]
     inside = (time_axis >= start) & (time_axis <= stop)
-    reference = data[f"node{bench.ring_nodes.index('outp')}"]
-    delays = [ring.node_delay(time_axis[inside], data[f"node{index}"][inside], reference[inside])
+    reference = negative_data[f"node{bench.ring_nodes.index('outp')}"]
+    delays = [ring.node_delay(time_axis[inside], negative_data[f"node{index}"][inside], reference[inside])
               for index in range(len(bench.ring_nodes))]
     phases = np.arange(NOISE_PHASES) / NOISE_PHASES
-    node_voltages = [[float(np.interp(start + phase * period, time_axis, data[f"node{index}"]))
+    node_voltages = [[float(np.interp(start + phase * local_period, time_axis, negative_data[f"node{index}"]))
                       for index in range(len(bench.ring_nodes))] for phase in phases]
-    bias_voltages = [measure.interval_average(time_axis, data[f"bias{index}"], start, stop)
+    bias_voltages = [measure.interval_average(time_axis, negative_data[f"bias{index}"], start, stop)
                      for index in range(len(bench.bias_nets))]
     weights = [[float(noise.periodic_interpolate(kick_phases, isf, phase - delay)) for delay in delays]
                for phase in phases]
     swing = float(np.ptp(reference[inside]))
     slew = float(np.mean(measure.crossing_slopes(time_axis[inside], reference[inside], float(np.mean(reference[inside])))))
-    power_ring_side = -bench.vdd * sum(measure.interval_average(time_axis, data[f"supply_{source}"], start, stop)
+    power_ring_side = -bench.vdd * sum(measure.interval_average(time_axis, negative_data[f"supply_{source}"], start, stop)
                                        for source in ("vvdd", "vring", "vbias", "vout", "vdiv"))
     print(f"node delays {' '.join(f'{delay:.3f}' for delay in delays)} of a period, outp swing {swing:.3f} V, "
           f"slew {slew * 1e-9:.2f} V/ns")

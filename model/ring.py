@@ -5,26 +5,8 @@ import numpy as np
 from model import measure
 
 
-def kick_shifts(rising, falling, kicks, settle):
-    """Timing shift that each kick leaves on the output, by least squares
-
-    rising and falling are the crossings of the differential output. Every
-    crossing is taken as a + j T/2 + d (falling) plus the shifts of the kicks
-    that came more than settle before it. Crossings closer than settle after
-    a kick are dropped. Returns the period, the shifts, the phase of each kick
-    after the rising crossing (0 to 1), and the rms residual of the fit.
-
-    The duty term d may drift through the record, because slow bias nodes
-    are still settling after the ring starts, so it is fitted as a quadratic
-    in time. A constant d would leave an alternating residual of tens of fs.
-    """
-    rising = measure._edges(rising, 3)
-    falling = measure._edges(falling, 3)
-    kicks = measure._edges(kicks, 1)
-    if not settle > 0:
-        raise ValueError(f"settle must be positive, got {settle!r}")
-
-    # merge the crossings and check that they alternate
+def _merged(rising, falling):
+    """Crossings in time order and a flag for the falling ones, which must alternate"""
     times = np.concatenate((rising, falling))
     is_falling = np.concatenate((np.zeros(rising.size), np.ones(falling.size)))
     order = np.argsort(times)
@@ -32,37 +14,75 @@ def kick_shifts(rising, falling, kicks, settle):
     if np.any(is_falling[1:] == is_falling[:-1]):
         index = int(np.argmax(is_falling[1:] == is_falling[:-1]))
         raise ValueError(f"two crossings of one direction in a row near {times[index]:.6e} s")
+    return times, is_falling
 
-    # drop the crossings a kick is still moving
-    keep = np.ones(times.size, dtype=bool)
+
+def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle):
+    """Timing shift that each kick leaves on the output, by least squares
+
+    rising and falling are the crossings of the differential output in a run
+    with the kicks, mirror_rising and mirror_falling those of the same deck
+    with every kick of the opposite sign. Half the difference of each pair of
+    crossings is fitted as the sum of the shifts of the kicks that came more
+    than settle before it, and crossings closer than settle after a kick are
+    dropped. Returns the period, the shifts, the phase of each kick after the
+    rising crossing of the two runs' mean (0 to 1), and the rms residual.
+
+    The difference removes the slow drift of the free-running period while
+    the loads' coupling capacitors and the bias nodes settle, which a fit on
+    one run would take for part of every shift. It also cancels the part of
+    each shift that goes with the square of the charge, so the shifts are
+    the small-signal ones to third order.
+    """
+    kicks = measure._edges(kicks, 1)
+    if not settle > 0:
+        raise ValueError(f"settle must be positive, got {settle!r}")
+    times, is_falling = _merged(measure._edges(rising, 3), measure._edges(falling, 3))
+    mirror, mirror_falling_flag = _merged(measure._edges(mirror_rising, 3), measure._edges(mirror_falling, 3))
+
+    # pair each crossing with its twin in the mirror run
+    count = min(times.size, mirror.size)
+    if count < times.size - 1 or count < mirror.size - 1:
+        raise ValueError(f"the two runs have {times.size} and {mirror.size} crossings")
+    times, is_falling = times[:count], is_falling[:count]
+    mirror, mirror_falling_flag = mirror[:count], mirror_falling_flag[:count]
+    if np.any(is_falling != mirror_falling_flag):
+        raise ValueError("the two runs do not start on the same crossing")
+    middle = (times + mirror) / 2
+    if middle[-1] < kicks[-1] + settle:
+        raise ValueError("the runs end before the last kick has settled")
+    middle_rises = middle[is_falling == 0]
+    period = float(np.mean(np.diff(middle_rises)))
+    shift = (times - mirror) / 2
+    if np.any(np.abs(shift) > period / 4):
+        index = int(np.argmax(np.abs(shift) > period / 4))
+        raise ValueError(f"the kicks moved the crossing near {middle[index]:.6e} s by more than a quarter period")
+
+    # drop the crossings a kick is still moving, in either run
+    keep = np.ones(count, dtype=bool)
     for kick in kicks:
-        keep &= ~((times > kick) & (times < kick + settle))
-    count = np.arange(times.size)
-
-    # one step column for each kick
-    steps = (times[:, None] > kicks[None, :] + settle).astype(float)
-    drift = (times - times[0]) / (times[-1] - times[0])
-    base = (np.ones(times.size), count / 2, is_falling, is_falling * drift, is_falling * drift ** 2)
-    design = np.column_stack(base + (steps,))[keep]
+        keep &= ~((np.maximum(times, mirror) > kick) & (np.minimum(times, mirror) < kick + settle))
     for index, kick in enumerate(kicks):
-        following = kicks[index + 1] + settle if index + 1 < kicks.size else np.inf
-        between = np.count_nonzero(keep & (times > kick + settle) & (times < following))
+        following = kicks[index + 1] if index + 1 < kicks.size else np.inf
+        between = np.count_nonzero(keep & (middle > kick + settle) & (middle < following))
         if between < 2:
             raise ValueError(f"kick {index} at {kick:.6e} s has {between} settled crossings before the next, need 2")
-    if np.count_nonzero(keep & (times < kicks[0])) < 4:
+    if np.count_nonzero(middle < kicks[0]) < 4:
         raise ValueError("fewer than four crossings before the first kick")
 
-    solution, _, rank, _ = np.linalg.lstsq(design, times[keep], rcond=None)
+    # one step column for each kick
+    design = (middle[:, None] > kicks[None, :] + settle).astype(float)[keep]
+    shifts, _, rank, _ = np.linalg.lstsq(design, shift[keep], rcond=None)
     if rank < design.shape[1]:
         raise ValueError("the crossings do not separate every kick")
-    offset, period, shifts = solution[0], solution[1], solution[len(base):]
-    residual = float(np.sqrt(np.mean((design @ solution - times[keep]) ** 2)))
+    residual = float(np.sqrt(np.mean((design @ shifts - shift[keep]) ** 2)))
 
-    # phase of each kick after the last rising crossing, the earlier shifts included
-    first_rising = offset + count[is_falling == 0][0] * period / 2
-    moved = np.concatenate(([0.0], np.cumsum(shifts)[:-1]))
-    phases = np.mod((kicks - first_rising - moved) / period, 1.0)
-    return float(period), shifts, phases, residual
+    # phase of each kick on the mean of the two runs, which the shifts leave in place
+    index = np.searchsorted(middle_rises, kicks, side="right") - 1
+    if np.any(index < 0) or np.any(index + 1 >= middle_rises.size):
+        raise ValueError("a kick lies outside the runs' rising crossings")
+    phases = (kicks - middle_rises[index]) / (middle_rises[index + 1] - middle_rises[index])
+    return period, shifts, np.mod(phases, 1.0), residual
 
 
 def node_delay(time, node, reference):

@@ -10,58 +10,95 @@ from model import ring
 PERIOD = 250e-12
 
 
-def synthetic(shifts, spacing=2.05, high=0.52, first=1.0e-9):
-    """Crossings of a ring whose kicks move it by the shifts given"""
-    kicks = first + 3 * PERIOD + np.arange(len(shifts)) * spacing * PERIOD
-    rising, falling = [], []
-    time_now = first
-    moved = 0.0
+def synthetic(shifts, spacing=2.05, high=0.52, first=1.0e-9, drift=0.0, even=0.0):
+    """Crossings of a ring kicked with the shifts given, and of the same ring kicked the other way
+
+    drift is the relative change of the period over the record, which both
+    runs share. even is a part of every shift that keeps its sign when the
+    kick changes its own, as a square of the charge does.
+    """
+    kicks = first + 3.3 * PERIOD + np.arange(len(shifts)) * spacing * PERIOD
     stop = kicks[-1] + 4 * PERIOD
-    while time_now < stop:
-        moved = sum(shift for shift, kick in zip(shifts, kicks) if kick < time_now - 0.01 * PERIOD)
-        rising.append(time_now + moved)
-        falling.append(time_now + high * PERIOD + moved)
-        time_now += PERIOD
-    return np.array(rising), np.array(falling), kicks
+    cycles = int((stop - first) / PERIOD) + 1
+    rising = first + np.cumsum(np.concatenate(([0.0], PERIOD * (1 + drift * np.arange(cycles - 1) / cycles))))
+    falling = rising + high * PERIOD
+
+    def moved(edges, sign):
+        return np.array([sum(sign * shift + even for shift, kick in zip(shifts, kicks) if kick < edge - 0.01 * PERIOD)
+                         for edge in edges])
+
+    return (rising + moved(rising, 1), falling + moved(falling, 1), rising + moved(rising, -1),
+            falling + moved(falling, -1), kicks)
 
 
 def test_shifts_recovered():
     print("20 kicks with known shifts from -0.8 to +1.1 ps")
     shifts = np.linspace(-0.8e-12, 1.1e-12, 20)
-    rising, falling, kicks = synthetic(shifts)
-    period, found, phases, residual = ring.kick_shifts(rising, falling, kicks, settle=PERIOD)
+    *crossings, kicks = synthetic(shifts)
+    period, found, phases, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
     assert period == pytest.approx(PERIOD, rel=1e-9)
     assert found == pytest.approx(shifts, abs=1e-16)
     assert residual < 1e-16
 
 
+def test_drift_of_the_period_is_not_a_shift():
+    print("a period that drifts by 0.1 % over the record leaves the shifts as they are")
+    shifts = np.linspace(0.5e-12, -0.3e-12, 20)
+    *crossings, kicks = synthetic(shifts, drift=1e-3)
+    _, found, _, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert residual < 1e-16
+
+
+def test_even_part_of_a_shift_cancels():
+    print("a 50 fs part of every shift that keeps its sign with the kick's is left out")
+    shifts = np.linspace(0.5e-12, -0.3e-12, 20)
+    *crossings, kicks = synthetic(shifts, even=50e-15)
+    _, found, _, _ = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-16)
+
+
 def test_kick_phases_walk_round_the_cycle():
-    print("kicks spaced 2.05 periods apart step 0.05 of a cycle each")
-    rising, falling, kicks = synthetic(np.zeros(20))
-    _, _, phases, _ = ring.kick_shifts(rising, falling, kicks, settle=PERIOD)
-    wrapped = np.mod(phases - np.arange(20) * 0.05 + 0.5, 1.0) - 0.5
-    assert wrapped == pytest.approx(np.zeros(20), abs=1e-9)
+    print("kicks spaced 2.05 periods apart step 0.05 of a cycle each, from 0.3")
+    *crossings, kicks = synthetic(np.zeros(20))
+    _, _, phases, _ = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
+    assert phases == pytest.approx(np.mod(0.3 + 0.05 * np.arange(20), 1.0), abs=1e-9)
 
 
 def test_shift_sign_is_kept():
     print("a late shift reads positive and an early one negative")
-    rising, falling, kicks = synthetic([1e-12, -1e-12, 0.0])
-    _, found, _, _ = ring.kick_shifts(rising, falling, kicks, settle=PERIOD)
+    *crossings, kicks = synthetic([1e-12, -1e-12, 0.0])
+    _, found, _, _ = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
     assert found[0] > 0 > found[1]
+
+
+def test_runs_in_the_wrong_order_flip_the_sign():
+    print("the mirror run given first reads every shift negated")
+    shifts = np.linspace(-0.2e-12, 0.4e-12, 5)
+    rising, falling, mirror_rising, mirror_falling, kicks = synthetic(shifts)
+    _, found, _, _ = ring.kick_shifts(mirror_rising, mirror_falling, rising, falling, kicks, settle=PERIOD)
+    assert found == pytest.approx(-shifts, abs=1e-16)
 
 
 def test_kicks_too_close_fail():
     print("kicks closer than the settling time cannot be separated")
-    rising, falling, kicks = synthetic(np.zeros(5), spacing=0.5)
+    *crossings, kicks = synthetic(np.zeros(5), spacing=0.5)
     with pytest.raises(ValueError):
-        ring.kick_shifts(rising, falling, kicks, settle=PERIOD)
+        ring.kick_shifts(*crossings, kicks, settle=PERIOD)
 
 
 def test_missing_crossing_fails():
     print("a lost falling crossing is refused")
-    rising, falling, kicks = synthetic(np.zeros(5))
+    rising, falling, mirror_rising, mirror_falling, kicks = synthetic(np.zeros(5))
     with pytest.raises(ValueError):
-        ring.kick_shifts(rising, np.delete(falling, 10), kicks, settle=PERIOD)
+        ring.kick_shifts(rising, np.delete(falling, 10), mirror_rising, mirror_falling, kicks, settle=PERIOD)
+
+
+def test_runs_a_cycle_apart_fail():
+    print("a mirror run that starts a cycle later is refused")
+    rising, falling, mirror_rising, mirror_falling, kicks = synthetic(np.zeros(5))
+    with pytest.raises(ValueError):
+        ring.kick_shifts(rising, falling, mirror_rising[1:], mirror_falling[1:], kicks, settle=PERIOD)
 
 
 def test_node_delay_of_a_shifted_wave():
