@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -43,12 +44,61 @@ WARM_UP = 1.5e-9
 SETTLED_PERIODS = 4
 LEAD_PERIODS = 2
 
+# noise groups by cell and local nets: cell, group, element kinds, terminal, net patterns
+NOISE_GROUPS = (
+    ("vi", "pedestal filter resistor", "r", None, ("pg",)),
+    ("vi", "pedestal diode", "n", "d", ("iped",)),
+    ("vi", "pedestal sinks", "n", "g", ("pg",)),
+    ("vi", "V-I R0", "r", None, ("x",)),
+    ("vi", "V-I driver and copy", "n", "g", ("yx",)),
+    ("vi", "V-I amplifier", "", None, ("tx", "mx", "yx")),
+    ("vi", "V-I output sinks", "", None, ("nx", "gb")),
+    ("vi", "V-I vmid loop", "", None, None),
+    ("mult", "mult input diode", "n", "d", ("iin",)),
+    ("mult", "mult output units", "n", "d", ("iout",)),
+    ("mult", "mult band switches", "", None, None),
+    ("replica", "vbn diode", "", None, ("iin",)),
+    ("replica", "swing divider", "r", None, ("ref",)),
+    ("replica", "replica amplifier", "", None, ("am", "at", "ref")),
+    ("replica", "replica half-cell", "", None, ("rep", "rtail")),
+    ("replica", "irep load", "", None, ("irep",)),
+    ("bias", "bias iped sources", "", None, ("iped", "sip*")),
+    ("bias", "bias pedestal filter", "", None, ("vgf",)),
+    ("bias", "bias generator", "", None, None),
+    ("delay_cell", "ring pairs", "n", "g", ("inp", "inn")),
+    ("delay_cell", "ring load diodes", "n", "g", ("outp", "outn")),
+    ("delay_cell", "ring vbp loads", "n", "g", ("vbp",)),
+    ("delay_cell", "ring tails", "n", "g", ("vbn",)),
+    ("delay_cell", "ring devices", "", None, None),
+    ("outbuf", "output buffer", "", None, None),
+    ("divbuf", "divider buffer", "", None, None),
+    ("div2", "divide-by-2", "", None, None),
+    ("cpump", "pump", "", None, None),
+    ("loopfilt", "filter resistor", "", None, None),
+)
+
+# path by which each group reaches the ring; the rest are summed as bias_other
+NOISE_PATHS = {
+    "vbn": ("pedestal filter resistor", "pedestal diode", "pedestal sinks", "V-I R0", "V-I driver and copy",
+            "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode", "mult output units",
+            "mult band switches", "vbn diode", "bias iped sources", "bias pedestal filter", "bias generator"),
+    "vbp": ("swing divider", "replica amplifier", "replica half-cell", "irep load"),
+}
+
+# BSIM-CMG noise parameters, printed as the simulator holds them
+NOISE_PARAMETERS = ("tnoimod", "ntnoi", "noia", "noib", "noic", "ef", "em")
+
+# cells of the top-level instances of the noise decks
+TOP_INSTANCES = {"xvco": "vco_model", "xbias": "bias", "xob": "outbuf", "xdb": "divbuf", "xd2": "div2",
+                 "xcp": "cpump", "xlf": "loopfilt"}
+
 # limits of the bench's own checks on the ISF fit and the bias-net sensitivities
 ISF_RESIDUAL = 0.05
 KVCO_AGREEMENT = 0.3
 
 # noise analyses
 NOISE_PHASES = 20
+RING_GROUP_STRIDE = 4
 RING_NOISE = "dec 4 1e4 1e9"
 BIAS_NOISE = "dec 4 1e4 1e9"
 EDGE_NOISE = "dec 5 1e6 1e11"
@@ -102,6 +152,7 @@ class Bench:
             if cell not in self.subckts:
                 raise spicerun.SimulationError(f"the cell netlist holds no subcircuit {cell}")
         self.vco = netlist.read_subckts(ROOT / "spice/vco.spice")["vco"]
+        self.deck_cells = dict(self.subckts, vco_model=self.vco, vco_dc=self.vco)
         self.ring_nodes, self.bias_nets = netlist.ring_nets(self.vco, self.subckts["delay_cell"])
         self.level = self.run_dir / "vco_levels.spice"
         self.level.write_text(self.split_level("vco_model") + self.split_level("vco_dc", ring=False))
@@ -143,17 +194,35 @@ class Bench:
         return (f".include {self.header}\n.include {self.cells}\n.include {self.level}\n")
 
     def simulate(self, name, body, control, options=""):
+        """Run one deck, and once more with gmin stepping if its first operating point fails
+
+        With KLU and source stepping alone, the first operating point of the
+        oscillator's transient decks can meet a singular matrix and fail (at ff
+        it did, at the divider's clock net). Gmin stepping, ngspice's default,
+        finds it there, so the deck is run again with it.
+        """
         deck = self.run_dir / f"{name}.sp"
-        deck.write_text(
-            f"* model bench: {name}\n" + self.includes() + OP_OPTIONS + options + body
-            + ".control\nset num_threads=1\n" + control + "rusage time\n.endc\n.end\n"
-        )
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = spicerun.run(deck, self.run_dir)
-        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.runs += 1
-        self.analysis_seconds += (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
-        return log
+        for op_options in (OP_OPTIONS, ""):
+            deck.write_text(
+                f"* model bench: {name}\n" + self.includes() + op_options + options + body
+                + ".control\nset num_threads=1\n" + control + "rusage time\n.endc\n.end\n"
+            )
+            started = resource.getrusage(resource.RUSAGE_CHILDREN)
+            try:
+                log = spicerun.run(deck, self.run_dir)
+                failed = None
+            except spicerun.SimulationError as error:
+                failed = error
+            ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.runs += 1
+            self.analysis_seconds += (ended.ru_utime - started.ru_utime) + (ended.ru_stime - started.ru_stime)
+            if failed is None:
+                return log
+            log_text = (self.run_dir / f"{name}.log").read_text()
+            if not op_options or not re.search(r"source stepping failed", log_text):
+                raise failed
+            print(f"{name}: the operating point failed with source stepping alone, running again with gmin "
+                  "stepping", flush=True)
 
     # common circuit pieces
 
@@ -385,7 +454,14 @@ class Bench:
     # noise at bias points
 
     def ring_noise(self, band, vctrl, phases, node_voltages, bias_voltages, weights, kicked):
-        """ISF-weighted and single-node noise currents of the held ring at each phase"""
+        """ISF-weighted and single-node noise currents of the held ring at each phase
+
+        Returns the white timing-rate density of the weighted sum at each
+        phase, the 1/f coefficient and white level of the kicked node's
+        current, the cycle-averaged timing rate per volt on each bias net, and
+        the part of the white rate and of the node's 1/f noise that each group
+        of devices gives, summed over every few phases.
+        """
         lines = [f"vctrl_src vctrl 0 dc {vctrl:.6f} ac 1"]
         holds = []
         for index, node in enumerate(self.ring_nodes):
@@ -399,18 +475,21 @@ class Bench:
                 + "* ring nodes and bias nets held at the phase\n" + "\n".join(holds) + "\n"
                 + "* timing rate: every node current times its ISF\n" + "\n".join(chain) + "\n"
                 + f"hprobe probe 0 vhold{kicked} 1\n")
-        control = ["option sparse", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+        control = ["option sparse", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", "set filetype=ascii"]
         plot = 0
         top = f"w{len(self.ring_nodes)}"
         for phase_index in range(len(phases)):
             for index in range(len(self.ring_nodes)):
                 control.append(f"alter vhold{index} dc={node_voltages[phase_index][index]:.6f}")
                 control.append(f"alter hw{index} gain={weights[phase_index][index]:.6e}")
+            by_device = phase_index % RING_GROUP_STRIDE == 0
             for output, name in ((top, "weighted"), ("probe", "probe")):
-                control.append(f"noise v({output}) vctrl_src {RING_NOISE}")
+                control.append(f"noise v({output}) vctrl_src {RING_NOISE}" + (" 1" if by_device else ""))
                 plot += 2
-                control += [f"setplot noise{plot - 1}", f"wrdata ring_{name}_{phase_index}.txt onoise_spectrum",
-                            "setplot const"]
+                control += [f"setplot noise{plot - 1}", f"wrdata ring_{name}_{phase_index}.txt onoise_spectrum"]
+                if by_device:
+                    control.append(f"write ring_{name}_{phase_index}.raw")
+                control.append("setplot const")
 
             # node currents per volt on each bias net, near DC
             for bias in range(len(self.bias_nets)):
@@ -434,17 +513,55 @@ class Bench:
                         raise spicerun.SimulationError(f"ring noise: {key} not measured")
                     total += weights[phase_index][index] * found[key]
             sensitivity.append(total / len(phases))
-        white, flicker = [], []
+        white, flicker, probe_white = [], [], []
         for phase_index in range(len(phases)):
             weighted = measure.read_wrdata(self.run_dir / f"ring_weighted_{phase_index}.txt")
             probe = measure.read_wrdata(self.run_dir / f"ring_probe_{phase_index}.txt")
             white.append(noise.white_and_flicker(weighted["frequency"], weighted["onoise_spectrum"] ** 2)[0])
-            flicker.append(noise.white_and_flicker(probe["frequency"], probe["onoise_spectrum"] ** 2)[1])
-        return np.array(white), np.array(flicker), sensitivity
+            node_white, node_flicker = noise.white_and_flicker(probe["frequency"], probe["onoise_spectrum"] ** 2)
+            flicker.append(node_flicker)
+            probe_white.append(node_white)
+
+        # white timing rate and node 1/f of each device group, at every few phases
+        shares = {"white": {}, "flicker": {}}
+        for phase_index in range(0, len(phases), RING_GROUP_STRIDE):
+            for name, kind, part in (("weighted", "white", 0), ("probe", "flicker", 1)):
+                data = measure.read_raw(self.run_dir / f"ring_{name}_{phase_index}.raw")
+                for group, psd in noise.device_groups(data, self.noise_group).items():
+                    level = noise.white_and_flicker(data["frequency"], psd + 1e-300)[part]
+                    shares[kind][group] = shares[kind].get(group, 0.0) + level
+        for kind, levels in shares.items():
+            total = sum(levels.values())
+            shares[kind] = {group: level / total for group, level in levels.items()} if total > 0 else {}
+        return np.array(white), np.array(flicker), sensitivity, np.array(probe_white), shares
+
+    def noise_group(self, element):
+        """Group of a flattened element of the block noise deck, by its cell and local nets"""
+        found = netlist.locate(self.deck_cells, TOP_INSTANCES, element)
+        if found is None:
+            return "bench"
+        return netlist.classify(NOISE_GROUPS, *found)
 
     def stage_behind(self, cell, port):
         """The first stage a port drives, through its coupling capacitor if it has one"""
         return netlist.first_stage(self.subckts[cell], port)[0]
+
+    def noise_parameters(self):
+        """Noise parameters of every transistor model in the cells, as the simulator holds them"""
+        models = sorted({fields[5] for cell in self.subckts.values() for fields in cell.elements
+                         if fields[0][0].lower() in "nm" and len(fields) > 5})
+        if not models:
+            raise spicerun.SimulationError("no transistor models in the cells")
+        lines = ["vd d 0 {vdd}", "vg g 0 {vdd/2}"]
+        lines += [f"N{index} d g 0 0 {model} l=20n nfin=1" for index, model in enumerate(models)]
+        control = ["op"] + [f"showmod N{index} : {' '.join(NOISE_PARAMETERS)}" for index in range(len(models))]
+        log = self.simulate("noise_model", "\n".join(lines) + "\n", "\n".join(control) + "\n")
+
+        found = showmod_table(log, NOISE_PARAMETERS)
+        missing = [model for model in models if model not in found]
+        if missing:
+            raise spicerun.SimulationError(f"noise parameters of {', '.join(missing)} not read")
+        return {model: found[model] for model in models}
 
     def pfd_stage_holds(self):
         """The PFD's input stages and the nets they drive, which are held low in the DC decks
@@ -516,7 +633,11 @@ class Bench:
         return spectra
 
     def block_noise(self, band, vctrl, node_voltages, pump_out, sensitivity):
-        """Noise of the oscillator's bias chain, pump, filter resistor and edge input stages"""
+        """Noise of the oscillator's bias chain, pump, filter resistor and edge input stages
+
+        Besides the spectra, returns the share of each group of devices in
+        the bias nets' timing rate and in each bias net's voltage.
+        """
         kicked = self.ring_nodes.index("outp")
         holds = [f"vhold{index} {self.hierarchical(node)} 0 dc {node_voltages[index]:.6f}"
                  + (" ac 1" if index == kicked else "") for index, node in enumerate(self.ring_nodes)]
@@ -542,7 +663,10 @@ class Bench:
                     "vholdr rzero 0 dc {vdd/2}",
                     "",
                 ]))
-        runs = [(f"v(rate{len(self.bias_nets)})", "vctrl_src", BIAS_NOISE, "bias", "onoise_spectrum")]
+        # the bias nets' timing rate and each bias net alone, with every device's share
+        runs = [(f"v(rate{len(self.bias_nets)})", "vctrl_src", BIAS_NOISE + " 1", "bias", "raw")]
+        runs += [(f"v({self.hierarchical(net)})", "vctrl_src", BIAS_NOISE + " 1", port, "raw")
+                 for port, net in self.bias_nets.items()]
         runs += [
             ("v(pump_probe)", "vctrl_src", BIAS_NOISE, "pump", "onoise_spectrum"),
             ("v(rctl)", "vctrl_src", "dec 1 1e3 1e4", "resistor", "onoise_spectrum"),
@@ -550,10 +674,11 @@ class Bench:
         edges = {"outbuf": "xob." + self.stage_behind("outbuf", "inp"),
                  "divbuf": "xdb." + self.stage_behind("divbuf", "inp")}
         runs += [(f"v({net})", "vctrl_src", EDGE_NOISE, name, "onoise_spectrum") for name, net in edges.items()]
-        control = ["option sparse", "set wr_singlescale", "set wr_vecnames", "set numdgt=10"]
+        control = ["option sparse", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", "set filetype=ascii"]
         for index, (output, source, sweep, name, vector) in enumerate(runs):
             control += [f"noise {output} {source} {sweep}", f"setplot noise{2 * index + 1}",
-                        f"wrdata noise_{name}.txt {vector}", "setplot const"]
+                        f"write noise_{name}.raw" if vector == "raw" else f"wrdata noise_{name}.txt {vector}",
+                        "setplot const"]
 
         # DC gain from vctrl to each bias net
         control.append("ac lin 1 1e3 1e3")
@@ -568,9 +693,14 @@ class Bench:
         for name, net in edges.items():
             control += [f"let edge_gain = vm({net})", f"echo \"edge_gain_{name} = $&edge_gain\""]
         found = spicerun.figures(self.simulate("block_noise", body, "\n".join(control) + "\n"))
-        spectra = {}
+        spectra, groups = {}, {}
         for _, _, _, name, vector in runs:
-            data = measure.read_wrdata(self.run_dir / f"noise_{name}.txt")
+            if vector == "raw":
+                data = measure.read_raw(self.run_dir / f"noise_{name}.raw")
+                groups[name] = noise.device_groups(data, self.noise_group)
+                vector = "onoise_spectrum"
+            else:
+                data = measure.read_wrdata(self.run_dir / f"noise_{name}.txt")
             spectra[name] = (data["frequency"], data[vector] ** 2)
         for name in edges:
             if f"edge_gain_{name}" not in found or not found[f"edge_gain_{name}"] > 0:
@@ -582,7 +712,7 @@ class Bench:
             if f"gain_{port}" not in found:
                 raise spicerun.SimulationError(f"block noise: no AC gain to {port}")
             gains[port] = found[f"gain_{port}"]
-        return spectra, gains
+        return spectra, gains, groups
 
     # PFD, pump and counter in a short transient
 
@@ -641,6 +771,23 @@ class Bench:
         return measure.read_wrdata(self.run_dir / "pump.txt"), ref_start
 
 
+def showmod_table(log, names):
+    """Parameters of each model from ngspice's showmod tables, every name required"""
+    found, model = {}, None
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "model":
+            model = fields[1]
+            found[model] = {}
+        elif model is not None and len(fields) == 2 and fields[0] in names:
+            found[model][fields[0]] = fields[1]
+    for model, values in found.items():
+        missing = [name for name in names if name not in values or values[name].strip("?") == ""]
+        if missing:
+            raise ValueError(f"showmod gave no {', '.join(missing)} for {model}")
+    return found
+
+
 def both_on_times(time, up, down, level):
     """Overlap of each up pulse with a down pulse, the time that both pump sources are on"""
     rises_up, falls_up = measure.edge_times(time, up, level, "rising"), measure.edge_times(time, up, level, "falling")
@@ -661,6 +808,33 @@ def both_on_times(time, up, down, level):
     if not overlaps:
         raise ValueError("up and down never overlap, so the PFD reset was not seen")
     return np.array(overlaps)
+
+
+def log_interpolate(grid, frequency, psd):
+    """A density on a new frequency grid, interpolated on log scales"""
+    floor = 1e-300
+    return np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(psd, floor))))
+
+
+def log_slope(frequency, psd, low, high):
+    """Log-log slope of a density between two frequencies, 0 for white and -1 for 1/f"""
+    levels = log_interpolate(np.array([low, high]), frequency, psd)
+    if not np.all(levels > 1e-290):
+        return 0.0
+    return float(np.log(levels[1] / levels[0]) / math.log(high / low))
+
+
+def density_at(frequency, psd, at):
+    """Square root of a density at one frequency, in engineering form, or a dash when absent"""
+    if psd is None:
+        return "-"
+    value = math.sqrt(float(log_interpolate(np.array([at]), frequency, psd)[0]))
+    if value < 1e-100:
+        return "0"
+    for scale, prefix in ((1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"), (1e-18, "a")):
+        if value >= scale:
+            return f"{value / scale:.3g}{prefix}"
+    return f"{value:.2e}"
 
 
 def monotone_log_curve(currents, frequencies):
@@ -861,19 +1035,38 @@ def main():
     print(f"node delays {' '.join(f'{delay:.3f}' for delay in delays)} of a period, outp swing {swing:.3f} V, "
           f"slew {slew * 1e-9:.2f} V/ns")
 
+    # noise model of the devices
+    parameters = bench.noise_parameters()
+    kinds = {}
+    for model, values in parameters.items():
+        kinds.setdefault(" ".join(f"{name.upper()} {value}" for name, value in values.items()), []).append(model)
+    for values, models in kinds.items():
+        print(f"BSIM-CMG noise parameters of {', '.join(models)} (the model cards set none): {values}")
+
     # noise of the held ring at each phase
     print(f"ring noise at {NOISE_PHASES} bias points of the cycle", flush=True)
-    white_rate, node_flicker, sensitivity = bench.ring_noise(band, bench.vmid + offset, phases, node_voltages,
-                                                             bias_voltages, weights, bench.ring_nodes.index("outp"))
+    white_rate, node_flicker, sensitivity, node_white, ring_groups = bench.ring_noise(
+        band, bench.vmid + offset, phases, node_voltages, bias_voltages, weights, bench.ring_nodes.index("outp"))
     node_isf = noise.periodic_interpolate(kick_phases, isf, phases)
     ring_white, ring_flicker = noise.ring_timing_coefficients(white_rate, node_isf, node_flicker,
                                                               len(bench.ring_nodes))
+    print(f"ISF of outp from the kicks: rms {np.sqrt(np.mean(isf ** 2)) * 1e-3:.3f} ps/fC, mean "
+          f"{np.mean(isf) * 1e-3:+.3f} ps/fC; outp noise current over the cycle: white "
+          f"{math.sqrt(np.mean(node_white)) * 1e12:.2f} pA/rtHz, 1/f {math.sqrt(np.mean(node_flicker)) * 1e12:.1f} pA "
+          f"at 1 Hz, corner {np.mean(node_flicker) / np.mean(node_white) / 1e6:.2f} MHz")
+    corner = ring_flicker / ring_white if ring_white > 0 else math.inf
+    print(f"ring timing-rate noise: white {math.sqrt(ring_white) * 1e9:.2f} n/rtHz, 1/f corner {corner / 1e6:.2f} MHz")
+    for kind, label in (("white", "white timing rate"), ("flicker", "1/f current of outp")):
+        parts = sorted(ring_groups[kind].items(), key=lambda item: item[1], reverse=True)
+        print(f"ring {label} by group: " + ", ".join(f"{group} {100 * part:.1f} %" for group, part in parts
+                                                     if part >= 0.001))
 
     # noise of the other blocks at their bias points
     print("noise of the bias chain, pump, filter resistor and edge stages", flush=True)
     stages, pfd_holds = bench.pfd_stage_holds()
     trips = bench.trip_points(stages, pfd_holds)
-    spectra, gains = bench.block_noise(band, bench.vmid + offset, node_voltages[0], bench.vmid + offset, sensitivity)
+    spectra, gains, groups = bench.block_noise(band, bench.vmid + offset, node_voltages[0], bench.vmid + offset,
+                                               sensitivity)
     spectra.update(bench.pfd_noise(stages, pfd_holds, trips))
     predicted = -lock_hz[NOMINAL_RATIO] * sum(rate * gain for rate, gain in zip(sensitivity, gains.values()))
     print(f"Kvco from the ISF and the bias nets' DC gains {predicted / 1e9:.3f} GHz/V, "
@@ -906,8 +1099,17 @@ def main():
     # budget at the 4 GHz lock point
     budget = noise.Budget(loop, NOMINAL_RATIO * FREF, BUDGET_GRID)
     budget.oscillator_timing("ring", ring_white, ring_flicker)
-    frequency, psd = spectra["bias"]
-    budget.oscillator_rate("bias", np.interp(BUDGET_GRID, frequency, psd))
+    frequency = spectra["bias"][0]
+    by_path = {path: np.zeros(BUDGET_GRID.size) for path in NOISE_PATHS}
+    by_path["bias_other"] = np.zeros(BUDGET_GRID.size)
+    for group, psd in groups["bias"].items():
+        path = next((name for name, members in NOISE_PATHS.items() if group in members), "bias_other")
+        by_path[path] += log_interpolate(BUDGET_GRID, frequency, psd)
+    missing = [group for members in NOISE_PATHS.values() for group in members if group not in groups["bias"]]
+    if missing:
+        raise spicerun.SimulationError(f"no device of the noise groups {', '.join(missing)} was found by its nets")
+    for path, psd in by_path.items():
+        budget.oscillator_rate(path, psd)
     frequency, psd = spectra["resistor"]
     budget.filter_resistor("resistor", np.full(BUDGET_GRID.size, psd[0]))
     frequency, psd = spectra["pump"]
@@ -927,6 +1129,25 @@ def main():
                     ("PFD fb input", pfd_fb))}
     print("edge stages, each before the loop's shaping: "
           + ", ".join(f"{name} {value * 1e15:.1f} fs" for name, value in edge_shares.items()))
+
+    # shares of each group of the bias chain, and the noise it puts on each bias net
+    detail = noise.Budget(loop, NOMINAL_RATIO * FREF, BUDGET_GRID)
+    for group, psd in groups["bias"].items():
+        detail.oscillator_rate(group, log_interpolate(BUDGET_GRID, frequency, psd))
+    _, group_shares = detail.jitter()
+    print("bias-chain noise by group, densities per root Hz: y is the fractional frequency noise, "
+          "slope the log-log slope of its power density")
+    print(f"  {'group':25s} {'jitter':>9s} {'y 100k':>8s} {'y 1M':>8s} {'y 10M':>8s} {'slope':>11s} "
+          + " ".join(f"{port + ' 100k':>9s} {port + ' 10M':>9s}" for port in bench.bias_nets))
+    for group in sorted(group_shares, key=group_shares.get, reverse=True):
+        psd = groups["bias"][group]
+        rates = " ".join(f"{density_at(frequency, psd, at):>8s}" for at in (1e5, 1e6, 1e7))
+        slopes = f"{log_slope(frequency, psd, 1e5, 1e6):+5.1f} {log_slope(frequency, psd, 1e7, 1e8):+5.1f}"
+        nets = " ".join(f"{density_at(frequency, groups[port].get(group), 1e5):>9s} "
+                        f"{density_at(frequency, groups[port].get(group), 1e7):>9s}" for port in bench.bias_nets)
+        print(f"  {group:25s} {group_shares[group] * 1e15:6.0f} fs {rates} {slopes} {nets}")
+    print("ring sensitivity to the bias nets: " + ", ".join(
+        f"{port} {-lock_hz[NOMINAL_RATIO] * rate / 1e9:+.3f} GHz/V" for port, rate in zip(bench.bias_nets, sensitivity)))
 
     # cold start from the worst residual of the search
     steps = [abs(vmid_hz[b + 1] - vmid_hz[b]) for b in (band - 1, band) if 0 <= b < 31]

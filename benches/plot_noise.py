@@ -13,7 +13,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 LABELS = {
     "ring": "ring devices (ISF)",
-    "bias": "V-I, multiplier, replica and bias",
+    "vbn": "vbn path (V-I, multiplier, vbn diode, bias)",
+    "vbp": "vbp path (replica amplifier, swing divider)",
+    "bias_other": "other devices through vbp and vbn",
     "resistor": "filter resistor",
     "pump": "charge pump",
     "divider_pfd": "divider buffer and PFD inputs",

@@ -93,6 +93,65 @@ def read_wrdata(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Real vectors of an ngspice ASCII raw file (set filetype=ascii), first of each name
+
+    A vector name can appear twice in a noise plot (two noise sources of one
+    device that share a label), so a repeated name keeps its first vector.
+    Any damage to the file raises ValueError.
+    """
+    path = Path(path)
+    text = path.read_text()
+    if not text.endswith("\n"):
+        raise ValueError(f"{path}: last line has no newline, so the file may be truncated")
+    lines = text.splitlines()
+
+    # read the header
+    header = {}
+    position = 0
+    while position < len(lines) and lines[position].strip() not in ("Variables:", "Values:"):
+        key, _, value = lines[position].partition(":")
+        header[key.strip()] = value.strip()
+        position += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count in the header") from None
+    if header.get("Flags", "").split() != ["real"]:
+        raise ValueError(f"{path}: flags {header.get('Flags')!r}, only real data is read")
+    if position >= len(lines) or lines[position].strip() != "Variables:":
+        raise ValueError(f"{path}: no list of variables")
+
+    # read the names
+    names = []
+    for line in lines[position + 1:position + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2 or fields[0] != str(len(names)):
+            raise ValueError(f"{path}: bad variable line {line!r}")
+        names.append(fields[1])
+    position += 1 + count
+    if len(names) != count or position >= len(lines) or lines[position].strip() != "Values:":
+        raise ValueError(f"{path}: {len(names)} of {count} variables, then no values")
+
+    # read the values, one point after another
+    fields = " ".join(lines[position + 1:]).split()
+    if len(fields) != points * (count + 1):
+        raise ValueError(f"{path}: {len(fields)} fields for {points} points of {count} variables")
+    try:
+        table = np.array(fields, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise ValueError(f"{path}: non-numeric value") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise ValueError(f"{path}: points are not numbered in order")
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: NaN or infinite value")
+    vectors = {}
+    for column, name in enumerate(names, start=1):
+        vectors.setdefault(name, table[:, column])
+    return vectors
+
+
 def edge_times(time, voltage, level, edge="rising"):
     """Linearly interpolated times at which voltage crosses level"""
     time = _samples("time", time, 2)

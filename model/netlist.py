@@ -1,6 +1,7 @@
 """Subcircuits and values read from SPICE netlists"""
 
 import ast
+import fnmatch
 import operator
 import re
 from dataclasses import dataclass, field
@@ -191,3 +192,70 @@ def first_stage(cell, port):
     if not driven:
         raise ValueError(f"no device of {cell.name} has its gate on {port}")
     return driven
+
+
+def locate(subckts, top, name):
+    """Cell and card of a flattened element name such as n.xvco.xvi.nq1
+
+    top maps each instance of the deck's top level to its cell. Returns None
+    for an element of the top level itself.
+    """
+    parts = name.lower().split(".")
+    if len(parts) == 1:
+        return None
+    if len(parts) < 3:
+        raise ValueError(f"cannot read the element name {name!r}")
+    kind, path, element = parts[0], parts[1:-1], parts[-1]
+    cells = {key.lower(): value for key, value in top.items()}
+    if path[0] not in cells:
+        raise ValueError(f"{name}: no top-level instance {path[0]}")
+    cell = cells[path[0]]
+    for instance in path[1:]:
+        if cell not in subckts:
+            raise ValueError(f"{name}: no subcircuit {cell}")
+        found = [child for child_name, _, child in subckts[cell].instances() if child_name.lower() == instance]
+        if len(found) != 1:
+            raise ValueError(f"{name}: {cell} holds no instance {instance}")
+        cell = found[0]
+    if cell not in subckts:
+        raise ValueError(f"{name}: no subcircuit {cell}")
+    cards = [fields for fields in subckts[cell].elements
+             if fields[0].lower() == element and fields[0][0].lower() == kind]
+    if len(cards) != 1:
+        raise ValueError(f"{name}: {cell} holds {len(cards)} elements {element}")
+    return cell, cards[0]
+
+
+def terminals(fields):
+    """Drain, gate and source of a transistor card, or both ends of a two-terminal one"""
+    kind = fields[0][0].lower()
+    if kind in "nm":
+        if len(fields) < 5:
+            raise ValueError(f"short device card {' '.join(fields)}")
+        return {"d": fields[1], "g": fields[2], "s": fields[3]}
+    if len(fields) < 3:
+        raise ValueError(f"short card {' '.join(fields)}")
+    return {"a": fields[1], "b": fields[2]}
+
+
+def classify(rules, cell, fields):
+    """First rule that matches an element by its cell and local nets
+
+    A rule is (cell, label, kinds, terminal, nets): kinds holds the element
+    letters it takes (empty for any), terminal names the pin to look at
+    (None for any pin), and nets the local nets that pin must be on, as
+    shell patterns (None for any net).
+    """
+    kind = fields[0][0].lower()
+    pins = terminals(fields)
+    for rule_cell, label, kinds, terminal, nets in rules:
+        if rule_cell != cell or (kinds and kind not in kinds):
+            continue
+        if nets is None:
+            return label
+        if terminal is not None and terminal not in pins:
+            continue
+        candidates = [pins[terminal]] if terminal else list(pins.values())
+        if any(fnmatch.fnmatchcase(net, pattern) for net in candidates for pattern in nets):
+            return label
+    raise ValueError(f"no noise group for {fields[0]} of {cell} on nets {' '.join(pins.values())}")

@@ -200,3 +200,32 @@ class Budget:
         """RMS jitter of each source and of their sum, in seconds"""
         shares = {name: rms_jitter(self.frequency, psd, low, high) for name, psd in self.sources.items()}
         return rms_jitter(self.frequency, self.total(), low, high), shares
+
+
+def device_groups(vectors, group_of, tolerance=0.01):
+    """Output noise of each group of devices, V^2/Hz, from a .noise plot with per-device spectra
+
+    vectors holds onoise_spectrum and one onoise_<element> density for every
+    noisy element (pts_per_summary set), as read from the raw file, beside
+    the element's named sources (onoise_<element>_1overf and so on), which
+    are skipped. group_of takes an element name and returns its group. The
+    groups must add up to the total within tolerance, so an element left out
+    or counted twice fails.
+    """
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise ValueError("the noise plot has no onoise_spectrum or frequency")
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    elements = {name[len("onoise_"):] for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+    groups = {}
+    for element in sorted(elements):
+        if "_" in element and element.rsplit("_", 1)[0] in elements:
+            continue
+        group = group_of(element)
+        groups[group] = groups.get(group, 0.0) + np.asarray(vectors["onoise_" + element], dtype=float) ** 2
+    if not groups:
+        raise ValueError("the noise plot holds no per-device spectra (pts_per_summary not set)")
+    summed = sum(groups.values())
+    worst = float(np.max(np.abs(summed - total) / np.maximum(total, 1e-300)))
+    if worst > tolerance:
+        raise ValueError(f"the device spectra add up to {100 * worst:.1f} % off the total noise")
+    return groups

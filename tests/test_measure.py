@@ -144,6 +144,60 @@ def test_reader_missing_file(tmp_path):
         measure.read_wrdata(tmp_path / "absent.txt")
 
 
+RAW = """Title: * noise test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 4
+No. Points: 2
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise_n.xa.n1	voltage-density
+	2	onoise_n.xa.n1_id	voltage-density
+	3	onoise_n.xa.n1_id	voltage-density
+Values:
+ 0	1.0e+04
+	3.0e-09
+	0.0
+	2.0e-09
+ 1	1.0e+05
+	1.5e-09
+	0.0
+	2.0e-09
+"""
+
+
+def test_raw_file_read(tmp_path):
+    report("ASCII raw file: two points of four vectors, a repeated name keeps its first vector")
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW)
+    vectors = measure.read_raw(path)
+    assert list(vectors) == ["frequency", "onoise_n.xa.n1", "onoise_n.xa.n1_id"]
+    assert vectors["frequency"] == pytest.approx([1e4, 1e5])
+    assert vectors["onoise_n.xa.n1"] == pytest.approx([3e-9, 1.5e-9])
+    assert vectors["onoise_n.xa.n1_id"] == pytest.approx([0.0, 0.0])
+
+
+RAW_GARBLED = {
+    "cut short": lambda text: text[:-12],
+    "no newline at the end": lambda text: text.rstrip("\n"),
+    "complex data": lambda text: text.replace("Flags: real", "Flags: complex"),
+    "wrong point count": lambda text: text.replace("No. Points: 2", "No. Points: 3"),
+    "variable missing": lambda text: text.replace("\t3\tonoise_n.xa.n1_id\tvoltage-density\n", ""),
+    "text for a number": lambda text: text.replace("1.5e-09", "1.5e-O9"),
+    "points out of order": lambda text: text.replace(" 1\t1.0e+05", " 2\t1.0e+05"),
+}
+
+
+@pytest.mark.parametrize("case", RAW_GARBLED)
+def test_raw_reader_rejects(case, tmp_path):
+    report(f"raw reader must reject: {case}")
+    path = tmp_path / "noise.raw"
+    path.write_text(RAW_GARBLED[case](RAW))
+    with pytest.raises(ValueError):
+        measure.read_raw(path)
+
+
 # edges and frequency
 
 def test_sine_edges_and_frequency():

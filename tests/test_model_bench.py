@@ -91,3 +91,41 @@ def test_spectra_file_is_read_and_checked(tmp_path):
     bad.write_text("# frequency ring total\n1e4 1e-30\n1e5 1e-31 2e-31\n")
     with pytest.raises(ValueError):
         plot.read_spectra(bad)
+
+
+SHOWMOD = """
+ bsimcmg_va models (A simulator independent device loaded with OSDI)
+      model             nmos_slvt
+
+       noia              6.25e+39
+         ef                     1
+ bsimcmg_va models (A simulator independent device loaded with OSDI)
+      model             pmos_rvt
+
+       noia              1.25e+39
+         ef                   1.1
+"""
+
+
+def test_showmod_tables_read():
+    print("two models, each with its own NOIA and EF")
+    table = bench.showmod_table(SHOWMOD, ("noia", "ef"))
+    assert table == {"nmos_slvt": {"noia": "6.25e+39", "ef": "1"}, "pmos_rvt": {"noia": "1.25e+39", "ef": "1.1"}}
+
+
+@pytest.mark.parametrize("text", [SHOWMOD.replace("1.25e+39", "?????????"), SHOWMOD.replace("  ef                   1.1", "")])
+def test_showmod_table_with_a_gap_fails(text):
+    print("a parameter shown as unknown, or not shown, is refused")
+    with pytest.raises(ValueError):
+        bench.showmod_table(text, ("noia", "ef"))
+
+
+def test_log_slope_and_density():
+    print("a white floor reads slope 0, 1/f reads -1 and 1/f^2 reads -2; 4e-18 V^2/Hz reads 2n")
+    frequency = np.logspace(4, 9, 21)
+    assert bench.log_slope(frequency, np.full(21, 4e-18), 1e5, 1e6) == pytest.approx(0.0, abs=1e-9)
+    assert bench.log_slope(frequency, 1e-12 / frequency, 1e5, 1e6) == pytest.approx(-1.0, abs=1e-9)
+    assert bench.log_slope(frequency, 1e-6 / frequency ** 2, 1e7, 1e8) == pytest.approx(-2.0, abs=1e-9)
+    assert bench.density_at(frequency, np.full(21, 4e-18), 3e5) == "2n"
+    assert bench.density_at(frequency, 1e-12 / frequency, 1.5e5) == "2.58n"
+    assert bench.density_at(frequency, None, 1e5) == "-"

@@ -77,3 +77,68 @@ def test_missing_netlist_fails(tmp_path):
     print("a netlist that is not there is refused")
     with pytest.raises(ValueError):
         netlist.read_subckts(tmp_path / "none.spice")
+
+
+CORE = """
+.subckt amp in out vdd vss
+Nin1 mid in vss vss nmos_slvt l=20n nfin=4
+Nload mid mid vdd vdd pmos_slvt l=20n nfin=4
+Nout out mid vdd vdd pmos_slvt l=20n nfin=8
+Rs out vss 1k
+Cc mid vdd 1f
+.ends
+.subckt top a b vdd vss
+xfirst a m vdd vss amp
+xsecond m b vdd vss amp
+.ends
+"""
+
+RULES = (
+    ("amp", "degeneration", "", None, ("deg*",)),
+    ("amp", "resistor", "r", None, None),
+    ("amp", "output device", "n", "d", ("out",)),
+    ("amp", "input", "", None, ("in",)),
+    ("amp", "rest", "", None, None),
+)
+
+
+def test_element_located_through_the_hierarchy(tmp_path):
+    print("n.xtop.xsecond.nout is Nout of amp, two levels down")
+    path = tmp_path / "core.spice"
+    path.write_text(CORE)
+    subckts = netlist.read_subckts(path)
+    cell, fields = netlist.locate(subckts, {"xtop": "top"}, "n.xtop.xsecond.nout")
+    assert cell == "amp"
+    assert fields[:4] == ["Nout", "out", "mid", "vdd"]
+    assert netlist.locate(subckts, {"xtop": "top"}, "rbench") is None
+
+
+@pytest.mark.parametrize("name", ["n.xtop.xthird.nout", "n.xother.xfirst.nout", "n.xtop.xfirst.nabsent",
+                                  "r.xtop.xfirst.nout", "n.xtop"])
+def test_element_not_in_the_netlist_fails(tmp_path, name):
+    print(f"{name} is refused")
+    path = tmp_path / "core.spice"
+    path.write_text(CORE)
+    with pytest.raises(ValueError):
+        netlist.locate(netlist.read_subckts(path), {"xtop": "top"}, name)
+
+
+def test_elements_classified_by_their_nets():
+    print("first matching rule by kind, pin and net, in both orders of the table")
+    output = ["Nout", "out", "mid", "vdd", "vdd", "pmos_slvt"]
+    first = ["Nin1", "mid", "in", "vss", "vss", "nmos_slvt"]
+    load = ["Nload", "mid", "mid", "vdd", "vdd", "pmos_slvt"]
+    assert netlist.classify(RULES, "amp", ["Rs", "out", "vss", "1k"]) == "resistor"
+    assert netlist.classify(RULES, "amp", output) == "output device"
+    assert netlist.classify(RULES, "amp", first) == "input"
+    assert netlist.classify(RULES, "amp", load) == "rest"
+    assert netlist.classify(RULES[::-1], "amp", output) == "rest"
+    assert netlist.classify(RULES, "amp", ["Rd4", "vdd", "deg4", "80k"]) == "degeneration"
+
+
+def test_element_with_no_rule_fails():
+    print("an element of a cell that no rule covers is refused")
+    with pytest.raises(ValueError):
+        netlist.classify(RULES[:3], "amp", ["Nin1", "mid", "in", "vss", "vss", "nmos_slvt"])
+    with pytest.raises(ValueError):
+        netlist.classify(RULES, "other", ["Rs", "out", "vss", "1k"])

@@ -145,3 +145,48 @@ def test_band_outside_the_spectrum_fails():
     print("a spectrum that stops at 10 MHz cannot give jitter to 100 MHz")
     with pytest.raises(ValueError):
         noise.rms_jitter(np.logspace(3, 7, 20), np.ones(20))
+
+
+def plot_with_devices(densities, total=None):
+    """A noise plot as read from a raw file: per-device densities, one named source each"""
+    frequency = np.array([1e4, 1e5, 1e6])
+    vectors = {"frequency": frequency, "inoise_spectrum": np.ones(3)}
+    for name, level in densities.items():
+        vectors[f"onoise_{name}"] = np.full(3, level)
+        vectors[f"onoise_{name}_thermal"] = np.full(3, level)
+    if total is None:
+        total = math.sqrt(sum(level ** 2 for level in densities.values()))
+    vectors["onoise_spectrum"] = np.full(3, total)
+    return vectors
+
+
+def test_device_groups_add_in_power():
+    print("3 and 4 nV in one group, 12 nV in another, named sources skipped")
+    vectors = plot_with_devices({"n.xa.n1": 3e-9, "n.xa.n2": 4e-9, "r.xb.r1": 12e-9})
+    groups = noise.device_groups(vectors, lambda element: element.split(".")[1])
+    assert groups["xa"] == pytest.approx(np.full(3, 25e-18))
+    assert groups["xb"] == pytest.approx(np.full(3, 144e-18))
+
+
+def test_device_left_out_fails():
+    print("device spectra that fall 10 % short of the total are refused")
+    vectors = plot_with_devices({"n.xa.n1": 3e-9, "n.xa.n2": 4e-9}, total=5.5e-9)
+    with pytest.raises(ValueError):
+        noise.device_groups(vectors, lambda element: "all")
+
+
+def test_plot_without_device_spectra_fails():
+    print("a noise plot with only the total is refused")
+    vectors = {"frequency": np.array([1e4, 1e5]), "onoise_spectrum": np.ones(2)}
+    with pytest.raises(ValueError):
+        noise.device_groups(vectors, lambda element: "all")
+
+
+def test_unknown_device_fails():
+    print("a device the grouping cannot place stops the count")
+
+    def group_of(element):
+        raise ValueError(f"no group for {element}")
+
+    with pytest.raises(ValueError):
+        noise.device_groups(plot_with_devices({"n.xa.n1": 1e-9}), group_of)
