@@ -465,3 +465,28 @@ every jitter and duty figure below is an estimate.
      - The measured figures replace the table: cover_low 2.50 GHz at ss,
        lowest selectable band at ff is band 4.
      - vco bench
+
+Findings of the model bench
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - M1
+     - On the new core the model bench estimates 24.9, 25.8 and 22.0 ps of
+       jitter at tt, ss and ff against 4 ps. The V-I pedestal filter
+       resistor (100 kOhm from iped to the sinks' gate, corner 5.5 to
+       12 MHz) puts 51 nV/rtHz (ss) on a net that moves the ring by 22 to
+       33 GHz/V, and alone gives 20 to 22 ps.
+     - blocks jitter
+     - Filter the pedestal gate below 10 kHz with a start-up bypass, widen
+       the multiplier's band switches, and lower the replica half-cell,
+       ring and V-I chain noise by 12, 7 and 6 dB.
+     - model bench jitter shares and group table at every corner
+       (``pll:spec:jitter``)

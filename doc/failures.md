@@ -358,6 +358,25 @@ its input by its gain at the offset frequency gave 3.6 ps, because its
 coupling corner lies near 16 MHz. Each edge stage is referred by its gain at
 the edge rate.
 
-**Kick fit on the new core.** On the rebuilt oscillator core the kick fit of
-the model bench left 26.8 fs at tt and 27.8 fs at ss, over the bench's own
-5 % bound, so the bench stops before its noise figures.
+**Kick fit on the new core.** The output and divider buffers' AC-coupled
+inputs settle over 10 to 30 ns after the ring starts, so the free-running
+period drifted by 0.06 % through the kick record, and the fit took the drift
+for part of every shift (26.8 fs left at tt). The bench fits half the
+difference of two runs with kicks of opposite sign (1.4 to 3.4 fs left).
+
+**ISF not linear at 0.3 fC.** Kicks of 0.15, 0.3 and 0.6 fC gave ISFs 6 % and
+11 % rms apart. Kicks of both signs cancel the part that goes with the square
+of the charge, and the kick is 0.2 fC.
+
+**Clean cycles before the output buffer started.** The cycles before the first
+kick came before the output buffer toggled, so the power and the noise bias
+points missed it. They come from the settled cycles at the end of the run.
+
+**Kvco deck's first operating point failed at ff.** With KLU and source
+stepping alone it met a singular matrix. Such a deck is run again with gmin
+stepping.
+
+**Integrated noise of the OSDI devices mislabelled.** `.noise` reports every
+device's spectrum in the noise1 plot, but the integrated noise2 values are
+mislabelled. The bench integrates noise1 itself and checks that the devices
+add up to the total.
