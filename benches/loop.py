@@ -4,36 +4,49 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import loop_behavioural  # noqa: E402
 import spicerun  # noqa: E402
-from model import measure  # noqa: E402
+from model import measure, step  # noqa: E402
 
 ROOT = spicerun.ROOT
 FREF = 250e6
 TREF = 1 / FREF
 N = 16
 NDIV = (N // 2) - 6
-KAPPA_WINDOW = 0.13
-PRESET_TOLERANCE = 3e-4
 STEP_PS = 100.0
 CYCLES = 40
 LAST = 10
-MAX_STEP = "2p"
-OPEN_LOOP_DROPS = ("pfd", "cpump", "calsw", "loopfilt")
-RELEASE = 0.6e-9
+MAX_STEP = 4e-12
+BAND_RUN = 2.5e-9
+SETTLE = 4e-9
+RELEASE = 10e-9
+FIRST_GUESS_GAIN = 1.0
+PRESET_SPAN = 0.02
+PRESET_TOLERANCE = 1e-4
+PRESET_RUNS = 5
+KAPPA_WINDOW = 0.13
 BEHAVIOURAL_ALPHA = 0.8
-BEHAVIOURAL_KAPPA = 1.2
+OPEN_LOOP_DROPS = ("pfd", "cpump", "calsw", "loopfilt")
+FIRST_PERIOD_LIMIT = 0.01
 
 
 def bits(value, width):
     return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def step_text(seconds):
+    return f"{seconds * 1e12:.6g}p"
 
 
 class Loop:
@@ -47,8 +60,10 @@ class Loop:
         self.vdd, self.temp = spicerun.corner_values(corner)
         self.vmid = self.vdd / 2
         self.runs = 0
-        self.cpu_seconds = 0.0
+        self.analysis_seconds = 0.0
         self.timepoints = 0
+        self.nodesets = {}
+        self.measured = {}
 
     def includes(self, open_loop=False):
         text = (ROOT / "spice/pll.spice").read_text()
@@ -69,7 +84,7 @@ class Loop:
             + f".include {top}\n"
         )
 
-    def pins(self, band, ref_source, vctrl_forced=None):
+    def pins(self, band, ref_source, release, vctrl_forced=None):
         """Sources of the PLL's control pins, each through a resistor"""
         levels = {
             "en": 1, "settle": 0, "cal": 0, "calb": 1, "icp2x": 0, "vihalf": 0,
@@ -83,10 +98,14 @@ class Loop:
         for name, level in levels.items():
             node = "vpin" if level else "0"
             lines.append(f"r{name} {node} {name} 1k")
+        if release is None:
+            rstb = "vrstb rstbs 0 0"
+        else:
+            rstb = f"vrstb rstbs 0 pwl(0 0 {step_text(release)} 0 {step_text(release + 20e-12)} {{vdd}})"
         lines += [
             "",
-            "* divider held in reset, then released",
-            f"vrstb rstbs 0 pwl(0 0 {RELEASE:.4g} 0 {RELEASE + 20e-12:.4g} {{vdd}})",
+            "* divider held in reset while the ring settles",
+            rstb,
             "rrstb rstbs rstb 1k",
             "",
             "* reference with 20 ps edges through 300 Ohm",
@@ -111,7 +130,7 @@ class Loop:
         return "\n".join(lines) + "\n"
 
     def initial(self, vctrl=None, closed=True):
-        """Start the ring off balance and the PFD idle"""
+        """Start the ring off balance, the PFD idle and the filter at the preset"""
         lines = [".ic v(xpll.outp)={vdd} v(xpll.outn)={vdd-0.3}"]
         if "vco" in self.behavioural:
             # the bench oscillator's phase integrator has no DC path
@@ -122,48 +141,133 @@ class Loop:
             lines.append(f".ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}")
         return "\n".join(lines) + "\n"
 
-    def simulate(self, name, body, control, open_loop=False):
+    def simulate(self, name, body, control, kind, forced=()):
+        """Run one deck of a kind (open or closed), starting its operating point
+        from the first run of that kind"""
         deck = self.run_dir / f"{name}.sp"
+        nodeset = self.nodesets.get(kind, "")
         deck.write_text(
             f"* {name}\n"
-            + self.includes(open_loop)
-            + ".options method=trap\n"
+            + self.includes(kind == "open")
+            + ".options method=trap klu\n"
             + body
+            + nodeset
             + ".control\nset num_threads=1\n"
             + control
             + "rusage time totiter traniter tranpoints\n.endc\n.end\n"
         )
         log = spicerun.run(deck, self.run_dir)
         self.runs += 1
-        self.cpu_seconds += self._cpu(log)
-        self.timepoints += self._points(log)
+        seconds = self._statistic(log, r"Total analysis time \(seconds\) = ([\d.eE+-]+)", float)
+        points = self._statistic(log, r"Transient timepoints = (\d+)", int)
+        self.analysis_seconds += seconds
+        self.timepoints += points
+        print(f"  {name}: {points} time points, {seconds:.1f} s"
+              + (" (operating point from the first run)" if nodeset else ""), flush=True)
+        if kind not in self.nodesets:
+            self.nodesets[kind] = nodeset_lines(log, forced)
         return log
 
     @staticmethod
-    def _cpu(log):
-        match = re.search(r"Total analysis time \(seconds\) = ([\d.eE+-]+)", log)
-        return float(match.group(1)) if match else 0.0
+    def _statistic(log, pattern, kind):
+        match = re.search(pattern, log)
+        if not match:
+            raise spicerun.SimulationError(f"no run statistics in the log (pattern {pattern})")
+        return kind(match.group(1))
 
-    @staticmethod
-    def _points(log):
-        match = re.search(r"Transient timepoints = (\d+)", log)
-        return int(match.group(1)) if match else 0
-
-    def frequency(self, band, vctrl, stop_ns=4.0, name="freq"):
-        """Open-loop ring frequency at a held control voltage, same loads as in lock"""
-        body = self.pins(band, "vrefs refs 0 0", vctrl_forced=vctrl) + self.initial(closed=False)
+    def open_frequency(self, band, vctrl, name):
+        """Ring frequency with the loop blocks left out, for the band search"""
+        body = (self.pins(band, "vrefs refs 0 0", None, vctrl_forced=vctrl)
+                + self.initial(closed=False))
         control = (
-            f"tran 1p {stop_ns}n 0 {MAX_STEP}\n"
-            "let diff = v(xpll.outp) - v(xpll.outn)\n"
-            f"wrdata {name}.txt diff\n"
+            f"tran 1p {BAND_RUN * 1e9:.4f}n 0 {step_text(MAX_STEP)}\n"
+            "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+            f"wrdata {name}.txt v(xpll.outp) v(xpll.outn)\n"
         )
-        self.simulate(name, body, "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n" + control, open_loop=True)
+        self.simulate(name, body, control, "open", ("xpll.outp", "xpll.outn", "vctrl", "vc1"))
         data = measure.read_wrdata(self.run_dir / f"{name}.txt")
-        edges = measure.edge_times(data["time"], data["diff"], 0.0, "rising")
-        edges = edges[3:]
+        edges = measure.edge_times(data["time"], data["v(xpll.outp)"] - data["v(xpll.outn)"], 0.0, "rising")
+        edges = edges[edges > BAND_RUN / 2]
         if len(edges) < 4:
             raise spicerun.SimulationError(f"{name}: the ring gave {len(edges)} usable edges")
         return measure.frequency(edges)
+
+    def select_band(self):
+        """Band at vmid closest to N fref"""
+        found = {}
+
+        def frequency(candidate):
+            if candidate not in found:
+                found[candidate] = self.open_frequency(candidate, self.vmid, f"band{candidate:02d}")
+            return found[candidate]
+
+        chosen, errors = closest_band(frequency, N * FREF)
+        self.band_frequency = found
+        return chosen, errors
+
+    def closed_deck(self, band, vctrl, ref_source, release):
+        return self.pins(band, ref_source, release) + self.initial(vctrl)
+
+    def preset_run(self, band, vctrl, name, release):
+        """Ring frequency over the preset window on the whole deck, pump idle"""
+        stop = RELEASE + (1.1 * TREF if release else 0.0)
+        body = self.closed_deck(band, vctrl, "vrefs refs 0 0", RELEASE if release else None)
+        control = (
+            f"tran 1p {stop * 1e9:.4f}n 0 {step_text(MAX_STEP)}\n"
+            "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
+            f"wrdata {name}.txt v(xpll.outp) v(xpll.outn) v(fb) v(vctrl)\n"
+        )
+        self.simulate(name, body, control, "closed", CLOSED_FORCED)
+        data = measure.read_wrdata(self.run_dir / f"{name}.txt")
+        ring = measure.edge_times(data["time"], data["v(xpll.outp)"] - data["v(xpll.outn)"], 0.0, "rising")
+        window = ring[(ring >= SETTLE) & (ring <= RELEASE)]
+        if len(window) < 8:
+            raise spicerun.SimulationError(f"{name}: {len(window)} ring edges in the preset window")
+        half = (SETTLE + RELEASE) / 2
+        early = measure.frequency(window[window <= half])
+        late = measure.frequency(window[window >= half])
+        result = {"frequency": measure.frequency(window), "drift": late / early - 1}
+        if release:
+            fb = measure.edge_times(data["time"], data["v(fb)"], self.vdd / 2, "rising")
+            fb = fb[fb > RELEASE]
+            if len(fb) == 0:
+                raise spicerun.SimulationError(f"{name}: the divider gave no fb edge after release")
+            result["first_fb"] = fb[0]
+        return result
+
+    def preset(self, band):
+        """Secant search of vctrl for N fref on the whole deck with the pump idle"""
+        target = N * FREF
+        open_frequency = self.band_frequency[band]
+        guess = self.vmid + (target - open_frequency) / (FIRST_GUESS_GAIN * open_frequency)
+        guess = min(max(guess, self.vmid - KAPPA_WINDOW), self.vmid + KAPPA_WINDOW)
+        points = []
+        for run in range(PRESET_RUNS):
+            if run == 0:
+                vctrl = guess
+            elif run == 1:
+                direction = 1.0 if points[0][1] < target else -1.0
+                vctrl = points[0][0] + direction * PRESET_SPAN
+            else:
+                (v1, f1), (v2, f2) = points[-2], points[-1]
+                vctrl = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+            if not self.vmid - KAPPA_WINDOW <= vctrl <= self.vmid + KAPPA_WINDOW:
+                raise spicerun.SimulationError(
+                    f"preset step {run} asks for vctrl {vctrl:.4f} V, outside vmid +-{KAPPA_WINDOW} V")
+            result = self.preset_run(band, vctrl, f"preset{run}", release=run >= 2)
+            error = result["frequency"] / target - 1
+            print(f"  preset {run}: vctrl {vctrl:.6f} V, {result['frequency'] / 1e9:.6f} GHz, "
+                  f"{error * 100:+.4f} %, ring drift over the window {result['drift'] * 1e6:+.1f} ppm",
+                  flush=True)
+            points.append((vctrl, result["frequency"]))
+            if run == 1:
+                (v1, f1), (v2, f2) = points
+                kvco = (f2 - f1) / (v2 - v1)
+                if not kvco > 0:
+                    raise spicerun.SimulationError(f"oscillator gain {kvco:.4g} Hz/V is not positive")
+            if run >= 2 and abs(error) <= PRESET_TOLERANCE:
+                return vctrl, result, kvco, points
+        raise spicerun.SimulationError(f"preset did not reach {PRESET_TOLERANCE * 100:.3f} % in {PRESET_RUNS} runs")
 
     def pump_currents(self, vout):
         """Up and down pump currents into the control voltage, from the real bias"""
@@ -185,116 +289,187 @@ class Loop:
             "alterparam upon=0\nalterparam dnon=1\nreset\n"
             "op\nlet idn = -i(vout)\necho \"pump_down = $&idn\"\n"
         )
-        figures = spicerun.figures(self.simulate_plain("pump", body, control))
+        deck = self.run_dir / "pump.sp"
+        deck.write_text(
+            f"* pump\n.include {self.header}\n.include {self.cells}\n"
+            + body + ".control\nset num_threads=1\n" + control + ".endc\n.end\n"
+        )
+        figures = spicerun.figures(spicerun.run(deck, self.run_dir))
+        self.runs += 1
         if "pump_up" not in figures or "pump_down" not in figures:
             raise spicerun.SimulationError("pump: currents not measured")
         return figures["pump_up"], figures["pump_down"]
 
-    def simulate_plain(self, name, body, control):
-        deck = self.run_dir / f"{name}.sp"
-        deck.write_text(
-            f"* {name}\n.include {self.header}\n.include {self.cells}\n"
-            + body + ".control\nset num_threads=1\n" + control + ".endc\n.end\n"
-        )
-        return spicerun.run(deck, self.run_dir)
-
-    def select_band(self):
-        """Band at vmid closest to N fref, binary search then neighbours"""
-        target = N * FREF
-        band = 0
-        for bit in reversed(range(5)):
-            trial = band | (1 << bit)
-            if self.frequency(trial, self.vmid, 2.5, f"band{trial:02d}") <= target:
-                band = trial
-        errors = {}
-        self.band_frequency = {}
-        for candidate in (band - 1, band, band + 1):
-            if 0 <= candidate <= 31:
-                freq = self.frequency(candidate, self.vmid, 2.5, f"near{candidate:02d}")
-                self.band_frequency[candidate] = freq
-                errors[candidate] = (freq - target) / target
-        chosen = min(errors, key=lambda candidate: abs(errors[candidate]))
-        return chosen, errors
-
-    def preset(self, band):
-        """Secant search of vctrl for N fref within the tolerance"""
-        target = N * FREF
-        low, high = self.vmid - KAPPA_WINDOW, self.vmid + KAPPA_WINDOW
-        f_low = self.frequency(band, low, name="preset_low")
-        f_high = self.frequency(band, high, name="preset_high")
-        kvco = (f_high - f_low) / (high - low)
-        if not f_low <= target <= f_high:
-            raise spicerun.SimulationError(
-                f"band {band} spans {f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz, not {target / 1e9:.3f} GHz"
-            )
-        points = [(low, f_low), (high, f_high)]
-        for step in range(8):
-            (v1, f1), (v2, f2) = points[-2], points[-1]
-            guess = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
-            guess = min(max(guess, low), high)
-            freq = self.frequency(band, guess, name=f"preset{step}")
-            points.append((guess, freq))
-            if abs(freq - target) / target < PRESET_TOLERANCE:
-                return guess, freq, kvco
-        raise spicerun.SimulationError("preset search did not reach the tolerance in 8 runs")
-
-    def first_feedback_edge(self, band, vctrl):
-        """Time of the first fb edge with no reference, from the same start"""
-        body = self.pins(band, "vrefs refs 0 0") + self.initial(vctrl)
-        stop = RELEASE + (N + 8) / (N * FREF) + 2e-9
-        control = (
-            f"tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP}\n"
-            "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
-            "wrdata first_fb.txt v(fb)\n"
-        )
-        self.simulate("first_fb", body, control)
-        data = measure.read_wrdata(self.run_dir / "first_fb.txt")
-        edges = measure.edge_times(data["time"], data["v(fb)"], self.vdd / 2, "rising")
-        if len(edges) == 0:
-            raise spicerun.SimulationError("the divider gave no fb edge after release")
-        return edges[0]
-
     def lock(self, band, vctrl, first_fb):
         """Closed loop from the preset with the reference early by the step"""
         ref_start = first_fb - STEP_PS * 1e-12
-        stop = ref_start + CYCLES * TREF + 0.5e-9
+        stop = ref_start + (CYCLES - 0.5) * TREF
         ref = (
             f"vrefs refs 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} 20p 20p "
             f"{TREF / 2 - 20e-12:.6g} {TREF:.6g})"
         )
-        body = self.pins(band, ref) + self.initial(vctrl)
-        window = (stop - LAST * TREF - 0.5e-9, stop - 0.5e-9)
+        body = self.closed_deck(band, vctrl, ref, RELEASE)
+        window = (stop - LAST * TREF, stop)
         control = (
-            f"tran 1p {stop * 1e9:.3f}n 0 {MAX_STEP}\n"
+            f"tran 1p {stop * 1e9:.4f}n 0 {step_text(MAX_STEP)}\n"
             f"meas tran supply_average avg i(vsupply) from={window[0]:.6g} to={window[1]:.6g}\n"
             "echo \"supply_current = $&supply_average\"\n"
             "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
-            "wrdata lock.txt v(ref) v(fb) v(vctrl) v(vc1) v(clk_out)\n"
+            "wrdata lock.txt v(ref) v(fb) v(vctrl) v(vc1) v(clk_out) v(xpll.up) v(xpll.dn)\n"
         )
-        log = self.simulate("lock", body, control)
+        log = self.simulate("lock", body, control, "closed", CLOSED_FORCED)
         current = spicerun.figures(log).get("supply_current")
         if current is None:
             raise spicerun.SimulationError("lock: the supply current was not measured")
-        data = measure.read_wrdata(self.run_dir / "lock.txt")
-        ref_edges = measure.edge_times(data["time"], data["v(ref)"], self.vdd / 2, "rising")
-        fb_edges = measure.edge_times(data["time"], data["v(fb)"], self.vdd / 2, "rising")
-        ref_edges = ref_edges[:CYCLES]
-        if len(ref_edges) < CYCLES:
-            raise spicerun.SimulationError(f"lock: {len(ref_edges)} reference edges, not {CYCLES}")
-        errors = measure.phase_errors(ref_edges, fb_edges)
-        return errors, -current * self.vdd, data
+        return measure.read_wrdata(self.run_dir / "lock.txt"), -current * self.vdd
 
 
-def settling_run(run_dir, corner, icp, f0, kvco):
-    """The 2 us settling run on bench blocks fitted to this corner's figures"""
-    kvco_scale = kvco / (f0 * BEHAVIOURAL_ALPHA * BEHAVIOURAL_KAPPA)
+def closest_band(frequency, target, first=16):
+    """Band whose frequency at vmid lies closest to target, and the errors of the two around it
+
+    It guesses from one band, then walks to the pair of bands on each side of
+    target. The controller's binary search and neighbour race end on the same
+    band, because the band frequencies rise monotonically.
+    """
+    # guess from the ring current, (8 + band) units, and f rising as its 0.8 power
+    band = round((8 + first) * (target / frequency(first)) ** (1 / BEHAVIOURAL_ALPHA) - 8)
+    band = min(max(band, 0), 31)
+
+    # walk to the pair of bands around target
+    for _ in range(32):
+        if frequency(band) > target:
+            if band == 0:
+                break
+            band -= 1
+        elif band == 31 or frequency(band + 1) > target:
+            break
+        else:
+            band += 1
+    else:
+        raise ValueError("band search did not close in 32 steps")
+    candidates = [band] if band == 31 or frequency(band) > target else [band, band + 1]
+    errors = {candidate: frequency(candidate) / target - 1 for candidate in candidates}
+    chosen = min(errors, key=lambda candidate: abs(errors[candidate]))
+    return chosen, errors
+
+
+CLOSED_FORCED = ("xpll.outp", "xpll.outn", "xpll.up", "xpll.dn", "xpll.upb", "xpll.dnb", "vctrl", "vc1")
+
+
+def nodeset_lines(log, forced=()):
+    """A .nodeset of every plain node of the first run's initial solution
+
+    It only starts the operating point of the next run of the same deck, which
+    otherwise spends about 2000 iterations in gmin and source stepping.
+    """
+    if "Initial Transient Solution" not in log:
+        return ""
+    block = log.split("Initial Transient Solution", 1)[1].split("Reference value", 1)[0]
+    values = []
+    for line in block.splitlines():
+        fields = line.split()
+        if len(fields) != 2 or "#" in fields[0] or fields[0] in forced:
+            continue
+        try:
+            values.append(f"v({fields[0]})={float(fields[1]):.6g}")
+        except ValueError:
+            continue
+    lines = [".nodeset " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6)]
+    return "\n".join(lines) + "\n" if lines else ""
+
+
+def loop_filter(netlist, res_scale, cap_scale):
+    """R, C1 and C2 of the loopfilt cell as the corner sets them"""
+    text = None
+    for path in [netlist] + [line.split('"')[1] for line in Path(netlist).read_text().splitlines()
+                             if line.lower().startswith(".include") and '"' in line]:
+        content = Path(path).read_text()
+        match = re.search(r"^\.subckt\s+loopfilt\b.*?^\.ends", content, re.M | re.S | re.I)
+        if match:
+            text = match.group(0)
+            break
+    if text is None:
+        raise spicerun.SimulationError(f"{netlist}: no loopfilt subcircuit")
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0].lower() not in "rc" or fields[0].lower().startswith("cwire"):
+            continue
+        name = fields[0].upper()
+        match = re.fullmatch(r"'?([\d.]+)([a-zA-Z]*)\*(res_scale|cap_scale)'?", fields[3])
+        if not match:
+            raise spicerun.SimulationError(f"loopfilt: cannot read {line.strip()!r}")
+        value = float(match.group(1)) * spice_scale(match.group(2))
+        values[name] = value * (res_scale if match.group(3) == "res_scale" else cap_scale)
+    for name in ("R1", "C1", "C2"):
+        if name not in values:
+            raise spicerun.SimulationError(f"loopfilt: no {name}")
+    return values["R1"], values["C1"], values["C2"]
+
+
+def spice_scale(suffix):
+    scales = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    if suffix.lower() not in scales:
+        raise ValueError(f"unknown SPICE scale {suffix!r}")
+    return scales[suffix.lower()]
+
+
+def frequency_errors(time, vctrl, fb_edges, vpreset, kvco, ratio, fref):
+    """Oscillator frequency error at the preset voltage over each feedback period
+
+    Each period holds N ring cycles, so N / T = N fref (1 + error) + Kvco
+    (mean vctrl over the period - vpreset). The mean takes in the pump's kicks.
+    """
+    time = np.asarray(time, dtype=float)
+    vctrl = np.asarray(vctrl, dtype=float)
+    edges = np.asarray(fb_edges, dtype=float)
+    if time.shape != vctrl.shape or time.size < 2:
+        raise ValueError("time and vctrl must be records of equal length")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("need two or more increasing feedback edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("feedback edges lie outside the record")
+    if not kvco > 0 or not ratio > 0 or not fref > 0:
+        raise ValueError("kvco, ratio and fref must be positive")
+
+    # integrate vctrl once, then difference it at the edges
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (vctrl[1:] + vctrl[:-1]) / 2)))
+    at_edges = np.interp(edges, time, area)
+    periods = np.diff(edges)
+    means = np.diff(at_edges) / periods
+    return (ratio / periods - kvco * (means - vpreset)) / (ratio * fref) - 1
+
+
+def pulse_overlap(time, up, dn, level, after):
+    """Median time that up and dn are both above level, per pulse pair after a time"""
+    both = (np.asarray(up) > level) & (np.asarray(dn) > level)
+    time = np.asarray(time)
+    starts = np.flatnonzero(~both[:-1] & both[1:]) + 1
+    ends = np.flatnonzero(both[:-1] & ~both[1:]) + 1
+    widths = []
+    for start in starts:
+        later = ends[ends > start]
+        if later.size and time[start] > after:
+            widths.append(time[later[0]] - time[start])
+    if not widths:
+        raise ValueError("no overlap of up and dn found")
+    return float(np.median(widths))
+
+
+def settling_run(run_dir, corner, icp, vpreset, vmid, kvco):
+    """The 2 us settling run on bench blocks fitted to this corner's lock point"""
+    offset = vpreset - vmid
+    kappa = kvco / (BEHAVIOURAL_ALPHA * N * FREF - kvco * offset)
+    f0 = N * FREF / (1 + kappa * offset) ** BEHAVIOURAL_ALPHA
     command = [
         sys.executable, str(ROOT / "benches/loop_behavioural.py"),
-        "--corner", corner, "--run-dir", str(Path(run_dir) / "settle"),
+        "--run-dir", str(Path(run_dir) / "settle"),
         "--icp-ua", f"{icp * 1e6:.4f}", "--f0-ghz", f"{f0 / 1e9:.6f}",
-        "--alpha", f"{BEHAVIOURAL_ALPHA}", "--kappa", f"{BEHAVIOURAL_KAPPA}",
-        "--kvco-scale", f"{kvco_scale:.5f}", "--step-ps", f"{STEP_PS}",
+        "--alpha", f"{BEHAVIOURAL_ALPHA}", "--kappa", f"{kappa:.6f}",
+        "--step-ps", f"{STEP_PS}", "--max-step-ps", f"{MAX_STEP * 1e12:g}",
     ]
+    if corner:
+        command += ["--corner", corner]
     result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (Path(run_dir) / "settle.log").write_text(result.stdout)
     if result.returncode != 0:
@@ -344,6 +519,7 @@ def count_devices(paths, top="pll"):
                 name = None
             elif name and word[0] in "nx":
                 subckts[name].append(fields)
+
     def count(name):
         total = 0
         for fields in subckts[name]:
@@ -354,6 +530,12 @@ def count_devices(paths, top="pll"):
                 total += count(child)
         return total
     return count(top)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():
@@ -374,58 +556,112 @@ def main():
     loop = Loop(run_dir, corner, swapped, args.vco_params, args.cells)
     if swapped:
         print(f"behavioural blocks in the loop: {', '.join(swapped)} (a bench study, not the IP)")
-    print(f"loop bench in {run_dir}, vdd {loop.vdd} V, {loop.temp} C", flush=True)
+    print(f"loop bench in {run_dir}, vdd {loop.vdd} V, {loop.temp} C, "
+          f"maximum step {MAX_STEP * 1e12:g} ps in every run", flush=True)
 
     # pick the band as the search would
+    print("band search at vmid, loop blocks left out:", flush=True)
     band, errors = loop.select_band()
     for candidate, error in sorted(errors.items()):
         print(f"band {candidate:2d} at vmid: {loop.band_frequency[candidate] / 1e9:.4f} GHz, "
               f"{error * 100:+.2f} % from N fref")
     print(f"band_selected = {band}", flush=True)
 
-    # preset the control node
-    vctrl, freq, kvco = loop.preset(band)
-    preset_error = (freq - N * FREF) / (N * FREF)
+    # preset the control node on the whole deck
+    print(f"preset on the whole deck, divider in reset, pump idle, window {SETTLE * 1e9:g} "
+          f"to {RELEASE * 1e9:g} ns:", flush=True)
+    vctrl, preset, kvco, points = loop.preset(band)
+    preset_error = preset["frequency"] / (N * FREF) - 1
     print(f"vctrl_preset_v = {vctrl:.6f}")
     print(f"preset_error_pct = {preset_error * 100:.4f}")
+    print(f"preset_runs = {len(points)}")
+    print(f"ring_drift_ppm = {preset['drift'] * 1e6:.2f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}", flush=True)
 
-    # the pump at the lock point
+    # measure the pump at the lock point
     pump_up, pump_down = loop.pump_currents(vctrl)
     print(f"icp_up_ua = {pump_up * 1e6:.3f}")
     print(f"icp_down_ua = {pump_down * 1e6:.3f}", flush=True)
 
-    # the closed loop
-    first_fb = loop.first_feedback_edge(band, vctrl)
-    print(f"first fb edge at {first_fb * 1e9:.4f} ns; reference leads it by {STEP_PS:.0f} ps", flush=True)
-    errors_s, power, _ = loop.lock(band, vctrl, first_fb)
-    for cycle, error in enumerate(errors_s):
-        print(f"cycle {cycle:2d} phase error {error * 1e12:+8.2f} ps")
+    # close the loop with the reference early by the step
+    first_fb = preset["first_fb"]
+    print(f"divider released at {RELEASE * 1e9:g} ns, first fb edge at {first_fb * 1e9:.4f} ns; "
+          f"reference placed {STEP_PS:.0f} ps ahead of it", flush=True)
+    data, power = loop.lock(band, vctrl, first_fb)
+    ref_edges = measure.edge_times(data["time"], data["v(ref)"], loop.vdd / 2, "rising")
+    fb_edges = measure.edge_times(data["time"], data["v(fb)"], loop.vdd / 2, "rising")
+    ref_edges = ref_edges[:CYCLES]
+    if len(ref_edges) < CYCLES:
+        raise spicerun.SimulationError(f"lock: {len(ref_edges)} reference edges, not {CYCLES}")
+    errors_s = measure.phase_errors(ref_edges, fb_edges)
+    fb_used = fb_edges[(fb_edges > ref_edges[0] - TREF / 2) & (fb_edges < ref_edges[-1] + TREF / 2)]
+    if len(fb_used) != CYCLES:
+        raise spicerun.SimulationError(f"lock: {len(fb_used)} fb edges pair with {CYCLES} reference edges")
+
+    # measure the closed-loop frequency error from the feedback periods
+    period_errors = frequency_errors(data["time"], data["v(vctrl)"], fb_used, vctrl, kvco, N, FREF)
+    if abs(period_errors[0]) > FIRST_PERIOD_LIMIT:
+        raise spicerun.SimulationError(
+            f"the first feedback period is {period_errors[0] * 100:+.3f} % off, not a whole period")
+    frequency_error = float(np.mean(period_errors))
+    print("first feedback periods, frequency error at the preset voltage:")
+    for cycle in range(4):
+        print(f"  period {cycle}: {np.diff(fb_used)[cycle] * 1e12:.2f} ps, {period_errors[cycle] * 100:+.4f} %")
+    print(f"closed_loop_error_pct = {frequency_error * 100:.4f}")
+    print(f"closed_loop_spread_pct = {np.std(period_errors) * 100:.4f}", flush=True)
+
+    # run the model from the measured start
+    res_scale, cap_scale = loop_behavioural.corner_scales(loop.header)
+    resistor, c1, c2 = loop_filter(loop.cells, res_scale, cap_scale)
+    reset_delay = pulse_overlap(data["time"], data["v(xpll.up)"], data["v(xpll.dn)"], loop.vdd / 2,
+                                ref_edges[-LAST])
+    parameters = step.Loop(
+        icp_up=pump_up, icp_down=pump_down, resistor=resistor, c1=c1, c2=c2, kvco=kvco,
+        ratio=N, fref=FREF, frequency_error=frequency_error, reset_delay=reset_delay,
+    )
+    print(f"model: Icp {pump_up * 1e6:.2f}/{pump_down * 1e6:.2f} uA, R {resistor / 1e3:.4g} kOhm, "
+          f"C1 {c1 * 1e12:.4g} pF, C2 {c2 * 1e12:.4g} pF, Kvco {kvco / 1e9:.4f} GHz/V, N {N}, "
+          f"frequency error {frequency_error * 100:+.4f} %, up and dn overlap {reset_delay * 1e12:.1f} ps")
+    predicted = step.step_response(parameters, errors_s[0], CYCLES)
+    for cycle, (error, model_error) in enumerate(zip(errors_s, predicted)):
+        print(f"cycle {cycle:2d} phase error {error * 1e12:+8.2f} ps, model {model_error * 1e12:+8.2f} ps")
+    step_error = step.agreement_pct(errors_s, predicted, STEP_PS * 1e-12)
+
+    # judge the last cycles
     last = errors_s[-LAST:]
-    lock_error = measure.worst([abs(value) for value in last], "max")[0]
+    lock_error = float(np.max(np.abs(last)))
+    print("lock run (transistors, schematic):")
+    print(f"step_start_ps = {errors_s[0] * 1e12:.3f}")
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"final_error_ps = {last[-1] * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.4f}")
+    print(f"step_error_pct = {step_error:.3f}", flush=True)
 
-    # settling on bench blocks fitted to this corner
-    settle = settling_run(run_dir, corner or os.environ["SIGNOFF_CORNER"], (pump_up + pump_down) / 2,
-                          loop.band_frequency[band], kvco)
-    for name in ("lock_error_ps", "settle_error_ps"):
+    # settle on bench blocks fitted to this corner
+    settle = settling_run(run_dir, corner, (pump_up + pump_down) / 2, vctrl, loop.vmid, kvco)
+    for name in ("lock_error_ps", "settle_error_ps", "cpu_s"):
         if name not in settle:
             raise spicerun.SimulationError(f"settling run printed no {name}")
     print("settling run (behavioural oscillator, pump, PFD and divider fitted to this corner):")
     print(f"settle_lock_error_ps = {settle['lock_error_ps']:.3f}")
     print(f"settle_error_ps = {settle['settle_error_ps']:.3f}")
 
-    # cost of the run
+    # report the cost
     devices = count_devices(
         [line.split('"')[1] for line in Path(loop.cells).read_text().splitlines() if line.startswith(".include")]
         + [ROOT / "spice/vco.spice", ROOT / "spice/divider.spice", ROOT / "spice/pll.spice"]
     )
-    print(f"cost: {devices} transistors, {loop.runs} runs, {loop.timepoints} time points, "
-          f"{loop.cpu_seconds:.0f} s of ngspice analysis, {time.time() - wall:.0f} s in all")
+    print(f"cost: {devices} transistors, {loop.runs} transistor runs, {loop.timepoints} time points, "
+          f"{loop.analysis_seconds:.0f} s of ngspice analysis, {time.time() - wall:.0f} s of wall time")
     print(f"devices = {devices}")
+    print(f"timepoints = {loop.timepoints}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
+    # fail on a wrong count or a correction of the wrong sign
+    if not abs(last[-1]) < abs(errors_s[0]):
+        raise spicerun.SimulationError("the phase error did not shrink from the step")
+    if not np.sign(errors_s[1] - errors_s[0]) == -np.sign(errors_s[0]):
+        raise spicerun.SimulationError("the first correction has the wrong sign")
 
 if __name__ == "__main__":
     try:

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -204,7 +205,7 @@ def main():
     parser.add_argument("--step-ps", type=float, default=100.0, help="ref leads fb by this at the start")
     parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--settle-us", type=float, default=2.0)
-    parser.add_argument("--max-step-ps", type=float, default=5.0)
+    parser.add_argument("--max-step-ps", type=float, default=4.0)
     options = parser.parse_args()
     if options.cycles <= LAST:
         parser.error(f"--cycles must be more than {LAST}")
@@ -252,12 +253,16 @@ def main():
         raise spicerun.SimulationError(f"fb's first edge at {first_fb * 1e9:.3f} ns is too early for the step")
     print(f"first fb edge at {first_fb * 1e9:.4f} ns, ref leads it by {options.step_ps:g} ps", flush=True)
 
-    # step response over the lock cycles
-    ref_first = first_fb - step
-    ref, fb, cpu_lock, points_lock = bench.simulate("bhv_lock", ref_delay, ref_first + (options.cycles - 0.5) * TREF)
+    # run the settling record, whose first cycles are the step response
+    stop = options.settle_us * 1e-6
+    ref, fb, cpu_settle, points_settle = bench.simulate("bhv_settle", ref_delay, stop)
+    ref = ref[ref < stop - TREF / 2]
     if len(ref) < options.cycles:
-        raise spicerun.SimulationError(f"lock: {len(ref)} reference edges, not {options.cycles}")
-    errors = measure.phase_errors(ref[:options.cycles], fb)
+        raise spicerun.SimulationError(f"settle: {len(ref)} reference edges, fewer than {options.cycles}")
+    all_errors = measure.phase_errors(ref, fb)
+
+    # compare the first cycles with the linear model
+    errors = all_errors[:options.cycles]
     # The pump delivers each cycle's charge at the ref edge, so the loop leads
     # the averaged model by half a period.
     predicted = model.step_error(step, ref[:options.cycles] - ref[0] + TREF / 2)
@@ -269,23 +274,20 @@ def main():
     print(f"lock_error_ps = {lock_error * 1e12:.3f}")
     print(f"step_peak_ps = {np.max(np.abs(errors)) * 1e12:.3f}")
     print(f"step_overshoot_ps = {overshoot * 1e12:.3f}")
-    print(f"linear_difference_pct = {difference * 100:.2f}")
-    print(f"cpu_lock_s = {cpu_lock:.2f}")
-    print(f"timepoints_lock = {points_lock}", flush=True)
+    print(f"linear_difference_pct = {difference * 100:.2f}", flush=True)
 
-    # settling
-    stop = options.settle_us * 1e-6
-    ref, fb, cpu_settle, points_settle = bench.simulate("bhv_settle", ref_delay, stop)
-    ref = ref[ref < stop - TREF / 2]
-    errors = measure.phase_errors(ref, fb)
+    # report the settling
     for index in range(0, len(ref), 25):
-        print(f"settle at {ref[index] * 1e9:6.0f} ns phase error {errors[index] * 1e12:+8.2f} ps")
-    window = errors[ref > stop - SETTLE_WINDOW]
+        print(f"settle at {ref[index] * 1e9:6.0f} ns phase error {all_errors[index] * 1e12:+8.2f} ps")
+    window = all_errors[ref > stop - SETTLE_WINDOW]
     if window.size == 0:
         raise spicerun.SimulationError("settle: no reference edge in the last 100 ns")
     print(f"settle_error_ps = {np.max(np.abs(window)) * 1e12:.3f}")
     print(f"cpu_settle_s = {cpu_settle:.2f}")
     print(f"timepoints_settle = {points_settle}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     print(f"behavioural loop done in {time.time() - wall:.0f} s")
 
 
