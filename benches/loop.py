@@ -29,8 +29,9 @@ CYCLES = 40
 LAST = 10
 MAX_STEP = 4e-12
 BAND_RUN = 2.5e-9
-SETTLE = 4e-9
-RELEASE = 10e-9
+SETTLE = 3e-9
+RELEASE = 7e-9
+SETTLE_BAND = 1e-4
 FIRST_GUESS_GAIN = 1.0
 PRESET_SPAN = 0.02
 PRESET_TOLERANCE = 1e-4
@@ -39,6 +40,7 @@ KAPPA_WINDOW = 0.13
 BEHAVIOURAL_ALPHA = 0.8
 OPEN_LOOP_DROPS = ("pfd", "cpump", "calsw", "loopfilt")
 FIRST_PERIOD_LIMIT = 0.01
+LOCK_TAIL = 0.3e-9
 
 
 def bits(value, width):
@@ -227,6 +229,13 @@ class Loop:
         early = measure.frequency(window[window <= half])
         late = measure.frequency(window[window >= half])
         result = {"frequency": measure.frequency(window), "drift": late / early - 1}
+
+        # time the ring's start from its kick, in groups of four periods
+        before = ring[ring <= RELEASE]
+        groups = before[: (len(before) - 1) // 4 * 4 + 1 : 4]
+        group_frequency = 4 / np.diff(groups)
+        result["settle"] = measure.settle_time(groups[:-1], group_frequency, result["frequency"],
+                                               SETTLE_BAND * result["frequency"])
         if release:
             fb = measure.edge_times(data["time"], data["v(fb)"], self.vdd / 2, "rising")
             fb = fb[fb > RELEASE]
@@ -257,7 +266,8 @@ class Loop:
             result = self.preset_run(band, vctrl, f"preset{run}", release=run >= 2)
             error = result["frequency"] / target - 1
             print(f"  preset {run}: vctrl {vctrl:.6f} V, {result['frequency'] / 1e9:.6f} GHz, "
-                  f"{error * 100:+.4f} %, ring drift over the window {result['drift'] * 1e6:+.1f} ppm",
+                  f"{error * 100:+.4f} %, ring drift over the window {result['drift'] * 1e6:+.1f} ppm, "
+                  f"within 0.01 % from {result['settle'] * 1e9:.2f} ns",
                   flush=True)
             points.append((vctrl, result["frequency"]))
             if run == 1:
@@ -303,7 +313,7 @@ class Loop:
     def lock(self, band, vctrl, first_fb):
         """Closed loop from the preset with the reference early by the step"""
         ref_start = first_fb - STEP_PS * 1e-12
-        stop = ref_start + (CYCLES - 0.5) * TREF
+        stop = ref_start + (CYCLES - 1) * TREF + LOCK_TAIL
         ref = (
             f"vrefs refs 0 pulse(0 {{vdd}} {ref_start - 10e-12:.6g} 20p 20p "
             f"{TREF / 2 - 20e-12:.6g} {TREF:.6g})"
@@ -576,6 +586,7 @@ def main():
     print(f"preset_error_pct = {preset_error * 100:.4f}")
     print(f"preset_runs = {len(points)}")
     print(f"ring_drift_ppm = {preset['drift'] * 1e6:.2f}")
+    print(f"ring_settle_ns = {preset['settle'] * 1e9:.3f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}", flush=True)
 
     # measure the pump at the lock point
@@ -626,6 +637,8 @@ def main():
     for cycle, (error, model_error) in enumerate(zip(errors_s, predicted)):
         print(f"cycle {cycle:2d} phase error {error * 1e12:+8.2f} ps, model {model_error * 1e12:+8.2f} ps")
     step_error = step.agreement_pct(errors_s, predicted, STEP_PS * 1e-12)
+    np.savetxt(Path(run_dir) / "step.txt", np.column_stack((ref_edges, errors_s, predicted)),
+               header="reference_edge_s transistor_error_s model_error_s")
 
     # judge the last cycles
     last = errors_s[-LAST:]
