@@ -27,7 +27,7 @@ NDIV = (N // 2) - 6
 STEP_PS = 100.0
 CYCLES = 40
 LAST = 10
-MAX_STEP = 4e-12
+MAX_STEPS = (4e-12, 2e-12)
 BAND_RUN = 2.5e-9
 SETTLE = 3e-9
 RELEASE = 7e-9
@@ -51,11 +51,16 @@ def step_text(seconds):
     return f"{seconds * 1e12:.6g}p"
 
 
+class StepTooLarge(spicerun.SimulationError):
+    pass
+
+
 class Loop:
     """One corner's PLL deck and the runs made from it"""
 
-    def __init__(self, run_dir, corner, behavioural=(), vco_params="", cells=None):
+    def __init__(self, run_dir, corner, max_step, behavioural=(), vco_params="", cells=None):
         self.run_dir = Path(run_dir)
+        self.max_step = max_step
         self.behavioural = set(behavioural)
         self.vco_params = vco_params
         self.header, self.cells = spicerun.prepare(self.run_dir, corner, cells)
@@ -158,7 +163,13 @@ class Loop:
             + control
             + "rusage time totiter traniter tranpoints\n.endc\n.end\n"
         )
-        log = spicerun.run(deck, self.run_dir)
+        try:
+            log = spicerun.run(deck, self.run_dir)
+        except spicerun.SimulationError as error:
+            written = self.run_dir / f"{name}.log"
+            if written.exists() and re.search(r"timestep too small", written.read_text(), re.I):
+                raise StepTooLarge(f"{name} stopped on 'timestep too small'") from error
+            raise
         self.runs += 1
         seconds = self._statistic(log, r"Total analysis time \(seconds\) = ([\d.eE+-]+)", float)
         points = self._statistic(log, r"Transient timepoints = (\d+)", int)
@@ -182,7 +193,7 @@ class Loop:
         body = (self.pins(band, "vrefs refs 0 0", None, vctrl_forced=vctrl)
                 + self.initial(closed=False))
         control = (
-            f"tran 1p {BAND_RUN * 1e9:.4f}n 0 {step_text(MAX_STEP)}\n"
+            f"tran 1p {BAND_RUN * 1e9:.4f}n 0 {step_text(self.max_step)}\n"
             "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
             f"wrdata {name}.txt v(xpll.outp) v(xpll.outn)\n"
         )
@@ -215,7 +226,7 @@ class Loop:
         stop = RELEASE + (1.1 * TREF if release else 0.0)
         body = self.closed_deck(band, vctrl, "vrefs refs 0 0", RELEASE if release else None)
         control = (
-            f"tran 1p {stop * 1e9:.4f}n 0 {step_text(MAX_STEP)}\n"
+            f"tran 1p {stop * 1e9:.4f}n 0 {step_text(self.max_step)}\n"
             "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
             f"wrdata {name}.txt v(xpll.outp) v(xpll.outn) v(fb) v(vctrl)\n"
         )
@@ -321,7 +332,7 @@ class Loop:
         body = self.closed_deck(band, vctrl, ref, RELEASE)
         window = (stop - LAST * TREF, stop)
         control = (
-            f"tran 1p {stop * 1e9:.4f}n 0 {step_text(MAX_STEP)}\n"
+            f"tran 1p {stop * 1e9:.4f}n 0 {step_text(self.max_step)}\n"
             f"meas tran supply_average avg i(vsupply) from={window[0]:.6g} to={window[1]:.6g}\n"
             "echo \"supply_current = $&supply_average\"\n"
             "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
@@ -466,7 +477,7 @@ def pulse_overlap(time, up, dn, level, after):
     return float(np.median(widths))
 
 
-def settling_run(run_dir, corner, icp, vpreset, vmid, kvco):
+def settling_run(run_dir, corner, icp, vpreset, vmid, kvco, max_step):
     """The 2 us settling run on bench blocks fitted to this corner's lock point"""
     offset = vpreset - vmid
     kappa = kvco / (BEHAVIOURAL_ALPHA * N * FREF - kvco * offset)
@@ -476,7 +487,7 @@ def settling_run(run_dir, corner, icp, vpreset, vmid, kvco):
         "--run-dir", str(Path(run_dir) / "settle"),
         "--icp-ua", f"{icp * 1e6:.4f}", "--f0-ghz", f"{f0 / 1e9:.6f}",
         "--alpha", f"{BEHAVIOURAL_ALPHA}", "--kappa", f"{kappa:.6f}",
-        "--step-ps", f"{STEP_PS}", "--max-step-ps", f"{MAX_STEP * 1e12:g}",
+        "--step-ps", f"{STEP_PS}", "--max-step-ps", f"{max_step * 1e12:g}",
     ]
     if corner:
         command += ["--corner", corner]
@@ -562,12 +573,26 @@ def main():
         corner = args.corner or "tt"
         run_dir = args.run_dir or str(ROOT / "build" / "loop" / corner)
     wall = time.time()
+
+    # run every step of the bench at one maximum step, a smaller one if a run stops
+    for attempt, max_step in enumerate(MAX_STEPS):
+        try:
+            run_bench(args, run_dir, corner, max_step, wall)
+            return
+        except StepTooLarge as error:
+            if attempt + 1 == len(MAX_STEPS):
+                raise
+            print(f"{error} at a maximum step of {max_step * 1e12:g} ps; every run starts again at "
+                  f"{MAX_STEPS[attempt + 1] * 1e12:g} ps", flush=True)
+
+
+def run_bench(args, run_dir, corner, max_step, wall):
     swapped = [name for name in args.behavioural.split(",") if name]
-    loop = Loop(run_dir, corner, swapped, args.vco_params, args.cells)
+    loop = Loop(run_dir, corner, max_step, swapped, args.vco_params, args.cells)
     if swapped:
         print(f"behavioural blocks in the loop: {', '.join(swapped)} (a bench study, not the IP)")
     print(f"loop bench in {run_dir}, vdd {loop.vdd} V, {loop.temp} C, "
-          f"maximum step {MAX_STEP * 1e12:g} ps in every run", flush=True)
+          f"maximum step {max_step * 1e12:g} ps in every run", flush=True)
 
     # pick the band as the search would
     print("band search at vmid, loop blocks left out:", flush=True)
@@ -651,7 +676,7 @@ def main():
     print(f"step_error_pct = {step_error:.3f}", flush=True)
 
     # settle on bench blocks fitted to this corner
-    settle = settling_run(run_dir, corner, (pump_up + pump_down) / 2, vctrl, loop.vmid, kvco)
+    settle = settling_run(run_dir, corner, (pump_up + pump_down) / 2, vctrl, loop.vmid, kvco, max_step)
     for name in ("lock_error_ps", "settle_error_ps", "cpu_s"):
         if name not in settle:
             raise spicerun.SimulationError(f"settling run printed no {name}")
@@ -668,6 +693,7 @@ def main():
           f"{loop.analysis_seconds:.0f} s of ngspice analysis, {time.time() - wall:.0f} s of wall time")
     print(f"devices = {devices}")
     print(f"timepoints = {loop.timepoints}")
+    print(f"max_step_ps = {max_step * 1e12:g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
     # fail on a wrong count or a correction of the wrong sign
