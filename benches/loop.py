@@ -33,7 +33,7 @@ SETTLE = 3e-9
 RELEASE = 7e-9
 SETTLE_BAND = 1e-4
 FIRST_GUESS_GAIN = 1.0
-PRESET_SPAN = 0.02
+PRESET_SPAN = 0.005
 PRESET_TOLERANCE = 1e-4
 PRESET_RUNS = 5
 KAPPA_WINDOW = 0.13
@@ -41,6 +41,7 @@ BEHAVIOURAL_ALPHA = 0.8
 OPEN_LOOP_DROPS = ("pfd", "cpump", "calsw", "loopfilt")
 FIRST_PERIOD_LIMIT = 0.01
 LOCK_TAIL = 0.3e-9
+CORRECTION_CYCLES = 5
 
 
 def bits(value, width):
@@ -263,14 +264,7 @@ class Loop:
         guess = min(max(guess, self.vmid - KAPPA_WINDOW), self.vmid + KAPPA_WINDOW)
         points = []
         for run in range(PRESET_RUNS):
-            if run == 0:
-                vctrl = guess
-            elif run == 1:
-                direction = 1.0 if points[0][1] < target else -1.0
-                vctrl = points[0][0] + direction * PRESET_SPAN
-            else:
-                (v1, f1), (v2, f2) = points[-2], points[-1]
-                vctrl = v2 + (target - f2) * (v2 - v1) / (f2 - f1)
+            vctrl = next_vctrl(points, target, guess)
             if not self.vmid - KAPPA_WINDOW <= vctrl <= self.vmid + KAPPA_WINDOW:
                 raise spicerun.SimulationError(
                     f"preset step {run} asks for vctrl {vctrl:.4f} V, outside vmid +-{KAPPA_WINDOW} V")
@@ -343,6 +337,26 @@ class Loop:
         if current is None:
             raise spicerun.SimulationError("lock: the supply current was not measured")
         return measure.read_wrdata(self.run_dir / "lock.txt"), -current * self.vdd
+
+
+def next_vctrl(points, target, guess):
+    """Control voltage of the next preset run from the (vctrl, frequency) points so far
+
+    The first run takes the guess. The second steps from it by the plan's gain
+    of 1.0 /V of frequency, at least 5 mV so that the pair gives Kvco, and every
+    later run takes the secant through the last two points.
+    """
+    if not points:
+        return guess
+    if len(points) == 1:
+        (v0, f0), = points
+        step_size = (target - f0) / (FIRST_GUESS_GAIN * f0)
+        direction = 1.0 if f0 < target else -1.0
+        return v0 + direction * max(abs(step_size), PRESET_SPAN)
+    (v1, f1), (v2, f2) = points[-2], points[-1]
+    if f2 == f1:
+        raise ValueError("two preset runs gave the same frequency, so the secant has no slope")
+    return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
 
 def closest_band(frequency, target, first=16):
@@ -644,6 +658,8 @@ def run_bench(args, run_dir, corner, max_step, wall):
     for cycle in range(4):
         print(f"  period {cycle}: {np.diff(fb_used)[cycle] * 1e12:.2f} ps, {period_errors[cycle] * 100:+.4f} %")
     print(f"closed_loop_error_pct = {frequency_error * 100:.4f}")
+    integral_move = float(np.interp(fb_used[CORRECTION_CYCLES], data["time"], data["v(vc1)"])) - vctrl
+    print(f"vc1 moved {integral_move * 1e3:+.4f} mV over the first {CORRECTION_CYCLES} cycles")
     print(f"closed_loop_spread_pct = {np.std(period_errors) * 100:.4f}", flush=True)
 
     # run the model from the measured start
@@ -696,11 +712,11 @@ def run_bench(args, run_dir, corner, max_step, wall):
     print(f"max_step_ps = {max_step * 1e12:g}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
-    # fail on a wrong count or a correction of the wrong sign
+    # fail on a correction of the wrong sign or an error that does not shrink
+    if not np.sign(integral_move) == np.sign(errors_s[0]):
+        raise spicerun.SimulationError("the integral path moved against the step")
     if not abs(last[-1]) < abs(errors_s[0]):
         raise spicerun.SimulationError("the phase error did not shrink from the step")
-    if not np.sign(errors_s[1] - errors_s[0]) == -np.sign(errors_s[0]):
-        raise spicerun.SimulationError("the first correction has the wrong sign")
 
 if __name__ == "__main__":
     try:

@@ -141,3 +141,28 @@ def test_nodeset_from_a_log():
     assert "v(vdda)=0.7" in text and "v(xpll.xpfd.qu)=0.0001" in text
     assert "#" not in text and "vctrl" not in text
     assert loop.nodeset_lines("no solution here") == ""
+
+
+def ring_law(vctrl, f0, kappa, alpha=0.8, vmid=0.35):
+    return f0 * (1 + kappa * (vctrl - vmid)) ** alpha
+
+
+@pytest.mark.parametrize("f0, kappa", [(3.98e9, 1.1), (3.95e9, 0.6), (4.03e9, 1.3)])
+def test_preset_reaches_the_tolerance_in_three_runs(f0, kappa):
+    print(f"secant preset on f0 {f0 / 1e9} GHz, kappa {kappa} /V reaches 0.01 % in three runs")
+    target = 4e9
+    guess = 0.35 + (target - f0) / f0
+    points = []
+    for _ in range(3):
+        vctrl = loop.next_vctrl(points, target, guess)
+        points.append((vctrl, ring_law(vctrl, f0, kappa)))
+    assert abs(points[-1][1] / target - 1) < 1e-4
+    assert abs(points[1][0] - points[0][0]) >= loop.PRESET_SPAN
+
+
+def test_preset_steps_towards_the_target():
+    print("the second run steps up from a slow ring and down from a fast one")
+    assert loop.next_vctrl([(0.35, 3.9e9)], 4e9, 0.0) > 0.35
+    assert loop.next_vctrl([(0.35, 4.1e9)], 4e9, 0.0) < 0.35
+    with pytest.raises(ValueError):
+        loop.next_vctrl([(0.35, 4.1e9), (0.36, 4.1e9)], 4e9, 0.0)
