@@ -57,7 +57,7 @@ def main():
     figure.suptitle("Closed loop on transistors, tt, N = 16 (schematic)", fontsize=10)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(target, dpi=90)
+    figure.savefig(target, dpi=80)
 
 
 if __name__ == "__main__":
