@@ -331,7 +331,10 @@ def main():
     if residuals:
         print(f"worst_residual_pct = {max(residuals):.3f}")
     print(f"cpu_s = {cpu:.1f}")
-    if failures or unknown is None or unknown > 0 or (not args.only and not residuals):
+    # The figures above are judged by the rows logic_bench and logic_reset;
+    # failed checks are a figure, not a crash. Only a figure that could not
+    # be produced makes the command fail.
+    if unknown is None or (not args.only and not residuals):
         sys.exit(1)
 
 

@@ -466,6 +466,68 @@ every jitter and duty figure below is an estimate.
        lowest selectable band at ff is band 4.
      - vco bench
 
+Review of the lead and lag path
+-------------------------------
+
+The PFD's lead and lag path was rebuilt to cut the loop bench's device count
+(270 to 184 transistors in the PFD). The ports, the up and down flip-flops,
+the drivers, the reset NAND and its 13-stage delay did not change. The plan
+was reviewed before it was drawn, by one reviewer who had only the
+specification and the changed plan. The edges below were found by bisection
+to 1 ps on the pfd_window deck, one cycle at a 2 ps step, on the first-loop
+core. The bisection, seed and hold decks were run once for this review and
+are not among the project's benches, so only the pfd_window figures are
+rerun by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - A lean lead and lag line sized for 60 ps at tt gives 77 to 82 ps at
+       ss before mismatch.
+     - risks the lead and lag window
+     - The line is centred on the old window instead. Its edge is 53/54,
+       69 and 56 ps (tt, ss, ff) against 57/58, 78 and 46/47 ps before.
+     - Window edge by bisection at tt, ss and ff; ``benches/pfd_window.py``
+       at the three corners with no lead or lag error.
+   * - Q2
+     - A four-stage line of 1-fin stages has 3 ps of edge sigma at ss under
+       20 mV of mismatch.
+     - risks the window at ss
+     - Six stages of 2 fins.
+     - Seven fixed seeds at ss gave a sampling delay sigma of 1.15 ps (lead)
+       and 1.63 ps (lag) against 1.43 and 1.75 ps before. The samplers' own
+       setup mismatch is not in the figure, and the seeds were not rerun
+       through the bisection.
+   * - Q3
+     - With 1-fin stages the 0.15 fF wire is a large share of each load, so
+       doubled wire loads move the edge by 17 to 20 %.
+     - degrades the doubled wire-load margin
+     - 2-fin stages with 20-fin gate loads.
+     - Doubled wire loads move the edge by +13 % at tt (53 to 60 ps) and
+       +16 % at ss (69 to 80 ps). The reset delay, which this change does
+       not touch, reads 92.5 ps at ss with doubled wire loads, over its 40
+       to 80 ps budget (``pfd_reset_wire2x``).
+   * - Q4
+     - The line's last edge is 26 to 35 ps, not 15 ps.
+     - wrong statement
+     - The last stage is unloaded. A loaded last stage let the sampler take
+       fb early, so a heavier load gave a smaller window.
+     - Window edge by bisection at tt, ss and ff.
+   * - Q5
+     - A hold check that stops only ref never holds the lag sampler.
+     - degrades the hold check
+     - Stop ref and fb in turn at both levels, at the hot corners.
+     - Hold decks at ss 125 C and at ff 0.665 V 125 C, with lead and lag
+       both set and clear: every held output stays within 0.03 V, and a
+       copy without the lag sampler's holds fails.
+
 Findings of the model bench
 ---------------------------
 

@@ -23,8 +23,10 @@ writes a waveform.
 
 **Operating point of the whole loop.** The dynamic nodes of the divide-by-2
 and the latches of the PFD and counter have no single DC state, so gmin
-stepping fails and ngspice falls back to source stepping, which takes
-thousands of iterations for every run of the closed loop.
+stepping fails and ngspice falls back to source stepping, about 1800
+iterations (10 to 13 s) a run. The loop bench takes a `.nodeset` of every
+plain node from the first run's initial solution, and each later run of the
+same deck finds its operating point in about 6 iterations.
 
 **Failed measures passed as figures.** The benches looked for a failed
 measure with a pattern that ngspice 45 never prints. It reports one as
@@ -258,24 +260,53 @@ of its own.
 
 **Time step too small at a 5 ps maximum step.** With the real output buffer
 in the loop, ngspice aborted at 5 ps steps, and the ring frequency moved with
-the step. Every run of the loop bench uses 2 ps, for the open-loop preset and
-the closed loop alike.
+the step.
 
-**Cost of a corner.** The loop bench simulates 799 transistors. At tt the
-closed 40-cycle run took 81,000 time points, and the whole bench 2258 to 2851
-s of ngspice analysis in two sign-off runs, which is over the 30 minutes a
-corner that was allowed. The operating point alone takes many seconds a run,
-because the divide-by-2 and the latches have no single DC state until the
-counter is held in reset.
+**Time step too small at a 4 ps step.** On the first-loop core every run of
+the loop deck at ff stopped on 'timestep too small' in its first nanosecond at
+3 and 4 ps, and on the new core one preset run at tt stopped the same way
+while another at a nearby vctrl did not. The node that ngspice names moves
+between the control pins and the bump as the pins are driven differently, and
+gear, itl4 = 50, rshunt, a looser abstol or vntol, a smaller starting kick
+and a damped trap (xmu 0.3) all stopped at the same time. The bench starts
+at 4 ps, tries 3 ps, and falls back to 2 ps when a run stops on 'timestep too
+small'. Every run of one bench then starts again at the new step, so all the
+runs of one bench share one step, and the bench prints max_step_ps.
 
-**Error grows in the first cycle.** The phase error rises from 100 ps to
-about 120 ps over the first two reference cycles at tt before the loop pulls
-it back. The likely cause is the ring's start from its kicked state, which
-runs a little slow before the open-loop preset's measuring window begins.
-The cause has not been isolated. The pre-run that times the first feedback
-edge starts from the same state, so the step at the first edge is 100 ps.
+**Cost of a corner.** The loop bench simulated 799 transistors at a 2 ps
+step. At tt the closed 40-cycle run took 81,000 time points, and the whole
+bench 2258 to 2851 s of ngspice analysis, over the 30 minutes a corner that
+was allowed. A 4 ps step, KLU, a `.nodeset` for every later run, a PFD of 184
+transistors in place of 270 and fewer setup runs brought the first-loop
+bench to 935 s at tt and 957 s at ss of CPU, and 1711 s at ff, which ran at
+2 ps.
+
+**Error grows in the first cycle.** The divider was released 0.6 ns after
+the ring's kicked start, so the first feedback periods ran 0.5 to 0.8 % slow
+and the phase error rose from 100 to about 120 ps. The ring now settles for
+7 ns with the divider in reset, and is within 0.01 % of its window frequency
+from 3.16, 1.17 and 1.16 ns (tt, ss, ff, first-loop core). What is left is
+the divider's own start (next entry).
+
+**Closed loop slower once the divider counts.** At ss the first feedback
+periods ran 0.21, 0.12, 0.07 and 0.07 % slow against the preset at the same
+vctrl, and 0.06 % on average over 40 cycles, so the phase error grew from 100
+to 108 ps before it fell. A run with the reference following the feedback
+clock itself showed the same periods, so the cause is the divider starting,
+not the loop. The feedback edges fall 7, 2.7, 0.9 and 0.4 ps behind the
+ring's own 16 cycles over the first four periods, and the ring runs 0.04 %
+slower once the counter runs. The preset holds the divider in reset and
+cannot see either. The bench measures the closed-loop frequency error from
+the feedback periods and gives its mean to the phase-step model. The
+mechanism inside the divider has not been isolated.
 
 ## Phase detector and pump
+
+**Sampler clocked early by a slow edge.** The first lean lead and lag line
+had a gate load on its last stage too. Its slow edge let the single-phase
+sampler take fb before the edge's midpoint, so a heavier load made the window
+smaller at tt (49 against 50 ps) and 80 ps at ss. The last stage of each line
+now has no gate load.
 
 **Dynamic nodes leaking at 125 C.** slvt devices leak strongly at ss and
 125 C, so a dynamic flip-flop node drifted within a fraction of a reference
