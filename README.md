@@ -52,7 +52,7 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
 | Residual with vihalf, target midway between bands 0 and 1 | 5.89 % | 5.00 % | | | logic bench, behavioural loop |
 | Calibration, release of reset to the fall of cal | | 350 to 362 cycles | | | logic bench, behavioural loop |
-| PFD reset delay | 40 to 80 ps | 56.4 ps | 76.2 ps | 44.6 ps | pfd_window, schematic |
+| PFD reset delay | 40 to 80 ps | 56.5 ps | 76.8 ps | 44.6 ps | pfd_window, schematic |
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
 | Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 99.0 (98.9) % | 99.3 (99.4) % | 98.6 (97.8) % | pump_dc, schematic |

@@ -314,7 +314,7 @@ cycle. Every dynamic node has a hold device, so the flip-flops are static.
 
 **Reset delay spread.** With minimum inverters the reset delay spread widely
 from ff to ss, because the scaled wire load dominated. Delay stages of eight
-fins bring it to 56.4 ps at tt, 76.2 ps at ss and 44.6 ps at ff in
+fins bring it to 56.5 ps at tt, 76.8 ps at ss and 44.6 ps at ff in
 the PFD window bench.
 
 **Pump mismatch at ss.** The first pump missed the 5 % mismatch at ss, from
