@@ -42,11 +42,19 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Least headroom of the core's current sources | 50 mV | 117 mV | 52 mV | 146 mV | vco bench, schematic |
 | Pull with vihalf at the 4 GHz band | | +-7.5 % | +-6.2 % | +-6.9 % | vco bench, schematic |
 | 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.28e-16 | 1.79e-16 | 0.88e-16 | vco bench, schematic operating points |
-| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 7.24, 7.70 MHz | 5.34, 6.67 MHz | not run yet | model bench, model on schematic block figures |
-| Peaking over N and band | 2 dB | 0.86 dB | 0.83 dB | not run yet | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 23.4 ps | not run yet | not run yet | loop bench, schematic |
-| Power at 4 GHz, buffer included | 20 mW | 5.23 mW | | | loop bench, schematic |
-| Oscillator gain at the lock point, N = 16 | | 4.72 GHz/V | | | loop bench, schematic |
+| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 7.24, 7.70 MHz | 5.34, 6.67 MHz | 6.58, 7.51 MHz | model bench, model on schematic block figures |
+| Peaking over N and band | 2 dB | 0.86 dB | 0.83 dB | 1.26 dB | model bench, model |
+| Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.67 us | 2.06 us | model bench, model |
+| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 24.9 ps | 25.8 ps | 22.0 ps | model bench, model on schematic noise |
+| Jitter-power figure of merit (stretch -216 dB) | | -204.8 dB | -205.3 dB | -205.0 dB | model bench, model |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 18.2 ps | 22.2 ps | 19.1 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.2 % | 8.9 % | 3.3 % | loop bench lock run against the phase-step model |
+| Power at 4 GHz, buffer included | 20 mW at tt | 5.26 mW | 4.51 mW | 6.54 mW | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | -0.0002 % | +0.0004 % | +0.0006 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | +0.022 % | +0.015 % | +0.017 % | loop bench lock run, schematic |
+| Oscillator gain at the lock point, N = 16 | | 4.67 GHz/V | 3.74 GHz/V | 4.27 GHz/V | loop bench preset runs, schematic |
+| Pump current up, down at the lock point | | 35.6, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
+| Phase error over the last 100 ns of 2 us | | 0.66 ps | 0.96 ps | 0.30 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -63,20 +71,34 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
 
-The loop bench figures at tt come from one `signoff sim` of the loop bench on
-the new oscillator core (947 transistors, 2609 s of ngspice analysis). The
-phase error passes through its largest value, -23.7 ps, at cycle 27 and is
-returning at cycle 40. The error left over the last ten cycles is the
-undershoot of the loop's pole-zero doublet, not a static offset.
+The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
+with the divider held in reset and the pump idle, in three secant runs, and
+sets vctrl and C1 to it. The ring settles for 7 ns before the divider is
+released, and the reference is placed 100 ps ahead of the first feedback
+edge. The 40 cycles on transistors are compared with the phase-step model
+(`model/step.py`), which takes the corner's measured pump currents, Kvco at
+the lock point, R, C1, C2 and N, starts from the measured error at cycle 0
+and is given the closed-loop frequency error measured from the feedback
+periods. The error left over the last ten cycles is the undershoot of the
+loop's pole-zero doublet, which the 40 cycles end inside. It is not a static
+offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
+The 2 us settling run on behavioural blocks fitted to each corner shows the
+error settling to under 1 ps. Every run of one bench shares one maximum
+step, 4 ps, or 3 or 2 ps where a run stops on 'timestep too small'. The loop
+figures come from one `signoff sim signoff/pll.toml loop --corner C` a corner
+on this revision's core.
 
-The model bench's noise step does not yet run on the new core (see
-`doc/failures.md`), so no jitter estimate of this revision is given. On the
-first-loop oscillator the same bench estimated 15.7, 23.3 and 11.6 ps at tt,
-ss and ff, led by noise on the delay cells' bias nets. Every jitter figure of
-this project is a model estimate. The ASAP7 cards set no noise parameters, so
-BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
-noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
-reference is taken as noiseless and supply noise is not estimated.
+Every jitter figure of this project is a model estimate. The model bench
+takes the ring's impulse sensitivity from small charge kicks in one transient,
+and the noise of every other block from `.noise` at its bias point. On this
+core the pedestal filter resistor of the V-I converter (100 kOhm into the
+pedestal sinks' gate) gives 20 to 22 ps of the total, the replica half-cell
+2.8 to 6.7 ps, the multiplier's band switches 3.8 to 5.7 ps and the ring's own
+devices 2.4 to 4.8 ps, so the jitter row is open. The ASAP7 cards set no noise
+parameters, so BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD
+0, and flicker noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM
+4.1e7). The reference is taken as noiseless and supply noise is not
+estimated.
 
 ![Tuning curves](doc/plots/tuning.png)
 
