@@ -69,11 +69,11 @@ bpump vss out i = (1 + bhv_on(v(icp2x,vss) - 0.5*v(vdd,vss)))
 
 
 * oscillator, f = f0 (1 + kappa (vctrl - vmid))^alpha
-.subckt vco_b vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd vss
+.subckt vco_b vctrl vmid vihalf settle band4 band3 band2 band1 band0 iped irep outp outn vdd vss
 + f0=4g kappa=1.2 alpha=0.8 swing=0.3 sharpness=1
 
-* bias input loads, 20 uA and 10 uA at 0.35 V
-riped iped vss 17.5k
+* bias input loads, 160 uA and 10 uA at 0.35 V
+riped iped vss 2.19k
 rirep irep vss 35k
 
 * integrate the phase in cycles

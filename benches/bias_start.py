@@ -11,7 +11,7 @@ import spicerun  # noqa: E402
 OUTPUTS = ("icp", "irep", "iped")
 
 # receiving diodes, nfin of an nmos_lvt l=40n
-LOADS = {"icp": 2, "irep": 2, "iped": 4}
+LOADS = {"icp": 2, "irep": 2, "iped": 16}
 
 RAMP = 10e-9
 EDGE = 100e-12

@@ -290,7 +290,7 @@ class Loop:
             "vsupply vdda 0 {vdd}\n"
             "ven en 0 {vdd}\nvsettle settle 0 0\n"
             "xbias en settle icp iped irep vmid vdda 0 bias\n"
-            "nped iped iped 0 0 nmos_lvt l=40n nfin=4\n"
+            "nped iped iped 0 0 nmos_lvt l=40n nfin=32\n"
             "nrep irep irep 0 0 nmos_lvt l=40n nfin=2\n"
             f"vout out 0 {vout:.6f}\n"
             "vup up 0 {vdd*upon}\nvupb upb 0 {vdd*(1-upon)}\n"

@@ -115,7 +115,7 @@ class Bench:
         self.kvco = self.alpha * self.kappa * N * FREF / ratio
 
     def deck(self, name, ref_delay, stop):
-        levels = {"icp2x": 0, "vihalf": 0, "rstb": 1}
+        levels = {"icp2x": 0, "vihalf": 0, "settle": 0, "rstb": 1}
         levels.update(zip(("band4", "band3", "band2", "band1", "band0"), bits(0, 5)))
         levels.update(zip(("ndiv2", "ndiv1", "ndiv0"), bits(NDIV, 3)))
         pins = "\n".join(f"r{pin} {'vpin' if level else '0'} {pin} 1k" for pin, level in levels.items())
@@ -133,7 +133,7 @@ vsupply vdd 0 {{vdd}}
 vpins vpin 0 {{vdd}}
 vmid vmid 0 {{vdd/2}}
 ibias vdd ibias 10u
-iiped vdd iped 20u
+iiped vdd iped 160u
 iirep vdd irep 10u
 
 * control pins through 1k
@@ -148,7 +148,7 @@ cref ref 0 10f
 xpfd ref fb up upb dn dnb lead lag vdd 0 pfd_b
 xcp up upb dn dnb ibias icp2x vctrl vdd 0 cpump_b iup={self.icp:.6g} idn={self.icp:.6g}
 xlf vctrl vc1 vdd 0 loopfilt
-xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd 0 vco_b
+xvco vctrl vmid vihalf settle band4 band3 band2 band1 band0 iped irep outp outn vdd 0 vco_b
 + f0={self.f0:.9g} kappa={self.kappa:.6g} alpha={self.alpha:.6g}
 xdiv outp outn rstb ndiv2 ndiv1 ndiv0 fb vdd 0 divider_b ratio=0
 

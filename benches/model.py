@@ -46,6 +46,7 @@ LEAD_PERIODS = 2
 
 # noise groups by cell and local nets: cell, group, element kinds, terminal, net patterns
 NOISE_GROUPS = (
+    ("vi", "pedestal bypass", "n", "g", ("settle", "settleb")),
     ("vi", "pedestal filter resistor", "r", None, ("pg",)),
     ("vi", "pedestal diode", "n", "d", ("iped",)),
     ("vi", "pedestal sinks", "n", "g", ("pg",)),
@@ -79,8 +80,8 @@ NOISE_GROUPS = (
 
 # path by which each group reaches the ring; the rest are summed as bias_other
 NOISE_PATHS = {
-    "vbn": ("pedestal filter resistor", "pedestal diode", "pedestal sinks", "V-I R0", "V-I driver and copy",
-            "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode", "mult output units",
+    "vbn": ("pedestal filter resistor", "pedestal bypass", "pedestal diode", "pedestal sinks", "V-I R0",
+            "V-I driver and copy", "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode", "mult output units",
             "mult band switches", "vbn diode", "bias iped sources", "bias pedestal filter", "bias generator"),
     "vbp": ("swing divider", "replica amplifier", "replica half-cell", "irep load"),
 }
@@ -379,7 +380,7 @@ class Bench:
             self.instance("xbias", "bias", {"en": "en", "settle": "settle", "icp": "icp", "iped": "iped",
                                             "irep": "irep", "vmid": "vmid", "vdd": "vdd_bias", "vss": "0"}),
             "* bias outputs loaded as by the V-I and replica inputs",
-            "nped iped iped 0 0 nmos_lvt l=40n nfin=4",
+            "nped iped iped 0 0 nmos_lvt l=40n nfin=32",
             "nrep irep irep 0 0 nmos_lvt l=40n nfin=2",
             "eout out 0 vmid 0 1",
             "vout out_src out 0",
@@ -730,7 +731,7 @@ class Bench:
             self.instance("xbias", "bias", {"en": "en", "settle": "settle", "icp": "icp", "iped": "iped",
                                             "irep": "irep", "vmid": "vmid", "vdd": "vdd_bias", "vss": "0"}),
             "* bias outputs loaded as by the V-I and replica inputs",
-            "nped iped iped 0 0 nmos_lvt l=40n nfin=4",
+            "nped iped iped 0 0 nmos_lvt l=40n nfin=32",
             "nrep irep irep 0 0 nmos_lvt l=40n nfin=2",
             "",
             f"* reference with {REFERENCE_EDGE * 1e12:.0f} ps edges through 300 Ohm",

@@ -259,7 +259,7 @@ def vco_instance(inner):
         "vvimult vdd_vimult 0 {vdd}\n"
         "vring vdd_ring 0 {vdd}\n"
         f"{meters}\n"
-        "xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd 0"
+        "xvco vctrl vmid vihalf settle band4 band3 band2 band1 band0 iped irep outp outn vdd 0"
         f" vdd_vimult vdd_ring {ports} vco_metered\n"
     )
 
@@ -294,7 +294,7 @@ class Core:
         self.level.write_text(metered)
         self.subckts.update(parse_subckts(metered))
         self.meter = {net: f"i(vmeter_{net})" for net in self.inner}
-        top = ["vctrl", "vmid", "vihalf", "band4", "band3", "band2", "band1", "band0", "iped", "irep",
+        top = ["vctrl", "vmid", "vihalf", "settle", "band4", "band3", "band2", "band1", "band0", "iped", "irep",
                "outp", "outn", "vdd", "0", "vdd_vimult", "vdd_ring"]
         top += [name for net in self.inner for name in (f"{net}_meter", net)]
         self.devices = flatten(self.subckts, "vco_metered", "xvco", top)

@@ -15,7 +15,7 @@ xsw cpout vctrl vc1 vmid cal calb vdd vss calsw
 xlf vctrl vc1 vdd vss loopfilt
 
 * oscillator
-xvco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd vss vco
+xvco vctrl vmid vihalf settle band4 band3 band2 band1 band0 iped irep outp outn vdd vss vco
 
 * forwarded clock
 xob outp outn clk_out vdd vss outbuf

@@ -1,9 +1,9 @@
 * VCO core
 
-.subckt vco vctrl vmid vihalf band4 band3 band2 band1 band0 iped irep outp outn vdd vss
+.subckt vco vctrl vmid vihalf settle band4 band3 band2 band1 band0 iped irep outp outn vdd vss
 
 * convert the control voltage
-xvi vctrl vmid iped vihalf ivi vdd vss vi
+xvi vctrl vmid iped vihalf settle ivi vdd vss vi
 
 * scale by the band
 xmult ivi band4 band3 band2 band1 band0 iring vdd vss mult

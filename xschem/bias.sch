@@ -615,166 +615,166 @@ C {res.sym} 420 4620 0 0 {name=Rir8 value="'80k*res_scale'" m=1}
 C {lab_pin.sym} 420 4590 0 0 {name=l375 lab=vdd}
 C {lab_pin.sym} 420 4650 0 0 {name=l376 lab=sir8}
 T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 4660 0 0 0.2 0.2 {}
-C {pfet.sym} 840 4620 0 0 {name=Nip1 model=pmos_slvt l=40n nfin=1}
+C {pfet.sym} 840 4620 0 0 {name=Nip1 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 860 4590 0 0 {name=l377 lab=iped}
 C {lab_pin.sym} 820 4620 0 0 {name=l378 lab=vgf}
 C {lab_pin.sym} 860 4650 0 0 {name=l379 lab=sip1}
 C {lab_pin.sym} 860 4620 0 0 {name=l380 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 900 4660 0 0 0.2 0.2 {}
-C {res.sym} 1260 4620 0 0 {name=Rip1 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 900 4660 0 0 0.2 0.2 {}
+C {res.sym} 1260 4620 0 0 {name=Rip1 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 1260 4590 0 0 {name=l381 lab=vdd}
 C {lab_pin.sym} 1260 4650 0 0 {name=l382 lab=sip1}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 4660 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 4620 0 0 {name=Nip2 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 4660 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 4620 0 0 {name=Nip2 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1700 4590 0 0 {name=l383 lab=iped}
 C {lab_pin.sym} 1660 4620 0 0 {name=l384 lab=vgf}
 C {lab_pin.sym} 1700 4650 0 0 {name=l385 lab=sip2}
 C {lab_pin.sym} 1700 4620 0 0 {name=l386 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 1740 4660 0 0 0.2 0.2 {}
-C {res.sym} 2100 4620 0 0 {name=Rip2 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 1740 4660 0 0 0.2 0.2 {}
+C {res.sym} 2100 4620 0 0 {name=Rip2 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 2100 4590 0 0 {name=l387 lab=vdd}
 C {lab_pin.sym} 2100 4650 0 0 {name=l388 lab=sip2}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 4660 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4840 0 0 {name=Nip3 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 4660 0 0 0.2 0.2 {}
+C {pfet.sym} 0 4840 0 0 {name=Nip3 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 20 4810 0 0 {name=l389 lab=iped}
 C {lab_pin.sym} -20 4840 0 0 {name=l390 lab=vgf}
 C {lab_pin.sym} 20 4870 0 0 {name=l391 lab=sip3}
 C {lab_pin.sym} 20 4840 0 0 {name=l392 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 60 4880 0 0 0.2 0.2 {}
-C {res.sym} 420 4840 0 0 {name=Rip3 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 60 4880 0 0 0.2 0.2 {}
+C {res.sym} 420 4840 0 0 {name=Rip3 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 420 4810 0 0 {name=l393 lab=vdd}
 C {lab_pin.sym} 420 4870 0 0 {name=l394 lab=sip3}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 4880 0 0 0.2 0.2 {}
-C {pfet.sym} 840 4840 0 0 {name=Nip4 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 4880 0 0 0.2 0.2 {}
+C {pfet.sym} 840 4840 0 0 {name=Nip4 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 860 4810 0 0 {name=l395 lab=iped}
 C {lab_pin.sym} 820 4840 0 0 {name=l396 lab=vgf}
 C {lab_pin.sym} 860 4870 0 0 {name=l397 lab=sip4}
 C {lab_pin.sym} 860 4840 0 0 {name=l398 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 900 4880 0 0 0.2 0.2 {}
-C {res.sym} 1260 4840 0 0 {name=Rip4 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 900 4880 0 0 0.2 0.2 {}
+C {res.sym} 1260 4840 0 0 {name=Rip4 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 1260 4810 0 0 {name=l399 lab=vdd}
 C {lab_pin.sym} 1260 4870 0 0 {name=l400 lab=sip4}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 4880 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 4840 0 0 {name=Nip5 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 4880 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 4840 0 0 {name=Nip5 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1700 4810 0 0 {name=l401 lab=iped}
 C {lab_pin.sym} 1660 4840 0 0 {name=l402 lab=vgf}
 C {lab_pin.sym} 1700 4870 0 0 {name=l403 lab=sip5}
 C {lab_pin.sym} 1700 4840 0 0 {name=l404 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 1740 4880 0 0 0.2 0.2 {}
-C {res.sym} 2100 4840 0 0 {name=Rip5 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 1740 4880 0 0 0.2 0.2 {}
+C {res.sym} 2100 4840 0 0 {name=Rip5 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 2100 4810 0 0 {name=l405 lab=vdd}
 C {lab_pin.sym} 2100 4870 0 0 {name=l406 lab=sip5}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 4880 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5060 0 0 {name=Nip6 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 4880 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5060 0 0 {name=Nip6 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 20 5030 0 0 {name=l407 lab=iped}
 C {lab_pin.sym} -20 5060 0 0 {name=l408 lab=vgf}
 C {lab_pin.sym} 20 5090 0 0 {name=l409 lab=sip6}
 C {lab_pin.sym} 20 5060 0 0 {name=l410 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 60 5100 0 0 0.2 0.2 {}
-C {res.sym} 420 5060 0 0 {name=Rip6 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 60 5100 0 0 0.2 0.2 {}
+C {res.sym} 420 5060 0 0 {name=Rip6 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 420 5030 0 0 {name=l411 lab=vdd}
 C {lab_pin.sym} 420 5090 0 0 {name=l412 lab=sip6}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5100 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5060 0 0 {name=Nip7 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5100 0 0 0.2 0.2 {}
+C {pfet.sym} 840 5060 0 0 {name=Nip7 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 860 5030 0 0 {name=l413 lab=iped}
 C {lab_pin.sym} 820 5060 0 0 {name=l414 lab=vgf}
 C {lab_pin.sym} 860 5090 0 0 {name=l415 lab=sip7}
 C {lab_pin.sym} 860 5060 0 0 {name=l416 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 900 5100 0 0 0.2 0.2 {}
-C {res.sym} 1260 5060 0 0 {name=Rip7 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 900 5100 0 0 0.2 0.2 {}
+C {res.sym} 1260 5060 0 0 {name=Rip7 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 1260 5030 0 0 {name=l417 lab=vdd}
 C {lab_pin.sym} 1260 5090 0 0 {name=l418 lab=sip7}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5100 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 5060 0 0 {name=Nip8 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5100 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 5060 0 0 {name=Nip8 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1700 5030 0 0 {name=l419 lab=iped}
 C {lab_pin.sym} 1660 5060 0 0 {name=l420 lab=vgf}
 C {lab_pin.sym} 1700 5090 0 0 {name=l421 lab=sip8}
 C {lab_pin.sym} 1700 5060 0 0 {name=l422 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 1740 5100 0 0 0.2 0.2 {}
-C {res.sym} 2100 5060 0 0 {name=Rip8 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 1740 5100 0 0 0.2 0.2 {}
+C {res.sym} 2100 5060 0 0 {name=Rip8 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 2100 5030 0 0 {name=l423 lab=vdd}
 C {lab_pin.sym} 2100 5090 0 0 {name=l424 lab=sip8}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 5100 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5280 0 0 {name=Nip9 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 5100 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5280 0 0 {name=Nip9 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 20 5250 0 0 {name=l425 lab=iped}
 C {lab_pin.sym} -20 5280 0 0 {name=l426 lab=vgf}
 C {lab_pin.sym} 20 5310 0 0 {name=l427 lab=sip9}
 C {lab_pin.sym} 20 5280 0 0 {name=l428 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 60 5320 0 0 0.2 0.2 {}
-C {res.sym} 420 5280 0 0 {name=Rip9 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 60 5320 0 0 0.2 0.2 {}
+C {res.sym} 420 5280 0 0 {name=Rip9 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 420 5250 0 0 {name=l429 lab=vdd}
 C {lab_pin.sym} 420 5310 0 0 {name=l430 lab=sip9}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5320 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5280 0 0 {name=Nip10 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5320 0 0 0.2 0.2 {}
+C {pfet.sym} 840 5280 0 0 {name=Nip10 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 860 5250 0 0 {name=l431 lab=iped}
 C {lab_pin.sym} 820 5280 0 0 {name=l432 lab=vgf}
 C {lab_pin.sym} 860 5310 0 0 {name=l433 lab=sip10}
 C {lab_pin.sym} 860 5280 0 0 {name=l434 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 900 5320 0 0 0.2 0.2 {}
-C {res.sym} 1260 5280 0 0 {name=Rip10 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 900 5320 0 0 0.2 0.2 {}
+C {res.sym} 1260 5280 0 0 {name=Rip10 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 1260 5250 0 0 {name=l435 lab=vdd}
 C {lab_pin.sym} 1260 5310 0 0 {name=l436 lab=sip10}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5320 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 5280 0 0 {name=Nip11 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5320 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 5280 0 0 {name=Nip11 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1700 5250 0 0 {name=l437 lab=iped}
 C {lab_pin.sym} 1660 5280 0 0 {name=l438 lab=vgf}
 C {lab_pin.sym} 1700 5310 0 0 {name=l439 lab=sip11}
 C {lab_pin.sym} 1700 5280 0 0 {name=l440 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 1740 5320 0 0 0.2 0.2 {}
-C {res.sym} 2100 5280 0 0 {name=Rip11 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 1740 5320 0 0 0.2 0.2 {}
+C {res.sym} 2100 5280 0 0 {name=Rip11 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 2100 5250 0 0 {name=l441 lab=vdd}
 C {lab_pin.sym} 2100 5310 0 0 {name=l442 lab=sip11}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 5320 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5500 0 0 {name=Nip12 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 5320 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5500 0 0 {name=Nip12 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 20 5470 0 0 {name=l443 lab=iped}
 C {lab_pin.sym} -20 5500 0 0 {name=l444 lab=vgf}
 C {lab_pin.sym} 20 5530 0 0 {name=l445 lab=sip12}
 C {lab_pin.sym} 20 5500 0 0 {name=l446 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 60 5540 0 0 0.2 0.2 {}
-C {res.sym} 420 5500 0 0 {name=Rip12 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 60 5540 0 0 0.2 0.2 {}
+C {res.sym} 420 5500 0 0 {name=Rip12 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 420 5470 0 0 {name=l447 lab=vdd}
 C {lab_pin.sym} 420 5530 0 0 {name=l448 lab=sip12}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5540 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5500 0 0 {name=Nip13 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5540 0 0 0.2 0.2 {}
+C {pfet.sym} 840 5500 0 0 {name=Nip13 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 860 5470 0 0 {name=l449 lab=iped}
 C {lab_pin.sym} 820 5500 0 0 {name=l450 lab=vgf}
 C {lab_pin.sym} 860 5530 0 0 {name=l451 lab=sip13}
 C {lab_pin.sym} 860 5500 0 0 {name=l452 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 900 5540 0 0 0.2 0.2 {}
-C {res.sym} 1260 5500 0 0 {name=Rip13 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 900 5540 0 0 0.2 0.2 {}
+C {res.sym} 1260 5500 0 0 {name=Rip13 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 1260 5470 0 0 {name=l453 lab=vdd}
 C {lab_pin.sym} 1260 5530 0 0 {name=l454 lab=sip13}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5540 0 0 0.2 0.2 {}
-C {pfet.sym} 1680 5500 0 0 {name=Nip14 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5540 0 0 0.2 0.2 {}
+C {pfet.sym} 1680 5500 0 0 {name=Nip14 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 1700 5470 0 0 {name=l455 lab=iped}
 C {lab_pin.sym} 1660 5500 0 0 {name=l456 lab=vgf}
 C {lab_pin.sym} 1700 5530 0 0 {name=l457 lab=sip14}
 C {lab_pin.sym} 1700 5500 0 0 {name=l458 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 1740 5540 0 0 0.2 0.2 {}
-C {res.sym} 2100 5500 0 0 {name=Rip14 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 1740 5540 0 0 0.2 0.2 {}
+C {res.sym} 2100 5500 0 0 {name=Rip14 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 2100 5470 0 0 {name=l459 lab=vdd}
 C {lab_pin.sym} 2100 5530 0 0 {name=l460 lab=sip14}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 5540 0 0 0.2 0.2 {}
-C {pfet.sym} 0 5720 0 0 {name=Nip15 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 2160 5540 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5720 0 0 {name=Nip15 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 20 5690 0 0 {name=l461 lab=iped}
 C {lab_pin.sym} -20 5720 0 0 {name=l462 lab=vgf}
 C {lab_pin.sym} 20 5750 0 0 {name=l463 lab=sip15}
 C {lab_pin.sym} 20 5720 0 0 {name=l464 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 60 5760 0 0 0.2 0.2 {}
-C {res.sym} 420 5720 0 0 {name=Rip15 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 60 5760 0 0 0.2 0.2 {}
+C {res.sym} 420 5720 0 0 {name=Rip15 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 420 5690 0 0 {name=l465 lab=vdd}
 C {lab_pin.sym} 420 5750 0 0 {name=l466 lab=sip15}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5760 0 0 0.2 0.2 {}
-C {pfet.sym} 840 5720 0 0 {name=Nip16 model=pmos_slvt l=40n nfin=1}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 480 5760 0 0 0.2 0.2 {}
+C {pfet.sym} 840 5720 0 0 {name=Nip16 model=pmos_slvt l=40n nfin=8}
 C {lab_pin.sym} 860 5690 0 0 {name=l467 lab=iped}
 C {lab_pin.sym} 820 5720 0 0 {name=l468 lab=vgf}
 C {lab_pin.sym} 860 5750 0 0 {name=l469 lab=sip16}
 C {lab_pin.sym} 860 5720 0 0 {name=l470 lab=vdd}
-T {nfin=1 l=40n   1.25 uA unit, one of 16 for iped} 900 5760 0 0 0.2 0.2 {}
-C {res.sym} 1260 5720 0 0 {name=Rip16 value="'80k*res_scale'" m=1}
+T {nfin=8 l=40n   10 uA unit, one of 16 for iped: charges the 5 pF pedestal filter in start-up} 900 5760 0 0 0.2 0.2 {}
+C {res.sym} 1260 5720 0 0 {name=Rip16 value="'10k*res_scale'" m=1}
 C {lab_pin.sym} 1260 5690 0 0 {name=l471 lab=vdd}
 C {lab_pin.sym} 1260 5750 0 0 {name=l472 lab=sip16}
-T {80k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5760 0 0 0.2 0.2 {}
+T {10k   0.1 V drop, cuts the Vth mismatch gain by 3} 1320 5760 0 0 0.2 0.2 {}
 T {vmid} 0 5850 0 0 0.3 0.3 {}
 C {res.sym} 0 5940 0 0 {name=Rmd1 value="'40k*res_scale'" m=1}
 C {lab_pin.sym} 0 5910 0 0 {name=l473 lab=vdd}

@@ -8,36 +8,37 @@ C {iopin.sym} -200 -400 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -200 -370 0 0 {name=p2 lab=vmid}
 C {iopin.sym} -200 -340 0 0 {name=p3 lab=iped}
 C {iopin.sym} -200 -310 0 0 {name=p4 lab=vihalf}
+C {iopin.sym} -200 -295 0 0 {name=p8 lab=settle}
 C {iopin.sym} -200 -280 0 0 {name=p5 lab=iout}
 C {iopin.sym} -200 -250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 -220 0 0 {name=p7 lab=vss}
 T {pedestal} 0 -90 0 0 0.3 0.3 {}
-C {nfet.sym} 0 0 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=1}
+C {nfet.sym} 0 0 0 0 {name=Nq1 model=nmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iped}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=iped}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {nfin=1 x3   pedestal diode: iped pin at 0.33 to 0.38 V} -40 50 0 0 0.2 0.2 {}
-C {nfet.sym} 360 0 0 0 {name=Nq2 model=nmos_slvt l=40n nfin=1}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} -40 50 0 0 0.2 0.2 {}
+C {nfet.sym} 360 0 0 0 {name=Nq2 model=nmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=iped}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=iped}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {nfin=1 x3   pedestal diode: iped pin at 0.33 to 0.38 V} 320 50 0 0 0.2 0.2 {}
-C {nfet.sym} 720 0 0 0 {name=Nq3 model=nmos_slvt l=40n nfin=1}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} 320 50 0 0 0.2 0.2 {}
+C {nfet.sym} 720 0 0 0 {name=Nq3 model=nmos_slvt l=40n nfin=3}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=iped}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=iped}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {nfin=1 x3   pedestal diode: iped pin at 0.33 to 0.38 V} 680 50 0 0 0.2 0.2 {}
-C {res.sym} 1080 0 0 0 {name=R1 value="'100k*res_scale'" m=1}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} 680 50 0 0 0.2 0.2 {}
+C {res.sym} 1080 0 0 0 {name=R1 value="'10meg*res_scale'" m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l13 lab=iped}
 C {lab_pin.sym} 1080 30 0 0 {name=l14 lab=pg}
-T {100k   20 ns filter on the pedestal gate} 1040 50 0 0 0.2 0.2 {}
-C {capa.sym} 1440 0 0 0 {name=C1 value="'0.2p*cap_scale'" m=1}
+T {10meg   pedestal gate filter, 3 kHz with C1} 1040 50 0 0 0.2 0.2 {}
+C {capa.sym} 1440 0 0 0 {name=C1 value="'5p*cap_scale'" m=1}
 C {lab_pin.sym} 1440 -30 0 0 {name=l15 lab=pg}
 C {lab_pin.sym} 1440 30 0 0 {name=l16 lab=vss}
-T {0.2p   with R1, settles within start-up} 1400 50 0 0 0.2 0.2 {}
+T {5p   50 us with R1, bypassed during start-up} 1400 50 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 0 0 0 {name=Np1 model=nmos_slvt l=40n nfin=34}
 C {lab_pin.sym} 1820 -30 0 1 {name=l17 lab=iout}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=pg}
@@ -427,3 +428,59 @@ C {lab_pin.sym} 1820 2600 0 1 {name=l268 lab=vss}
 T {nfin=1   inverter} 1760 2650 0 0 0.2 0.2 {}
 T {The loop holds x at vctrl, so R0 carries vctrl/R0 and the output is the pedestal plus seven times that current. No current source sits under the amplifier pair, because vctrl goes down to 0.2 V at ss.} 0 3000 0 0 0.25 0.25 {}
 T {The driver is rvt so that its gate sits near 0.45 V at ss, which leaves the mirror copy above it 0.1 V over vdssat.} 0 3040 0 0 0.25 0.25 {}
+T {pedestal diode, continued, and filter bypass} 0 3110 0 0 0.3 0.3 {}
+C {nfet.sym} 0 3200 0 0 {name=Nq4 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 20 3170 0 1 {name=l269 lab=iped}
+C {lab_pin.sym} -20 3200 0 0 {name=l270 lab=iped}
+C {lab_pin.sym} 20 3230 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 20 3200 0 1 {name=l272 lab=vss}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} -40 3250 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3200 0 0 {name=Nq5 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 380 3170 0 1 {name=l273 lab=iped}
+C {lab_pin.sym} 340 3200 0 0 {name=l274 lab=iped}
+C {lab_pin.sym} 380 3230 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 380 3200 0 1 {name=l276 lab=vss}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} 320 3250 0 0 0.2 0.2 {}
+C {nfet.sym} 720 3200 0 0 {name=Nq6 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 740 3170 0 1 {name=l277 lab=iped}
+C {lab_pin.sym} 700 3200 0 0 {name=l278 lab=iped}
+C {lab_pin.sym} 740 3230 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 740 3200 0 1 {name=l280 lab=vss}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} 680 3250 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 3200 0 0 {name=Nq7 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 1100 3170 0 1 {name=l281 lab=iped}
+C {lab_pin.sym} 1060 3200 0 0 {name=l282 lab=iped}
+C {lab_pin.sym} 1100 3230 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 1100 3200 0 1 {name=l284 lab=vss}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} 1040 3250 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 3200 0 0 {name=Nq8 model=nmos_slvt l=40n nfin=3}
+C {lab_pin.sym} 1460 3170 0 1 {name=l285 lab=iped}
+C {lab_pin.sym} 1420 3200 0 0 {name=l286 lab=iped}
+C {lab_pin.sym} 1460 3230 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 1460 3200 0 1 {name=l288 lab=vss}
+T {nfin=3 x8   pedestal diode: iped pin at 0.33 to 0.38 V} 1400 3250 0 0 0.2 0.2 {}
+C {nfet.sym} 0 3460 0 0 {name=Nbp1 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 20 3430 0 1 {name=l289 lab=pg}
+C {lab_pin.sym} -20 3460 0 0 {name=l290 lab=settle}
+C {lab_pin.sym} 20 3490 0 1 {name=l291 lab=iped}
+C {lab_pin.sym} 20 3460 0 1 {name=l292 lab=vss}
+T {nfin=16 slvt   bypass of R1 while settle is high: charges C1 within start-up} -40 3510 0 0 0.2 0.2 {}
+C {pfet.sym} 360 3460 0 0 {name=Nbp2 model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 380 3430 0 1 {name=l293 lab=pg}
+C {lab_pin.sym} 340 3460 0 0 {name=l294 lab=settleb}
+C {lab_pin.sym} 380 3490 0 1 {name=l295 lab=iped}
+C {lab_pin.sym} 380 3460 0 1 {name=l296 lab=vdd}
+T {nfin=16 slvt   bypass, PMOS half; slvt for the least gate leakage onto pg} 320 3510 0 0 0.2 0.2 {}
+C {pfet.sym} 720 3460 0 0 {name=Nsi1 model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 740 3430 0 1 {name=l297 lab=settleb}
+C {lab_pin.sym} 700 3460 0 0 {name=l298 lab=settle}
+C {lab_pin.sym} 740 3490 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 740 3460 0 1 {name=l300 lab=vdd}
+T {nfin=2   inverter} 680 3510 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 3460 0 0 {name=Nsi2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1100 3430 0 1 {name=l301 lab=settleb}
+C {lab_pin.sym} 1060 3460 0 0 {name=l302 lab=settle}
+C {lab_pin.sym} 1100 3490 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 1100 3460 0 1 {name=l304 lab=vss}
+T {nfin=2   inverter} 1040 3510 0 0 0.2 0.2 {}
+T {The pedestal filter is slow enough to take its resistor's noise out of the jitter band, so it would outlast the start-up. settle closes the bypass for the 25 reference cycles of start-up; the filter then only follows leakage.} 0 3600 0 0 0.25 0.25 {}
