@@ -34,9 +34,10 @@ BAND_SETTLE = 1.0e-9
 VCTRL_SETTLE = 0.6e-9
 LOCK_TOLERANCE = 0.01
 
-# charge kicks into the ring
+# charge kicks into the ring, in proportion to the delay cell's load capacitor
 KICKS = 20
 KICK_CHARGE = 0.2e-15
+KICK_LOAD = 47e-15
 KICK_WIDTH = 4e-12
 KICK_SETTLE_PERIODS = 1.0
 ISF_STEP = 1.25e-12
@@ -59,7 +60,8 @@ NOISE_GROUPS = (
     ("mult", "mult output units", "n", "d", ("iout",)),
     ("mult", "mult band switches", "", None, None),
     ("replica", "vbn diode", "", None, ("iin",)),
-    ("replica", "swing divider", "r", None, ("ref",)),
+    ("replica", "swing bypass", "n", "g", ("settle", "settleb")),
+    ("replica", "swing divider", "r", None, ("ref", "div")),
     ("replica", "replica amplifier", "", None, ("am", "at", "ref")),
     ("replica", "replica half-cell", "", None, ("rep", "rtail")),
     ("replica", "irep load", "", None, ("irep",)),
@@ -83,7 +85,7 @@ NOISE_PATHS = {
     "vbn": ("pedestal filter resistor", "pedestal bypass", "pedestal diode", "pedestal sinks", "V-I R0",
             "V-I driver and copy", "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode", "mult output units",
             "mult band switches", "vbn diode", "bias iped sources", "bias pedestal filter", "bias generator"),
-    "vbp": ("swing divider", "replica amplifier", "replica half-cell", "irep load"),
+    "vbp": ("swing divider", "swing bypass", "replica amplifier", "replica half-cell", "irep load"),
 }
 
 # BSIM-CMG noise parameters, printed as the simulator holds them
@@ -124,6 +126,31 @@ class Window:
     end: float = 0.0
 
 
+def load_capacitance(cell, port):
+    """Capacitance of a cell's own capacitors on a port at cap_scale 1, wire loads left out
+
+    A larger load needs a larger kick for the same phase shift, so the kick
+    is scaled with it and the fit keeps its margin over the bench's check.
+    """
+    total = 0.0
+    for fields in cell.elements:
+        if fields[0][0].lower() != "c" or fields[0].lower().startswith("cwire") or port not in fields[1:3]:
+            continue
+        value = fields[3].strip("'\"").split("*")[0]
+        total += spice_number(value)
+    if not total > 0:
+        raise spicerun.SimulationError(f"{cell.name} has no load capacitor on {port}")
+    return total
+
+
+def spice_number(text):
+    suffixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        raise spicerun.SimulationError(f"unreadable value {text}")
+    return float(match.group(1)) * suffixes.get(match.group(2), 1.0)
+
+
 def guess_hz(band):
     """Slow-corner guess of a band's frequency, only to size windows"""
     return 0.6 * 2.5e9 * ((8 + band) / 8) ** 0.65
@@ -155,6 +182,7 @@ class Bench:
         self.vco = netlist.read_subckts(ROOT / "spice/vco.spice")["vco"]
         self.deck_cells = dict(self.subckts, vco_model=self.vco, vco_dc=self.vco)
         self.ring_nodes, self.bias_nets = netlist.ring_nets(self.vco, self.subckts["delay_cell"])
+        self.kick_charge = KICK_CHARGE * load_capacitance(self.subckts["delay_cell"], "outp") / KICK_LOAD
         self.level = self.run_dir / "vco_levels.spice"
         self.level.write_text(self.split_level("vco_model") + self.split_level("vco_dc", ring=False))
 
@@ -426,7 +454,7 @@ class Bench:
         first = WARM_UP + LEAD_PERIODS * period + 0.37 * period
         kicks = first + np.arange(KICKS) * (2 + 1 / KICKS) * period
         stop = kicks[-1] + (SETTLED_PERIODS + 2) * period
-        peak = 2 * sign * KICK_CHARGE / KICK_WIDTH
+        peak = 2 * sign * self.kick_charge / KICK_WIDTH
         points = ["0 0"]
         for kick in kicks:
             points += [f"{(kick - KICK_WIDTH / 2) * 1e12:.3f}p 0", f"{kick * 1e12:.3f}p {peak:.6g}",
@@ -993,7 +1021,7 @@ def main():
 
     # kick the ring at the 4 GHz lock point
     band, offset, loop = selected[NOMINAL_RATIO], offsets[NOMINAL_RATIO], loops[NOMINAL_RATIO]
-    print(f"{KICKS} charge kicks of {KICK_CHARGE * 1e15:.2f} fC into outp on band {band}", flush=True)
+    print(f"{KICKS} charge kicks of {bench.kick_charge * 1e15:.2f} fC into outp on band {band}", flush=True)
     data, kicks = bench.kick_run(band, offset, lock_hz[NOMINAL_RATIO])
     print("the same kicks with the opposite sign", flush=True)
     negative_data, _ = bench.kick_run(band, offset, lock_hz[NOMINAL_RATIO], sign=-1)
@@ -1004,7 +1032,7 @@ def main():
             crossings.append(edges[edges > WARM_UP])
     period_guess = 1 / lock_hz[NOMINAL_RATIO]
     period, shifts, kick_phases, residual = ring.kick_shifts(*crossings, kicks, KICK_SETTLE_PERIODS * period_guess)
-    isf = shifts / KICK_CHARGE
+    isf = shifts / bench.kick_charge
     if residual > ISF_RESIDUAL * float(np.sqrt(np.mean(shifts ** 2))):
         raise spicerun.SimulationError(f"the kick fit leaves {residual * 1e15:.1f} fs, over "
                                        f"{ISF_RESIDUAL * 100:.0f} % of the rms shift, so the ISF is not usable")

@@ -9,7 +9,7 @@ xvi vctrl vmid iped vihalf settle ivi vdd vss vi
 xmult ivi band4 band3 band2 band1 band0 iring vdd vss mult
 
 * ring and its bias
-xrep iring irep vbp vbn vdd vss replica
+xrep iring irep settle vbp vbn vdd vss replica
 xd1 outp outn p1 n1 vbp vbn vdd vss delay_cell
 xd2 p1 n1 p2 n2 vbp vbn vdd vss delay_cell
 xd3 p2 n2 p3 n3 vbp vbn vdd vss delay_cell
