@@ -247,7 +247,7 @@ C {lab_pin.sym} 1820 1010 0 1 {name=l147 lab=ref}
 C {lab_pin.sym} 1780 1040 0 0 {name=l148 lab=settle}
 C {lab_pin.sym} 1820 1070 0 1 {name=l149 lab=div}
 C {lab_pin.sym} 1820 1040 0 1 {name=l150 lab=vss}
-T {nfin=16 slvt   bypass of Rref while settle is high: ref within 2 uV of div at 100 ns} 1760 1090 0 0 0.2 0.2 {}
+T {nfin=16 slvt   bypass of Rref while settle is high: ref within 3 uV of div at 100 ns} 1760 1090 0 0 0.2 0.2 {}
 C {pfet.sym} 2160 1040 0 0 {name=Nbr2 model=pmos_slvt l=20n nfin=16}
 C {lab_pin.sym} 2180 1010 0 1 {name=l151 lab=ref}
 C {lab_pin.sym} 2140 1040 0 0 {name=l152 lab=settleb}
@@ -266,4 +266,4 @@ C {lab_pin.sym} 2860 1040 0 0 {name=l160 lab=settle}
 C {lab_pin.sym} 2900 1070 0 1 {name=l161 lab=vss}
 C {lab_pin.sym} 2900 1040 0 1 {name=l162 lab=vss}
 T {nfin=2   inverter} 2840 1090 0 0 0.2 0.2 {}
-T {The reference pair is NMOS: its gate leakage into the 10 MOhm filter is under 0.1 pA, where a PMOS pair of the same current would move ref by 1 to 2 mV, over 80 MHz at the ring.} 0 2000 0 0 0.25 0.25 {}
+T {The reference pair is NMOS. Its gate leakage through the 10 MOhm filter moves ref by at most 0.21 mV (ff transistors at 0.665 V and 125 C), where a PMOS pair of the same current would move it by several mV, over 80 MHz at the ring.} 0 2000 0 0 0.25 0.25 {}
