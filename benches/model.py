@@ -83,8 +83,9 @@ NOISE_GROUPS = (
 # path by which each group reaches the ring; the rest are summed as bias_other
 NOISE_PATHS = {
     "vbn": ("pedestal filter resistor", "pedestal bypass", "pedestal diode", "pedestal sinks", "V-I R0",
-            "V-I driver and copy", "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode", "mult output units",
-            "mult band switches", "vbn diode", "bias iped sources", "bias pedestal filter", "bias generator"),
+            "V-I driver and copy", "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode",
+            "mult output units", "mult band switches", "vbn diode", "bias iped sources", "bias pedestal filter",
+            "bias generator"),
     "vbp": ("swing divider", "swing bypass", "replica amplifier", "replica half-cell", "irep load"),
 }
 
