@@ -563,5 +563,70 @@ Findings of the model bench
      - Filter the pedestal gate below 10 kHz with a start-up bypass, widen
        the multiplier's band switches, and lower the replica half-cell,
        ring and V-I chain noise by 12, 7 and 6 dB.
-     - model bench jitter shares and group table at every corner
-       (``pll:spec:jitter``)
+     - The model bench on the filtered core (below) estimates 3.18, 3.91
+       and 2.26 ps at tt, ss and ff, with the pedestal path at 0.41 ps and
+       the swing reference at 0.29 ps at ss (row ``jitter``).
+
+Review of the filtered core
+---------------------------
+
+The pedestal gate and the swing reference gained 10 MOhm and 5 pF filters
+with a start-up bypass closed while settle is high, and the ring, replica,
+multiplier switches and V-I loop were widened. The changed plan was reviewed
+before it was drawn, by one reviewer who had only the specification and the
+plan. The start-up and leakage figures in the last column come from hand
+decks of the bias, the V-I converter into 0.33 V and the replica, run once
+for this review and not among the project's benches. The other figures come
+from the vco and model benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Scaling the V-I current and the ring's load by four while the
+       pedestal sinks stay at 1.81 mA moves every band by 1 - 3p/4, where p
+       is the pedestal's share of the current.
+     - blocks range, risks bandwidth
+     - The V-I output is not scaled. Its loop's R0 falls by eight and its
+       driver, copy and diode grow by eight at the same current density, so
+       the pedestal keeps its ratio to the vctrl part. The factor of four
+       sits in the multiplier's output units and everything after them.
+     - vco bench: band 0 at ss runs at 1.0933 GHz before and 1.0932 GHz
+       after, cover 2.49 to 5.65 GHz at ss, Kvco/f 0.75 to 1.25 /V.
+   * - S2
+     - Gate leakage of a PMOS reference pair across 12 MOhm moves the
+       swing reference 1.1 to 2.2 mV, 89 to 173 MHz after the band search.
+     - risks cold-start lock
+     - The reference pair stays NMOS, and the drift is budgeted in hertz.
+     - Operating points with settle low put ref within 0.18 mV of the
+       divider (ff transistors at 0.665 V and 125 C), 14 MHz at the ring's
+       -77 GHz/V on vbp, against at least 32 MHz of margin.
+   * - S3
+     - An rvt bypass leaves ref 1.23 mV off at 100 ns at ss and -40 C.
+     - risks cold-start lock
+     - Both bypass gates are slvt, 16 fins a side.
+     - From a 10 ns supply ramp with settle high, ref is within 2.9 uV of
+       the divider at 100 ns at ss (-40 and 125 C), against 0.2 mV, and the
+       V-I output current within 0.31 % of its DC value.
+   * - S4
+     - The pedestal gate's leakage budget leaves out the bypass gate's own
+       gate leakage.
+     - wrong statement
+     - The budget counts it.
+     - With settle low the pedestal gate sits at most 0.33 mV below the
+       diode, of which the bypass gate gives 0.03 to 0.04 mV, about 7 MHz
+       at 4 GHz.
+   * - S5
+     - 40 nm vbp loads carry 0.56 to 0.60 of the 20 nm current, so the
+       replica must drive vbp 42 to 69 mV lower and the headroom table
+       moves.
+     - wrong statement, degrades supply rejection
+     - The loads stay at 20 nm and are widened at the same current density.
+     - vco bench: least headroom at ss 51.6 mV against 52.0 mV before
+       (row ``vco_headroom``).

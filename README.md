@@ -34,19 +34,19 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.50 to 5.92 GHz | 2.50 to 5.63 GHz | 2.46 to 5.92 GHz | vco bench, schematic, transient at the ends |
-| Pull over step, worst selectable band | 2 or more | 4.26 | 5.45 | 2.93 | vco bench, schematic, transient |
-| Band 0 and band 31 at vmid | | 1.33, 7.39 GHz | 1.10, 5.20 GHz | 1.98, 10.74 GHz | vco bench, schematic |
-| Kvco/f over vmid +-0.13 V and the selectable bands | 0.67 to 1.33 /V | 0.99 to 1.31 /V | 0.74 to 1.23 /V | 0.94 to 1.19 /V | vco bench, schematic |
-| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.26 to 0.33 V | 0.22 to 0.26 V | 0.34 to 0.39 V | vco bench, schematic |
-| Least headroom of the core's current sources | 50 mV | 117 mV | 52 mV | 146 mV | vco bench, schematic |
-| Pull with vihalf at the 4 GHz band | | +-7.5 % | +-6.2 % | +-6.9 % | vco bench, schematic |
-| 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.28e-16 | 1.79e-16 | 0.88e-16 | vco bench, schematic operating points |
-| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 7.24, 7.70 MHz | 5.34, 6.67 MHz | 6.58, 7.51 MHz | model bench, model on schematic block figures |
-| Peaking over N and band | 2 dB | 0.86 dB | 0.83 dB | 1.26 dB | model bench, model |
-| Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.67 us | 2.06 us | model bench, model |
-| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 24.9 ps | 25.8 ps | 22.0 ps | model bench, model on schematic noise |
-| Jitter-power figure of merit (stretch -216 dB) | | -204.8 dB | -205.3 dB | -205.0 dB | model bench, model |
+| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.35 to 5.96 GHz | 2.49 to 5.65 GHz | 2.48 to 5.97 GHz | vco bench, schematic, transient at the ends |
+| Pull over step, worst selectable band | 2 or more | 4.06 | 5.38 | 2.98 | vco bench, schematic, transient |
+| Band 0 and band 31 at vmid | | 1.33, 7.43 GHz | 1.09, 5.23 GHz | 1.99, 10.80 GHz | vco bench, schematic |
+| Kvco/f over vmid +-0.13 V and the selectable bands | 0.67 to 1.33 /V | 0.99 to 1.31 /V | 0.75 to 1.25 /V | 0.94 to 1.19 /V | vco bench, schematic |
+| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.27 to 0.34 V | 0.22 to 0.26 V | 0.34 to 0.39 V | vco bench, schematic |
+| Least headroom of the core's current sources | 50 mV | 113 mV | 52 mV | 146 mV | vco bench, schematic |
+| Pull with vihalf at the 4 GHz band | | +-7.5 % | +-6.3 % | +-6.9 % | vco bench, schematic |
+| 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.29e-16 | 1.79e-16 | 0.88e-16 | vco bench, schematic operating points |
+| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 7.32, 7.82 MHz | 5.50, 6.80 MHz | 6.66, 7.50 MHz | model bench, model on schematic block figures |
+| Peaking over N and band | 2 dB | 0.86 dB | 0.81 dB | 1.25 dB | model bench, model |
+| Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.68 us | 2.06 us | model bench, model |
+| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.18 ps | 3.91 ps | 2.26 ps | model bench, model on schematic noise |
+| Jitter-power figure of merit (stretch -216 dB) | | -217.5 dB | -216.3 dB | -219.7 dB | model bench, model |
 | Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 18.2 ps | 22.2 ps | 19.1 ps | loop bench lock run, schematic |
 | Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.2 % | 8.9 % | 3.3 % | loop bench lock run against the phase-step model |
 | Power at 4 GHz, buffer included | 20 mW at tt | 5.26 mW | 4.51 mW | 6.54 mW | loop bench lock run, schematic |
@@ -67,7 +67,7 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | never, 11.0 mV off | never, 10.5 mV off | never, 10.3 mV off | calsw_clamp, schematic |
 | The same without mismatch | | 9.6 ns | 17.0 ns | 5.4 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
-| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 39.3 ns | 62.2 ns | 25.0 ns | bias_start, schematic |
+| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.9 ns | 59.9 ns | 25.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
 
@@ -90,15 +90,17 @@ on this revision's core.
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
-and the noise of every other block from `.noise` at its bias point. On this
-core the pedestal filter resistor of the V-I converter (100 kOhm into the
-pedestal sinks' gate) gives 20 to 22 ps of the total, the replica half-cell
-2.8 to 6.7 ps, the multiplier's band switches 3.8 to 5.7 ps and the ring's own
-devices 2.4 to 4.8 ps, so the jitter row is open. The ASAP7 cards set no noise
-parameters, so BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD
-0, and flicker noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM
-4.1e7). The reference is taken as noiseless and supply noise is not
-estimated.
+and the noise of every other block from `.noise` at its bias point. At ss the
+ring's own devices give 2.37 ps, the replica half-cell 1.89 ps, the replica
+amplifier and the vbn diode 0.92 ps each and the loop filter resistor
+0.86 ps. The pedestal gate and the swing reference are each filtered by
+10 MOhm and 5 pF, which a start-up bypass charges while settle is high, so
+they add 0.41 and 0.29 ps. The ASAP7 cards set no noise parameters, so
+BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
+noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
+reference is taken as noiseless and supply noise is not estimated. The
+oscillator and model figures come from one `signoff sim` a corner of the vco
+and model benches on this revision.
 
 ![Tuning curves](doc/plots/tuning.png)
 

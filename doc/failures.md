@@ -186,6 +186,40 @@ sources stopped with a time step too small at a band step, and one DC
 analysis a point took 1.5 s each. The vco bench runs one continuous sweep a
 band.
 
+**Wide-band noise from the pedestal and the swing reference.** The new core's
+first jitter estimate was 24.9, 25.8 and 22.0 ps (tt, ss, ff) against 4 ps.
+The 100 kOhm pedestal filter of the V-I converter, with its corner at 5.5 to
+12 MHz, alone gave 20 to 22 ps. A 10 MOhm and 5 pF filter with a start-up
+bypass brought the estimate to 9.07, 11.36 and 6.44 ps, the same filter on
+the swing reference to 8.97 and 11.25 ps at tt and ss, and the widening of
+the ring, replica, band switches and V-I loop to 3.18, 3.91 and 2.26 ps (model
+bench, estimates). The power at tt rose from 5.3 to 17.5 mW.
+
+**The pedestal capacitor at 10 pF outlasts the start-up.** With 10 pF the
+pedestal gate was still 2.5 mV below the diode at 100 ns at ss, and the V-I
+output 4.7 % under its DC value, because the bias generator's iped output
+itself takes 60 ns to settle at ss. After settle falls the gate follows only
+through 12 MOhm, so the band search would pick a band for a moving pedestal.
+The capacitor stays at 5 pF, where the output is within 0.3 % at 100 ns.
+
+**The bias start-up bench fails to converge with a large iped load.** With
+the iped receiving diode at 32 fins, the enable run's first operating point
+failed at ff ('timestep too small' at the initial point), and at 24 fins the
+operating point with en and settle low failed at ff. The bench uses 16 fins,
+10 uA a fin, inside the iped pin range.
+
+**The model bench stalled at ff on a half-built core.** With the swing
+reference filter but before the widening, the operating point of one phase
+of the ring noise deck failed source stepping, and ngspice's transient
+operating point then ran past the bench's 15 minutes. The committed core
+passes the same deck. The deck has no gmin-stepping rerun and no bound on
+the transient operating point, so a stall there still ends in the time-out
+(``model_bench_cpu``).
+
+**A 100 ps fall of settle stops a 20 ps transient.** A start-up deck stopped
+with 'timestep too small' when settle fell in 100 ps at a 20 ps maximum step.
+A 1 ns fall with a 10 ps step runs.
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
