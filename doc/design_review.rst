@@ -236,10 +236,10 @@ Findings on the first loop
      - Let the ring settle with the divider in reset, then release it and
        place the reference 100 ps ahead of the first whole feedback period.
      - The loop bench holds the divider in reset for 7 ns and prints
-       ``ring_settle_ns`` (3.17, 3.19 and 2.15 ns at tt, ss and ff on the
-       new core) and the first four feedback periods. What is left comes
+       ``ring_settle_ns`` (1.17, 1.18 and 0.15 ns at tt, ss and ff on the
+       filtered core) and the first four feedback periods. What is left comes
        from the divider's own start (``loop_divider_start``), and the model
-       is given the mean closed-loop error. Agreement 5.2, 8.9 and 3.3 %
+       is given the mean closed-loop error. Agreement 5.4, 8.5 and 3.2 %
        (row ``agreement``).
    * - L4
      - The open-loop preset on 4 ns windows to 0.03 % misses a closed-loop
@@ -250,9 +250,9 @@ Findings on the first loop
        steps to about 0.01 % (P4), and give the model the closed-loop
        frequency error measured from the feedback periods.
      - The loop bench presets on the whole deck with the pump idle in
-       three runs (-0.0002, +0.0004 and +0.0006 % at tt, ss and ff) and
+       three runs (-0.0004, +0.0004 and -0.0008 % at tt, ss and ff) and
        prints the closed-loop frequency error from the feedback periods
-       (+0.022, +0.015 and +0.017 %), which the model takes.
+       (+0.0014, -0.0011 and +0.0104 %), which the model takes.
    * - L5
      - The lock error over the last ten of 40 cycles is the undershoot of
        the pole-zero doublet, not a static offset, which is only -2 to
@@ -262,9 +262,9 @@ Findings on the first loop
      - Take the static offset from the PFD and pump bench and correct the
        text.
      - The README's statement was removed. In the loop bench the error
-       over the last ten cycles is 18.2, 22.2 and 19.1 ps (tt, ss, ff) and
+       over the last ten cycles is 15.4, 16.8 and 17.8 ps (tt, ss, ff) and
        the model, started from the same cycle-0 error, follows it within
-       5.2, 8.9 and 3.3 % of the step. The pump bench (PFD and pump in lock)
+       5.4, 8.5 and 3.2 % of the step. The pump bench (PFD and pump in lock)
        is not built yet and will print the static offset at each corner
        (``pll:spec:spur``).
    * - L6
@@ -318,8 +318,8 @@ Findings on the first loop
        bench near 20 minutes a corner (P4, P5).
      - Every bench prints ``cpu_s``. The six block benches take 270 s of
        CPU at tt, 261 s at ss and 238 s at ff between them. The loop bench
-       takes 1850, 1380 and 2471 s on 893 transistors (tt, ss, ff), where
-       tt restarts at 3 ps and ff at 2 ps after 'timestep too small'
+       takes 1471, 1451 and 2582 s on 906 transistors (tt, ss, ff), where
+       ff restarts at 2 ps after 'timestep too small'
        (``loop_bench_cost``).
    * - L10
      - Seven README figures and the C1 and R6 figures came from block
@@ -386,7 +386,7 @@ Findings on the revised plan
      - blocks the CI budget
      - Preset to 0.01 % by secant steps from the measured Kvco in three
        runs, with the loop bench held to 20 minutes a corner.
-     - Three preset runs at every corner, within 0.0006 %. The bench
+     - Three preset runs at every corner, within 0.0008 %. The bench
        prints ``preset_runs`` and ``preset_error_pct``.
    * - P5
      - The bench budgets sum to 150 core-minutes, and the faults, which

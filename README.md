@@ -47,14 +47,14 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.68 us | 2.06 us | model bench, model |
 | Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.18 ps | 3.91 ps | 2.26 ps | model bench, model on schematic noise |
 | Jitter-power figure of merit (stretch -216 dB) | | -217.5 dB | -216.3 dB | -219.7 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 18.2 ps | 22.2 ps | 19.1 ps | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.2 % | 8.9 % | 3.3 % | loop bench lock run against the phase-step model |
-| Power at 4 GHz, buffer included | 20 mW at tt | 5.26 mW | 4.51 mW | 6.54 mW | loop bench lock run, schematic |
-| Preset error, whole deck with the pump idle | 0.01 % | -0.0002 % | +0.0004 % | +0.0006 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | +0.022 % | +0.015 % | +0.017 % | loop bench lock run, schematic |
-| Oscillator gain at the lock point, N = 16 | | 4.67 GHz/V | 3.74 GHz/V | 4.27 GHz/V | loop bench preset runs, schematic |
-| Pump current up, down at the lock point | | 35.6, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.66 ps | 0.96 ps | 0.30 ps | loop bench settling run, behavioural blocks fitted to the corner |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 15.4 ps | 16.8 ps | 17.8 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.4 % | 8.5 % | 3.2 % | loop bench lock run against the phase-step model |
+| Power at 4 GHz, buffer included | 20 mW at tt | 17.5 mW | 15.4 mW | 20.0 mW | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | -0.0004 % | +0.0004 % | -0.0008 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | +0.0014 % | -0.0011 % | +0.0104 % | loop bench lock run, schematic |
+| Oscillator gain at the lock point, N = 16 | | 4.53 GHz/V | 3.78 GHz/V | 4.27 GHz/V | loop bench preset runs, schematic |
+| Pump current up, down at the lock point | | 35.7, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
+| Phase error over the last 100 ns of 2 us | | 0.52 ps | 0.97 ps | 0.30 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -86,7 +86,8 @@ The 2 us settling run on behavioural blocks fitted to each corner shows the
 error settling to under 1 ps. Every run of one bench shares one maximum
 step, 4 ps, or 3 or 2 ps where a run stops on 'timestep too small'. The loop
 figures come from one `signoff sim signoff/pll.toml loop --corner C` a corner
-on this revision's core.
+on this revision's core. The power row holds at tt only; at ff the PLL draws
+20.0 mW.
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
