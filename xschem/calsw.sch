@@ -255,13 +255,13 @@ C {lab_pin.sym} 3140 2790 0 1 {name=l153 lab=fastd1}
 C {lab_pin.sym} 3100 2820 0 0 {name=l154 lab=fastd}
 C {lab_pin.sym} 3140 2850 0 1 {name=l155 lab=vdd}
 C {lab_pin.sym} 3140 2820 0 1 {name=l156 lab=vdd}
-T {nfin=1   fastd1, low until the isolation gate has opened} 3080 2870 0 0 0.2 0.2 {}
+T {nfin=1   fastd1, rises once the isolation gate has opened} 3080 2870 0 0 0.2 0.2 {}
 C {nfet.sym} 3640 2820 0 0 {name=Nsb model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3660 2790 0 1 {name=l157 lab=fastd1}
 C {lab_pin.sym} 3620 2820 0 0 {name=l158 lab=fastd}
 C {lab_pin.sym} 3660 2850 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 3660 2820 0 1 {name=l160 lab=vss}
-T {nfin=1   fastd1, low until the isolation gate has opened} 3600 2870 0 0 0.2 0.2 {}
+T {nfin=1   fastd1, rises once the isolation gate has opened} 3600 2870 0 0 0.2 0.2 {}
 C {pfet.sym} 0 3060 0 0 {name=Naa model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 20 3030 0 1 {name=l161 lab=driveb}
 C {lab_pin.sym} -20 3060 0 0 {name=l162 lab=fastd1}
@@ -603,13 +603,13 @@ C {lab_pin.sym} 2100 5310 0 1 {name=l379 lab=oc}
 C {lab_pin.sym} 2060 5340 0 0 {name=l380 lab=gc}
 C {lab_pin.sym} 2100 5370 0 1 {name=l381 lab=ovdd}
 C {lab_pin.sym} 2100 5340 0 1 {name=l382 lab=vdd}
-T {nfin=48   output stage: about 0.7 mA peak into C1, lvt for a small trip current} 2040 5390 0 0 0.2 0.2 {}
+T {nfin=48   output stage, sized for the slew of C1 after the fast clamp, lvt for a small trip current} 2040 5390 0 0 0.2 0.2 {}
 C {nfet.sym} 2600 5340 0 0 {name=Ncn model=nmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 2620 5310 0 1 {name=l383 lab=oc}
 C {lab_pin.sym} 2580 5340 0 0 {name=l384 lab=gc}
 C {lab_pin.sym} 2620 5370 0 1 {name=l385 lab=ovss}
 C {lab_pin.sym} 2620 5340 0 1 {name=l386 lab=vss}
-T {nfin=48   output stage: about 0.7 mA peak into C1, lvt for a small trip current} 2560 5390 0 0 0.2 0.2 {}
+T {nfin=48   output stage, sized for the slew of C1 after the fast clamp, lvt for a small trip current} 2560 5390 0 0 0.2 0.2 {}
 C {nfet.sym} 3120 5340 0 0 {name=Nzcn model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 3140 5310 0 1 {name=l387 lab=gc}
 C {lab_pin.sym} 3100 5340 0 0 {name=l388 lab=driveb}
@@ -627,7 +627,7 @@ C {lab_pin.sym} 20 5550 0 1 {name=l395 lab=oc}
 C {lab_pin.sym} -20 5580 0 0 {name=l396 lab=en}
 C {lab_pin.sym} 20 5610 0 1 {name=l397 lab=oy}
 C {lab_pin.sym} 20 5580 0 1 {name=l398 lab=vss}
-T {nfin=48   output switch, about 170 ohm with its PMOS half at ss, closed while the loop is powered} -40 5630 0 0 0.2 0.2 {}
+T {nfin=48   output switch, about 240 ohm with its PMOS half at ss, closed while the loop is powered} -40 5630 0 0 0.2 0.2 {}
 C {pfet.sym} 520 5580 0 0 {name=Nop model=pmos_lvt l=20n nfin=48}
 C {lab_pin.sym} 540 5550 0 1 {name=l399 lab=oc}
 C {lab_pin.sym} 500 5580 0 0 {name=l400 lab=enb}
