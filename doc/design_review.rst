@@ -277,15 +277,15 @@ Findings on the first loop
        cal rises (tt, ss, ff), so it takes 80, 92 and 70 pC a calibration.
        The replica reaches vc1 through an isolation gate that opens before
        the replica stops, and each replica switch is four repeated
-       instances. The bench judges against the idle vmid.
+       instances. The bench judges against the idle vmid. With mismatch the
+       divider copy still left C1 about 11 mV off, so the divider now only
+       slews C1 for 7.8, 11.6 and 4.9 ns, and a loop that stores its own
+       offsets drives vc1 onto the live bias vmid until 21, 31 and 13 ns,
+       after which a small tie holds it (review of the clamp below).
      - ``benches/calsw_clamp.py`` (rows ``clamp_vctrl`` and ``clamp_vc1``)
-       with mismatch seed 1 on the cell. vctrl and vc1 stay 10.3 to 11.0 mV
-       off the idle vmid, so both rows miss at every corner and stay open
-       (``pll:spec:clamp_vctrl``, ``pll:spec:clamp_vc1``). Run by hand
-       without mismatch (``--mismatch-mv 0``), both are within 1 mV after
-       9.6, 17.0 and 5.4 ns.
-       The bias bench reads the idle vmid itself 23 to 30 mV off its matched
-       value with mismatch seed 1 on the bias.
+       with mismatch seed 1 on the cell: 9.3, 15.4 and 5.7 ns for vctrl and
+       9.0, 14.8 and 5.9 ns for vc1 (tt, ss, ff), against 20 ns. Run by
+       hand without mismatch, 9.2, 15.5 and 5.6 ns.
    * - L7
      - The pump's dummy-node follower had a 10 uA tail and could not source
        the 28 to 47 uA imbalance, so at a 94 ps error the charge fell 12 %,
@@ -540,6 +540,82 @@ rerun by CI.
      - Hold decks at ss 125 C and at ff 0.665 V 125 C, with lead and lag
        both set and clear: every held output stays within 0.03 V, and a
        copy without the lag sampler's holds fails.
+
+Review of the calibration clamp
+-------------------------------
+
+The clamp's divider copy was cut to a short slewing pulse, and a nulling
+loop (a pair and two inverters, each storing the offset of the stage before
+it on a 50 fF coupling capacitor) now drives vc1 onto the live bias vmid.
+The changed plan was reviewed by one reviewer who had only the specification
+and the plan, after the cell had been drawn and run on the clamp bench. The
+reviewer modelled the loop in small decks of its own, not the cell's
+netlist. The answers come from the clamp bench on the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - V1
+     - With an NMOS-only output switch, vc1 is pulled up through a source
+       follower, and an 11 mV residual below vmid takes 10.6 ns at ss and
+       -40 C, so the row is met at about 22 ns.
+     - blocks clamp rows if NMOS-only
+     - Both switches of the output T are transmission gates (48 fins a
+       side), which the reviewer's decks show settle in 3.6 to 4.8 ns.
+     - calsw.sch, devices Non, Nop, Nwn and Nwp
+   * - V2
+     - The pair is powered at the rise of cal, so at ff its output is still
+       settling when the holds open after 4.9 ns, and vc1 ends 1.5 to
+       1.6 mV off at 20 ns in the reviewer's model.
+     - blocks clamp_vc1 at ff in the model
+     - Not seen on the cell. The clamp bench at ff (0.735 V, -40 C, R and C
+       -20 %) settles in 5.7 and 5.9 ns and leaves vc1 0.075 mV off at the
+       fall of cal. Powering the pair from the start of cal would remove
+       the dependence on the window and was not tried.
+     - ``benches/calsw_clamp.py`` at ff, seed 1 and seed 4
+   * - V3
+     - With R and C at +20 % at ss the divider pulse ends at 16.7 ns and a
+       3-sigma residual settles after 22 ns.
+     - risks clamp rows
+     - The ss corner of every bench already takes R and C at +20 %, and the
+       pulse figures of the plan are those of the ss run. Seeds 1 to 5 at ss
+       settle in 14.8 to 17.4 ns.
+     - ``benches/calsw_clamp.py`` at ss, seeds 1 to 5 (seeds 2 to 5 by hand)
+   * - V4
+     - The isolation gate and the keeper are at l = 40 nm, which the kit's
+       rules do not allow, and the cards are extracted at 21 nm.
+     - risks a drawn layout, wrong statement
+     - Not mended. The same holds for the 40 and 80 nm devices of seven
+       other cells (``kit_gate_length``). Two stacked kit-length devices
+       leak about the same (43 pA at tt, 1.78 nA at ff and 125 C in the
+       reviewer's decks).
+     - none yet
+   * - V5
+     - The keeper draws 0.019 to 1.24 uA over the corners, not 0.2 to
+       0.4 uA, and sits 17 to 35 mV above vdd/2.
+     - wrong statement
+     - The statement is corrected to the range.
+     - reviewer's operating points of a 1-fin keeper
+   * - V6
+     - The loop's least phase margin is at ff and -40 C (35 degrees, 32.5
+       with R and C low), not at ff hot, and its gain is highest at ss and
+       -40 C.
+     - wrong statement
+     - The statement is corrected. The ff corner of the bench is that
+       case, and it settles with one overshoot of about 1 mV.
+     - ``benches/calsw_clamp.py`` at ff
+   * - V7
+     - Only vc1 is nulled, and vctrl follows through R and C2.
+     - risks clamp_vctrl
+     - vctrl meets its row on the cell at every corner, 9.3, 15.4 and
+       5.7 ns (tt, ss, ff).
+     - ``benches/calsw_clamp.py``, row ``clamp_vctrl``
 
 Findings of the model bench
 ---------------------------

@@ -468,7 +468,7 @@ C {lab_pin.sym} 3140 4170 0 1 {name=l293 lab=keep}
 C {lab_pin.sym} 3100 4200 0 0 {name=l294 lab=keep}
 C {lab_pin.sym} 3140 4230 0 1 {name=l295 lab=vdd}
 C {lab_pin.sym} 3140 4200 0 1 {name=l296 lab=vdd}
-T {nfin=1 l=40n   keeper: self-biased inverter near mid-rail, 0.2 to 0.4 uA, takes the idle leakage that would otherwise load vmid} 3080 4250 0 0 0.2 0.2 {}
+T {nfin=1 l=40n   keeper: self-biased inverter 17 to 35 mV above mid-rail, 0.02 to 1.2 uA over the corners, takes the idle leakage that would otherwise load vmid} 3080 4250 0 0 0.2 0.2 {}
 C {nfet.sym} 3640 4200 0 0 {name=Nqn model=nmos_sram l=40n nfin=1}
 C {lab_pin.sym} 3660 4170 0 1 {name=l297 lab=keep}
 C {lab_pin.sym} 3620 4200 0 0 {name=l298 lab=keep}

@@ -64,8 +64,8 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
 | Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 99.0 (98.9) % | 99.3 (99.4) % | 98.6 (97.8) % | pump_dc, schematic |
-| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | never, 11.0 mV off | never, 10.5 mV off | never, 10.3 mV off | calsw_clamp, schematic |
-| The same without mismatch | | 9.6 ns | 17.0 ns | 5.4 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
+| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.32, 8.97 ns | 15.45, 14.77 ns | 5.73, 5.92 ns | calsw_clamp, schematic |
+| The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.9 ns | 59.9 ns | 25.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |

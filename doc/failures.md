@@ -101,12 +101,32 @@ several mV. The vmid tie then pulled vmid onto vc1, and the old bench judged
 the clamp against that dragged vmid, so the offset never showed. An RC delay
 in the cell now ends the fast clamp 21, 31 and 13 ns after cal rises (tt, ss,
 ff), the replica switches are four repeated instances each, and the bench
-judges vctrl and vc1 against the idle vmid taken before cal rises. Without
-mismatch (the clamp bench run by hand with `--mismatch-mv 0`) both are within
-1 mV after 9.6, 17.0 and 5.4 ns. With mismatch seed 1 on the cell, the fast clamp leaves
-them 10.3 to 11.0 mV off the idle vmid,
-which misses the 20 ns row at every corner and stays open in
-`signoff/pending`.
+judges vctrl and vc1 against the idle vmid taken before cal rises (next
+entries).
+
+**Clamp offset from the divider copy.** With mismatch seed 1 on calsw the
+divider copy left vctrl and vc1 10.3 to 11.0 mV off the idle vmid at every
+corner. Its switches sit at a Vgs of vdd/2, and the vmid tie behind it is a
+20 kOhm source on 70 pF, so neither sizing nor a longer tie could reach 1 mV
+in 20 ns. The divider now only slews C1 for 7.8, 11.6 and 4.9 ns (tt, ss,
+ff). A pair and two inverters then drive vc1 onto the live bias vmid, each
+stage holding its own offset on a 50 fF coupling capacitor while its input
+sits on vmid, and a second delay powers them down and closes a small vmid
+tie 21, 31 and 13 ns after cal rises. The clamp bench reads 9.3, 15.4 and
+5.7 ns with seed 1.
+
+**Idle leakage lifted vmid.** With the divider node held on vmid while cal
+was low, the leakage of the divider and its isolation gate at 125 C lifted
+the idle vmid by up to 0.5 mV. It relaxed while cal was high and showed as a
+0.4 to 0.6 mV release offset at ss. The idle holds now go to a self-biased
+keeper, and the release offset at ss is 0.02 mV.
+
+**Time step too small at the fall of cal.** The drive NAND briefly opened
+when the two delay resets raced at the fall of cal, and ngspice stopped at
+that edge, so cal is now one of its inputs. At ff, mismatch seeds 2, 3 and 6
+of the clamp bench still stop 130 to 180 ps after cal falls, and seed 5 fails
+its operating point with cal held high. Seed 1, the row's seed, runs at every
+corner (``calsw_other_seeds``).
 
 **Fast clamp kicked C1 as it stopped.** The replica's NMOS and PMOS halves
 turned off one inverter delay apart, and the RC ramp turned them off slowly,
