@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock noise-plot signoff clean logic logic-sequence logic-synth
+.PHONY: all setup cells wire2x test lock noise-plot tuning-plot signoff clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -44,6 +44,11 @@ MODEL_RUN ?= $(BUILD)/model/tt
 noise-plot: setup cells
 	$(PYTHON) benches/model.py --corner tt --run-dir $(MODEL_RUN) --spectra $(MODEL_RUN)/spectra.txt
 	$(PYTHON) benches/plot_noise.py $(MODEL_RUN)/spectra.txt doc/plots/phase_noise.png 4e9
+
+# tuning curves from the vco bench logs of a sign-off run
+VCO_RUN ?= $(BUILD)/signoff/pll/spec/vco
+tuning-plot: setup
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(VCO_RUN)/tt/command.log ss=$(VCO_RUN)/ss/command.log ff=$(VCO_RUN)/ff/command.log
 
 signoff: cells
 	signoff run signoff/pll.toml

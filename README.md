@@ -87,7 +87,10 @@ error settling to under 1 ps. Every run of one bench shares one maximum
 step, 4 ps, or 3 or 2 ps where a run stops on 'timestep too small'. The loop
 figures come from one `signoff sim signoff/pll.toml loop --corner C` a corner
 on this revision's core. The power row holds at tt only; at ff the PLL draws
-20.0 mW.
+20.0 mW. The plot is the tt run, with the model's phase error beside the
+transistors'.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
@@ -101,7 +104,10 @@ BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
 noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
 reference is taken as noiseless and supply noise is not estimated. The
 oscillator and model figures come from one `signoff sim` a corner of the vco
-and model benches on this revision.
+and model benches on this revision. The plot gives the phase noise by source
+at tt (`make noise-plot`).
+
+![Phase noise by source at tt](doc/plots/phase_noise.png)
 
 ![Tuning curves](doc/plots/tuning.png)
 
@@ -109,7 +115,8 @@ The tuning curves come from nine transient points a corner (bands 0, 3, 6,
 12, 18, 24 and 31 at vmid, and the two ends of the range), with every other
 band and control voltage interpolated on frequency against ring current. The
 points that set the range and the pull over step are simulated again, and
-the vco bench prints the interpolation error of each.
+the vco bench prints the interpolation error of each. `make tuning-plot`
+draws the plot from the vco bench logs of a sign-off run.
 
 ## Getting started
 
