@@ -60,7 +60,7 @@ class Loop:
     """One corner's PLL deck and the runs made from it"""
 
     def __init__(self, run_dir, corner, max_step, behavioural=(), vco_params="", cells=None):
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir).resolve()
         self.max_step = max_step
         self.behavioural = set(behavioural)
         self.vco_params = vco_params

@@ -161,7 +161,7 @@ class Bench:
     """One corner's block decks, all run on one core"""
 
     def __init__(self, run_dir, corner):
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir).resolve()
         self.header, self.cells = spicerun.prepare(self.run_dir, corner)
         self.vdd, self.temp = spicerun.corner_values(corner)
         if corner is None:

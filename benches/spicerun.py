@@ -100,7 +100,8 @@ def prepare(run_dir, corner=None, build=None):
     Under the sign-off tool the files it wrote are used as they are. A run by
     hand writes the same two files for the corner named.
     """
-    run_dir = Path(run_dir)
+    # decks run inside run_dir, so every path they include must be absolute
+    run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
     if corner is None and os.environ.get("SIGNOFF_HEADER"):
