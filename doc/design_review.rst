@@ -212,8 +212,8 @@ Findings on the first loop
      - The current path was rebuilt (see the review of the core below). The
        vco bench prints alpha, kappa and Kvco/f at three points of the window
        on every selectable band and a headroom table by nets. Its sign-off
-       sims on the new core give a least headroom of 117, 52 and 146 mV and
-       Kvco/f of 0.99 to 1.31, 0.74 to 1.23 and 0.94 to 1.19 /V (tt, ss,
+       sims on the filtered core give a least headroom of 113, 52 and 146 mV
+       and Kvco/f of 0.99 to 1.31, 0.75 to 1.25 and 0.94 to 1.19 /V (tt, ss,
        ff; rows ``vco_headroom``, ``vco_gain_low``, ``vco_gain_high``).
    * - L2
      - The ring swings 0.13 to 0.18 V at ss, 0.23 V at tt and 0.27 V at ff
@@ -224,7 +224,7 @@ Findings on the first loop
        and load the ring with a capacitor that does not depend on voltage.
      - The swing is set by a divider of vdd (0.55 vdd) through the replica,
        and each output carries an ideal 47 fF times cap_scale. The vco bench
-       prints the swing: 0.26 to 0.33 V at tt, 0.216 to 0.260 V at ss and
+       prints the swing: 0.27 to 0.34 V at tt, 0.218 to 0.263 V at ss and
        0.34 to 0.39 V at ff over the selectable bands, so the ss row
        ``ring_swing_low`` is unmet and listed.
    * - L3
@@ -239,7 +239,7 @@ Findings on the first loop
        ``ring_settle_ns`` (1.17, 1.18 and 0.15 ns at tt, ss and ff on the
        filtered core) and the first four feedback periods. What is left comes
        from the divider's own start (``loop_divider_start``), and the model
-       is given the mean closed-loop error. Agreement 5.4, 8.5 and 3.2 %
+       is given the mean closed-loop error. Agreement 5.4, 8.5 and 3.3 %
        (row ``agreement``).
    * - L4
      - The open-loop preset on 4 ns windows to 0.03 % misses a closed-loop
@@ -250,9 +250,9 @@ Findings on the first loop
        steps to about 0.01 % (P4), and give the model the closed-loop
        frequency error measured from the feedback periods.
      - The loop bench presets on the whole deck with the pump idle in
-       three runs (-0.0004, +0.0004 and -0.0008 % at tt, ss and ff) and
+       three runs (-0.0014, 0.0000 and -0.0004 % at tt, ss and ff) and
        prints the closed-loop frequency error from the feedback periods
-       (+0.0014, -0.0011 and +0.0104 %), which the model takes.
+       (+0.0006, -0.0014 and +0.0107 %), which the model takes.
    * - L5
      - The lock error over the last ten of 40 cycles is the undershoot of
        the pole-zero doublet, not a static offset, which is only -2 to
@@ -262,9 +262,9 @@ Findings on the first loop
      - Take the static offset from the PFD and pump bench and correct the
        text.
      - The README's statement was removed. In the loop bench the error
-       over the last ten cycles is 15.4, 16.8 and 17.8 ps (tt, ss, ff) and
+       over the last ten cycles is 15.3, 16.7 and 17.8 ps (tt, ss, ff) and
        the model, started from the same cycle-0 error, follows it within
-       5.4, 8.5 and 3.2 % of the step. The pump bench (PFD and pump in lock)
+       5.4, 8.5 and 3.3 % of the step. The pump bench (PFD and pump in lock)
        is not built yet and will print the static offset at each corner
        (``pll:spec:spur``).
    * - L6
@@ -318,7 +318,8 @@ Findings on the first loop
        bench near 20 minutes a corner (P4, P5).
      - Every bench prints ``cpu_s``. The six block benches take 270 s of
        CPU at tt, 261 s at ss and 238 s at ff between them. The loop bench
-       takes 1471, 1451 and 2582 s on 906 transistors (tt, ss, ff), where
+       takes 1656, 1474 and 2754 s on 974 transistors (tt, ss, ff) in the CI
+       run, with every core busy, where
        ff restarts at 2 ps after 'timestep too small'
        (``loop_bench_cost``).
    * - L10
@@ -386,7 +387,7 @@ Findings on the revised plan
      - blocks the CI budget
      - Preset to 0.01 % by secant steps from the measured Kvco in three
        runs, with the loop bench held to 20 minutes a corner.
-     - Three preset runs at every corner, within 0.0008 %. The bench
+     - Three preset runs at every corner, within 0.0014 %. The bench
        prints ``preset_runs`` and ``preset_error_pct``.
    * - P5
      - The bench budgets sum to 150 core-minutes, and the faults, which
@@ -394,7 +395,10 @@ Findings on the revised plan
      - blocks landing on a 2-core machine
      - About 200 core-minutes in all, each fault aimed at the shortest
        bench that shows it.
-     - ``.ci/run`` is to print the total of the benches' ``cpu_s``. Not run yet.
+     - ``.ci/run`` prints the sum of the benches' ``cpu_s`` and the run's
+       total. The CI run of this revision took 202.9 core-minutes in 64.7
+       minutes on 8 cores: the loop bench 98.1, the model bench 33.2, the
+       two faults 38.8 and the vco bench 15.8 (README, Cost of CI).
 
 Review of the oscillator core
 -----------------------------

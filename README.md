@@ -27,8 +27,9 @@ ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replic
 
 Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
 every net) or from the model, as the last column says, and each names the
-bench that made it. Block figures come from `signoff sim signoff/pll.toml
-BENCH --corner C` on this revision. A corner is tt (0.70 V, 25 C), ss
+bench that made it. Unless a row says otherwise, every figure comes from
+the CI run of this revision (`signoff run signoff/pll.toml`, logs in
+`build/signoff/pll/spec/BENCH/CORNER/command.log`). A corner is tt (0.70 V, 25 C), ss
 (0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
 Rows not met are listed in `signoff/pending`, which CI prints on every run.
 
@@ -47,14 +48,14 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.68 us | 2.06 us | model bench, model |
 | Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.18 ps | 3.91 ps | 2.26 ps | model bench, model on schematic noise |
 | Jitter-power figure of merit (stretch -216 dB) | | -217.5 dB | -216.3 dB | -219.7 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 15.4 ps | 16.8 ps | 17.8 ps | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.4 % | 8.5 % | 3.2 % | loop bench lock run against the phase-step model |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 15.3 ps | 16.7 ps | 17.8 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.4 % | 8.5 % | 3.3 % | loop bench lock run against the phase-step model |
 | Power at 4 GHz, buffer included | 20 mW at tt | 17.5 mW | 15.4 mW | 20.0 mW | loop bench lock run, schematic |
-| Preset error, whole deck with the pump idle | 0.01 % | -0.0004 % | +0.0004 % | -0.0008 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | +0.0014 % | -0.0011 % | +0.0104 % | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | -0.0014 % | 0.0000 % | -0.0004 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | +0.0006 % | -0.0014 % | +0.0107 % | loop bench lock run, schematic |
 | Oscillator gain at the lock point, N = 16 | | 4.53 GHz/V | 3.78 GHz/V | 4.27 GHz/V | loop bench preset runs, schematic |
 | Pump current up, down at the lock point | | 35.7, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.52 ps | 0.97 ps | 0.30 ps | loop bench settling run, behavioural blocks fitted to the corner |
+| Phase error over the last 100 ns of 2 us | | 0.29 ps | 0.97 ps | 0.30 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -85,10 +86,10 @@ offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
 The 2 us settling run on behavioural blocks fitted to each corner shows the
 error settling to under 1 ps. Every run of one bench shares one maximum
 step, 4 ps, or 3 or 2 ps where a run stops on 'timestep too small'. The loop
-figures come from one `signoff sim signoff/pll.toml loop --corner C` a corner
-on this revision's core. The power row holds at tt only; at ff the PLL draws
-20.0 mW. The plot is the tt run, with the model's phase error beside the
-transistors'.
+figures come from the CI run of this revision (974 transistors). The power
+row holds at tt only; at ff the PLL draws 20.0 mW. The plot is a tt run of
+the same core before the clamp's nulling loop was added (906 transistors,
+15.4 ps), with the model's phase error beside the transistors'.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -102,10 +103,8 @@ amplifier and the vbn diode 0.92 ps each and the loop filter resistor
 they add 0.41 and 0.29 ps. The ASAP7 cards set no noise parameters, so
 BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
 noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
-reference is taken as noiseless and supply noise is not estimated. The
-oscillator and model figures come from one `signoff sim` a corner of the vco
-and model benches on this revision. The plot gives the phase noise by source
-at tt (`make noise-plot`).
+reference is taken as noiseless and supply noise is not estimated. The plot
+gives the phase noise by source at tt (`make noise-plot`, 3.18 ps).
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
 
@@ -150,6 +149,35 @@ three corners and judges each figure against the locked limits in
 is signed off. SIGNOFF OPEN means that every failing item is on the pending
 list. `.ci/run` installs what it needs, builds, runs the tests and the
 sign-off, and prints the pending list.
+
+### Cost of CI
+
+`.ci/run` on a clean clone of this revision, on this machine (8 cores, an
+empty HOME), took 64.7 minutes and 202.9 core-minutes in all, and ended
+SIGNOFF OPEN. The sign-off's rows took 51 minutes of that and its faults 13.
+Each bench prints its own CPU seconds (`cpu_s`), and `.ci/run` prints their
+sum and the run's total.
+
+| Job | Runs | CPU (core-minutes) |
+|---|---|---|
+| loop bench | tt, ss, ff (ff at a 2 ps step) | 98.1 |
+| model bench | tt, ss, ff | 33.2 |
+| model fault (`model_pump_half_source`), model bench again | tt, ss, ff | 33.9 |
+| vco bench | tt, ss, ff | 15.8 |
+| logic fault (`logic_race_sign`), logic bench again | once | 4.9 |
+| divider bench | tt, ss, ff | 3.6 |
+| calsw_clamp bench | tt, ss, ff | 2.8 |
+| logic bench | once | 2.6 |
+| pfd_window bench | tt, ss, ff | 2.6 |
+| bias_start bench | tt, ss, ff | 1.9 |
+| outbuf_duty bench | tt, ss, ff | 1.4 |
+| pump_dc bench | tt, ss, ff | 1.2 |
+| Sum of the benches' `cpu_s` | | 202.0 |
+
+The build, the tests and the sign-off's own netlist checks take under a
+minute between them. On a machine with two cores the same work needs at least
+about 101 minutes, and the loop bench at ff alone runs for 46 minutes, against
+CI's limit of 120 minutes (`loop_bench_cost` in `signoff/pending`).
 
 While you work on one block, run one bench at one corner:
 
