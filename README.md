@@ -174,8 +174,12 @@ sum and the run's total.
 | pump_dc bench | tt, ss, ff | 1.2 |
 | Sum of the benches' `cpu_s` | | 202.0 |
 
-The build, the tests and the sign-off's own netlist checks take under a
-minute between them. On a machine with two cores the same work needs at least
+The build, the tests and the sign-off's own netlist checks print no CPU
+figure of their own. The run's total, from the shell's `times`, is 0.9
+core-minutes above the benches' sum. That run's `.ci/run` printed the sum as
+209.2 core-minutes, because it also counted the loop bench's settling runs,
+which the loop bench's own figure already holds. It now reads each bench's
+own log only, which gives 202.0 for the same run. On a machine with two cores the same work needs at least
 about 101 minutes, and the loop bench at ff alone runs for 46 minutes, against
 CI's limit of 120 minutes (`loop_bench_cost` in `signoff/pending`).
 
