@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock noise-plot tuning-plot signoff clean logic logic-sequence logic-synth
+.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot signoff clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -27,6 +27,10 @@ $(BUILD)/cells/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym xschemrc sc
 # every wire load doubled
 wire2x:
 	$(MAKE) cells BUILD=build/wire2x WIRE_FF=0.30
+
+# a cells folder by the path that signoff/pll.toml names in its cells variable
+build/cells: cells
+build/wire2x/cells: wire2x
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -50,8 +54,24 @@ VCO_RUN ?= $(BUILD)/signoff/pll/spec/vco
 tuning-plot: setup
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(VCO_RUN)/tt/command.log ss=$(VCO_RUN)/ss/command.log ff=$(VCO_RUN)/ff/command.log
 
+# commit and date beside a report, for the wire-load table
+STAMP = printf 'commit = %s\ndate = %s\n' "$$(git describe --always --dirty)" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)"
+
 signoff: cells
-	signoff run signoff/pll.toml
+	signoff run signoff/pll.toml; status=$$?; $(STAMP) > build/signoff/pll/run.txt; exit $$status
+
+# run the whole sign-off on the doubled loads, apart from build/signoff
+# A FAIL verdict (exit 1) is a result here, since rows may miss at 0.30 fF, but an error (exit 2) stops the target.
+WIRE2X_RUN := build/wire2x/signoff/pll
+wire2x-signoff: wire2x
+	{ PYTHONUNBUFFERED=1 signoff run signoff/pll.toml -D cells=build/wire2x/cells --out $(WIRE2X_RUN); echo $$? > build/wire2x/signoff.status; } \
+		| tee build/wire2x/signoff.log
+	$(STAMP) > $(WIRE2X_RUN)/run.txt
+	@test "$$(cat build/wire2x/signoff.status)" -le 1
+
+# tabulate every row's margin at 0.15 and 0.30 fF from the two sign-off runs
+wire-table:
+	$(PYTHON) scripts/wire_table.py build/signoff/pll $(WIRE2X_RUN) --out doc/wire_load.md
 
 # whole logic bench, co-simulation included
 logic: setup
