@@ -205,4 +205,10 @@ signoff sim signoff/pll.toml loop --corner tt
 
 `make cells` netlists every leaf into `build/cells/` and adds the wire load.
 `make wire2x` builds the same netlists with every wire load doubled, into
-`build/wire2x/cells/`.
+`build/wire2x/cells/`. `make wire2x-signoff` runs the whole sign-off on them
+(`signoff run signoff/pll.toml -D cells=build/wire2x/cells`) and keeps the
+report in `build/wire2x/signoff/pll/`, apart from the normal run's
+`build/signoff/pll/`. A FAIL verdict there is a result and does not stop the
+target. Once both runs exist, `make wire-table` writes `doc/wire_load.md`, the
+margin of every row at each corner at 0.15 and 0.30 fF
+(`scripts/wire_table.py`).
