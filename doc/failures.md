@@ -57,6 +57,17 @@ so it runs gear at 5 ps and drives en and settle straight from sources. The
 PFD window bench stalled on a ref edge at ff at 2 ps and runs at 1 ps. The
 bias ramp stalled at the fall of settle at ff at 20 ps and keeps 10 ps.
 
+**A missed budget voided a bench's rows.** The block benches exited 1 when a
+figure missed its budget, and the sign-off voids every figure of a bench that
+exits non-zero. With every wire load doubled, the pfd_window rows at ss read
+"not measured" in place of 92.2 ps. The benches now name a missed budget and
+exit 0, and only a failed simulation exits non-zero.
+
+**Wire-load fault aimed at the PFD.** With the wire load written in pF, the
+PFD's up and dn never crossed half the supply in the pfd_window bench, so its
+measures failed and the bench stopped, which is no catch. The fault is aimed
+at the pump's charge gain instead, which reads 0 % under it (pump_dc).
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -465,14 +476,3 @@ stepping.
 device's spectrum in the noise1 plot, but the integrated noise2 values are
 mislabelled. The bench integrates noise1 itself and checks that the devices
 add up to the total.
-
-**A missed budget voided a bench's rows.** The block benches exited 1 when a
-figure missed its budget, and the sign-off voids every figure of a bench that
-exits non-zero. With every wire load doubled, the pfd_window rows at ss read
-"not measured" in place of 92.2 ps. The benches now name a missed budget and
-exit 0, and only a failed simulation exits non-zero.
-
-**Wire-load fault aimed at the PFD.** With the wire load written in pF, the
-PFD's up and dn never crossed half the supply in the pfd_window bench, so its
-measures failed and the bench stopped, which is no catch. The fault is aimed
-at the pump's charge gain instead, which reads 0 % under it (pump_dc).
