@@ -153,7 +153,7 @@ def read_run(folder):
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{report_path}: no readable spec check ({error})") from None
 
-    # limits as the run judged them
+    # take the limits as the run judged them
     limits, missing = {}, {}
     texts = [(item["name"], item["text"]) for item in items if "/" not in item["name"]]
     texts += [match.groups() for match in map(STRETCH_NOTE.match, notes) if match]
@@ -164,7 +164,7 @@ def read_run(folder):
         else:
             missing[name] = text
 
-    # every value at every corner
+    # read every value at every corner
     values = {}
     try:
         with open(table_path, newline="") as stream:
@@ -281,7 +281,7 @@ def render(rows, base, doubled, labels):
         "",
     ]
 
-    # rows that miss at the doubled load
+    # list the rows that miss at the doubled load
     misses = [line for line in lines if line["doubled_margin"] is not None and line["doubled_margin"] < 0]
     out += [f"## Rows that miss at {labels[1]}", ""]
     for line in misses:
@@ -292,9 +292,12 @@ def render(rows, base, doubled, labels):
         remark = f" ({', '.join(notes)})" if notes else ""
         out.append(f"- {row.name} at {line['where']}: {number(line['doubled'])} {row.unit} against "
                    f"{row.limit.text()}, {before} at {labels[0]}{remark}".replace("  ", " "))
-    out += (["None."] if not misses else []) + [""]
+    lost = [name for name in rows if name in base.values and name not in doubled.values]
+    for name in lost:
+        out.append(f"- {name}: no value at {labels[1]}, {doubled.missing.get(name, 'not in the run')}")
+    out += (["None."] if not misses and not lost else []) + [""]
 
-    # blocks that lose most
+    # rank the blocks that lose most
     out += ["## Blocks that lose most margin", ""]
     blocks = losing_blocks(lines)[:BLOCKS_LISTED]
     for bench, entry in blocks:
@@ -308,7 +311,7 @@ def render(rows, base, doubled, labels):
         out.append(f"- {bench}: {worst['row'].name} at {worst['where']}, {moved}{missed}")
     out += (["None lose margin."] if not blocks else []) + [""]
 
-    # every row at every corner
+    # tabulate every row at every corner
     out += [
         "## Every row",
         "",
@@ -322,7 +325,7 @@ def render(rows, base, doubled, labels):
                    f"{margin_cell(line['base_margin'], line['base_share'])} | {number(line['doubled'])} | "
                    f"{margin_cell(line['doubled_margin'], line['doubled_share'])} | {signed(line['change'])} |")
 
-    # rows without a value
+    # name the rows without a value
     unmeasured = [name for name in rows if name not in base.values and name not in doubled.values]
     if unmeasured:
         out += ["", "## Rows without a value", ""]

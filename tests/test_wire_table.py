@@ -138,3 +138,12 @@ def test_script_refuses_a_wrong_load(tmp_path):
     missing = subprocess.run([*common, str(CASES / "missing"), "--out", str(tmp_path / "missing.md")],
                              capture_output=True, text=True)
     assert missing.returncode == 1 and not (tmp_path / "missing.md").exists()
+
+
+def test_row_lost_at_the_doubled_load_is_listed():
+    print("a row measured only at the normal load is listed as a miss")
+    rows = read_config(CASES / "config.toml")
+    text = render(rows, read_run(CASES / "base"), read_run(CASES / "novalue"), LABELS)
+    misses = text.split("## Rows that miss at 0.30 fF")[1].split("##")[0]
+    assert "- errors: no value at 0.30 fF, 1 of 2 runs gave no value" in misses
+    assert "| errors | ss | at most 0 |  | 0 | +0 |  |  |  |" in text
