@@ -65,6 +65,10 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
 | Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 99.0 (98.9) % | 99.3 (99.4) % | 98.6 (97.8) % | pump_dc, schematic |
+| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -102.8 dBc | -100.6 dBc | -89.8 dBc | pump bench by `signoff sim`, schematic |
+| Static offset of PFD, pump and switches in lock | | -3.27 ps | -4.29 ps | -2.94 ps | pump bench by `signoff sim`, schematic |
+| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 101.8, 100.1 % | 102.4, 100.1 % | 100.5, 99.4 % | pump bench by `signoff sim`, schematic |
+| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 2 | pump bench by `signoff sim`, schematic |
 | Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.32, 8.97 ns | 15.45, 14.77 ns | 5.73, 5.92 ns | calsw_clamp, schematic |
 | The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
@@ -92,6 +96,26 @@ the same core before the clamp's nulling loop was added (906 transistors,
 15.4 ps), with the model's phase error beside the transistors'.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
+
+The pump bench runs the PFD, the pump, the filter switches in their
+closed-loop state, the filter and the bias cell on transistors, with the V-I
+converter on vctrl. ref and fb come through 300 Ohm with 20 ps edges, each
+loaded by an inverter for the controller. The bench measures Kvco itself on
+the band nearest 4 GHz at vmid, from the loaded ring at vmid +-20 mV
+(4.50, 3.81 and 4.33 GHz/V at tt, ss and ff). Three secant runs then find the
+fb delay at which the filter takes no net charge over a reference cycle,
+which is the static offset. The last run takes the fundamental of the vctrl
+ripple over two whole cycles in lock, 0.8, 1.2 and 3.7 uV, and
+gives the first reference sideband for narrow-band FM as
+20 log10(Kvco A1 / (2 fref)). Eight cycles after lock, at a 2 ns period, give
+lead, lag and the pulse widths at 0, +-30 and +-90 ps, and the charge per ps
+at +-10 and +-94 ps against the pump's DC current at the lock point. Every
+run takes a 2 ps step, and the bench takes 300, 338 and 315 s of CPU (tt,
+ss, ff, on a busy machine). At ff the PFD keeps lead and lag low at +-90 ps
+with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
+bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
+the up steering switches. No fb delay within 1 ns then balances the pump,
+and the bench reads -27.3 dBc at tt (`signoff sim` on a patched copy).
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,

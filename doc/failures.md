@@ -57,6 +57,15 @@ so it runs gear at 5 ps and drives en and settle straight from sources. The
 PFD window bench stalled on a ref edge at ff at 2 ps and runs at 1 ps. The
 bias ramp stalled at the fall of settle at ff at 20 ps and keeps 10 ps.
 
+**Pump bench stalled on the first ref edge.** With the PFD, pump and filter
+in lock, ngspice stopped with a time step too small 7 to 80 ps after the
+first ref edge at a maximum step of 5 and 10 ps at tt, with the PFD alone as
+well, whatever the solver, integration method or tolerances. At 4 ps the two
+short search runs passed and the last run stalled. Every run of the bench
+takes 2 ps now, and all start again at 1 ps if one stalls. At 2 ps the
+charge per cycle is within 0.0003 fC of a 1 ps run, while 4 ps moved it by
+0.008 fC (0.2 ps of offset).
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -388,6 +397,17 @@ follower's tail is now 60 uA, with a second 60 uA on icp2x, and a 200 fF
 hold keeps the dummy node within tens of mV of out while the follower
 catches up. At 94 ps of error the pump bench reads 99.0, 99.3 and 98.6 % of
 the DC current per ps (tt, ss, ff), and 98.9, 99.4 and 97.8 % with icp2x.
+
+**Lead and lag lost with slow reference edges at ff.** The pump bench
+drives ref and fb through 300 Ohm with 20 ps edges, as the loop bench drives
+ref. At ff the flip-flops that retime lead and lag on the falling edge
+of ref do not take the sampled level, so lead and lag stay low at +-90 and
++-94 ps of phase error (`lead_lag_errors` 2 at ff, 0 at tt and ss). The
+sampled levels themselves are right. The PFD alone at ff with the same
+drive gives the same result at a 1 ps step, and with 10 ps source edges it
+asserts lead and lag correctly, as the PFD window bench does with its
+inverter drivers. It is not mended yet (`pfd_lead_lag_slow_edge` in
+`signoff/pending`).
 
 ## Logic
 
