@@ -115,7 +115,9 @@ ss, ff, on a busy machine). At ff the PFD keeps lead and lag low at +-90 ps
 with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump,
-and the bench reads -27.3 dBc at tt (`signoff sim` on a patched copy).
+and the bench reads -27.3 and -23.5 dBc at tt and ff (`signoff sim` on a
+patched copy). At ss, with less pump current and a larger C2, it reads
+-32.2 dBc, just inside the limit.
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
