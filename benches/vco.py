@@ -29,8 +29,12 @@ EDGE = 100e-12
 MAX_STEP = 2e-12
 BOLTZMANN = 1.380649e-23
 
-# rough band-0 frequency at vmid for sizing the windows only, by corner
+# rough band-0 frequency at vmid for sizing the windows only, by process at its CI corner
 BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
+
+# Size the windows for a ring this much slower at any other supply, temperature or
+# passive scale, since a window too short for its cycles voids the run.
+OTHER_CORNER_MARGIN = 0.7
 
 # current sources of the core: cell, label, drain, gate, source (None matches any net)
 SOURCES = (
@@ -680,7 +684,12 @@ def main():
     corner_name = os.environ.get("SIGNOFF_CORNER", corner or "tt")
     run_dir = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else Path(args.run_dir)
     core = Core(run_dir, corner, args.include, None if under_signoff else args.cells)
-    band0_ghz = BAND0_GHZ.get(corner_name, BAND0_GHZ["ss"])
+    process = os.environ.get("SIGNOFF_PROCESS", corner or "tt").lower()
+    if process not in BAND0_GHZ:
+        raise BenchError(f"no band-0 guess for process {process}")
+    band0_ghz = BAND0_GHZ[process]
+    if corner_name not in BAND0_GHZ:
+        band0_ghz *= OTHER_CORNER_MARGIN
     kelvin = core.temperature + 273.15
 
     # ring current of every band over the window
