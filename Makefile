@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock noise-plot tuning-plot signoff clean logic logic-sequence logic-synth
+.PHONY: all setup cells wire2x test lock noise-plot tuning-plot signoff crossings clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -52,6 +52,15 @@ tuning-plot: setup
 
 signoff: cells
 	signoff run signoff/pll.toml
+
+# block benches at the crossings of the ranges, outside CI, two at a time
+CROSSINGS_OUT ?= $(BUILD)/signoff/crossings
+crossings: setup cells
+	$(PYTHON) scripts/crossings_config.py --check
+	signoff run benches/crossings.toml -j 2 --out $(CROSSINGS_OUT); \
+	status=$$?; \
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT) doc/crossings.md || exit 1; \
+	exit $$status
 
 # whole logic bench, co-simulation included
 logic: setup
