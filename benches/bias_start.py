@@ -25,8 +25,10 @@ EN_RISE = 50e-9
 RAMP_STOP = 160e-9
 ENABLE_STOP = 140e-9
 MAX_STEP = "20p"
-# the fall of settle stops ngspice at ff with steps of 20 ps, so the ramp run keeps 10 ps
+# The fall of settle stops ngspice at ff with steps of 20 ps, so the ramp run keeps 10 ps.
+# With fast devices and high resistors a 100 ps fall stops it at 10 ps too, so settle falls in 1 ns.
 RAMP_STEP = "10p"
+SETTLE_EDGE = 1e-9
 TOLERANCE = 0.01
 START_LIMIT = 100e-9
 
@@ -62,10 +64,12 @@ class BiasBench:
         self.setup = setup
         self.vdd = setup.vdd
 
-    def run(self, name, body, control, cells=None):
+    def run(self, name, body, control, cells=None, shunted=False):
         text = spicerun.deck_text(f"bias {name}", [self.setup.header, cells or self.setup.cells], body, control)
         path = self.setup.run_dir / f"{name}.sp"
         path.write_text(text)
+        if shunted:
+            return spicerun.run_operating_point(path, self.setup.run_dir)
         return spicerun.run(path, self.setup.run_dir)
 
     def loads(self, skip=None):
@@ -89,7 +93,7 @@ class BiasBench:
         control = ["op"]
         control += [f'echo "{output}_a = $&i(vm{output})"' for output in OUTPUTS]
         control += ['echo "vmid_dc = $&v(vmid)"', 'echo "supply_a = $&i(vsupply)"']
-        found = spicerun.figures(self.run(name, body, control, cells))
+        found = spicerun.figures(self.run(name, body, control, cells, shunted=True))
         keys = [f"{output}_a" for output in OUTPUTS] + ["vmid_dc", "supply_a"]
         return dict(zip(keys, spicerun.need(found, keys, name)))
 
@@ -123,7 +127,7 @@ class BiasBench:
     def supply_ramp(self, settle_high):
         """Supply ramped from zero with en = 1"""
         settle = (f"vsettle settles 0 pwl(0 0 {RAMP:.6g} {{vdd}} {settle_high:.6g} {{vdd}} "
-                  f"{settle_high + EDGE:.6g} 0)")
+                  f"{settle_high + SETTLE_EDGE:.6g} 0)")
         return [
             f"vsupply vdd 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
             "* en follows the supply",

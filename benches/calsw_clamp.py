@@ -78,7 +78,7 @@ class ClampBench:
         self.cells = setup.run_dir / "cells_mismatch.spice"
         self.cells.write_text(spicerun.with_mismatch(setup.cells, ["calsw"], SEED, sigma))
 
-    def run(self, name, body, control):
+    def run(self, name, body, control, shunted=False):
         text = spicerun.deck_text(
             f"calsw {name}",
             [self.setup.header, self.cells],
@@ -103,6 +103,8 @@ class ClampBench:
         )
         path = self.setup.run_dir / f"{name}.sp"
         path.write_text(text)
+        if shunted:
+            return spicerun.run_operating_point(path, self.setup.run_dir)
         return spicerun.run(path, self.setup.run_dir)
 
     def control_pins(self, cal, hold=None):
@@ -188,7 +190,7 @@ class ClampBench:
                 'echo "pump_a = $&i(vfpump)"',
             ]
         control = ["op", *probes, 'echo "switch_supply_a = $&i(vswitch)"', 'echo "vmid_dc = $&v(vmid)"']
-        found = spicerun.figures(self.run(name, body, control))
+        found = spicerun.figures(self.run(name, body, control, shunted=True))
         keys = ("into_vctrl", "into_vc1", "pump_a", "switch_supply_a", "vmid_dc")
         values = dict(zip(keys, spicerun.need(found, keys, name)))
         values["into_filter"] = values["into_vctrl"] + values["into_vc1"]

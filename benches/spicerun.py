@@ -245,6 +245,33 @@ def run(deck, run_dir, may_fail=()):
     return result.stdout
 
 
+# Shunts from every node to ground, largest first, for an operating point that fails.
+# At -40 C the slow devices leak so little that a node between two off devices has no
+# DC solution in ngspice, and gmin stepping does not reach one.
+SHUNTS = (1e14, 1e12, 1e10)
+
+
+def run_operating_point(deck, run_dir, may_fail=(), shunts=SHUNTS):
+    """Run a deck, and once more with each shunt in turn while it fails"""
+    deck = Path(deck)
+    try:
+        return run(deck, run_dir, may_fail)
+    except SimulationError as error:
+        first = error
+    text = deck.read_text()
+    if "\n.control" not in text:
+        raise SimulationError(f"{deck.name}: no control block for a shunted rerun") from first
+    for ohms in shunts:
+        print(f"{deck.name}: no operating point, again with {ohms:.0e} ohm from every node to ground", flush=True)
+        shunted = deck.with_name(f"{deck.stem}_shunt{ohms:.0e}{deck.suffix}")
+        shunted.write_text(text.replace("\n.control", f"\n.option rshunt={ohms:.0e}\n.control", 1))
+        try:
+            return run(shunted, run_dir, may_fail)
+        except SimulationError:
+            continue
+    raise first
+
+
 def simulate(setup, name, title, body, control, includes=(), may_fail=(), options=("method=trap",)):
     """Write a deck on the setup's header and cells, run it, return its log"""
     text = deck_text(title, [setup.header, setup.cells, *includes], body, control, options)

@@ -34,7 +34,7 @@ BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
 
 # Size the windows for a ring this much slower at any other supply, temperature or
 # passive scale, since a window too short for its cycles voids the run.
-OTHER_CORNER_MARGIN = 0.7
+OTHER_CORNER_MARGIN = 0.5
 
 # current sources of the core: cell, label, drain, gate, source (None matches any net)
 SOURCES = (

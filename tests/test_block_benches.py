@@ -424,3 +424,29 @@ def test_outbuf_final_duty_needs_enough_cycles():
     assert outbuf_duty.final_duty(duties, count=20) == pytest.approx(50.0)
     with pytest.raises(spicerun.SimulationError):
         outbuf_duty.final_duty(duties[:39], count=20)
+
+
+def test_operating_point_shunt_ladder(tmp_path, monkeypatch):
+    report("a failed operating point runs again with ever smaller shunts, and fails when all do")
+    deck = tmp_path / "op.sp"
+    deck.write_text("* op\nr1 a 0 1k\n\n.control\nop\n.endc\n.end\n")
+    tried = []
+
+    def fake_run(path, run_dir, may_fail=()):
+        text = Path(path).read_text()
+        tried.append(text)
+        if "rshunt=1e+12" not in text:
+            raise spicerun.SimulationError(f"no operating point in {Path(path).name}")
+        return "ok = 1\n"
+
+    monkeypatch.setattr(spicerun, "run", fake_run)
+    assert spicerun.run_operating_point(deck, tmp_path) == "ok = 1\n"
+    assert len(tried) == 3
+    assert "rshunt" not in tried[0]
+    assert ".option rshunt=1e+14\n.control" in tried[1]
+    assert ".option rshunt=1e+12\n.control" in tried[2]
+
+    tried.clear()
+    with pytest.raises(spicerun.SimulationError, match="op.sp"):
+        spicerun.run_operating_point(deck, tmp_path, shunts=(1e14,))
+    assert len(tried) == 2
