@@ -57,6 +57,33 @@ so it runs gear at 5 ps and drives en and settle straight from sources. The
 PFD window bench stalled on a ref edge at ff at 2 ps and runs at 1 ps. The
 bias ramp stalled at the fall of settle at ff at 20 ps and keeps 10 ps.
 
+**No operating point at -40 C.** At ss, -40 C and 0.665 V (the ss_cold
+crossing) the bias bench's operating point with en low and the clamp bench's
+operating point with cal held high both failed, with NaN on every node after
+gmin and source stepping. The slow devices leak so little there that a node
+between two off devices has no DC solution in ngspice. Every operating point
+of the two benches now runs again when it fails, with a shunt from every node
+to ground of 100 TΩ, then 1 TΩ, then 10 GΩ, and the bench prints the shunt it
+needed. At ss_cold the bias took 100 TΩ and the clamp's held state 10 GΩ.
+Where both converge (ff_rc_high), 10 GΩ moved that state's switch supply
+current from 270 to 277 nA and vmid by 23 µV, and no row reads either. The
+tt, ss and ff runs need no shunt and print the same figures as before.
+
+**Fall of settle stalled the bias ramp.** At ff, -40 C and 0.735 V with R and C
+at +20 % (the ff_rc_high crossing) the ramp run stopped with 'timestep too
+small' at node en when settle fell in 100 ps, even at a 10 ps step. Gear at
+10 ps ran there but stopped at tt. Settle now falls in 1 ns, as en rises in
+the enable run. At tt, ss and ff only iped_step_na moved (from -30.0, -16.9
+and +56.8 nA to -38.4, -17.9 and -74.6 nA, all under 0.04 % of iped), and no
+row reads it.
+
+**VCO windows sized by the corner's name.** The vco bench sized its transient
+windows from a band-0 frequency looked up by corner name, and any other name
+took the ss value. At ff_rc_high band 18 ran at 3.06 GHz, under 0.8 of the
+guess, so its window held two cycles and the bench stopped. The guess is now
+looked up by process and halved at any corner other than tt, ss and ff, which
+keep their windows.
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -239,6 +266,32 @@ the transient operating point, so a stall there still ends in the time-out
 **A 100 ps fall of settle stops a 20 ps transient.** A start-up deck stopped
 with 'timestep too small' when settle fell in 100 ps at a 20 ps maximum step.
 A 1 ns fall with a 10 ps step runs.
+
+**Swing and gain at the crossings.** `make crossings` (doc/crossings.md) ran
+the vco bench at the crossings of the ranges. The ring's fixed loads do not
+hold the replica's swing over the current of the bands that the search
+selects there.
+
+| Crossing | Bands | Row | Figure | Cause |
+|---|---|---|---|---|
+| ss_cold | 14 to 28 | vco_gain_high | Kvco/f 1.6886 /V (bands 18 and 19, vmid - 0.13 V) against 1.33 | the swing falls from 0.36 V at band 0 to 0.21 V at band 31, so the frequency rises faster than the current (α up to 1.45, against at most 1.08 at ss) |
+| ff_hot | 1 to 11 | vco_headroom | -0.020 V against 0.05 V, replica amplifier mirror at band 1, vmid - 0.13 V | at so small a tail current the replica's diode loads carry nearly all of it at the replica level, so vbp rises to 0.113 V below vdd and the amplifier's output mirror leaves saturation |
+| ff_hot | 1 to 11 | ring_swing_high | 0.3007 V against 0.3 V | the same low bands, whose outputs settle close to the replica level |
+| ss_rc_low | 2 to 11 | vco_headroom | +0.011 V against 0.05 V, the same mirror at band 2 | as at ff_hot |
+| ss_rc_low | 2 to 11 | ring_swing_low | 0.231 V against 0.25 V | as at ss, the outputs no longer settle to the replica level at the high bands |
+
+None of these is mended by sizes alone. A smaller load diode leaves more of
+the tail current to the biased loads and lowers vbp, but it slows the
+settling of the outputs and lowers the swing at ss, which already misses
+(ring_swing_low), and a larger one does the reverse. The loads must switch
+with the band, a port change of delay_cell, so each case is listed in
+`signoff/pending`.
+
+At ff_rc_high bands 0 to 2 run faster than band 3 (2.14 GHz with a 0.16 V
+swing at band 0, against 1.46 GHz at band 3), since the replica loses the
+swing at the lowest currents. The search selects bands 17 to 31 there, and
+every band up to 11 runs under 2.5 GHz, below the lowest target of 3 GHz, so
+no row reads it.
 
 ## Divider
 
