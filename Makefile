@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot signoff clean logic logic-sequence logic-synth
+.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot signoff crossings clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -72,6 +72,15 @@ wire2x-signoff: wire2x
 # tabulate every row's margin at 0.15 and 0.30 fF from the two sign-off runs
 wire-table:
 	$(PYTHON) scripts/wire_table.py build/signoff/pll $(WIRE2X_RUN) --out doc/wire_load.md
+
+# block benches at the crossings of the ranges, outside CI, two at a time
+CROSSINGS_OUT ?= $(BUILD)/signoff/crossings
+crossings: setup cells
+	$(PYTHON) scripts/crossings_config.py --check
+	signoff run benches/crossings.toml -j 2 --out $(CROSSINGS_OUT); \
+	status=$$?; \
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT) doc/crossings.md || exit 1; \
+	exit $$status
 
 # whole logic bench, co-simulation included
 logic: setup
