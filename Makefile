@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x test lock noise-plot tuning-plot signoff clean logic logic-sequence logic-synth
+.PHONY: all setup cells wire2x test lock noise-plot tuning-plot duty-plot signoff clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -49,6 +49,11 @@ noise-plot: setup cells
 VCO_RUN ?= $(BUILD)/signoff/pll/spec/vco
 tuning-plot: setup
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(VCO_RUN)/tt/command.log ss=$(VCO_RUN)/ss/command.log ff=$(VCO_RUN)/ff/command.log
+
+# duty over the mismatch seeds from the duty bench logs of a sign-off run
+DUTY_RUN ?= $(BUILD)/signoff/pll/spec/duty
+duty-plot: setup
+	$(PYTHON) benches/plot_duty.py doc/plots/duty.png tt=$(DUTY_RUN)/tt/command.log ss=$(DUTY_RUN)/ss/command.log ff=$(DUTY_RUN)/ff/command.log
 
 signoff: cells
 	signoff run signoff/pll.toml

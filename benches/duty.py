@@ -1,0 +1,579 @@
+#!/usr/bin/env python3
+"""Output duty under mismatch bench"""
+
+import argparse
+import dataclasses
+import math
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np  # noqa: E402
+
+import loop  # noqa: E402
+import outbuf_duty  # noqa: E402
+import spicerun  # noqa: E402
+import vco  # noqa: E402
+from model import measure  # noqa: E402
+
+ROOT = spicerun.ROOT
+TARGET_HZ = outbuf_duty.DUTY_GHZ * 1e9
+SEEDS = tuple(range(1, 21))
+SIGMA_V = 0.02
+CELLS = ("bias", "vi", "mult", "replica", "delay_cell", "outbuf", "divbuf", "div2")
+MAX_STEP = 4e-12
+SEARCH_BANDS = (16, 31)
+WINDOW = loop.KAPPA_WINDOW
+FREQUENCY_TOLERANCE = 0.005
+GATE_TOLERANCE = 0.3e-3
+SHOOTING_RUNS = 8
+FIRST_SLOPE = -3.0
+SLOPE_RANGE = (-8.0, -1.5)
+SHIFT_LIMIT = 0.1
+SEED_RUNS = 6
+SEED_SLOPE_RANGE = (-8.0, -0.3)
+SEED_FREQUENCY_TOLERANCE = 0.01
+SEED_GATE_TOLERANCE = 1e-3
+KICK_V = 0.02
+
+# cycles of each run: settling from a kicked start, from a settled state and after a band
+# change, and measured in a seed's first two runs and in every other
+START_CYCLES = 10
+SETTLE_CYCLES = 3
+BAND_CYCLES = 6
+FIRST_CYCLES = 2
+DUTY_CYCLES = 5
+
+# least speed of a seed before it is retuned, as a share of the target
+SLOWEST = 0.75
+
+# the long run of --check, started from the seed's own operating point
+CHECK_NS = 50
+CHECK_CYCLES = 20
+
+# AC-coupled gates and the self-biased stage that sets each one's level
+GATES = (
+    ("xob.gate_p", "xob.first_p"),
+    ("xob.gate_n", "xob.first_n"),
+    ("xdiv.xbuf.ap", "xdiv.xbuf.bp"),
+    ("xdiv.xbuf.an", "xdiv.xbuf.bn"),
+)
+
+OUTPUT = "clk_out"
+
+# The ring drives the divider's input buffer, which drives the divide-by-2.
+# The counter behind them loads no node of the ring and is left out.
+RING_LOAD = ("divbuf", "div2")
+
+
+# the deck
+
+def divider_front(text, keep):
+    """The divider level with only the instances of the cells in keep"""
+    lines = []
+    inside = False
+    found = set()
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and fields[1].lower() == "divider":
+            inside = True
+            lines.append(line)
+        elif inside and keyword == ".ends":
+            inside = False
+            lines.append(line)
+        elif inside and keyword.startswith("x") and fields[-1].lower() in keep:
+            lines.append(line)
+            found.add(fields[-1].lower())
+    missing = set(keep) - found
+    if missing:
+        raise spicerun.SimulationError(f"spice/divider.spice: no {', '.join(sorted(missing))} in subckt divider")
+    return "\n".join(lines) + "\n"
+
+
+def pin_lines(band):
+    """Band bits, vihalf and the divider pins, each through 1k"""
+    lines = ["* band bits, vihalf low, divider held in reset, each through 1k"]
+    for bit in range(5):
+        lines.append(f"rband{bit} {'vdd' if (band >> bit) & 1 else '0'} band{bit} 1k")
+    for name, level in zip(("ndiv2", "ndiv1", "ndiv0"), loop.bits(loop.NDIV, 3)):
+        lines.append(f"r{name} {'vdd' if level else '0'} {name} 1k")
+    lines += ["rvihalf vihalf 0 1k", "rrstb rstb 0 1k"]
+    return lines
+
+
+def circuit(offset_source):
+    """Bias, core, buffer into the bump and the divider"""
+    return [
+        *vco.bias_lines(),
+        "",
+        "* control voltage about vmid through the filter's source resistance",
+        "evctrl vctrl_src offset vmid 0 1",
+        offset_source,
+        "rvctrl vctrl_src vctrl 100",
+        "",
+        "xvco vctrl vmid vihalf settle band4 band3 band2 band1 band0 iped irep outp outn vdd 0 vco",
+        "xob outp outn clk_out vdd 0 outbuf",
+        f"cbump clk_out 0 {outbuf_duty.BUMP_FF}f",
+        "xdiv outp outn rstb ndiv2 ndiv1 ndiv0 fb vdd 0 divider",
+    ]
+
+
+def ic_lines(state):
+    """Initial conditions of every node"""
+    items = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
+    return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
+
+
+def level_files(setup):
+    """The VCO level with the divider cut to its ring load, and to its input buffer alone"""
+    divider = (ROOT / "spice/divider.spice").read_text()
+    files = []
+    for name, keep in (("divider_load", RING_LOAD), ("divider_input", ("divbuf",))):
+        path = setup.run_dir / f"{name}.spice"
+        path.write_text(divider_front(divider, keep))
+        files.append([ROOT / "spice/vco.spice", path])
+    return files
+
+
+# operating points and states
+
+NODE = re.compile(r"^\s*(?:v\()?([A-Za-z0-9_.]+)\)?\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+def read_nodes(path):
+    """Node voltages of a 'print all' file, failing on an empty or damaged one"""
+    path = Path(path)
+    if not path.is_file():
+        raise spicerun.SimulationError(f"{path}: not written")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or "#" in line or "@" in line:
+            continue
+        match = NODE.match(line)
+        if not match:
+            raise spicerun.SimulationError(f"{path}: unreadable line {line.strip()!r}")
+        values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise spicerun.SimulationError(f"{path}: no node voltages")
+    return values
+
+
+def operating_point(setup, levels, band, offset, name):
+    """Node voltages at the operating point, with the divider cut to its input"""
+    values = setup.run_dir / f"{name}.txt"
+    values.unlink(missing_ok=True)
+    body = circuit(f"voffset offset 0 {offset:.6f}") + pin_lines(band)
+    spicerun.simulate(setup, name, f"duty bench: operating point, band {band}", body,
+                      ["op", f"print all > {values.name}"], includes=levels)
+    return read_nodes(values)
+
+
+def shifted_state(nominal_state, nominal_op, seed_op):
+    """Start of a mismatch run: the matched periodic state moved by the operating point's shift
+
+    Nodes whose operating point moved more than SHIFT_LIMIT are latch or
+    logic nodes without one clear DC level, and they keep the matched state.
+    """
+    state = {}
+    for node, value in nominal_state.items():
+        shift = seed_op.get(node, 0.0) - nominal_op.get(node, 0.0)
+        state[node] = value + shift if abs(shift) <= SHIFT_LIMIT else value
+    return state
+
+
+def corrected(state, gates, slopes):
+    """A run's end state with each gate moved by its estimated error"""
+    moved = dict(state)
+    for gate, (_, residual) in gates.items():
+        moved[gate] -= residual / slopes[gate]
+    return moved
+
+
+def end_state(vectors):
+    """Last value of every node voltage in a raw file"""
+    state = {}
+    for name, values in vectors.items():
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and "#" not in name:
+            state[match.group(1).lower()] = float(values[-1])
+    if not state:
+        raise spicerun.SimulationError("no node voltages in the raw file")
+    return state
+
+
+# measures
+
+def whole_cycles(time, voltage, level, cycles):
+    """Rising edges that bound the last whole cycles"""
+    rising = measure.edge_times(time, voltage, level, "rising")
+    if rising.size < cycles + 1:
+        raise ValueError(f"{rising.size - 1} whole cycles, {cycles} needed")
+    return rising[-cycles - 1:]
+
+
+def window_duty(time, voltage, level, cycles):
+    """Duty in percent over the last whole cycles, rising edge to rising edge"""
+    rising = whole_cycles(time, voltage, level, cycles)
+    falling = measure.edge_times(time, voltage, level, "falling")
+    falls = falling[(falling > rising[0]) & (falling < rising[-1])]
+    if falls.size != cycles or not np.all((falls > rising[:-1]) & (falls < rising[1:])):
+        raise ValueError(f"{falls.size} falling edges in {cycles} cycles, one a cycle needed")
+    return float(100 * np.sum(falls - rising[:-1]) / (rising[-1] - rising[0]))
+
+
+def gate_residuals(time, vectors, start, stop):
+    """Mean level of each gate and of its stage output less the gate, over whole cycles"""
+    found = {}
+    for gate, stage in GATES:
+        level = measure.interval_average(time, vectors[f"v({gate})"], start, stop)
+        residual = measure.interval_average(time, vectors[f"v({stage})"] - vectors[f"v({gate})"], start, stop)
+        found[gate] = (level, residual)
+    return found
+
+
+def next_gates(history, first_slope=FIRST_SLOPE, slopes=SLOPE_RANGE):
+    """Target mean level of each gate, by secant steps on the stage residual
+
+    history holds one {gate: (level, residual)} a run, oldest first. At the
+    self-biased level the stage output averages to the gate level, so the
+    residual is zero. A secant slope outside the range, or one from two runs
+    too close together, gives way to first_slope.
+    """
+    if not history:
+        raise ValueError("no run to step from")
+    slope = secant_slopes(history, first_slope, slopes)
+    return {gate: level - residual / slope[gate] for gate, (level, residual) in history[-1].items()}
+
+
+def secant_slopes(history, first_slope=FIRST_SLOPE, slopes=SLOPE_RANGE):
+    """Slope of each gate's stage residual over its level, from the last two runs"""
+    found = {}
+    for gate in history[-1]:
+        found[gate] = first_slope
+        if len(history) >= 2:
+            (level, residual), (earlier_level, earlier_residual) = history[-1][gate], history[-2][gate]
+            if abs(level - earlier_level) > 0.2e-3:
+                secant = (residual - earlier_residual) / (level - earlier_level)
+                if slopes[0] <= secant <= slopes[1]:
+                    found[gate] = secant
+    return found
+
+
+def retune(band, offset, frequency, power, gain=loop.FIRST_GUESS_GAIN):
+    """Band and vctrl offset for the target from one measured frequency
+
+    The band is the one that leaves vctrl closest to vmid, as calibration
+    picks it, with the frequency rising as (8 + band)^power and by gain a
+    volt of vctrl. Where no band reaches the target, vctrl stops at the edge
+    of the window.
+    """
+    if not frequency > 0 or not power > 0 or not gain > 0:
+        raise ValueError("retune needs a positive frequency, power and gain")
+    needed = math.log(TARGET_HZ / frequency)
+
+    def offset_for(candidate):
+        return offset + (needed - power * math.log((8 + candidate) / (8 + band))) / gain
+
+    chosen = min(range(32), key=lambda candidate: abs(offset_for(candidate)))
+    return chosen, clamp(offset_for(chosen))
+
+
+def clamp(offset):
+    """vctrl offset held inside the control window"""
+    return min(max(offset, -WINDOW), WINDOW)
+
+
+def summary(rows):
+    """Worst figures over the seeds: rows are (seed, duty %, rise s, fall s, frequency Hz)"""
+    if not rows:
+        raise ValueError("no seed ran")
+    for row in rows:
+        if len(row) != 5 or not all(math.isfinite(value) for value in row[1:]):
+            raise ValueError(f"bad seed row {row!r}")
+    seeds = [row[0] for row in rows]
+    if len(set(seeds)) != len(seeds):
+        raise ValueError("a seed appears twice")
+    duty = np.array([row[1] for row in rows])
+    rise = np.array([row[2] for row in rows])
+    fall = np.array([row[3] for row in rows])
+    frequency = np.array([row[4] for row in rows])
+    return {
+        "duty_min_pct": float(duty.min()),
+        "duty_min_seed": seeds[int(duty.argmin())],
+        "duty_max_pct": float(duty.max()),
+        "duty_max_seed": seeds[int(duty.argmax())],
+        "duty_mean_pct": float(duty.mean()),
+        "duty_sigma_pct": float(duty.std(ddof=1)) if duty.size > 1 else 0.0,
+        "rise_ps": float(rise.max() * 1e12),
+        "fall_ps": float(fall.max() * 1e12),
+        "freq_min_ghz": float(frequency.min() / 1e9),
+        "freq_max_ghz": float(frequency.max() / 1e9),
+    }
+
+
+# transient runs
+
+class Bench:
+    def __init__(self, setup):
+        self.setup = setup
+        self.vdd = setup.vdd
+        self.whole, self.cut = level_files(setup)
+        self.period = 1 / TARGET_HZ
+
+    def seed_setup(self, seed):
+        """The corner's netlist with the seed's offsets"""
+        path = self.setup.run_dir / f"cells_seed{seed:02d}.spice"
+        path.write_text(spicerun.with_mismatch(self.setup.cells, CELLS, seed, SIGMA_V))
+        return dataclasses.replace(self.setup, cells=path)
+
+    def band_windows(self, start):
+        """Ring frequency at vmid on each search band, in one run"""
+        windows = [vco.Window(band, 0.0) for band in SEARCH_BANDS]
+        band0 = vco.BAND0_GHZ.get(self.setup.label, vco.BAND0_GHZ["ss"])
+        stop = vco.plan(windows, band0)
+        body = circuit("voffset offset 0 0") + ["* band bits stepped by window"]
+        for bit in range(5):
+            body.append(f"bband{bit} band{bit}_src 0 {vco.stepped(windows, lambda w, bit=bit: (w.band >> bit) & 1)}")
+            body.append(f"eband{bit} band{bit}_drv 0 band{bit}_src 0 {{vdd}}")
+            body.append(f"rband{bit} band{bit}_drv band{bit} 1k")
+        for name, level in zip(("ndiv2", "ndiv1", "ndiv0"), loop.bits(loop.NDIV, 3)):
+            body.append(f"r{name} {'vdd' if level else '0'} {name} 1k")
+        body += ["rvihalf vihalf 0 1k", "rrstb rstb 0 1k", "", "* the operating point, ring kicked"]
+        kicked = dict(start, outp=self.vdd, outn=self.vdd - 0.3)
+        body += ic_lines(kicked)
+        control = [f"tran 1p {round(stop * 1e12)}p 0 {MAX_STEP:.3e}"]
+        for index, window in enumerate(windows):
+            span = f"from={round(window.settle * 1e12)}p to={round(window.end * 1e12)}p"
+            control += [f"meas tran w{index}_first when v(outp)=v(outn) rise=1 {span}",
+                        f"meas tran w{index}_second when v(outp)=v(outn) rise=2 {span}",
+                        f"meas tran w{index}_last when v(outp)=v(outn) rise=last {span}",
+                        f"meas tran w{index}_top max v(outp) {span}",
+                        f"meas tran w{index}_bottom min v(outp) {span}"]
+        print(f"running bands {', '.join(str(band) for band in SEARCH_BANDS)} at vmid", flush=True)
+        log = spicerun.simulate(self.setup, "bands", "duty bench: search bands at vmid", body, control,
+                                includes=self.whole)
+        found = vco.window_results(vco.measures(log), len(windows))
+        return {window.band: frequency for window, (frequency, _) in zip(windows, found)}
+
+    def run(self, setup, name, band, offset, state, settle_cycles, cycles, speed=1.0):
+        """One run from a full state: frequency, duty, edges and gate residuals over its last cycles
+
+        The measured cycles are laid out at speed times the target frequency.
+        """
+        settle = settle_cycles * self.period
+        stop = settle + (cycles + 1.5) * self.period / speed
+        raw = setup.run_dir / f"{name}.raw"
+        raw.unlink(missing_ok=True)
+        body = circuit(f"voffset offset 0 {offset:.6f}") + pin_lines(band) + ["", "* start state"]
+        state = dict(state, offset=offset)
+        state["vctrl_src"] = state["vmid"] + offset
+        body += ic_lines(state)
+        control = [
+            f"tran 1p {stop * 1e12:.0f}p {settle * 1e12:.0f}p {MAX_STEP:.3e}",
+            "set filetype=ascii",
+            f"write {raw.name}",
+        ]
+        spicerun.simulate(setup, name, f"duty bench: {name}", body, control, includes=self.whole)
+        try:
+            vectors = measure.read_raw(raw)
+        except ValueError as error:
+            raise spicerun.SimulationError(str(error)) from None
+        return self.figures(vectors, cycles)
+
+    def figures(self, vectors, cycles):
+        """Figures over the last whole ring cycles; duty and edges only where the bump toggles"""
+        for node in [node for pair in GATES for node in pair] + ["outp", "outn", OUTPUT]:
+            if f"v({node})" not in vectors:
+                raise spicerun.SimulationError(f"no vector v({node})")
+        time = vectors["time"]
+        ring = whole_cycles(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0, cycles)
+        found = {
+            "frequency": measure.frequency(ring),
+            "gates": gate_residuals(time, vectors, ring[0], ring[-1]),
+            "state": end_state(vectors),
+            "duty": None,
+        }
+        out = vectors[f"v({OUTPUT})"]
+        try:
+            found["duty"] = window_duty(time, out, self.vdd / 2, cycles)
+            keep = time >= whole_cycles(time, out, self.vdd / 2, cycles)[0]
+            found["rise"], found["fall"] = measure.rise_fall_times(time[keep], out[keep], 0.0, self.vdd)
+        except ValueError as error:
+            found["output_error"] = str(error)
+        return found
+
+    def settle_nominal(self, band, offset, start):
+        """vctrl and the gate levels brought to 5 GHz and to their periodic level
+
+        The first run starts from the operating point with the ring kicked,
+        which leaves every gate far off. The second starts each gate at its
+        operating point, the stage's own switching level, and later runs take
+        secant steps on the stage residual. vctrl steps by the plan's gain.
+        """
+        history = []
+        state = kicked(start)
+        settle_cycles = START_CYCLES
+        for index in range(SHOOTING_RUNS):
+            found = self.run(self.setup, f"nominal{index}", band, offset, state, settle_cycles, DUTY_CYCLES)
+            error = found["frequency"] / TARGET_HZ - 1
+            if index == 0:
+                targets = {gate: start[gate] for gate, _ in GATES}
+            else:
+                history.append(found["gates"])
+                targets = next_gates(history)
+            moves = {gate: targets[gate] - found["gates"][gate][0] for gate in targets}
+            worst = max(abs(move) for move in moves.values())
+            duty = "no output" if found["duty"] is None else f"duty {found['duty']:.3f} %"
+            print(f"  nominal {index}: vctrl vmid{offset:+.4f} V, {found['frequency'] / 1e9:.4f} GHz "
+                  f"({error * 100:+.2f} %), {duty}, gate step {worst * 1e3:.2f} mV", flush=True)
+            if index > 0 and abs(error) <= FREQUENCY_TOLERANCE and worst <= GATE_TOLERANCE and found["duty"]:
+                return offset, found, secant_slopes(history)
+            state = dict(found["state"])
+            for gate, move in moves.items():
+                state[gate] += move
+            if abs(error) > FREQUENCY_TOLERANCE:
+                offset += math.log(TARGET_HZ / found["frequency"]) / loop.FIRST_GUESS_GAIN
+                if abs(offset) > WINDOW:
+                    raise spicerun.SimulationError(f"5 GHz needs vctrl vmid{offset:+.3f} V, outside +-{WINDOW} V")
+            settle_cycles = SETTLE_CYCLES
+        raise spicerun.SimulationError(f"nominal run not settled in {SHOOTING_RUNS} runs")
+
+    def seed(self, seed, band, offset, nominal, slopes, power):
+        """One seed: a run for its frequency and gate offsets, retuned, then trimmed runs until settled
+
+        A seed that cannot reach the target within the window is measured at
+        the edge of the window, and its frequency is printed.
+        """
+        setup = self.seed_setup(seed)
+        seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}")
+        state = shifted_state(nominal["state"], nominal["op"], seed_op)
+        found = self.run(setup, f"seed{seed:02d}a", band, offset, state, SETTLE_CYCLES, FIRST_CYCLES, SLOWEST)
+        first = found["frequency"]
+        history = [found["gates"]]
+
+        # retune on the band calibration would take, then trim vctrl and the gates
+        new_band, offset = retune(band, offset, first, power)
+        settle = SETTLE_CYCLES if new_band == band else BAND_CYCLES
+        for index in range(1, SEED_RUNS):
+            state = corrected(found["state"], found["gates"], own_slopes(history, slopes))
+            found = self.run(setup, f"seed{seed:02d}{'abcdefgh'[index]}", new_band, offset, state, settle,
+                             DUTY_CYCLES, SLOWEST if index == 1 else 1.0)
+            if index > 1:
+                history.append(found["gates"])
+            else:
+                history = [found["gates"]]
+            error = found["frequency"] / TARGET_HZ - 1
+            step = own_slopes(history, slopes)
+            gate_error = max(abs(residual / step[gate]) for gate, (_, residual) in found["gates"].items())
+            print(f"  seed {seed} run {index + 1}: band {new_band}, vctrl vmid{offset:+.4f} V, "
+                  f"{found['frequency'] / 1e9:.4f} GHz, gate error {gate_error * 1e3:.2f} mV", flush=True)
+            at_edge = abs(offset) >= WINDOW and (offset > 0) == (error < 0)
+            if ((abs(error) <= SEED_FREQUENCY_TOLERANCE or at_edge) and gate_error <= SEED_GATE_TOLERANCE
+                    and found["duty"] is not None):
+                found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1)
+                return setup, found
+            offset = clamp(offset + math.log(TARGET_HZ / found["frequency"]) / loop.FIRST_GUESS_GAIN)
+            settle = SETTLE_CYCLES
+        raise spicerun.SimulationError(f"seed {seed} not settled in {SEED_RUNS} runs: {found['frequency'] / 1e9:.4f} GHz, "
+                                       f"gate error {gate_error * 1e3:.2f} mV")
+
+
+def own_slopes(history, nominal):
+    """Each gate's secant slope from a seed's own runs, or the matched one"""
+    found = dict(nominal)
+    if len(history) >= 2:
+        for gate, slope in secant_slopes(history, 0.0, SEED_SLOPE_RANGE).items():
+            if slope:
+                found[gate] = slope
+    return found
+
+
+def choose_band(frequencies):
+    """Band closest to the target at vmid, from a power law in the ring current through the search bands"""
+    (low, f_low), (high, f_high) = sorted(frequencies.items())
+    power = math.log(f_high / f_low) / math.log((8 + high) / (8 + low))
+    if not power > 0:
+        raise spicerun.SimulationError(f"band {high} is not faster than band {low}")
+
+    def estimate(band):
+        return f_low * ((8 + band) / (8 + low)) ** power
+
+    band = min(range(32), key=lambda candidate: abs(math.log(estimate(candidate) / TARGET_HZ)))
+    return band, estimate(band), power
+
+
+def kicked(state):
+    """An operating point with the ring pushed off balance
+
+    The kick is small, so the coupled gates start close to their level.
+    """
+    return dict(state, outp=state["outp"] + KICK_V, outn=state["outn"] - KICK_V)
+
+
+def seed_line(seed, found):
+    return (f"seed {seed}: duty {found['duty']:.3f} %, rise {found['rise'] * 1e12:.2f} ps, "
+            f"fall {found['fall'] * 1e12:.2f} ps, {found['frequency'] / 1e9:.4f} GHz "
+            f"(first run {found['first'] / 1e9:.4f} GHz), band {found['band']}, "
+            f"vctrl vmid{found['offset']:+.4f} V, gate error {found['gate_error'] * 1e3:.2f} mV, {found['runs']} runs")
+
+
+def main():
+    setup = spicerun.bench_setup(__doc__, "duty", extra=(
+        ("--check", {"type": int, "metavar": "SEED",
+                     "help": f"also run SEED for {CHECK_NS} ns from its own operating point"}),
+    ))
+    bench = Bench(setup)
+    print(f"duty: corner {setup.label}, vdd {setup.vdd} V, {setup.temp} C, seeds {SEEDS[0]} to {SEEDS[-1]}, "
+          f"sigma {SIGMA_V * 1e3:.0f} mV", flush=True)
+
+    # band and vctrl for 5 GHz, no mismatch
+    start = operating_point(setup, bench.cut, SEARCH_BANDS[0], 0.0, "op_search")
+    search = bench.band_windows(kicked(start))
+    band, estimate, power = choose_band(search)
+    offset = math.log(TARGET_HZ / estimate) / loop.FIRST_GUESS_GAIN
+    print("  " + ", ".join(f"band {key}: {value / 1e9:.4f} GHz" for key, value in search.items())
+          + f"; f rises as (8 + band)^{power:.3f}, so band {band}, {estimate / 1e9:.3f} GHz at vmid", flush=True)
+    start = operating_point(setup, bench.cut, band, offset, "op_band")
+    offset, nominal, slopes = bench.settle_nominal(band, offset, start)
+    nominal["op"] = operating_point(setup, bench.cut, band, offset, "op_nominal")
+
+    # every seed from the matched periodic state
+    rows = []
+    for seed in SEEDS:
+        seed_setup, found = bench.seed(seed, band, offset, nominal, slopes, power)
+        print(seed_line(seed, found), flush=True)
+        rows.append((seed, found["duty"], found["rise"], found["fall"], found["frequency"]))
+        if seed == setup.options.check:
+            check_op = operating_point(seed_setup, bench.cut, found["band"], found["offset"], f"op_check{seed:02d}")
+            print(f"running seed {seed} for {CHECK_NS} ns from its own operating point", flush=True)
+            long_run = bench.run(seed_setup, f"check{seed:02d}", found["band"], found["offset"],
+                                 kicked(check_op),
+                                 round(CHECK_NS * 1e-9 / bench.period) - CHECK_CYCLES - 2, CHECK_CYCLES)
+            print(f"check: {long_run['frequency'] / 1e9:.4f} GHz, stage residual "
+                  f"{max(abs(value) for _, value in long_run['gates'].values()) * 1e3:.3f} mV")
+            print(f"check_duty_pct = {long_run['duty']:.4f}")
+            print(f"check_difference_pct = {long_run['duty'] - found['duty']:.4f}")
+    if setup.options.check is not None and setup.options.check not in SEEDS:
+        raise ValueError(f"--check {setup.options.check}: not one of the seeds")
+
+    figures = summary(rows)
+    print(f"band = {band}")
+    print(f"vctrl_offset_mv = {offset * 1e3:.2f}")
+    print(f"freq_ghz = {nominal['frequency'] / 1e9:.4f}")
+    print(f"duty_nominal_pct = {nominal['duty']:.3f}")
+    print(f"worst over {len(rows)} seeds: least duty at seed {figures.pop('duty_min_seed')}, "
+          f"greatest at seed {figures.pop('duty_max_seed')}, slowest rise and fall of any seed")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spicerun.SimulationError, vco.BenchError, ValueError) as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

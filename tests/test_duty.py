@@ -1,0 +1,204 @@
+"""Duty bench measures with known answers"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import duty  # noqa: E402
+import plot_duty  # noqa: E402
+import spicerun  # noqa: E402
+
+from model import measure  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+PS = 1e-12
+
+
+def report(text):
+    print(f"  {text}")
+
+
+def edge_train():
+    data = measure.read_wrdata(CASES / "edge_train.txt")
+    return data["time"], data["v(clk)"]
+
+
+# duty over whole cycles
+
+def test_window_duty_of_the_edge_train():
+    report("edge_train.txt has 45 % duty, and its complement 55 %")
+    time, voltage = edge_train()
+    assert duty.window_duty(time, voltage, 0.35, 200) == pytest.approx(45.0, abs=0.01)
+    assert duty.window_duty(time, 0.7 - voltage, 0.35, 200) == pytest.approx(55.0, abs=0.01)
+
+
+def test_window_duty_takes_the_last_cycles():
+    report("a duty step is seen only by the cycles after it")
+    period = 200 * PS
+    rises = np.arange(30) * period
+    time, voltage = [], []
+    for index, rise in enumerate(rises):
+        high = (0.4 if index < 20 else 0.5) * period
+        time += [rise, rise + 5 * PS, rise + high, rise + high + 5 * PS]
+        voltage += [0.0, 0.7, 0.7, 0.0]
+    time, voltage = np.array(time), np.array(voltage)
+    assert duty.window_duty(time, voltage, 0.35, 5) == pytest.approx(50.0, abs=0.01)
+    # the last 25 of 29 whole cycles: 16 at 40 % and 9 at 50 %
+    assert duty.window_duty(time, voltage, 0.35, 25) == pytest.approx(43.6, abs=0.01)
+
+
+def test_window_duty_rejects_short_or_damaged_input():
+    time, voltage = edge_train()
+    report("too few cycles")
+    with pytest.raises(ValueError):
+        duty.window_duty(time[:20], voltage[:20], 0.35, 5)
+    report("time that runs backwards")
+    shuffled = time.copy()
+    shuffled[100], shuffled[101] = shuffled[101], shuffled[100]
+    with pytest.raises(ValueError):
+        duty.window_duty(shuffled, voltage, 0.35, 10)
+    report("a NaN sample")
+    with pytest.raises(ValueError):
+        duty.window_duty(time, np.where(np.arange(time.size) == 50, np.nan, voltage), 0.35, 10)
+
+
+# worst over the seeds
+
+def rows_of(duties):
+    return [(seed, value, (14 + seed) * PS, (13 + seed % 3) * PS, 5e9 + seed * 1e6)
+            for seed, value in duties]
+
+
+def test_summary_picks_the_worst_in_either_order():
+    duties = [(1, 48.0), (2, 52.5), (3, 50.0)]
+    for order in (duties, duties[::-1]):
+        report(f"seeds in order {[seed for seed, _ in order]}")
+        found = duty.summary(rows_of(order))
+        assert found["duty_min_pct"] == 48.0 and found["duty_min_seed"] == 1
+        assert found["duty_max_pct"] == 52.5 and found["duty_max_seed"] == 2
+        assert found["duty_mean_pct"] == pytest.approx(50.1667, abs=1e-4)
+        assert found["duty_sigma_pct"] == pytest.approx(np.std([48.0, 52.5, 50.0], ddof=1))
+        assert found["rise_ps"] == pytest.approx(17.0)
+        assert found["fall_ps"] == pytest.approx(15.0)
+        assert found["freq_min_ghz"] == pytest.approx(5.001)
+        assert found["freq_max_ghz"] == pytest.approx(5.003)
+
+
+def test_summary_rejects_bad_rows():
+    report("no seed, a NaN, a short row, a seed twice")
+    with pytest.raises(ValueError):
+        duty.summary([])
+    with pytest.raises(ValueError):
+        duty.summary(rows_of([(1, math.nan)]))
+    with pytest.raises(ValueError):
+        duty.summary([(1, 50.0, 15 * PS, 14 * PS)])
+    with pytest.raises(ValueError):
+        duty.summary(rows_of([(1, 50.0), (1, 49.0)]))
+
+
+# gate levels and retuning
+
+def test_next_gates_secant_lands_on_a_linear_level():
+    report("residual = -2.5 (level - 0.335): the secant lands on 0.335, the first step uses its guess")
+    def residual(level):
+        return -2.5 * (level - 0.335)
+    history = [{"g": (0.30, residual(0.30))}]
+    assert duty.next_gates(history, first_slope=-2.5)["g"] == pytest.approx(0.335)
+    assert duty.next_gates(history, first_slope=-5.0)["g"] == pytest.approx(0.3175)
+    history.append({"g": (0.32, residual(0.32))})
+    assert duty.next_gates(history, first_slope=-10.0)["g"] == pytest.approx(0.335)
+    report("a rising slope gives way to the guess")
+    history = [{"g": (0.30, 0.01)}, {"g": (0.31, 0.02)}]
+    assert duty.next_gates(history, first_slope=-2.0)["g"] == pytest.approx(0.32)
+
+
+def test_corrected_moves_each_gate_by_its_error():
+    state = {"g": 0.30, "h": 0.40, "other": 0.5}
+    moved = duty.corrected(state, {"g": (0.3, 0.03), "h": (0.4, -0.06)}, {"g": -3.0, "h": -2.0})
+    assert moved == pytest.approx({"g": 0.31, "h": 0.37, "other": 0.5})
+    assert state["g"] == 0.30
+
+
+def test_retune_keeps_vctrl_near_vmid():
+    report("10 % slow needs one band more at power 1.1 from band 19 (4.0 % a band)")
+    band, offset = duty.retune(19, 0.0, duty.TARGET_HZ / 1.10, 1.1)
+    assert band in (21, 22)
+    assert abs(offset) < 0.03
+    report("on target the band stays")
+    assert duty.retune(19, 0.01, duty.TARGET_HZ, 1.1) == (19, pytest.approx(0.01))
+    report("out of reach above band 31, vctrl stops at the window edge")
+    band, offset = duty.retune(31, 0.0, duty.TARGET_HZ / 1.5, 1.1)
+    assert band == 31 and offset == pytest.approx(duty.WINDOW)
+    with pytest.raises(ValueError):
+        duty.retune(19, 0.0, 0.0, 1.1)
+
+
+def test_choose_band_from_two_bands():
+    report("f = 1 GHz (8 + band)/8 through bands 16 and 31 puts 5 GHz on band 32 - 8, clipped to 31")
+    frequencies = {16: 1e9 * 24 / 8, 31: 1e9 * 39 / 8}
+    band, estimate, power = duty.choose_band(frequencies)
+    assert power == pytest.approx(1.0)
+    assert band == 31 and estimate == pytest.approx(39 / 8 * 1e9)
+    frequencies = {16: 4.4e9, 31: 7.5e9}
+    band, estimate, _ = duty.choose_band(frequencies)
+    assert 18 <= band <= 20 and estimate == pytest.approx(5e9, rel=0.03)
+    with pytest.raises(spicerun.SimulationError):
+        duty.choose_band({16: 5e9, 31: 4e9})
+
+
+# files the bench reads
+
+def test_read_nodes_and_garbled_files(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("outp = 6.258896e-01\nxob.gate_p = 3.324231e-01\nvdd#branch = -2.9e-02\n")
+    assert duty.read_nodes(path) == {"outp": 0.6258896, "xob.gate_p": 0.3324231}
+    report("missing, empty and garbled files fail")
+    with pytest.raises(spicerun.SimulationError):
+        duty.read_nodes(tmp_path / "none.txt")
+    path.write_text("")
+    with pytest.raises(spicerun.SimulationError):
+        duty.read_nodes(path)
+    path.write_text("outp = 0.6\nxob.gate_p = nonsense\n")
+    with pytest.raises(spicerun.SimulationError):
+        duty.read_nodes(path)
+
+
+def test_divider_front_keeps_the_ring_load():
+    text = (spicerun.ROOT / "spice/divider.spice").read_text()
+    front = duty.divider_front(text, duty.RING_LOAD)
+    assert "divbuf" in front and "div2" in front and "divcount" not in front
+    assert front.lower().count(".subckt divider") == 1 and ".ends" in front
+    with pytest.raises(spicerun.SimulationError):
+        duty.divider_front(text.replace("divbuf", "other"), ("divbuf",))
+
+
+def test_shifted_state_leaves_logic_nodes():
+    state = duty.shifted_state({"a": 0.3, "b": 0.6}, {"a": 0.33, "b": 0.33}, {"a": 0.34, "b": 0.7})
+    assert state == pytest.approx({"a": 0.31, "b": 0.6})
+
+
+# the plot's log reader
+
+LOG = """duty: corner tt, vdd 0.7 V, 25 C, seeds 1 to 20, sigma 20 mV
+seed 1: duty 49.890 %, rise 15.44 ps, fall 14.30 ps, 4.9758 GHz (first run 3.5007 GHz), band 29, x
+seed 2: duty 52.266 %, rise 15.67 ps, fall 14.28 ps, 4.9995 GHz (first run 6.8100 GHz), band 12, x
+cpu_s = 12.0
+"""
+
+
+def test_plot_reads_seed_lines(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(LOG)
+    assert plot_duty.read_seeds(path) == {1: (49.89, 4.9758), 2: (52.266, 4.9995)}
+    report("a garbled seed line, a seed twice, no seed and an unfinished log fail")
+    for text in (LOG.replace("duty 52.266 %", "duty ?? %"), LOG + LOG.splitlines()[1] + "\n",
+                 "cpu_s = 1\n", LOG.replace("cpu_s = 12.0\n", "")):
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            plot_duty.read_seeds(path)
+    with pytest.raises(ValueError):
+        plot_duty.read_seeds(tmp_path / "missing.log")
