@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Output duty under mismatch bench"""
 
-import argparse
 import dataclasses
 import math
 import re
@@ -36,6 +35,7 @@ SEED_SLOPE_RANGE = (-8.0, -0.3)
 SEED_FREQUENCY_TOLERANCE = 0.01
 SEED_GATE_TOLERANCE = 1e-3
 KICK_V = 0.02
+STOP_KICK_V = 0.1
 
 # cycles of each run: settling from a kicked start, from a settled state and after a band
 # change, and measured in a seed's first two runs and in every other
@@ -315,6 +315,10 @@ def summary(rows):
 
 # transient runs
 
+class RingStopped(spicerun.SimulationError):
+    pass
+
+
 class Bench:
     def __init__(self, setup):
         self.setup = setup
@@ -388,7 +392,10 @@ class Bench:
             if f"v({node})" not in vectors:
                 raise spicerun.SimulationError(f"no vector v({node})")
         time = vectors["time"]
-        ring = whole_cycles(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0, cycles)
+        try:
+            ring = whole_cycles(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0, cycles)
+        except ValueError as error:
+            raise RingStopped(f"the ring gave {error}") from None
         found = {
             "frequency": measure.frequency(ring),
             "gates": gate_residuals(time, vectors, ring[0], ring[-1]),
@@ -428,7 +435,7 @@ class Bench:
             duty = "no output" if found["duty"] is None else f"duty {found['duty']:.3f} %"
             print(f"  nominal {index}: vctrl vmid{offset:+.4f} V, {found['frequency'] / 1e9:.4f} GHz "
                   f"({error * 100:+.2f} %), {duty}, gate step {worst * 1e3:.2f} mV", flush=True)
-            if index > 0 and abs(error) <= FREQUENCY_TOLERANCE and worst <= GATE_TOLERANCE and found["duty"]:
+            if index > 0 and abs(error) <= FREQUENCY_TOLERANCE and worst <= GATE_TOLERANCE and found["duty"] is not None:
                 return offset, found, secant_slopes(history)
             state = dict(found["state"])
             for gate, move in moves.items():
@@ -449,7 +456,13 @@ class Bench:
         setup = self.seed_setup(seed)
         seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}")
         state = shifted_state(nominal["state"], nominal["op"], seed_op)
-        found = self.run(setup, f"seed{seed:02d}a", band, offset, state, SETTLE_CYCLES, FIRST_CYCLES, SLOWEST)
+        try:
+            found = self.run(setup, f"seed{seed:02d}a", band, offset, state, SETTLE_CYCLES, FIRST_CYCLES, SLOWEST)
+        except RingStopped:
+            # confirm from the seed's own operating point with a larger kick
+            print(f"  seed {seed}: the ring stopped, so it starts again from its own operating point", flush=True)
+            kick = dict(seed_op, outp=seed_op["outp"] + STOP_KICK_V, outn=seed_op["outn"] - STOP_KICK_V)
+            found = self.run(setup, f"seed{seed:02d}s", band, offset, kick, START_CYCLES, FIRST_CYCLES, SLOWEST)
         first = found["frequency"]
         history = [found["gates"]]
 
@@ -541,8 +554,14 @@ def main():
 
     # every seed from the matched periodic state
     rows = []
+    stopped = []
     for seed in SEEDS:
-        seed_setup, found = bench.seed(seed, band, offset, nominal, slopes, power)
+        try:
+            seed_setup, found = bench.seed(seed, band, offset, nominal, slopes, power)
+        except RingStopped as error:
+            print(f"seed {seed}: no oscillation, {error}", flush=True)
+            stopped.append(seed)
+            continue
         print(seed_line(seed, found), flush=True)
         rows.append((seed, found["duty"], found["rise"], found["fall"], found["frequency"]))
         if seed == setup.options.check:
@@ -563,11 +582,16 @@ def main():
     print(f"vctrl_offset_mv = {offset * 1e3:.2f}")
     print(f"freq_ghz = {nominal['frequency'] / 1e9:.4f}")
     print(f"duty_nominal_pct = {nominal['duty']:.3f}")
-    print(f"worst over {len(rows)} seeds: least duty at seed {figures.pop('duty_min_seed')}, "
+    print(f"worst over the {len(rows)} seeds that oscillate: least duty at seed {figures.pop('duty_min_seed')}, "
           f"greatest at seed {figures.pop('duty_max_seed')}, slowest rise and fall of any seed")
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"stopped_seeds = {len(stopped)}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
+    if stopped:
+        print(f"the ring did not oscillate with seeds {', '.join(map(str, stopped))}, so their duty is not known",
+              file=sys.stderr)
+        return 1
     return 0
 
 
