@@ -45,8 +45,9 @@ BAND_CYCLES = 6
 FIRST_CYCLES = 2
 DUTY_CYCLES = 5
 
-# least speed of a seed before it is retuned, as a share of the target
+# least speed of a seed before it is retuned and once retuned, as a share of the target
 SLOWEST = 0.75
+TRIMMED = 0.9
 
 # the long run of --check, started from the seed's own operating point
 CHECK_NS = 50
@@ -392,10 +393,10 @@ class Bench:
             if f"v({node})" not in vectors:
                 raise spicerun.SimulationError(f"no vector v({node})")
         time = vectors["time"]
-        try:
-            ring = whole_cycles(time, vectors["v(outp)"] - vectors["v(outn)"], 0.0, cycles)
-        except ValueError as error:
-            raise RingStopped(f"the ring gave {error}") from None
+        difference = vectors["v(outp)"] - vectors["v(outn)"]
+        if measure.edge_times(time, difference, 0.0, "rising").size < 2:
+            raise RingStopped(f"the ring gave no whole cycle in the last {(time[-1] - time[0]) * 1e9:.2f} ns")
+        ring = whole_cycles(time, difference, 0.0, cycles)
         found = {
             "frequency": measure.frequency(ring),
             "gates": gate_residuals(time, vectors, ring[0], ring[-1]),
@@ -469,10 +470,12 @@ class Bench:
         # retune on the band calibration would take, then trim vctrl and the gates
         new_band, offset = retune(band, offset, first, power)
         settle = SETTLE_CYCLES if new_band == band else BAND_CYCLES
+        points = []
         for index in range(1, SEED_RUNS):
             state = corrected(found["state"], found["gates"], own_slopes(history, slopes))
             found = self.run(setup, f"seed{seed:02d}{'abcdefgh'[index]}", new_band, offset, state, settle,
-                             DUTY_CYCLES, SLOWEST if index == 1 else 1.0)
+                             DUTY_CYCLES, SLOWEST if index == 1 else TRIMMED)
+            points.append((offset, found["frequency"]))
             if index > 1:
                 history.append(found["gates"])
             else:
@@ -487,7 +490,7 @@ class Bench:
                     and found["duty"] is not None):
                 found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1)
                 return setup, found
-            offset = clamp(offset + math.log(TARGET_HZ / found["frequency"]) / loop.FIRST_GUESS_GAIN)
+            offset = clamp(loop.next_vctrl(points[-2:], TARGET_HZ, offset))
             settle = SETTLE_CYCLES
         raise spicerun.SimulationError(f"seed {seed} not settled in {SEED_RUNS} runs: {found['frequency'] / 1e9:.4f} GHz, "
                                        f"gate error {gate_error * 1e3:.2f} mV")
