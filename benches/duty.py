@@ -21,7 +21,7 @@ TARGET_HZ = outbuf_duty.DUTY_GHZ * 1e9
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.02
 CELLS = ("bias", "vi", "mult", "replica", "delay_cell", "outbuf", "divbuf", "div2")
-MAX_STEP = 4e-12
+MAX_STEPS = (4e-12, 2e-12)
 SEARCH_BANDS = (16, 31)
 WINDOW = loop.KAPPA_WINDOW
 FREQUENCY_TOLERANCE = 0.005
@@ -320,9 +320,25 @@ class RingStopped(spicerun.SimulationError):
     pass
 
 
+class StepTooLarge(spicerun.SimulationError):
+    pass
+
+
+def simulate(setup, name, title, body, control, includes):
+    """spicerun.simulate, telling a stop on 'timestep too small' apart"""
+    try:
+        return spicerun.simulate(setup, name, title, body, control, includes=includes)
+    except spicerun.SimulationError as error:
+        log = setup.run_dir / f"{name}.log"
+        if log.exists() and re.search(r"timestep too small", log.read_text(), re.I):
+            raise StepTooLarge(f"{name} stopped on 'timestep too small'") from error
+        raise
+
+
 class Bench:
-    def __init__(self, setup):
+    def __init__(self, setup, max_step):
         self.setup = setup
+        self.max_step = max_step
         self.vdd = setup.vdd
         self.whole, self.cut = level_files(setup)
         self.period = 1 / TARGET_HZ
@@ -348,7 +364,7 @@ class Bench:
         body += ["rvihalf vihalf 0 1k", "rrstb rstb 0 1k", "", "* the operating point, ring kicked"]
         kicked = dict(start, outp=self.vdd, outn=self.vdd - 0.3)
         body += ic_lines(kicked)
-        control = [f"tran 1p {round(stop * 1e12)}p 0 {MAX_STEP:.3e}"]
+        control = [f"tran 1p {round(stop * 1e12)}p 0 {self.max_step:.3e}"]
         for index, window in enumerate(windows):
             span = f"from={round(window.settle * 1e12)}p to={round(window.end * 1e12)}p"
             control += [f"meas tran w{index}_first when v(outp)=v(outn) rise=1 {span}",
@@ -357,8 +373,7 @@ class Bench:
                         f"meas tran w{index}_top max v(outp) {span}",
                         f"meas tran w{index}_bottom min v(outp) {span}"]
         print(f"running bands {', '.join(str(band) for band in SEARCH_BANDS)} at vmid", flush=True)
-        log = spicerun.simulate(self.setup, "bands", "duty bench: search bands at vmid", body, control,
-                                includes=self.whole)
+        log = simulate(self.setup, "bands", "duty bench: search bands at vmid", body, control, self.whole)
         found = vco.window_results(vco.measures(log), len(windows))
         return {window.band: frequency for window, (frequency, _) in zip(windows, found)}
 
@@ -376,11 +391,11 @@ class Bench:
         state["vctrl_src"] = state["vmid"] + offset
         body += ic_lines(state)
         control = [
-            f"tran 1p {stop * 1e12:.0f}p {settle * 1e12:.0f}p {MAX_STEP:.3e}",
+            f"tran 1p {stop * 1e12:.0f}p {settle * 1e12:.0f}p {self.max_step:.3e}",
             "set filetype=ascii",
             f"write {raw.name}",
         ]
-        spicerun.simulate(setup, name, f"duty bench: {name}", body, control, includes=self.whole)
+        simulate(setup, name, f"duty bench: {name}", body, control, self.whole)
         try:
             vectors = measure.read_raw(raw)
         except ValueError as error:
@@ -490,7 +505,9 @@ class Bench:
                     and found["duty"] is not None):
                 found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1)
                 return setup, found
-            offset = clamp(loop.next_vctrl(points[-2:], TARGET_HZ, offset))
+            if abs(error) > SEED_FREQUENCY_TOLERANCE / 2:
+                distinct = points[-2:] if len(points) > 1 and abs(points[-1][0] - points[-2][0]) > 1e-5 else points[-1:]
+                offset = clamp(loop.next_vctrl(distinct, TARGET_HZ, offset))
             settle = SETTLE_CYCLES
         raise spicerun.SimulationError(f"seed {seed} not settled in {SEED_RUNS} runs: {found['frequency'] / 1e9:.4f} GHz, "
                                        f"gate error {gate_error * 1e3:.2f} mV")
@@ -540,10 +557,21 @@ def main():
         ("--check", {"type": int, "metavar": "SEED",
                      "help": f"also run SEED for {CHECK_NS} ns from its own operating point"}),
     ))
-    bench = Bench(setup)
     print(f"duty: corner {setup.label}, vdd {setup.vdd} V, {setup.temp} C, seeds {SEEDS[0]} to {SEEDS[-1]}, "
           f"sigma {SIGMA_V * 1e3:.0f} mV", flush=True)
 
+    # every run of the bench shares one maximum step, the next one down after a stop
+    for max_step in MAX_STEPS:
+        print(f"maximum step {max_step * 1e12:g} ps", flush=True)
+        try:
+            return measure_corner(setup, Bench(setup, max_step))
+        except StepTooLarge as error:
+            if max_step == MAX_STEPS[-1]:
+                raise
+            print(f"  {error}, so every run starts again", flush=True)
+
+
+def measure_corner(setup, bench):
     # band and vctrl for 5 GHz, no mismatch
     start = operating_point(setup, bench.cut, SEARCH_BANDS[0], 0.0, "op_search")
     search = bench.band_windows(kicked(start))
