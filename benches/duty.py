@@ -588,7 +588,14 @@ def measure_corner(setup, bench):
     stopped = []
     for seed in SEEDS:
         try:
-            seed_setup, found = bench.seed(seed, band, offset, nominal, slopes, power)
+            try:
+                seed_setup, found = bench.seed(seed, band, offset, nominal, slopes, power)
+            except StepTooLarge as error:
+                if bench.max_step == MAX_STEPS[-1]:
+                    raise
+                # a seed is measured on its own, so it alone runs again at the finer step
+                print(f"  seed {seed}: {error}, so the seed runs again at {MAX_STEPS[-1] * 1e12:g} ps", flush=True)
+                seed_setup, found = Bench(setup, MAX_STEPS[-1]).seed(seed, band, offset, nominal, slopes, power)
         except RingStopped as error:
             print(f"seed {seed}: no oscillation, {error}", flush=True)
             stopped.append(seed)
