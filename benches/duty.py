@@ -30,9 +30,10 @@ SHOOTING_RUNS = 8
 FIRST_SLOPE = -3.0
 SLOPE_RANGE = (-8.0, -1.5)
 SHIFT_LIMIT = 0.1
-SEED_RUNS = 6
+SEED_RUNS = 8
 SEED_SLOPE_RANGE = (-8.0, -0.3)
 SEED_FREQUENCY_TOLERANCE = 0.01
+RETUNE_ERROR = 0.08
 SEED_GATE_TOLERANCE = 1e-3
 KICK_V = 0.02
 STOP_KICK_V = 0.1
@@ -409,17 +410,22 @@ class Bench:
                 raise spicerun.SimulationError(f"no vector v({node})")
         time = vectors["time"]
         difference = vectors["v(outp)"] - vectors["v(outn)"]
-        if measure.edge_times(time, difference, 0.0, "rising").size < 2:
+        rising = measure.edge_times(time, difference, 0.0, "rising")
+        if rising.size < 2:
             raise RingStopped(f"the ring gave no whole cycle in the last {(time[-1] - time[0]) * 1e9:.2f} ns")
-        ring = whole_cycles(time, difference, 0.0, cycles)
+        # a run far off its frequency can hold fewer cycles than asked, and is only retuned
+        ring = rising[-cycles - 1:]
         found = {
             "frequency": measure.frequency(ring),
             "gates": gate_residuals(time, vectors, ring[0], ring[-1]),
             "state": end_state(vectors),
             "duty": None,
+            "cycles": ring.size - 1,
         }
         out = vectors[f"v({OUTPUT})"]
         try:
+            if ring.size < cycles + 1:
+                raise ValueError(f"{ring.size - 1} whole ring cycles")
             found["duty"] = window_duty(time, out, self.vdd / 2, cycles)
             keep = time >= whole_cycles(time, out, self.vdd / 2, cycles)[0]
             found["rise"], found["fall"] = measure.rise_fall_times(time[keep], out[keep], 0.0, self.vdd)
@@ -488,7 +494,7 @@ class Bench:
         points = []
         for index in range(1, SEED_RUNS):
             state = corrected(found["state"], found["gates"], own_slopes(history, slopes))
-            found = self.run(setup, f"seed{seed:02d}{'abcdefgh'[index]}", new_band, offset, state, settle,
+            found = self.run(setup, f"seed{seed:02d}{'abcdefghij'[index]}", new_band, offset, state, settle,
                              DUTY_CYCLES, SLOWEST if index == 1 else TRIMMED)
             points.append((offset, found["frequency"]))
             if index > 1:
@@ -500,15 +506,21 @@ class Bench:
             gate_error = max(abs(residual / step[gate]) for gate, (_, residual) in found["gates"].items())
             print(f"  seed {seed} run {index + 1}: band {new_band}, vctrl vmid{offset:+.4f} V, "
                   f"{found['frequency'] / 1e9:.4f} GHz, gate error {gate_error * 1e3:.2f} mV", flush=True)
-            at_edge = abs(offset) >= WINDOW and (offset > 0) == (error < 0)
+            at_edge = abs(offset) >= WINDOW and ((error < 0 and new_band == 31) or (error > 0 and new_band == 0))
             if ((abs(error) <= SEED_FREQUENCY_TOLERANCE or at_edge) and gate_error <= SEED_GATE_TOLERANCE
                     and found["duty"] is not None):
                 found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1)
                 return setup, found
-            if abs(error) > SEED_FREQUENCY_TOLERANCE / 2:
+            settle = SETTLE_CYCLES
+            if abs(error) > RETUNE_ERROR or (abs(offset) >= WINDOW and abs(error) > SEED_FREQUENCY_TOLERANCE):
+                # still far off, so the band is chosen again from this run
+                retuned = retune(new_band, offset, found["frequency"], power)
+                settle = SETTLE_CYCLES if retuned[0] == new_band else BAND_CYCLES
+                new_band, offset = retuned
+                points = []
+            elif abs(error) > SEED_FREQUENCY_TOLERANCE / 2:
                 distinct = points[-2:] if len(points) > 1 and abs(points[-1][0] - points[-2][0]) > 1e-5 else points[-1:]
                 offset = clamp(loop.next_vctrl(distinct, TARGET_HZ, offset))
-            settle = SETTLE_CYCLES
         raise spicerun.SimulationError(f"seed {seed} not settled in {SEED_RUNS} runs: {found['frequency'] / 1e9:.4f} GHz, "
                                        f"gate error {gate_error * 1e3:.2f} mV")
 

@@ -57,6 +57,18 @@ so it runs gear at 5 ps and drives en and settle straight from sources. The
 PFD window bench stalled on a ref edge at ff at 2 ps and runs at 1 ps. The
 bias ramp stalled at the fall of settle at ff at 20 ps and keeps 10 ps.
 
+**Duty bench runs that started with uic.** Started with uic from a full set
+of node voltages, the first step of a run moved the ring and the coupled
+gates by several mV off their initial values, and vctrl then stopped moving
+the frequency below vmid. The duty bench gives every node an initial value
+and lets ngspice find the initial point with all of them held, about 100
+iterations a run.
+
+**Time step too small in the duty bench.** At ff the band search stopped at
+160 ps on a 4 ps step, and at tt one seed's run stopped on node `xbias.enb`.
+The bench starts again at 2 ps when the matched runs stop, and runs a seed
+alone again at 2 ps when only that seed stops.
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -297,6 +309,18 @@ buffer's duty still drifts for some 20 ns, because the swing moves the mean
 level of the self-biased gates through the feedback resistor. The bench runs
 32 ns, takes the last 20 cycles, and fails if the duty has not stayed within
 0.1 % of them by 80 % of the run.
+
+**Duty bench start state.** From an operating point with the ring kicked,
+the coupled gates of the output buffer and the divider buffer start up to
+100 mV from their self-biased level, because the kick and the ring's mean
+level under oscillation both differ from the operating point, and they
+settle with a time constant of 5 to 6 ns. A 40 ns run at tt (2 ps step, by
+hand) still moved the duty by 0.02 % a ns at its end, and every seed would
+need the same. The duty bench finds the matched periodic state instead, with
+secant steps on each gate's stage residual (the stage output averages to its
+own gate level once settled), three runs of about 1.6 ns at tt, and starts
+each seed from that state moved by the seed's operating-point shift. Each
+seed then takes its own secant steps until the gate error is under 1 mV.
 
 ## Closed loop
 
