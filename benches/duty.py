@@ -325,6 +325,10 @@ class StepTooLarge(spicerun.SimulationError):
     pass
 
 
+class SeedUnsettled(spicerun.SimulationError):
+    pass
+
+
 def simulate(setup, name, title, body, control, includes):
     """spicerun.simulate, telling a stop on 'timestep too small' apart"""
     try:
@@ -521,8 +525,8 @@ class Bench:
             elif abs(error) > SEED_FREQUENCY_TOLERANCE / 2:
                 distinct = points[-2:] if len(points) > 1 and abs(points[-1][0] - points[-2][0]) > 1e-5 else points[-1:]
                 offset = clamp(loop.next_vctrl(distinct, TARGET_HZ, offset))
-        raise spicerun.SimulationError(f"seed {seed} not settled in {SEED_RUNS} runs: {found['frequency'] / 1e9:.4f} GHz, "
-                                       f"gate error {gate_error * 1e3:.2f} mV")
+        raise SeedUnsettled(f"not settled in {SEED_RUNS} runs, last at {found['frequency'] / 1e9:.4f} GHz on band "
+                            f"{new_band} with a gate error of {gate_error * 1e3:.2f} mV")
 
 
 def own_slopes(history, nominal):
@@ -598,6 +602,7 @@ def measure_corner(setup, bench):
     # every seed from the matched periodic state
     rows = []
     stopped = []
+    unsettled = []
     for seed in SEEDS:
         try:
             try:
@@ -611,6 +616,10 @@ def measure_corner(setup, bench):
         except RingStopped as error:
             print(f"seed {seed}: no oscillation, {error}", flush=True)
             stopped.append(seed)
+            continue
+        except SeedUnsettled as error:
+            print(f"seed {seed}: {error}", flush=True)
+            unsettled.append(seed)
             continue
         print(seed_line(seed, found), flush=True)
         rows.append((seed, found["duty"], found["rise"], found["fall"], found["frequency"]))
@@ -627,20 +636,22 @@ def measure_corner(setup, bench):
     if setup.options.check is not None and setup.options.check not in SEEDS:
         raise ValueError(f"--check {setup.options.check}: not one of the seeds")
 
-    figures = summary(rows)
     print(f"band = {band}")
     print(f"vctrl_offset_mv = {offset * 1e3:.2f}")
     print(f"freq_ghz = {nominal['frequency'] / 1e9:.4f}")
     print(f"duty_nominal_pct = {nominal['duty']:.3f}")
-    print(f"worst over the {len(rows)} seeds that oscillate: least duty at seed {figures.pop('duty_min_seed')}, "
-          f"greatest at seed {figures.pop('duty_max_seed')}, slowest rise and fall of any seed")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    if rows:
+        figures = summary(rows)
+        print(f"worst over the {len(rows)} seeds that settled: least duty at seed {figures.pop('duty_min_seed')}, "
+              f"greatest at seed {figures.pop('duty_max_seed')}, slowest rise and fall of any seed")
+        for name, value in figures.items():
+            print(f"{name} = {value:.4f}")
     print(f"stopped_seeds = {len(stopped)}")
+    print(f"unsettled_seeds = {len(unsettled)}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
-    if stopped:
-        print(f"the ring did not oscillate with seeds {', '.join(map(str, stopped))}, so their duty is not known",
-              file=sys.stderr)
+    if stopped or unsettled:
+        print(f"seeds {', '.join(map(str, stopped + unsettled))} did not oscillate or did not settle at 5 GHz, "
+              "so their duty is not known", file=sys.stderr)
         return 1
     return 0
 
