@@ -7,10 +7,11 @@ from pathlib import Path
 
 LIMITS_PCT = (46.0, 54.0)
 SEED = re.compile(r"^seed (\d+): duty ([\d.]+) %, .*?, ([\d.]+) GHz \(first run")
+LOST = re.compile(r"^seed (\d+): (no oscillation|not settled)")
 
 
 def read_seeds(path):
-    """Seed, duty in percent and frequency in GHz of every seed line of a log"""
+    """Duty in percent and frequency in GHz by seed, None for a seed that stopped or did not settle"""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such log")
@@ -19,12 +20,13 @@ def read_seeds(path):
         if not line.startswith("seed "):
             continue
         match = SEED.match(line)
-        if not match:
+        lost = LOST.match(line)
+        if not match and not lost:
             raise ValueError(f"{path}: unreadable seed line {line!r}")
-        seed = int(match.group(1))
+        seed = int((match or lost).group(1))
         if seed in rows:
             raise ValueError(f"{path}: seed {seed} twice")
-        rows[seed] = (float(match.group(2)), float(match.group(3)))
+        rows[seed] = (float(match.group(2)), float(match.group(3))) if match else None
     if not rows:
         raise ValueError(f"{path}: no seed lines")
     if "cpu_s = " not in path.read_text():
@@ -46,7 +48,10 @@ def main():
         corner, path = pair.split("=", 1)
         print(f"reading {corner} from {path}")
         rows = read_seeds(path)
-        axis.plot(list(rows), [duty for duty, _ in rows.values()], "o-", markersize=4, label=corner)
+        kept = {seed: row for seed, row in rows.items() if row is not None}
+        lost = len(rows) - len(kept)
+        label = corner + (f", {lost} seeds stopped or unsettled" if lost else "")
+        axis.plot(list(kept), [duty for duty, _ in kept.values()], "o", markersize=5, label=label)
     for limit in LIMITS_PCT:
         axis.axhline(limit, color="grey", linestyle="--", linewidth=1)
     axis.set_xlabel("mismatch seed")

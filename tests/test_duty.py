@@ -186,6 +186,7 @@ def test_shifted_state_leaves_logic_nodes():
 LOG = """duty: corner tt, vdd 0.7 V, 25 C, seeds 1 to 20, sigma 20 mV
 seed 1: duty 49.890 %, rise 15.44 ps, fall 14.30 ps, 4.9758 GHz (first run 3.5007 GHz), band 29, x
 seed 2: duty 52.266 %, rise 15.67 ps, fall 14.28 ps, 4.9995 GHz (first run 6.8100 GHz), band 12, x
+seed 3: no oscillation, the ring gave no whole cycle in the last 0.93 ns
 cpu_s = 12.0
 """
 
@@ -193,7 +194,7 @@ cpu_s = 12.0
 def test_plot_reads_seed_lines(tmp_path):
     path = tmp_path / "command.log"
     path.write_text(LOG)
-    assert plot_duty.read_seeds(path) == {1: (49.89, 4.9758), 2: (52.266, 4.9995)}
+    assert plot_duty.read_seeds(path) == {1: (49.89, 4.9758), 2: (52.266, 4.9995), 3: None}
     report("a garbled seed line, a seed twice, no seed and an unfinished log fail")
     for text in (LOG.replace("duty 52.266 %", "duty ?? %"), LOG + LOG.splitlines()[1] + "\n",
                  "cpu_s = 1\n", LOG.replace("cpu_s = 12.0\n", "")):

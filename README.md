@@ -117,6 +117,25 @@ points that set the range and the pull over step are simulated again, and
 the vco bench prints the interpolation error of each. `make tuning-plot`
 draws the plot from the vco bench logs of a sign-off run.
 
+The duty bench (`benches/duty.py`) runs the VCO core of `spice/vco.spice`,
+the output buffer into the 100 fF bump, and the divider's input buffer and
+divide-by-2, which are the ring's load in the PLL, at 5 GHz. The counter
+behind the divide-by-2 loads no node of the ring and is left out. Every
+device of these cells and of the bias gets a threshold offset of 20 mV sigma,
+for the fixed seeds 1 to 20. The bench picks the band and vctrl for 5 GHz
+without mismatch, then finds the periodic state in which every AC-coupled
+gate sits at its self-biased level, by secant steps on the stage residual,
+so that no run waits out the gates' drift of some 20 ns. Each seed starts
+from that state moved by its own operating-point shift, is retuned to the
+band that calibration would take, and runs until vctrl gives 5 GHz within
+1 % and every gate lies within 1 mV of its level. The duty is then taken over
+5 whole cycles at the bump, with the 20 to 80 % edges. A seed whose ring does
+not oscillate is counted in `stopped_seeds`, one that does not settle in 8
+runs in `unsettled_seeds`, and either makes the bench fail. `make duty-plot`
+draws the duty over the seeds from the bench logs of a sign-off run.
+
+![Duty over the mismatch seeds](doc/plots/duty.png)
+
 ## Getting started
 
 The machine needs ngspice 45 with OSDI, xschem, the ASAP7 PDK under

@@ -252,6 +252,22 @@ the transient operating point, so a stall there still ends in the time-out
 with 'timestep too small' when settle fell in 100 ps at a 20 ps maximum step.
 A 1 ns fall with a 10 ps step runs.
 
+**Ring stops under mismatch.** With 20 mV of threshold offset on every
+device, the ring of the duty bench does not oscillate at all for some seeds,
+from the matched periodic state or from the seed's own operating point with
+a 0.1 V kick. In the sign-off runs of the duty bench it stopped with seeds
+2, 9, 10 and 11 at tt, 2 at ff, and 2, 8, 10 and 11 at ss (first eleven
+seeds of a first run). Seed 2 at tt also stays still at bands 5 and 31 (by
+hand). Its operating point has vbp 16 mV above the matched one and the ring
+outputs 33 mV higher, so each stage's load current source carries less of
+the tail current, the diode takes more, and the stage gain falls below what
+four stages need. The replica has two load devices a side and each stage
+has two, so the offset between the replica's loads and a stage's loads is
+not averaged. The seeds that do oscillate run from 3.3 to 10.1 GHz on the
+matched band and vctrl at tt, which calibration can only partly take up.
+This is not mended yet: it needs more repeated load instances in the delay
+cell and replica, or more gain margin, and either moves every vco row.
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
