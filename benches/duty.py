@@ -39,7 +39,7 @@ KICK_V = 0.02
 STOP_KICK_V = 0.1
 
 # cycles of each run: settling from a kicked start, from a settled state and after a band
-# change, and measured in a seed's first two runs and in every other
+# change, and measured in a seed's first run and in every other
 START_CYCLES = 10
 SETTLE_CYCLES = 3
 BAND_CYCLES = 6
