@@ -496,11 +496,13 @@ class Bench:
         new_band, offset = retune(band, offset, first, power)
         settle = SETTLE_CYCLES if new_band == band else BAND_CYCLES
         points = []
+        last = first
         for index in range(1, SEED_RUNS):
             state = corrected(found["state"], found["gates"], own_slopes(history, slopes))
             found = self.run(setup, f"seed{seed:02d}{'abcdefghij'[index]}", new_band, offset, state, settle,
-                             DUTY_CYCLES, SLOWEST if index == 1 else TRIMMED)
+                             DUTY_CYCLES, SLOWEST if index == 1 else TRIMMED * min(1.0, last / TARGET_HZ))
             points.append((offset, found["frequency"]))
+            last = found["frequency"]
             if index > 1:
                 history.append(found["gates"])
             else:
