@@ -71,8 +71,8 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.9 ns | 59.9 ns | 25.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device | 46 to 54 % | 49.61 to 53.20 % over 16 seeds, 4 stopped | not run to the end | not run to the end | duty, schematic |
-| Rise and fall at the bump under mismatch, slowest seed | | 15.96, 14.52 ps | | | duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device | 46 to 54 % | 49.61 to 53.20 % over 16 seeds, 4 stopped | 49.12 to 52.89 % over 14 seeds, 5 stopped, 1 unsettled | 49.32 to 54.28 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 15.96, 14.52 ps | 23.43, 20.01 ps | 11.10, 10.68 ps | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
 with the divider held in reset and the pump idle, in three secant runs, and

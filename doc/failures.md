@@ -256,9 +256,10 @@ A 1 ns fall with a 10 ps step runs.
 device, the ring of the duty bench does not oscillate at all for some seeds,
 from the matched periodic state or from the seed's own operating point with
 a 0.1 V kick. In the sign-off runs of the duty bench it stopped with seeds
-2, 9, 10 and 11 at tt, 2 at ff, and 2, 8, 9, 10 and 11 of the first eleven at
-ss (seed 9 on the band it was retuned to). At ff seeds 4, 8 and 9 jumped
-between about 2 and 8 GHz from one band to the next and never settled. Seed
+2, 9, 10 and 11 at tt, 2, 8, 9, 10 and 11 at ss (seed 9 on the band it was
+retuned to), and 2, 10 and 11 at ff. At ff seeds 4, 8, 9 and 12 jumped
+between about 2 and 8 GHz from one band to the next and never settled, and
+at ss seed 12 reaches only 3.35 GHz. Seed
 2 at tt also stays still at bands 5 and 31 (by hand). Its operating point has vbp 16 mV above the matched one and the ring
 outputs 33 mV higher, so each stage's load current source carries less of
 the tail current, the diode takes more, and the stage gain falls below what
