@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot signoff crossings clean logic logic-sequence logic-synth
+.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot duty-plot signoff crossings clean logic logic-sequence logic-synth
 .DELETE_ON_ERROR:
 
 all: cells
@@ -53,6 +53,11 @@ noise-plot: setup cells
 VCO_RUN ?= $(BUILD)/signoff/pll/spec/vco
 tuning-plot: setup
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(VCO_RUN)/tt/command.log ss=$(VCO_RUN)/ss/command.log ff=$(VCO_RUN)/ff/command.log
+
+# duty over the mismatch seeds from the duty bench logs of a sign-off run
+DUTY_RUN ?= $(BUILD)/signoff/pll/spec/duty
+duty-plot: setup
+	$(PYTHON) benches/plot_duty.py doc/plots/duty.png tt=$(DUTY_RUN)/tt/command.log ss=$(DUTY_RUN)/ss/command.log ff=$(DUTY_RUN)/ff/command.log
 
 # commit and date beside a report, for the wire-load table
 STAMP = printf 'commit = %s\ndate = %s\n' "$$(git describe --always --dirty)" "$$(date -u +%Y-%m-%dT%H:%M:%SZ)"

@@ -75,6 +75,8 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.9 ns | 59.9 ns | 25.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device | 46 to 54 % | 49.61 to 53.20 % over 16 seeds, 4 stopped | 49.12 to 52.89 % over 14 seeds, 5 stopped, 1 unsettled | 49.32 to 54.28 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 15.96, 14.52 ps | 23.43, 20.01 ps | 11.10, 10.68 ps | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
 with the divider held in reset and the pump idle, in three secant runs, and
@@ -142,6 +144,25 @@ band and control voltage interpolated on frequency against ring current. The
 points that set the range and the pull over step are simulated again, and
 the vco bench prints the interpolation error of each. `make tuning-plot`
 draws the plot from the vco bench logs of a sign-off run.
+
+The duty bench (`benches/duty.py`) runs the VCO core of `spice/vco.spice`,
+the output buffer into the 100 fF bump, and the divider's input buffer and
+divide-by-2, which are the ring's load in the PLL, at 5 GHz. The counter
+behind the divide-by-2 loads no node of the ring and is left out. Every
+device of these cells and of the bias gets a threshold offset of 20 mV sigma,
+for the fixed seeds 1 to 20. The bench picks the band and vctrl for 5 GHz
+without mismatch, then finds the periodic state in which every AC-coupled
+gate sits at its self-biased level, by secant steps on the stage residual,
+so that no run waits out the gates' drift of some 20 ns. Each seed starts
+from that state moved by its own operating-point shift, is retuned to the
+band that calibration would take, and runs until vctrl gives 5 GHz within
+1 % and every gate lies within 1 mV of its level. The duty is then taken over
+5 whole cycles at the bump, with the 20 to 80 % edges. A seed whose ring does
+not oscillate is counted in `stopped_seeds`, one that does not settle in 8
+runs in `unsettled_seeds`, and either makes the bench fail. `make duty-plot`
+draws the duty over the seeds from the bench logs of a sign-off run.
+
+![Duty over the mismatch seeds](doc/plots/duty.png)
 
 ## Getting started
 

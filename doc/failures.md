@@ -104,6 +104,18 @@ guess, so its window held two cycles and the bench stopped. The guess is now
 looked up by process and halved at any corner other than tt, ss and ff, which
 keep their windows.
 
+**Duty bench runs that started with uic.** Started with uic from a full set
+of node voltages, the first step of a run moved the ring and the coupled
+gates by several mV off their initial values, and vctrl then stopped moving
+the frequency below vmid. The duty bench gives every node an initial value
+and lets ngspice find the initial point with all of them held, about 100
+iterations a run.
+
+**Time step too small in the duty bench.** At ff the band search stopped at
+160 ps on a 4 ps step, and at tt one seed's run stopped on node `xbias.enb`.
+The bench starts again at 2 ps when the matched runs stop, and runs a seed
+alone again at 2 ps when only that seed stops.
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -313,6 +325,24 @@ swing at the lowest currents. The search selects bands 17 to 31 there, and
 every band up to 11 runs under 2.5 GHz, below the lowest target of 3 GHz, so
 no row reads it.
 
+**Ring stops under mismatch.** With 20 mV of threshold offset on every
+device, the ring of the duty bench does not oscillate at all for some seeds,
+from the matched periodic state or from the seed's own operating point with
+a 0.1 V kick. In the sign-off runs of the duty bench it stopped with seeds
+2, 9, 10 and 11 at tt, 2, 8, 9, 10 and 11 at ss (seed 9 on the band it was
+retuned to), and 2, 10 and 11 at ff. At ff seeds 4, 8, 9 and 12 jumped
+between about 2 and 8 GHz from one band to the next and never settled, and
+at ss seed 12 reaches only 3.35 GHz. Seed
+2 at tt also stays still at bands 5 and 31 (by hand). Its operating point has vbp 16 mV above the matched one and the ring
+outputs 33 mV higher, so each stage's load current source carries less of
+the tail current, the diode takes more, and the stage gain falls below what
+four stages need. The replica has two load devices a side and each stage
+has two, so the offset between the replica's loads and a stage's loads is
+not averaged. The seeds that do oscillate run from 3.3 to 10.1 GHz on the
+matched band and vctrl at tt, which calibration can only partly take up.
+This is not mended yet: it needs more repeated load instances in the delay
+cell and replica, or more gain margin, and either moves every vco row.
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
@@ -370,6 +400,18 @@ buffer's duty still drifts for some 20 ns, because the swing moves the mean
 level of the self-biased gates through the feedback resistor. The bench runs
 32 ns, takes the last 20 cycles, and fails if the duty has not stayed within
 0.1 % of them by 80 % of the run.
+
+**Duty bench start state.** From an operating point with the ring kicked,
+the coupled gates of the output buffer and the divider buffer start up to
+100 mV from their self-biased level, because the kick and the ring's mean
+level under oscillation both differ from the operating point, and they
+settle with a time constant of 5 to 6 ns. A 40 ns run at tt (2 ps step, by
+hand) still moved the duty by 0.02 % a ns at its end, and every seed would
+need the same. The duty bench finds the matched periodic state instead, with
+secant steps on each gate's stage residual (the stage output averages to its
+own gate level once settled), three runs of about 1.6 ns at tt, and starts
+each seed from that state moved by the seed's operating-point shift. Each
+seed then takes its own secant steps until the gate error is under 1 mV.
 
 ## Closed loop
 
