@@ -88,8 +88,8 @@ Findings on the plan
        ``pfd_reset_delay_min`` and ``pfd_reset_delay_max``) prints lead and
        lag at 0, +-30 and +-90 ps. Both are low at 0 and +-30 ps, only lead
        is set with ref 90 ps early, and only lag with fb 90 ps early, at tt,
-       ss and ff. The reset delay is 56.5 ps at tt, 76.8 ps at ss and
-       44.6 ps at ff.
+       ss and ff, with the wire load as netlisted and doubled. The reset
+       delay is 55.3 ps at tt, 69.9 ps at ss and 46.4 ps at ff.
    * - R7
      - A plain converter pair gave 3 to 3.7 % sigma of duty at 5 GHz.
      - blocks duty

@@ -400,6 +400,28 @@ hold keeps the dummy node within tens of mV of out while the follower
 catches up. At 94 ps of error the pump bench reads 99.0, 99.3 and 98.6 % of
 the DC current per ps (tt, ss, ff), and 98.9, 99.4 and 97.8 % with icp2x.
 
+**Reset delay and flag window grew with the wire load.** With every wire
+load doubled, the reset delay read 65.4, 92.2 and 49.5 ps (tt, ss, ff)
+against 40 to 80 ps, and at ss lead and lag stayed low at +-90 ps of phase
+error. Half of the reset delay's growth came from the NAND and the three
+2-fin stages that clear a flip-flop, and half from the 13 inverters of the
+reset line, whose nodes carried the wire load against about 1 fF of devices.
+The slowest case (ss, 0.30 fF) was 2.07 times the fastest (ff, 0.15 fF),
+while the window allows 2.0, so no length of the old line could fit both
+loads. The flags failed because the window line grew by 13 ps at ss and the
+sampler's evaluate stage, held back by its hold device, had not discharged
+when fb arrived, so the window edge moved past 90 ps. The reset line is now
+seven 8-fin inverters with a 60-fin gate load on each inner node, which
+swamps the wire load and is not scaled by cap_scale, and the NAND and the
+clear path are 12 and 8 fins. The ratio fell to 1.61, and the reset delay
+reads 55.3, 69.9 and 46.4 ps at 0.15 fF and 58.0, 74.6 and 48.0 ps at
+0.30 fF (pfd_window). The window lines carry 16-fin gate loads and a 4-fin
+last stage, and the samplers' evaluate pair is 4 fins, so the window edge
+lies at 40 to 45 ps at ff and 0.15 fF and at 70 to 75 ps at ss and 0.30 fF
+(phase errors in 5 ps steps, pfd_window deck run by hand). The PFD has 178
+transistors in place of 184, and its supply current in that deck rose from
+25 to 32 uA at ff.
+
 ## Logic
 
 **A case statement on a string stopped vvp inside ngspice.** Icarus compiled
