@@ -89,7 +89,7 @@ Findings on the plan
        lag at 0, +-30 and +-90 ps. Both are low at 0 and +-30 ps, only lead
        is set with ref 90 ps early, and only lag with fb 90 ps early, at tt,
        ss and ff, with the wire load as netlisted and doubled. The reset
-       delay is 55.3 ps at tt, 69.9 ps at ss and 46.4 ps at ff.
+       delay is 54.9 ps at tt, 70.3 ps at ss and 45.5 ps at ff.
    * - R7
      - A plain converter pair gave 3 to 3.7 % sigma of duty at 5 GHz.
      - blocks duty

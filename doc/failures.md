@@ -411,16 +411,23 @@ while the window allows 2.0, so no length of the old line could fit both
 loads. The flags failed because the window line grew by 13 ps at ss and the
 sampler's evaluate stage, held back by its hold device, had not discharged
 when fb arrived, so the window edge moved past 90 ps. The reset line is now
-seven 8-fin inverters with a 60-fin gate load on each inner node, which
-swamps the wire load and is not scaled by cap_scale, and the NAND and the
-clear path are 12 and 8 fins. The ratio fell to 1.61, and the reset delay
-reads 55.3, 69.9 and 46.4 ps at 0.15 fF and 58.0, 74.6 and 48.0 ps at
-0.30 fF (pfd_window). The window lines carry 16-fin gate loads and a 4-fin
-last stage, and the samplers' evaluate pair is 4 fins, so the window edge
-lies at 40 to 45 ps at ff and 0.15 fF and at 70 to 75 ps at ss and 0.30 fF
-(phase errors in 5 ps steps, pfd_window deck run by hand). The PFD has 178
-transistors in place of 184, and its supply current in that deck rose from
-25 to 32 uA at ff.
+seven 8-fin inverters with a gate load of 29 nmos and 29 pmos fins on each
+inner node, which swamps the wire load and is not scaled by cap_scale, and
+the NAND and the clear path are 12 and 8 fins. The ratio fell to 1.65, and
+the reset delay reads 54.9, 70.3 and 45.5 ps at 0.15 fF and 57.7, 75.0 and
+47.1 ps at 0.30 fF (pfd_window). The window lines carry 16-fin gate loads
+and a 4-fin last stage, and the samplers' evaluate pair is 4 fins, so the
+window edge lies at 40 to 45 ps at ff and 0.15 fF and at 70 to 75 ps at ss
+and 0.30 fF (phase errors in 5 ps steps, pfd_window deck run by hand). The
+PFD keeps its 184 transistors, and its supply current in that deck rose from
+22 to 27 uA at tt.
+
+**Reset line load that collapsed at low level.** The first gate loads of the
+new reset line were nmos alone (60 fins). Their capacitance falls away as a
+node drops below threshold, and the lock run of the loop bench at tt stopped
+on 'timestep too small' at 23.4 ns at a 4 ps step, during a reset pulse. The
+same deck ran through with the old PFD. Each load is now split between an
+nmos to vss and a pmos to vdd, and the deck runs past that point at 4 ps.
 
 ## Logic
 
