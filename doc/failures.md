@@ -427,7 +427,8 @@ new reset line were nmos alone (60 fins). Their capacitance falls away as a
 node drops below threshold, and the lock run of the loop bench at tt stopped
 on 'timestep too small' at 23.4 ns at a 4 ps step, during a reset pulse. The
 same deck ran through with the old PFD. Each load is now split between an
-nmos to vss and a pmos to vdd, and the deck runs past that point at 4 ps.
+nmos to vss and a pmos to vdd, and the same lock deck runs to 40 ns at
+4 ps. The whole loop bench has not been rerun with the final PFD.
 
 ## Logic
 
