@@ -27,10 +27,11 @@ NDIV = (N // 2) - 6
 STEP_PS = 100.0
 CYCLES = 40
 LAST = 10
-MAX_STEPS = (4e-12, 3e-12, 2e-12)
+MAX_STEPS = (4e-12, 2.5e-12, 2e-12)
 BAND_RUN = 2.5e-9
 SETTLE = 3e-9
 RELEASE = 7e-9
+FIRST_FB_WAIT = 1e-9
 SETTLE_BAND = 1e-4
 FIRST_GUESS_GAIN = 1.0
 PRESET_SPAN = 0.005
@@ -38,6 +39,7 @@ PRESET_TOLERANCE = 1e-4
 PRESET_RUNS = 5
 KAPPA_WINDOW = 0.13
 BEHAVIOURAL_ALPHA = 0.8
+BEHAVIOURAL_MAX_STEP = 4e-12
 OPEN_LOOP_DROPS = ("pfd", "cpump", "calsw", "loopfilt")
 FIRST_PERIOD_LIMIT = 0.01
 LOCK_TAIL = 0.3e-9
@@ -224,7 +226,8 @@ class Loop:
 
     def preset_run(self, band, vctrl, name, release):
         """Ring frequency over the preset window on the whole deck, pump idle"""
-        stop = RELEASE + (1.1 * TREF if release else 0.0)
+        # the first fb edge follows release by about 0.35 ns
+        stop = RELEASE + (FIRST_FB_WAIT if release else 0.0)
         body = self.closed_deck(band, vctrl, "vrefs refs 0 0", RELEASE if release else None)
         control = (
             f"tran 1p {stop * 1e9:.4f}n 0 {step_text(self.max_step)}\n"
@@ -252,7 +255,8 @@ class Loop:
             fb = measure.edge_times(data["time"], data["v(fb)"], self.vdd / 2, "rising")
             fb = fb[fb > RELEASE]
             if len(fb) == 0:
-                raise spicerun.SimulationError(f"{name}: the divider gave no fb edge after release")
+                raise spicerun.SimulationError(
+                    f"{name}: the divider gave no fb edge within {FIRST_FB_WAIT * 1e9:g} ns of release")
             result["first_fb"] = fb[0]
         return result
 
@@ -491,8 +495,13 @@ def pulse_overlap(time, up, dn, level, after):
     return float(np.median(widths))
 
 
-def settling_run(run_dir, corner, icp, vpreset, vmid, kvco, max_step):
-    """The 2 us settling run on bench blocks fitted to this corner's lock point"""
+def settling_run(run_dir, corner, icp, vpreset, vmid, kvco):
+    """The 2 us settling run on bench blocks fitted to this corner's lock point
+
+    It keeps its own 4 ps maximum step at every corner. Its blocks have 5 to
+    10 ps edges and no transistor, so the step of the transistor runs does not
+    apply to it, and 2 ps would double its cost at ff.
+    """
     offset = vpreset - vmid
     kappa = kvco / (BEHAVIOURAL_ALPHA * N * FREF - kvco * offset)
     f0 = N * FREF / (1 + kappa * offset) ** BEHAVIOURAL_ALPHA
@@ -501,7 +510,7 @@ def settling_run(run_dir, corner, icp, vpreset, vmid, kvco, max_step):
         "--run-dir", str(Path(run_dir) / "settle"),
         "--icp-ua", f"{icp * 1e6:.4f}", "--f0-ghz", f"{f0 / 1e9:.6f}",
         "--alpha", f"{BEHAVIOURAL_ALPHA}", "--kappa", f"{kappa:.6f}",
-        "--step-ps", f"{STEP_PS}", "--max-step-ps", f"{max_step * 1e12:g}",
+        "--step-ps", f"{STEP_PS}", "--max-step-ps", f"{BEHAVIOURAL_MAX_STEP * 1e12:g}",
     ]
     if corner:
         command += ["--corner", corner]
@@ -692,7 +701,7 @@ def run_bench(args, run_dir, corner, max_step, wall):
     print(f"step_error_pct = {step_error:.3f}", flush=True)
 
     # settle on bench blocks fitted to this corner
-    settle = settling_run(run_dir, corner, (pump_up + pump_down) / 2, vctrl, loop.vmid, kvco, max_step)
+    settle = settling_run(run_dir, corner, (pump_up + pump_down) / 2, vctrl, loop.vmid, kvco)
     for name in ("lock_error_ps", "settle_error_ps", "cpu_s"):
         if name not in settle:
             raise spicerun.SimulationError(f"settling run printed no {name}")
