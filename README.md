@@ -84,9 +84,10 @@ periods. The error left over the last ten cycles is the undershoot of the
 loop's pole-zero doublet, which the 40 cycles end inside. It is not a static
 offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
 The 2 us settling run on behavioural blocks fitted to each corner shows the
-error settling to under 1 ps. Every run of one bench shares one maximum
-step, 4 ps, or 3 or 2 ps where a run stops on 'timestep too small'. The loop
-figures come from the CI run of this revision (974 transistors). The power
+error settling to under 1 ps. Every transistor run of one bench shares one
+maximum step, 4 ps, or 2.5 or 2 ps where a run stops on 'timestep too small'
+(ff runs at 2.5 ps, see `doc/failures.md`), and the settling run keeps its
+own 4 ps. The loop figures come from the CI run of this revision (974 transistors). The power
 row holds at tt only; at ff the PLL draws 20.0 mW. The plot is a tt run of
 the same core before the clamp's nulling loop was added (906 transistors,
 15.4 ps), with the model's phase error beside the transistors'.

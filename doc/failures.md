@@ -316,16 +316,42 @@ of its own.
 in the loop, ngspice aborted at 5 ps steps, and the ring frequency moved with
 the step.
 
-**Time step too small at a 4 ps step.** On the first-loop core every run of
-the loop deck at ff stopped on 'timestep too small' in its first nanosecond at
-3 and 4 ps, and on the new core one preset run at tt stopped the same way
-while another at a nearby vctrl did not. The node that ngspice names moves
-between the control pins and the bump as the pins are driven differently, and
-gear, itl4 = 50, rshunt, a looser abstol or vntol, a smaller starting kick
-and a damped trap (xmu 0.3) all stopped at the same time. The bench starts
-at 4 ps, tries 3 ps, and falls back to 2 ps when a run stops on 'timestep too
-small'. Every run of one bench then starts again at the new step, so all the
-runs of one bench share one step, and the bench prints max_step_ps.
+**Time step too small at a 4 ps step.** At ff every run of the loop deck
+stops on 'timestep too small' at a 4 ps maximum step. The first run of the
+bench, the open-loop band run on band 16, stops at 9.12 ps with 'trouble with
+node "settle"', and at 3.3 to 5 ps the same deck stops between 0.16 and
+0.18 ns. The named node is not the cause. After the failed step the drain
+current of every device in ngspice's `show` is NaN (all 622 devices of the
+open-loop deck), and ngspice names the first NaN unknown in its node list,
+which is one of the control pins. That is why the name moved between the
+pins.
+
+The run fails on the first Newton attempt that blows up on a 4 ps step across
+an edge faster than the step. On band 16 at vmid the divider buffer's output
+swings at up to 0.247 V/ps at ff and -40 C (its whole swing in about 3 ps)
+against 0.185 V/ps at tt, and the output buffer's internal nodes at 0.225
+against 0.167 V/ps (read from 2 ps runs after the ring has started). After a
+failed attempt ngspice cuts the step by 8 and tries again, but its OSDI
+devices take their first Newton guess from the last iterate, which is NaN,
+rather than from the last accepted point. Every smaller step then fails down
+to the smallest step, so a single failed attempt ends the run.
+
+For the same reason no solver option helps. Gear integration, the sparse
+solver in place of KLU, itl4 = 100, reltol = 1e-4, chgtol = 1e-16, trtol = 1,
+gmin = 1e-9 and rshunt = 1e8 each stopped the band run within its first
+1.3 ns, and so did the deck without its .ic kick (at 0.58 ns) and the deck
+with the divider left out (at 1.02 ns). A step held at 2 ps by breakpoints
+over the first 1.5 ns only moved the stop to 1.68 ns, so the start is not the
+cause either. Earlier tries on the first-loop core (itl4 = 50, a looser
+abstol or vntol, a smaller starting kick, a damped trap with xmu = 0.3)
+stopped the same way, and on the new core one preset run at tt stopped at
+4 ps while another at a nearby vctrl did not. At 2.5 ps the band deck runs
+6 ns without a stop, and at 2.8 ps it stops.
+
+The bench therefore tries 4 ps and falls back to 2.5 ps, then 2 ps, and every
+run of one bench starts again at the new step. At ff it runs at 2.5 ps. Any
+4 ps run at ff needs slower edges in the divider buffer and the output buffer
+at ff, which is a change of the circuit.
 
 **Cost of a corner.** The loop bench simulated 799 transistors at a 2 ps
 step. At tt the closed 40-cycle run took 81,000 time points, and the whole
