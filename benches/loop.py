@@ -371,8 +371,18 @@ def closest_band(frequency, target, first=16):
     band, because the band frequencies rise monotonically.
     """
     # guess from the ring current, (8 + band) units, and f rising as its 0.8 power
-    band = round((8 + first) * (target / frequency(first)) ** (1 / BEHAVIOURAL_ALPHA) - 8)
+    first_frequency = frequency(first)
+    band = round((8 + first) * (target / first_frequency) ** (1 / BEHAVIOURAL_ALPHA) - 8)
     band = min(max(band, 0), 31)
+
+    # guess again with the power law that the two bands measured
+    # At ff the ring follows about the 1.2 power, so the first guess lands
+    # three bands low and the walk alone would take two more runs.
+    if band != first:
+        power = np.log(frequency(band) / first_frequency) / np.log((8 + band) / (8 + first))
+        if power > 0:
+            band = round((8 + first) * (target / first_frequency) ** (1 / power) - 8)
+            band = min(max(band, 0), 31)
 
     # walk to the pair of bands around target
     for _ in range(32):

@@ -125,6 +125,23 @@ def test_closest_band(target, expected):
     assert len(set(asked)) <= 6
 
 
+@pytest.mark.parametrize("power, target", [(1.2, 4.0), (0.5, 4.0), (1.2, 4.3)])
+def test_closest_band_learns_the_power(power, target):
+    print(f"a ring rising as the {power} power of its current needs at most four band runs")
+    table = [6.15 * ((8 + band) / 24) ** power for band in range(32)]
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return table[band]
+
+    chosen, _ = loop.closest_band(frequency, target)
+    best = min(range(32), key=lambda band: abs(table[band] - target))
+    print(f"  bands run: {sorted(set(asked))}, chosen {chosen}")
+    assert chosen == best
+    assert len(set(asked)) <= 4
+
+
 def test_closest_band_from_a_far_guess():
     print("a guess eight bands off still walks to the closest band")
     table = band_table(1.5, 0.03)
