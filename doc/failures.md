@@ -361,6 +361,22 @@ transistors in place of 270 and fewer setup runs brought the first-loop
 bench to 935 s at tt and 957 s at ss of CPU, and 1711 s at ff, which ran at
 2 ps.
 
+**Cost of the lock run.** On 974 transistors the loop bench took 1656, 1474
+and 2754 s of CPU in CI (tt, ss, ff, every core busy), and 1262 s of the tt
+figure is the lock run alone: 163.6 ns at 4 ps, 41,400 time points,
+4.35 Newton iterations a point and about 7 ms an iteration, nearly all of it
+device evaluation. The plan's 40 cycles fix that length. The timing preset
+run now stops 1 ns after release in place of 4.4 ns (the first feedback edge
+comes 0.32 to 0.37 ns after release), the settling run keeps its own 4 ps
+step at every corner, ff falls back to 2.5 ps in place of 2 ps, and the band
+search guesses a second time from the two bands it has run. With the machine
+loaded as in CI that gave 1616, 1666 and 2278 s (tt, ss, ff), with the same
+figures at tt and ss. A settle of 2 ns with release at 5 ns was tried at tt
+and not kept. It saved 8 ns of the whole deck, less than the spread between
+runs on the loaded machine, and the first feedback periods ran slower
+(-0.166 % in place of -0.108 %), which raised the agreement figure from 5.4 to
+8.5 %.
+
 **Error grows in the first cycle.** The divider was released 0.6 ns after
 the ring's kicked start, so the first feedback periods ran 0.5 to 0.8 % slow
 and the phase error rose from 100 to about 120 ps. The ring now settles for
