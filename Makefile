@@ -68,8 +68,9 @@ signoff: cells
 # run the whole sign-off on the doubled loads, apart from build/signoff
 # A FAIL verdict (exit 1) is a result here, since rows may miss at 0.30 fF, but an error (exit 2) stops the target.
 WIRE2X_RUN := build/wire2x/signoff/pll
+WIRE2X_FLAGS ?=
 wire2x-signoff: wire2x
-	{ PYTHONUNBUFFERED=1 signoff run signoff/pll.toml -D cells=build/wire2x/cells --out $(WIRE2X_RUN); echo $$? > build/wire2x/signoff.status; } \
+	{ PYTHONUNBUFFERED=1 signoff run signoff/pll.toml -D cells=build/wire2x/cells --out $(WIRE2X_RUN) $(WIRE2X_FLAGS); echo $$? > build/wire2x/signoff.status; } \
 		| tee build/wire2x/signoff.log
 	$(STAMP) > $(WIRE2X_RUN)/run.txt
 	@test "$$(cat build/wire2x/signoff.status)" -le 1
