@@ -339,6 +339,10 @@ secant steps on each gate's stage residual (the stage output averages to its
 own gate level once settled), three runs of about 1.6 ns at tt, and starts
 each seed from that state moved by the seed's operating-point shift. Each
 seed then takes its own secant steps until the gate error is under 1 mV.
+Without mismatch at tt (band 19, vmid+3.7 mV, 4 ps, by hand) the bench's
+start gave 51.439 % and a 50 ns run from the kicked operating point 51.422 %
+over its last 20 cycles, 0.017 % apart. The same check for seed 1 stopped on
+'timestep too small' at 4 ps and was not run again at 2 ps.
 
 ## Closed loop
 
