@@ -621,6 +621,81 @@ netlist. The answers come from the clamp bench on the cell.
        5.7 ns (tt, ss, ff).
      - ``benches/calsw_clamp.py``, row ``clamp_vctrl``
 
+Review of the PFD at twice the wire load
+----------------------------------------
+
+With every wire load doubled the PFD's reset delay read 92.2 ps at ss
+against its 40 to 80 ps rows, and lead and lag stayed low at +-90 ps. The
+reset line was cut from 13 inverters to 7, each inner node loaded by a gate
+of 29 nmos and 29 pmos fins that swamps the wire, and the NAND, the clear
+path, the window lines and the samplers were widened. The change was reviewed
+by one reviewer who had only the specification and the changed plan, after
+the cell had been drawn. The reviewer ran small decks of its own on the gate
+loads' capacitance and on the samplers' leakage, not on the cell's netlist.
+The answers come from the pfd_window bench on the cell (``signoff sim``, with
+``-D cells=build/wire2x/cells`` for 0.30 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or answer
+     - Test or run
+   * - W1
+     - The plan as read gave no figures for the changed cell at either wire
+       load, and the window edge recomputed from the plan's own line and
+       commit times (84 to 88 ps at ss, 0.30 fF) leaves 2 to 6 ps inside
+       the +-90 ps case.
+     - high
+     - On the cell the reset delay is 54.9, 70.3 and 45.5 ps (tt, ss, ff) at
+       0.15 fF and 57.7, 75.0 and 47.1 ps at 0.30 fF, with no wrong lead or
+       lag in any of the six runs. By 5 ps sweeps of the pfd_window deck the
+       window edge lies at 70 to 75 ps at ss, 0.30 fF, and 40 to 45 ps at ff,
+       0.15 fF, so 15 and 10 ps clear of the +-90 and +-30 ps cases. The
+       spur and static offset come from the pump bench in the CI run of this
+       revision, and the crossings were not run again on the new cell.
+     - ``benches/pfd_window.py`` rows ``pfd_reset_delay_min``,
+       ``pfd_reset_delay_max``, ``pfd_lead_lag`` at both loads
+       (``doc/wire_load.md``); ``benches/pump.py`` row ``spur``
+   * - W2
+     - The loop deck at a 4 ps step was shown to pass a reset pulse at tt
+       alone; an abort at ff or ss would restart the bench at a smaller step.
+     - medium
+     - The loop bench runs at every corner in CI and at 0.30 fF in the
+       doubled run, and prints the step it used. A run that stops on
+       'timestep too small' restarts every run of the bench at the smaller
+       step, so preset and lock still share one step.
+     - ``benches/loop.py``, ``max_step_ps`` in its log
+   * - W3
+     - At a 4 ps step a 40 to 80 ps reset pulse gets one or two points an
+       inner edge, so the up and dn overlap could carry several ps of error.
+     - medium
+     - The rows are not taken from the loop deck. pfd_window runs at 1 ps at
+       ff and 2 ps elsewhere, and the pump bench at 2 ps, where its charge
+       per cycle is within 0.0003 fC of a 1 ps run.
+     - ``benches/pfd_window.py``, ``benches/pump.py``
+   * - W4
+     - With fb missing for a whole reference period at ff and 125 C, the
+       wider stage-3 pull-up (3 fins) lets the floating lag sampler output
+       drift to 0.56 V in 4 ns, so lead and lag can both read high.
+     - medium
+     - Not changed. A missing fb edge is a loss of lock, and the lock
+       monitor counts any cycle with lead or lag high as bad, so both flags
+       high give the right reading. A stopped fb is also caught by the
+       toggle bit in four cycles.
+     - logic bench cases with fb stopped high and low
+   * - W5
+     - The split of the old reset delay into NAND, line and clear does not
+       add up to the totals by 0.3 to 0.5 ps, and 60 % of the wire
+       sensitivity, not half, lay outside the line.
+     - low
+     - The split came from separate crossings of explore decks and is given
+       only as the reason for the change. The rows are judged on the total.
+     - none
+
 Findings of the model bench
 ---------------------------
 
