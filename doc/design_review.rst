@@ -673,8 +673,8 @@ The answers come from the pfd_window bench on the cell (``signoff sim``, with
      - At a 4 ps step a 40 to 80 ps reset pulse gets one or two points an
        inner edge, so the up and dn overlap could carry several ps of error.
      - medium
-     - The rows are not taken from the loop deck. pfd_window runs at 1 ps at
-       ff and 2 ps elsewhere, and the pump bench at 2 ps, where its charge
+     - The rows are not taken from the loop deck. pfd_window runs at a 1 ps
+       step at every corner, and the pump bench at 2 ps, where its charge
        per cycle is within 0.0003 fC of a 1 ps run.
      - ``benches/pfd_window.py``, ``benches/pump.py``
    * - W4
