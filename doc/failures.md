@@ -343,6 +343,58 @@ matched band and vctrl at tt, which calibration can only partly take up.
 This is not mended yet: it needs more repeated load instances in the delay
 cell and replica, or more gain margin, and either moves every vco row.
 
+`benches/ring_mismatch.py` runs each seed from its own operating point
+with a 0.1 V kick for 4 ns at the matched band of the duty bench (19, 29 and
+12 at tt, ss and ff) and vctrl at vmid, with the output buffer and the
+divider's input buffer as load. It takes about 3 minutes a corner with three
+runs at a time. The probe gives the same stopped seeds as the duty bench at
+tt. Note that the bench draws one set of offsets for each subcircuit, so the
+four stages share their offsets, and that a seed names other draws once
+devices are added.
+
+The stopped seeds sit with both outputs within about 55 mV of vdd at
+balance, where the vbp loads are deep in triode and the stage gain is low.
+Taking the offsets out of one group at a time for seed 2 puts the stage's
+tail first (the common level falls from 36 to 5 mV above the matched one)
+and the stage's vbp loads second. For the seeds that run slowly the
+replica's vbp loads, its tail and the replica amplifier lead. The matched
+balance is only 74 mV below vdd, and every seed above about +20 mV of that
+stops, while a seed 226 mV below it still runs.
+
+| Attempt | Change (same total fins unless given) | Devices added | tt | ss | ff |
+|---|---|---|---|---|---|
+| before | | | stopped 2, 9, 10, 11; 2.94 to 11.81 GHz (matched 4.98) | | |
+| 1 | stage vbp loads 4 x 136 a side, stage tail 4 x 96, replica vbp load 8 x 204, replica amplifier pairs 4 x 192 a side, its mirror diode and copy 4 x 384 each | 24 in the ring, 14 in the replica | stopped 9, 12, 16; 3.38 to 9.68 GHz (matched 4.97) | stopped 4, 9, 12, 16; 3.46 to 7.21 GHz (matched 4.98) | stopped 9; 3.74 to 13.68 GHz (matched 4.91) |
+| 2 | as 1, load diodes doubled (stage 2 x 32 a side, replica 2 x 96) | as 1 | none stopped; 3.54 to 10.57 GHz (matched 4.20) | stopped 9; 3.45 to 6.34 GHz (matched 4.33) | none stopped; 3.36 to 12.42 GHz (matched 4.48) |
+| 3 | as 1, load diodes 1.5 times (stage 2 x 24 a side, replica 2 x 72) | as 1 | stopped 9; 3.46 to 8.77 GHz (matched 4.45) | not run in full | not run |
+| 4 | as 3, replica amplifier mirror diode and copy 4 x 512 each (from 4 x 384) | as 1 | stopped 9; 3.47 to 8.81 GHz (matched 4.44) | stopped 9, 12; 3.44 to 7.07 GHz (matched 4.58) | not run |
+
+The larger diodes lower the balance level, so the gain margin grows, but
+they take the replica's control at the low bands. The vco bench at ss
+(build/signoff/vco_ss) gave headroom_min_v 0.0406 V and swing_max_v
+0.3122 V with attempt 2, and headroom_min_v 0.0492 V (replica amplifier
+mirror at band 16, vmid - 0.13 V) with swing 0.2434 to 0.2935 V with
+attempt 3, where the last sign-off run has 0.0516 V and 0.2176 to 0.2633 V.
+Both miss a row that the last run meets (vco_headroom, and ring_swing_high
+with attempt 2). In attempt 4 the larger amplifier mirror has a lower
+vdsat and gets the headroom back (0.0568 V at ss, swing 0.2447 to
+0.2949 V, every other ss row met), but at ff the vco bench stops with band 1
+no faster than band 0 at vmid, because the larger diodes take the replica's
+control at the lowest currents. None of the attempts is adopted. Attempt 1 keeps every vco row of the last
+sign-off run within 0.01 (ring_swing_low stays at 0.2176 V at ss), but it
+still leaves 3, 4 and 1 seeds stopped, adds 38 devices and makes the vco
+bench take about 30 % more CPU (409, 429 and 392 s), which every bench on
+the whole core would share. With it the duty bench at tt stops with seeds
+9, 12 and 16, as the probe does, and over the other 17 seeds gives 50.15 to
+53.15 % (847 s of CPU).
+
+What is left is the balance level itself: the matched stage balances 74 mV
+below vdd, close to where the gain runs out. The load diode that would move
+it down is held by the replica's control at the low bands (vco_headroom and
+the swing at ss, band order at ff), and a larger split of the stage's tails and loads costs four
+devices in the ring for each one added to a stage.
+
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
