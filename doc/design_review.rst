@@ -664,10 +664,14 @@ The answers come from the pfd_window bench on the cell (``signoff sim``, with
      - The loop deck at a 4 ps step was shown to pass a reset pulse at tt
        alone; an abort at ff or ss would restart the bench at a smaller step.
      - medium
-     - The loop bench runs at every corner in CI and at 0.30 fF in the
-       doubled run, and prints the step it used. A run that stops on
-       'timestep too small' restarts every run of the bench at the smaller
-       step, so preset and lock still share one step.
+     - Confirmed and not mended. In the CI run of 3aa1a3d the tt lock run
+       stopped on 'timestep too small' at 4 ps and the bench ran again at
+       2.5 ps, and at ff the lock run stopped at 2.5 ps and ran again at
+       2 ps. Every run of the bench restarts at the smaller step, so preset
+       and lock still share one step and the rows hold (14.5, 16.9 and
+       17.4 ps, agreement 4.9, 8.6 and 2.8 %), but the bench took 3024 and
+       3425 s of CPU at tt and ff against 1656 and 2754 s before
+       (``loop_bench_cost`` in ``signoff/pending``).
      - ``benches/loop.py``, ``max_step_ps`` in its log
    * - W3
      - At a 4 ps step a 40 to 80 ps reset pulse gets one or two points an

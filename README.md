@@ -23,6 +23,9 @@ ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replic
  BIAS -> CP, V-I, replica, vmid   SW2 - vmid (cal)          controller (ref, fb, lead, lag) -> band, cal, settle, ndiv, trims
 ```
 
+The forwarded-clock output, pins, registers and operating conditions are
+described for integration in the datasheet, `doc/datasheet.md`.
+
 ## Results
 
 Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
@@ -61,22 +64,22 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
 | Residual with vihalf, target midway between bands 0 and 1 | 5.89 % | 5.00 % | | | logic bench, behavioural loop |
 | Calibration, release of reset to the fall of cal | | 350 to 362 cycles | | | logic bench, behavioural loop |
-| PFD reset delay | 40 to 80 ps | 56.5 ps | 76.8 ps | 44.6 ps | pfd_window, schematic |
+| PFD reset delay | 40 to 80 ps | 54.9 ps | 70.3 ps | 45.5 ps | pfd_window, schematic |
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
 | Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 99.0 (98.9) % | 99.3 (99.4) % | 98.6 (97.8) % | pump_dc, schematic |
-| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -102.8 dBc | -100.6 dBc | -89.8 dBc | pump bench by `signoff sim`, schematic |
-| Static offset of PFD, pump and switches in lock | | -3.27 ps | -4.29 ps | -2.94 ps | pump bench by `signoff sim`, schematic |
-| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 101.8, 100.1 % | 102.4, 100.1 % | 100.5, 99.4 % | pump bench by `signoff sim`, schematic |
-| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 2 | pump bench by `signoff sim`, schematic |
+| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -103.9 dBc | -102.4 dBc | -100.1 dBc | pump bench, schematic |
+| Static offset of PFD, pump and switches in lock | | -3.16 ps | -3.90 ps | -2.87 ps | pump bench, schematic |
+| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 102.6, 100.0 % | 103.6, 100.0 % | 106.6, 99.4 % | pump bench, schematic |
+| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 2 | pump bench, schematic |
 | Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.32, 8.97 ns | 15.45, 14.77 ns | 5.73, 5.92 ns | calsw_clamp, schematic |
 | The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.9 ns | 59.9 ns | 25.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device | 46 to 54 % | 49.61 to 53.20 % over 16 seeds, 4 stopped | 49.12 to 52.89 % over 14 seeds, 5 stopped, 1 unsettled | 49.32 to 54.28 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
-| Rise and fall at the bump under mismatch, slowest seed | | 15.96, 14.52 ps | 23.43, 20.01 ps | 11.10, 10.68 ps | duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device | 46 to 54 % | 49.62 to 53.22 % over 16 seeds, 4 stopped | 49.12 to 52.89 % over 15 seeds, 5 stopped | 49.33 to 54.28 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 15.75, 14.51 ps | 23.38, 20.01 ps | 11.13, 10.68 ps | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
 with the divider held in reset and the pump idle, in three secant runs, and
@@ -164,6 +167,21 @@ runs in `unsettled_seeds`, and either makes the bench fail. `make duty-plot`
 draws the duty over the seeds from the bench logs of a sign-off run.
 
 ![Duty over the mismatch seeds](doc/plots/duty.png)
+
+### Doubled wire loads
+
+On ASAP7 nothing analog is drawn, so the layout step of this IP doubles every
+wire load. `make wire2x-signoff` ran every row of the sign-off on netlists
+with 0.30 fF on every net (`WIRE2X_FLAGS="--only spec -j 6"`, commit
+9b986af, the same circuits as the CI run), and `make wire-table` wrote
+`doc/wire_load.md`, which gives every row at each corner at 0.15 and 0.30 fF
+with its margin. Every row that the CI run meets is also met at 0.30 fF.
+The PFD's reset delay, which left its window at ss before the reset line was
+rebuilt, reads 57.7, 75.0 and 47.1 ps. In that run the model bench at ff ran
+past its 25 minute time-out, so its rows read "not measured" in the table. A
+run of that bench alone on the same netlists (`signoff sim ... model --corner
+ff -D cells=build/wire2x/cells`) gave 2.26 ps of jitter, 6.66 to 7.49 MHz,
+1.25 dB and 2.06 us, all met, in 1873 s of CPU against 935 s at 0.15 fF.
 
 ## Getting started
 
@@ -274,7 +292,7 @@ configuration is stale.
 | `scripts/` | netlisting helpers, and the generators of the crossings configuration and its page |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | pytest suite, its inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | design review, failures, plots |
+| `doc/` | datasheet, design review, failures, wire-load and crossing tables, plots |
 
 `make cells` netlists every leaf into `build/cells/` and adds the wire load.
 `make wire2x` builds the same netlists with every wire load doubled, into

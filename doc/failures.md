@@ -635,6 +635,14 @@ and 0.30 fF (phase errors in 5 ps steps, pfd_window deck run by hand). The
 PFD keeps its 184 transistors, and its supply current in that deck rose from
 22 to 27 uA at tt.
 
+**Loaded reset line stops the loop deck at 4 ps.** With the reset line's
+split gate loads the PFD ran a 40 ns cut of the tt lock deck at 4 ps, but in
+the CI run of 3aa1a3d the whole tt lock run stopped on 'timestep too small'
+at 4 ps and ran again at 2.5 ps, and the ff lock run stopped at 2.5 ps and
+ran again at 2 ps. The loop rows hold, but the bench took 3024 and 3425 s of
+CPU at tt and ff. The stop is not isolated yet, so the bench keeps its
+restart at the smaller step (`loop_bench_cost`).
+
 **Reset line load that collapsed at low level.** The first gate loads of the
 new reset line were nmos alone (60 fins). Their capacitance falls away as a
 node drops below threshold, and the lock run of the loop bench at tt stopped

@@ -1,0 +1,311 @@
+# ALPCAL forwarded-clock PLL
+
+ALPCAL multiplies a 250 MHz reference by an even N from 12 to 20 and drives
+3.0 to 5.0 GHz into the forwarded-clock bump of a die-to-die link. It
+calibrates its own oscillator band after reset, so the loop only pulls out
+the band's quantisation and drift, and it reports lock, loss of lock and a
+failed calibration in a status register. It is a pre-layout design on the
+ASAP7 predictive FinFET PDK at 0.7 V +-5 %, from -40 to 125 C.
+
+Every figure below names the run that made it and says whether it comes
+from the schematic (leaf netlists from xschem with 0.15 fF of wire load on
+every net) or from the model. Jitter figures are model estimates. Unless a
+table says otherwise, the figures come from the CI run of commit 3aa1a3d (`.ci/run`, 2026-12-21).
+
+```
+ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replica) -+-> OUTBUF -> clk_out (bump 100 fF)
+        ^            LF: R - C1, C2  |           ^ band[4:0]                          +-> DIVBUF -> /2 (TSPC) -> /D (6..10) -+
+        +---------------------- fb --+--------------------------------------------------------------------------------------+
+ BIAS -> CP, V-I, replica, vmid   SW2 - vmid (cal)          controller (ref, fb, lead, lag) -> band, cal, settle, ndiv, trims
+```
+
+## Pins
+
+The analog macro is the `pll` subcircuit of `spice/pll.spice`. The
+controller (`rtl/pll_ctrl.sv`) drives its control pins from the reference
+clock domain, and you reach the PLL through the controller's register port.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `ref` | in | 250 MHz reference, CMOS levels |
+| `clk_out` | out | forwarded clock, CMOS levels, into the bump (100 fF) |
+| `fb` | out | feedback divider output, to the controller |
+| `lead`, `lag` | out | PFD window flags, to the controller's lock monitor |
+| `en` | in | bias enable |
+| `settle` | in | start-up bypass of the pedestal and swing-reference filters |
+| `cal`, `calb` | in | loop open and control node clamped to vmid while `cal` is high |
+| `band4` to `band0` | in | oscillator band |
+| `ndiv2` to `ndiv0` | in | second divider ratio, D = ndiv + 6, so N = 2 D |
+| `icp2x` | in | doubled pump current |
+| `vihalf` | in | halved V-I gain |
+| `rstb` | in | feedback divider reset, active low |
+| `vctrl`, `vc1` | analog | control node and integrating capacitor, for test only |
+| `vdd`, `vss` | supply | 0.7 V +-5 % |
+
+| Controller pin | Direction | Function |
+|---|---|---|
+| `ref_clk` | in | the reference, clock of the register port |
+| `rst_n` | in | asynchronous reset, active low |
+| `reg_addr[1:0]`, `reg_wdata[7:0]`, `reg_write` | in | register write, sampled on the rising edge of `ref_clk` |
+| `reg_rdata[7:0]` | out | read data of `reg_addr` |
+
+## Registers
+
+| Address | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | ctrl | [2:0] ndiv = N/2 - 6, [3] recal, [4] band_ovr_en, [5] icp2x, [6] vihalf | read and write, recal reads 0 | 0x02 (N = 16) |
+| 1 | band_ovr | [4:0] band | read and write | 0 |
+| 2 | status | [0] locked, [1] cal_done, [2] cal_fail, [3] cal_busy, [4] lol_sticky, [5] lock_timeout, [6] bad_write | read, write 1 to clear bits 4 to 6 | 0 |
+| 3 | band | [4:0] band in use | read | 0 |
+
+An ndiv code above 4 is refused: ctrl keeps its value and bad_write is set.
+A write that changes ndiv or sets recal restarts calibration. A write that
+only changes icp2x, vihalf or band_ovr_en does not.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 0.665 to 0.735 V |
+| Junction temperature | -40 to 125 C |
+| Reference | 250 MHz, taken as noiseless |
+| Output frequency | N x 250 MHz, N = 12, 14, 16, 18, 20 |
+| Output load | 100 fF bump |
+| Wire load | 0.15 fF on every local net (0.30 fF in the doubled run below) |
+| Resistors and capacitors | ideal, +-20 % over corners |
+
+The corners of every figure are tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and
+C +20 %) and ff (0.735 V, -40 C, R and C -20 %).
+
+## Operation
+
+After `rst_n` is released the controller enables the bias with `settle`
+high, holds the divider in reset, opens the loop and clamps vctrl to vmid.
+It then picks the band in a binary search of five races of 32 reference
+counts against the feedback counter, races the chosen band and both its
+neighbours for 40 counts, and keeps the closest. It closes the loop, releases
+the divider on a reference edge and sets locked after 32 cycles with lead and
+lag low. Calibration takes 350 to 362 reference cycles (about 1.42 us) from
+the release of reset to the fall of `cal` (logic bench, behavioural loop).
+
+To retune, write a new ndiv. The controller recalibrates and relocks. Poll
+status for locked, or for cal_fail when the oscillator cannot reach the
+target. A loss of lock sets lol_sticky, and a loss that lasts 64 cycles
+starts a recalibration on its own.
+
+Set icp2x and vihalf together to halve the oscillator gain with the same
+loop bandwidth. With vihalf set when calibration starts, the last three
+races run 160 counts each, so the counting error falls from 2.5 % to 0.6 %
+of frequency.
+
+## Forwarded-clock output
+
+The output buffer takes the ring's differential output through AC coupling
+into self-biased inverters and drives the bump as a CMOS clock. The duty
+bench runs the oscillator core, the buffer into 100 fF and the divider's
+input stages at 5 GHz, with a 20 mV sigma threshold offset on every device
+of these cells and of the bias, for the fixed seeds 1 to 20. Each seed is
+retuned to the band and vctrl that give 5 GHz, as calibration and the loop
+would do, and its duty is taken at the bump over five whole cycles.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Duty without mismatch | 51.41 % | 50.80 % | 51.42 % |
+| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.62 to 53.22 % | 49.12 to 52.89 % | 49.33 to 54.28 % |
+| Sigma of the duty | 1.12 % | 1.13 % | 1.63 % |
+| Seeds that settle, stop, or do not settle at 5 GHz | 16, 4, 0 | 15, 5, 0 | 13, 3, 4 |
+
+These come from the duty bench of that CI run (schematic).
+
+Note that the ring does not oscillate at all for some seeds with 20 mV on
+every device (`ring_stops_mismatch` in `signoff/pending`). The duty rows are
+therefore not met, and the figures cover the seeds that settle. For the seeds
+that run, the buffer holds the duty within 49.1 to 54.3 % over the three
+corners, and only one seed at ff lies outside 46 to 54 %.
+
+![Duty over the mismatch seeds](plots/duty.png)
+
+The edge rates into the bump follow the corner's drive strength. The rise and
+fall times below are the slowest over the seeds, from 20 to 80 % of the
+supply.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Rise, 20 to 80 %, into 100 fF, slowest seed | 15.8 ps | 23.4 ps | 11.1 ps |
+| Fall, 20 to 80 %, into 100 fF, slowest seed | 14.5 ps | 20.0 ps | 10.7 ps |
+| Rise and fall without mismatch, ideal ring drive | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps |
+
+The edges spread by a factor of about 2.1 from ff to ss, so allow 25 ps of
+edge at the receiver when you budget its setup and hold. The last row comes
+from the outbuf_duty bench of the same run.
+
+## Lock
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.34 us | 2.68 us | 2.06 us | model bench, model on schematic block figures |
+| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.5 ps | 16.9 ps | 17.4 ps | loop bench, schematic |
+| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 4.9 % | 8.6 % | 2.8 % | loop bench, schematic and model |
+| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 7.32 to 7.82 MHz | 5.50 to 6.80 MHz | 6.66 to 7.50 MHz | model bench, model |
+| Jitter peaking (limit 2 dB) | 0.86 dB | 0.81 dB | 1.25 dB | model bench, model |
+
+![Lock transient at tt](plots/lock_tt.png)
+
+## Jitter
+
+The integrated jitter from 100 kHz to 100 MHz at 4 GHz is an estimate. The
+model bench takes the ring's impulse sensitivity from small charge kicks in
+one transient, and every other block's noise from `.noise` at its bias
+point, with BSIM-CMG's default noise model because the ASAP7 cards set no
+noise parameters. The reference is taken as noiseless and supply noise is
+not estimated.
+
+| Share of the estimate, ps | tt | ss | ff |
+|---|---|---|---|
+| Ring devices | 1.71 | 2.37 | 1.21 |
+| Ring bias, vbn path | 1.92 | 2.07 | 1.58 |
+| Ring bias, vbp path | 1.70 | 2.13 | 0.90 |
+| Loop filter resistor | 0.72 | 0.86 | 0.53 |
+| Pump | 0.32 | 0.37 | 0.24 |
+| Divider and PFD | 0.01 | 0.02 | 0.01 |
+| Output buffer | 0.01 | 0.02 | 0.01 |
+| Total, summed in power (limit 4 ps, stretch 3 ps) | 3.18 | 3.91 | 2.26 |
+| Figure of merit (stretch -216 dB) | -217.5 dB | -216.3 dB | -219.7 dB |
+
+The shares come from the model bench of that CI run. The divide-by-2 and the
+counter's TSPC stages are not in the estimate, because they have no DC
+operating point at their switching threshold for `.noise`.
+
+![Phase noise by source at tt](plots/phase_noise.png)
+
+## Reference spur
+
+The pump bench runs the PFD, the pump, the filter switches in their
+closed-loop state and the filter on transistors in lock, with ref and fb
+through 300 Ohm and 20 ps edges. It measures the oscillator gain itself on
+the band nearest 4 GHz, finds the fb delay at which the filter takes no net
+charge over a reference cycle, and takes the first reference sideband from
+the control-voltage ripple as narrow-band FM.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Reference spur at 4 GHz (limit -32 dBc) | -103.9 dBc | -102.4 dBc | -100.1 dBc |
+| Static phase offset of PFD, pump and switches | -3.16 ps | -3.90 ps | -2.87 ps |
+| Oscillator gain on the band nearest 4 GHz | 4.50 GHz/V | 3.81 GHz/V | 4.33 GHz/V |
+| Charge per ps at 10 ps of error, share of the DC pump current | 102.6 % | 103.6 % | 106.6 % |
+| Charge per ps at 94 ps of error, share of the DC pump current | 100.0 % | 100.0 % | 99.4 % |
+
+These come from the pump bench of that CI run (schematic). With these slow
+reference edges the PFD keeps lead and lag low at +-90 ps of error at ff
+(two wrong cycles, `pfd_lead_lag_slow_edge` in `signoff/pending`), while
+with the pfd_window bench's faster edges every case is right at every
+corner. Lead and lag feed only the lock monitor, so at ff a cycle with up to 90 ps
+of error can count as good there. The loop itself does not use them.
+
+## Power
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 17.5 mW | 15.4 mW | 20.0 mW | loop bench lock run, schematic |
+
+The controller's power at 250 MHz comes from its OpenROAD flow, which is not
+built yet, so it is not in this figure.
+
+## Tuning range and drift allowance
+
+The selectable bands cover 2.35 to 5.96 GHz at tt, 2.49 to 5.65 GHz at ss
+and 2.48 to 5.97 GHz at ff, and every selectable band pulls at least 2.98
+times its step to the next (vco bench, schematic).
+
+![Tuning curves](plots/tuning.png)
+
+## Drift allowance
+
+After calibration the loop holds the band that the races kept, so the
+frequency may drift by temperature or supply only as far as the band's pull
+leaves room. For a band kept by the races, the target lies up to half the
+step to a neighbouring band away, plus one count of the last race (2.5 % of
+frequency with 40 counts, 0.625 % with vihalf and 160 counts). The drift
+allowance is the pull left on the tighter side. With vihalf set, the pull is
+halved, so the allowance is smallest there.
+
+| Corner | Selectable bands | Least allowance | Least allowance with vihalf |
+|---|---|---|---|
+| tt | 8 to 20 | 8.0 % (band 8) | 2.9 % (band 8) |
+| ss | 13 to 30 | 7.0 % (band 30) | 3.5 % (band 30) |
+| ff | 4 to 13 | 5.8 % (band 4) | 1.5 % (band 4) |
+
+The fast corner sets the bound. Its bands, from the vco bench of that CI run
+(schematic), are:
+
+| Band | GHz at vmid | Least pull | Worst residual | Drift allowance | Least pull, vihalf | Worst residual, vihalf | Drift allowance, vihalf |
+|---|---|---|---|---|---|---|---|
+| 4 | 2.826 | 12.4 % | 6.9 % | 5.8 % | 6.2 % | 5.0 % | 1.5 % |
+| 5 | 3.073 | 12.7 % | 6.6 % | 6.2 % | 6.4 % | 4.7 % | 1.7 % |
+| 6 | 3.326 | 13.1 % | 6.3 % | 6.8 % | 6.5 % | 4.4 % | 2.1 % |
+| 7 | 3.580 | 13.1 % | 6.1 % | 7.1 % | 6.6 % | 4.2 % | 2.4 % |
+| 8 | 3.838 | 13.2 % | 5.9 % | 7.3 % | 6.6 % | 4.0 % | 2.6 % |
+| 9 | 4.100 | 13.3 % | 5.7 % | 7.6 % | 6.6 % | 3.9 % | 2.8 % |
+| 10 | 4.366 | 13.4 % | 5.6 % | 7.9 % | 6.7 % | 3.7 % | 3.0 % |
+| 11 | 4.636 | 13.5 % | 5.5 % | 8.1 % | 6.8 % | 3.6 % | 3.2 % |
+| 12 | 4.911 | 13.7 % | 5.4 % | 8.4 % | 6.8 % | 3.5 % | 3.4 % |
+| 13 | 5.192 | 13.8 % | 5.3 % | 8.6 % | 6.9 % | 3.4 % | 3.6 % |
+
+The pull with vihalf is measured at the band nearest 4 GHz and scaled to
+the others by each band's nominal pull (`benches/drift_allowance.py`, which
+reads the vco bench log). If the drift after calibration can exceed the
+allowance, set recal after the temperature has moved, or leave vihalf
+clear.
+
+## Doubled wire loads
+
+The schematic carries 0.15 fF of wire on every local net. Because no analog
+layout is drawn on ASAP7, every row was also run with 0.30 fF on every net
+(commit 9b986af, the same circuits as the CI run above). Every row met at
+0.15 fF is met at 0.30 fF. `doc/wire_load.md` gives each row at each corner
+at both loads with its margin. The largest moves are these:
+
+| Figure | 0.15 fF | 0.30 fF |
+|---|---|---|
+| PFD reset delay, ss (limit 80 ps) | 70.3 ps | 75.0 ps |
+| PFD reset delay, ff (limit 40 ps) | 45.5 ps | 47.1 ps |
+| Phase error over the last 10 cycles, ss (limit 50 ps) | 16.9 ps | 18.6 ps |
+| Model against transistors, ss (limit 20 %) | 8.6 % | 9.1 % |
+| Reference spur, ss (limit -32 dBc) | -102.4 dBc | -100.2 dBc |
+| Power at tt (limit 20 mW) | 17.5 mW | 17.6 mW |
+
+The model bench at ff ran past its time-out in the doubled run, and a run of
+it alone on the same netlists gave 2.26 ps of jitter and 6.66 to 7.49 MHz of
+bandwidth, as at 0.15 fF.
+
+## Crossings of the ranges
+
+The CI corners pair each process with one end of the supply, temperature and
+passive ranges. Each block's shortest bench was also run once at ss and
+-40 C, at ff, 125 C and 0.665 V, and with R and C against the process (ss at
+-20 %, ff at +20 %), on the schematic before the PFD change of this revision
+(doc/crossings.md, `make crossings`). Every row of the PFD, pump, clamp,
+bias, divider and output buffer benches held there. The oscillator missed
+five rows: Kvco/f reached 1.69 /V at ss and -40 C against 1.33, the replica
+amplifier's mirror lost its headroom at ff and 125 C (-20 mV) and at ss with
+low R and C (11 mV), and the ring's swing left 0.25 to 0.3 V at both hot
+crossings.
+
+## Limitations
+
+The open items are kept in `signoff/pending`, which every CI run prints.
+The ones that matter when you integrate the PLL are these:
+
+- With 20 mV of threshold offset on every device, the ring does not start
+  for some mismatch samples (3 to 5 of 20 in the duty bench), and the
+  frequency on a given band spreads far wider than the calibration was
+  planned for. The duty rows are not met for that reason.
+- The ring's single-ended swing at ss falls to 0.22 V on the upper bands,
+  below the 0.25 V of the plan, and at the crossings (doc/crossings.md) the
+  oscillator misses its gain, headroom and swing rows.
+- At ff, with 20 ps reference edges, lead and lag stay low at +-90 ps of
+  phase error.
+- The controller's OpenROAD flow is not built, so its timing, routing and
+  power are not given.
+- Every figure is pre-layout. Devices drawn at 40 and 80 nm gate length are
+  beyond the kit's 20 nm rule and would be stacks in a layout.
