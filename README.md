@@ -51,14 +51,14 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 | Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.68 us | 2.06 us | model bench, model |
 | Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.18 ps | 3.91 ps | 2.26 ps | model bench, model on schematic noise |
 | Jitter-power figure of merit (stretch -216 dB) | | -217.5 dB | -216.3 dB | -219.7 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 15.3 ps | 16.7 ps | 17.8 ps | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.4 % | 8.5 % | 3.3 % | loop bench lock run against the phase-step model |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.5 ps | 16.9 ps | 17.4 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 4.9 % | 8.6 % | 2.8 % | loop bench lock run against the phase-step model |
 | Power at 4 GHz, buffer included | 20 mW at tt | 17.5 mW | 15.4 mW | 20.0 mW | loop bench lock run, schematic |
-| Preset error, whole deck with the pump idle | 0.01 % | -0.0014 % | 0.0000 % | -0.0004 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | +0.0006 % | -0.0014 % | +0.0107 % | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | 0.0000 % | -0.0001 % | -0.0013 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | +0.0025 % | -0.0014 % | +0.0102 % | loop bench lock run, schematic |
 | Oscillator gain at the lock point, N = 16 | | 4.53 GHz/V | 3.78 GHz/V | 4.27 GHz/V | loop bench preset runs, schematic |
 | Pump current up, down at the lock point | | 35.7, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.29 ps | 0.97 ps | 0.30 ps | loop bench settling run, behavioural blocks fitted to the corner |
+| Phase error over the last 100 ns of 2 us | | 0.78 ps | 0.97 ps | 0.69 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -95,8 +95,9 @@ offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
 The 2 us settling run on behavioural blocks fitted to each corner shows the
 error settling to under 1 ps. Every transistor run of one bench shares one
 maximum step, 4 ps, or 2.5 or 2 ps where a run stops on 'timestep too small'
-(ff runs at 2.5 ps, see `doc/failures.md`), and the settling run keeps its
-own 4 ps. The loop figures come from the CI run of this revision (974 transistors). The power
+(in the CI run of 3aa1a3d, tt ran at 2.5 ps, ss at 4 ps and ff at 2 ps, see
+`doc/failures.md`), and the settling run keeps its
+own 4 ps. The loop figures come from the CI run of 3aa1a3d (974 transistors). The power
 row holds at tt only; at ff the PLL draws 20.0 mW. The plot is a tt run of
 the same core before the clamp's nulling loop was added (906 transistors,
 15.4 ps), with the model's phase error beside the transistors'.
@@ -108,21 +109,21 @@ closed-loop state, the filter and the bias cell on transistors, with the V-I
 converter on vctrl. ref and fb come through 300 Ohm with 20 ps edges, each
 loaded by an inverter for the controller. The bench measures Kvco itself on
 the band nearest 4 GHz at vmid, from the loaded ring at vmid +-20 mV
-(4.50, 3.81 and 4.33 GHz/V at tt, ss and ff). Three secant runs then find the
+(4.50, 3.81 and 4.33 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
 fb delay at which the filter takes no net charge over a reference cycle,
 which is the static offset. The last run takes the fundamental of the vctrl
-ripple over two whole cycles in lock, 0.8, 1.2 and 3.7 uV, and
+ripple over two whole cycles in lock, and
 gives the first reference sideband for narrow-band FM as
 20 log10(Kvco A1 / (2 fref)). Eight cycles after lock, at a 2 ns period, give
 lead, lag and the pulse widths at 0, +-30 and +-90 ps, and the charge per ps
 at +-10 and +-94 ps against the pump's DC current at the lock point. Every
-run takes a 2 ps step, and the bench takes 300, 338 and 315 s of CPU (tt,
-ss, ff, on a busy machine). At ff the PFD keeps lead and lag low at +-90 ps
-with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
+run takes a 2 ps step, and the bench took 362, 430 and 412 s of CPU (tt,
+ss, ff) in the CI run of 3aa1a3d. At ff the PFD keeps lead and lag low at
++-90 ps with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump,
-and the bench reads -27.3 and -23.5 dBc at tt and ff (`signoff sim` on a
-patched copy). At ss, with less pump current and a larger C2, it reads
+and in that CI run the bench read -27.3 and -23.5 dBc at tt and ff, so the
+fault is caught. At ss, with less pump current and a larger C2, it read
 -32.2 dBc, just inside the limit.
 
 Every jitter figure of this project is a model estimate. The model bench
@@ -218,36 +219,32 @@ sign-off, and prints the pending list.
 
 ### Cost of CI
 
-`.ci/run` on a clean clone of this revision, on this machine (8 cores, an
-empty HOME), took 64.7 minutes and 202.9 core-minutes in all, and ended
-SIGNOFF OPEN. The sign-off's rows took 51 minutes of that and its faults 13.
-Each bench prints its own CPU seconds (`cpu_s`), and `.ci/run` prints their
-sum and the run's total.
+`.ci/run` on a clean clone of commit 3aa1a3d, on this machine (8 cores, an
+empty HOME), took 96.4 minutes and 346.1 core-minutes in all, and ended
+SIGNOFF OPEN (exit 0), with 37 of 43 spec items and 4 of 4 faults passed. Each bench prints its own CPU seconds (`cpu_s`), and `.ci/run`
+prints their sum and the run's total.
 
 | Job | Runs | CPU (core-minutes) |
 |---|---|---|
-| loop bench | tt, ss, ff (ff at a 2 ps step) | 98.1 |
-| model bench | tt, ss, ff | 33.2 |
-| model fault (`model_pump_half_source`), model bench again | tt, ss, ff | 33.9 |
-| vco bench | tt, ss, ff | 15.8 |
-| logic fault (`logic_race_sign`), logic bench again | once | 4.9 |
-| divider bench | tt, ss, ff | 3.6 |
-| calsw_clamp bench | tt, ss, ff | 2.8 |
-| logic bench | once | 2.6 |
-| pfd_window bench | tt, ss, ff | 2.6 |
-| bias_start bench | tt, ss, ff | 1.9 |
-| outbuf_duty bench | tt, ss, ff | 1.4 |
-| pump_dc bench | tt, ss, ff | 1.2 |
-| Sum of the benches' `cpu_s` | | 202.0 |
+| loop bench | tt at 2.5 ps, ss at 4 ps, ff at 2 ps | 135.7 |
+| duty bench | tt, ss, ff | 53.0 |
+| model bench | tt, ss, ff | 40.8 |
+| model fault (`model_pump_half_source`), model bench again | tt, ss, ff | 36.8 |
+| pump bench | tt, ss, ff | 20.0 |
+| pump fault (`pump_up_switch_phase`), pump bench again | tt, ss, ff | 17.9 |
+| vco bench | tt, ss, ff | 19.3 |
+| logic fault (`logic_race_sign`), logic bench again | once | 4.7 |
+| wire-load fault (`wireload_pf`), pump_dc bench again | tt, ss, ff | 1.4 |
+| divider, calsw_clamp, logic, pfd_window, bias_start, outbuf_duty and pump_dc benches | | 15.3 |
+| Sum of the benches' `cpu_s` | | 344.9 |
 
-The build, the tests and the sign-off's own netlist checks print no CPU
-figure of their own. The run's total, from the shell's `times`, is 0.9
-core-minutes above the benches' sum. That run's `.ci/run` printed the sum as
-209.2 core-minutes, because it also counted the loop bench's settling runs,
-which the loop bench's own figure already holds. It now reads each bench's
-own log only, which gives 202.0 for the same run. On a machine with two cores the same work needs at least
-about 101 minutes, and the loop bench at ff alone runs for 46 minutes, against
-CI's limit of 120 minutes (`loop_bench_cost` in `signoff/pending`).
+This is well over the architecture's 200 core-minutes: a machine with two
+cores would need at least about 173 minutes against CI's limit of 120
+(`ci_budget` in `signoff/pending`). The loop bench grew by 38 core-minutes
+since the last revision, because its lock run now stops on 'timestep too
+small' at 4 ps at tt and at 2.5 ps at ff and runs again at a smaller step
+(`loop_bench_cost`). The duty bench takes 3 to 8 short runs a seed
+(`duty_bench_cost`).
 
 While you work on one block, run one bench at one corner:
 
