@@ -31,7 +31,7 @@ described for integration in the datasheet, `doc/datasheet.md`.
 Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
 every net) or from the model, as the last column says, and each names the
 bench that made it. Unless a row says otherwise, every figure comes from
-the CI run of this revision (`signoff run signoff/pll.toml`, logs in
+the CI run of commit 3aa1a3d (`signoff run signoff/pll.toml`, logs in
 `build/signoff/pll/spec/BENCH/CORNER/command.log`). A corner is tt (0.70 V, 25 C), ss
 (0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
 Rows not met are listed in `signoff/pending`, which CI prints on every run.
