@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=pmos
-format="@name @pinlist @model l=@l nfin=@nfin"
+format="@name @pinlist @model l=@l nfin=@nfin asej='@nfin\\\\*27n*54n' adej='@nfin\\\\*27n*54n' psej='@nfin\\\\*2*(27n+54n)' pdej='@nfin\\\\*2*(27n+54n)'"
 template="name=N1 model=pmos_slvt l=20n nfin=2"
 }
 V {}
@@ -22,4 +22,6 @@ B 5 -22.5 -2.5 -17.5 2.5 {name=g dir=in}
 B 5 17.5 27.5 22.5 32.5 {name=s dir=inout}
 B 5 17.5 -2.5 22.5 2.5 {name=b dir=in}
 T {@model nfin=@nfin l=@l} 25 -20 0 0 0.15 0.15 {}
+T {junction areas: one 27 nm fin pitch by one 54 nm gate pitch a fin on each side,
+since the kit's cards leave the junction parameters at BSIM-CMG's defaults} -60 40 0 0 0.08 0.08 {}
 T {@name} 25 5 0 0 0.15 0.15 {}
