@@ -123,11 +123,13 @@ C {lab_pin.sym} 340 520 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 380 550 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 380 520 0 1 {name=l72 lab=vss}
 T {nfin=192 x2 l=40n   tail: 0.07 V over vdssat at ss, band 31} 320 570 0 0 0.2 0.2 {}
-C {capa.sym} 720 520 0 0 {name=C1 value="'188f*cap_scale'" m=1}
+C {capa.sym} 720 520 0 0 {name=C1 value="'140f*cap_scale'" m=1}
 C {lab_pin.sym} 720 490 0 0 {name=l73 lab=outp}
 C {lab_pin.sym} 720 550 0 0 {name=l74 lab=vdd}
-T {188f   load: sets the band 0 frequency, fixed so alpha stays near 1; scaled with the devices} 680 570 0 0 0.2 0.2 {}
-C {capa.sym} 1080 520 0 0 {name=C2 value="'188f*cap_scale'" m=1}
+T {140f   load: sets the band 0 frequency, fixed so alpha stays near 1; scaled with the devices.
+Cut from 188f to give back the drain junctions on each output (about 50 fF at tt, 60 fF at ss),
+which brought band 31 at ss to 4.2 GHz} 680 570 0 0 0.2 0.2 {}
+C {capa.sym} 1080 520 0 0 {name=C2 value="'140f*cap_scale'" m=1}
 C {lab_pin.sym} 1080 490 0 0 {name=l75 lab=outn}
 C {lab_pin.sym} 1080 550 0 0 {name=l76 lab=vdd}
-T {188f   load, as on outp} 1040 570 0 0 0.2 0.2 {}
+T {140f   load, as on outp} 1040 570 0 0 0.2 0.2 {}
