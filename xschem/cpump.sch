@@ -386,10 +386,12 @@ C {lab_pin.sym} 1740 1440 0 0 {name=l244 lab=ba}
 C {lab_pin.sym} 1780 1470 0 0 {name=l245 lab=vdd}
 C {lab_pin.sym} 1780 1440 0 0 {name=l246 lab=vdd}
 T {nfin=12 l=40n   mirror output, sources up to the whole tail into dummy} 1830 1400 0 0 0.2 0.2 {}
-C {capa.sym} 2280 1440 0 0 {name=Cd value="'200f*cap_scale'" m=1}
+C {capa.sym} 2280 1440 0 0 {name=Cd value="'400f*cap_scale'" m=1}
 C {lab_pin.sym} 2280 1410 0 0 {name=l247 lab=dummy}
 C {lab_pin.sym} 2280 1470 0 0 {name=l248 lab=vss}
-T {200f: holds dummy within 15 mV of out through a 150 ps pulse, while the follower catches up} 2320 1400 0 0 0.2 0.2 {}
+T {400f: holds dummy near out through a 150 ps pulse, while the follower catches up.
+Doubled from 200f because the drain junctions on the switch nodes turn the dummy sag into
+lost charge: 94.3 % of the DC current per ps at 94 ps and ff with 200f} 2320 1400 0 0 0.2 0.2 {}
 C {nfet.sym} 2800 1440 0 0 {name=Nbtn2 model=nmos_slvt l=40n nfin=24}
 C {lab_pin.sym} 2820 1410 0 0 {name=l249 lab=bt}
 C {lab_pin.sym} 2780 1440 0 0 {name=l250 lab=vbn2}
