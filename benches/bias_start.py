@@ -118,7 +118,10 @@ class BiasBench:
         body = [*sources, "xbias en settle icp iped irep vmid vdd 0 bias", "", *self.loads()]
         vectors = [f"i(vm{output})" for output in OUTPUTS]
         control = [f"tran {max_step} {stop:.6g} 0 {max_step}", *spicerun.wrdata_lines(f"{name}.txt", vectors)]
-        self.run(name, body, control)
+
+        # The off state at ff and -40 C has no operating point since the devices carry junctions,
+        # so a failed run is tried again with the shunts of the static runs.
+        self.run(name, body, control, shunted=True)
         data = spicerun.read_waves(self.setup.run_dir / f"{name}.txt", vectors)
         if data["time"][-1] < stop * 0.999:
             raise spicerun.SimulationError(f"{name}: waveform ends at {data['time'][-1]:.4g} s of {stop:.4g} s")
