@@ -37,7 +37,9 @@ KVCO_PERIODS = (CYCLES + 1.2) / 0.95
 # 'timestep too small' runs again at the next, and later decks start there
 # (at ff the bias cell's enb net stops the Kvco and kick runs at 3 ps).
 MAX_STEPS = (3e-12, 2e-12, 1.25e-12)
-BAND_SETTLE = 0.75e-9
+# After a band step the ring's period rings for about 1.1 ns at ss now that the devices carry
+# junctions, so each band window settles for 1.5 ns.
+BAND_SETTLE = 1.5e-9
 VCTRL_SETTLE = 0.5e-9
 LOCK_TOLERANCE = 0.01
 
@@ -170,7 +172,9 @@ def spice_number(text):
 
 def guess_hz(band):
     """Slow-corner guess of a band's frequency, only to size windows"""
-    return 0.6 * 2.5e9 * ((8 + band) / 8) ** 0.65
+    # With device junctions band 0 runs at 1.05 GHz and band 31 at 5.09 GHz at ss,
+    # so the guess stays about 10 % under both ends.
+    return 0.95e9 * (8 + band) / 8
 
 
 class Bench:
@@ -427,8 +431,11 @@ class Bench:
             if inside.size < CYCLES + 1:
                 raise spicerun.SimulationError(f"{name} window {index}: {inside.size} edges, need {CYCLES + 1}")
             mean = (inside[-1] - inside[0]) / (inside.size - 1)
-            first = inside[1] - inside[0]
-            # a first period far from the mean means the window had not settled
+
+            # A first period far from the mean means the window had not settled. The
+            # divide-by-2 load makes the ring's periods alternate by up to 1 % at ss, so
+            # the first two periods are taken together.
+            first = (inside[2] - inside[0]) / 2
             if abs(first - mean) > 0.01 * mean:
                 raise spicerun.SimulationError(f"{name} window {index}: period drifts {100 * (first / mean - 1):.2f} %")
             found.append(1 / mean)
