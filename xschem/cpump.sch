@@ -390,8 +390,8 @@ C {capa.sym} 2280 1440 0 0 {name=Cd value="'400f*cap_scale'" m=1}
 C {lab_pin.sym} 2280 1410 0 0 {name=l247 lab=dummy}
 C {lab_pin.sym} 2280 1470 0 0 {name=l248 lab=vss}
 T {400f: holds dummy near out through a 150 ps pulse, while the follower catches up.
-Doubled from 200f because the drain junctions on the switch nodes turn the dummy sag into
-lost charge: 94.3 % of the DC current per ps at 94 ps and ff with 200f} 2320 1400 0 0 0.2 0.2 {}
+Doubled from 200f, since the drain junctions on the switch nodes turn the dummy sag into
+lost charge (94.3 % of the DC current per ps at 94 ps and ff with 200f)} 2320 1400 0 0 0.2 0.2 {}
 C {nfet.sym} 2800 1440 0 0 {name=Nbtn2 model=nmos_slvt l=40n nfin=24}
 C {lab_pin.sym} 2820 1410 0 0 {name=l249 lab=bt}
 C {lab_pin.sym} 2780 1440 0 0 {name=l250 lab=vbn2}
