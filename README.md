@@ -36,6 +36,13 @@ the CI run of commit 9b44057 (`signoff run signoff/pll.toml`, logs in
 (0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
 Rows not met are listed in `signoff/pending`, which CI prints on every run.
 
+Every device carries junction areas and perimeters from its fin count, one
+27 nm fin pitch by one 54 nm gate pitch a fin on each side, and the kit's
+BSIM-CMG cards leave the junction parameters at the simulator's defaults.
+The CI run of 9b44057 predates them, so its devices had no junction
+capacitance. The figures that moved with the junctions, and the three cells
+resized for them, are given in `doc/failures.md` under Device junctions.
+
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.35 to 5.96 GHz | 2.49 to 5.65 GHz | 2.48 to 5.97 GHz | vco bench, schematic, transient at the ends |

@@ -798,3 +798,130 @@ step that ran, so ff pays for one stopped Kvco attempt.
 device's spectrum in the noise1 plot, but the integrated noise2 values are
 mislabelled. The bench integrates noise1 itself and checks that the devices
 add up to the total.
+
+## Device junctions
+
+The nfet and pfet symbols give every device junction areas and perimeters
+from its fin count, one 27 nm fin pitch by one 54 nm gate pitch a fin on
+each side (asej = adej = nfin × 27 nm × 54 nm, psej = pdej = nfin × 2 ×
+(27 + 54) nm). The kit's cards set no junction parameters, so BSIM-CMG's
+defaults apply. Before commit da09651 every junction capacitance was zero,
+and the CI run of 9b44057 was made that way. `tests/test_netlists.py` checks
+the four values on every device line of `build/cells`.
+
+**Slower ring, range short at ss.** Each ring output carries the drains of
+1088 fins, and with the junctions alone (da09651) the ring ran about 20 %
+slower on every band. Band 16 at vmid fell from 3.29 to 2.68 GHz at ss and
+from 6.02 to 4.88 GHz at ff (the loop bench's open-loop band deck, run on
+its own for 4 ns, 2.5 ps steps at ff). The vco bench's range at ss ended at
+4.62 GHz against 5.0 GHz, the vco bench at ff stopped because its band 3
+window held only two cycles, and the loop bench at ss stopped in its band
+search, since band 16 gave three edges in the second half of its run. The
+ring stage's loads C1 and C2 were cut from 188 to 140 fF, which gives back
+about 50 fF at tt and 60 fF at ss on each output (band 16 at vmid 4.32 GHz
+at tt as before, 3.27 against 3.29 GHz at ss, 5.85 against 6.02 GHz at ff).
+The junction capacitance does not scale with cap_scale, so ff stays about
+3 % slow. Kvco/f now spans 0.682 to 1.328 /V over the corners, against 0.75
+to 1.31 /V in the CI run of 9b44057, so its margins are 1.8 % at ss and
+0.2 % at tt.
+
+**Reset delay out of its window at ss.** The drain junctions of the reset
+line's 8-fin stages added to the gate loads on its inner nodes, and the
+PFD's reset delay grew to 75.6, 99.7 and 60.0 ps (tt, ss, ff) against 40 to
+80 ps. The gate loads were cut from 29 to 8 fins a side (99.7, 88.9, 81.6
+and 74.3 ps at ss with 29, 20, 14 and 8 fins). The stages' drain junctions,
+about 1 fF a node, now swamp the 0.15 fF of wire with the smaller loads. No pfd_window run with doubled wire loads has
+been made since.
+
+**Charge lost at long pump pulses.** At 94 ps of error the charge per ps
+fell to 95.2, 95.9 and 94.3 % of the DC current (tt, ss, ff, pump_dc). While
+one side steers to the dummy node alone, the node sags until its follower
+catches up, and when the switches turn over, the junctions on the switch
+nodes take that sag back out of the charge. The dummy hold Cd was doubled
+from 200 to 400 fF (94.3, 95.8 and 96.7 % at ff with 200, 300 and 400 fF).
+
+**Bias off state with no operating point at ff.** With en low at ff and
+-40 C the bias bench's enable run found no operating point, with or without
+1e14 Ohm from every node to ground. Its transients are run again with the
+shunts of the static runs when they fail, and the enable run passes with
+1e12 Ohm, which adds no more than 1 pA to microamp outputs.
+
+**Model bench windows at ss.** After a band step the loaded ring's period
+now rings for about 1.1 ns at ss (0.273, 0.273, 0.259 and 0.265 ns on band
+20), and on most windows the divide-by-2 load makes the periods alternate by
+up to 1 % (247.9, 242.0, 246.8 and 245.0 ps on band 18). The model bench
+stopped at ss because a window's first period lay more than 1 % from the
+window's mean. Each band window now settles for 1.5 ns in place of 0.75 ns,
+and the check takes the first two periods together. The guess that sizes
+the band windows is now 0.95 GHz × (8 + band) / 8, because band 0 at ss
+(1.05 GHz) ran well below the old guess of 1.5 GHz and its window held only
+three edges once the settle was longer.
+
+**Loop deck at 4 ps at ff.** The nodes that carried only wire (the dummy
+outputs of divbuf and outbuf and the stack nodes of div2, divcount and the
+PFD) now carry their devices' junctions, so the ff loop deck runs at 4 ps in
+its first attempt, in place of 2.5 ps.
+
+Every figure below is from the schematic. Each cell gives the CI run of
+9b44057, the junctions alone and the adopted sizes, in that order, and a
+dash marks a run that stopped or was not made. The junctions alone are
+`signoff sim` runs of da09651, or of 3a00f60 for a bench whose cells it
+leaves as in da09651 (pump_dc, and pfd_window at ff). The adopted figures
+are `signoff sim` runs of 3a00f60 for the vco bench (its cells are those of
+bb34a67), of bb34a67 for the pfd_window, pump_dc, pump and loop benches, of
+985d492 for the bias bench and of a8d1647 for the model bench (model on
+schematic block figures). The divider, calsw_clamp and outbuf_duty cells did
+not change, so their second figure is also the adopted one.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Range covered by the selectable bands, GHz | 3.0 to 5.0 | 2.35-5.96 / 2.45-5.89 / 2.46-5.87 | 2.49-5.65 / 2.52-4.62 / 2.48-5.59 | 2.48-5.97 / - / 2.46-6.13 | vco |
+| Band 0 and band 31 at vmid, GHz | | 1.33, 7.43 / 1.05, 5.98 / 1.26, 7.18 | 1.09, 5.23 / 0.86, 4.20 / 1.05, 5.09 | 1.99, 10.80 / - / 1.83, 10.23 | vco |
+| Pull over step, worst selectable band | 2 or more | 4.06 / 5.13 / 4.38 | 5.38 / 6.26 / 5.04 | 2.98 / - / 3.24 | vco |
+| Kvco/f, /V | 0.67 to 1.33 | 0.99-1.31 / 0.85-1.32 / 0.92-1.328 | 0.75-1.25 / 0.70-1.21 / 0.68-1.26 | 0.94-1.19 / - / 1.02-1.28 | vco |
+| Ring single-ended swing, V | 0.25 to 0.3 at ss | 0.27-0.34 / 0.23-0.31 / 0.24-0.31 | 0.22-0.26 / 0.20-0.24 / 0.20-0.25 | 0.34-0.39 / - / 0.30-0.37 | vco |
+| Least headroom of the core's current sources, mV | 50 | 113 / 121 / 117 | 52 / 65 / 52 | 146 / - / 151 | vco |
+| Pull with vihalf at the 4 GHz band, % | | 7.5 / 7.3 / 7.5 | 6.3 / 5.4 / 5.9 | 6.9 / - / 7.4 | vco |
+| 8kT gamma/(I Veff), 1e-16 /Hz | 2 | 1.29 / 1.29 / 1.29 | 1.79 / 1.80 / 1.79 | 0.88 / - / 0.88 | vco |
+| PFD reset delay, ps | 40 to 80 | 54.9 / 75.6 / 55.3 | 70.3 / 99.7 / 74.3 | 45.5 / 60.0 / 42.7 | pfd_window |
+| Lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | pfd_window |
+| Divider ratio and restart errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider |
+| Pump mismatch over vmid +-0.13 V (icp2x), % | 5 | 0.27 (0.26) / 0.27 (0.26) / 0.27 (0.26) | 3.84 (4.10) / 3.84 (4.10) / 3.84 (4.10) | 0.08 (0.08) / 0.08 (0.08) / 0.08 (0.08) | pump_dc |
+| Pump charge per ps at 94 ps (icp2x), % of DC | 95 to 105 | 99.0 (98.9) / 95.2 (95.5) / 97.3 (97.4) | 99.3 (99.4) / 95.9 (96.3) / 97.9 (98.0) | 98.6 (97.8) / 94.3 (94.6) / 96.7 (96.7) | pump_dc |
+| Reference spur at 4 GHz, dBc | -32 | -104.1 / - / -99.5 | -102.7 / - / -98.1 | -100.3 / - / -103.1 | pump |
+| Static offset of PFD, pump and switches, ps | | -3.16 / - / -1.51 | -3.87 / - / -5.94 | -2.88 / - / -1.09 | pump |
+| Charge per ps at 10 and 94 ps, PFD driving the pump, % | | 102.6, 100.0 / - / 99.9, 96.6 | 103.6, 100.0 / - / 101.6, 97.8 | 106.6, 99.4 / - / 96.5, 95.6 | pump |
+| Lead, lag or pulses wrong, ref and fb through 300 Ohm | | 0 / - / 0 | 0 / - / 1 | 2 / - / 0 | pump |
+| Clamp of vctrl and vc1 to 1 mV, ns | 20 | 9.32, 8.97 / 9.44, 9.10 | 15.45, 14.77 / 15.60, 14.92 | 5.73, 5.92 / 5.82, 6.14 | calsw_clamp |
+| iped within 1 % after a supply ramp, ns | 100 | 38.9 / 38.8 / 38.8 | 59.9 / 59.8 / 59.8 | 25.0 / - / 24.9 | bias_start |
+| Duty at 5 GHz into 100 fF, % | | 50.41 / 50.36 | 49.87 / 49.83 | 50.67 / 50.65 | outbuf_duty |
+| Rise and fall at the bump, ps | | 15.3, 13.9 / 17.3, 15.9 | 22.5, 19.3 / 25.6, 22.1 | 10.9, 10.5 / 12.3, 12.0 | outbuf_duty |
+| Least and greatest bandwidth over N and band, MHz | 4 to 10 | 7.31, 7.81 / - / 6.52, 8.00 | 5.49, 6.78 / - / 4.78, 6.36 | 6.67, 7.50 / - / 7.38, 8.28 | model |
+| Peaking over N and band, dB | 2 | 0.86 / - / 0.93 | 0.82 / - / 0.89 | 1.25 / - / 1.16 | model |
+| Cold start to lock, us | 3 | 2.34 / - / 2.33 | 2.68 / - / 2.69 | 2.06 / - / 2.06 | model |
+| Integrated jitter at 4 GHz (estimate), ps | 4 | 3.18 / - / 3.31 | 3.92 / - / 3.93 | 2.21 / - / 2.49 | model |
+| Jitter-power figure of merit, dB | | -217.5 / - / -217.1 | -216.2 / - / -216.2 | -219.9 / - / -218.9 | model |
+| Maximum step of every transistor run, ps | | 4 / - / 4 | 4 / - / 4 | 2.5 / 4 / 4 | loop |
+| CPU of the loop bench, s | | 2197 / - / 1916 | 2159 / - / 1897 | 2992 / 2163 / 2006 | loop |
+| Phase error over the last 10 of 40 cycles, ps | 50 | 12.5 / - / 14.0 | 17.0 / - / 22.3 | 16.8 / 12.9 / 14.1 | loop |
+| Model against transistors over 40 cycles, % of the step | 20 | 5.3 / - / 5.5 | 8.6 / - / 12.1 | 4.0 / 3.5 / 2.5 | loop |
+| Power at 4 GHz, buffer included, mW | 20 at tt | 17.5 / - / 17.6 | 15.4 / - / 15.5 | 20.0 / 23.0 / 20.5 | loop |
+| Oscillator gain at the lock point, GHz/V | | 4.52 / - / 4.53 | 3.79 / - / 3.66 | 4.27 / 4.58 / 4.68 | loop |
+| Pump current up, down at the lock point, uA | | 35.7, 35.6 / - / 35.7, 35.6 | 28.2, 28.1 / - / 28.2, 28.1 | 46.8, 46.8 / 46.9, 46.9 / 46.8, 46.8 | loop |
+
+The divider at ss counted every ratio with the junctions alone, and its
+release latency rose from 471.9 to 501.1 ps and its power from 26.9 to
+35.7 uW (a divider run at ss on the da09651 netlists with the four junction
+values removed, against da09651 itself). The loop bench at tt with the
+junctions alone was ended during its lock run, once the resizing was chosen,
+and gave no figures. The model bench took 469, 465 and 620 s of CPU (tt, ss,
+ff) and the pump bench 360, 360 and 496 s. The CPU figures of the CI run
+were taken with every core busy, and those of this table with the other runs
+of the table and other work beside them.
+
+At ss the adopted loop's phase error ends near -22 ps over the last cycles
+against the model's -10 ps, which is where the lock error (22.3 ps) and the
+agreement figure (12.1 %) grew. The pump bench's static offset at ss also
+moved, from -3.87 to -5.94 ps, and the cause is not isolated. With slow
+reference edges the PFD now misses lead at +90 ps at ss (pump bench), and no
+longer misses at ff (`pfd_lead_lag_slow_edge`).
