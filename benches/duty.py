@@ -135,14 +135,26 @@ def ic_lines(state):
     return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
+def core_setup(setup):
+    """The setup with the VCO level included after the cells
+
+    The mismatch writer must see the VCO level to give each delay_cell
+    instance its own copy. The divider level places divbuf and div2 once
+    each, so it stays out and each deck includes the cut it needs.
+    """
+    path = setup.run_dir / "cells_core.spice"
+    path.write_text(f'.include "{setup.cells}"\n.include "{ROOT / "spice/vco.spice"}"\n')
+    return dataclasses.replace(setup, cells=path)
+
+
 def level_files(setup):
-    """The VCO level with the divider cut to its ring load, and to its input buffer alone"""
+    """The divider cut to its ring load, and to its input buffer alone"""
     divider = (ROOT / "spice/divider.spice").read_text()
     files = []
     for name, keep in (("divider_load", RING_LOAD), ("divider_input", ("divbuf",))):
         path = setup.run_dir / f"{name}.spice"
         path.write_text(divider_front(divider, keep))
-        files.append([ROOT / "spice/vco.spice", path])
+        files.append([path])
     return files
 
 
@@ -631,6 +643,7 @@ def main():
         ("--check", {"type": int, "metavar": "SEED",
                      "help": f"also run SEED for {CHECK_NS} ns from its own operating point"}),
     ))
+    setup = core_setup(setup)
     print(f"duty: corner {setup.label}, vdd {setup.vdd} V, {setup.temp} C, seeds {SEEDS[0]} to {SEEDS[-1]}, "
           f"sigma {SIGMA_V * 1e3:.0f} mV", flush=True)
 

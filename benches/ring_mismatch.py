@@ -31,8 +31,9 @@ OP_NODES = ("xvco.vbp", "xvco.vbn", "outp", "outn", "xvco.xd1.tail", "xvco.xrep.
 
 
 def cell_netlist(build):
-    """The bench's cells, one file after another, as the sign-off tool writes them"""
-    return "".join((Path(build) / f"{cell}.spice").read_text() for cell in CELL_ORDER)
+    """The bench's cells, one file after another as the sign-off tool writes them, and the VCO level"""
+    cells = "".join((Path(build) / f"{cell}.spice").read_text() for cell in CELL_ORDER)
+    return cells + (ROOT / "spice/vco.spice").read_text()
 
 
 def oscillation(time, outp, outn, start):

@@ -344,34 +344,216 @@ def inline_includes(path, seen=None):
     return "\n".join(lines)
 
 
+MULTIPLIER = re.compile(r"\s+m\s*=\s*('[^']*'|\{[^}]*\}|\S+)", re.I)
+
+
+def logical_lines(text):
+    """Lines of a netlist with every + continuation joined to the line it continues"""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise SimulationError("a continuation line opens the netlist")
+            lines[-1] = f"{lines[-1]} {line[1:].strip()}"
+        else:
+            lines.append(line)
+    return lines
+
+
+def placed_subckt(line):
+    """Fields of an X line, and the index of the subcircuit it places"""
+    fields = re.sub(r"\s*=\s*", "=", line.strip()).split()
+    nodes = [index for index, field in enumerate(fields[1:], 1) if "=" not in field and field.lower() != "params:"]
+    if not nodes:
+        raise SimulationError(f"no subcircuit on the line {line.strip()!r}")
+    return fields, nodes[-1]
+
+
+def split_subckts(lines):
+    """Top-level lines and each subcircuit's definition, in the netlist's order"""
+    parts = []
+    definitions = {}
+    current = None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            if current is not None:
+                raise SimulationError(f"subcircuit {current['name']} is not closed before the next .subckt")
+            if len(fields) < 2:
+                raise SimulationError(f"no name on the line {line.strip()!r}")
+            name = fields[1].lower()
+            if name in definitions:
+                raise SimulationError(f"subcircuit {name} is defined twice")
+            current = {"name": name, "lines": [line]}
+            definitions[name] = current
+            parts.append(current)
+        elif keyword == ".ends":
+            if current is None:
+                raise SimulationError(f"{line.strip()!r} closes no subcircuit")
+            current["lines"].append(line)
+            current = None
+        elif current is not None:
+            current["lines"].append(line)
+        else:
+            parts.append(line)
+    if current is not None:
+        raise SimulationError(f"subcircuit {current['name']} has no .ends")
+    return parts, definitions
+
+
+def instance_paths(parts, definitions):
+    """Every instance path of each subcircuit, as tuples of instance names
+
+    A subcircuit that nothing in the netlist places is taken to be placed
+    once by the deck that includes the netlist, and its path is ().
+    """
+    children = {}
+    for name, definition in definitions.items():
+        children[name] = []
+        for line in definition["lines"][1:-1]:
+            if line.split() and line.split()[0].lower().startswith("x"):
+                fields, index = placed_subckt(line)
+                child = fields[index].lower()
+                if child not in definitions:
+                    raise SimulationError(f"{name} places {child}, which the netlist does not define")
+                children[name].append((line.split()[0].lower(), child))
+    top = []
+    for part in parts:
+        if isinstance(part, str) and part.split() and part.split()[0].lower().startswith("x"):
+            fields, index = placed_subckt(part)
+            child = fields[index].lower()
+            if child not in definitions:
+                raise SimulationError(f"the netlist places {child}, which it does not define")
+            top.append((part.split()[0].lower(), child))
+
+    paths = {name: [] for name in definitions}
+
+    def descend(name, path, above):
+        if name in above:
+            raise SimulationError(f"subcircuit {name} places itself")
+        paths[name].append(path)
+        for instance, child in children[name]:
+            descend(child, path + (instance,), above | {name})
+
+    placed = {child for pairs in children.values() for _, child in pairs} | {child for _, child in top}
+    for part in parts:
+        if isinstance(part, dict) and part["name"] not in placed:
+            descend(part["name"], (), frozenset())
+    for instance, child in top:
+        descend(child, (instance,), frozenset())
+    circular = sorted(name for name, found in paths.items() if not found)
+    if circular:
+        raise SimulationError(f"subcircuits {', '.join(circular)} place each other")
+    return paths, children
+
+
+def single_devices(line, names):
+    """A device line, as one line for each of its m copies"""
+    fields = line.split()
+    if len(fields) < 6 or any("=" in field for field in fields[:6]):
+        raise SimulationError(f"unreadable device line {line.strip()!r}")
+    if "delvtrand" in line.lower():
+        raise SimulationError(f"{fields[0]} already has a delvtrand")
+    found = MULTIPLIER.findall(line)
+    if not found:
+        return [line]
+    value = found[-1].strip("'{}").strip()
+    if len(found) > 1 or not value.isdigit() or int(value) < 1:
+        raise SimulationError(f"{fields[0]}: m must be one positive whole number, not {', '.join(found)}")
+    count = int(value)
+    bare = MULTIPLIER.sub("", line)
+    if count == 1:
+        return [bare]
+    copies = []
+    for index in range(1, count + 1):
+        name = f"{fields[0]}_{index}"
+        if name.lower() in names:
+            raise SimulationError(f"{fields[0]}: its copy {name} clashes with a device of the same name")
+        copies.append(bare.replace(fields[0], name, 1))
+    return copies
+
+
 def with_mismatch(netlist, subckts, seed, sigma=0.02):
     """Netlist text with a seeded delvtrand on every device of the named subcircuits.
 
-    Each N instance inside one of the subcircuits gets its own normal draw of
-    sigma volts, in the order the instances appear, so a seed always gives
-    the same offsets to the same devices.
+    Every instance path of a named subcircuit gets its own copy of the
+    definition, and every device in a copy its own normal draw of sigma
+    volts. A device with m=K becomes K single devices. The draws follow the
+    order of the written netlist, so a seed always gives the same offsets to
+    the same devices. Subcircuits that hold no named one are left as they are.
     """
+    # Copies with numbers in them are used rather than agauss with .option seed: every draw
+    # can be read in the netlist, ngspice's generator plays no part, and a cell placed once
+    # keeps the draws that the one-copy writer gave it.
     import numpy as np
 
     generator = np.random.default_rng(seed)
     wanted = {name.lower() for name in subckts}
-    found = set()
-    current = None
-    lines = []
-    for line in inline_includes(netlist).splitlines():
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            current = fields[1].lower()
-            found.add(current)
-        elif keyword == ".ends":
-            current = None
-        elif current in wanted and keyword.startswith("n"):
-            if "delvtrand" in line.lower():
-                raise SimulationError(f"{fields[0]} in {current} already has a delvtrand")
-            line = f"{line} delvtrand={generator.normal(0.0, sigma):.6f}"
-        lines.append(line)
-    missing = wanted - found
+    if not wanted:
+        raise SimulationError("no subcircuit named for mismatch")
+    parts, definitions = split_subckts(logical_lines(inline_includes(netlist)))
+    missing = wanted - set(definitions)
     if missing:
         raise SimulationError(f"{netlist}: no subcircuit {', '.join(sorted(missing))}")
+    paths, children = instance_paths(parts, definitions)
+
+    # find the subcircuits that hold a named one, and those to copy
+    holds = {}
+
+    def holding(name):
+        if name not in holds:
+            holds[name] = name in wanted or any(holding(child) for _, child in children[name])
+        return holds[name]
+
+    names = {}
+    for name in definitions:
+        if holding(name) and len(paths[name]) > 1:
+            for path in paths[name]:
+                names[(name, path)] = f"{name}__{'_'.join(path)}"
+    taken = set(definitions)
+    for copy in names.values():
+        if copy in taken:
+            raise SimulationError(f"the copy {copy} clashes with another subcircuit")
+        taken.add(copy)
+
+    def name_at(name, path):
+        return names.get((name, path), name)
+
+    def placing(line, path):
+        fields, index = placed_subckt(line)
+        copy = name_at(fields[index].lower(), path + (fields[0].lower(),))
+        if copy == fields[index].lower():
+            return line
+        fields[index] = copy
+        return " ".join(fields)
+
+    # write each definition once for each of its paths, or as it is
+    lines = []
+    for part in parts:
+        if isinstance(part, str):
+            fields = part.split()
+            lines.append(placing(part, ()) if fields and fields[0].lower().startswith("x") else part)
+            continue
+        name = part["name"]
+        copies = paths[name] if (name, paths[name][0]) in names else [paths[name][0]]
+        devices = {line.split()[0].lower() for line in part["lines"][1:-1] if line.split()}
+        for path in copies:
+            copy = name_at(name, path)
+            header, *body, ends = part["lines"]
+            if copy != name:
+                lines.append(f"* {name} at {'.'.join(path)}")
+                header = re.sub(r"(?i)^(\s*\.subckt\s+)\S+", rf"\g<1>{copy}", header)
+                ends = re.sub(r"(?i)^(\s*\.ends\s+)\S+", rf"\g<1>{copy}", ends)
+            lines.append(header)
+            for line in body:
+                keyword = line.split()[0].lower() if line.split() else ""
+                if keyword.startswith("x"):
+                    lines.append(placing(line, path))
+                elif name in wanted and keyword.startswith("n"):
+                    for device in single_devices(line, devices):
+                        lines.append(f"{device} delvtrand={generator.normal(0.0, sigma):.6f}")
+                else:
+                    lines.append(line)
+            lines.append(ends)
     return "\n".join(lines) + "\n"
