@@ -14,8 +14,8 @@ import spicerun  # noqa: E402
 
 ROOT = spicerun.ROOT
 
-# the matched band at 5 GHz and vmid, from the duty bench's runs
-BANDS = {"tt": 19, "ss": 29, "ff": 12}
+# the matched band closest to 5 GHz at vmid; at ss band 31 reaches only 4.19 GHz there
+BANDS = {"tt": 25, "ss": 31, "ff": 16}
 
 # the sign-off tool writes the bench's cells in this order, which sets the draws
 CELL_ORDER = ("bias", "vi", "mult", "delay_cell", "replica", "outbuf", "divbuf", "div2")
