@@ -417,7 +417,9 @@ def instance_paths(parts, definitions):
                 child = fields[index].lower()
                 if child not in definitions:
                     raise SimulationError(f"{name} places {child}, which the netlist does not define")
-                children[name].append((line.split()[0].lower(), child))
+                if any(instance == fields[0].lower() for instance, _ in children[name]):
+                    raise SimulationError(f"{name} holds two instances named {fields[0]}")
+                children[name].append((fields[0].lower(), child))
     top = []
     for part in parts:
         if isinstance(part, str) and part.split() and part.split()[0].lower().startswith("x"):
@@ -425,7 +427,9 @@ def instance_paths(parts, definitions):
             child = fields[index].lower()
             if child not in definitions:
                 raise SimulationError(f"the netlist places {child}, which it does not define")
-            top.append((part.split()[0].lower(), child))
+            if any(instance == fields[0].lower() for instance, _ in top):
+                raise SimulationError(f"the netlist holds two instances named {fields[0]}")
+            top.append((fields[0].lower(), child))
 
     paths = {name: [] for name in definitions}
 
@@ -444,7 +448,7 @@ def instance_paths(parts, definitions):
         descend(child, (instance,), frozenset())
     circular = sorted(name for name, found in paths.items() if not found)
     if circular:
-        raise SimulationError(f"subcircuits {', '.join(circular)} place each other")
+        raise SimulationError(f"subcircuits {', '.join(circular)} place themselves in a loop")
     return paths, children
 
 

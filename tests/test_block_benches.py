@@ -143,6 +143,22 @@ def netlist(tmp_path, devices=400):
     return top
 
 
+def with_level(tmp_path, level, devices=4):
+    """A netlist of the leaf cells and a level that places them"""
+    top = netlist(tmp_path, devices)
+    path = tmp_path / "level.spice"
+    path.write_text(level)
+    top.write_text(top.read_text() + f'.include "{path}"\n')
+    return top
+
+
+PAIR = """.subckt pair a vdd vss
+x1 a vdd vss leaf
+x2 a vdd vss leaf
+.ends pair
+"""
+
+
 def offsets(text, subckt):
     values = []
     inside = False
@@ -163,16 +179,114 @@ def test_mismatch_is_seeded_and_has_its_sigma(tmp_path):
     again = spicerun.with_mismatch(top, ["leaf"], seed=1, sigma=0.02)
     other = spicerun.with_mismatch(top, ["leaf"], seed=2, sigma=0.02)
     assert first == again
-    assert first != other
     values = offsets(first, "leaf")
     assert values.size == 1000
     assert np.std(values) == pytest.approx(0.02, rel=0.1)
     assert abs(np.mean(values)) < 0.003
+    assert not np.any(values == offsets(other, "leaf"))
     assert offsets(first, "other").size == 0
 
 
+def test_mismatch_keeps_the_draws_of_a_cell_placed_once(tmp_path):
+    report("a cell that the deck places once takes the seed's draws in its device order, as before")
+    top = netlist(tmp_path, devices=50)
+    values = offsets(spicerun.with_mismatch(top, ["leaf"], seed=1, sigma=0.02), "leaf")
+    expected = np.round(np.random.default_rng(1).normal(0.0, 0.02, 50), 6)
+    assert values == pytest.approx(expected, abs=1e-9)
+
+
+def test_mismatch_gives_each_instance_its_own_draw(tmp_path):
+    report("two instances of one cell get their own copy and their own offsets, repeatably")
+    top = with_level(tmp_path, PAIR)
+    text = spicerun.with_mismatch(top, ["leaf"], seed=3, sigma=0.02)
+    first, second = offsets(text, "leaf__x1"), offsets(text, "leaf__x2")
+    assert first.size == second.size == 4
+    assert not np.any(first == second)
+    assert "x1 a vdd vss leaf__x1" in text and "x2 a vdd vss leaf__x2" in text
+    assert offsets(text, "leaf").size == 0
+    assert spicerun.with_mismatch(top, ["leaf"], seed=3, sigma=0.02) == text
+    other = spicerun.with_mismatch(top, ["leaf"], seed=4, sigma=0.02)
+    assert not np.any(offsets(other, "leaf__x1") == first)
+
+
+def test_mismatch_follows_every_instance_path(tmp_path):
+    report("a level placed twice at the top gives four paths to the leaf, each with its own offsets")
+    top = with_level(tmp_path, PAIR + "xa a vdd 0 pair\nxb a vdd 0 pair\n")
+    text = spicerun.with_mismatch(top, ["leaf"], seed=5)
+    paths = ["xa_x1", "xa_x2", "xb_x1", "xb_x2"]
+    found = [offsets(text, f"leaf__{path}") for path in paths]
+    assert all(values.size == 4 for values in found)
+    assert len({value for values in found for value in values}) == 16
+    assert "xa a vdd 0 pair__xa" in text and "x2 a vdd vss leaf__xb_x2" in text
+    assert ".ends pair__xb" in text
+
+
+def test_mismatch_on_the_vco_level(tmp_path):
+    report("the four delay_cell instances of spice/vco.spice get four copies with their own offsets")
+    cells = tmp_path / "stand_in.spice"
+    lines = []
+    for name, pins in (("vi", 8), ("mult", 9), ("replica", 7), ("delay_cell", 8)):
+        lines += [f".subckt {name} " + " ".join(f"p{pin}" for pin in range(pins)),
+                  "N1 p0 p1 p2 p2 nmos_slvt l=20n nfin=2",
+                  "N2 p0 p1 p2 p2 nmos_slvt l=20n nfin=2", ".ends"]
+    cells.write_text("\n".join(lines) + "\n")
+    top = tmp_path / "core.spice"
+    top.write_text(f'.include "{cells}"\n.include "{spicerun.ROOT / "spice/vco.spice"}"\n')
+    text = spicerun.with_mismatch(top, ["vi", "delay_cell"], seed=1)
+    found = [offsets(text, f"delay_cell__xd{stage}") for stage in range(1, 5)]
+    assert all(values.size == 2 for values in found)
+    assert len({value for values in found for value in values}) == 8
+    assert offsets(text, "vi").size == 2
+    assert offsets(text, "mult").size == 0
+    assert "xd4 p3 n3 outn outp vbp vbn vdd vss delay_cell__xd4" in text
+
+
+def test_mismatch_expands_m_into_single_devices(tmp_path):
+    report("a device with m=3 becomes three devices with three draws; m=1 is dropped")
+    leaf = tmp_path / "cells.spice"
+    leaf.write_text(".subckt leaf a vss\n"
+                    "Nmain a a vss vss nmos_lvt l=20n nfin=4 m=3 asej='4*27n*54n'\n"
+                    "Nsole a a vss vss nmos_lvt l=20n nfin=2 M = 1\n"
+                    "R1 a vss 1k m=2\n"
+                    ".ends\n")
+    text = spicerun.with_mismatch(leaf, ["leaf"], seed=1)
+    devices = [line for line in text.splitlines() if line.startswith("N")]
+    assert [line.split()[0] for line in devices] == ["Nmain_1", "Nmain_2", "Nmain_3", "Nsole"]
+    assert all("m=" not in line.lower().replace("delvtrand=", "") for line in devices)
+    assert all("asej='4*27n*54n'" in line for line in devices[:3])
+    assert len(set(offsets(text, "leaf"))) == 4
+    assert "R1 a vss 1k m=2" in text
+
+
+def test_mismatch_reaches_the_simulator(ngspice_dir):
+    report("ngspice reads each instance's own offset, and each copy of an m device")
+    cells = ngspice_dir / "cells.spice"
+    cells.write_text(".subckt delay_cell d g\n"
+                     "N1 d g 0 0 nmos_slvt l=20n nfin=2\n"
+                     "N2 d g 0 0 nmos_slvt l=20n nfin=2 m=2\n"
+                     ".ends\n"
+                     ".subckt ring d g\nxd1 d g delay_cell\nxd2 d g delay_cell\n.ends\n")
+    mismatch = ngspice_dir / "mismatch.spice"
+    text = spicerun.with_mismatch(cells, ["delay_cell"], seed=1)
+    mismatch.write_text(text)
+    (ngspice_dir / ".spiceinit").write_text(f"osdi {spicerun.OSDI}\nset num_threads=1\n")
+    probes = ["xr.xd1.n1", "xr.xd2.n1", "xr.xd1.n2_1", "xr.xd1.n2_2"]
+    deck = ngspice_dir / "offsets.sp"
+    deck.write_text(spicerun.deck_text(
+        "offsets", [spicerun.corner_header("tt").splitlines()[1].split()[1], mismatch],
+        ["vd d 0 0.7", "vg g 0 0.5", "xr d g ring"],
+        ["op", *[f'echo "{probe.replace(".", "_")} = $&@n.{probe}[delvtrand]"' for probe in probes]],
+        options=()))
+    found = spicerun.figures(spicerun.run(deck, ngspice_dir))
+    read = [found[probe.replace(".", "_")] for probe in probes]
+    written = np.concatenate([offsets(text, "delay_cell__xd1")[:1], offsets(text, "delay_cell__xd2")[:1],
+                              offsets(text, "delay_cell__xd1")[1:]])
+    assert read == pytest.approx(list(written), abs=1e-9)
+    assert len(set(read)) == 4
+
+
 def test_mismatch_rejects_bad_input(tmp_path):
-    report("an unknown subcircuit, a missing include and a second delvtrand all fail")
+    report("an unknown subcircuit, a missing include, a second delvtrand and garbled netlists all fail")
     top = netlist(tmp_path, devices=2)
     with pytest.raises(spicerun.SimulationError, match="no subcircuit nosuch"):
         spicerun.with_mismatch(top, ["nosuch"], seed=1)
@@ -184,6 +298,31 @@ def test_mismatch_rejects_bad_input(tmp_path):
     twice.write_text(spicerun.with_mismatch(top, ["leaf"], seed=1))
     with pytest.raises(spicerun.SimulationError, match="already"):
         spicerun.with_mismatch(twice, ["leaf"], seed=1)
+
+    device = "N1 a a vss vss nmos_lvt l=20n nfin=2"
+    garbled = {
+        "no .ends": f".subckt leaf a vss\n{device}\n",
+        "closes no subcircuit": f"{device}\n.ends\n",
+        "not closed": f".subckt leaf a vss\n.subckt inner a\n.ends\n.ends\n",
+        "defined twice": f".subckt leaf a vss\n.ends\n.subckt leaf a vss\n.ends\n",
+        "does not define": f".subckt leaf a vss\n{device}\nx1 a vss nosuch\n.ends\n",
+        "in a loop": f".subckt leaf a vss\n{device}\nx1 a vss leaf\n.ends\n",
+        "places itself": f".subckt leaf a vss\n.ends\n.subckt top a\nx1 a 0 inner\n.ends\n"
+                         f".subckt inner a\nx1 a 0 inner\n.ends\n",
+        "two instances named": f".subckt leaf a vss\n{device}\n.ends\n.subckt pair a vss\n"
+                               f"x1 a vss leaf\nx1 a vss leaf\n.ends\n",
+        "unreadable device": ".subckt leaf a vss\nN1 a a vss nfin=2\n.ends\n",
+        "whole number": f".subckt leaf a vss\n{device} m=2.5\n.ends\n",
+        "positive": f".subckt leaf a vss\n{device} m=0\n.ends\n",
+        "continuation": f"+ nfin=2\n.subckt leaf a vss\n.ends\n",
+    }
+    for message, text in garbled.items():
+        path = tmp_path / "garbled.spice"
+        path.write_text(text)
+        with pytest.raises(spicerun.SimulationError, match=message):
+            spicerun.with_mismatch(path, ["leaf"], seed=1)
+    with pytest.raises(spicerun.SimulationError, match="no subcircuit named"):
+        spicerun.with_mismatch(top, [], seed=1)
 
 
 def test_bench_setup_under_signoff_and_by_hand(tmp_path, monkeypatch):
