@@ -22,6 +22,9 @@ TARGET_HZ = outbuf_duty.DUTY_GHZ * 1e9
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.02
 CELLS = ("bias", "vi", "mult", "replica", "delay_cell", "outbuf", "divbuf", "div2")
+
+# the sign-off tool writes the bench's cells in this order, which sets the draws of a seed
+CELL_ORDER = ("bias", "vi", "mult", "delay_cell", "replica", "outbuf", "divbuf", "div2")
 MAX_STEPS = (4e-12, 2e-12)
 SEARCH_BANDS = (16, 31)
 WINDOW = loop.KAPPA_WINDOW
@@ -142,8 +145,16 @@ def core_setup(setup):
     instance its own copy. The divider level places divbuf and div2 once
     each, so it stays out and each deck includes the cut it needs.
     """
+    # by hand, take the bench's cells in the sign-off order, so that a seed gives the same draws
+    if setup.corner is None:
+        cells = [setup.cells]
+    else:
+        cells = [ROOT / "build/cells" / f"{cell}.spice" for cell in CELL_ORDER]
+    missing = [str(path) for path in cells if not path.is_file()]
+    if missing:
+        raise spicerun.SimulationError(f"no cell netlist {', '.join(missing)}: run make cells first")
     path = setup.run_dir / "cells_core.spice"
-    path.write_text(f'.include "{setup.cells}"\n.include "{ROOT / "spice/vco.spice"}"\n')
+    path.write_text("".join(f'.include "{cell}"\n' for cell in [*cells, ROOT / "spice/vco.spice"]))
     return dataclasses.replace(setup, cells=path)
 
 

@@ -17,9 +17,6 @@ ROOT = spicerun.ROOT
 # the matched band closest to 5 GHz at vmid; at ss band 31 reaches only 4.19 GHz there
 BANDS = {"tt": 25, "ss": 31, "ff": 16}
 
-# the sign-off tool writes the bench's cells in this order, which sets the draws
-CELL_ORDER = ("bias", "vi", "mult", "delay_cell", "replica", "outbuf", "divbuf", "div2")
-
 RUN_NS = 4.0
 WINDOW_NS = 2.0
 KICK_V = 0.1
@@ -32,7 +29,7 @@ OP_NODES = ("xvco.vbp", "xvco.vbn", "outp", "outn", "xvco.xd1.tail", "xvco.xrep.
 
 def cell_netlist(build):
     """The bench's cells, one file after another as the sign-off tool writes them, and the VCO level"""
-    cells = "".join((Path(build) / f"{cell}.spice").read_text() for cell in CELL_ORDER)
+    cells = "".join((Path(build) / f"{cell}.spice").read_text() for cell in duty.CELL_ORDER)
     return cells + (ROOT / "spice/vco.spice").read_text()
 
 
