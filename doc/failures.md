@@ -360,13 +360,14 @@ This is not mended yet: it needs more repeated load instances in the delay
 cell and replica, or more gain margin, and either moves every vco row.
 
 `benches/ring_mismatch.py` runs each seed from its own operating point
-with a 0.1 V kick for 4 ns at the matched band of the duty bench (19, 29 and
-12 at tt, ss and ff) and vctrl at vmid, with the output buffer and the
-divider's input buffer as load. It takes about 3 minutes a corner with three
-runs at a time. The probe gives the same stopped seeds as the duty bench at
-tt. Note that the bench draws one set of offsets for each subcircuit, so the
-four stages share their offsets, and that a seed names other draws once
-devices are added.
+with a 0.1 V kick for 4 ns at the matched band and vctrl at vmid, with the
+output buffer and the divider's input buffer as load. It takes about 3
+minutes a corner with three runs at a time. The figures above and the
+attempts below were taken on the core before junction areas, at bands 19,
+29 and 12 (tt, ss, ff), when the writer drew one set of offsets for each
+subcircuit, so the four stages shared their offsets. There the probe gave
+the same stopped seeds as the duty bench at tt. Note that a seed names other
+draws once devices are added.
 
 The stopped seeds sit with both outputs within about 55 mV of vdd at
 balance, where the vbp loads are deep in triode and the stage gain is low.
@@ -410,6 +411,40 @@ it down is held by the replica's control at the low bands (vco_headroom and
 the swing at ss, band order at ff), and a larger split of the stage's tails and loads costs four
 devices in the ring for each one added to a stage.
 
+
+**Baseline with independent draws.** The mismatch writer now gives every
+instance of a cell its own copy of the definition with its own offsets, so
+the four ring stages no longer share a draw. The runs below are the
+baseline for the ring's redesign. They are on the core of da09651, where
+every device carries its junction areas and the ring runs slower than in
+the attempts above, so the probe's bands are now 25, 31 and 16. At ss even
+band 31 gives only 4.19 GHz at vmid. Each probe ran with
+`--jobs 1 --run-dir build/ring_mismatch_CORNER`, and each running seed's
+frequency is taken at the matched band and vmid.
+
+| Corner | Band, matched frequency | Stopped seeds | Running seeds | Spread of the running seeds | Sigma of ln f | Commit |
+|---|---|---|---|---|---|---|
+| tt | 25, 5.07 GHz | 14, 17 | 18 | 3.41 to 8.87 GHz | 26.4 % | aa9a119 |
+| ss | 31, 4.19 GHz | 1, 14 | 18 | 2.48 to 5.31 GHz | 20.9 % | aa9a119 |
+| ff | 16, 4.91 GHz | 6 | 19 | 3.15 to 11.30 GHz | 34.5 % | 6626db0 |
+
+The two commits write the same netlists. Seeds that run with less than
+0.15 V of differential swing are close to stopping: 1 at tt (0.11 V), 12
+at ss (0.12 V) and 14 and 15 at ff (0.13 and 0.14 V).
+
+The duty bench at tt (`benches/duty.py --corner tt --run-dir
+build/duty_tt`, commit 6626db0, 953 s of CPU) took band 25 at vmid - 13.9 mV
+for 5 GHz, with 51.03 % duty without mismatch. No seed stopped, but seeds
+1, 6 and 14 did not settle at 5 GHz in 8 runs. On seeds 1 and 14 the gate
+error grew from run to run (57 and 60 mV on bands 9 and 11), and seed 6
+ended at 2.2 mV on band 29. Seeds 3, 8, 11 and 17 reach only 4.92, 4.79,
+4.61 and 3.59 GHz on band 31 with vctrl at the edge of the window. Over
+the 17 seeds that settle, the duty spans 47.71 % (seed 15) to 53.27 %
+(seed 2) with a sigma of 1.21 %, and the slowest edges are 17.85 ps rise
+and 16.55 ps fall. Note that the probe and the duty bench no longer stop
+the same seeds. The duty bench starts each seed from the matched running
+state, from which seed 17 still runs and seed 14 runs without settling,
+while the probe starts from the seed's own operating point.
 
 ## Divider
 
