@@ -162,10 +162,12 @@ the output buffer into the 100 fF bump, and the divider's input buffer and
 divide-by-2, which are the ring's load in the PLL, at 5 GHz. The counter
 behind the divide-by-2 loads no node of the ring and is left out. Every
 device of these cells and of the bias gets a threshold offset of 20 mV sigma,
-for the fixed seeds 1 to 20. The offsets are written into each subcircuit's
-definition, so every instance of a cell shares one draw: the four ring
-stages carry the same offsets, while the specification asks for an offset
-on every device (`duty_mismatch_draw` in `signoff/pending`). The bench picks the band and vctrl for 5 GHz
+for the fixed seeds 1 to 20. The mismatch writer (`spicerun.with_mismatch`)
+gives every instance of a cell its own copy of the definition with its own
+offsets, so the four ring stages draw independently, and a device with m=K
+is split into K single devices with a draw each. By hand, the bench takes
+its cells in the order that the sign-off tool writes them, so a seed gives
+the same draws in both. The bench picks the band and vctrl for 5 GHz
 without mismatch, then finds the periodic state in which every AC-coupled
 gate sits at its self-biased level, by secant steps on the stage residual,
 so that no run waits out the gates' drift of some 20 ns. Each seed starts

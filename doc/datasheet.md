@@ -104,10 +104,10 @@ The output buffer takes the ring's differential output through AC coupling
 into self-biased inverters and drives the bump as a CMOS clock. The duty
 bench runs the oscillator core, the buffer into 100 fF and the divider's
 input stages at 5 GHz, with a 20 mV sigma threshold offset on every device
-of these cells and of the bias, for the fixed seeds 1 to 20. Note that
-each cell's offsets are drawn once for all its instances, so the four ring
-stages carry the same offsets, which is not yet the independent offset on
-every device that the specification asks for. Each seed is
+of these cells and of the bias, for the fixed seeds 1 to 20. Every
+instance of a cell gets its own offsets. Note that the figures below were
+taken when each cell's offsets were drawn once for all its instances, so
+the four ring stages carried the same offsets. Each seed is
 retuned to the band and vctrl that give 5 GHz, as calibration and the loop
 would do, and its duty is taken at the bump over five whole cycles.
 
@@ -338,9 +338,11 @@ The ones that matter when you integrate the PLL are these:
 - With 20 mV of threshold offset on every device, the ring does not start
   for some mismatch samples (3 to 5 of 20 in the duty bench), and the
   frequency on a given band spreads far wider than the calibration was
-  planned for. The duty rows are not met for that reason. The bench gives
-  the four ring stages one shared draw, so these counts are not yet those of
-  independent offsets on every device.
+  planned for. The duty rows are not met for that reason. These counts
+  were taken with one shared draw for the four ring stages. With an
+  independent offset on every device, the duty bench at tt stops no seed
+  but leaves 3 of 20 unsettled at 5 GHz, and the ring probe stops 1 to 2
+  seeds a corner (doc/failures.md).
 - The ring's single-ended swing at ss falls to 0.22 V on the upper bands,
   below the 0.25 V of the plan, and at the crossings (doc/crossings.md) the
   oscillator misses its gain, headroom and swing rows.
