@@ -22,6 +22,9 @@ TARGET_HZ = outbuf_duty.DUTY_GHZ * 1e9
 SEEDS = tuple(range(1, 21))
 SIGMA_V = 0.02
 CELLS = ("bias", "vi", "mult", "replica", "delay_cell", "outbuf", "divbuf", "div2")
+
+# the sign-off tool writes the bench's cells in this order, which sets the draws of a seed
+CELL_ORDER = ("bias", "vi", "mult", "delay_cell", "replica", "outbuf", "divbuf", "div2")
 MAX_STEPS = (4e-12, 2e-12)
 SEARCH_BANDS = (16, 31)
 WINDOW = loop.KAPPA_WINDOW
@@ -135,14 +138,34 @@ def ic_lines(state):
     return [".ic " + " ".join(items[index:index + 6]) for index in range(0, len(items), 6)]
 
 
+def core_setup(setup):
+    """The setup with the VCO level included after the cells
+
+    The mismatch writer must see the VCO level to give each delay_cell
+    instance its own copy. The divider level places divbuf and div2 once
+    each, so it stays out and each deck includes the cut it needs.
+    """
+    # by hand, take the bench's cells in the sign-off order, so that a seed gives the same draws
+    if setup.corner is None:
+        cells = [setup.cells]
+    else:
+        cells = [ROOT / "build/cells" / f"{cell}.spice" for cell in CELL_ORDER]
+    missing = [str(path) for path in cells if not path.is_file()]
+    if missing:
+        raise spicerun.SimulationError(f"no cell netlist {', '.join(missing)}: run make cells first")
+    path = setup.run_dir / "cells_core.spice"
+    path.write_text("".join(f'.include "{cell}"\n' for cell in [*cells, ROOT / "spice/vco.spice"]))
+    return dataclasses.replace(setup, cells=path)
+
+
 def level_files(setup):
-    """The VCO level with the divider cut to its ring load, and to its input buffer alone"""
+    """The divider cut to its ring load, and to its input buffer alone"""
     divider = (ROOT / "spice/divider.spice").read_text()
     files = []
     for name, keep in (("divider_load", RING_LOAD), ("divider_input", ("divbuf",))):
         path = setup.run_dir / f"{name}.spice"
         path.write_text(divider_front(divider, keep))
-        files.append([ROOT / "spice/vco.spice", path])
+        files.append([path])
     return files
 
 
@@ -631,6 +654,7 @@ def main():
         ("--check", {"type": int, "metavar": "SEED",
                      "help": f"also run SEED for {CHECK_NS} ns from its own operating point"}),
     ))
+    setup = core_setup(setup)
     print(f"duty: corner {setup.label}, vdd {setup.vdd} V, {setup.temp} C, seeds {SEEDS[0]} to {SEEDS[-1]}, "
           f"sigma {SIGMA_V * 1e3:.0f} mV", flush=True)
 
