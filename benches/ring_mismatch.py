@@ -48,6 +48,30 @@ def oscillation(time, outp, outn, start):
     return float((rising.size - 1) / (rising[-1] - rising[0])), swing
 
 
+def kicked_run(setup, cut, band, op, name, title, offset=0.0):
+    """Frequency and swing of a run from an operating point with the ring kicked"""
+    state = dict(op, outp=op["outp"] + KICK_V, outn=op["outn"] - KICK_V, offset=offset)
+    state["vctrl_src"] = state["vmid"] + offset
+    body = duty.circuit(f"voffset offset 0 {offset:.6f}") + duty.pin_lines(band) + ["", "* start state"]
+    body += duty.ic_lines(state)
+
+    # take a finer step after a stop on 'timestep too small'; the divide-by-2 behind the
+    # input buffer has no operating point of its own, so it is left out
+    path = setup.run_dir / f"{name}.txt"
+    for max_step in MAX_STEPS:
+        path.unlink(missing_ok=True)
+        control = [f"tran 1p {RUN_NS * 1e3:.0f}p 0 {max_step:.3e}",
+                   *spicerun.wrdata_lines(path.name, ["v(outp)", "v(outn)"])]
+        try:
+            duty.simulate(setup, name, title, body, control, cut)
+            break
+        except duty.StepTooLarge:
+            if max_step == MAX_STEPS[-1]:
+                raise
+    waves = spicerun.read_waves(path, ["time", "v(outp)", "v(outn)"])
+    return oscillation(waves["time"], waves["v(outp)"], waves["v(outn)"], (RUN_NS - WINDOW_NS) * 1e-9)
+
+
 def probe(base, corner, band, seed):
     """Operating point and a kicked run of one seed; seed 0 is the matched circuit"""
     run_dir = base / f"seed{seed:02d}"
@@ -61,25 +85,7 @@ def probe(base, corner, band, seed):
     _, cut = duty.level_files(setup)
     op = duty.operating_point(setup, cut, band, 0.0, "op")
 
-    # run from the operating point with the ring kicked
-    state = dict(op, outp=op["outp"] + KICK_V, outn=op["outn"] - KICK_V, offset=0.0)
-    state["vctrl_src"] = state["vmid"]
-    body = duty.circuit("voffset offset 0 0") + duty.pin_lines(band) + ["", "* start state"]
-    body += duty.ic_lines(state)
-
-    # take a finer step after a stop on 'timestep too small'; the divide-by-2 behind the
-    # input buffer has no operating point of its own, so it is left out
-    for max_step in MAX_STEPS:
-        control = [f"tran 1p {RUN_NS * 1e3:.0f}p 0 {max_step:.3e}",
-                   *spicerun.wrdata_lines("ring.txt", ["v(outp)", "v(outn)"])]
-        try:
-            duty.simulate(setup, "ring", f"ring probe: seed {seed}, band {band}", body, control, cut)
-            break
-        except duty.StepTooLarge:
-            if max_step == MAX_STEPS[-1]:
-                raise
-    waves = spicerun.read_waves(run_dir / "ring.txt", ["time", "v(outp)", "v(outn)"])
-    frequency, swing = oscillation(waves["time"], waves["v(outp)"], waves["v(outn)"], (RUN_NS - WINDOW_NS) * 1e-9)
+    frequency, swing = kicked_run(setup, cut, band, op, "ring", f"ring probe: seed {seed}, band {band}")
     return seed, frequency, swing, {node: op.get(node, float("nan")) for node in OP_NODES}
 
 
