@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot duty-plot signoff crossings clean logic logic-sequence logic-synth flow
+.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot duty-plot signoff crossings clean logic logic-sequence logic-synth flow ring-start
 .DELETE_ON_ERROR:
 
 all: cells
@@ -87,6 +87,11 @@ crossings: setup cells
 	status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT) doc/crossings.md || exit 1; \
 	exit $$status
+
+# ring start margin over the mismatch seeds at one corner, outside CI
+CORNER ?= tt
+ring-start: setup cells
+	$(PYTHON) benches/ring_start.py --corner $(CORNER) --run-dir $(BUILD)/ring_start/$(CORNER)
 
 # whole logic bench, co-simulation included
 logic: setup
