@@ -303,6 +303,81 @@ the benches. After you change it or a row of those benches, run
 `python3 scripts/crossings_config.py`, since `make test` fails while the
 configuration is stale.
 
+### Ring start
+
+`benches/ring_start.py` shows how far the ring is from stopping under
+mismatch, for the matched ring and for each of the duty bench's 20 seeds
+(20 mV of delvtrand on every device). It runs at the band and vctrl of the
+duty bench's matched 5 GHz point, which it finds as the duty bench does, or
+at the band given with `--band` and vctrl at vmid. Run it at one corner,
+outside CI:
+
+```
+make ring-start CORNER=tt
+```
+
+For each seed the bench finds the operating point of the closed ring, which
+has exactly one DC point because the ring inverts. The balance of a stage is
+vdd less the mean of its two outputs there. The ring is then opened for AC
+at the first stage's inputs. A 1 MH inductor in series with each input keeps
+the DC loop closed, a 1 F capacitor couples a differential test source into
+each input, and a load instance of the delay cell on the last stage's
+outputs puts back the input load of the first stage. The .ac sweep gives the
+frequency where the loop phase has turned through 180 degrees, and the
+fourth root of the loop gain there is the start margin, which must exceed 1
+for the ring to start. For a stage with one pole and a gain A0 at balance the
+margin is A0 / sqrt(2), since each stage gives 45 degrees there. Last, the
+kicked 4 ns run of `benches/ring_mismatch.py` shows whether the ring
+oscillates.
+
+The stages are the delay_cell instances of `spice/vco.spice`, taken in ring
+order from the first one, and their inp, inn, outp and outn ports are found
+by name in the cell netlist. A change of the cell's other ports therefore
+needs no change of the bench. The opened deck does not reliably find its
+operating point alone, so it starts from the closed ring's operating point
+as a nodeset, and the bench fails if the two points differ by more than 1 mV.
+
+| Figure | Meaning |
+|---|---|
+| `balance_min_v` | least balance of any stage over the seeds |
+| `start_margin_min` | least start margin over the seeds |
+| `stage_gain_balance_min` | least gain of one stage at balance at 1 MHz over the seeds |
+| `f180_min_ghz`, `f180_max_ghz` | range of the 180-degree frequency over the seeds |
+| `stopped_seeds` | seeds whose kicked run does not oscillate |
+| `*_matched` | the same figures for the matched ring |
+
+At tt (band 25, vctrl vmid-13.89 mV) seeds 7 and 13 stopped, and they are
+the only seeds with a margin below 1. With A0 taken as the fourth root of
+the loop gain at 1 MHz, the margin lies between 0.90 and 1.01 times
+A0 / sqrt(2), and within 4 % of it for every seed with a margin below 1.5,
+where the stage's own pole dominates. The run took 557 s of CPU with two seeds at a time, of which
+about 90 s find the 5 GHz point and about 22 s go to each seed, three
+quarters of that to the kicked run.
+
+| Seed | Balance (mV) | Stage gain | Margin | 180 degrees (GHz) | Kicked run (GHz) |
+|---|---|---|---|---|---|
+| matched | 74.8 | 2.352 | 1.643 | 5.485 | 4.999 |
+| 1 | 251.5 | 7.973 | 5.251 | 1.695 | 3.152 |
+| 2 | 50.1 | 1.506 | 1.068 | 6.510 | 6.225 |
+| 3 | 76.8 | 2.634 | 1.944 | 3.951 | 3.822 |
+| 4 | 69.4 | 1.729 | 1.221 | 8.145 | 7.396 |
+| 5 | 50.0 | 1.485 | 1.065 | 6.711 | 6.409 |
+| 6 | 123.0 | 4.506 | 3.114 | 3.255 | 4.393 |
+| 7 | 49.3 | 1.367 | 0.971 | 6.785 | stopped |
+| 8 | 74.7 | 2.047 | 1.460 | 6.439 | 5.779 |
+| 9 | 93.4 | 3.605 | 2.523 | 3.067 | 3.591 |
+| 10 | 142.6 | 6.331 | 4.259 | 2.203 | 3.826 |
+| 11 | 82.7 | 2.577 | 1.800 | 5.262 | 4.909 |
+| 12 | 165.4 | 9.428 | 6.060 | 1.285 | 2.777 |
+| 13 | 55.8 | 1.195 | 0.852 | 11.427 | stopped |
+| 14 | 83.1 | 2.707 | 1.895 | 4.806 | 4.628 |
+| 15 | 117.1 | 4.266 | 2.816 | 3.618 | 4.588 |
+| 16 | 80.8 | 2.475 | 1.728 | 5.393 | 5.054 |
+| 17 | 142.2 | 5.614 | 3.841 | 2.691 | 4.372 |
+| 18 | 62.6 | 1.797 | 1.312 | 6.027 | 5.206 |
+| 19 | 266.6 | 8.442 | 5.557 | 1.675 | 3.380 |
+| 20 | 86.6 | 3.033 | 2.136 | 3.814 | 3.905 |
+
 ## Repository
 
 | Folder | Contents |
