@@ -850,9 +850,11 @@ ss has a named recovery (R9).
        while the specification sets an offset on every device.
      - major
      - Give each instance its own draw.
-     - Duty bench and ``benches/ring_mismatch.py`` with independent draws,
-       on the present cell and on the new one (``duty_mismatch_draw`` in
-       ``signoff/pending``).
+     - ``spicerun.with_mismatch`` writes one copy of each subcircuit for
+       every instance path, with its own draws
+       (``tests/test_block_benches.py``). The duty bench at tt and
+       ``benches/ring_mismatch.py`` at tt, ss and ff were run with it on the
+       present cell (``doc/failures.md``).
    * - R5
      - In bands 0 to 7 only one load instance a side is on, so the ring to
        replica load offset is larger than today's.
