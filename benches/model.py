@@ -170,7 +170,7 @@ def spice_number(text):
 
 def guess_hz(band):
     """Slow-corner guess of a band's frequency, only to size windows"""
-    return 0.6 * 2.5e9 * ((8 + band) / 8) ** 0.65
+    return 0.4 * 2.5e9 * ((8 + band) / 8) ** 0.65
 
 
 class Bench:
