@@ -30,7 +30,7 @@ MAX_STEP = 2e-12
 BOLTZMANN = 1.380649e-23
 
 # rough band-0 frequency at vmid for sizing the windows only, by process at its CI corner
-BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
+BAND0_GHZ = {"tt": 1.0, "ss": 0.82, "ff": 1.5}
 
 # Size the windows for a ring this much slower at any other supply, temperature or
 # passive scale, since a window too short for its cycles voids the run.
