@@ -10,7 +10,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(abspath xschemrc) --
 
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 
-.PHONY: all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot duty-plot signoff crossings clean logic logic-sequence logic-synth flow
+.PHONY: vco-mismatch vco-mismatch-all all setup cells wire2x wire2x-signoff wire-table build/cells build/wire2x/cells test lock noise-plot tuning-plot duty-plot signoff crossings clean logic logic-sequence logic-synth flow
 .DELETE_ON_ERROR:
 
 all: cells
@@ -87,6 +87,21 @@ crossings: setup cells
 	status=$$?; \
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS_OUT) doc/crossings.md || exit 1; \
 	exit $$status
+
+# VCO range and gain over the mismatch seeds at one corner, outside CI
+CORNER ?= tt
+VCO_MISMATCH_RUN ?= $(BUILD)/vco_mismatch
+vco-mismatch: setup cells
+	@mkdir -p $(VCO_MISMATCH_RUN)
+	{ PYTHONUNBUFFERED=1 $(PYTHON) benches/vco_mismatch.py --corner $(CORNER) --run-dir $(VCO_MISMATCH_RUN)/$(CORNER) 2>&1; \
+		echo $$? > $(VCO_MISMATCH_RUN)/$(CORNER).status; } | tee $(VCO_MISMATCH_RUN)/$(CORNER).log
+	@test "$$(cat $(VCO_MISMATCH_RUN)/$(CORNER).status)" -eq 0
+
+# every corner, then the results page
+vco-mismatch-all:
+	for corner in tt ss ff; do $(MAKE) vco-mismatch CORNER=$$corner || exit 1; done
+	$(PYTHON) scripts/vco_mismatch_table.py $(VCO_MISMATCH_RUN)/tt.log $(VCO_MISMATCH_RUN)/ss.log $(VCO_MISMATCH_RUN)/ff.log \
+		--out doc/vco_mismatch.md
 
 # whole logic bench, co-simulation included
 logic: setup
