@@ -2,7 +2,9 @@
 """Ring start margin bench"""
 
 import concurrent.futures
+import dataclasses
 import math
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -24,6 +26,7 @@ CELL_PORTS = ("inp", "inn", "outp", "outn")
 
 # new nets and instances of the opened ring all start with this
 OPEN = "open_"
+LOAD_SUFFIX = "_load"
 
 # The inductor is open and the capacitor shorted from well below the lowest frequency,
 # while at DC the inductor closes the ring and the capacitor blocks the test source.
@@ -130,6 +133,7 @@ def opened_level(level_text, stages, ports):
         opened[position] = f"{OPEN}in{side}"
     load = list(first.fields)
     load[0] = f"x{OPEN}load"
+    load[-1] = f"{CELL}{LOAD_SUFFIX}"
     for position, side in zip(outputs, "pn"):
         load[position] = f"{OPEN}load{side}"
     added = [
@@ -158,6 +162,18 @@ def opened_level(level_text, stages, ports):
             line = " ".join(opened)
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def load_cell(cells):
+    """The cell's definition renamed for the load instance"""
+    text = spicerun.inline_includes(cells)
+    match = re.search(rf"(?ims)^\s*\.subckt\s+{CELL}\s.*?^\s*\.ends\b[^\n]*", text)
+    if not match:
+        raise spicerun.SimulationError(f"{cells}: no subckt {CELL}")
+    definition = match.group(0)
+    definition = re.sub(rf"(?i)^(\s*\.subckt\s+){CELL}\b", rf"\g<1>{CELL}{LOAD_SUFFIX}", definition)
+    definition = re.sub(rf"(?im)^(\s*\.ends\s+){CELL}\b", rf"\g<1>{CELL}{LOAD_SUFFIX}", definition)
+    return "\n* the load instance's cell, drawn without mismatch\n" + definition + "\n"
 
 
 def top_nets(level_text):
@@ -263,15 +279,35 @@ class Bench:
         self.inputs = [tuple(top(net) for net in stage.inputs) for stage in self.stages]
         self.outputs = [tuple(top(net) for net in stage.outputs) for stage in self.stages]
         self.level = setup.run_dir / "vco_opened.spice"
-        self.level.write_text(opened_level(level_text, self.stages, ports))
+        self.level.write_text(opened_level(level_text, self.stages, ports) + load_cell(setup.cells))
         self.cut = self.duty.cut
-        self.opened = [self.level, *self.cut[1:]]
+        self.opened = self.cut[1:]
+
+        # the opened level takes the place of the VCO level among the cells
+        self.opened_cells = setup.run_dir / "cells_opened.spice"
+        lines = setup.cells.read_text().splitlines()
+        swapped = [f'.include "{self.level}"' if line.strip() == f'.include "{LEVEL}"' else line for line in lines]
+        if swapped == lines:
+            raise spicerun.SimulationError(f"{setup.cells} does not include {LEVEL}")
+        self.opened_cells.write_text("\n".join(swapped) + "\n")
 
         # list the returned signal as the first stage would see it, then every stage input and output
         self.pairs = [self.inputs[0], (top(f"{OPEN}inp"), top(f"{OPEN}inn")), *self.inputs[1:], *self.outputs]
 
     def seed_setup(self, seed):
         return self.duty.seed_setup(seed) if seed else self.setup
+
+    def opened_setup(self, seed):
+        """The seed's cells with the opened level, drawn as the closed ring's
+
+        The load instance places a renamed copy of the cell that takes no
+        draw, so every other device keeps the offset it has in the closed ring.
+        """
+        if not seed:
+            return dataclasses.replace(self.setup, cells=self.opened_cells)
+        path = self.setup.run_dir / f"cells_opened_seed{seed:02d}.spice"
+        path.write_text(spicerun.with_mismatch(self.opened_cells, duty.CELLS, seed, duty.SIGMA_V))
+        return dataclasses.replace(self.setup, cells=path)
 
     def small_signal(self, setup, seed, closed):
         """.ac sweep of the opened ring, and the operating point that it ran at
@@ -301,8 +337,8 @@ class Bench:
 
         # keepopinfo leaves the sweep's operating point in plot op1
         control += ["setplot op1", f"print all > {values.name}"]
-        spicerun.simulate(setup, name, f"ring start: seed {seed}, band {self.band}, opened for AC", body, control,
-                          includes=self.opened, options=("method=trap", "keepopinfo"))
+        spicerun.simulate(self.opened_setup(seed), name, f"ring start: seed {seed}, band {self.band}, opened for AC",
+                          body, control, includes=self.opened, options=("method=trap", "keepopinfo"))
         return duty.read_nodes(values), read_response(waves, len(self.pairs))
 
     def measure(self, seed):
@@ -354,6 +390,7 @@ def main():
                     "help": "run at this band and vctrl at vmid instead of the duty bench's 5 GHz point"}),
         ("--jobs", {"type": int, "default": 2, "help": "seeds run at a time"}),
     ))
+    setup = duty.core_setup(setup)
     if setup.options.band is None:
         print(f"ring start: corner {setup.label}, finding the duty bench's 5 GHz point", flush=True)
         band, offset = duty_point(setup)

@@ -21,8 +21,8 @@ WINDOW = 0.13
 DELTA = 0.01
 SWEEP = 0.15
 CURVE_BANDS = (0, 3, 6, 12, 18, 24, 31)
-BAND_SETTLE = 1.2e-9
-VCTRL_SETTLE = 0.8e-9
+BAND_SETTLE = 2.0e-9
+VCTRL_SETTLE = 2.0e-9
 START_SETTLE = 2.0e-9
 CYCLES = 3
 EDGE = 100e-12
@@ -30,7 +30,7 @@ MAX_STEP = 2e-12
 BOLTZMANN = 1.380649e-23
 
 # rough band-0 frequency at vmid for sizing the windows only, by process at its CI corner
-BAND0_GHZ = {"tt": 1.0, "ss": 0.82, "ff": 1.5}
+BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
 
 # Size the windows for a ring this much slower at any other supply, temperature or
 # passive scale, since a window too short for its cycles voids the run.

@@ -927,3 +927,160 @@ ss has a named recovery (R9).
      - Add them to the plan.
      - Doubled wire-load run, and a header-swap fault that pull over step
        catches.
+
+Findings of the third landing
+-----------------------------
+
+The landed tree was run whole on a clean clone and its oscillator core was
+read as netlists, with the duty bench's seed records. The findings and the
+state of each in this revision follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Each stage's load is a 2 x 16-fin diode beside a 2 x 272-fin vbp
+       device, so it acts as a current source. The stage balances 74 mV
+       below vdd, and one sigma of offset between a stage and the replica
+       stops the ring.
+     - blocks duty_low and duty_high
+     - Symmetric loads switched with the band, with the replica's roles
+       averaged. A first core on band-switched symmetric loads was drawn
+       after its review (K1 to K4 below). It is not adopted, because its
+       balance misses 0.1 V at tt and ff under mismatch and the model bench
+       cannot yet estimate its jitter (``doc/failures.md``).
+     - ``benches/ring_start.py`` (``make ring-start``) prints the balance,
+       the stage gain and the start margin of every seed. The duty bench
+       counts the stopped seeds. Open in ``ring_stops_mismatch``.
+   * - T2
+     - The running seeds span 2.94 to 11.81 GHz on one band at tt, and two
+       ss seeds reach only 4.42 GHz on band 31.
+     - calibration cannot cover the range on every die
+     - Follows from T1.
+     - ``benches/vco_mismatch.py`` (``make vco-mismatch``) runs the range,
+       band order, pull over step and Kvco/f of every seed. It has not run
+       a whole corner yet, since one DC sweep of a seed did not end
+       (``vco_mismatch_range``).
+   * - T3
+     - The mismatch writer put delvtrand into each subcircuit's
+       definition, so the four ring stages shared one draw.
+     - every mismatch figure was of the wrong population
+     - ``spicerun.with_mismatch`` writes a copy of each named subcircuit for
+       every instance path, with its own draws, and expands m into single
+       devices. A cell placed once keeps the draws it had.
+     - ``tests/test_block_benches.py`` (two instances differ, a seed
+       repeats, another seed differs, m expanded, the simulator reads each
+       instance's offset). The ring probe at tt, ss and ff and the duty
+       bench at tt were run with it (``doc/failures.md``).
+   * - T4
+     - Devices at l = 40 and 80 nm in bias, calsw, cpump, delay_cell, mult,
+       pfd, replica and vi.
+     - every headroom, gain and mismatch figure of those cells rests on
+       devices that cannot be drawn
+     - vi and mult are at 20 nm, every longer device a series stack of 20 nm
+       devices. delay_cell and replica are still at 40 and 80 nm. The new
+       core, not adopted, has them at 20 nm. bias, calsw, cpump and pfd
+       follow.
+     - ``tests/test_netlists.py`` checks vi and mult at 20 nm. The vco bench
+       at tt, ss and ff on the stacks (``doc/failures.md``). Open in
+       ``kit_gate_length``.
+   * - T5
+     - No device carried junction areas, so the junction capacitance was
+       zero.
+     - the divider, PFD and buffer speeds and the ff loop bench rested on
+       bare nodes
+     - The nfet and pfet symbols write asej, adej, psej and pdej from the
+       fin count, one 27 nm fin pitch by one 54 nm gate pitch a fin. The
+       ring's loads (188 to 140 fF), the PFD's reset-line loads and the
+       pump's dummy hold were resized to keep their rows.
+     - ``tests/test_netlists.py`` checks every built device. Every block
+       bench and the loop bench at tt, ss and ff were rerun on the cells of
+       commit 971f3f1, before the stacks of vi and mult, and every row met
+       before was met, with the ff loop deck at the shared 4 ps step
+       (``doc/failures.md``, section "Device junctions").
+   * - T6
+     - The jitter estimate is 3.92 ps at ss against 4 ps, and T1, T4 and T5
+       move the ring and the bias chain.
+     - the jitter row can fall with the repairs
+     - Size the new core toward 2.3 ps.
+     - Model bench at every corner. With the junctions and the stacks the
+       estimate is 3.25 ps at tt (model bench, schematic, this revision).
+   * - T7
+     - CI took 315 core-minutes and 65 minutes on 8 cores.
+     - over the plan's 200 core-minutes
+     - The ff loop deck now runs at 4 ps. Device lines with m in nominal
+       runs are the next cut.
+     - ``.ci/run`` prints the total. Open in ``ci_budget``.
+   * - T8
+     - At ff four seeds jump between about 2 and 8 GHz from band to band.
+     - a band search that picks the wrong band
+     - Follows from T1.
+     - ``benches/vco_mismatch.py`` runs one band from its operating point
+       with a kick and from a full swing and compares the two.
+
+Review of the symmetric-load core
+---------------------------------
+
+The plan for a core on symmetric loads (a diode and a vbp device of equal
+size on each side, load groups switched by band3 and band4, the replica
+setting its low level to vbp, every gate at 20 nm) was reviewed before the
+core was drawn, by one reviewer who had only the specification and the plan.
+The reviewer sized a ring of its own in small decks (a 512-fin pair a side,
+load units of 11 fins, 66 uA a unit, 120 fF, an ideal replica amplifier),
+not the project's cells, so the figures in the second column are the
+reviewer's. The plan was fixed for each finding before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - Groups switched by band3 and band4 alone let the current per load
+       fin fall from 1.875, 1.44 or 1.29 to 1 at bands 7 to 8, 15 to 16 and
+       23 to 24. At ss the swing falls from 0.316 to 0.252 V at 7 to 8, the
+       frequency jumps 23 %, and pull over step is 0.83 there, with a gap
+       that no band reaches.
+     - blocks pull_over_step
+     - Binary load groups on every band bit: a fixed group of 8 units and
+       groups of 1, 2, 4, 8 and 16, so the current per load fin is the same
+       in every band.
+     - vco bench pull over step over every neighbouring band, at tt, ss and
+       ff, on the new core.
+   * - K2
+     - With the swing set by the load's Vsg, d ln f / d ln I is only 0.57
+       to 0.60 at ss, so Kvco/f falls to 0.62 to 0.66 /V on the upper bands.
+     - blocks vco_gain_low
+     - Set kappa from the simulated slope, or hold the swing by a reference.
+       The drawn core keeps the swing reference and its amplifier, and its
+       frequency then rises as the 0.91 to 1.03 power of the current within
+       a band.
+     - vco bench Kvco/f at both window edges on every selectable band.
+   * - K3
+     - At ff and -40 C the balance sits where the vbp device is saturated
+       and the diode barely on, with a gain of about 9, so a -25 mV tail
+       offset moves the balance from 0.173 to 0.061 V below vdd.
+     - blocks the balance row at ff
+     - A linear part in the load, or more tail instances. A triode part was
+       tried in decks and lowered the balance at ff (``doc/failures.md``), so
+       the drawn core makes the diode smaller than the vbp device instead.
+     - ``benches/ring_start.py`` at every corner.
+   * - K4
+     - A stacked vbn diode facing single 20 nm tails gives a tail to iring
+       ratio of 1.77 to 1.94 over corners, which moves the band placement by
+       about seven codes.
+     - degrades range and band placement
+     - The vbn diode, the replica tail and the stage tails built alike.
+       They are single 20 nm devices at one current density in the drawn
+       core.
+     - vco bench band 0 and 31 at vmid on the new core.

@@ -411,6 +411,128 @@ it down is held by the replica's control at the low bands (vco_headroom and
 the swing at ss, band order at ff), and a larger split of the stage's tails and loads costs four
 devices in the ring for each one added to a stage.
 
+**Band-switched loads.** A core whose loads follow the band bits was drawn
+and run, and is not adopted, because its balance under mismatch misses
+0.1 V at tt and ff and the model bench cannot yet estimate its jitter (both
+below). The cells stay those of the previous core. In the drawn core each
+output has a fixed group of 8 units and groups of 1, 2, 4, 8 and 16 units
+enabled by band0 to band4, each group a load diode and a vbp device from its
+own source node to the output, behind a PMOS switch from vdd that is driven
+by the complement of its band bit (always on for the fixed group). An off
+group's source node floats and follows the output. The replica half-cell
+carries the same groups, and the band complements are made once in the
+replica. Every device is drawn at 20 nm, and the vbn diode, the replica tail
+and the stage tails are single 20 nm devices at one current density. The
+attempts below were run with the vco bench at the three corners (schematic,
+runs build/vco1 to build/vco4); sizes are per unit of the band code, as the
+netlist has them.
+
+| Attempt | Loads a unit | Replica and V-I | Figures (ss, tt, ff) | Result |
+|---|---|---|---|---|
+| 1 | diode 7 fins, vbp device 7 fins, switch 8 fins, 100 fF | vbp devices with their gates on the half-cell output (no amplifier), kappa resistor 180 Ohm | cover_high 4.72 GHz at ss; swing 0.224 to 0.259 V at ss; Kvco/f 0.30 to 1.66, 0.69 to 1.57, 1.01 to 1.51 /V; headroom 0.013 V at ss (multiplier unit, band 31, vmid + 0.13 V); pull error 100.7 % at ss | not adopted |
+| 2 | diode 5 fins, vbp device 9 fins, switch 8 fins, 100 fF | swing reference of 0.55 vdd and amplifier, kappa resistor 312 Ohm as before | cover_high 4.30 GHz at ss; swing 0.284 to 0.304 V at ss; Kvco/f 0.71 to 1.06 and 0.73 to 1.04 /V (ss, tt); headroom 0.026 V at ss (multiplier unit, band 31); the ff DC sweep stopped on source stepping at one band | not adopted |
+| 3 | as 2, 50 fF, tails 8 x 30 fins, vbn diode 8 x 72 fins, reference 0.53 vdd | as 2 | cover 2.54 to 5.80, 2.52 to 5.94, 2.39 to 6.18 GHz; pull 3.68, 3.33, 2.68; Kvco/f 0.80 to 1.19, 0.84 to 1.12, 0.86 to 1.06 /V; swing 0.248 to 0.268 V at ss; headroom 0.077, 0.121, 0.155 V | swing_min misses 0.25 V |
+| 4 | as 3 | reference back at 0.55 vdd | in the table below | best, not adopted |
+
+The load diode of attempt 4 is 5 fins a unit (delay_cell Nda0 with
+nfin=5 for band0, up to two instances of nfin=40 for band4), beside a vbp
+device of 9 fins a unit.
+
+Attempt 4 gives these vco bench figures (schematic, runs
+by hand in build/vco4_ss, build/vco4_tt and build/vco4_ff).
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| Range covered by the selectable bands | 2.50 to 5.75 GHz | 2.49 to 5.88 GHz | 2.40 to 5.82 GHz |
+| Pull over step, worst selectable band | 3.55 | 3.12 | 2.22 |
+| Band 0 and band 31 at vmid | 1.27, 5.66 GHz | 1.60, 7.19 GHz | 2.11, 9.39 GHz |
+| Kvco/f | 0.77 to 1.18 /V | 0.81 to 1.09 /V | 0.83 to 1.09 /V |
+| Single-ended swing | 0.260 to 0.280 V | 0.298 to 0.320 V | 0.336 to 0.349 V |
+| Least headroom | 0.077 V | 0.121 V | 0.155 V |
+| Branch noise | 1.79e-16 /Hz | 1.29e-16 /Hz | 0.88e-16 /Hz |
+| Ring and V-I with multiplier power | 5.86, 5.37 mW | 6.40, 6.59 mW | 7.28, 8.45 mW |
+| CPU of the bench | 564 s | 570 s | 473 s |
+
+At tt the previous core drew 11.33 and 7.23 mW in the same bench
+(build/vco_tt_base) and took 365 s of CPU on a quieter machine.
+
+**Kvco/f inside a band.** The vco bench reads Kvco/f from one curve of
+frequency against ring current over all bands, and the swing-referenced ring
+does not follow that curve inside a band. At the worst selectable band the
+transient checks give half-window averages of 0.79 and 0.76 /V at ss (band
+10), 0.81 and 0.86 /V at tt (band 6) and 0.68 and 0.96 /V at ff (band 2),
+for vmid - 0.13 V to vmid and vmid to vmid + 0.13 V, where the curve gives
+about 0.95 /V, so pull_over_step_error_pct reads 26.8, 15.4 and 12.1 %. Inside
+a band the loads are fixed, so as the current rises the vbp devices take a
+larger share of it and the stage settles more slowly, and the frequency
+rises as about the 0.8 power of the current. The printed kvco_over_f_min of
+0.77 /V at ss therefore overstates the gain at the top of the window. The
+bench must measure Kvco/f inside each band before the kappa resistor is set
+from it.
+
+**Start under mismatch on the new core.** The ring was run with 20 mV of
+threshold offset drawn for every device instance of the bias, V-I,
+multiplier, replica and delay cells (delvtrand in every device line, a draw
+for every instance, fixed seeds), with the ring opened at the first stage
+behind large inductors and a fifth stage as its load. At ss, band 26 and
+vmid, all 20 seeds give a start margin (fourth root of the opened loop gain
+where its phase has turned through 180 degrees) of 1.59 or more and the
+worst stage balances 0.112 V below vdd. At tt, band 18, the worst of the 20
+seeds gives 1.58 and 0.091 V. At ff, band 7, seeds 1 to 5 and 7 to 20 give
+1.69 or more and 0.078 V. Seed 6 finds no DC operating point, and from
+a kick it oscillates at 4.97 GHz with a 0.338 V swing. At ff, band 11 (the 5 GHz band),
+the 18 seeds with an operating point give 1.65 or more and 0.077 V. Seeds 6
+and 10 find none, and from a kick seed 6 runs at 6.09 GHz with a 0.363 V
+swing while seed 10 runs at 8.36 GHz with only 0.159 V, its outputs never
+rising above 0.475 V. That second mode must be understood before the ring
+counts as starting on every seed. The balance
+misses the plan's 0.1 V at tt and ff. Over the seeds vdd - vbp runs from
+0.04 to 0.49 V at ff, because an offset of the replica amplifier or half-cell
+moves the current that the diode takes at the reference swing, and with it
+the share left to the vbp devices. Where the diode alone carries the
+half-cell current at the reference swing, the amplifier turns the vbp
+devices off and the ring runs on its diodes (seeds 4, 10 and 11 at ff). More
+instances in the amplifier and the half-cell would narrow this, and the
+ring-start and duty benches have not been run on the new core.
+
+**Model bench refuses the new core's bias sensitivities.** The model bench
+stopped at ss and tt (build/model_ss, build/model_tt) because the Kvco that
+it rebuilds from the ISF and the DC gains of the bias nets (4.33 and 4.83
+GHz/V) differs from the measured one (2.91 and 3.60 GHz/V at N = 16) by more
+than its 30 % limit. The vco bench reads Kvco/f of 0.94 /V on the same band
+at ss (band 18, vmid), that is about 3.8 GHz/V, nearer the rebuilt value.
+A 40 mV step of vctrl at ss, band 18, in a prototype deck of the vco level
+(transistors) moves the frequency from 3.854 to 3.983 GHz, that is 3.23 GHz/V
+or 0.82 /V, and the frequency settles within 0.7 ns with a 0.2 % overshoot,
+so the replica loop is not what the bench sees. The rebuilt value is the one
+that is off, and no jitter estimate exists for the new core yet.
+
+**Self-biased replica loses the tuning gain.** With the half-cell's vbp
+devices tied to its output (attempt 1), the swing follows the load's Vsg at
+the tail current, so within a band the frequency rose only as the 0.47, 0.56
+and 0.61 power of the ring current (ss, tt, ff, band 31, vmid to vmid +
+0.15 V), while across the bands it rose as the 1.0 power. The vco bench
+takes one frequency curve against the ring current over all bands, so it
+read the gain between bands and the transient check at band 18 at ss missed
+by -8.3 and +7.3 % at the window edges. Kvco/f within a band would have been
+0.4 to 0.6 /V, and the lower kappa resistor that should have lifted it
+compressed the V-I converter at the top of the window (kappa 1.59 at vmid -
+0.13 V and 0.85 at vmid + 0.13 V at ss), so the swing reference and its
+amplifier are kept. With a fixed swing the frequency rises as the 0.91 to
+1.03 power of the current within a band, and the curve holds (checks within
+3 %).
+
+**A linear load part lowers the balance at ff.** In prototype decks
+(transistors, ideal tail current, half-cell self-biased), a triode PMOS with
+its gate at vss in each group, 2 fins a unit beside 6-fin diodes and vbp
+devices, cut the swing at ff and -40 C from 0.35 to 0.24 V against 0.39 and
+0.33 V at ss, since its conductance rises more with the cold than the
+diode's. The balance at ff then fell to 0.098 V below vdd with no mismatch,
+and over 12 seeds at ff with 1 fin a unit the worst stage balanced 0.077 V
+below vdd against 0.093 V without the part. No linear part is used. The diode
+is made smaller than the vbp device instead, and the swing is held by the
+reference, so the diode's share of the current sets the balance.
+
 
 **Baseline with independent draws.** The mismatch writer now gives every
 instance of a cell its own copy of the definition with its own offsets, so
@@ -890,130 +1012,3 @@ step that ran, so ff pays for one stopped Kvco attempt.
 device's spectrum in the noise1 plot, but the integrated noise2 values are
 mislabelled. The bench integrates noise1 itself and checks that the devices
 add up to the total.
-
-## Device junctions
-
-The nfet and pfet symbols give every device junction areas and perimeters
-from its fin count, one 27 nm fin pitch by one 54 nm gate pitch a fin on
-each side (asej = adej = nfin × 27 nm × 54 nm, psej = pdej = nfin × 2 ×
-(27 + 54) nm). The kit's cards set no junction parameters, so BSIM-CMG's
-defaults apply. Before commit da09651 every junction capacitance was zero,
-and the CI run of 9b44057 was made that way. `tests/test_netlists.py` checks
-the four values on every device line of `build/cells`.
-
-**Slower ring, range short at ss.** Each ring output carries the drains of
-1088 fins, and with the junctions alone (da09651) the ring ran about 20 %
-slower on every band. Band 16 at vmid fell from 3.29 to 2.68 GHz at ss and
-from 6.02 to 4.88 GHz at ff (the loop bench's open-loop band deck, run on
-its own for 4 ns, 2.5 ps steps at ff). The vco bench's range at ss ended at
-4.62 GHz against 5.0 GHz, the vco bench at ff stopped because its band 3
-window held only two cycles, and the loop bench at ss stopped in its band
-search, since band 16 gave three edges in the second half of its run. The
-ring stage's loads C1 and C2 were cut from 188 to 140 fF, which gives back
-about 50 fF at tt and 60 fF at ss on each output (band 16 at vmid 4.32 GHz
-at tt as before, 3.27 against 3.29 GHz at ss, 5.85 against 6.02 GHz at ff).
-The junction capacitance does not scale with cap_scale, so ff stays about
-3 % slow. Kvco/f now spans 0.682 to 1.328 /V over the corners, against 0.75
-to 1.31 /V in the CI run of 9b44057, so its margins are 1.8 % at ss and
-0.2 % at tt.
-
-**Reset delay out of its window at ss.** The drain junctions of the reset
-line's 8-fin stages added to the gate loads on its inner nodes, and the
-PFD's reset delay grew to 75.6, 99.7 and 60.0 ps (tt, ss, ff) against 40 to
-80 ps. The gate loads were cut from 29 to 8 fins a side (99.7, 88.9, 81.6
-and 74.3 ps at ss with 29, 20, 14 and 8 fins). The stages' drain junctions,
-about 1 fF a node, now swamp the 0.15 fF of wire with the smaller loads. No pfd_window run with doubled wire loads has
-been made since.
-
-**Charge lost at long pump pulses.** At 94 ps of error the charge per ps
-fell to 95.2, 95.9 and 94.3 % of the DC current (tt, ss, ff, pump_dc). While
-one side steers to the dummy node alone, the node sags until its follower
-catches up, and when the switches turn over, the junctions on the switch
-nodes take that sag back out of the charge. The dummy hold Cd was doubled
-from 200 to 400 fF (94.3, 95.8 and 96.7 % at ff with 200, 300 and 400 fF).
-
-**Bias off state with no operating point at ff.** With en low at ff and
--40 C the bias bench's enable run found no operating point, with or without
-1e14 Ohm from every node to ground. Its transients are run again with the
-shunts of the static runs when they fail, and the enable run passes with
-1e12 Ohm, which adds no more than 1 pA to microamp outputs.
-
-**Model bench windows at ss.** After a band step the loaded ring's period
-now rings for about 1.1 ns at ss (0.273, 0.273, 0.259 and 0.265 ns on band
-20), and on most windows the divide-by-2 load makes the periods alternate by
-up to 1 % (247.9, 242.0, 246.8 and 245.0 ps on band 18). The model bench
-stopped at ss because a window's first period lay more than 1 % from the
-window's mean. Each band window now settles for 1.5 ns in place of 0.75 ns,
-and the check takes the first two periods together. The guess that sizes
-the band windows is now 0.95 GHz × (8 + band) / 8, because band 0 at ss
-(1.05 GHz) ran well below the old guess of 1.5 GHz and its window held only
-three edges once the settle was longer.
-
-**Loop deck at 4 ps at ff.** The nodes that carried only wire (the dummy
-outputs of divbuf and outbuf and the stack nodes of div2, divcount and the
-PFD) now carry their devices' junctions, so the ff loop deck runs at 4 ps in
-its first attempt, in place of 2.5 ps.
-
-Every figure below is from the schematic. Each cell gives the CI run of
-9b44057, the junctions alone and the adopted sizes, in that order, and a
-dash marks a run that stopped or was not made. The junctions alone are
-`signoff sim` runs of da09651, or of 3a00f60 for a bench whose cells it
-leaves as in da09651 (pump_dc, and pfd_window at ff). The adopted figures
-are `signoff sim` runs of 3a00f60 for the vco bench (its cells are those of
-bb34a67), of bb34a67 for the pfd_window, pump_dc, pump and loop benches, of
-985d492 for the bias bench and of a8d1647 for the model bench (model on
-schematic block figures). The divider, calsw_clamp and outbuf_duty cells did
-not change, so their second figure is also the adopted one.
-
-| Figure | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| Range covered by the selectable bands, GHz | 3.0 to 5.0 | 2.35-5.96 / 2.45-5.89 / 2.46-5.87 | 2.49-5.65 / 2.52-4.62 / 2.48-5.59 | 2.48-5.97 / - / 2.46-6.13 | vco |
-| Band 0 and band 31 at vmid, GHz | | 1.33, 7.43 / 1.05, 5.98 / 1.26, 7.18 | 1.09, 5.23 / 0.86, 4.20 / 1.05, 5.09 | 1.99, 10.80 / - / 1.83, 10.23 | vco |
-| Pull over step, worst selectable band | 2 or more | 4.06 / 5.13 / 4.38 | 5.38 / 6.26 / 5.04 | 2.98 / - / 3.24 | vco |
-| Kvco/f, /V | 0.67 to 1.33 | 0.99-1.31 / 0.85-1.32 / 0.92-1.328 | 0.75-1.25 / 0.70-1.21 / 0.68-1.26 | 0.94-1.19 / - / 1.02-1.28 | vco |
-| Ring single-ended swing, V | 0.25 to 0.3 at ss | 0.27-0.34 / 0.23-0.31 / 0.24-0.31 | 0.22-0.26 / 0.20-0.24 / 0.20-0.25 | 0.34-0.39 / - / 0.30-0.37 | vco |
-| Least headroom of the core's current sources, mV | 50 | 113 / 121 / 117 | 52 / 65 / 52 | 146 / - / 151 | vco |
-| Pull with vihalf at the 4 GHz band, % | | 7.5 / 7.3 / 7.5 | 6.3 / 5.4 / 5.9 | 6.9 / - / 7.4 | vco |
-| 8kT gamma/(I Veff), 1e-16 /Hz | 2 | 1.29 / 1.29 / 1.29 | 1.79 / 1.80 / 1.79 | 0.88 / - / 0.88 | vco |
-| PFD reset delay, ps | 40 to 80 | 54.9 / 75.6 / 55.3 | 70.3 / 99.7 / 74.3 | 45.5 / 60.0 / 42.7 | pfd_window |
-| Lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | pfd_window |
-| Divider ratio and restart errors | 0 | 0 / 0 | 0 / 0 | 0 / 0 | divider |
-| Pump mismatch over vmid +-0.13 V (icp2x), % | 5 | 0.27 (0.26) / 0.27 (0.26) / 0.27 (0.26) | 3.84 (4.10) / 3.84 (4.10) / 3.84 (4.10) | 0.08 (0.08) / 0.08 (0.08) / 0.08 (0.08) | pump_dc |
-| Pump charge per ps at 94 ps (icp2x), % of DC | 95 to 105 | 99.0 (98.9) / 95.2 (95.5) / 97.3 (97.4) | 99.3 (99.4) / 95.9 (96.3) / 97.9 (98.0) | 98.6 (97.8) / 94.3 (94.6) / 96.7 (96.7) | pump_dc |
-| Reference spur at 4 GHz, dBc | -32 | -104.1 / - / -99.5 | -102.7 / - / -98.1 | -100.3 / - / -103.1 | pump |
-| Static offset of PFD, pump and switches, ps | | -3.16 / - / -1.51 | -3.87 / - / -5.94 | -2.88 / - / -1.09 | pump |
-| Charge per ps at 10 and 94 ps, PFD driving the pump, % | | 102.6, 100.0 / - / 99.9, 96.6 | 103.6, 100.0 / - / 101.6, 97.8 | 106.6, 99.4 / - / 96.5, 95.6 | pump |
-| Lead, lag or pulses wrong, ref and fb through 300 Ohm | | 0 / - / 0 | 0 / - / 1 | 2 / - / 0 | pump |
-| Clamp of vctrl and vc1 to 1 mV, ns | 20 | 9.32, 8.97 / 9.44, 9.10 | 15.45, 14.77 / 15.60, 14.92 | 5.73, 5.92 / 5.82, 6.14 | calsw_clamp |
-| iped within 1 % after a supply ramp, ns | 100 | 38.9 / 38.8 / 38.8 | 59.9 / 59.8 / 59.8 | 25.0 / - / 24.9 | bias_start |
-| Duty at 5 GHz into 100 fF, % | | 50.41 / 50.36 | 49.87 / 49.83 | 50.67 / 50.65 | outbuf_duty |
-| Rise and fall at the bump, ps | | 15.3, 13.9 / 17.3, 15.9 | 22.5, 19.3 / 25.6, 22.1 | 10.9, 10.5 / 12.3, 12.0 | outbuf_duty |
-| Least and greatest bandwidth over N and band, MHz | 4 to 10 | 7.31, 7.81 / - / 6.52, 8.00 | 5.49, 6.78 / - / 4.78, 6.36 | 6.67, 7.50 / - / 7.38, 8.28 | model |
-| Peaking over N and band, dB | 2 | 0.86 / - / 0.93 | 0.82 / - / 0.89 | 1.25 / - / 1.16 | model |
-| Cold start to lock, us | 3 | 2.34 / - / 2.33 | 2.68 / - / 2.69 | 2.06 / - / 2.06 | model |
-| Integrated jitter at 4 GHz (estimate), ps | 4 | 3.18 / - / 3.31 | 3.92 / - / 3.93 | 2.21 / - / 2.49 | model |
-| Jitter-power figure of merit, dB | | -217.5 / - / -217.1 | -216.2 / - / -216.2 | -219.9 / - / -218.9 | model |
-| Maximum step of every transistor run, ps | | 4 / - / 4 | 4 / - / 4 | 2.5 / 4 / 4 | loop |
-| CPU of the loop bench, s | | 2197 / - / 1916 | 2159 / - / 1897 | 2992 / 2163 / 2006 | loop |
-| Phase error over the last 10 of 40 cycles, ps | 50 | 12.5 / - / 14.0 | 17.0 / - / 22.3 | 16.8 / 12.9 / 14.1 | loop |
-| Model against transistors over 40 cycles, % of the step | 20 | 5.3 / - / 5.5 | 8.6 / - / 12.1 | 4.0 / 3.5 / 2.5 | loop |
-| Power at 4 GHz, buffer included, mW | 20 at tt | 17.5 / - / 17.6 | 15.4 / - / 15.5 | 20.0 / 23.0 / 20.5 | loop |
-| Oscillator gain at the lock point, GHz/V | | 4.52 / - / 4.53 | 3.79 / - / 3.66 | 4.27 / 4.58 / 4.68 | loop |
-| Pump current up, down at the lock point, uA | | 35.7, 35.6 / - / 35.7, 35.6 | 28.2, 28.1 / - / 28.2, 28.1 | 46.8, 46.8 / 46.9, 46.9 / 46.8, 46.8 | loop |
-
-The divider at ss counted every ratio with the junctions alone, and its
-release latency rose from 471.9 to 501.1 ps and its power from 26.9 to
-35.7 uW (a divider run at ss on the da09651 netlists with the four junction
-values removed, against da09651 itself). The loop bench at tt with the
-junctions alone was ended during its lock run, once the resizing was chosen,
-and gave no figures. The model bench took 469, 465 and 620 s of CPU (tt, ss,
-ff) and the pump bench 360, 360 and 496 s. The CPU figures of the CI run
-were taken with every core busy, and those of this table with the other runs
-of the table and other work beside them.
-
-At ss the adopted loop's phase error ends near -22 ps over the last cycles
-against the model's -10 ps, which is where the lock error (22.3 ps) and the
-agreement figure (12.1 %) grew. The pump bench's static offset at ss also
-moved, from -3.87 to -5.94 ps, and the cause is not isolated. With slow
-reference edges the PFD now misses lead at +90 ps at ss (pump bench), and no
-longer misses at ff (`pfd_lead_lag_slow_edge`).
