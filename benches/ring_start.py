@@ -281,7 +281,7 @@ class Bench:
         self.level = setup.run_dir / "vco_opened.spice"
         self.level.write_text(opened_level(level_text, self.stages, ports) + load_cell(setup.cells))
         self.cut = self.duty.cut
-        self.opened = self.cut[1:]
+        self.opened = list(self.cut)
 
         # the opened level takes the place of the VCO level among the cells
         self.opened_cells = setup.run_dir / "cells_opened.spice"

@@ -355,37 +355,33 @@ as a nodeset, and the bench fails if the two points differ by more than 1 mV.
 | `stopped_seeds` | seeds whose kicked run does not oscillate |
 | `*_matched` | the same figures for the matched ring |
 
-At tt (band 25, vctrl vmid-13.89 mV) seeds 7 and 13 stopped, and they are
-the only seeds with a margin below 1. With A0 taken as the fourth root of
-the loop gain at 1 MHz, the margin lies between 0.90 and 1.01 times
-A0 / sqrt(2), and within 4 % of it for every seed with a margin below 1.5,
-where the stage's own pole dominates. The run took 557 s of CPU with two seeds at a time, of which
-about 90 s find the 5 GHz point and about 22 s go to each seed, three
-quarters of that to the kicked run.
+The bench ran at tt on the cells of this revision (`make ring-start
+CORNER=tt`, schematic, every device instance with its own draw, 567 s of
+CPU with two seeds at a time). It took band 20 at vmid - 24.7 mV for 5 GHz.
+The matched ring balances 74 mV below vdd with a start margin of 1.83.
+Seeds 5, 6 and 12 did not oscillate, the least margin was 0.86 (seed 12)
+and the least balance 27 mV below vdd (seed 12), against the plan's 1.5 and
+100 mV (`ring_stops_mismatch` in `signoff/pending`). Seed 6 gave a margin of
+1.04 and still stopped in its kicked run, which is 4 ns long.
 
-| Seed | Balance (mV) | Stage gain | Margin | 180 degrees (GHz) | Kicked run (GHz) |
-|---|---|---|---|---|---|
-| matched | 74.8 | 2.352 | 1.643 | 5.485 | 4.999 |
-| 1 | 251.5 | 7.973 | 5.251 | 1.695 | 3.152 |
-| 2 | 50.1 | 1.506 | 1.068 | 6.510 | 6.225 |
-| 3 | 76.8 | 2.634 | 1.944 | 3.951 | 3.822 |
-| 4 | 69.4 | 1.729 | 1.221 | 8.145 | 7.396 |
-| 5 | 50.0 | 1.485 | 1.065 | 6.711 | 6.409 |
-| 6 | 123.0 | 4.506 | 3.114 | 3.255 | 4.393 |
-| 7 | 49.3 | 1.367 | 0.971 | 6.785 | stopped |
-| 8 | 74.7 | 2.047 | 1.460 | 6.439 | 5.779 |
-| 9 | 93.4 | 3.605 | 2.523 | 3.067 | 3.591 |
-| 10 | 142.6 | 6.331 | 4.259 | 2.203 | 3.826 |
-| 11 | 82.7 | 2.577 | 1.800 | 5.262 | 4.909 |
-| 12 | 165.4 | 9.428 | 6.060 | 1.285 | 2.777 |
-| 13 | 55.8 | 1.195 | 0.852 | 11.427 | stopped |
-| 14 | 83.1 | 2.707 | 1.895 | 4.806 | 4.628 |
-| 15 | 117.1 | 4.266 | 2.816 | 3.618 | 4.588 |
-| 16 | 80.8 | 2.475 | 1.728 | 5.393 | 5.054 |
-| 17 | 142.2 | 5.614 | 3.841 | 2.691 | 4.372 |
-| 18 | 62.6 | 1.797 | 1.312 | 6.027 | 5.206 |
-| 19 | 266.6 | 8.442 | 5.557 | 1.675 | 3.380 |
-| 20 | 86.6 | 3.033 | 2.136 | 3.814 | 3.905 |
+### Range under mismatch
+
+`benches/vco_mismatch.py` runs the range, the band order, the pull over step
+and Kvco/f of every seed, and for one band compares the ring's frequency from
+its operating point with a kick and from a full-swing start. Per seed it
+sweeps the ring current of every band at DC and measures frequency against
+ring current at five currents in one transient, as the vco bench does. Run it
+outside CI:
+
+```
+make vco-mismatch CORNER=tt
+make vco-mismatch-all
+```
+
+The second target runs the three corners and writes `doc/vco_mismatch.md`
+(`scripts/vco_mismatch_table.py`). No corner has finished yet, because the DC
+sweep of one seed did not end (`vco_mismatch_range` in `signoff/pending`), so
+no table is committed.
 
 ## Repository
 
