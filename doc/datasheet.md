@@ -348,7 +348,5 @@ The ones that matter when you integrate the PLL are these:
   oscillator misses its gain, headroom and swing rows.
 - At ff, with 20 ps reference edges, lead and lag stay low at +-90 ps of
   phase error.
-- Every figure is pre-layout. The V-I converter and the multiplier are drawn
-  at the kit's 20 nm gate length, with stacks where a longer gate was used.
-  Devices of the other cells drawn at 40 and 80 nm are beyond the kit's rule
-  and would be stacks in a layout.
+- Every figure is pre-layout. Devices drawn at 40 and 80 nm gate length are
+  beyond the kit's 20 nm rule and would be stacks in a layout.
