@@ -984,18 +984,12 @@ def main():
     print(f"vmid {bench.vmid:.4f} V")
 
     # frequency against ring current on the loaded ring
-    # The top band is also taken at the top of the control window, since a lock
-    # point on band 31 can need more current than any band gives at vmid.
-    top_current = bench.ring_sweeps("top", [(CURVE_BANDS[-1], WINDOW)])[0]
-    print(f"loaded ring at vmid on bands {' '.join(map(str, CURVE_BANDS))}, "
-          f"and band {CURVE_BANDS[-1]} at vmid + {WINDOW} V", flush=True)
-    windows = [Window(band, 0.0) for band in CURVE_BANDS] + [Window(CURVE_BANDS[-1], WINDOW)]
+    print(f"loaded ring at vmid on bands {' '.join(map(str, CURVE_BANDS))}", flush=True)
+    windows = [Window(band, 0.0) for band in CURVE_BANDS]
     measured = bench.frequencies(windows, "curve", lambda w: guess_hz(w.band), CURVE_PERIODS)
-    curve_currents = [currents[band] for band in CURVE_BANDS] + [top_current]
-    for window, frequency, current in zip(windows, measured, curve_currents):
-        print(f"  band {window.band:2d} at vmid {window.offset:+.2f} V: {frequency / 1e9:.4f} GHz "
-              f"at {current * 1e6:.1f} uA in the ring")
-    curve = monotone_log_curve(curve_currents, measured)
+    for band, frequency in zip(CURVE_BANDS, measured):
+        print(f"  band {band:2d}: {frequency / 1e9:.4f} GHz at {currents[band] * 1e6:.1f} uA in the ring")
+    curve = monotone_log_curve([currents[band] for band in CURVE_BANDS], measured)
     vmid_hz = curve(currents)
 
     # select the band for each N as the search does

@@ -983,12 +983,13 @@ state of each in this revision follow.
        pfd, replica and vi.
      - every headroom, gain and mismatch figure of those cells rests on
        devices that cannot be drawn
-     - vi and mult are at 20 nm, every longer device a series stack of 20 nm
-       devices. delay_cell and replica are still at 40 and 80 nm. The new
-       core, not adopted, has them at 20 nm. bias, calsw, cpump and pfd
-       follow.
-     - ``tests/test_netlists.py`` checks vi and mult at 20 nm. The vco bench
-       at tt, ss and ff on the stacks (``doc/failures.md``). Open in
+     - Series stacks of 20 nm devices where length was used. vi and mult
+       were drawn so and held every vco row, but the model bench's ring
+       noise deck then found no operating point at ss, so they are not
+       adopted yet. The new core, not adopted either, has delay_cell and
+       replica at 20 nm. bias, calsw, cpump and pfd follow.
+     - The vco bench at tt, ss and ff on the stacked vi and mult, and the
+       model bench at ss (``doc/failures.md``). Open in
        ``kit_gate_length``.
    * - T5
      - No device carried junction areas, so the junction capacitance was
@@ -1009,8 +1010,9 @@ state of each in this revision follow.
        move the ring and the bias chain.
      - the jitter row can fall with the repairs
      - Size the new core toward 2.3 ps.
-     - Model bench at every corner. With the junctions and the stacks the
-       estimate is 3.25 ps at tt (model bench, schematic, this revision).
+     - Model bench at every corner. With the junctions the estimate is
+       3.31, 3.93 and 2.49 ps at tt, ss and ff (model bench, schematic, runs
+       of commit 971f3f1 in ``doc/failures.md``).
    * - T7
      - CI took 315 core-minutes and 65 minutes on 8 cores.
      - over the plan's 200 core-minutes

@@ -568,6 +568,74 @@ the same seeds. The duty bench starts each seed from the matched running
 state, from which seed 17 still runs and seed 14 runs without settling,
 while the probe starts from the seed's own operating point.
 
+**Longer gates in the V-I converter and the multiplier.** ASAP7 draws every
+gate at 20 nm, but vi and mult had 40 nm mirrors, diodes, drivers, sinks and
+multiplier units, and 80 nm amplifier inputs. Both cells were drawn
+with every device at l = 20n. A device that had a longer gate was a series
+stack of two 20 nm devices, each its own instance with its own offset, and
+every diode was stacked as the devices it mirrors to. The stack's headroom is taken on its
+upper device, which is the stack's Vds less the lower device's drop and the
+upper device's vdssat. Three earlier versions did not hold:
+
+| Version | Change | Result |
+|---|---|---|
+| ceb876a | equal stacks of two for 40 nm and of four for 80 nm | V-I current 2.5 to 2.9 % low and multiplier gain up to 2.3 % low (DC sweep of the vco bench's deck), because a stack gains less current from a higher Vds than a 40 nm device |
+| deaf24e | as ceb876a, fin counts that make up the current | vco bench at ss: multiplier units 41 mV over vdssat at band 31 and vmid + 0.13 V, kvco_over_f_min 0.648, since the lower device drops about 75 mV |
+| d74fbf4 | lower device twice as wide in the unit and diode stacks, sink diode and sinks 1.5 times wider | headroom held, but the vco bench at ss and tt stopped on the band-31 window after the vctrl step (period drifting 1.05 and 2.23 %), because the internal nodes of the four-device amplifier stacks slowed the x loop |
+
+The last version (2eb6cd0) keeps d74fbf4 and draws the amplifier inputs as
+stacks of two. The half units are 24 fins over 48, the nine input diode
+stacks 102 over 204, the vctrl and vmid sink diodes 48 and 24 fins, the sinks
+21 and the pedestal sinks 35. After a 0.15 V vctrl step at band 31 and tt (a transient of the vco
+level by hand, schematic) the ring current is within 0.3 % of its final
+value at 0.6 ns, where the four-device stacks left it 3 % low. The table compares the vco bench on the schematic
+before (cells of d0cc949) and after (2eb6cd0). The ss and tt runs are
+build/vco_ss and build/vco_tt. At ff the unchanged ring drifted 1.15 % in
+the band-0 window, so both ff runs use a copy of the bench with the vctrl
+settling time raised from 0.8 to 2 ns.
+
+| Figure | Limit | ss before, after | tt before, after | ff before, after |
+|---|---|---|---|---|
+| headroom_min_v | 0.05 | 0.065, 0.055 | 0.121, 0.103 | 0.155, 0.139 |
+| Multiplier units over vdssat, worst band | 0.05 V | 0.075, 0.076 | 0.177, 0.173 | 0.271, 0.261 |
+| kappa_min, kappa_max (/V) | | 0.855, 1.154 and 0.881, 1.149 | 0.868, 1.096 and 0.876, 1.073 | 0.863, 1.060 and 0.876, 1.019 |
+| kvco_over_f_min, kvco_over_f_max (/V) | 0.67 to 1.33 | 0.700, 1.212 and 0.722, 1.213 | 0.849, 1.323 and 0.859, 1.299 | 1.028, 1.310 and 1.042, 1.262 |
+| branch_noise_per_hz | 2e-16 | 1.80e-16, 1.68e-16 | 1.29e-16, 1.17e-16 | 0.88e-16, 0.77e-16 |
+| vimult_power_mw | | 6.23, 6.26 | 7.23, 7.38 | 9.20, 9.28 |
+| V-I current over vmid +-0.13 V, change | | +0.5 to +1.2 % | +0.6 to +1.3 % | +0.5 to +1.4 % |
+| Multiplier gain, every band, change | 3 % | -1.5 to -0.4 % | -1.6 to -0.4 % | -1.4 to +0.9 % |
+| cover_low_ghz, cover_high_ghz | 3.0, 5.0 | 2.52, 4.62 and 2.49, 4.61 | 2.45, 5.89 and 2.44, 5.87 | 2.43, 5.98 and 2.45, 6.01 |
+| cpu_s of the bench | | 363, 584 | 386, 573 | 405, 617 |
+
+At ss the least margin is now the vctrl driver (55 mV, 77 mV before),
+where the replica tail set the 65 mV before. A stack's noise is taken at the
+stack's own gm, so branch_noise_per_hz falls by 6 to 13 %. The multiplier
+gains and V-I currents come from the DC sweep of the same deck, on the cells
+before and after. cover_high_ghz at ss is held by the ring, not by these
+cells. The bench's CPU time rises by half with the 149 added devices.
+
+The model bench at ss (schematic noise, BSIM-CMG's default noise model,
+noiseless reference) was run on both cell sets with N limited to 12, 14 and
+16, because with the junction areas band 31 reaches only 4.2 GHz at ss and
+the full bench stops on N = 18 and 20. The jitter estimate at 4 GHz went from
+3.69 to 3.60 ps. The V-I groups together fell from 1.41 to 1.32 ps and the
+multiplier groups from 1.07 to 1.03 ps (root sum of squares of the groups'
+shares). The largest moves were the pedestal filter resistor (424 to 331 fs),
+the pedestal sinks (735 to 682 fs) and the mult input diode (818 to 785 fs).
+The stacks have the gate area of the longer devices, so their flicker noise
+did not rise.
+
+These cells are not adopted. With them and the ring of 140 fF loads (the
+junction state of commit 971f3f1), the model bench at ss (`signoff sim
+signoff/pll.toml model --corner ss`, schematic) stopped in its ring noise
+deck, whose operating point at one held phase of the cycle failed with
+source stepping and with gmin stepping. The vco bench at tt and ss also
+needed 2 ns of settling after a band or vctrl step, against 1.2 and 0.8 ns,
+because the wider stacked devices settle the V-I loop and the multiplier
+more slowly, and the model bench's curve had to take band 31 at the top of
+the window, since the lock point for N = 20 at ss lay beyond its span. vi
+and mult stay at 40 and 80 nm (`kit_gate_length`).
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
