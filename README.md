@@ -31,7 +31,7 @@ described for integration in the datasheet, `doc/datasheet.md`.
 Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
 every net) or from the model, as the last column says, and each names the
 bench that made it. Unless a row says otherwise, every figure comes from
-the CI run of commit 9b44057 (`signoff run signoff/pll.toml`, logs in
+the CI run of commit 2f1a79e (`signoff run signoff/pll.toml`, logs in
 `build/signoff/pll/spec/BENCH/CORNER/command.log`). A corner is tt (0.70 V, 25 C), ss
 (0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
 Rows not met are listed in `signoff/pending`, which CI prints on every run.
@@ -39,58 +39,58 @@ Rows not met are listed in `signoff/pending`, which CI prints on every run.
 Every device carries junction areas and perimeters from its fin count, one
 27 nm fin pitch by one 54 nm gate pitch a fin on each side, and the kit's
 BSIM-CMG cards leave the junction parameters at the simulator's defaults.
-The CI run of 9b44057 predates them, so its devices had no junction
-capacitance. The figures that moved with the junctions, and the three cells
-resized for them, are given in `doc/failures.md` under Device junctions.
+The figures that moved with the junctions, against the CI run of 9b44057
+that had none, and the three cells resized for them, are given in
+`doc/failures.md` under Device junctions.
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.35 to 5.96 GHz | 2.49 to 5.65 GHz | 2.48 to 5.97 GHz | vco bench, schematic, transient at the ends |
-| Pull over step, worst selectable band | 2 or more | 4.06 | 5.38 | 2.98 | vco bench, schematic, transient |
-| Band 0 and band 31 at vmid | | 1.33, 7.43 GHz | 1.09, 5.23 GHz | 1.99, 10.80 GHz | vco bench, schematic |
-| Kvco/f over vmid +-0.13 V and the selectable bands | 0.67 to 1.33 /V | 0.99 to 1.31 /V | 0.75 to 1.25 /V | 0.94 to 1.19 /V | vco bench, schematic |
-| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.27 to 0.34 V | 0.22 to 0.26 V | 0.34 to 0.39 V | vco bench, schematic |
-| Least headroom of the core's current sources | 50 mV | 113 mV | 52 mV | 146 mV | vco bench, schematic |
-| Pull with vihalf at the 4 GHz band | | +-7.5 % | +-6.3 % | +-6.9 % | vco bench, schematic |
+| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.46 to 5.87 GHz | 2.48 to 5.59 GHz | 2.46 to 6.13 GHz | vco bench, schematic, transient at the ends |
+| Pull over step, worst selectable band | 2 or more | 4.38 | 5.04 | 3.24 | vco bench, schematic, transient |
+| Band 0 and band 31 at vmid | | 1.26, 7.18 GHz | 1.05, 5.09 GHz | 1.83, 10.23 GHz | vco bench, schematic |
+| Kvco/f over vmid +-0.13 V and the selectable bands | 0.67 to 1.33 /V | 0.921 to 1.328 /V | 0.682 to 1.261 /V | 1.023 to 1.283 /V | vco bench, schematic |
+| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.244 to 0.311 V | 0.203 to 0.246 V | 0.305 to 0.374 V | vco bench, schematic |
+| Least headroom of the core's current sources | 50 mV | 117 mV | 52 mV | 151 mV | vco bench, schematic |
+| Pull with vihalf at the 4 GHz band | | +-7.5 % | +-5.9 % | +-7.4 % | vco bench, schematic |
 | 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.29e-16 | 1.79e-16 | 0.88e-16 | vco bench, schematic operating points |
-| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 7.31, 7.81 MHz | 5.49, 6.78 MHz | 6.67, 7.50 MHz | model bench, model on schematic block figures |
-| Peaking over N and band | 2 dB | 0.86 dB | 0.82 dB | 1.25 dB | model bench, model |
-| Cold start to lock, counted as the controller counts | 3 us | 2.34 us | 2.68 us | 2.06 us | model bench, model |
-| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.18 ps | 3.92 ps | 2.21 ps | model bench, model on schematic noise |
-| Jitter-power figure of merit (stretch -216 dB) | | -217.5 dB | -216.2 dB | -219.9 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 12.5 ps | 17.0 ps | 16.8 ps | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.3 % | 8.6 % | 4.0 % | loop bench lock run against the phase-step model |
-| Power at 4 GHz, buffer included | 20 mW at tt | 17.5 mW | 15.4 mW | 20.0 mW | loop bench lock run, schematic |
-| Preset error, whole deck with the pump idle | 0.01 % | 0.0004 % | 0.0004 % | -0.0048 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | +0.0026 % | -0.0011 % | +0.0037 % | loop bench lock run, schematic |
-| Oscillator gain at the lock point, N = 16 | | 4.52 GHz/V | 3.79 GHz/V | 4.27 GHz/V | loop bench preset runs, schematic |
+| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 6.52, 8.00 MHz | 4.78, 6.36 MHz | 7.38, 8.28 MHz | model bench, model on schematic block figures |
+| Peaking over N and band | 2 dB | 0.93 dB | 0.89 dB | 1.16 dB | model bench, model |
+| Cold start to lock, counted as the controller counts | 3 us | 2.33 us | 2.69 us | 2.06 us | model bench, model |
+| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.31 ps | 3.93 ps | 2.49 ps | model bench, model on schematic noise |
+| Jitter-power figure of merit (stretch -216 dB) | | -217.1 dB | -216.2 dB | -218.9 dB | model bench, model |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.0 ps | 22.3 ps | 14.1 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.5 % | 12.1 % | 2.5 % | loop bench lock run against the phase-step model |
+| Power at 4 GHz, buffer included | 20 mW at tt | 17.6 mW | 15.5 mW | 20.5 mW | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | 0.0008 % | 0.0002 % | 0.0000 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | +0.0027 % | +0.0017 % | +0.0003 % | loop bench lock run, schematic |
+| Oscillator gain at the lock point, N = 16 | | 4.53 GHz/V | 3.66 GHz/V | 4.68 GHz/V | loop bench preset runs, schematic |
 | Pump current up, down at the lock point | | 35.7, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.15 ps | 0.97 ps | 0.07 ps | loop bench settling run, behavioural blocks fitted to the corner |
+| Phase error over the last 100 ns of 2 us | | 0.57 ps | 0.97 ps | 0.69 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
-| Residual with vihalf, target midway between bands 0 and 1 | 5.89 % | 5.00 % | | | logic bench, behavioural loop |
-| Calibration, release of reset to the fall of cal | | 350 to 362 cycles | | | logic bench, behavioural loop |
+| Residual with vihalf, target midway between bands 0 and 1 | 5.89 % | 5.00 % | | | logic bench, behavioural loop, CI run of 9b44057 |
+| Calibration, release of reset to the fall of cal | | 350 to 362 cycles | | | logic bench, behavioural loop, CI run of 9b44057 |
 | Routing violations of the controller | 0 | 0 | | | flow bench, stock OpenROAD flow on asap7 |
 | Worst setup slack, slow and fast corners, 5 % derate | 0 ns | 0.352 ns | | | flow bench, routed controller |
 | Worst hold slack, slow and fast corners, 5 % derate | 0 ns | 0.023 ns | | | flow bench, routed controller |
 | Controller power, both clocks at 250 MHz | | 0.336 mW at the fast corner | | | flow bench, the flow's estimate |
-| PFD reset delay | 40 to 80 ps | 54.9 ps | 70.3 ps | 45.5 ps | pfd_window, schematic |
+| PFD reset delay | 40 to 80 ps | 55.3 ps | 74.3 ps | 42.7 ps | pfd_window, schematic |
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
-| Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 99.0 (98.9) % | 99.3 (99.4) % | 98.6 (97.8) % | pump_dc, schematic |
-| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -104.1 dBc | -102.7 dBc | -100.3 dBc | pump bench, schematic |
-| Static offset of PFD, pump and switches in lock | | -3.16 ps | -3.87 ps | -2.88 ps | pump bench, schematic |
-| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 102.6, 100.0 % | 103.6, 100.0 % | 106.6, 99.4 % | pump bench, schematic |
-| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 2 | pump bench, schematic |
-| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.32, 8.97 ns | 15.45, 14.77 ns | 5.73, 5.92 ns | calsw_clamp, schematic |
-| The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic |
+| Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 97.3 (97.4) % | 97.9 (98.0) % | 96.7 (96.7) % | pump_dc, schematic |
+| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -99.5 dBc | -98.1 dBc | -103.1 dBc | pump bench, schematic |
+| Static offset of PFD, pump and switches in lock | | -1.51 ps | -5.94 ps | -1.09 ps | pump bench, schematic |
+| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 99.9, 96.6 % | 101.6, 97.8 % | 96.5, 95.6 % | pump bench, schematic |
+| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 1 | 0 | pump bench, schematic |
+| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.44, 9.10 ns | 15.60, 14.92 ns | 5.82, 6.14 ns | calsw_clamp, schematic |
+| The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic, before the junction areas |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
-| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.9 ns | 59.9 ns | 25.0 ns | bias_start, schematic |
-| Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.41 % | 49.87 % | 50.67 % | outbuf_duty, schematic, ideal ring drive |
-| Rise and fall at the bump, 20 to 80 % | | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device | 46 to 54 % | 49.61 to 53.22 % over 16 seeds, 4 stopped | 49.11 to 52.88 % over 15 seeds, 5 stopped | 49.33 to 54.27 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
-| Rise and fall at the bump under mismatch, slowest seed | | 15.91, 14.54 ps | 23.37, 19.97 ps | 11.11, 10.68 ps | duty, schematic |
+| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.8 ns | 59.8 ns | 24.9 ns | bias_start, schematic |
+| Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.36 % | 49.83 % | 50.65 % | outbuf_duty, schematic, ideal ring drive |
+| Rise and fall at the bump, 20 to 80 % | | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps | outbuf_duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.66 to 53.47 % over 18 seeds, 2 unsettled | 48.13 to 51.86 % over 18 seeds, 1 stopped, 1 unsettled | 48.69 to 52.98 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 17.90, 16.48 ps | 26.40, 22.94 ps | 12.91, 12.53 ps | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
 with the divider held in reset and the pump idle, in three secant runs, and
@@ -106,10 +106,10 @@ offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
 The 2 us settling run on behavioural blocks fitted to each corner shows the
 error settling to under 1 ps. Every transistor run of one bench shares one
 maximum step, 4 ps, or 2.5 or 2 ps where a run stops on 'timestep too small'
-(in the CI run of 9b44057, tt and ss ran at 4 ps and ff at 2.5 ps, see
+(in the CI run of 2f1a79e every corner ran at 4 ps, see
 `doc/failures.md`), and the settling run keeps its
-own 4 ps. The loop figures come from the CI run of 9b44057 (978 transistors). The power
-row holds at tt only; at ff the PLL draws 20.0 mW. The controller adds
+own 4 ps. The loop figures come from the CI run of 2f1a79e (978 transistors). The power
+row holds at tt only; at ff the PLL draws 20.5 mW. The controller adds
 0.34 mW with both clocks at 250 MHz (flow bench of the same run, the flow's
 estimate at its fast corner), which is not in the row. The plot is the tt lock run
 of that CI run (`benches/plot_lock.py` on its waveform and `step.txt`),
@@ -122,7 +122,7 @@ closed-loop state, the filter and the bias cell on transistors, with the V-I
 converter on vctrl. ref and fb come through 300 Ohm with 20 ps edges, each
 loaded by an inverter for the controller. The bench measures Kvco itself on
 the band nearest 4 GHz at vmid, from the loaded ring at vmid +-20 mV
-(4.50, 3.81 and 4.33 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
+(4.53, 3.58 and 4.37 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
 fb delay at which the filter takes no net charge over a reference cycle,
 which is the static offset. Each run begins with one 2 ns cycle that settles
 its start. The last run takes the fundamental of the vctrl
@@ -131,27 +131,28 @@ gives the first reference sideband for narrow-band FM as
 20 log10(Kvco A1 / (2 fref)). Eight cycles after lock, at a 2 ns period, give
 lead, lag and the pulse widths at 0, +-30 and +-90 ps, and the charge per ps
 at +-10 and +-94 ps against the pump's DC current at the lock point. Every
-run takes a 2 ps step, and the bench took 282, 324 and 330 s of CPU (tt,
-ss, ff) in the CI run of 9b44057. At ff the PFD keeps lead and lag low at
-+-90 ps with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
+run takes a 2 ps step, and the bench took 329, 324 and 399 s of CPU (tt,
+ss, ff) in the CI run of 2f1a79e. At ss the PFD keeps lead or lag low in one
+cycle at +90 ps with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump,
-and in the CI run of 9b44057 the bench read -27.1 and -23.1 dBc at tt and ff,
+and in the CI run of 2f1a79e the bench read -27.1 and -23.1 dBc at tt and ff,
 so the fault is caught. At ss, with less pump current and a larger C2, it read
--32.2 dBc, just inside the limit.
+-32.6 dBc, just inside the limit.
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
 and the noise of every other block from `.noise` at its bias point. At ss, in
-the model bench of the CI run of 9b44057, the ring's own devices give 2.38 ps, the replica half-cell 1.89 ps, the replica
-amplifier and the vbn diode 0.92 ps each and the loop filter resistor
-0.86 ps. The pedestal gate and the swing reference are each filtered by
-10 MOhm and 5 pF, which a start-up bypass charges while settle is high, so
-they add 0.41 and 0.29 ps. The ASAP7 cards set no noise parameters, so
+the model bench of the CI run of 2f1a79e, the ring's own devices give 2.41 ps,
+the replica half-cell 1.82 ps, the vbn diode 0.94 ps, the replica amplifier
+0.88 ps and the loop filter resistor 0.83 ps. The pedestal gate and the
+swing reference are each filtered by 10 MOhm and 5 pF, which a start-up
+bypass charges while settle is high, so they add 0.45 and 0.29 ps. The ASAP7 cards set no noise parameters, so
 BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
 noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
 reference is taken as noiseless and supply noise is not estimated. The plot
-gives the phase noise by source at tt (`make noise-plot`, 3.18 ps).
+gives the phase noise by source at tt (`make noise-plot`, 3.18 ps, run before
+the junction areas).
 
 ![Phase noise by source at tt](doc/plots/phase_noise.png)
 
@@ -245,41 +246,38 @@ sign-off, and prints the pending list.
 
 ### Cost of CI
 
-`.ci/run` on a clean clone of commit 9b44057, on this machine (8 cores, an
-empty HOME), took 78.2 minutes and 315.2 core-minutes in all, and ended
+`.ci/run` on a clean clone of commit 2f1a79e, on this machine (8 cores, an
+empty HOME), took 48.2 minutes and 247.5 core-minutes in all, and ended
 SIGNOFF OPEN (exit 0), with 40 of 43 spec items and 4 of 4 faults passed.
 Each bench prints its own CPU seconds (`cpu_s`), and `.ci/run` prints their
 sum and the run's total. The run keeps every core busy with its own
-benches, and a bench then takes more CPU than it does alone (the model
-bench at tt took 402 s here and about 272 s alone, an estimate from runs
-side by side).
+benches, and a bench then takes more CPU than it does alone.
 
 | Job | Runs | CPU (core-minutes) |
 |---|---|---|
-| loop bench | tt and ss at 4 ps, ff at 2.5 ps | 122.5 |
-| duty bench | tt, ss, ff | 52.6 |
-| model bench | tt, ss, ff | 22.2 |
-| model fault (`model_pump_half_source`), model bench again | tt, ss, ff | 25.1 |
-| pump bench | tt, ss, ff | 15.6 |
-| pump fault (`pump_up_switch_phase`), pump bench again | tt, ss, ff | 16.8 |
-| vco bench | tt, ss, ff | 15.5 |
-| flow bench | once | 13.3 |
-| logic fault (`logic_race_sign`), logic bench again | once | 5.5 |
-| wire-load fault (`wireload_pf`), pump_dc bench again | tt, ss, ff | 1.8 |
-| divider, calsw_clamp, logic, pfd_window, bias_start, outbuf_duty and pump_dc benches | | 22.7 |
-| Sum of the benches' `cpu_s` | | 313.7 |
+| loop bench | tt, ss and ff at 4 ps | 80.2 |
+| duty bench | tt, ss, ff | 39.6 |
+| model bench | tt, ss, ff | 24.3 |
+| model fault (`model_pump_half_source`), model bench again | tt, ss, ff | 17.9 |
+| pump bench | tt, ss, ff | 17.6 |
+| vco bench | tt, ss, ff | 16.1 |
+| pump fault (`pump_up_switch_phase`), pump bench again | tt, ss, ff | 13.8 |
+| flow bench | once | 10.3 |
+| logic fault (`logic_race_sign`), logic bench again | once | 4.4 |
+| wire-load fault (`wireload_pf`), pump_dc bench again | tt, ss, ff | 1.9 |
+| divider, calsw_clamp, logic, bias_start, pfd_window, outbuf_duty and pump_dc benches | | 20.5 |
+| Sum of the benches' `cpu_s` | | 246.4 |
 
-This is still well over the architecture's 200 core-minutes: a machine with
-two cores would need at least about 158 minutes against CI's limit of 120
-(`ci_budget` in `signoff/pending`). Against the CI run of 3aa1a3d the model
-bench and its fault fell from 77.6 to 47.3 core-minutes, the pump and vco
-benches with the pump fault from 57.2 to 47.9, and the loop bench from 135.7
-to 122.5, because gate loads on the PFD samplers' stack nodes let tt run at
-4 ps in one attempt. The flow bench added 13.3. The loop bench's lock run
-alone, 163.6 ns of 978 transistors, takes more than the architecture's 20
-minutes a corner, and ff still stops at 4 ps on nodes that carry only wire
-(`loop_bench_cost`). The duty bench still takes 3 to 8 runs a seed
-(`duty_bench_cost`).
+This is still over the architecture's 200 core-minutes, and a machine with
+two cores would need at least about 124 minutes against CI's limit of 120
+(`ci_budget` in `signoff/pending`). Against the CI run of 9b44057 (315.2
+core-minutes, 78.2 minutes) the loop bench fell from 122.5 to 80.2
+core-minutes, because the junction capacitance on the nodes that carried
+only wire lets ff run at the shared 4 ps step in one attempt, and the duty
+bench fell from 52.6 to 39.6. The loop bench's lock run alone, 163.6 ns of
+978 transistors, still takes more than the architecture's 20 minutes a
+corner (`loop_bench_cost`), and the duty bench still takes up to 8 runs a
+seed (`duty_bench_cost`).
 
 While you work on one block, run one bench at one corner:
 

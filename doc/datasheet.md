@@ -9,8 +9,9 @@ ASAP7 predictive FinFET PDK at 0.7 V +-5 %, from -40 to 125 C.
 
 Every figure below names the run that made it and says whether it comes
 from the schematic (leaf netlists from xschem with 0.15 fF of wire load on
-every net) or from the model. Jitter figures are model estimates. Unless a
-table says otherwise, the figures come from the CI run of commit 9b44057 (`.ci/run`, 2026-12-21).
+every net, and every device with junction areas and perimeters from its fin
+count) or from the model. Jitter figures are model estimates. Unless a
+table says otherwise, the figures come from the CI run of commit 2f1a79e (`.ci/run`, 2026-12-22).
 
 ```
 ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replica) -+-> OUTBUF -> clk_out (bump 100 fF)
@@ -105,26 +106,24 @@ into self-biased inverters and drives the bump as a CMOS clock. The duty
 bench runs the oscillator core, the buffer into 100 fF and the divider's
 input stages at 5 GHz, with a 20 mV sigma threshold offset on every device
 of these cells and of the bias, for the fixed seeds 1 to 20. Every
-instance of a cell gets its own offsets. Note that the figures below were
-taken when each cell's offsets were drawn once for all its instances, so
-the four ring stages carried the same offsets. Each seed is
+instance of a cell gets its own offsets. Each seed is
 retuned to the band and vctrl that give 5 GHz, as calibration and the loop
 would do, and its duty is taken at the bump over five whole cycles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty without mismatch | 51.41 % | 50.80 % | 51.42 % |
-| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.61 to 53.22 % | 49.11 to 52.88 % | 49.33 to 54.27 % |
-| Sigma of the duty | 1.12 % | 1.13 % | 1.63 % |
-| Seeds that settle, stop, or do not settle at 5 GHz | 16, 4, 0 | 15, 5, 0 | 13, 3, 4 |
+| Duty without mismatch | 50.90 % | 50.40 % | 50.67 % |
+| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.66 to 53.47 % | 48.13 to 51.86 % | 48.69 to 52.98 % |
+| Sigma of the duty | 0.90 % | 0.88 % | 1.22 % |
+| Seeds that settle, stop, or do not settle at 5 GHz | 18, 0, 2 | 18, 1, 1 | 13, 3, 4 |
 
 These come from the duty bench of that CI run (schematic).
 
 Note that the ring does not oscillate at all for some seeds with 20 mV on
 every device (`ring_stops_mismatch` in `signoff/pending`). The duty rows are
 therefore not met, and the figures cover the seeds that settle. For the seeds
-that run, the buffer holds the duty within 49.1 to 54.3 % over the three
-corners, and only one seed at ff lies outside 46 to 54 %.
+that settle, the buffer holds the duty within 48.1 to 53.5 % over the three
+corners.
 
 ![Duty over the mismatch seeds](plots/duty.png)
 
@@ -134,11 +133,11 @@ supply.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Rise, 20 to 80 %, into 100 fF, slowest seed | 15.9 ps | 23.4 ps | 11.1 ps |
-| Fall, 20 to 80 %, into 100 fF, slowest seed | 14.5 ps | 20.0 ps | 10.7 ps |
-| Rise and fall without mismatch, ideal ring drive | 15.3, 13.9 ps | 22.5, 19.3 ps | 10.9, 10.5 ps |
+| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.9 ps | 26.4 ps | 12.9 ps |
+| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.5 ps | 22.9 ps | 12.5 ps |
+| Rise and fall without mismatch, ideal ring drive | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps |
 
-The edges spread by a factor of about 2.1 from ff to ss, so allow 25 ps of
+The edges spread by a factor of about 2.1 from ff to ss, so allow 27 ps of
 edge at the receiver when you budget its setup and hold. The last row comes
 from the outbuf_duty bench of the same run.
 
@@ -146,11 +145,11 @@ from the outbuf_duty bench of the same run.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.34 us | 2.68 us | 2.06 us | model bench, model on schematic block figures |
-| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 12.5 ps | 17.0 ps | 16.8 ps | loop bench, schematic |
-| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.3 % | 8.6 % | 4.0 % | loop bench, schematic and model |
-| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 7.31 to 7.81 MHz | 5.49 to 6.78 MHz | 6.67 to 7.50 MHz | model bench, model |
-| Jitter peaking (limit 2 dB) | 0.86 dB | 0.82 dB | 1.25 dB | model bench, model |
+| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.33 us | 2.69 us | 2.06 us | model bench, model on schematic block figures |
+| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.0 ps | 22.3 ps | 14.1 ps | loop bench, schematic |
+| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.5 % | 12.1 % | 2.5 % | loop bench, schematic and model |
+| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.52 to 8.00 MHz | 4.78 to 6.36 MHz | 7.38 to 8.28 MHz | model bench, model |
+| Jitter peaking (limit 2 dB) | 0.93 dB | 0.89 dB | 1.16 dB | model bench, model |
 
 ![Lock transient at tt](plots/lock_tt.png)
 
@@ -165,21 +164,22 @@ not estimated.
 
 | Share of the estimate, ps | tt | ss | ff |
 |---|---|---|---|
-| Ring devices | 1.70 | 2.38 | 1.20 |
-| Ring bias, vbn path | 1.93 | 2.08 | 1.55 |
-| Ring bias, vbp path | 1.70 | 2.13 | 0.84 |
-| Loop filter resistor | 0.72 | 0.86 | 0.53 |
-| Pump | 0.31 | 0.35 | 0.24 |
-| Divider and PFD | 0.01 | 0.02 | 0.01 |
-| Output buffer | 0.01 | 0.02 | 0.01 |
-| Total, summed in power (limit 4 ps, stretch 3 ps) | 3.18 | 3.92 | 2.21 |
-| Figure of merit (stretch -216 dB) | -217.5 dB | -216.2 dB | -219.9 dB |
+| Ring devices | 1.80 | 2.41 | 1.26 |
+| Ring bias, vbn path | 1.96 | 2.15 | 1.70 |
+| Ring bias, vbp path | 1.79 | 2.05 | 1.16 |
+| Loop filter resistor | 0.74 | 0.83 | 0.55 |
+| Pump | 0.32 | 0.36 | 0.25 |
+| Divider and PFD | 0.02 | 0.02 | 0.01 |
+| Output buffer | 0.01 | 0.03 | 0.01 |
+| Total, summed in power (limit 4 ps, stretch 3 ps) | 3.31 | 3.93 | 2.49 |
+| Figure of merit (stretch -216 dB) | -217.1 dB | -216.2 dB | -218.9 dB |
 
 The shares come from the model bench of that CI run. The divide-by-2 and the
 counter's TSPC stages are not in the estimate, because they have no DC
 operating point at their switching threshold for `.noise`. The plot below
 comes from an earlier model bench run at tt (`make noise-plot`, commit
-a738085), because the CI run does not write the spectra.
+a738085, before the junction areas), because the CI run does not write the
+spectra.
 
 ![Phase noise by source at tt](plots/phase_noise.png)
 
@@ -194,24 +194,24 @@ the control-voltage ripple as narrow-band FM.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference spur at 4 GHz (limit -32 dBc) | -104.1 dBc | -102.7 dBc | -100.3 dBc |
-| Static phase offset of PFD, pump and switches | -3.16 ps | -3.87 ps | -2.88 ps |
-| Oscillator gain on the band nearest 4 GHz | 4.51 GHz/V | 3.81 GHz/V | 4.33 GHz/V |
-| Charge per ps at 10 ps of error, share of the DC pump current | 102.6 % | 103.6 % | 106.6 % |
-| Charge per ps at 94 ps of error, share of the DC pump current | 100.0 % | 100.0 % | 99.4 % |
+| Reference spur at 4 GHz (limit -32 dBc) | -99.5 dBc | -98.1 dBc | -103.1 dBc |
+| Static phase offset of PFD, pump and switches | -1.51 ps | -5.94 ps | -1.09 ps |
+| Oscillator gain on the band nearest 4 GHz | 4.53 GHz/V | 3.58 GHz/V | 4.37 GHz/V |
+| Charge per ps at 10 ps of error, share of the DC pump current | 99.9 % | 101.6 % | 96.5 % |
+| Charge per ps at 94 ps of error, share of the DC pump current | 96.6 % | 97.8 % | 95.6 % |
 
 These come from the pump bench of that CI run (schematic). With these slow
-reference edges the PFD keeps lead and lag low at +-90 ps of error at ff
-(two wrong cycles, `pfd_lead_lag_slow_edge` in `signoff/pending`), while
+reference edges the PFD keeps lead or lag low at +90 ps of error at ss
+(one wrong cycle, `pfd_lead_lag_slow_edge` in `signoff/pending`), while
 with the pfd_window bench's faster edges every case is right at every
-corner. Lead and lag feed only the lock monitor, so at ff a cycle with up to 90 ps
+corner. Lead and lag feed only the lock monitor, so at ss a cycle with up to 90 ps
 of error can count as good there. The loop itself does not use them.
 
 ## Power
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 17.5 mW | 15.4 mW | 20.0 mW | loop bench lock run, schematic |
+| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 17.6 mW | 15.5 mW | 20.5 mW | loop bench lock run, schematic |
 
 The controller is placed and routed by the OpenROAD flow (`flow/README.md`),
 and its power is the flow's estimate on the routed design with extracted
@@ -249,8 +249,8 @@ the flow bench of that CI run. The routed design holds 123 flip-flops and
 
 ## Tuning range
 
-The selectable bands cover 2.35 to 5.96 GHz at tt, 2.49 to 5.65 GHz at ss
-and 2.48 to 5.97 GHz at ff, and every selectable band pulls at least 2.98
+The selectable bands cover 2.46 to 5.87 GHz at tt, 2.48 to 5.59 GHz at ss
+and 2.46 to 6.13 GHz at ff, and every selectable band pulls at least 3.24
 times its step to the next (vco bench, schematic).
 
 ![Tuning curves](plots/tuning.png)
@@ -267,25 +267,24 @@ halved, so the allowance is smallest there.
 
 | Corner | Selectable bands | Least allowance | Least allowance with vihalf |
 |---|---|---|---|
-| tt | 8 to 20 | 8.0 % (band 8) | 2.9 % (band 8) |
-| ss | 13 to 30, except 19, 23 and 27 | 7.0 % (band 30) | 3.5 % (band 30) |
-| ff | 4 to 13 | 5.8 % (band 4) | 1.5 % (band 4) |
+| tt | 9 to 20 | 8.9 % (band 9) | 3.4 % (band 9) |
+| ss | 13 to 31, except 16, 20, 24 and 28 | 6.2 % (band 30) | 3.1 % (band 30) |
+| ff | 5 to 14 | 6.8 % (band 5) | 1.9 % (band 5) |
 
 The fast corner sets the bound. Its bands, from the vco bench of that CI run
 (schematic), are:
 
 | Band | GHz at vmid | Least pull | Worst residual | Drift allowance | Least pull, vihalf | Worst residual, vihalf | Drift allowance, vihalf |
-|---|---|---|---|---|---|---|---|
-| 4 | 2.826 | 12.4 % | 6.9 % | 5.8 % | 6.2 % | 5.0 % | 1.5 % |
-| 5 | 3.073 | 12.7 % | 6.6 % | 6.2 % | 6.4 % | 4.7 % | 1.7 % |
-| 6 | 3.326 | 13.1 % | 6.3 % | 6.8 % | 6.5 % | 4.4 % | 2.1 % |
-| 7 | 3.580 | 13.1 % | 6.1 % | 7.1 % | 6.6 % | 4.2 % | 2.4 % |
-| 8 | 3.838 | 13.2 % | 5.9 % | 7.3 % | 6.6 % | 4.0 % | 2.6 % |
-| 9 | 4.100 | 13.3 % | 5.7 % | 7.6 % | 6.6 % | 3.9 % | 2.8 % |
-| 10 | 4.366 | 13.4 % | 5.6 % | 7.9 % | 6.7 % | 3.7 % | 3.0 % |
-| 11 | 4.636 | 13.5 % | 5.5 % | 8.1 % | 6.8 % | 3.6 % | 3.2 % |
-| 12 | 4.911 | 13.7 % | 5.4 % | 8.4 % | 6.8 % | 3.5 % | 3.4 % |
-| 13 | 5.192 | 13.8 % | 5.3 % | 8.6 % | 6.9 % | 3.4 % | 3.6 % |
+| 5 | 2.844 | 13.7 % | 7.0 % | 6.8 % | 6.9 % | 5.1 % | 1.9 % |
+| 6 | 3.100 | 14.2 % | 6.7 % | 7.6 % | 7.1 % | 4.8 % | 2.3 % |
+| 7 | 3.357 | 14.2 % | 6.4 % | 7.8 % | 7.1 % | 4.6 % | 2.6 % |
+| 8 | 3.621 | 14.2 % | 6.2 % | 8.1 % | 7.1 % | 4.3 % | 2.9 % |
+| 9 | 3.890 | 14.4 % | 6.0 % | 8.4 % | 7.2 % | 4.1 % | 3.1 % |
+| 10 | 4.164 | 14.5 % | 5.8 % | 8.7 % | 7.2 % | 4.0 % | 3.3 % |
+| 11 | 4.442 | 14.5 % | 5.7 % | 8.9 % | 7.3 % | 3.8 % | 3.5 % |
+| 12 | 4.723 | 14.6 % | 5.5 % | 9.1 % | 7.3 % | 3.7 % | 3.7 % |
+| 13 | 5.010 | 14.6 % | 5.4 % | 9.3 % | 7.3 % | 3.5 % | 3.8 % |
+| 14 | 5.302 | 14.7 % | 5.3 % | 9.5 % | 7.4 % | 3.4 % | 4.0 % |
 
 The pull with vihalf is measured at the band nearest 4 GHz and scaled to
 the others by each band's nominal pull (`benches/drift_allowance.py`, which
@@ -299,8 +298,9 @@ The schematic carries 0.15 fF of wire on every local net. Because no analog
 layout is drawn on ASAP7, every row was also run with 0.30 fF on every net
 (commit 9b986af). `doc/wire_load.md` sets that run against the CI run of
 commit 3aa1a3d at 0.15 fF, which has the same circuits. Both runs were made
-before the stack-node loads of the PFD samplers (four devices) were added, so
-their PFD differs from that of the CI run above. Every row met at 0.15 fF is
+before the stack-node loads of the PFD samplers (four devices) were added and
+before every device carried junction areas, so their cells differ from those
+of the CI run above. Every row met at 0.15 fF is
 met at 0.30 fF. `doc/wire_load.md` gives each row at each corner at both loads
 with its margin. The largest moves between the two runs are these:
 
@@ -338,15 +338,14 @@ The ones that matter when you integrate the PLL are these:
 - With 20 mV of threshold offset on every device, the ring does not start
   for some mismatch samples (3 to 5 of 20 in the duty bench), and the
   frequency on a given band spreads far wider than the calibration was
-  planned for. The duty rows are not met for that reason. These counts
-  were taken with one shared draw for the four ring stages. With an
-  independent offset on every device, the duty bench at tt stops no seed
-  but leaves 3 of 20 unsettled at 5 GHz, and the ring probe stops 1 to 2
-  seeds a corner (doc/failures.md).
-- The ring's single-ended swing at ss falls to 0.22 V on the upper bands,
+  planned for. The duty rows are not met for that reason. With an
+  independent offset on every device instance, the duty bench stops 0, 1
+  and 3 seeds and leaves 2, 1 and 4 unsettled at 5 GHz (tt, ss, ff), and
+  the ring start bench at tt stops 3 seeds (doc/failures.md).
+- The ring's single-ended swing at ss falls to 0.20 V on the upper bands,
   below the 0.25 V of the plan, and at the crossings (doc/crossings.md) the
   oscillator misses its gain, headroom and swing rows.
-- At ff, with 20 ps reference edges, lead and lag stay low at +-90 ps of
-  phase error.
+- At ss, with 20 ps reference edges, lead or lag stays low in one cycle at
+  +90 ps of phase error.
 - Every figure is pre-layout. Devices drawn at 40 and 80 nm gate length are
   beyond the kit's 20 nm rule and would be stacks in a layout.
