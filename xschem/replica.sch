@@ -23,54 +23,54 @@ C {iopin.sym} -200 20 0 0 {name=p15 lab=vbn}
 C {iopin.sym} -200 50 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -200 80 0 0 {name=p17 lab=vss}
 T {tail bias from the multiplier} 0 -90 0 0 0.3 0.3 {}
-C {nfet.sym} 0 0 0 0 {name=Nd1 model=nmos_slvt l=20n nfin=48}
+C {nfet.sym} 0 0 0 0 {name=Nd1 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=iin}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} -40 50 0 0 0.2 0.2 {}
-C {nfet.sym} 360 0 0 0 {name=Nd2 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} -40 50 0 0 0.2 0.2 {}
+C {nfet.sym} 360 0 0 0 {name=Nd2 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=iin}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=vbn}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 320 50 0 0 0.2 0.2 {}
-C {nfet.sym} 720 0 0 0 {name=Nd3 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 320 50 0 0 0.2 0.2 {}
+C {nfet.sym} 720 0 0 0 {name=Nd3 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=iin}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 680 50 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 0 0 0 {name=Nd4 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 680 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 0 0 0 {name=Nd4 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=iin}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 1040 50 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 0 0 0 {name=Nd5 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 1040 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 0 0 0 {name=Nd5 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 1460 -30 0 1 {name=l17 lab=iin}
 C {lab_pin.sym} 1420 0 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1460 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 1460 0 0 1 {name=l20 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 1400 50 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 0 0 0 {name=Nd6 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 1400 50 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 0 0 0 {name=Nd6 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 lab=iin}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=vbn}
 C {lab_pin.sym} 1820 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 1760 50 0 0 0.2 0.2 {}
-C {nfet.sym} 2160 0 0 0 {name=Nd7 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 1760 50 0 0 0.2 0.2 {}
+C {nfet.sym} 2160 0 0 0 {name=Nd7 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 2180 -30 0 1 {name=l25 lab=iin}
 C {lab_pin.sym} 2140 0 0 0 {name=l26 lab=vbn}
 C {lab_pin.sym} 2180 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 2180 0 0 1 {name=l28 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 2120 50 0 0 0.2 0.2 {}
-C {nfet.sym} 2520 0 0 0 {name=Nd8 model=nmos_slvt l=20n nfin=48}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 2120 50 0 0 0.2 0.2 {}
+C {nfet.sym} 2520 0 0 0 {name=Nd8 model=nmos_slvt l=20n nfin=72}
 C {lab_pin.sym} 2540 -30 0 1 {name=l29 lab=iin}
 C {lab_pin.sym} 2500 0 0 0 {name=l30 lab=vbn}
 C {lab_pin.sym} 2540 30 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vss}
-T {nfin=48 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 2480 50 0 0 0.2 0.2 {}
+T {nfin=72 x8   vbn diode: 2.4 times a tail, single 20 nm devices like the tails} 2480 50 0 0 0.2 0.2 {}
 C {res.sym} 0 260 0 0 {name=Rg value="'1k*res_scale'" m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l33 lab=iin}
 C {lab_pin.sym} 0 290 0 0 {name=l34 lab=vbn}
@@ -100,54 +100,54 @@ C {lab_pin.sym} 1060 520 0 0 {name=l48 lab=vdd}
 C {lab_pin.sym} 1100 550 0 1 {name=l49 lab=rtail}
 C {lab_pin.sym} 1100 520 0 1 {name=l50 lab=vss}
 T {nfin=128 x4   pair device of a stage, input at vdd} 1040 570 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 520 0 0 {name=Nrt1 model=nmos_slvt l=20n nfin=20}
+C {nfet.sym} 1440 520 0 0 {name=Nrt1 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1460 490 0 1 {name=l51 lab=rtail}
 C {lab_pin.sym} 1420 520 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 1460 550 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1460 520 0 1 {name=l54 lab=vss}
-T {nfin=20 x8   tail of a stage} 1400 570 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 520 0 0 {name=Nrt2 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} 1400 570 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 520 0 0 {name=Nrt2 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1820 490 0 1 {name=l55 lab=rtail}
 C {lab_pin.sym} 1780 520 0 0 {name=l56 lab=vbn}
 C {lab_pin.sym} 1820 550 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1820 520 0 1 {name=l58 lab=vss}
-T {nfin=20 x8   tail of a stage} 1760 570 0 0 0.2 0.2 {}
-C {nfet.sym} 2160 520 0 0 {name=Nrt3 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} 1760 570 0 0 0.2 0.2 {}
+C {nfet.sym} 2160 520 0 0 {name=Nrt3 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 2180 490 0 1 {name=l59 lab=rtail}
 C {lab_pin.sym} 2140 520 0 0 {name=l60 lab=vbn}
 C {lab_pin.sym} 2180 550 0 1 {name=l61 lab=vss}
 C {lab_pin.sym} 2180 520 0 1 {name=l62 lab=vss}
-T {nfin=20 x8   tail of a stage} 2120 570 0 0 0.2 0.2 {}
-C {nfet.sym} 2520 520 0 0 {name=Nrt4 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} 2120 570 0 0 0.2 0.2 {}
+C {nfet.sym} 2520 520 0 0 {name=Nrt4 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 2540 490 0 1 {name=l63 lab=rtail}
 C {lab_pin.sym} 2500 520 0 0 {name=l64 lab=vbn}
 C {lab_pin.sym} 2540 550 0 1 {name=l65 lab=vss}
 C {lab_pin.sym} 2540 520 0 1 {name=l66 lab=vss}
-T {nfin=20 x8   tail of a stage} 2480 570 0 0 0.2 0.2 {}
-C {nfet.sym} 0 780 0 0 {name=Nrt5 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} 2480 570 0 0 0.2 0.2 {}
+C {nfet.sym} 0 780 0 0 {name=Nrt5 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 20 750 0 1 {name=l67 lab=rtail}
 C {lab_pin.sym} -20 780 0 0 {name=l68 lab=vbn}
 C {lab_pin.sym} 20 810 0 1 {name=l69 lab=vss}
 C {lab_pin.sym} 20 780 0 1 {name=l70 lab=vss}
-T {nfin=20 x8   tail of a stage} -40 830 0 0 0.2 0.2 {}
-C {nfet.sym} 360 780 0 0 {name=Nrt6 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} -40 830 0 0 0.2 0.2 {}
+C {nfet.sym} 360 780 0 0 {name=Nrt6 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 380 750 0 1 {name=l71 lab=rtail}
 C {lab_pin.sym} 340 780 0 0 {name=l72 lab=vbn}
 C {lab_pin.sym} 380 810 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 380 780 0 1 {name=l74 lab=vss}
-T {nfin=20 x8   tail of a stage} 320 830 0 0 0.2 0.2 {}
-C {nfet.sym} 720 780 0 0 {name=Nrt7 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} 320 830 0 0 0.2 0.2 {}
+C {nfet.sym} 720 780 0 0 {name=Nrt7 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 740 750 0 1 {name=l75 lab=rtail}
 C {lab_pin.sym} 700 780 0 0 {name=l76 lab=vbn}
 C {lab_pin.sym} 740 810 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 740 780 0 1 {name=l78 lab=vss}
-T {nfin=20 x8   tail of a stage} 680 830 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 780 0 0 {name=Nrt8 model=nmos_slvt l=20n nfin=20}
+T {nfin=30 x8   tail of a stage} 680 830 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 780 0 0 {name=Nrt8 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1100 750 0 1 {name=l79 lab=rtail}
 C {lab_pin.sym} 1060 780 0 0 {name=l80 lab=vbn}
 C {lab_pin.sym} 1100 810 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 1100 780 0 1 {name=l82 lab=vss}
-T {nfin=20 x8   tail of a stage} 1040 830 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail of a stage} 1040 830 0 0 0.2 0.2 {}
 C {pfet.sym} 1440 780 0 0 {name=Nwrf1 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 1460 750 0 1 {name=l83 lab=rsf1}
 C {lab_pin.sym} 1420 780 0 0 {name=l84 lab=vss}
