@@ -410,6 +410,56 @@ it down is held by the replica's control at the low bands (vco_headroom and
 the swing at ss, band order at ff), and a larger split of the stage's tails and loads costs four
 devices in the ring for each one added to a stage.
 
+**Band-switched loads.** The ring's loads now follow the band bits. Each
+output has a fixed group of 8 units and groups of 1, 2, 4, 8 and 16 units
+enabled by band0 to band4, each group a load diode and a vbp device from its
+own source node to the output, behind a PMOS switch from vdd that is driven
+by the complement of its band bit (always on for the fixed group). An off
+group's source node floats and follows the output. The replica half-cell
+carries the same groups, and the band complements are made once in the
+replica. Every device is drawn at 20 nm, and the vbn diode, the replica tail
+and the stage tails are single 20 nm devices at one current density. The
+attempts below were run with the vco bench at the three corners (schematic,
+runs build/vco1 to build/vco4); sizes are per unit of the band code, as the
+netlist has them.
+
+| Attempt | Loads a unit | Replica and V-I | Figures (ss, tt, ff) | Result |
+|---|---|---|---|---|
+| 1 | diode 7 fins, vbp device 7 fins, switch 8 fins, 100 fF | vbp devices with their gates on the half-cell output (no amplifier), kappa resistor 180 Ohm | cover_high 4.72 GHz at ss; swing 0.224 to 0.259 V at ss; Kvco/f 0.30 to 1.66, 0.69 to 1.57, 1.01 to 1.51 /V; headroom 0.013 V at ss (multiplier unit, band 31, vmid + 0.13 V); pull error 100.7 % at ss | not adopted |
+| 2 | diode 5 fins, vbp device 9 fins, switch 8 fins, 100 fF | swing reference of 0.55 vdd and amplifier, kappa resistor 312 Ohm as before | cover_high 4.30 GHz at ss; swing 0.284 to 0.304 V at ss; Kvco/f 0.71 to 1.06 and 0.73 to 1.04 /V (ss, tt); headroom 0.026 V at ss (multiplier unit, band 31); the ff DC sweep stopped on source stepping at one band | not adopted |
+| 3 | as 2, 50 fF, tails 8 x 30 fins, vbn diode 8 x 72 fins, reference 0.53 vdd | as 2 | cover 2.54 to 5.80, 2.52 to 5.94, 2.39 to 6.18 GHz; pull 3.68, 3.33, 2.68; Kvco/f 0.80 to 1.19, 0.84 to 1.12, 0.86 to 1.06 /V; swing 0.248 to 0.268 V at ss; headroom 0.077, 0.121, 0.155 V | swing_min misses 0.25 V |
+| 4 | as 3 | reference back at 0.55 vdd | see the results below | adopted |
+
+The load diode of the adopted core is 5 fins a unit (delay_cell Nda0 with
+nfin=5 for band0, up to two instances of nfin=40 for band4), beside a vbp
+device of 9 fins a unit.
+
+**Self-biased replica loses the tuning gain.** With the half-cell's vbp
+devices tied to its output (attempt 1), the swing follows the load's Vsg at
+the tail current, so within a band the frequency rose only as the 0.47, 0.56
+and 0.61 power of the ring current (ss, tt, ff, band 31, vmid to vmid +
+0.15 V), while across the bands it rose as the 1.0 power. The vco bench
+takes one frequency curve against the ring current over all bands, so it
+read the gain between bands and the transient check at band 18 at ss missed
+by -8.3 and +7.3 % at the window edges. Kvco/f within a band would have been
+0.4 to 0.6 /V, and the lower kappa resistor that should have lifted it
+compressed the V-I converter at the top of the window (kappa 1.59 at vmid -
+0.13 V and 0.85 at vmid + 0.13 V at ss), so the swing reference and its
+amplifier are kept. With a fixed swing the frequency rises as the 0.91 to
+1.03 power of the current within a band, and the curve holds (checks within
+3 %).
+
+**A linear load part lowers the balance at ff.** In prototype decks
+(transistors, ideal tail current, half-cell self-biased), a triode PMOS with
+its gate at vss in each group, 2 fins a unit beside 6-fin diodes and vbp
+devices, cut the swing at ff and -40 C from 0.35 to 0.24 V against 0.39 and
+0.33 V at ss, since its conductance rises more with the cold than the
+diode's. The balance at ff then fell to 0.098 V below vdd with no mismatch,
+and over 12 seeds at ff with 1 fin a unit the worst stage balanced 0.077 V
+below vdd against 0.093 V without the part. No linear part is used, and the
+diode is made smaller than the vbp device instead, which holds the gain at
+balance without a part that follows temperature differently.
+
 
 ## Divider
 
