@@ -11,7 +11,8 @@ replica bias, fed by a V-I converter and a 5-bit binary-weighted current
 multiplier that sets its band. The V-I converter holds vctrl across a
 resistor with a local loop, so its gain does not depend on device
 transconductance, and the replica holds the ring's swing at a fixed share of
-the supply. A controller (`rtl/`) opens the loop, clamps the control node to
+the supply. The ring's loads switch with the band bits as the multiplier's
+units do, so every band runs at the same current per load device. A controller (`rtl/`) opens the loop, clamps the control node to
 mid-rail and races a reference counter against a feedback counter to pick the
 band, so the loop only has to pull out the band's quantisation and drift and
 the oscillator gain stays small.

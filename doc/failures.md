@@ -428,11 +428,56 @@ netlist has them.
 | 1 | diode 7 fins, vbp device 7 fins, switch 8 fins, 100 fF | vbp devices with their gates on the half-cell output (no amplifier), kappa resistor 180 Ohm | cover_high 4.72 GHz at ss; swing 0.224 to 0.259 V at ss; Kvco/f 0.30 to 1.66, 0.69 to 1.57, 1.01 to 1.51 /V; headroom 0.013 V at ss (multiplier unit, band 31, vmid + 0.13 V); pull error 100.7 % at ss | not adopted |
 | 2 | diode 5 fins, vbp device 9 fins, switch 8 fins, 100 fF | swing reference of 0.55 vdd and amplifier, kappa resistor 312 Ohm as before | cover_high 4.30 GHz at ss; swing 0.284 to 0.304 V at ss; Kvco/f 0.71 to 1.06 and 0.73 to 1.04 /V (ss, tt); headroom 0.026 V at ss (multiplier unit, band 31); the ff DC sweep stopped on source stepping at one band | not adopted |
 | 3 | as 2, 50 fF, tails 8 x 30 fins, vbn diode 8 x 72 fins, reference 0.53 vdd | as 2 | cover 2.54 to 5.80, 2.52 to 5.94, 2.39 to 6.18 GHz; pull 3.68, 3.33, 2.68; Kvco/f 0.80 to 1.19, 0.84 to 1.12, 0.86 to 1.06 /V; swing 0.248 to 0.268 V at ss; headroom 0.077, 0.121, 0.155 V | swing_min misses 0.25 V |
-| 4 | as 3 | reference back at 0.55 vdd | see the results below | adopted |
+| 4 | as 3 | reference back at 0.55 vdd | in the table below | adopted |
 
 The load diode of the adopted core is 5 fins a unit (delay_cell Nda0 with
 nfin=5 for band0, up to two instances of nfin=40 for band4), beside a vbp
 device of 9 fins a unit.
+
+The adopted core (attempt 4) gives these vco bench figures (schematic, runs
+by hand in build/vco4_ss, build/vco4_tt and build/vco4_ff).
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| Range covered by the selectable bands | 2.50 to 5.75 GHz | 2.49 to 5.88 GHz | 2.40 to 5.82 GHz |
+| Pull over step, worst selectable band | 3.55 | 3.12 | 2.22 |
+| Band 0 and band 31 at vmid | 1.27, 5.66 GHz | 1.60, 7.19 GHz | 2.11, 9.39 GHz |
+| Kvco/f | 0.77 to 1.18 /V | 0.81 to 1.09 /V | 0.83 to 1.09 /V |
+| Single-ended swing | 0.260 to 0.280 V | 0.298 to 0.320 V | 0.336 to 0.349 V |
+| Least headroom | 0.077 V | 0.121 V | 0.155 V |
+| Branch noise | 1.79e-16 /Hz | 1.29e-16 /Hz | 0.88e-16 /Hz |
+| Ring and V-I with multiplier power | 5.86, 5.37 mW | 6.40, 6.59 mW | 7.28, 8.45 mW |
+| CPU of the bench | 564 s | 570 s | 473 s |
+
+At tt the previous core drew 11.33 and 7.23 mW in the same bench
+(build/vco_tt_base) and took 365 s of CPU on a quieter machine.
+
+**Start under mismatch on the new core.** The ring was run with 20 mV of
+threshold offset drawn for every device instance of the bias, V-I,
+multiplier, replica and delay cells (delvtrand in every device line, a draw
+for every instance, fixed seeds), with the ring opened at the first stage
+behind large inductors and a fifth stage as its load. At ss, band 26 and
+vmid, all 20 seeds give a start margin (fourth root of the opened loop gain
+where its phase has turned through 180 degrees) of 1.59 or more and the
+worst stage balances 0.112 V below vdd. At tt, band 18, the worst of seeds 1
+to 10 gives 1.58 and 0.091 V. At ff, band 7, seeds 1 to 5 and 7 to 20 give
+1.69 or more and 0.078 V, and seed 6 finds no operating point. The balance
+misses the plan's 0.1 V at tt and ff. Over the seeds vdd - vbp runs from
+0.04 to 0.49 V at ff, because an offset of the replica amplifier or half-cell
+moves the current that the diode takes at the reference swing, and with it
+the share left to the vbp devices. Where the diode alone carries the
+half-cell current at the reference swing, the amplifier turns the vbp
+devices off and the ring runs on its diodes (seeds 4, 10 and 11 at ff). More
+instances in the amplifier and the half-cell would narrow this, and the
+ring-start and duty benches have not been run on the new core.
+
+**Model bench refuses the new core's bias sensitivities.** The model bench
+stopped at ss and tt (build/model_ss, build/model_tt) because the Kvco that
+it rebuilds from the ISF and the DC gains of the bias nets (4.33 and 4.83
+GHz/V) differs from the measured one (2.91 and 3.60 GHz/V at N = 16) by more
+than its 30 % limit. The vco bench reads Kvco/f of 0.94 /V on the same band
+at ss (band 18, vmid), that is about 3.8 GHz/V, nearer the rebuilt value.
+No jitter estimate exists for the new core yet.
 
 **Self-biased replica loses the tuning gain.** With the half-cell's vbp
 devices tied to its output (attempt 1), the swing follows the load's Vsg at
@@ -456,9 +501,9 @@ devices, cut the swing at ff and -40 C from 0.35 to 0.24 V against 0.39 and
 0.33 V at ss, since its conductance rises more with the cold than the
 diode's. The balance at ff then fell to 0.098 V below vdd with no mismatch,
 and over 12 seeds at ff with 1 fin a unit the worst stage balanced 0.077 V
-below vdd against 0.093 V without the part. No linear part is used, and the
-diode is made smaller than the vbp device instead, which holds the gain at
-balance without a part that follows temperature differently.
+below vdd against 0.093 V without the part. No linear part is used. The diode
+is made smaller than the vbp device instead, and the swing is held by the
+reference, so the diode's share of the current sets the balance.
 
 
 ## Divider
