@@ -452,6 +452,20 @@ by hand in build/vco4_ss, build/vco4_tt and build/vco4_ff).
 At tt the previous core drew 11.33 and 7.23 mW in the same bench
 (build/vco_tt_base) and took 365 s of CPU on a quieter machine.
 
+**Kvco/f inside a band.** The vco bench reads Kvco/f from one curve of
+frequency against ring current over all bands, and the swing-referenced ring
+does not follow that curve inside a band. At the worst selectable band the
+transient checks give half-window averages of 0.79 and 0.76 /V at ss (band
+10), 0.81 and 0.86 /V at tt (band 6) and 0.68 and 0.96 /V at ff (band 2),
+for vmid - 0.13 V to vmid and vmid to vmid + 0.13 V, where the curve gives
+about 0.95 /V, so pull_over_step_error_pct reads 26.8, 15.4 and 12.1 %. Inside
+a band the loads are fixed, so as the current rises the vbp devices take a
+larger share of it and the stage settles more slowly, and the frequency
+rises as about the 0.8 power of the current. The printed kvco_over_f_min of
+0.77 /V at ss therefore overstates the gain at the top of the window. The
+bench must measure Kvco/f inside each band before the kappa resistor is set
+from it.
+
 **Start under mismatch on the new core.** The ring was run with 20 mV of
 threshold offset drawn for every device instance of the bias, V-I,
 multiplier, replica and delay cells (delvtrand in every device line, a draw
