@@ -491,7 +491,11 @@ it rebuilds from the ISF and the DC gains of the bias nets (4.33 and 4.83
 GHz/V) differs from the measured one (2.91 and 3.60 GHz/V at N = 16) by more
 than its 30 % limit. The vco bench reads Kvco/f of 0.94 /V on the same band
 at ss (band 18, vmid), that is about 3.8 GHz/V, nearer the rebuilt value.
-No jitter estimate exists for the new core yet.
+A 40 mV step of vctrl at ss, band 18, in a prototype deck of the vco level
+(transistors) moves the frequency from 3.854 to 3.983 GHz, that is 3.23 GHz/V
+or 0.82 /V, and the frequency settles within 0.7 ns with a 0.2 % overshoot,
+so the replica loop is not what the bench sees. The rebuilt value is the one
+that is off, and no jitter estimate exists for the new core yet.
 
 **Self-biased replica loses the tuning gain.** With the half-cell's vbp
 devices tied to its output (attempt 1), the swing follows the load's Vsg at
