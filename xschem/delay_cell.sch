@@ -73,49 +73,49 @@ C {lab_pin.sym} 20 230 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} -20 260 0 0 {name=l34 lab=vbn}
 C {lab_pin.sym} 20 290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l36 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} -40 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} -40 310 0 0 0.2 0.2 {}
 C {nfet.sym} 360 260 0 0 {name=Nt2 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 380 230 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 340 260 0 0 {name=l38 lab=vbn}
 C {lab_pin.sym} 380 290 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 380 260 0 1 {name=l40 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 320 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 320 310 0 0 0.2 0.2 {}
 C {nfet.sym} 720 260 0 0 {name=Nt3 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 740 230 0 1 {name=l41 lab=tail}
 C {lab_pin.sym} 700 260 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 740 290 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 740 260 0 1 {name=l44 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 680 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 680 310 0 0 0.2 0.2 {}
 C {nfet.sym} 1080 260 0 0 {name=Nt4 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1100 230 0 1 {name=l45 lab=tail}
 C {lab_pin.sym} 1060 260 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 1100 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1100 260 0 1 {name=l48 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 1040 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 1040 310 0 0 0.2 0.2 {}
 C {nfet.sym} 1440 260 0 0 {name=Nt5 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1460 230 0 1 {name=l49 lab=tail}
 C {lab_pin.sym} 1420 260 0 0 {name=l50 lab=vbn}
 C {lab_pin.sym} 1460 290 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1460 260 0 1 {name=l52 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 1400 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 1400 310 0 0 0.2 0.2 {}
 C {nfet.sym} 1800 260 0 0 {name=Nt6 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 1820 230 0 1 {name=l53 lab=tail}
 C {lab_pin.sym} 1780 260 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 1820 290 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1820 260 0 1 {name=l56 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 1760 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 1760 310 0 0 0.2 0.2 {}
 C {nfet.sym} 2160 260 0 0 {name=Nt7 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 2180 230 0 1 {name=l57 lab=tail}
 C {lab_pin.sym} 2140 260 0 0 {name=l58 lab=vbn}
 C {lab_pin.sym} 2180 290 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 2180 260 0 1 {name=l60 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 2120 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 2120 310 0 0 0.2 0.2 {}
 C {nfet.sym} 2520 260 0 0 {name=Nt8 model=nmos_slvt l=20n nfin=30}
 C {lab_pin.sym} 2540 230 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 2500 260 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 2540 290 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2540 260 0 1 {name=l64 lab=vss}
-T {nfin=30 x8   tail: a copy of the vbn diode, repeated for offset} 2480 310 0 0 0.2 0.2 {}
+T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 2480 310 0 0 0.2 0.2 {}
 T {loads on outn} 0 430 0 0 0.3 0.3 {}
 C {pfet.sym} 0 520 0 0 {name=Nwaf1 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 490 0 1 {name=l65 lab=saf1}
@@ -415,4 +415,4 @@ C {capa.sym} 360 2080 0 0 {name=C2 value="'50f*cap_scale'" m=1}
 C {lab_pin.sym} 360 2050 0 0 {name=l259 lab=outn}
 C {lab_pin.sym} 360 2110 0 0 {name=l260 lab=vdd}
 T {50f   as on outp} 320 2130 0 0 0.2 0.2 {}
-T {Each load is a diode beside a vbp device. The diode carries a third to two thirds of the load current at the replica swing over the control window, so the stage balances well below vdd with a moderate gain. The groups follow the band bits as the multiplier units do, so the current per load fin is the same in every band. An off group keeps its source node floating and adds only capacitance.} 0 2340 0 0 0.25 0.25 {}
+T {Each load is a diode beside a larger vbp device. The replica sets vbp so that a whole tail current through one side gives the reference swing, and the diode's share of the current keeps the balance well below vdd. The groups follow the band bits as the multiplier units do, so the current per load fin is the same in every band. An off group keeps its source node floating and adds only capacitance.} 0 2340 0 0 0.25 0.25 {}

@@ -493,71 +493,71 @@ C {lab_pin.sym} 360 2830 0 0 {name=l305 lab=vbp}
 C {lab_pin.sym} 360 2890 0 0 {name=l306 lab=vdd}
 T {1.2p   dominant pole of the replica loop} 320 2910 0 0 0.2 0.2 {}
 T {The amplifier sets vbp so that the half-cell output, which carries a whole stage tail current, sits at ref. A stage output then swings between vdd and 0.55 vdd below it at every band and control voltage, so the frequency follows the tail current. The half-cell has the load groups of a stage, split into more instances since its offset is common to every stage.} 0 3120 0 0 0.25 0.25 {}
-T {band complements} 0 3150 0 0 0.3 0.3 {}
-C {pfet.sym} 0 3240 0 0 {name=Nip4 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 20 3210 0 1 {name=l307 lab=bandb4}
-C {lab_pin.sym} -20 3240 0 0 {name=l308 lab=band4}
-C {lab_pin.sym} 20 3270 0 1 {name=l309 lab=vdd}
-C {lab_pin.sym} 20 3240 0 1 {name=l310 lab=vdd}
-T {nfin=4   band4 inverter} -40 3290 0 0 0.2 0.2 {}
-C {nfet.sym} 360 3240 0 0 {name=Nin4 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 380 3210 0 1 {name=l311 lab=bandb4}
-C {lab_pin.sym} 340 3240 0 0 {name=l312 lab=band4}
-C {lab_pin.sym} 380 3270 0 1 {name=l313 lab=vss}
-C {lab_pin.sym} 380 3240 0 1 {name=l314 lab=vss}
-T {nfin=2   band4 inverter} 320 3290 0 0 0.2 0.2 {}
-C {pfet.sym} 720 3240 0 0 {name=Nip3 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 740 3210 0 1 {name=l315 lab=bandb3}
-C {lab_pin.sym} 700 3240 0 0 {name=l316 lab=band3}
-C {lab_pin.sym} 740 3270 0 1 {name=l317 lab=vdd}
-C {lab_pin.sym} 740 3240 0 1 {name=l318 lab=vdd}
-T {nfin=4   band3 inverter} 680 3290 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 3240 0 0 {name=Nin3 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1100 3210 0 1 {name=l319 lab=bandb3}
-C {lab_pin.sym} 1060 3240 0 0 {name=l320 lab=band3}
-C {lab_pin.sym} 1100 3270 0 1 {name=l321 lab=vss}
-C {lab_pin.sym} 1100 3240 0 1 {name=l322 lab=vss}
-T {nfin=2   band3 inverter} 1040 3290 0 0 0.2 0.2 {}
-C {pfet.sym} 1440 3240 0 0 {name=Nip2 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 1460 3210 0 1 {name=l323 lab=bandb2}
-C {lab_pin.sym} 1420 3240 0 0 {name=l324 lab=band2}
-C {lab_pin.sym} 1460 3270 0 1 {name=l325 lab=vdd}
-C {lab_pin.sym} 1460 3240 0 1 {name=l326 lab=vdd}
-T {nfin=4   band2 inverter} 1400 3290 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 3240 0 0 {name=Nin2 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 1820 3210 0 1 {name=l327 lab=bandb2}
-C {lab_pin.sym} 1780 3240 0 0 {name=l328 lab=band2}
-C {lab_pin.sym} 1820 3270 0 1 {name=l329 lab=vss}
-C {lab_pin.sym} 1820 3240 0 1 {name=l330 lab=vss}
-T {nfin=2   band2 inverter} 1760 3290 0 0 0.2 0.2 {}
-C {pfet.sym} 2160 3240 0 0 {name=Nip1 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 2180 3210 0 1 {name=l331 lab=bandb1}
-C {lab_pin.sym} 2140 3240 0 0 {name=l332 lab=band1}
-C {lab_pin.sym} 2180 3270 0 1 {name=l333 lab=vdd}
-C {lab_pin.sym} 2180 3240 0 1 {name=l334 lab=vdd}
-T {nfin=4   band1 inverter} 2120 3290 0 0 0.2 0.2 {}
-C {nfet.sym} 2520 3240 0 0 {name=Nin1 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 2540 3210 0 1 {name=l335 lab=bandb1}
-C {lab_pin.sym} 2500 3240 0 0 {name=l336 lab=band1}
-C {lab_pin.sym} 2540 3270 0 1 {name=l337 lab=vss}
-C {lab_pin.sym} 2540 3240 0 1 {name=l338 lab=vss}
-T {nfin=2   band1 inverter} 2480 3290 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3500 0 0 {name=Nip0 model=pmos_slvt l=20n nfin=4}
-C {lab_pin.sym} 20 3470 0 1 {name=l339 lab=bandb0}
-C {lab_pin.sym} -20 3500 0 0 {name=l340 lab=band0}
-C {lab_pin.sym} 20 3530 0 1 {name=l341 lab=vdd}
-C {lab_pin.sym} 20 3500 0 1 {name=l342 lab=vdd}
-T {nfin=4   band0 inverter} -40 3550 0 0 0.2 0.2 {}
-C {nfet.sym} 360 3500 0 0 {name=Nin0 model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 380 3470 0 1 {name=l343 lab=bandb0}
-C {lab_pin.sym} 340 3500 0 0 {name=l344 lab=band0}
-C {lab_pin.sym} 380 3530 0 1 {name=l345 lab=vss}
-C {lab_pin.sym} 380 3500 0 1 {name=l346 lab=vss}
-T {nfin=2   band0 inverter} 320 3550 0 0 0.2 0.2 {}
-T {irep load} 0 3670 0 0 0.3 0.3 {}
-C {nfet.sym} 0 3760 0 0 {name=Nir model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 3730 0 1 {name=l347 lab=irep}
-C {lab_pin.sym} -20 3760 0 0 {name=l348 lab=irep}
-C {lab_pin.sym} 20 3790 0 1 {name=l349 lab=vss}
-C {lab_pin.sym} 20 3760 0 1 {name=l350 lab=vss}
-T {nfin=2   sinks the bias generator's irep output} -40 3810 0 0 0.2 0.2 {}
+T {band complements} 0 3430 0 0 0.3 0.3 {}
+C {pfet.sym} 0 3520 0 0 {name=Nip4 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 3490 0 1 {name=l307 lab=bandb4}
+C {lab_pin.sym} -20 3520 0 0 {name=l308 lab=band4}
+C {lab_pin.sym} 20 3550 0 1 {name=l309 lab=vdd}
+C {lab_pin.sym} 20 3520 0 1 {name=l310 lab=vdd}
+T {nfin=4   band4 inverter} -40 3570 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3520 0 0 {name=Nin4 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 380 3490 0 1 {name=l311 lab=bandb4}
+C {lab_pin.sym} 340 3520 0 0 {name=l312 lab=band4}
+C {lab_pin.sym} 380 3550 0 1 {name=l313 lab=vss}
+C {lab_pin.sym} 380 3520 0 1 {name=l314 lab=vss}
+T {nfin=2   band4 inverter} 320 3570 0 0 0.2 0.2 {}
+C {pfet.sym} 720 3520 0 0 {name=Nip3 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 740 3490 0 1 {name=l315 lab=bandb3}
+C {lab_pin.sym} 700 3520 0 0 {name=l316 lab=band3}
+C {lab_pin.sym} 740 3550 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 740 3520 0 1 {name=l318 lab=vdd}
+T {nfin=4   band3 inverter} 680 3570 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 3520 0 0 {name=Nin3 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1100 3490 0 1 {name=l319 lab=bandb3}
+C {lab_pin.sym} 1060 3520 0 0 {name=l320 lab=band3}
+C {lab_pin.sym} 1100 3550 0 1 {name=l321 lab=vss}
+C {lab_pin.sym} 1100 3520 0 1 {name=l322 lab=vss}
+T {nfin=2   band3 inverter} 1040 3570 0 0 0.2 0.2 {}
+C {pfet.sym} 1440 3520 0 0 {name=Nip2 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 1460 3490 0 1 {name=l323 lab=bandb2}
+C {lab_pin.sym} 1420 3520 0 0 {name=l324 lab=band2}
+C {lab_pin.sym} 1460 3550 0 1 {name=l325 lab=vdd}
+C {lab_pin.sym} 1460 3520 0 1 {name=l326 lab=vdd}
+T {nfin=4   band2 inverter} 1400 3570 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 3520 0 0 {name=Nin2 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 1820 3490 0 1 {name=l327 lab=bandb2}
+C {lab_pin.sym} 1780 3520 0 0 {name=l328 lab=band2}
+C {lab_pin.sym} 1820 3550 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 1820 3520 0 1 {name=l330 lab=vss}
+T {nfin=2   band2 inverter} 1760 3570 0 0 0.2 0.2 {}
+C {pfet.sym} 2160 3520 0 0 {name=Nip1 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 2180 3490 0 1 {name=l331 lab=bandb1}
+C {lab_pin.sym} 2140 3520 0 0 {name=l332 lab=band1}
+C {lab_pin.sym} 2180 3550 0 1 {name=l333 lab=vdd}
+C {lab_pin.sym} 2180 3520 0 1 {name=l334 lab=vdd}
+T {nfin=4   band1 inverter} 2120 3570 0 0 0.2 0.2 {}
+C {nfet.sym} 2520 3520 0 0 {name=Nin1 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 2540 3490 0 1 {name=l335 lab=bandb1}
+C {lab_pin.sym} 2500 3520 0 0 {name=l336 lab=band1}
+C {lab_pin.sym} 2540 3550 0 1 {name=l337 lab=vss}
+C {lab_pin.sym} 2540 3520 0 1 {name=l338 lab=vss}
+T {nfin=2   band1 inverter} 2480 3570 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3780 0 0 {name=Nip0 model=pmos_slvt l=20n nfin=4}
+C {lab_pin.sym} 20 3750 0 1 {name=l339 lab=bandb0}
+C {lab_pin.sym} -20 3780 0 0 {name=l340 lab=band0}
+C {lab_pin.sym} 20 3810 0 1 {name=l341 lab=vdd}
+C {lab_pin.sym} 20 3780 0 1 {name=l342 lab=vdd}
+T {nfin=4   band0 inverter} -40 3830 0 0 0.2 0.2 {}
+C {nfet.sym} 360 3780 0 0 {name=Nin0 model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 380 3750 0 1 {name=l343 lab=bandb0}
+C {lab_pin.sym} 340 3780 0 0 {name=l344 lab=band0}
+C {lab_pin.sym} 380 3810 0 1 {name=l345 lab=vss}
+C {lab_pin.sym} 380 3780 0 1 {name=l346 lab=vss}
+T {nfin=2   band0 inverter} 320 3830 0 0 0.2 0.2 {}
+T {irep load} 0 3950 0 0 0.3 0.3 {}
+C {nfet.sym} 0 4040 0 0 {name=Nir model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 4010 0 1 {name=l347 lab=irep}
+C {lab_pin.sym} -20 4040 0 0 {name=l348 lab=irep}
+C {lab_pin.sym} 20 4070 0 1 {name=l349 lab=vss}
+C {lab_pin.sym} 20 4040 0 1 {name=l350 lab=vss}
+T {nfin=2   sinks the bias generator's irep output} -40 4090 0 0 0.2 0.2 {}
