@@ -475,7 +475,8 @@ vmid, all 20 seeds give a start margin (fourth root of the opened loop gain
 where its phase has turned through 180 degrees) of 1.59 or more and the
 worst stage balances 0.112 V below vdd. At tt, band 18, the worst of the 20
 seeds gives 1.58 and 0.091 V. At ff, band 7, seeds 1 to 5 and 7 to 20 give
-1.69 or more and 0.078 V, and seed 6 finds no operating point. The balance
+1.69 or more and 0.078 V. Seed 6 finds no DC operating point, and from
+a kick it oscillates at 4.97 GHz with a 0.338 V swing. The balance
 misses the plan's 0.1 V at tt and ff. Over the seeds vdd - vbp runs from
 0.04 to 0.49 V at ff, because an offset of the replica amplifier or half-cell
 moves the current that the diode takes at the reference swing, and with it
