@@ -476,7 +476,12 @@ where its phase has turned through 180 degrees) of 1.59 or more and the
 worst stage balances 0.112 V below vdd. At tt, band 18, the worst of the 20
 seeds gives 1.58 and 0.091 V. At ff, band 7, seeds 1 to 5 and 7 to 20 give
 1.69 or more and 0.078 V. Seed 6 finds no DC operating point, and from
-a kick it oscillates at 4.97 GHz with a 0.338 V swing. The balance
+a kick it oscillates at 4.97 GHz with a 0.338 V swing. At ff, band 11 (the 5 GHz band),
+the 18 seeds with an operating point give 1.65 or more and 0.077 V. Seeds 6
+and 10 find none, and from a kick seed 6 runs at 6.09 GHz with a 0.363 V
+swing while seed 10 runs at 8.36 GHz with only 0.159 V, its outputs never
+rising above 0.475 V. That second mode must be understood before the ring
+counts as starting on every seed. The balance
 misses the plan's 0.1 V at tt and ff. Over the seeds vdd - vbp runs from
 0.04 to 0.49 V at ff, because an offset of the replica amplifier or half-cell
 moves the current that the diode takes at the reference swing, and with it
