@@ -952,7 +952,8 @@ state of each in this revision follow.
      - blocks duty_low and duty_high
      - Symmetric loads switched with the band, with the replica's roles
        averaged. A first core on band-switched symmetric loads was drawn
-       after its review (K1 to K4 below). It is not adopted, because its
+       after its review (K1 to K4 below), and its cells are kept at commit
+       4007a17. It is not adopted, because its
        balance misses 0.1 V at tt and ff under mismatch and the model bench
        cannot yet estimate its jitter (``doc/failures.md``).
      - ``benches/ring_start.py`` (``make ring-start``) prints the balance,
@@ -1000,25 +1001,25 @@ state of each in this revision follow.
        fin count, one 27 nm fin pitch by one 54 nm gate pitch a fin. The
        ring's loads (188 to 140 fF), the PFD's reset-line loads and the
        pump's dummy hold were resized to keep their rows.
-     - ``tests/test_netlists.py`` checks every built device. Every block
-       bench and the loop bench at tt, ss and ff were rerun on the cells of
-       commit 971f3f1, before the stacks of vi and mult, and every row met
-       before was met, with the ff loop deck at the shared 4 ps step
-       (``doc/failures.md``, section "Device junctions").
+     - ``tests/test_netlists.py`` checks every built device. In the CI run
+       of 2f1a79e every row met in the CI run of 9b44057 is met, and the ff
+       loop deck runs at the shared 4 ps step (``doc/failures.md``, section
+       "Device junctions", for what moved).
    * - T6
      - The jitter estimate is 3.92 ps at ss against 4 ps, and T1, T4 and T5
        move the ring and the bias chain.
      - the jitter row can fall with the repairs
      - Size the new core toward 2.3 ps.
      - Model bench at every corner. With the junctions the estimate is
-       3.31, 3.93 and 2.49 ps at tt, ss and ff (model bench, schematic, runs
-       of commit 971f3f1 in ``doc/failures.md``).
+       3.31, 3.93 and 2.49 ps at tt, ss and ff (CI run of 2f1a79e, model on
+       schematic noise).
    * - T7
      - CI took 315 core-minutes and 65 minutes on 8 cores.
      - over the plan's 200 core-minutes
      - The ff loop deck now runs at 4 ps. Device lines with m in nominal
        runs are the next cut.
-     - ``.ci/run`` prints the total. Open in ``ci_budget``.
+     - ``.ci/run`` prints the total: 247.5 core-minutes and 48.2 minutes on
+       8 cores in the CI run of 2f1a79e. Open in ``ci_budget``.
    * - T8
      - At ff four seeds jump between about 2 and 8 GHz from band to band.
      - a band search that picks the wrong band

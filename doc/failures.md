@@ -414,7 +414,8 @@ devices in the ring for each one added to a stage.
 **Band-switched loads.** A core whose loads follow the band bits was drawn
 and run, and is not adopted, because its balance under mismatch misses
 0.1 V at tt and ff and the model bench cannot yet estimate its jitter (both
-below). The cells stay those of the previous core. In the drawn core each
+below). The cells stay those of the previous core, and the drawn core's
+cells are kept in the history at commit 4007a17. In the drawn core each
 output has a fixed group of 8 units and groups of 1, 2, 4, 8 and 16 units
 enabled by band0 to band4, each group a load diode and a vbp device from its
 own source node to the output, behind a PMOS switch from vdd that is driven
