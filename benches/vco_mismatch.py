@@ -283,10 +283,10 @@ def anchors(current, count=ANCHORS):
 def curve_runs(ring, current, guess, reference=None):
     """Frequency at the anchors, after the reference band from full swing when one is given"""
     points = anchors(current)
-    lead = [] if reference is None else [(reference, 0.0)]
+    reference_point = [] if reference is None else [(reference, 0.0)]
     margin = SLOW_MARGIN
     for attempt in range(2):
-        windows = [vco.Window(band, offset) for band, offset in lead + points]
+        windows = [vco.Window(band, offset) for band, offset in reference_point + points]
         lay_out(windows, [guess(current[(window.band, round(window.offset, 3))]) for window in windows], margin)
         results = ring.windows(windows, [FULL_SWING], "curve")
         slow = [window for window, (frequency, swing, _) in zip(windows, results)
@@ -295,7 +295,7 @@ def curve_runs(ring, current, guess, reference=None):
             break
         print(f"  seed {ring.seed}: no whole cycle at band {slow[0].band}, so the windows are lengthened", flush=True)
         margin /= 2
-    return points, results[:len(lead)], results[len(lead):]
+    return points, results[:len(reference_point)], results[len(reference_point):]
 
 
 def full_swing_run(ring, current, guess, reference):
