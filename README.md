@@ -199,7 +199,7 @@ On ASAP7 nothing analog is drawn, so the layout step of this IP doubles every
 wire load. `make wire2x-signoff` ran every row of the sign-off on netlists
 with 0.30 fF on every net (`WIRE2X_FLAGS="--only spec -j 6"`, commit
 9b986af, before the four gate loads on the PFD samplers' stack nodes were
-added), and `make wire-table` wrote `doc/wire_load.md`, which gives every
+added and before every device carried junction areas), and `make wire-table` wrote `doc/wire_load.md`, which gives every
 row at each corner at 0.15 and 0.30 fF against the CI run of 3aa1a3d, with
 its margin. Every row that that CI run meets is also met at 0.30 fF. The
 PFD with the added loads was run at 0.30 fF in the pfd_window bench only
