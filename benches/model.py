@@ -71,8 +71,9 @@ NOISE_GROUPS = (
     ("replica", "swing bypass", "n", "g", ("settle", "settleb")),
     ("replica", "swing divider", "r", None, ("ref", "div")),
     ("replica", "replica amplifier", "", None, ("am", "at", "ref")),
-    ("replica", "replica half-cell", "", None, ("rep", "rtail")),
+    ("replica", "replica half-cell", "", None, ("rep", "rtail", "rs*")),
     ("replica", "irep load", "", None, ("irep",)),
+    ("replica", "band inverters", "n", "d", ("bandb*",)),
     ("bias", "bias iped sources", "", None, ("iped", "sip*")),
     ("bias", "bias pedestal filter", "", None, ("vgf",)),
     ("bias", "bias generator", "", None, None),
@@ -172,9 +173,10 @@ def spice_number(text):
 
 def guess_hz(band):
     """Slow-corner guess of a band's frequency, only to size windows"""
-    # With device junctions band 0 runs at 1.05 GHz and band 31 at 5.09 GHz at ss,
-    # so the guess stays about 10 % under both ends.
-    return 0.95e9 * (8 + band) / 8
+    # On band-switched loads band 0 runs at 1.27 GHz and band 31 at 5.66 GHz at ss
+    # (vco bench), and the frequency rises about as the 0.65 power of the band's
+    # units, so the guess stays under both ends.
+    return 0.6 * 2.5e9 * ((8 + band) / 8) ** 0.65
 
 
 class Bench:

@@ -168,7 +168,9 @@ def ring_nets(level, cell):
             raise ValueError(f"{name} has {len(nets)} nets for {len(cell.ports)} ports of {cell.name}")
         pins = dict(zip(cell.ports, nets))
         nodes += [pins["outp"], pins["outn"]]
-        shared = {port: net for port, net in pins.items() if port not in ("inp", "inn", "outp", "outn", "vdd", "vss")}
+        # band selects are static logic levels, not bias
+        shared = {port: net for port, net in pins.items()
+                  if port not in ("inp", "inn", "outp", "outn", "vdd", "vss") and not port.startswith("band")}
         if bias is not None and shared != bias:
             raise ValueError(f"{name} does not share the bias nets of the other stages")
         bias = shared

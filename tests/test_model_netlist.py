@@ -50,6 +50,20 @@ def test_ring_and_bias_nets():
     assert bias == {"vbp": "vbp", "vbn": "vbn"}
 
 
+def test_band_selects_are_not_bias(tmp_path):
+    print("band select ports of the stages are left out of the bias nets")
+    path = tmp_path / "ring.spice"
+    path.write_text(
+        ".subckt stage inp inn outp outn vbp vbn bandb0 vdd vss\n"
+        "N1 outn inp t vss nmos_slvt l=20n nfin=2\nN2 outp inn t vss nmos_slvt l=20n nfin=2\n.ends\n"
+        ".subckt ring vdd vss\n"
+        "x1 outp outn p1 n1 vbp vbn b0 vdd vss stage\nx2 p1 n1 outn outp vbp vbn b0 vdd vss stage\n.ends\n")
+    subckts = netlist.read_subckts(path)
+    nodes, bias = netlist.ring_nets(subckts["ring"], subckts["stage"])
+    assert nodes == ["p1", "n1", "outn", "outp"]
+    assert bias == {"vbp": "vbp", "vbn": "vbn"}
+
+
 def test_first_stage_through_a_capacitor():
     print("the first stage of an AC-coupled input is found behind its capacitor")
     subckts = netlist.read_subckts(CASES / "model_filter.spice")
