@@ -36,18 +36,20 @@ BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
 # passive scale, since a window too short for its cycles voids the run.
 OTHER_CORNER_MARGIN = 0.5
 
-# current sources of the core: cell, label, drain, gate, source (None matches any net)
+# current sources of the core: cell, label, drain, gate, source (None matches any net).
+# The vi and mult sources are stacks of 20 nm devices, and a row takes the top
+# device of each, whose margin over its own vdssat is the stack's.
 SOURCES = (
-    ("vi", "pedestal sink", "iout", "pg", "vss"),
-    ("vi", "vctrl sink", "iout", "nx", "vss"),
-    ("vi", "switched sink", "iout", "gb", "vss"),
-    ("vi", "vctrl driver", "x", "yx", "vdd"),
-    ("vi", "vctrl driver copy", "nx", "yx", "vdd"),
-    ("vi", "vctrl amplifier mirror", "yx", "mx", "vdd"),
-    ("vi", "vmid driver", "xm", "ym", "vdd"),
-    ("vi", "vmid driver copy", "nm", "ym", "vdd"),
-    ("vi", "vmid amplifier mirror", "ym", "mm", "vdd"),
-    ("mult", "unit", "iout", None, "vdd"),
+    ("vi", "pedestal sink", "iout", "pg", None),
+    ("vi", "vctrl sink", "iout", "nx", None),
+    ("vi", "switched sink", "iout", "gb", None),
+    ("vi", "vctrl driver", "x", "yx", None),
+    ("vi", "vctrl driver copy", "nx", "yx", None),
+    ("vi", "vctrl amplifier mirror", "yx", "mx", None),
+    ("vi", "vmid driver", "xm", "ym", None),
+    ("vi", "vmid driver copy", "nm", "ym", None),
+    ("vi", "vmid amplifier mirror", "ym", "mm", None),
+    ("mult", "unit", "iout", None, None),
     ("replica", "tail", "rtail", "vbn", "vss"),
     ("replica", "amplifier mirror", "vbp", "am", "vdd"),
     ("delay_cell", "tail", "tail", "vbn", "vss"),
@@ -288,7 +290,7 @@ class Core:
     """The corner's files, the VCO level and its devices"""
 
     def __init__(self, run_dir, corner, extra=(), build=None):
-        self.run_dir = Path(run_dir)
+        self.run_dir = Path(run_dir).resolve()
         self.corner = corner
         self.extra = [Path(path).resolve() for path in extra]
         self.header, self.cells = spicerun.prepare(self.run_dir, corner, Path(build).resolve() if build else None)
@@ -326,7 +328,7 @@ def band_sources(vdd, band):
 
 
 def sweep_currents(core, bands, vihalf=0):
-    """Ring current over vmid +- SWEEP in DELTA steps, one DC sweep a band"""
+    """Ring current and multiplier gain (ring over V-I current) over vmid +- SWEEP, one DC sweep a band"""
     bands = list(bands)
     lines = [f"* VCO bench: ring current by band and control voltage, vihalf {vihalf}", ""]
     lines += core.includes() + [""] + bias_lines()
@@ -345,24 +347,28 @@ def sweep_currents(core, bands, vihalf=0):
     ]
     # one continuous sweep a band, since each new DC analysis starts its operating point afresh
     ring = core.meter[core.inner[1]]
+    vi = core.meter[core.inner[0]]
     for band in bands:
         lines += band_sources(core.vdd, band)
         lines += [f"dc voffset {-SWEEP:.4f} {SWEEP:.4f} {DELTA:.4f}",
                   f"let ring = abs({ring})",
-                  f"wrdata sweep_h{vihalf}_b{band}.txt ring"]
+                  f"let vi = abs({vi})",
+                  f"wrdata sweep_h{vihalf}_b{band}.txt ring vi"]
     lines += ["rusage time", ".endc", ".end", ""]
     core.run(f"sweep_h{vihalf}", "\n".join(lines))
     currents = {}
+    gains = {}
     for band in bands:
-        for offset, current in read_sweep(core.run_dir / f"sweep_h{vihalf}_b{band}.txt"):
-            if current <= 0:
-                raise BenchError(f"band {band}, offset {offset:+.2f} V: no ring current")
+        for offset, current, vi_current in read_sweep(core.run_dir / f"sweep_h{vihalf}_b{band}.txt", columns=3):
+            if current <= 0 or vi_current <= 0:
+                raise BenchError(f"band {band}, offset {offset:+.2f} V: no ring or V-I current")
             currents[(band, round(offset, 3))] = current
+            gains[(band, round(offset, 3))] = current / vi_current
     expected = {(band, offset) for band in bands for offset in sweep_offsets()}
     missing = expected - set(currents)
     if missing:
         raise BenchError(f"ring current missing at {len(missing)} points, for example {sorted(missing)[0]}")
-    return currents
+    return currents, gains
 
 
 def sweep_offsets():
@@ -668,6 +674,47 @@ def relative_error_pct(estimate, simulated):
     return 100 * (estimate - simulated) / simulated
 
 
+def stacks(tops, devices):
+    """Series stacks under the top devices: each a list of levels, top first, of parallel devices
+
+    Parallel tops with one gate and one source net form one stack, and each
+    level below is the devices of that gate whose drain is the source net of
+    the level above. A single device is a stack of one level.
+    """
+    groups = {}
+    for device in tops:
+        groups.setdefault((device.path, device.gate, device.source), []).append(device)
+    found = []
+    for (path, gate, source), level in groups.items():
+        levels = [level]
+        while True:
+            below = [device for device in devices if device.path == path and device.gate == gate
+                     and device.drain == source and device not in level]
+            if not below:
+                break
+            sources = {device.source for device in below}
+            if len(sources) != 1:
+                raise BenchError(f"{path}: stack on gate {gate} splits below {source}")
+            levels.append(below)
+            level = below
+            source = sources.pop()
+        found.append(levels)
+    return found
+
+
+def stack_gm(levels):
+    """Transconductance of a stack from each level's summed gm and gds, folded up from the bottom"""
+    gm = sum(value for value, _ in levels[-1])
+    gds = sum(value for _, value in levels[-1])
+    for level in reversed(levels[:-1]):
+        upper_gm = sum(value for value, _ in level)
+        upper_gds = sum(value for _, value in level)
+        total = gds + upper_gm + upper_gds
+        gm = (upper_gm * gds + (upper_gm + upper_gds) * gm) / total
+        gds = upper_gds * gds / total
+    return gm
+
+
 def branch_noise(devices, kelvin):
     """4kT gamma gm / I^2 summed over (gm, I) pairs, gamma = 1, each against its own I"""
     total = 0.0
@@ -701,7 +748,13 @@ def main():
 
     # ring current of every band over the window
     print(f"ring current of 32 bands over vmid +-{SWEEP} V", flush=True)
-    current = sweep_currents(core, range(32))
+    current, gain = sweep_currents(core, range(32))
+    print("band  mult gain per unit at vmid-0.13, vmid, vmid+0.13")
+    unit_gains = []
+    for band in range(32):
+        row = [gain[(band, offset)] for offset in (-WINDOW, 0.0, WINDOW)]
+        unit_gains += [value / (8 + band) for value in row]
+        print(f"{band:4d}  " + "  ".join(f"{value / (8 + band):.5f}" for value in row))
 
     # frequency against ring current, measured with the real loads
     curve_points = [(0, -SWEEP)] + [(band, 0.0) for band in CURVE_BANDS] + [(31, SWEEP)]
@@ -767,7 +820,7 @@ def main():
 
     # pull with vihalf at the 4 GHz band
     print(f"vihalf at band {band_4ghz}", flush=True)
-    halved = sweep_currents(core, [band_4ghz], vihalf=1)
+    halved, _ = sweep_currents(core, [band_4ghz], vihalf=1)
     half = [frequency(halved[(band_4ghz, offset)]) for offset in (-WINDOW, 0.0, WINDOW)]
     pull_vihalf = 100 * (half[2] - half[0]) / 2 / half[1]
 
@@ -778,9 +831,13 @@ def main():
     flat = [device for _, _, found in rows for device in found]
     probes += [(f"s{index}", f"@{device.probe}[vdssat]") for index, device in enumerate(flat)]
     probes += [(f"d{index}", f"@{device.probe}[ids]") for index, device in enumerate(flat)]
-    groups = noise_groups(core.devices)
-    noisy = [device for _, members, _ in groups for device in members]
+    # A stack's channel noise is that of one longer device, so it is taken at
+    # the stack's own gm rather than summed over its 20 nm devices.
+    groups = [(name, stacks(members, core.devices), reference)
+              for name, members, reference in noise_groups(core.devices)]
+    noisy = [device for _, found, _ in groups for levels in found for level in levels for device in level]
     probes += [(f"g{index}", f"@{device.probe}[gm]") for index, device in enumerate(noisy)]
+    probes += [(f"o{index}", f"@{device.probe}[gds]") for index, device in enumerate(noisy)]
     probes += [(f"i{index}", f"@{device.probe}[ids]") for index, device in enumerate(noisy)]
     probes += [("ivi", f"abs({core.meter[core.inner[0]]})"), ("vimult", "i(vvimult)"), ("ring", "i(vring)"),
                ("iped", "v(iped)"), ("irep", "v(irep)")]
@@ -805,15 +862,23 @@ def main():
     nominal = values[-1]
     shares = {}
     position = 0
-    for name, members, reference in groups:
+    for name, found, reference in groups:
         pairs = []
-        for device in members:
-            pairs.append((nominal[f"g{position}"], abs(nominal[f"i{position}"])))
-            position += 1
+        count = 0
+        for levels in found:
+            values = []
+            for level in levels:
+                values.append([(nominal[f"g{position + index}"], nominal[f"o{position + index}"])
+                               for index in range(len(level))])
+                if level is levels[0]:
+                    amps = sum(abs(nominal[f"i{position + index}"]) for index in range(len(level)))
+                position += len(level)
+                count += len(level)
+            pairs.append((stack_gm(values), amps))
         conducting = [(gm, amps) for gm, amps in pairs if amps >= OFF_CURRENT]
         against = nominal["ivi"] if reference == "vi" else sum(amps for _, amps in conducting)
         shares[name] = branch_noise([(gm, against) for gm, _ in conducting], kelvin)
-        print(f"{name}: {len(pairs)} devices, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
+        print(f"{name}: {count} devices in {len(pairs)} stacks, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
     noise = shares["V-I output and mult input"]
 
     print(f"cover_low_ghz = {cover_low_sim:.4f}")
@@ -829,6 +894,8 @@ def main():
     print(f"alpha_max = {max(alphas):.4f}")
     print(f"kappa_min = {min(kappas):.4f}")
     print(f"kappa_max = {max(kappas):.4f}")
+    print(f"mult_unit_gain_min = {min(unit_gains):.5f}")
+    print(f"mult_unit_gain_max = {max(unit_gains):.5f}")
     print(f"kvco_over_f_min = {min(kvcos):.4f}")
     print(f"kvco_over_f_max = {max(kvcos):.4f}")
     print(f"swing_min_v = {min(swings):.4f}")

@@ -344,3 +344,25 @@ def test_sweep_offsets_cover_every_point_the_gains_use():
         for side in (-vco.DELTA, 0.0, vco.DELTA):
             assert round(offset + side, 3) in swept
     assert -vco.SWEEP in swept and vco.SWEEP in swept and len(swept) == 31
+
+
+def test_stacks_follow_the_gate_down_to_the_rail():
+    print("parallel stacks on one gate fold into one stack of levels, top first")
+    def device(name, drain, gate, source):
+        return vco.Device("x", name, "mult", drain, gate, source, "pmos_slvt", (drain, gate, source))
+    devices = [device("nu1a", "iout", "g0", "du0"), device("nu1b", "du0", "g0", "vdd"),
+               device("nu2a", "iout", "g0", "du0"), device("nu2b", "du0", "g0", "vdd"),
+               device("nu3", "iout", "g1", "vdd")]
+    found = vco.stacks([devices[0], devices[2], devices[4]], devices)
+    assert sorted([[sorted(d.name for d in level) for level in levels] for levels in found]) == [
+        [["nu1a", "nu2a"], ["nu1b", "nu2b"]], [["nu3"]]]
+
+
+def test_stack_gm_of_one_level_and_of_a_stack():
+    print("a single level keeps its summed gm, and a triode device below degenerates the top")
+    assert vco.stack_gm([[(1e-3, 1e-4), (2e-3, 2e-4)]]) == pytest.approx(3e-3)
+    # square law: top at 0.707 k Veff, bottom in triode at 0.293 k Veff with gds 0.707 k Veff
+    k, veff = 1e-2, 0.1
+    top = (0.7071 * k * veff, 0.0)
+    bottom = (0.2929 * k * veff, 0.7071 * k * veff)
+    assert vco.stack_gm([[top], [bottom]]) == pytest.approx(0.5 * k * veff, rel=1e-3)
