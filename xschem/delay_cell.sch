@@ -68,54 +68,6 @@ C {lab_pin.sym} 2540 30 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 2540 0 0 1 {name=l32 lab=vss}
 T {nfin=128 x4   pair, repeated for offset} 2480 50 0 0 0.2 0.2 {}
 T {tail} 0 170 0 0 0.3 0.3 {}
-C {nfet.sym} 0 260 0 0 {name=Nt1 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 20 230 0 1 {name=l33 lab=tail}
-C {lab_pin.sym} -20 260 0 0 {name=l34 lab=vbn}
-C {lab_pin.sym} 20 290 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 20 260 0 1 {name=l36 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} -40 310 0 0 0.2 0.2 {}
-C {nfet.sym} 360 260 0 0 {name=Nt2 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 380 230 0 1 {name=l37 lab=tail}
-C {lab_pin.sym} 340 260 0 0 {name=l38 lab=vbn}
-C {lab_pin.sym} 380 290 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 380 260 0 1 {name=l40 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 320 310 0 0 0.2 0.2 {}
-C {nfet.sym} 720 260 0 0 {name=Nt3 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 740 230 0 1 {name=l41 lab=tail}
-C {lab_pin.sym} 700 260 0 0 {name=l42 lab=vbn}
-C {lab_pin.sym} 740 290 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 740 260 0 1 {name=l44 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 680 310 0 0 0.2 0.2 {}
-C {nfet.sym} 1080 260 0 0 {name=Nt4 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 1100 230 0 1 {name=l45 lab=tail}
-C {lab_pin.sym} 1060 260 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 1100 290 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1100 260 0 1 {name=l48 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 1040 310 0 0 0.2 0.2 {}
-C {nfet.sym} 1440 260 0 0 {name=Nt5 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 1460 230 0 1 {name=l49 lab=tail}
-C {lab_pin.sym} 1420 260 0 0 {name=l50 lab=vbn}
-C {lab_pin.sym} 1460 290 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1460 260 0 1 {name=l52 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 1400 310 0 0 0.2 0.2 {}
-C {nfet.sym} 1800 260 0 0 {name=Nt6 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 1820 230 0 1 {name=l53 lab=tail}
-C {lab_pin.sym} 1780 260 0 0 {name=l54 lab=vbn}
-C {lab_pin.sym} 1820 290 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1820 260 0 1 {name=l56 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 1760 310 0 0 0.2 0.2 {}
-C {nfet.sym} 2160 260 0 0 {name=Nt7 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 2180 230 0 1 {name=l57 lab=tail}
-C {lab_pin.sym} 2140 260 0 0 {name=l58 lab=vbn}
-C {lab_pin.sym} 2180 290 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 2180 260 0 1 {name=l60 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 2120 310 0 0 0.2 0.2 {}
-C {nfet.sym} 2520 260 0 0 {name=Nt8 model=nmos_slvt l=20n nfin=30}
-C {lab_pin.sym} 2540 230 0 1 {name=l61 lab=tail}
-C {lab_pin.sym} 2500 260 0 0 {name=l62 lab=vbn}
-C {lab_pin.sym} 2540 290 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 2540 260 0 1 {name=l64 lab=vss}
-T {nfin=30 x8   tail: the vbn diode's current density, repeated for offset} 2480 310 0 0 0.2 0.2 {}
 T {loads on outn} 0 430 0 0 0.3 0.3 {}
 C {pfet.sym} 0 520 0 0 {name=Nwaf1 model=pmos_slvt l=20n nfin=32}
 C {lab_pin.sym} 20 490 0 1 {name=l65 lab=saf1}
@@ -416,3 +368,183 @@ C {lab_pin.sym} 360 2050 0 0 {name=l259 lab=outn}
 C {lab_pin.sym} 360 2110 0 0 {name=l260 lab=vdd}
 T {50f   as on outp} 320 2130 0 0 0.2 0.2 {}
 T {Each load is a diode beside a larger vbp device. The replica sets vbp so that a whole tail current through one side gives the reference swing, and the diode's share of the current keeps the balance well below vdd. The groups follow the band bits as the multiplier units do, so the current per load fin is the same in every band. An off group keeps its source node floating and adds only capacitance.} 0 2340 0 0 0.25 0.25 {}
+C {nfet.sym} 0 9000 0 0 {name=Nt1 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 20 8970 0 1 {name=l261 lab=tail}
+C {lab_pin.sym} -20 9000 0 0 {name=l262 lab=vbn}
+C {lab_pin.sym} 20 9030 0 1 {name=l263 lab=vss}
+C {lab_pin.sym} 20 9000 0 1 {name=l264 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} -40 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 360 9000 0 0 {name=Nt2 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 380 8970 0 1 {name=l265 lab=tail}
+C {lab_pin.sym} 340 9000 0 0 {name=l266 lab=vbn}
+C {lab_pin.sym} 380 9030 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 380 9000 0 1 {name=l268 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 320 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 720 9000 0 0 {name=Nt3 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 740 8970 0 1 {name=l269 lab=tail}
+C {lab_pin.sym} 700 9000 0 0 {name=l270 lab=vbn}
+C {lab_pin.sym} 740 9030 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 740 9000 0 1 {name=l272 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 680 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 1080 9000 0 0 {name=Nt4 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1100 8970 0 1 {name=l273 lab=tail}
+C {lab_pin.sym} 1060 9000 0 0 {name=l274 lab=vbn}
+C {lab_pin.sym} 1100 9030 0 1 {name=l275 lab=vss}
+C {lab_pin.sym} 1100 9000 0 1 {name=l276 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 1040 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 1440 9000 0 0 {name=Nt5 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1460 8970 0 1 {name=l277 lab=tail}
+C {lab_pin.sym} 1420 9000 0 0 {name=l278 lab=vbn}
+C {lab_pin.sym} 1460 9030 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 1460 9000 0 1 {name=l280 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 1400 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 1800 9000 0 0 {name=Nt6 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 1820 8970 0 1 {name=l281 lab=tail}
+C {lab_pin.sym} 1780 9000 0 0 {name=l282 lab=vbn}
+C {lab_pin.sym} 1820 9030 0 1 {name=l283 lab=vss}
+C {lab_pin.sym} 1820 9000 0 1 {name=l284 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 1760 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 2160 9000 0 0 {name=Nt7 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2180 8970 0 1 {name=l285 lab=tail}
+C {lab_pin.sym} 2140 9000 0 0 {name=l286 lab=vbn}
+C {lab_pin.sym} 2180 9030 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 2180 9000 0 1 {name=l288 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 2120 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 2520 9000 0 0 {name=Nt8 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2540 8970 0 1 {name=l289 lab=tail}
+C {lab_pin.sym} 2500 9000 0 0 {name=l290 lab=vbn}
+C {lab_pin.sym} 2540 9030 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 2540 9000 0 1 {name=l292 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 2480 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 2880 9000 0 0 {name=Nt9 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 2900 8970 0 1 {name=l293 lab=tail}
+C {lab_pin.sym} 2860 9000 0 0 {name=l294 lab=vbn}
+C {lab_pin.sym} 2900 9030 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 2900 9000 0 1 {name=l296 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 2840 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 3240 9000 0 0 {name=Nt10 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3260 8970 0 1 {name=l297 lab=tail}
+C {lab_pin.sym} 3220 9000 0 0 {name=l298 lab=vbn}
+C {lab_pin.sym} 3260 9030 0 1 {name=l299 lab=vss}
+C {lab_pin.sym} 3260 9000 0 1 {name=l300 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 3200 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 9000 0 0 {name=Nt11 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3620 8970 0 1 {name=l301 lab=tail}
+C {lab_pin.sym} 3580 9000 0 0 {name=l302 lab=vbn}
+C {lab_pin.sym} 3620 9030 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 3620 9000 0 1 {name=l304 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 3560 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 3960 9000 0 0 {name=Nt12 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 3980 8970 0 1 {name=l305 lab=tail}
+C {lab_pin.sym} 3940 9000 0 0 {name=l306 lab=vbn}
+C {lab_pin.sym} 3980 9030 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 3980 9000 0 1 {name=l308 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 3920 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 4320 9000 0 0 {name=Nt13 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 4340 8970 0 1 {name=l309 lab=tail}
+C {lab_pin.sym} 4300 9000 0 0 {name=l310 lab=vbn}
+C {lab_pin.sym} 4340 9030 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 4340 9000 0 1 {name=l312 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 4280 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 4680 9000 0 0 {name=Nt14 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 4700 8970 0 1 {name=l313 lab=tail}
+C {lab_pin.sym} 4660 9000 0 0 {name=l314 lab=vbn}
+C {lab_pin.sym} 4700 9030 0 1 {name=l315 lab=vss}
+C {lab_pin.sym} 4700 9000 0 1 {name=l316 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 4640 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 5040 9000 0 0 {name=Nt15 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 5060 8970 0 1 {name=l317 lab=tail}
+C {lab_pin.sym} 5020 9000 0 0 {name=l318 lab=vbn}
+C {lab_pin.sym} 5060 9030 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 5060 9000 0 1 {name=l320 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 5000 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 5400 9000 0 0 {name=Nt16 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 5420 8970 0 1 {name=l321 lab=tail}
+C {lab_pin.sym} 5380 9000 0 0 {name=l322 lab=vbn}
+C {lab_pin.sym} 5420 9030 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 5420 9000 0 1 {name=l324 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 5360 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 5760 9000 0 0 {name=Nt17 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 5780 8970 0 1 {name=l325 lab=tail}
+C {lab_pin.sym} 5740 9000 0 0 {name=l326 lab=vbn}
+C {lab_pin.sym} 5780 9030 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 5780 9000 0 1 {name=l328 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 5720 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 6120 9000 0 0 {name=Nt18 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 6140 8970 0 1 {name=l329 lab=tail}
+C {lab_pin.sym} 6100 9000 0 0 {name=l330 lab=vbn}
+C {lab_pin.sym} 6140 9030 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 6140 9000 0 1 {name=l332 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 6080 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 6480 9000 0 0 {name=Nt19 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 6500 8970 0 1 {name=l333 lab=tail}
+C {lab_pin.sym} 6460 9000 0 0 {name=l334 lab=vbn}
+C {lab_pin.sym} 6500 9030 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 6500 9000 0 1 {name=l336 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 6440 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 6840 9000 0 0 {name=Nt20 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 6860 8970 0 1 {name=l337 lab=tail}
+C {lab_pin.sym} 6820 9000 0 0 {name=l338 lab=vbn}
+C {lab_pin.sym} 6860 9030 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 6860 9000 0 1 {name=l340 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 6800 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 7200 9000 0 0 {name=Nt21 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 7220 8970 0 1 {name=l341 lab=tail}
+C {lab_pin.sym} 7180 9000 0 0 {name=l342 lab=vbn}
+C {lab_pin.sym} 7220 9030 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 7220 9000 0 1 {name=l344 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 7160 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 7560 9000 0 0 {name=Nt22 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 7580 8970 0 1 {name=l345 lab=tail}
+C {lab_pin.sym} 7540 9000 0 0 {name=l346 lab=vbn}
+C {lab_pin.sym} 7580 9030 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 7580 9000 0 1 {name=l348 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 7520 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 7920 9000 0 0 {name=Nt23 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 7940 8970 0 1 {name=l349 lab=tail}
+C {lab_pin.sym} 7900 9000 0 0 {name=l350 lab=vbn}
+C {lab_pin.sym} 7940 9030 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} 7940 9000 0 1 {name=l352 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 7880 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 8280 9000 0 0 {name=Nt24 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 8300 8970 0 1 {name=l353 lab=tail}
+C {lab_pin.sym} 8260 9000 0 0 {name=l354 lab=vbn}
+C {lab_pin.sym} 8300 9030 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 8300 9000 0 1 {name=l356 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 8240 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 8640 9000 0 0 {name=Nt25 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 8660 8970 0 1 {name=l357 lab=tail}
+C {lab_pin.sym} 8620 9000 0 0 {name=l358 lab=vbn}
+C {lab_pin.sym} 8660 9030 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} 8660 9000 0 1 {name=l360 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 8600 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 9000 9000 0 0 {name=Nt26 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 9020 8970 0 1 {name=l361 lab=tail}
+C {lab_pin.sym} 8980 9000 0 0 {name=l362 lab=vbn}
+C {lab_pin.sym} 9020 9030 0 1 {name=l363 lab=vss}
+C {lab_pin.sym} 9020 9000 0 1 {name=l364 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 8960 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 9360 9000 0 0 {name=Nt27 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 9380 8970 0 1 {name=l365 lab=tail}
+C {lab_pin.sym} 9340 9000 0 0 {name=l366 lab=vbn}
+C {lab_pin.sym} 9380 9030 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 9380 9000 0 1 {name=l368 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 9320 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 9720 9000 0 0 {name=Nt28 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 9740 8970 0 1 {name=l369 lab=tail}
+C {lab_pin.sym} 9700 9000 0 0 {name=l370 lab=vbn}
+C {lab_pin.sym} 9740 9030 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 9740 9000 0 1 {name=l372 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 9680 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 10080 9000 0 0 {name=Nt29 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 10100 8970 0 1 {name=l373 lab=tail}
+C {lab_pin.sym} 10060 9000 0 0 {name=l374 lab=vbn}
+C {lab_pin.sym} 10100 9030 0 1 {name=l375 lab=vss}
+C {lab_pin.sym} 10100 9000 0 1 {name=l376 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 10040 9050 0 0 0.2 0.2 {}
+C {nfet.sym} 10440 9000 0 0 {name=Nt30 model=nmos_slvt l=20n nfin=8}
+C {lab_pin.sym} 10460 8970 0 1 {name=l377 lab=tail}
+C {lab_pin.sym} 10420 9000 0 0 {name=l378 lab=vbn}
+C {lab_pin.sym} 10460 9030 0 1 {name=l379 lab=vss}
+C {lab_pin.sym} 10460 9000 0 1 {name=l380 lab=vss}
+T {nfin=8 x30   tail of a stage, one of thirty: matches the replica's tail units} 10400 9050 0 0 0.2 0.2 {}
