@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lock transient plot"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -16,10 +17,42 @@ from model import measure  # noqa: E402
 CYCLES = 40
 
 
+def record_corner(source):
+    """Name, supply and temperature of the corner header that the record's deck includes"""
+    deck = Path(source).with_suffix(".sp")
+    if not deck.is_file():
+        raise ValueError(f"no deck {deck} beside the record, so its corner is unknown")
+    for line in deck.read_text().splitlines():
+        fields = line.split()
+        if len(fields) < 2 or fields[0].lower() != ".include":
+            continue
+        header = Path(fields[1].strip("\"'"))
+        if not header.is_absolute():
+            header = deck.parent / header
+        if not header.is_file():
+            continue
+        text = header.read_text()
+        vdd = re.search(r"^\.param\s+vdd\s*=\s*([-+\d.eE]+)", text, re.M | re.I)
+        temp = re.search(r"^\.temp\s+([-+\d.eE]+)", text, re.M | re.I)
+        name = re.match(r"\*\s*(\S+)\s*$", text.splitlines()[0]) if text.strip() else None
+        if vdd and temp and name:
+            return name.group(1), float(vdd.group(1)), float(temp.group(1))
+    raise ValueError(f"{deck} includes no corner header with a name, vdd and .temp")
+
+
+def plot_title(corner):
+    name, vdd, temp = corner
+    return f"Closed loop on transistors, {name} ({vdd:g} V, {temp:g} C), N = 16 (schematic)"
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: plot_lock.py LOCK_WRDATA OUTPUT_PNG (a step.txt beside LOCK_WRDATA adds the model)")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        corner = record_corner(source)
+    except ValueError as error:
+        sys.exit(str(error))
     data = measure.read_wrdata(source)
     time = data["time"]
     vdd = max(data["v(ref)"])
@@ -39,7 +72,7 @@ def main():
             sys.exit(f"{step_file} does not belong to {source}")
 
     # draw the control node and the phase error
-    print(f"plotting {source} to {target}" + (" with the model" if model is not None else ""))
+    print(f"plotting {source} ({corner[0]}) to {target}" + (" with the model" if model is not None else ""))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     upper.plot(time * 1e9, data["v(vctrl)"] * 1e3, label="vctrl", linewidth=0.6)
     upper.plot(time * 1e9, data["v(vc1)"] * 1e3, label="vc1", linewidth=1.2)
@@ -54,7 +87,7 @@ def main():
     lower.set_ylabel("fb - ref (ps)")
     lower.set_xlabel("time (ns)")
     lower.grid(alpha=0.3)
-    figure.suptitle("Closed loop on transistors, tt, N = 16 (schematic)", fontsize=10)
+    figure.suptitle(plot_title(corner), fontsize=10)
     figure.tight_layout()
     target.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=80)
