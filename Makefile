@@ -17,12 +17,13 @@ all: cells
 
 cells: $(NETLISTS)
 
-# netlist a leaf, then add its wire load
-$(BUILD)/cells/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym xschemrc scripts/wireload.py
+# netlist a leaf, merge its identical parallel devices, then add its wire load
+$(BUILD)/cells/%.spice: xschem/%.sch xschem/nfet.sym xschem/pfet.sym xschemrc scripts/collapse.py scripts/wireload.py
 	@mkdir -p $(BUILD)/xschem $(BUILD)/cells $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o $(abspath $(BUILD)/xschem) -N $*.spice $<
 	@test -s $(BUILD)/xschem/$*.spice || { echo "xschem wrote no netlist for $*"; exit 1; }
-	$(PYTHON) scripts/wireload.py --ff $(WIRE_FF) $(BUILD)/xschem/$*.spice > $@
+	$(PYTHON) scripts/collapse.py $(BUILD)/xschem/$*.spice > $(BUILD)/xschem/$*.merged.spice
+	$(PYTHON) scripts/wireload.py --ff $(WIRE_FF) $(BUILD)/xschem/$*.merged.spice > $@
 
 # every wire load doubled
 wire2x:

@@ -557,7 +557,7 @@ def swap_blocks(text, blocks, vco_params=""):
 
 
 def count_devices(paths, top="pll"):
-    """Transistors under the top subcircuit, through the hierarchy"""
+    """Transistors under the top subcircuit, through the hierarchy, each copy of a device with m counted"""
     subckts = {}
     for path in paths:
         name = None
@@ -578,7 +578,8 @@ def count_devices(paths, top="pll"):
         total = 0
         for fields in subckts[name]:
             if fields[0][0].lower() == "n":
-                total += 1
+                copies = [field.split("=", 1)[1].strip("'{}") for field in fields[6:] if field.lower().startswith("m=")]
+                total += int(copies[0]) if copies else 1
             else:
                 child = [field for field in fields[1:] if "=" not in field][-1]
                 total += count(child)

@@ -78,6 +78,7 @@ class Device:
     source: str
     model: str
     local: tuple
+    copies: int = 1
 
     @property
     def probe(self):
@@ -148,6 +149,16 @@ def parse_subckts(text):
     return subckts
 
 
+def device_copies(fields):
+    """m of a device card, 1 without one"""
+    found = [field.split("=", 1)[1].strip("'{}") for field in fields[6:] if field.startswith("m=")]
+    if not found:
+        return 1
+    if len(found) > 1 or not found[0].isdigit() or int(found[0]) < 1:
+        raise BenchError(f"{fields[0]}: m must be one positive whole number")
+    return int(found[0])
+
+
 def flatten(subckts, cell, path, nets):
     """MOS devices under one instance, with their nets named from the top"""
     if cell not in subckts:
@@ -172,7 +183,7 @@ def flatten(subckts, cell, path, nets):
                 raise BenchError(f"{path}: short device card {' '.join(fields)}")
             drain, gate, source = fields[1:4]
             devices.append(Device(path, fields[0], cell, net(drain), net(gate), net(source), fields[5],
-                                  (drain, gate, source)))
+                                  (drain, gate, source), device_copies(fields)))
         elif kind == "x":
             nodes = [field for field in fields[1:] if "=" not in field]
             child, child_nets = nodes[-1], nodes[:-1]
@@ -213,7 +224,7 @@ def headroom(rows, voltages, vdssat, current):
                 worst = (vds, vdssat[device], room)
         if worst is None:
             raise BenchError(f"{cell} {label}: no device conducts")
-        table.append((cell, label, len(active)) + worst)
+        table.append((cell, label, sum(device.copies for device in active)) + worst)
     return table
 
 
@@ -678,6 +689,20 @@ def branch_noise(devices, kelvin):
     return total
 
 
+def group_noise(members, gm, current, kelvin, against=None):
+    """Copies in a branch and its 4kT gamma gm / I^2
+
+    gm and current hold the figures of one copy of each device, which is what
+    the OSDI devices report for a device with m, so every copy is counted. The
+    branch's own conducting current is taken unless against is given.
+    """
+    pairs = [(gm[device], abs(current[device])) for device in members for _ in range(device.copies)]
+    conducting = [(value, amps) for value, amps in pairs if amps >= OFF_CURRENT]
+    if against is None:
+        against = sum(amps for _, amps in conducting)
+    return len(pairs), branch_noise([(value, against) for value, _ in conducting], kelvin)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="corner for a run by hand")
@@ -803,17 +828,13 @@ def main():
 
     # noise of each branch and power at the 4 GHz band
     nominal = values[-1]
+    gms = {device: nominal[f"g{index}"] for index, device in enumerate(noisy)}
+    currents = {device: nominal[f"i{index}"] for index, device in enumerate(noisy)}
     shares = {}
-    position = 0
     for name, members, reference in groups:
-        pairs = []
-        for device in members:
-            pairs.append((nominal[f"g{position}"], abs(nominal[f"i{position}"])))
-            position += 1
-        conducting = [(gm, amps) for gm, amps in pairs if amps >= OFF_CURRENT]
-        against = nominal["ivi"] if reference == "vi" else sum(amps for _, amps in conducting)
-        shares[name] = branch_noise([(gm, against) for gm, _ in conducting], kelvin)
-        print(f"{name}: {len(pairs)} devices, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
+        against = nominal["ivi"] if reference == "vi" else None
+        count, shares[name] = group_noise(members, gms, currents, kelvin, against)
+        print(f"{name}: {count} devices, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
     noise = shares["V-I output and mult input"]
 
     print(f"cover_low_ghz = {cover_low_sim:.4f}")

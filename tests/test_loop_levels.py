@@ -42,3 +42,13 @@ def test_device_count(tmp_path):
     top = tmp_path / "top.spice"
     top.write_text(".subckt pll a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv\nN3 y a vss vss nmos_slvt\n.ends\n")
     assert loop.count_devices([leaf, top]) == 5
+
+
+def test_device_count_takes_every_copy(tmp_path):
+    print("a device with m counts as its copies")
+    leaf = tmp_path / "leaf.spice"
+    leaf.write_text(".subckt inv a y vdd vss\nN1 y a vss vss nmos_slvt l=20n nfin=2 m=3\n"
+                    "N2 y a vdd vdd pmos_slvt l=20n nfin=2\n.ends\n")
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt pll a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv\n.ends\n")
+    assert loop.count_devices([leaf, top]) == 8

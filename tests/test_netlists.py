@@ -75,7 +75,7 @@ def test_every_device_has_its_junctions():
     errors = []
     for path in paths:
         lines = device_lines(path.read_text())
-        print(f"{path.name}: {len(lines)} devices")
+        print(f"{path.name}: {len(lines)} device lines")
         devices += len(lines)
         errors += [f"{path.name}: {error}" for line in lines for error in junction_errors(line)]
     assert devices > 0, "no device line in any netlist"
@@ -89,6 +89,20 @@ def test_every_listed_cell_is_built():
     missing = sorted(set(listed.group(1).split()) - {path.stem for path in paths})
     print(f"cells listed in the Makefile and not built: {missing or 'none'}")
     assert not missing
+
+
+def test_parallel_devices_merged():
+    paths = built_netlists()
+    print("no two device lines of a built cell differ in their name alone")
+    repeated = []
+    for path in paths:
+        seen = {}
+        for line in device_lines(path.read_text()):
+            key = tuple(field for field in line.split()[1:] if not field.lower().startswith("m="))
+            if key in seen:
+                repeated.append(f"{path.name}: {seen[key]} and {line.split()[0]}")
+            seen.setdefault(key, line.split()[0])
+    assert not repeated, "\n".join(repeated[:20])
 
 
 @pytest.mark.parametrize("line, problem", [

@@ -126,6 +126,38 @@ def test_headroom_leaves_out_devices_switched_off():
         vco.headroom([("c", "sink", [off])], voltages, vdssat, {off: 0.0})
 
 
+def test_device_copies_read_from_m():
+    print("m of a device card, 1 without one, and a bad m fails")
+    card = "n1 d g s vss nmos_slvt l=20n nfin=4".split()
+    assert vco.device_copies(card) == 1
+    assert vco.device_copies(card + ["m=4"]) == 4
+    for bad in (["m=0"], ["m={k}"], ["m=2", "m=3"]):
+        with pytest.raises(vco.BenchError):
+            vco.device_copies(card + bad)
+
+
+def test_headroom_counts_every_copy():
+    print("a device with m=4 counts as four conducting devices")
+    merged = vco.Device("x", "n1", "c", "d1", "g", "0", "nmos_slvt", ("d1", "g", "vss"), 4)
+    table = vco.headroom([("c", "sink", [merged])], {"d1": 0.30, "0": 0.0}, {merged: 0.15}, {merged: 1e-4})
+    assert table == [("c", "sink", 4, pytest.approx(0.30), 0.15, pytest.approx(0.15))]
+
+
+def test_group_noise_same_for_m_and_separate_devices():
+    print("one device with m=4 gives the noise of four separate devices")
+    kelvin = 298.15
+    separate = [vco.Device("x", f"n{index}", "c", "d", "g", "0", "nmos_slvt", ("d", "g", "vss")) for index in range(4)]
+    merged = vco.Device("x", "n0", "c", "d", "g", "0", "nmos_slvt", ("d", "g", "vss"), 4)
+    gm = {device: 2e-3 for device in separate + [merged]}
+    current = {device: 1e-4 for device in separate + [merged]}
+    assert vco.group_noise([merged], gm, current, kelvin) == pytest.approx(vco.group_noise(separate, gm, current, kelvin))
+    count, value = vco.group_noise([merged], gm, current, kelvin)
+    assert count == 4
+    assert value == pytest.approx(4 * vco.branch_noise([(2e-3, 4e-4)], kelvin))
+    against = vco.group_noise([merged], gm, current, kelvin, against=1e-3)[1]
+    assert against == pytest.approx(vco.group_noise(separate, gm, current, kelvin, against=1e-3)[1])
+
+
 LEVEL = """\
 * VCO core
 
