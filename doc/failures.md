@@ -132,6 +132,17 @@ specification asks for an offset on every device, so the stopped-seed counts
 come from correlated stages. Found in the review of the band-switched loads
 (R4); the bench must give each instance its own draw, which is not done yet.
 
+**Bias off state moved when parallel devices were merged.** With every group
+of identical parallel devices written as one line with m, the bias bench's
+operating point with en low no longer converged by gmin stepping, and
+ngspice's transient operating point landed elsewhere (vmid 0.344 V against
+0.194 V at tt, off_power_uw 0.1325 against 0.0745). The powered-down bias has
+no single DC state, because its inner nodes are held only by leakage. Given
+a `.nodeset` of the old solution, the merged netlist holds it (vmid
+0.1935 V, icp 4.395 nA), so the circuit is unchanged and only the path
+differs. No row reads the off-state figures, and they are left as the bench
+prints them.
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
