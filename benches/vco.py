@@ -80,6 +80,7 @@ class Device:
     source: str
     model: str
     local: tuple
+    copies: int = 1
 
     @property
     def probe(self):
@@ -150,6 +151,16 @@ def parse_subckts(text):
     return subckts
 
 
+def device_copies(fields):
+    """m of a device card, 1 without one"""
+    found = [field.split("=", 1)[1].strip("'{}") for field in fields[6:] if field.startswith("m=")]
+    if not found:
+        return 1
+    if len(found) > 1 or not found[0].isdigit() or int(found[0]) < 1:
+        raise BenchError(f"{fields[0]}: m must be one positive whole number")
+    return int(found[0])
+
+
 def flatten(subckts, cell, path, nets):
     """MOS devices under one instance, with their nets named from the top"""
     if cell not in subckts:
@@ -174,7 +185,7 @@ def flatten(subckts, cell, path, nets):
                 raise BenchError(f"{path}: short device card {' '.join(fields)}")
             drain, gate, source = fields[1:4]
             devices.append(Device(path, fields[0], cell, net(drain), net(gate), net(source), fields[5],
-                                  (drain, gate, source)))
+                                  (drain, gate, source), device_copies(fields)))
         elif kind == "x":
             nodes = [field for field in fields[1:] if "=" not in field]
             child, child_nets = nodes[-1], nodes[:-1]
@@ -215,7 +226,7 @@ def headroom(rows, voltages, vdssat, current):
                 worst = (vds, vdssat[device], room)
         if worst is None:
             raise BenchError(f"{cell} {label}: no device conducts")
-        table.append((cell, label, len(active)) + worst)
+        table.append((cell, label, sum(device.copies for device in active)) + worst)
     return table
 
 
@@ -725,6 +736,28 @@ def branch_noise(devices, kelvin):
     return total
 
 
+def stack_pairs(found, nominal, position):
+    """Each stack's gm and top current, the devices counted, and the next probe position
+
+    The probes g, o and i of a device hold one copy's gm, gds and current,
+    which is what the OSDI devices report for a device with m, so every copy
+    is counted.
+    """
+    pairs = []
+    count = 0
+    for levels in found:
+        values = []
+        for level in levels:
+            values.append([(nominal[f"g{position + index}"], nominal[f"o{position + index}"])
+                           for index, device in enumerate(level) for _ in range(device.copies)])
+            if level is levels[0]:
+                amps = sum(abs(nominal[f"i{position + index}"]) * device.copies for index, device in enumerate(level))
+            position += len(level)
+            count += sum(device.copies for device in level)
+        pairs.append((stack_gm(values), amps))
+    return pairs, count, position
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="corner for a run by hand")
@@ -863,18 +896,7 @@ def main():
     shares = {}
     position = 0
     for name, found, reference in groups:
-        pairs = []
-        count = 0
-        for levels in found:
-            values = []
-            for level in levels:
-                values.append([(nominal[f"g{position + index}"], nominal[f"o{position + index}"])
-                               for index in range(len(level))])
-                if level is levels[0]:
-                    amps = sum(abs(nominal[f"i{position + index}"]) for index in range(len(level)))
-                position += len(level)
-                count += len(level)
-            pairs.append((stack_gm(values), amps))
+        pairs, count, position = stack_pairs(found, nominal, position)
         conducting = [(gm, amps) for gm, amps in pairs if amps >= OFF_CURRENT]
         against = nominal["ivi"] if reference == "vi" else sum(amps for _, amps in conducting)
         shares[name] = branch_noise([(gm, against) for gm, _ in conducting], kelvin)

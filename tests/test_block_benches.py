@@ -225,7 +225,7 @@ def test_mismatch_on_the_vco_level(tmp_path):
     report("the four delay_cell instances of spice/vco.spice get four copies with their own offsets")
     cells = tmp_path / "stand_in.spice"
     lines = []
-    for name, pins in (("vi", 8), ("mult", 9), ("replica", 7), ("delay_cell", 8)):
+    for name, pins in (("vi", 8), ("mult", 9), ("replica", 17), ("delay_cell", 13)):
         lines += [f".subckt {name} " + " ".join(f"p{pin}" for pin in range(pins)),
                   "N1 p0 p1 p2 p2 nmos_slvt l=20n nfin=2",
                   "N2 p0 p1 p2 p2 nmos_slvt l=20n nfin=2", ".ends"]
@@ -238,7 +238,7 @@ def test_mismatch_on_the_vco_level(tmp_path):
     assert len({value for values in found for value in values}) == 8
     assert offsets(text, "vi").size == 2
     assert offsets(text, "mult").size == 0
-    assert "xd4 p3 n3 outn outp vbp vbn vdd vss delay_cell__xd4" in text
+    assert "xd4 p3 n3 outn outp vbp vbn bandb4 bandb3 bandb2 bandb1 bandb0 vdd vss delay_cell__xd4" in text
 
 
 def test_mismatch_expands_m_into_single_devices(tmp_path):
