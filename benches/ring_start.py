@@ -148,6 +148,16 @@ def opened_level(level_text, stages, ports):
         " ".join(load),
     ]
 
+    # Hold the stages' bias nets for AC, because under mismatch the ring's
+    # differential signal reaches the shared vbp and vbn and returns through
+    # every stage, which would close the ring around the opening.
+    ground = first.fields[ports.index("vss") + 1]
+    biases = [port for port in ports if port not in (*CELL_PORTS, "vdd", "vss") and not port.startswith("band")]
+    if biases:
+        added.append("* bias nets held for AC")
+    for port in biases:
+        added.append(f"c{OPEN}hold_{port} {first.fields[ports.index(port) + 1]} {ground} {OPEN_FARAD:g}")
+
     lines = []
     inside = False
     for line in join_continuations(level_text):

@@ -166,3 +166,13 @@ def test_opened_level_rewrites_only_the_first_inputs():
     assert lines["xopen_load"][3:5] == ["open_loadp", "open_loadn"]
     assert lines["lopen_p"][1:3] == ["outp", "open_inp"]
     assert opened.count(".ends") == 1
+
+
+def test_opened_level_holds_the_bias_nets():
+    text = ring_start.LEVEL.read_text()
+    stages = ring_start.ring_stages(text, PORTS)
+    opened = ring_start.opened_level(text, stages, PORTS)
+    held = [line.split() for line in opened.splitlines() if line.startswith("copen_hold_")]
+    print(f"held for AC: {[fields[1] for fields in held]}")
+    assert [fields[1:3] for fields in held] == [["vbp", "vss"], ["vbn", "vss"]]
+    assert all(float(fields[3]) >= 1 for fields in held)
