@@ -312,6 +312,22 @@ def retune(band, offset, frequency, power, gain=loop.FIRST_GUESS_GAIN):
     return chosen, clamp(offset_for(chosen))
 
 
+def seed_power(tried, power, gain=loop.FIRST_GUESS_GAIN):
+    """The seed's own band power from its last two runs on different bands, or the matched one
+
+    tried holds (band, vctrl offset, frequency) of each run. Under mismatch a
+    band step can be twice the matched one, and retuning on the matched power
+    then swings between the bands on either side of the target.
+    """
+    last_band, last_offset, last_frequency = tried[-1]
+    for band, offset, frequency in reversed(tried[:-1]):
+        if band != last_band:
+            found = ((math.log(last_frequency / frequency) - gain * (last_offset - offset))
+                     / math.log((8 + last_band) / (8 + band)))
+            return found if found > 0 else power
+    return power
+
+
 def clamp(offset):
     """vctrl offset held inside the control window"""
     return min(max(offset, -WINDOW), WINDOW)
@@ -556,6 +572,7 @@ class Bench:
             found = self.probe(setup, f"seed{seed:02d}s", band, offset, kick, STOP_CYCLES, SLOWEST)
         first = found["frequency"]
         history = [found["gates"]]
+        tried = [(band, offset, first)]
 
         # retune on the band calibration would take, then trim vctrl and the gates
         new_band, offset = retune(band, offset, first, power)
@@ -580,6 +597,7 @@ class Bench:
             else:
                 found = self.probe(setup, name, new_band, offset, state, settle, speed)
             points.append((offset, found["frequency"]))
+            tried.append((new_band, offset, found["frequency"]))
             last = found["frequency"]
             if index > 1:
                 history.append(found["gates"])
@@ -599,7 +617,7 @@ class Bench:
             settle = SETTLE_CYCLES
             if abs(error) > RETUNE_ERROR or (abs(offset) >= WINDOW and abs(error) > SEED_FREQUENCY_TOLERANCE):
                 # still far off, so the band is chosen again from this run
-                retuned = retune(new_band, offset, found["frequency"], power)
+                retuned = retune(new_band, offset, found["frequency"], seed_power(tried, power))
                 settle = SETTLE_CYCLES if retuned[0] == new_band else BAND_CYCLES
                 new_band, offset = retuned
                 points = []
@@ -640,6 +658,16 @@ def kicked(state):
     The kick is small, so the coupled gates start close to their level.
     """
     return dict(state, outp=state["outp"] + KICK_V, outn=state["outn"] - KICK_V)
+
+
+def start_at(setup, seed, band, offset):
+    """Balance and start margin of the opened ring at a seed's own band and vctrl"""
+    import ring_start
+
+    bench = ring_start.Bench(setup, band, offset, kick=False, prefix="start_")
+    found = bench.measure(seed)
+    print(f"  {ring_start.seed_line(found)}", flush=True)
+    return found
 
 
 def seed_line(seed, found):
@@ -683,6 +711,7 @@ def measure_corner(setup, bench):
 
     # every seed from the matched periodic state
     rows = []
+    starts = [start_at(setup, 0, band, offset)]
     stopped = []
     unsettled = []
     for seed in SEEDS:
@@ -705,6 +734,7 @@ def measure_corner(setup, bench):
             continue
         print(seed_line(seed, found), flush=True)
         rows.append((seed, found["duty"], found["rise"], found["fall"], found["frequency"]))
+        starts.append(start_at(setup, seed, found["band"], found["offset"]))
         if seed == setup.options.check:
             check_op = operating_point(seed_setup, bench.cut, found["band"], found["offset"], f"op_check{seed:02d}")
             print(f"running seed {seed} for {CHECK_NS} ns from its own operating point", flush=True)
@@ -728,6 +758,13 @@ def measure_corner(setup, bench):
               f"greatest at seed {figures.pop('duty_max_seed')}, slowest rise and fall of any seed")
         for name, value in figures.items():
             print(f"{name} = {value:.4f}")
+    matched = starts.pop(0)
+    print(f"balance_matched_v = {min(matched.balance):.4f}")
+    print(f"start_margin_matched = {matched.margin:.4f}")
+    if starts:
+        print(f"balance_min_v = {min(min(start.balance) for start in starts):.4f}")
+        print(f"start_margin_min = {min(start.margin for start in starts):.4f}")
+        print(f"stage_gain_balance_min = {min(min(start.stage_gain) for start in starts):.4f}")
     print(f"stopped_seeds = {len(stopped)}")
     print(f"unsettled_seeds = {len(unsettled)}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")

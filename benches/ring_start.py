@@ -277,8 +277,10 @@ class Result:
 
 
 class Bench:
-    def __init__(self, setup, band, offset):
+    def __init__(self, setup, band, offset, kick=True, prefix=""):
         self.setup = setup
+        self.kick = kick
+        self.prefix = prefix
         self.band = band
         self.offset = offset
         self.duty = duty.Bench(setup, duty.MAX_STEPS[0])
@@ -326,7 +328,7 @@ class Bench:
         and ngspice then falls back to a transient ramp that the large inductors
         stall, so the closed ring's own operating point is given as a nodeset.
         """
-        name = f"ac_seed{seed:02d}"
+        name = f"{self.prefix}ac_seed{seed:02d}"
         values = setup.run_dir / f"{name}_op.txt"
         waves = setup.run_dir / f"{name}.txt"
         for path in (values, waves):
@@ -353,7 +355,7 @@ class Bench:
 
     def measure(self, seed):
         setup = self.seed_setup(seed)
-        closed = duty.operating_point(setup, self.cut, self.band, self.offset, f"op_seed{seed:02d}")
+        closed = duty.operating_point(setup, self.cut, self.band, self.offset, f"{self.prefix}op_seed{seed:02d}")
         balances = balance(closed, setup.vdd, self.outputs)
 
         # check that the opened ring sits at the closed ring's operating point
@@ -367,19 +369,24 @@ class Bench:
         returned, inputs, outputs = responses[0], responses[1:count + 1], responses[count + 1:]
         crossing, margin = phase_crossing(frequency, returned / inputs[0], count)
         loop_gain = float(abs(returned[0] / inputs[0][0])) ** (1 / count)
-        ring_frequency, swing = ring_mismatch.kicked_run(setup, self.cut, self.band, closed, f"ring_seed{seed:02d}",
-                                                         f"ring start: seed {seed}, kicked", self.offset)
+        ring_frequency, swing = None, None
+        if self.kick:
+            ring_frequency, swing = ring_mismatch.kicked_run(setup, self.cut, self.band, closed,
+                                                             f"{self.prefix}ring_seed{seed:02d}", f"ring start: seed {seed}, kicked",
+                                                             self.offset)
         return Result(seed, balances, stage_gains(inputs, outputs), loop_gain, crossing, margin, ring_frequency,
                       swing)
 
 
 def seed_line(result):
-    state = f"{result.frequency / 1e9:.3f} GHz" if result.frequency else "stopped"
-    return (f"seed {result.seed:2d}: balance {min(result.balance) * 1e3:6.1f} mV, "
+    line = (f"seed {result.seed:2d}: balance {min(result.balance) * 1e3:6.1f} mV, "
             f"stage gain {min(result.stage_gain):.3f}, loop gain {result.loop_gain:.3f} a stage "
             f"(one pole {result.loop_gain / math.sqrt(2):.3f}), "
-            f"180 degrees at {result.crossing / 1e9:.3f} GHz, margin {result.margin:.3f}, "
-            f"ring {state}, swing {result.swing:.3f} V")
+            f"180 degrees at {result.crossing / 1e9:.3f} GHz, margin {result.margin:.3f}")
+    if result.swing is None:
+        return line + ", not kicked"
+    state = f"{result.frequency / 1e9:.3f} GHz" if result.frequency else "stopped"
+    return line + f", ring {state}, swing {result.swing:.3f} V"
 
 
 def duty_point(setup):
@@ -399,6 +406,7 @@ def main():
         ("--band", {"type": int, "choices": range(32), "metavar": "BAND",
                     "help": "run at this band and vctrl at vmid instead of the duty bench's 5 GHz point"}),
         ("--jobs", {"type": int, "default": 2, "help": "seeds run at a time"}),
+        ("--no-kick", {"action": "store_true", "help": "leave out the kicked transient of each seed"}),
     ))
     setup = duty.core_setup(setup)
     if setup.options.band is None:
@@ -406,7 +414,7 @@ def main():
         band, offset = duty_point(setup)
     else:
         band, offset = setup.options.band, 0.0
-    bench = Bench(setup, band, offset)
+    bench = Bench(setup, band, offset, kick=not setup.options.no_kick)
     print(f"ring start: corner {setup.label}, band {band}, vctrl vmid{offset * 1e3:+.1f} mV, "
           f"{len(bench.stages)} stages ({', '.join(stage.name for stage in bench.stages)}), "
           f"seeds {duty.SEEDS[0]} to {duty.SEEDS[-1]} of {duty.SIGMA_V * 1e3:.0f} mV", flush=True)
@@ -433,12 +441,14 @@ def main():
     # report the matched ring, then the least over the seeds
     matched = results.pop(0)
     seeds = list(results.values())
-    stopped = sorted(result.seed for result in seeds if not result.frequency)
-    disagree = sorted(result.seed for result in seeds if (result.margin > 1) != bool(result.frequency))
-    if stopped:
-        print(f"stopped: seeds {', '.join(map(str, stopped))}")
-    if disagree:
-        print(f"margin and kicked run disagree on seeds {', '.join(map(str, disagree))}")
+    stopped = []
+    if bench.kick:
+        stopped = sorted(result.seed for result in seeds if not result.frequency)
+        disagree = sorted(result.seed for result in seeds if (result.margin > 1) != bool(result.frequency))
+        if stopped:
+            print(f"stopped: seeds {', '.join(map(str, stopped))}")
+        if disagree:
+            print(f"margin and kicked run disagree on seeds {', '.join(map(str, disagree))}")
     print(f"band = {band}")
     print(f"vctrl_offset_mv = {offset * 1e3:.2f}")
     print(f"balance_matched_v = {min(matched.balance):.4f}")
@@ -450,7 +460,8 @@ def main():
     print(f"stage_gain_balance_min = {min(min(result.stage_gain) for result in seeds):.4f}")
     print(f"f180_min_ghz = {min(result.crossing for result in seeds) / 1e9:.4f}")
     print(f"f180_max_ghz = {max(result.crossing for result in seeds) / 1e9:.4f}")
-    print(f"stopped_seeds = {len(stopped)}")
+    if bench.kick:
+        print(f"stopped_seeds = {len(stopped)}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
     return 0
 

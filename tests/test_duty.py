@@ -230,3 +230,21 @@ def test_plot_reads_seed_lines(tmp_path):
             plot_duty.read_seeds(path)
     with pytest.raises(ValueError):
         plot_duty.read_seeds(tmp_path / "missing.log")
+
+
+def test_seed_power_from_two_bands():
+    print("a seed whose band step is twice the matched one gets its own power")
+    gain = duty.loop.FIRST_GUESS_GAIN
+    tried = [(18, 0.0, 5.0e9), (13, -0.0063, 4.3935e9), (16, 0.005, 5.6902e9)]
+    found = duty.seed_power(tried, 1.0, gain)
+    expected = (math.log(5.6902 / 4.3935) - gain * 0.0113) / math.log(24 / 21)
+    assert found == pytest.approx(expected)
+    band, _ = duty.retune(16, 0.005, 5.6902e9, found)
+    assert band in (14, 15)
+
+
+def test_seed_power_falls_back_to_the_matched_one():
+    print("one band tried, or a band that is not faster, keeps the matched power")
+    assert duty.seed_power([(13, 0.0, 4.4e9)], 1.1) == 1.1
+    assert duty.seed_power([(13, 0.0, 4.4e9), (13, 0.01, 4.5e9)], 1.1) == 1.1
+    assert duty.seed_power([(13, 0.0, 4.4e9), (16, 0.0, 4.3e9)], 1.1) == 1.1
