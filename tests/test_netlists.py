@@ -12,6 +12,7 @@ CELLS = ROOT / "build" / "cells"
 FIN_PITCH = 27e-9
 GATE_PITCH = 54e-9
 JUNCTION = ("asej", "adej", "psej", "pdej")
+KIT_LENGTH_CELLS = ["pfd"]
 
 
 def built_netlists():
@@ -79,6 +80,19 @@ def test_every_device_has_its_junctions():
         devices += len(lines)
         errors += [f"{path.name}: {error}" for line in lines for error in junction_errors(line)]
     assert devices > 0, "no device line in any netlist"
+    assert not errors, "\n".join(errors[:20])
+
+
+def test_kit_length_cells_draw_every_gate_at_20nm():
+    paths = {path.stem: path for path in built_netlists()}
+    errors = []
+    for cell in KIT_LENGTH_CELLS:
+        assert cell in paths, f"{cell} is not built"
+        lines = device_lines(paths[cell].read_text())
+        assert lines, f"{cell}: no device line"
+        lengths = [(line.split()[0], parameters(line).get("l")) for line in lines]
+        errors += [f"{cell}: {name} has l={length}" for name, length in lengths if length != "20n"]
+        print(f"{cell}: {len(lines)} devices, {sum(length == '20n' for _, length in lengths)} at l=20n")
     assert not errors, "\n".join(errors[:20])
 
 
