@@ -12,7 +12,7 @@ CELLS = ROOT / "build" / "cells"
 FIN_PITCH = 27e-9
 GATE_PITCH = 54e-9
 JUNCTION = ("asej", "adej", "psej", "pdej")
-KIT_LENGTH_CELLS = ["pfd", "cpump"]
+KIT_LENGTH_CELLS = ["pfd", "cpump", "bias"]
 
 
 def built_netlists():
