@@ -216,6 +216,42 @@ its overdrive. With mismatch seed 1 on the bias, the bias bench reads vmid
 28, 23 and 30 mV off its matched value (tt, ss, ff). The clamp's replica
 copies that divider without its mismatch, so it cannot follow this shift.
 
+**Bias at the kit's gate length.** ASAP7 draws every gate at 20 nm, so the 80
+devices of the bias drawn at l=40n are now pairs of 20 nm devices in series
+with tied gates and the same fins, each pair two instances with a draw of its
+own. The currents stay within 0.5 % and vmid moves by 1.9 mV at tt. The
+pedestal settles later and the rows hold at every corner. The clamp figures
+below are on the calsw of this revision, whose own devices are still at l=40n
+(next entry). Note that the new devices shift every later draw of mismatch
+seed 1, so the seeded figures of the bias bench (vmid 28 mV off at tt before,
+3.7 mV now) compare different draws, not a better design.
+
+| Row | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| iped within 1 % after the supply ramp (ns) | 38.8, 43.6 | 59.8, 66.8 | 24.9, 28.0 |
+| bias_start start_ok | 1, 1 | 1, 1 | 1, 1 |
+| clamp_vctrl (ns) | 9.44, 9.65 | 15.60, 16.18 | 5.82, 5.86 |
+| clamp_vc1 (ns) | 9.10, 9.29 | 14.92, 15.51 | 6.14, 6.18 |
+
+The figures before come from the CI run of 6e9d133, those after from `signoff
+sim` of one bench at one corner, in `build/sim_bias_start_CORNER` and
+`build/sim_calsw_clamp_CORNER`. The vco, duty and model benches, which also
+take the bias, have not been rerun.
+
+**Calibration switches at 20 nm fail their operating point at ff.** With all
+22 devices of calsw drawn at l=40n replaced by pairs of 20 nm devices, the
+clamp bench met both rows at tt (10.92, 10.30 ns) and ss (16.97, 15.84 ns),
+but at ff the operating point of its first run did not converge. Gmin and
+source stepping both failed, every node went to NaN, and ngspice reported
+trouble at node xbias.enb (`build/try1/sim_calsw_clamp_ff`). On copies of that
+deck the same failure occurs without mismatch and at 0 C, and it goes away
+only when the four small switches on vc1 (the vmid tie Nt1 and Nt2, the hold
+Nvn and Nvp) are drawn back at l=40n. A single 20 nm device, two or three 20
+nm devices in series, twice the fins, or one midpoint shared by the NMOS and
+PMOS halves all fail in the same way. A shunt of 1 GOhm on every node (rshunt)
+lets it converge, and 100 GOhm does not. calsw therefore stays at l=40n and is
+not in the test of kit-length cells.
+
 ## Oscillator
 
 **Replica amplifier inputs swapped.** vbn railed at vdd and the ring stopped.
@@ -939,6 +975,48 @@ on 'timestep too small' at 23.4 ns at a 4 ps step, during a reset pulse. The
 same deck ran through with the old PFD. Each load is now split between an
 nmos to vss and a pmos to vdd, and the same lock deck runs to 40 ns at
 4 ps. The whole loop bench has not been rerun with the final PFD.
+
+**PFD and pump at the kit's gate length.** ASAP7 draws every gate at 20 nm.
+The 16 weak-hold devices of the PFD flip-flops and the 28 devices of the pump
+drawn at l=40n are now pairs of 20 nm devices in series with tied gates, each
+its own instance. With the fins kept, the up side of the pump left saturation
+early, and pump_dc read 7.08 and 7.33 % mismatch at ss
+(`build/try1/sim_pump_dc_ss`). At out = 0.45 V the pair needed 28 mV more gate
+drive than the 40 nm device and still gave 3 % less current. Twice the fins on
+every source, cascode and tail brought the mismatch at ss to 2.17 %, but the
+larger cascodes slowed the switched nodes, and the charge per ps at 94 ps fell
+to 94.66 and 94.22 % at ff (`build/try2/sim_pump_dc_ff`). The sources, the
+amplifier tails and the follower tails now have twice the fins in each half,
+so every mirror ratio holds, and the cascodes keep theirs.
+
+| Row | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| Pump mismatch over vmid +-0.13 V, % | 0.269, 0.456 | 3.841, 2.570 | 0.081, 0.206 |
+| The same with icp2x, % | 0.262, 0.448 | 4.101, 2.096 | 0.081, 0.207 |
+| Charge per ps at 94 ps, % of DC | 97.32, 97.31 | 97.86, 97.87 | 96.67, 96.67 |
+| The same with icp2x, % | 97.44, 97.34 | 98.00, 98.03 | 96.69, 96.57 |
+| PFD reset delay, ps | 55.27, 55.33 | 74.25, 74.28 | 42.72, 42.71 |
+| lead and lag wrong in pfd_window | 0, 0 | 0, 0 | 0, 0 |
+| Reference spur, dBc | -99.5, -100.0 | -98.1, -97.9 | -103.1, -85.4 |
+| Static offset, ps | -1.51, -0.27 | -5.94, -3.81 | -1.09, -1.06 |
+| lead, lag or pulses wrong in the pump bench | 0, 0 | 1, 0 | 0, 0 |
+
+The figures before come from the CI run of 6e9d133, those after from `signoff
+sim` of one bench at one corner, in `build/sim_BENCH_CORNER`, with the bias of
+this revision and calsw still at l=40n. The divider bench was not rerun, since
+the PFD's input buffers did not change. The loop bench, whose ff lock deck is
+sensitive to bare internal nodes of the PFD, has not been run on the new
+keeper midpoints.
+
+At ff the pump bench reads locked = 0 and a spur of -85.4 dBc, which still
+meets the row. Its first lock run, at 0 ps of fb delay, already drifted by
+only +0.0080 fC a cycle, inside the bench's tolerance of 0.5 ps of pump
+current (0.024 fC). The second run, 0.171 ps away, moved the charge by just
+0.0013 fC, so the secant step sent the third run to -1.058 ps, where the drift
+is -0.041 fC a cycle, and the ripple of that run holds the drift's sawtooth.
+The charge of one cycle scatters by about 0.005 fC between nearby runs (in the
+CI run the last two runs, 0.126 ps apart, differ by 0.011 fC), so a search
+that starts this close to lock is led by that scatter.
 
 ## Logic
 
