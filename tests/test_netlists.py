@@ -12,7 +12,7 @@ CELLS = ROOT / "build" / "cells"
 FIN_PITCH = 27e-9
 GATE_PITCH = 54e-9
 JUNCTION = ("asej", "adej", "psej", "pdej")
-KIT_LENGTH_CELLS = ["pfd", "cpump", "bias"]
+KIT_LENGTH_CELLS = ("pfd", "cpump", "bias", "vi", "mult", "delay_cell", "replica")
 
 
 def built_netlists():
@@ -138,19 +138,3 @@ def test_symbol_form_is_accepted():
             "psej='128*2*(27n+54n)' pdej='128*2*(27n+54n)'")
     print(f"accepted: {line[:40]}")
     assert junction_errors(line) == []
-
-
-# cells already redrawn at the kit's one gate length
-KIT_LENGTH_CELLS = ("vi", "mult", "delay_cell", "replica")
-
-
-@pytest.mark.parametrize("cell", KIT_LENGTH_CELLS)
-def test_every_gate_is_drawn_at_20n(cell):
-    path = CELLS / f"{cell}.spice"
-    if not path.is_file():
-        pytest.fail(f"{path} is missing: run make cells first")
-    lines = device_lines(path.read_text())
-    print(f"{cell}: {len(lines)} devices")
-    assert lines
-    long = [line.split()[0] for line in lines if parameters(line).get("l") != "20n"]
-    assert long == [], f"{cell}: not at l=20n: {' '.join(long)}"
