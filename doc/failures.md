@@ -543,6 +543,49 @@ devices off and the ring runs on its diodes (seeds 4, 10 and 11 at ff). More
 instances in the amplifier and the half-cell would narrow this, and the
 ring-start and duty benches have not been run on the new core.
 
+**Replica offset sets the balance.** With a draw for every device
+instance, `benches/ring_start.py` at ff, band 11 and vmid gave balances of
+71 to 338 mV and ring frequencies of 3.92 to 8.49 GHz on the drawn core,
+and the same spread (77 to 326 mV, 4.60 to 8.52 GHz) with offsets on the
+replica alone, so the replica's offset against the stages sets it. The
+balance falls into two groups. Where the vbp devices can carry half the
+tail current alone, the stage balances in their triode region, 70 to
+110 mV below vdd. Where the diode carries most of the current at the
+reference swing, the stage balances on the diode, 270 to 340 mV below vdd,
+and runs on a smaller swing. The matched ring sits between the two with a
+stage gain of 13 at balance, so a few percent of current offset between
+the replica's tail and a stage's tail moves the balance by tens of
+millivolts. The runs (`build/ring_start/ff*` in the core's worktree,
+schematic) were:
+
+| Attempt | Change | Balance at ff | Ring at ff | Result |
+|---|---|---|---|---|
+| 1 | drawn core: replica amplifier 4 devices a side, half-cell groups of 1 to 4 devices, tails 8 x 30 fins | 71 to 338 mV, seed 10 without an operating point | 3.92 to 8.49 GHz | baseline |
+| 2 | replica amplifier pair and mirror 16 devices a side, half-cell loads as one device a unit (5, 9 and 8 fins) | 62 to 334 mV | 3.85 to 8.21 GHz | no better |
+| 3 | as 2, replica tail 30 x 8 fins, offsets on the replica alone | 102 to 296 mV | 4.33 to 6.84 GHz | tail offset found |
+| 4 | as 3, stage tails 30 x 8 fins, offsets everywhere | 87 to 316 mV | 4.15 to 7.48 GHz | adopted |
+| 5 | as 4, load diodes 4 fins a unit (from 5) | 80 to 287 mV, matched 123 mV | | not adopted |
+
+With attempt 4 at tt, band 18 and the matched point, every seed
+oscillates (4.29 to 6.64 GHz), the balance is 93 to 237 mV and the start
+margin 1.86 or more. The seeds that balance least are those that run
+fastest at the matched point, and at their own 5 GHz point, where the duty
+bench measures them, they carry less current and balance lower. Smaller
+diodes (attempt 5) lower the balance of every seed and still leave seeds
+13 and 16 on their diodes.
+
+**Opened ring closed through the bias nets.** For a few seeds at ff the
+opened ring's phase first rose by about 210 degrees between 50 MHz and
+2 GHz while its gain fell, and the bench then found its 180-degree point at
+430 GHz with a margin of 0.075, although the same seeds oscillated at
+4.5 GHz. Under mismatch the ring's differential signal reaches vbp and
+vbn, which all stages share, and returns through every stage, so the ring
+was not open. With vbp held by 1 F for AC the phase of seed 6 falls
+smoothly and crosses 180 degrees near 2.5 GHz with a gain of about 5 a
+stage. The opened deck now holds every bias port of the stage for AC. The
+replica loop is much slower than the ring, so holding it does not change
+the ring's own start.
+
 **Model bench refuses the new core's bias sensitivities.** The model bench
 stopped at ss and tt (build/model_ss, build/model_tt) because the Kvco that
 it rebuilds from the ISF and the DC gains of the bias nets (4.33 and 4.83
