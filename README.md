@@ -8,7 +8,9 @@ a pre-layout design on the ASAP7 predictive FinFET PDK at 0.7 V +-5 %, from
 
 The oscillator is a four-stage differential ring with symmetric loads and
 replica bias, fed by a V-I converter and a 5-bit binary-weighted current
-multiplier that sets its band. The V-I converter holds vctrl across a
+multiplier that sets its band. Each load is a diode and a vbp device in
+binary groups that the band bits switch with the multiplier, so the current
+per load fin and the swing stay the same on every band. The V-I converter holds vctrl across a
 resistor with a local loop, so its gain does not depend on device
 transconductance, and the replica holds the ring's swing at a fixed share of
 the supply. A controller (`rtl/`) opens the loop, clamps the control node to
@@ -314,10 +316,11 @@ configuration is stale.
 
 `benches/ring_start.py` shows how far the ring is from stopping under
 mismatch, for the matched ring and for each of the duty bench's 20 seeds
-(20 mV of delvtrand on every device). It runs at the band and vctrl of the
-duty bench's matched 5 GHz point, which it finds as the duty bench does, or
-at the band given with `--band` and vctrl at vmid. Run it at one corner,
-outside CI:
+(20 mV of delvtrand on every device). The duty bench measures every seed so
+at the band and vctrl where that seed runs at 5 GHz, and its figures are the
+rows ring_start_margin, ring_balance and ring_stopped_seeds. Run alone, the
+bench takes the duty bench's matched 5 GHz point for every seed, or the band
+given with `--band` and vctrl at vmid, and adds a kicked run of each seed:
 
 ```
 make ring-start CORNER=tt
@@ -329,7 +332,10 @@ vdd less the mean of its two outputs there. The ring is then opened for AC
 at the first stage's inputs. A 1 MH inductor in series with each input keeps
 the DC loop closed, a 1 F capacitor couples a differential test source into
 each input, and a load instance of the delay cell on the last stage's
-outputs puts back the input load of the first stage. The .ac sweep gives the
+outputs puts back the input load of the first stage. A 1 F capacitor holds
+each bias net of the stages (vbp, vbn) for AC, because under mismatch the
+ring's differential signal reaches those shared nets and would close the
+ring around the opening. The .ac sweep gives the
 frequency where the loop phase has turned through 180 degrees, and the
 fourth root of the loop gain there is the start margin, which must exceed 1
 for the ring to start. For a stage with one pole and a gain A0 at balance the
