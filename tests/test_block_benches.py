@@ -238,7 +238,7 @@ def test_mismatch_on_the_vco_level(tmp_path):
     assert len({value for values in found for value in values}) == 8
     assert offsets(text, "vi").size == 2
     assert offsets(text, "mult").size == 0
-    assert "xd4 p3 n3 outn outp vbp vbn vdd vss delay_cell__xd4" in text
+    assert "xd4 p3 n3 outn outp vbp vbn bandb4 bandb3 bandb2 bandb1 bandb0 vdd vss delay_cell__xd4" in text
 
 
 def test_mismatch_expands_m_into_single_devices(tmp_path):

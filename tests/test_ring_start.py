@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import ring_start  # noqa: E402
 import spicerun  # noqa: E402
 
-PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbn", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vbp", "vbn", "bandb4", "bandb3", "bandb2", "bandb1", "bandb0", "vdd", "vss"]
 
 
 def one_pole_ring(gain, pole_hz, stages=4):
