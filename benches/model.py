@@ -28,6 +28,8 @@ WINDOW = 0.13
 LOCK_GRID = 0.0325
 CURVE_BANDS = (0, 10, 20, 31)
 KVCO_STEP = 0.04
+# step of each bias net, either side of its mean, on the free-running ring
+BIAS_STEP = 0.005
 CYCLES = 3
 # window lengths in periods of the guess: a slow-corner guess for the curve,
 # and the curve itself, good to a few percent, for the Kvco windows
@@ -144,6 +146,7 @@ class Window:
     start: float = 0.0
     settle: float = 0.0
     end: float = 0.0
+    levels: tuple = ()
 
 
 def load_capacitance(cell, port):
@@ -390,8 +393,12 @@ class Bench:
 
     # loaded ring frequency over windows
 
-    def frequencies(self, windows, name, guess, periods):
-        """Frequency in each window of one transient, the band and vctrl stepped between windows"""
+    def frequencies(self, windows, name, guess, periods, forced=None):
+        """Frequency in each window of one transient, the band and vctrl stepped between windows
+
+        With forced, a list of nets, each window's levels are driven onto
+        those nets in turn, so that the ring runs on them instead of its bias.
+        """
         time_now = 300e-12
         previous = None
         for window in windows:
@@ -416,6 +423,10 @@ class Bench:
         start = self.ring_nodes[0]
         body = (self.oscillator("\n".join(lines), vctrl_source)
                 + f".ic v({self.hierarchical(start)})={{vdd}} v({self.hierarchical(self.ring_nodes[1])})=0\n")
+        if forced:
+            body += "* nets driven in each window\n" + "".join(
+                f"bforce{index} {self.hierarchical(net)} 0 {self.stepped(windows, lambda w, index=index: w.levels[index])}\n"
+                for index, net in enumerate(forced))
         control = (
             "tran {step:.3e} " + f"{round(windows[-1].end * 1e12)}p 0 " + "{step:.3e}\n"
             "let diff = v(outp) - v(outn)\n"
@@ -442,6 +453,26 @@ class Bench:
                 raise spicerun.SimulationError(f"{name} window {index}: period drifts {100 * (first / mean - 1):.2f} %")
             found.append(1 / mean)
         return found
+
+    def bias_sensitivity(self, band, offset, frequency, bias_voltages):
+        """Frequency change per volt on each bias net of the free-running ring
+
+        Each net is driven BIAS_STEP either side of its mean while the others
+        are driven at theirs. The held ring's phases leave the load groups'
+        own source nodes at their DC levels, which the running ring never
+        reaches, so the held sensitivities are not used.
+        """
+        nets = list(self.bias_nets.values())
+        if len(bias_voltages) != len(nets):
+            raise spicerun.SimulationError(f"{len(bias_voltages)} bias levels for {len(nets)} bias nets")
+        windows = []
+        for index in range(len(nets)):
+            for sign in (1, -1):
+                levels = tuple(level + (sign * BIAS_STEP if other == index else 0.0)
+                               for other, level in enumerate(bias_voltages))
+                windows.append(Window(band, offset, levels=levels))
+        found = self.frequencies(windows, "bias_steps", lambda w: frequency, KVCO_PERIODS, forced=nets)
+        return [(found[2 * index] - found[2 * index + 1]) / (2 * BIAS_STEP) for index in range(len(nets))]
 
     # pump current at the lock points
 
@@ -1139,7 +1170,7 @@ def main():
 
     # noise of the held ring at each phase
     print(f"ring noise at {NOISE_PHASES} bias points of the cycle", flush=True)
-    white_rate, node_flicker, sensitivity, node_white, ring_groups = bench.ring_noise(
+    white_rate, node_flicker, held_sensitivity, node_white, ring_groups = bench.ring_noise(
         band, bench.vmid + offset, phases, node_voltages, bias_voltages, weights, bench.ring_nodes.index("outp"))
     node_isf = noise.periodic_interpolate(kick_phases, isf, phases)
     ring_white, ring_flicker = noise.ring_timing_coefficients(white_rate, node_isf, node_flicker,
@@ -1155,6 +1186,14 @@ def main():
         print(f"ring {label} by group: " + ", ".join(f"{group} {100 * part:.1f} %" for group, part in parts
                                                      if part >= 0.001))
 
+    # sensitivity of the running ring to its bias nets
+    print(f"free-running ring with each bias net stepped {BIAS_STEP * 1e3:.0f} mV about its mean", flush=True)
+    slopes = bench.bias_sensitivity(band, offset, lock_hz[NOMINAL_RATIO], bias_voltages)
+    print("ring sensitivity to the bias nets, free-running and held: " + ", ".join(
+        f"{port} {slope / 1e9:+.3f} and {-lock_hz[NOMINAL_RATIO] * rate / 1e9:+.3f} GHz/V"
+        for port, slope, rate in zip(bench.bias_nets, slopes, held_sensitivity)))
+    sensitivity = [-slope / lock_hz[NOMINAL_RATIO] for slope in slopes]
+
     # noise of the other blocks at their bias points
     print("noise of the bias chain, pump, filter resistor and edge stages", flush=True)
     stages, pfd_holds = bench.pfd_stage_holds()
@@ -1162,11 +1201,12 @@ def main():
     spectra, gains, groups = bench.block_noise(band, bench.vmid + offset, node_voltages[0], bench.vmid + offset,
                                                sensitivity)
     spectra.update(bench.pfd_noise(stages, pfd_holds, trips))
+    print("DC gain from vctrl to the bias nets: " + ", ".join(f"{port} {gain:+.4f}" for port, gain in gains.items()))
     predicted = -lock_hz[NOMINAL_RATIO] * sum(rate * gain for rate, gain in zip(sensitivity, gains.values()))
-    print(f"Kvco from the ISF and the bias nets' DC gains {predicted / 1e9:.3f} GHz/V, "
+    print(f"Kvco from the bias nets' sensitivities and DC gains {predicted / 1e9:.3f} GHz/V, "
           f"measured {kvco[NOMINAL_RATIO] / 1e9:.3f} GHz/V")
     if abs(predicted / kvco[NOMINAL_RATIO] - 1) > KVCO_AGREEMENT:
-        raise spicerun.SimulationError("the ISF and bias sensitivities do not reproduce the measured Kvco within "
+        raise spicerun.SimulationError("the bias nets' sensitivities and gains do not reproduce the measured Kvco within "
                                        f"{KVCO_AGREEMENT * 100:.0f} %, so the noise weighting is not trusted")
 
     # PFD reset, counter edges and power of the pump side
@@ -1240,8 +1280,6 @@ def main():
         nets = " ".join(f"{density_at(frequency, groups[port].get(group), 1e5):>9s} "
                         f"{density_at(frequency, groups[port].get(group), 1e7):>9s}" for port in bench.bias_nets)
         print(f"  {group:25s} {group_shares[group] * 1e15:6.0f} fs {rates} {slopes} {nets}")
-    print("ring sensitivity to the bias nets: " + ", ".join(
-        f"{port} {-lock_hz[NOMINAL_RATIO] * rate / 1e9:+.3f} GHz/V" for port, rate in zip(bench.bias_nets, sensitivity)))
 
     # cold start from the worst residual of the search
     steps = [abs(vmid_hz[b + 1] - vmid_hz[b]) for b in (band - 1, band) if 0 <= b < 31]

@@ -129,3 +129,38 @@ def test_log_slope_and_density():
     assert bench.density_at(frequency, np.full(21, 4e-18), 3e5) == "2n"
     assert bench.density_at(frequency, 1e-12 / frequency, 1.5e5) == "2.58n"
     assert bench.density_at(frequency, None, 1e5) == "-"
+
+
+class SteppedRing:
+    """Stands in for the transient: a ring whose frequency is linear in its forced bias levels"""
+
+    def __init__(self, slopes, centre):
+        self.bias_nets = {"vbp": "vbp", "vbn": "vbn"}
+        self.slopes = slopes
+        self.centre = centre
+        self.calls = []
+
+    def frequencies(self, windows, name, guess, periods, forced=None):
+        self.calls.append((name, forced, [window.levels for window in windows]))
+        return [4e9 + sum(slope * (level - mid) for slope, level, mid in zip(self.slopes, window.levels, self.centre))
+                for window in windows]
+
+
+def test_bias_sensitivity_reads_each_net_apart():
+    print("vbp at -8.8 GHz/V and vbn at +9.7 GHz/V come back in the bias nets' order, whichever is larger")
+    for slopes in ((-8.8e9, 9.7e9), (9.7e9, -8.8e9)):
+        ring = SteppedRing(slopes, (0.375, 0.293))
+        found = bench.Bench.bias_sensitivity(ring, 19, -0.014, 4e9, [0.375, 0.293])
+        assert found == pytest.approx(list(slopes), rel=1e-9)
+        name, forced, levels = ring.calls[0]
+        assert forced == ["vbp", "vbn"] and len(levels) == 4
+        step = bench.BIAS_STEP
+        assert levels[0] == pytest.approx((0.375 + step, 0.293)) and levels[1] == pytest.approx((0.375 - step, 0.293))
+        assert levels[2] == pytest.approx((0.375, 0.293 + step)) and levels[3] == pytest.approx((0.375, 0.293 - step))
+
+
+def test_bias_sensitivity_needs_a_level_for_every_net():
+    print("a missing bias level fails")
+    ring = SteppedRing((1e9, 1e9), (0.3, 0.3))
+    with pytest.raises(bench.spicerun.SimulationError):
+        bench.Bench.bias_sensitivity(ring, 19, 0.0, 4e9, [0.3])
