@@ -20,7 +20,8 @@ NOMINAL_RATIO = 16
 WINDOW = 0.13
 DELTA = 0.01
 SWEEP = 0.15
-CURVE_BANDS = (0, 3, 6, 12, 18, 24, 31)
+CURVE_BANDS = (0, 6, 12, 18, 24, 31)
+SHAPE_OFFSETS = (-WINDOW, 0.0, WINDOW)
 BAND_SETTLE = 1.2e-9
 VCTRL_SETTLE = 0.8e-9
 START_SETTLE = 2.0e-9
@@ -35,6 +36,9 @@ BAND0_GHZ = {"tt": 1.38, "ss": 1.13, "ff": 2.09}
 # Size the windows for a ring this much slower at any other supply, temperature or
 # passive scale, since a window too short for its cycles voids the run.
 OTHER_CORNER_MARGIN = 0.5
+
+# share of an estimated frequency that a window is sized for, once the bands are measured
+KNOWN_MARGIN = 0.9
 
 # current sources of the core: cell, label, drain, gate, source (None matches any net).
 # The vi and mult sources are stacks of 20 nm devices, and a row takes the top
@@ -458,16 +462,25 @@ class Window:
     end: float = 0.0
 
 
-def plan(windows, band0_ghz, cycles=CYCLES, start_settle=START_SETTLE):
-    """Lay the windows end to end, each long enough for its cycles at 0.8 of the guessed speed"""
+def plan(windows, band0_ghz, cycles=CYCLES, start_settle=START_SETTLE, estimate=None):
+    """Lay the windows end to end, each long enough for its cycles
+
+    Without an estimate a window is sized for 0.8 of a guess from band 0,
+    with estimate(window) in Hz for KNOWN_MARGIN of that.
+    """
     time_now = 300e-12
     previous = None
     for window in windows:
         changed = previous is None or window.band != previous.band
         window.start = time_now
         window.settle = time_now + (start_settle if previous is None else BAND_SETTLE if changed else VCTRL_SETTLE)
-        guess = band0_ghz * 1e9 * (8 + window.band) / 8 * (1 + 0.9 * window.offset)
-        window.end = window.settle + (cycles + 1.5) / (0.8 * guess)
+        if estimate is None:
+            guess = 0.8 * band0_ghz * 1e9 * (8 + window.band) / 8 * (1 + 0.9 * window.offset)
+        else:
+            guess = KNOWN_MARGIN * estimate(window)
+            if not guess > 0:
+                raise BenchError(f"band {window.band}: no frequency estimate to size its window")
+        window.end = window.settle + (cycles + 1.5) / guess
         # keep every breakpoint on a 1 ps grid, since ngspice can stall on a breakpoint a hair off its step
         window.start, window.settle, window.end = (round(value * 1e12) * 1e-12 for value in
                                                    (window.start, window.settle, window.end))
@@ -570,9 +583,9 @@ def window_results(found, count):
     return results
 
 
-def ring_frequencies(core, points, band0_ghz, name, start_settle=START_SETTLE):
+def ring_frequencies(core, points, band0_ghz, name, start_settle=START_SETTLE, estimate=None):
     windows = [Window(band, offset) for band, offset in points]
-    plan(windows, band0_ghz, start_settle=start_settle)
+    plan(windows, band0_ghz, start_settle=start_settle, estimate=estimate)
     found = measures(core.run(name, transient_deck(core, windows, name)))
     return window_results(found, len(windows))
 
@@ -605,6 +618,88 @@ def monotone_curve(xs, ys):
                 + (-2 * t ** 3 + 3 * t ** 2) * ys[i + 1] + (t ** 3 - t ** 2) * width * tangents[i + 1])
 
     return curve
+
+
+def band_shape(currents, frequencies):
+    """Slope and curvature of ln f against ln I inside one band, about its middle point
+
+    Takes three points in rising order of control voltage and returns (a, q)
+    of ln(f/f1) = a x + q x^2 with x = ln(I/I1), through all three.
+    """
+    if len(currents) != 3 or len(frequencies) != 3:
+        raise BenchError("a band's shape needs three points")
+    if min(currents) <= 0 or min(frequencies) <= 0:
+        raise BenchError("a band's shape needs positive currents and frequencies")
+    below, above = (math.log(currents[index] / currents[1]) for index in (0, 2))
+    if not below < 0 < above:
+        raise BenchError("ring current does not rise over the band's three points")
+    lower, upper = (math.log(frequencies[index] / frequencies[1]) for index in (0, 2))
+    if not lower < 0 < upper:
+        raise BenchError("frequency does not rise with the ring current inside the band")
+    determinant = below * above * (above - below)
+    slope = (lower * above ** 2 - upper * below ** 2) / determinant
+    curvature = (below * upper - above * lower) / determinant
+    return slope, curvature
+
+
+def shape_at(shapes, band):
+    """Shape (a, q) of any band, linear in the band code between measured bands, held beyond them"""
+    if not shapes:
+        raise BenchError("no band shape measured")
+    measured = sorted(shapes)
+    if band <= measured[0]:
+        return shapes[measured[0]]
+    if band >= measured[-1]:
+        return shapes[measured[-1]]
+    upper = next(index for index, value in enumerate(measured) if value >= band)
+    first, second = measured[upper - 1], measured[upper]
+    weight = (band - first) / (second - first)
+    return tuple((1 - weight) * low + weight * high for low, high in zip(shapes[first], shapes[second]))
+
+
+def band_relation(middle_current, middle_hz, shapes):
+    """Frequency of a band at a ring current, from its vmid point and its in-band shape"""
+
+    def frequency(band, amps):
+        if amps <= 0:
+            raise BenchError(f"band {band}: no ring current")
+        slope, curvature = shape_at(shapes, band)
+        x = math.log(amps / middle_current[band])
+        return middle_hz[band] * math.exp(slope * x + curvature * x * x)
+
+    return frequency
+
+
+def shape_bands(bands, worst):
+    """Lowest and highest of the selectable bands, and the one expected to pull least over its step"""
+    if not bands:
+        raise BenchError("no selectable band")
+    if worst not in bands:
+        raise BenchError(f"band {worst} is not selectable")
+    return sorted({bands[0], worst, bands[-1]})
+
+
+def likely_worst(bands, current, mid, exponent=0.85):
+    """Selectable band with the least pull over step, taking every band's frequency as I^exponent
+
+    The steps between bands are uneven, since the binary groups of the
+    multiplier and of the loads do not scale exactly, while the pull changes
+    smoothly from band to band, so a common exponent usually finds the same
+    band as the measured shapes.
+    """
+    ratios = {}
+    for band in bands:
+        if band == 31:
+            continue
+        pull = mid[band] * ((current[(band, WINDOW)] / current[(band, 0.0)]) ** exponent
+                            - (current[(band, -WINDOW)] / current[(band, 0.0)]) ** exponent)
+        step = mid[band + 1] - mid[band]
+        if step <= 0:
+            raise BenchError(f"band {band + 1} is not faster than band {band} at vmid")
+        ratios[band] = pull / step
+    if not ratios:
+        raise BenchError("no selectable band below 31")
+    return min(ratios, key=ratios.get)
 
 
 def selectable(vmid_ghz):
@@ -756,40 +851,74 @@ def main():
         unit_gains += [value / (8 + band) for value in row]
         print(f"{band:4d}  " + "  ".join(f"{value / (8 + band):.5f}" for value in row))
 
-    # frequency against ring current, measured with the real loads
-    curve_points = [(0, -SWEEP)] + [(band, 0.0) for band in CURVE_BANDS] + [(31, SWEEP)]
-    print(f"transient of the loaded ring at {len(curve_points)} points", flush=True)
+    # frequency at vmid against ring current, measured with the real loads
+    curve_points = [(band, 0.0) for band in CURVE_BANDS]
+    print(f"transient of the loaded ring at vmid on {len(curve_points)} bands", flush=True)
     measured = ring_frequencies(core, curve_points, band0_ghz, "curve")
     pairs = sorted((math.log(current[point]), math.log(frequency))
                    for point, (frequency, _) in zip(curve_points, measured))
     fit = monotone_curve([x for x, _ in pairs], [y for _, y in pairs])
-
-    def frequency(amps):
-        return math.exp(fit(math.log(amps)))
-
-    def ghz(band, offset):
-        return frequency(current[(band, round(offset, 3))]) / 1e9
+    middle_current = [current[(band, 0.0)] for band in range(32)]
+    middle_hz = [math.exp(fit(math.log(amps))) for amps in middle_current]
 
     print("band  offset V  ring uA  GHz  swing V")
     for (band, offset), (found, swing) in zip(curve_points, measured):
         print(f"{band:4d}  {offset:+8.3f}  {current[(band, offset)] * 1e6:7.2f}  {found / 1e9:7.4f}  {swing:.4f}")
 
-    low = [ghz(band, -WINDOW) for band in range(32)]
-    mid = [ghz(band, 0.0) for band in range(32)]
-    high = [ghz(band, WINDOW) for band in range(32)]
-    print("band  f(vmid-0.13)  f(vmid)  f(vmid+0.13)  GHz, from the ring current and the measured curve")
-    for band in range(32):
-        print(f"{band:4d}  {low[band]:12.4f}  {mid[band]:7.4f}  {high[band]:12.4f}")
-
-    # the bands the search can reach, and their gains
+    # the bands the search can reach
+    mid = [value / 1e9 for value in middle_hz]
     bands = selectable(mid)
     band_4ghz = min(range(32), key=lambda band: abs(mid[band] - NOMINAL_RATIO * FREF / 1e9))
     print(f"selectable bands: {' '.join(str(band) for band in bands)}", flush=True)
+
+    # Inside a band the loads stay fixed, so the frequency follows the ring
+    # current less steeply than across the bands. The slope and curvature are
+    # measured on the lowest and highest selectable bands and on the band
+    # likely to pull least over its step, and interpolated between them. That
+    # band's upper neighbour runs in the same transient, so the checks below
+    # seldom need a run of their own.
+    guess = likely_worst(bands, current, mid)
+    measured_bands = shape_bands(bands, guess)
+    shape_points = [(band, offset) for band in measured_bands for offset in SHAPE_OFFSETS]
+    if guess < 31 and guess + 1 not in measured_bands:
+        shape_points.insert(3 * measured_bands.index(guess) + 3, (guess + 1, 0.0))
+
+    def first_estimate(window):
+        return middle_hz[window.band] * (current[(window.band, round(window.offset, 3))]
+                                         / middle_current[window.band]) ** 0.8
+
+    print(f"transient inside bands {' '.join(map(str, measured_bands))} at vmid and vmid +-{WINDOW} V", flush=True)
+    inside = dict(zip(shape_points, ring_frequencies(core, shape_points, band0_ghz, "inband",
+                                                     estimate=first_estimate)))
+    shapes = {}
+    print("band  offset V  ring uA  GHz  swing V  against the vmid curve %")
+    for band in measured_bands:
+        points = [(band, offset) for offset in SHAPE_OFFSETS]
+        shapes[band] = band_shape([current[point] for point in points], [inside[point][0] for point in points])
+        for point in points:
+            found, swing = inside[point]
+            print(f"{band:4d}  {point[1]:+8.3f}  {current[point] * 1e6:7.2f}  {found / 1e9:7.4f}  {swing:.4f}"
+                  + (f"  {relative_error_pct(middle_hz[band], found):+.3f}" if point[1] == 0.0 else ""))
+    print("band  slope of ln f on ln I at vmid  curvature")
+    for band, (slope, curvature) in shapes.items():
+        print(f"{band:4d}  {slope:.4f}  {curvature:+.4f}")
+    relation = band_relation(middle_current, middle_hz, shapes)
+
+    def ghz(band, offset):
+        return relation(band, current[(band, round(offset, 3))]) / 1e9
+
+    low = [ghz(band, -WINDOW) for band in range(32)]
+    high = [ghz(band, WINDOW) for band in range(32)]
+    print("band  f(vmid-0.13)  f(vmid)  f(vmid+0.13)  GHz, from the ring current, the vmid curve and the band shape")
+    for band in range(32):
+        print(f"{band:4d}  {low[band]:12.4f}  {mid[band]:7.4f}  {high[band]:12.4f}")
+
+    # gains inside each selectable band
     print("band  offset V  alpha  kappa /V  Kvco/f /V")
     table = []
     for band in bands:
         for offset in (-WINDOW, 0.0, WINDOW):
-            alpha, kappa, kvco_over_f = gains(current, frequency, band, offset)
+            alpha, kappa, kvco_over_f = gains(current, lambda amps, band=band: relation(band, amps), band, offset)
             table.append((alpha, kappa, kvco_over_f))
             print(f"{band:4d}  {offset:+8.3f}  {alpha:5.3f}  {kappa:8.3f}  {kvco_over_f:9.3f}")
     alphas, kappas, kvcos = zip(*table)
@@ -800,11 +929,16 @@ def main():
     band_low, band_high = coverage_bands(bands, low, high)
     cover_low, cover_high = coverage(bands, low, high)
 
-    # the same figures from transient runs at the points that set them
+    # the same figures from transient runs at the points that set them, reusing the in-band runs
     checks = sorted({(band_low, -WINDOW), (band_high, WINDOW), (worst, -WINDOW), (worst, WINDOW),
                      (worst, 0.0), (worst + 1, 0.0)})
-    print(f"transient check at {len(checks)} points", flush=True)
-    checked = dict(zip(checks, ring_frequencies(core, checks, band0_ghz, "check")))
+    missing = [point for point in checks if point not in inside]
+    checked = {point: inside[point] for point in checks if point in inside}
+    if missing:
+        print(f"transient check at {len(missing)} more points", flush=True)
+        checked.update(zip(missing, ring_frequencies(
+            core, missing, band0_ghz, "check",
+            estimate=lambda window: relation(window.band, current[(window.band, round(window.offset, 3))]))))
     simulated = {point: found / 1e9 for point, (found, _) in checked.items()}
     print("band  offset V  interpolated GHz  simulated GHz  error %")
     for point in checks:
@@ -815,13 +949,13 @@ def main():
     cover_high_sim = simulated[(band_high, WINDOW)]
     pull_sim = ((simulated[(worst, WINDOW)] - simulated[(worst, -WINDOW)])
                 / (simulated[(worst + 1, 0.0)] - simulated[(worst, 0.0)]))
-    swings = [swing for (band, _), (_, swing) in list(zip(curve_points, measured)) + list(checked.items())
-              if band in bands]
+    swings = [swing for (band, _), (_, swing) in list(zip(curve_points, measured)) + list(inside.items())
+              + list(checked.items()) if band in bands]
 
     # pull with vihalf at the 4 GHz band
     print(f"vihalf at band {band_4ghz}", flush=True)
     halved, _ = sweep_currents(core, [band_4ghz], vihalf=1)
-    half = [frequency(halved[(band_4ghz, offset)]) for offset in (-WINDOW, 0.0, WINDOW)]
+    half = [relation(band_4ghz, halved[(band_4ghz, offset)]) for offset in (-WINDOW, 0.0, WINDOW)]
     pull_vihalf = 100 * (half[2] - half[0]) / 2 / half[1]
 
     # headroom at the ends and the middle of the window, lowest and highest selectable band

@@ -366,3 +366,93 @@ def test_stack_gm_of_one_level_and_of_a_stack():
     top = (0.7071 * k * veff, 0.0)
     bottom = (0.2929 * k * veff, 0.7071 * k * veff)
     assert vco.stack_gm([[top], [bottom]]) == pytest.approx(0.5 * k * veff, rel=1e-3)
+
+
+def test_band_shape_of_a_power_law_and_a_quadratic():
+    print("f = c I^0.8 gives slope 0.8 and no curvature, a quadratic in ln I is found exactly")
+    currents = [2.0e-3, 2.5e-3, 3.2e-3]
+    slope, curvature = vco.band_shape(currents, [1e12 * amps ** 0.8 for amps in currents])
+    assert slope == pytest.approx(0.8, rel=1e-9) and curvature == pytest.approx(0.0, abs=1e-9)
+    frequencies = [4e9 * math.exp(0.7 * x + 0.5 * x * x) for x in (math.log(amps / 2.5e-3) for amps in currents)]
+    slope, curvature = vco.band_shape(currents, frequencies)
+    assert slope == pytest.approx(0.7, rel=1e-9) and curvature == pytest.approx(0.5, rel=1e-9)
+
+
+def test_band_shape_failures():
+    print("points out of order, a falling frequency, a missing point or a zero fail")
+    with pytest.raises(vco.BenchError):
+        vco.band_shape([2.5e-3, 2.0e-3, 3.2e-3], [3e9, 3.5e9, 4e9])
+    with pytest.raises(vco.BenchError):
+        vco.band_shape([2.0e-3, 2.5e-3, 3.2e-3], [4e9, 3.5e9, 3e9])
+    with pytest.raises(vco.BenchError):
+        vco.band_shape([2.0e-3, 2.5e-3], [3e9, 3.5e9])
+    with pytest.raises(vco.BenchError):
+        vco.band_shape([0.0, 2.5e-3, 3.2e-3], [3e9, 3.5e9, 4e9])
+
+
+def test_shape_at_interpolates_and_holds():
+    print("linear in the band code between measured bands, held beyond them, in either order")
+    shapes = {20: (0.9, 0.2), 10: (0.7, -0.2)}
+    assert vco.shape_at(shapes, 15) == pytest.approx((0.8, 0.0))
+    assert vco.shape_at(shapes, 12) == pytest.approx((0.74, -0.12))
+    assert vco.shape_at(shapes, 3) == (0.7, -0.2)
+    assert vco.shape_at(shapes, 31) == (0.9, 0.2)
+    assert vco.shape_at({8: (0.8, 0.1)}, 30) == (0.8, 0.1)
+    with pytest.raises(vco.BenchError):
+        vco.shape_at({}, 5)
+
+
+def test_band_relation_gives_the_in_band_gain_not_the_curve():
+    print("a band following I^0.8 inside itself gives Kvco/f 0.8 kappa, whatever the curve across bands")
+    kappa = 1.0
+    current = {(band, round(offset / 100, 3)): 1e-4 * (8 + band) * math.exp(kappa * offset / 100)
+               for band in range(32) for offset in range(-15, 16)}
+    middle_current = [current[(band, 0.0)] for band in range(32)]
+    middle_hz = [1e13 * amps for amps in middle_current]
+    relation = vco.band_relation(middle_current, middle_hz, {5: (0.8, 0.0), 25: (0.8, 0.0)})
+    assert relation(12, middle_current[12]) == pytest.approx(middle_hz[12])
+    for offset in (-0.13, 0.0, 0.13):
+        alpha, found_kappa, kvco_over_f = vco.gains(current, lambda amps: relation(12, amps), 12, offset)
+        assert alpha == pytest.approx(0.8, rel=1e-6)
+        assert found_kappa == pytest.approx(kappa, rel=1e-6)
+        assert kvco_over_f == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(vco.BenchError):
+        relation(12, 0.0)
+
+
+def test_shape_bands_at_the_ends_and_the_worst():
+    print("lowest and highest selectable band and the expected worst, once each")
+    assert vco.shape_bands([4, 5, 6, 9, 10, 11, 14], 9) == [4, 9, 14]
+    assert vco.shape_bands([4, 5, 6, 9, 10, 11, 14], 4) == [4, 14]
+    assert vco.shape_bands([7], 7) == [7]
+    with pytest.raises(vco.BenchError):
+        vco.shape_bands([], 3)
+    with pytest.raises(vco.BenchError):
+        vco.shape_bands([4, 5, 6], 8)
+
+
+def test_likely_worst_follows_the_uneven_step():
+    print("equal pulls: the band with the largest step to the next is the worst, wherever it lies")
+    current = {(band, offset): 1e-4 * (8 + band) * (1 + offset) for band in range(32)
+               for offset in (-vco.WINDOW, 0.0, vco.WINDOW)}
+    for wide in (3, 6):
+        mid = [2.0 + 0.1 * band + (0.05 if band > wide else 0.0) for band in range(32)]
+        assert vco.likely_worst([2, 3, 4, 5, 6, 7], current, mid) == wide
+    with pytest.raises(vco.BenchError):
+        vco.likely_worst([31], current, [float(band) for band in range(32)])
+    falling = [2.0 + 0.1 * band for band in range(32)]
+    falling[5] = 2.3
+    with pytest.raises(vco.BenchError):
+        vco.likely_worst([4, 5], current, falling)
+
+
+def test_plan_sizes_windows_from_an_estimate():
+    print("with an estimate a window holds its cycles at KNOWN_MARGIN of it, and a zero estimate fails")
+    windows = [vco.Window(10, 0.0), vco.Window(10, 0.13)]
+    vco.plan(windows, 1.0, estimate=lambda window: 4e9 if window.offset else 2e9)
+    assert windows[0].end - windows[0].settle == pytest.approx((vco.CYCLES + 1.5) / (vco.KNOWN_MARGIN * 2e9),
+                                                               abs=1e-12)
+    assert windows[1].end - windows[1].settle == pytest.approx((vco.CYCLES + 1.5) / (vco.KNOWN_MARGIN * 4e9),
+                                                               abs=1e-12)
+    with pytest.raises(vco.BenchError):
+        vco.plan([vco.Window(3, 0.0)], 1.0, estimate=lambda window: 0.0)
