@@ -458,9 +458,10 @@ class Bench:
         """Frequency change per volt on each bias net of the free-running ring
 
         Each net is driven BIAS_STEP either side of its mean while the others
-        are driven at theirs. The held ring's phases leave the load groups'
-        own source nodes at their DC levels, which the running ring never
-        reaches, so the held sensitivities are not used.
+        are driven at theirs. The held ring is not used for this, because at
+        each held phase the floating source nodes of the switched-off load
+        groups sit at DC levels that the running ring never reaches, and its
+        sensitivity to vbp came out a third to a half too large.
         """
         nets = list(self.bias_nets.values())
         if len(bias_voltages) != len(nets):
@@ -1188,11 +1189,11 @@ def main():
 
     # sensitivity of the running ring to its bias nets
     print(f"free-running ring with each bias net stepped {BIAS_STEP * 1e3:.0f} mV about its mean", flush=True)
-    slopes = bench.bias_sensitivity(band, offset, lock_hz[NOMINAL_RATIO], bias_voltages)
+    bias_slopes = bench.bias_sensitivity(band, offset, lock_hz[NOMINAL_RATIO], bias_voltages)
     print("ring sensitivity to the bias nets, free-running and held: " + ", ".join(
         f"{port} {slope / 1e9:+.3f} and {-lock_hz[NOMINAL_RATIO] * rate / 1e9:+.3f} GHz/V"
-        for port, slope, rate in zip(bench.bias_nets, slopes, held_sensitivity)))
-    sensitivity = [-slope / lock_hz[NOMINAL_RATIO] for slope in slopes]
+        for port, slope, rate in zip(bench.bias_nets, bias_slopes, held_sensitivity)))
+    sensitivity = [-slope / lock_hz[NOMINAL_RATIO] for slope in bias_slopes]
 
     # noise of the other blocks at their bias points
     print("noise of the bias chain, pump, filter resistor and edge stages", flush=True)
