@@ -21,7 +21,8 @@ WINDOW = 0.13
 DELTA = 0.01
 SWEEP = 0.15
 CURVE_BANDS = (0, 6, 12, 18, 24, 31)
-SHAPE_OFFSETS = (-WINDOW, 0.0, WINDOW)
+SHAPE_OFFSETS = tuple(round(value, 3) for value in (-WINDOW - DELTA, -WINDOW + DELTA, 0.0, WINDOW - DELTA,
+                                                    WINDOW + DELTA))
 BAND_SETTLE = 1.2e-9
 VCTRL_SETTLE = 0.8e-9
 START_SETTLE = 2.0e-9
@@ -620,26 +621,36 @@ def monotone_curve(xs, ys):
     return curve
 
 
-def band_shape(currents, frequencies):
-    """Slope and curvature of ln f against ln I inside one band, about its middle point
+def band_shape(currents, frequencies, centre):
+    """Polynomial of ln(f/f0) in x = ln(I/I0) through every point of one band
 
-    Takes three points in rising order of control voltage and returns (a, q)
-    of ln(f/f1) = a x + q x^2 with x = ln(I/I1), through all three.
+    Point centre is (I0, f0). The points must rise in current and in
+    frequency, and the coefficients of x, x^2 and so on come back in order.
     """
-    if len(currents) != 3 or len(frequencies) != 3:
-        raise BenchError("a band's shape needs three points")
+    count = len(currents)
+    if count < 2 or len(frequencies) != count or not 0 <= centre < count:
+        raise BenchError("a band's shape needs two or more points and its centre among them")
     if min(currents) <= 0 or min(frequencies) <= 0:
         raise BenchError("a band's shape needs positive currents and frequencies")
-    below, above = (math.log(currents[index] / currents[1]) for index in (0, 2))
-    if not below < 0 < above:
-        raise BenchError("ring current does not rise over the band's three points")
-    lower, upper = (math.log(frequencies[index] / frequencies[1]) for index in (0, 2))
-    if not lower < 0 < upper:
+    xs = [math.log(amps / currents[centre]) for amps in currents]
+    ys = [math.log(hz / frequencies[centre]) for hz in frequencies]
+    if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
+        raise BenchError("ring current does not rise over the band's points")
+    if any(later <= earlier for earlier, later in zip(ys, ys[1:])):
         raise BenchError("frequency does not rise with the ring current inside the band")
-    determinant = below * above * (above - below)
-    slope = (lower * above ** 2 - upper * below ** 2) / determinant
-    curvature = (below * upper - above * lower) / determinant
-    return slope, curvature
+    rows = [[x ** power for power in range(1, count)] + [y]
+            for index, (x, y) in enumerate(zip(xs, ys)) if index != centre]
+
+    # solve by elimination with partial pivoting
+    size = count - 1
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda row: abs(rows[row][column]))
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for row in range(size):
+            if row != column:
+                factor = rows[row][column] / rows[column][column]
+                rows[row] = [value - factor * top for value, top in zip(rows[row], rows[column])]
+    return tuple(rows[index][size] / rows[index][index] for index in range(size))
 
 
 def shape_at(shapes, band):
@@ -663,9 +674,9 @@ def band_relation(middle_current, middle_hz, shapes):
     def frequency(band, amps):
         if amps <= 0:
             raise BenchError(f"band {band}: no ring current")
-        slope, curvature = shape_at(shapes, band)
+        coefficients = shape_at(shapes, band)
         x = math.log(amps / middle_current[band])
-        return middle_hz[band] * math.exp(slope * x + curvature * x * x)
+        return middle_hz[band] * math.exp(sum(value * x ** (power + 1) for power, value in enumerate(coefficients)))
 
     return frequency
 
@@ -871,37 +882,46 @@ def main():
     band_4ghz = min(range(32), key=lambda band: abs(mid[band] - NOMINAL_RATIO * FREF / 1e9))
     print(f"selectable bands: {' '.join(str(band) for band in bands)}", flush=True)
 
-    # Inside a band the loads stay fixed, so the frequency follows the ring
-    # current less steeply than across the bands. The slope and curvature are
-    # measured on the lowest and highest selectable bands and on the band
-    # likely to pull least over its step, and interpolated between them. That
-    # band's upper neighbour runs in the same transient, so the checks below
-    # seldom need a run of their own.
+    # Inside a band the loads stay fixed, so the frequency does not follow the
+    # curve across the bands. The lowest and highest selectable bands and the
+    # band likely to pull least over its step run at vmid and in pairs 2 DELTA
+    # apart about each end of the window, whose slopes set Kvco/f there, and
+    # their polynomials are interpolated between them. That band's upper
+    # neighbour runs in the same transient, so the checks below seldom need a
+    # run of their own.
     guess = likely_worst(bands, current, mid)
     measured_bands = shape_bands(bands, guess)
     shape_points = [(band, offset) for band in measured_bands for offset in SHAPE_OFFSETS]
     if guess < 31 and guess + 1 not in measured_bands:
-        shape_points.insert(3 * measured_bands.index(guess) + 3, (guess + 1, 0.0))
+        position = len(SHAPE_OFFSETS) * (measured_bands.index(guess) + 1)
+        shape_points.insert(position, (guess + 1, 0.0))
 
     def first_estimate(window):
         return middle_hz[window.band] * (current[(window.band, round(window.offset, 3))]
                                          / middle_current[window.band]) ** 0.8
 
-    print(f"transient inside bands {' '.join(map(str, measured_bands))} at vmid and vmid +-{WINDOW} V", flush=True)
+    print(f"transient inside bands {' '.join(map(str, measured_bands))} at vmid and about vmid +-{WINDOW} V",
+          flush=True)
     inside = dict(zip(shape_points, ring_frequencies(core, shape_points, band0_ghz, "inband",
                                                      estimate=first_estimate)))
     shapes = {}
     print("band  offset V  ring uA  GHz  swing V  against the vmid curve %")
     for band in measured_bands:
         points = [(band, offset) for offset in SHAPE_OFFSETS]
-        shapes[band] = band_shape([current[point] for point in points], [inside[point][0] for point in points])
+        shapes[band] = band_shape([current[point] for point in points], [inside[point][0] for point in points],
+                                  SHAPE_OFFSETS.index(0.0))
         for point in points:
             found, swing = inside[point]
             print(f"{band:4d}  {point[1]:+8.3f}  {current[point] * 1e6:7.2f}  {found / 1e9:7.4f}  {swing:.4f}"
                   + (f"  {relative_error_pct(middle_hz[band], found):+.3f}" if point[1] == 0.0 else ""))
-    print("band  slope of ln f on ln I at vmid  curvature")
-    for band, (slope, curvature) in shapes.items():
-        print(f"{band:4d}  {slope:.4f}  {curvature:+.4f}")
+
+        # each end of the window as the geometric mean of its pair
+        for sign in (-1, 1):
+            pair = [inside[(band, round(sign * WINDOW + step, 3))] for step in (-DELTA, DELTA)]
+            inside[(band, sign * WINDOW)] = (math.sqrt(pair[0][0] * pair[1][0]), (pair[0][1] + pair[1][1]) / 2)
+    print("band  coefficients of ln(f/f0) in x = ln(I/I0), x first")
+    for band, coefficients in shapes.items():
+        print(f"{band:4d}  " + "  ".join(f"{value:+.4f}" for value in coefficients))
     relation = band_relation(middle_current, middle_hz, shapes)
 
     def ghz(band, offset):

@@ -368,26 +368,38 @@ def test_stack_gm_of_one_level_and_of_a_stack():
     assert vco.stack_gm([[top], [bottom]]) == pytest.approx(0.5 * k * veff, rel=1e-3)
 
 
-def test_band_shape_of_a_power_law_and_a_quadratic():
-    print("f = c I^0.8 gives slope 0.8 and no curvature, a quadratic in ln I is found exactly")
+def test_band_shape_of_a_power_law_and_a_quartic():
+    print("f = c I^0.8 gives slope 0.8 alone, a quartic in ln I through five points is found exactly")
     currents = [2.0e-3, 2.5e-3, 3.2e-3]
-    slope, curvature = vco.band_shape(currents, [1e12 * amps ** 0.8 for amps in currents])
-    assert slope == pytest.approx(0.8, rel=1e-9) and curvature == pytest.approx(0.0, abs=1e-9)
-    frequencies = [4e9 * math.exp(0.7 * x + 0.5 * x * x) for x in (math.log(amps / 2.5e-3) for amps in currents)]
-    slope, curvature = vco.band_shape(currents, frequencies)
-    assert slope == pytest.approx(0.7, rel=1e-9) and curvature == pytest.approx(0.5, rel=1e-9)
+    coefficients = vco.band_shape(currents, [1e12 * amps ** 0.8 for amps in currents], 1)
+    assert coefficients == pytest.approx((0.8, 0.0), abs=1e-9)
+    currents = [2.0e-3, 2.1e-3, 2.5e-3, 2.9e-3, 3.0e-3]
+    truth = (0.7, 0.5, -2.0, 6.0)
+    frequencies = [4e9 * math.exp(sum(value * x ** (power + 1) for power, value in enumerate(truth)))
+                   for x in (math.log(amps / 2.5e-3) for amps in currents)]
+    assert vco.band_shape(currents, frequencies, 2) == pytest.approx(truth, rel=1e-6)
+    relation = vco.band_relation([2.5e-3] * 32, [4e9] * 32, {7: vco.band_shape(currents, frequencies, 2)})
+    for amps, hz in zip(currents, frequencies):
+        assert relation(7, amps) == pytest.approx(hz, rel=1e-9)
 
 
 def test_band_shape_failures():
-    print("points out of order, a falling frequency, a missing point or a zero fail")
+    print("points out of order, a falling frequency, a bad centre or a zero fail")
     with pytest.raises(vco.BenchError):
-        vco.band_shape([2.5e-3, 2.0e-3, 3.2e-3], [3e9, 3.5e9, 4e9])
+        vco.band_shape([2.5e-3, 2.0e-3, 3.2e-3], [3e9, 3.5e9, 4e9], 1)
     with pytest.raises(vco.BenchError):
-        vco.band_shape([2.0e-3, 2.5e-3, 3.2e-3], [4e9, 3.5e9, 3e9])
+        vco.band_shape([2.0e-3, 2.5e-3, 3.2e-3], [4e9, 3.5e9, 3e9], 1)
     with pytest.raises(vco.BenchError):
-        vco.band_shape([2.0e-3, 2.5e-3], [3e9, 3.5e9])
+        vco.band_shape([2.0e-3, 2.5e-3], [3e9, 3.5e9], 2)
     with pytest.raises(vco.BenchError):
-        vco.band_shape([0.0, 2.5e-3, 3.2e-3], [3e9, 3.5e9, 4e9])
+        vco.band_shape([2.0e-3], [3e9], 0)
+    with pytest.raises(vco.BenchError):
+        vco.band_shape([0.0, 2.5e-3, 3.2e-3], [3e9, 3.5e9, 4e9], 1)
+
+
+def test_shape_offsets_pair_each_end_of_the_window():
+    print("the pairs straddle vmid +-0.13 V by DELTA, the points the gains read there")
+    assert vco.SHAPE_OFFSETS == (-0.14, -0.12, 0.0, 0.12, 0.14)
 
 
 def test_shape_at_interpolates_and_holds():
