@@ -129,6 +129,12 @@ OP_OPTIONS = ".options gminsteps=0 noopiter\n"
 # of transient, which on the held ring ran into the bench's time-out.
 OPTRAN_OFF = ("optran 0 0 1 0 1n 0", "optran 1 1 1 0 1n 0")
 
+# A conductance from every node to ground, tried on the held ring before gmin
+# stepping. At ff and -40 C source stepping failed at 8 of its 20 phases, and
+# gmin stepping ran past the bench's time-out. 1e-10 S moves the ring nodes'
+# currents by under 1e-7 of their own and adds current noise near 1 fA/rtHz.
+SHUNT_OPTION = ".options rshunt=1e10\n"
+
 # bench loads and sources
 REFERENCE_EDGE = 20e-12
 COUNTER_CLOCK_EDGE = 15e-12
@@ -249,7 +255,7 @@ class Bench:
     def includes(self):
         return (f".include {self.header}\n.include {self.cells}\n.include {self.level}\n")
 
-    def simulate(self, name, body, control, options="", transient_op=True):
+    def simulate(self, name, body, control, options="", transient_op=True, shunt=False):
         """Run one deck, and once more with gmin stepping if its first operating point fails
 
         With KLU and source stepping alone, the first operating point of the
@@ -257,10 +263,15 @@ class Bench:
         it did, at the divider's clock net). Gmin stepping, ngspice's default,
         finds it there, so the deck is run again with it. With transient_op
         false neither attempt falls back to a transient operating point, so a
-        point that gmin stepping cannot find either fails in seconds.
+        point that gmin stepping cannot find either fails in seconds. With
+        shunt, source stepping is tried once more with SHUNT_OPTION first.
         """
         deck = self.run_dir / f"{name}.sp"
-        for op_options, optran in zip((OP_OPTIONS, ""), OPTRAN_OFF):
+        attempts = [(OP_OPTIONS, OPTRAN_OFF[0], "source stepping")]
+        if shunt:
+            attempts.append((OP_OPTIONS + SHUNT_OPTION, OPTRAN_OFF[0], "source stepping and a shunt on every node"))
+        attempts.append(("", OPTRAN_OFF[1], "gmin stepping"))
+        for index, (op_options, optran, method) in enumerate(attempts):
             optran = "" if transient_op else optran + "\n"
             deck.write_text(
                 f"* model bench: {name}\n" + self.includes() + op_options + options + body
@@ -280,8 +291,8 @@ class Bench:
             log_text = (self.run_dir / f"{name}.log").read_text()
             if not op_options or not re.search(r"source stepping failed", log_text):
                 raise failed
-            print(f"{name}: the operating point failed with source stepping alone, running again with gmin "
-                  "stepping", flush=True)
+            print(f"{name}: the operating point failed with {method}, running again with {attempts[index + 1][2]}",
+                  flush=True)
 
     def at_steps(self, name, steps, run):
         """Result of run(step) and the step, at the first of steps at which the transient does not stop"""
@@ -610,7 +621,8 @@ class Bench:
                     control += [f"let conductance = real(i(vhold{index}))",
                                 f"echo \"transfer_{phase_index}_{bias}_{index} = $&conductance\""]
                 control.append("setplot const")
-        found = spicerun.figures(self.simulate("ring_noise", body, "\n".join(control) + "\n", transient_op=False))
+        found = spicerun.figures(self.simulate("ring_noise", body, "\n".join(control) + "\n", transient_op=False,
+                                               shunt=True))
 
         # timing rate per volt on each bias net, the ISF-weighted node currents averaged over the cycle
         sensitivity = []

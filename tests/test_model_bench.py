@@ -164,3 +164,45 @@ def test_bias_sensitivity_needs_a_level_for_every_net():
     ring = SteppedRing((1e9, 1e9), (0.3, 0.3))
     with pytest.raises(bench.spicerun.SimulationError):
         bench.Bench.bias_sensitivity(ring, 19, 0.0, 4e9, [0.3])
+
+
+class DeckRecorder:
+    """Stands in for a bench whose decks fail source stepping a given number of times"""
+
+    def __init__(self, run_dir, failures):
+        self.run_dir = run_dir
+        self.failures = failures
+        self.runs = 0
+        self.analysis_seconds = 0.0
+        self.decks = []
+
+    def includes(self):
+        return ""
+
+    def run(self, deck, run_dir):
+        self.decks.append(deck.read_text())
+        if len(self.decks) <= self.failures:
+            (run_dir / "held.log").write_text("Warning: source stepping failed\n")
+            raise bench.spicerun.SimulationError("no operating point")
+        return "done"
+
+
+@pytest.mark.parametrize("failures, shunt, shunted, source_stepping", [
+    (1, True, [False, True], True), (2, True, [False, True, False], False), (1, False, [False, False], False)])
+def test_simulate_tries_the_shunt_before_gmin_stepping(tmp_path, monkeypatch, failures, shunt, shunted,
+                                                       source_stepping):
+    print(f"{failures} failed source stepping, shunt {shunt}: the decks carry the shunt as {shunted}")
+    recorder = DeckRecorder(tmp_path, failures)
+    monkeypatch.setattr(bench.spicerun, "run", recorder.run)
+    assert bench.Bench.simulate(recorder, "held", "", "", transient_op=False, shunt=shunt) == "done"
+    assert ["rshunt" in deck for deck in recorder.decks] == shunted
+    assert ("gminsteps=0" in recorder.decks[-1]) == source_stepping
+
+
+def test_simulate_gives_up_after_gmin_stepping(tmp_path, monkeypatch):
+    print("a deck that fails every attempt fails")
+    recorder = DeckRecorder(tmp_path, 5)
+    monkeypatch.setattr(bench.spicerun, "run", recorder.run)
+    with pytest.raises(bench.spicerun.SimulationError):
+        bench.Bench.simulate(recorder, "held", "", "", transient_op=False, shunt=True)
+    assert len(recorder.decks) == 3
