@@ -413,8 +413,7 @@ devices in the ring for each one added to a stage.
 
 **Band-switched loads.** A core whose loads follow the band bits was drawn
 and run, and is not adopted, because its balance under mismatch misses
-0.1 V at tt and ff and the model bench cannot yet estimate its jitter (both
-below). The cells stay those of the previous core, and the drawn core's
+0.1 V at tt and ff (below). The cells stay those of the previous core, and the drawn core's
 cells are kept in the history at commit 4007a17. In the drawn core each
 output has a fixed group of 8 units and groups of 1, 2, 4, 8 and 16 units
 enabled by band0 to band4, each group a load diode and a vbp device from its
@@ -440,7 +439,9 @@ nfin=5 for band0, up to two instances of nfin=40 for band4), beside a vbp
 device of 9 fins a unit.
 
 Attempt 4 gives these vco bench figures (schematic, runs
-by hand in build/vco4_ss, build/vco4_tt and build/vco4_ff).
+by hand in build/vco4_ss, build/vco4_tt and build/vco4_ff). Its Kvco/f comes
+from the one curve across the bands, which overstates the gain inside a
+band (see Kvco/f inside a band).
 
 | Figure | ss | tt | ff |
 |---|---|---|---|
@@ -457,19 +458,98 @@ by hand in build/vco4_ss, build/vco4_tt and build/vco4_ff).
 At tt the previous core drew 11.33 and 7.23 mW in the same bench
 (build/vco_tt_base) and took 365 s of CPU on a quieter machine.
 
-**Kvco/f inside a band.** The vco bench reads Kvco/f from one curve of
-frequency against ring current over all bands, and the swing-referenced ring
-does not follow that curve inside a band. At the worst selectable band the
-transient checks give half-window averages of 0.79 and 0.76 /V at ss (band
-10), 0.81 and 0.86 /V at tt (band 6) and 0.68 and 0.96 /V at ff (band 2),
-for vmid - 0.13 V to vmid and vmid to vmid + 0.13 V, where the curve gives
-about 0.95 /V, so pull_over_step_error_pct reads 26.8, 15.4 and 12.1 %. Inside
-a band the loads are fixed, so as the current rises the vbp devices take a
-larger share of it and the stage settles more slowly, and the frequency
-rises as about the 0.8 power of the current. The printed kvco_over_f_min of
-0.77 /V at ss therefore overstates the gain at the top of the window. The
-bench must measure Kvco/f inside each band before the kappa resistor is set
-from it.
+**Kvco/f inside a band.** The vco bench used to read Kvco/f from one curve
+of frequency against ring current over all bands. Inside a band the loads
+are fixed, so as the current rises the vbp devices take a larger share of it
+and the frequency does not follow that curve. The curve overstated the gain
+inside a band, and pull_over_step_error_pct read 26.8, 15.4 and 12.1 % (ss,
+tt, ff).
+
+The bench now measures the gain inside the bands. A first transient at vmid
+on bands 0, 6, 12, 18, 24 and 31 gives every band's frequency at vmid from
+its ring current, as before (band 3 was dropped from that curve, since
+leaving it out moved its interpolated frequency by 0.006 % at tt). A second
+transient runs the lowest and highest selectable bands and the band that is
+likely to pull least over its step, each at vmid and at vmid - 0.14, - 0.12,
++ 0.12 and + 0.14 V, and the vmid point of that band's upper neighbour. A
+polynomial of ln(f/f0) in x = ln(I/I0), with I0 and f0 at vmid, is fitted
+through each band's five points, its coefficients are interpolated linearly
+in the band code between the measured bands and held beyond them, and Kvco/f
+is the slope of that relation over the DC sweep's ring current. On a
+measured band Kvco/f at vmid +-0.13 V is therefore the slope between the two
+windows of the pair, and each end's frequency is the pair's geometric mean.
+The transient checks reuse the second run's windows, so a third run is
+needed only when the worst band differs from the one expected.
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| Range covered by the selectable bands | 2.627 to 5.725 GHz | 2.489 to 5.869 GHz | 2.411 to 5.871 GHz |
+| Pull over step, worst selectable band | 4.004 (band 12) | 3.138 (band 6) | 2.339 (band 2) |
+| Interpolated pull over step against the transient | +0.33 % | +0.40 % | +0.51 % |
+| Band 0 and band 31 at vmid | 1.271, 5.619 GHz | 1.602, 7.148 GHz | 2.144, 9.377 GHz |
+| alpha | 0.672 to 0.927 | 0.582 to 1.042 | 0.409 to 1.112 |
+| kappa | 0.893 to 1.156 /V | 0.880 to 1.075 /V | 0.877 to 1.019 /V |
+| Kvco/f | 0.770 to 0.993 /V | 0.626 to 0.978 /V | 0.417 to 0.976 /V |
+| Single-ended swing | 0.259 to 0.295 V | 0.296 to 0.328 V | 0.325 to 0.354 V |
+| Least headroom | 0.055 V | 0.103 V | 0.139 V |
+| Pull with vihalf at the 4 GHz band | +-5.54 % | +-5.99 % | +-6.00 % |
+| Transient simulated | 60.8 ns | 46.2 ns | 42.8 ns |
+| CPU of the bench | 875 s | 675 s | 679 s |
+
+The runs are build/vco5_ss, build/vco5_tt and build/vco5_ff (`benches/vco.py
+--corner CORNER --run-dir build/vco5_CORNER`, bench of commit acb1d2f on the
+cells of 797e0a9). On the same cells the bench as it was simulated 47.3,
+53.8 and 39.8 ns of transient (tt, ss, ff, from its window plan), against
+46.2, 60.8 and 42.8 ns now. The machine was shared, and a nanosecond of transient took 10.7 to 14.5 s of CPU
+from run to run, so the CPU figures compare poorly with the earlier runs.
+
+Kvco/f misses the 0.67 /V of vco_gain_low at the bottom of the window on
+the lowest selectable band at tt (0.626 /V, band 6) and ff (0.417 /V, band
+2), so that row fails at both corners, while ss holds 0.770 /V. On band 2 at
+ff the frequency rises as the 0.41 power of the ring current at vmid - 0.13
+V and as the 1.11 power at vmid + 0.13 V, and the gain over the window spans
+2.34 to 1 against the 1.99 to 1 between the limits. The kappa resistor of vi
+is not changed, since no kappa meets both ends at ff, and a larger kappa also
+carries the band further down its shape, where the exponent falls. The gain
+at the bottom of the window can only be held by the ring's in-band shape at
+the low bands, or by a V-I converter whose kappa falls across the window
+about as fast as the ring's exponent rises.
+
+**Three points a band put the window's ends too high.** A first version of
+the second transient ran only vmid - 0.13 V, vmid and vmid + 0.13 V on each
+measured band and fitted ln(f/f0) = a x + q x^2 through them (runs
+build/vco_ss, build/vco_tt and build/vco_ff, bench of commit fae4a52). It
+brought pull_over_step_error_pct to 0.73, 0.82 and 0.56 % (ss, tt, ff) and
+read Kvco/f of 0.786 to 1.024, 0.760 to 0.959 and 0.582 to 1.066 /V. Probes
+by hand with windows at vmid - 0.14 and - 0.12 V gave 0.618 /V on band 6 at
+tt and 0.411 /V on band 2 at ff, against 0.760 and 0.582 /V from the
+quadratic, while the pairs' geometric means matched the measured frequency
+at vmid - 0.13 V within 0.01 %. The slope rises steeply over the lower half
+of the window and flattens over the upper half, which no quadratic through
+three points follows, so the ends are now measured in pairs. An earlier
+variant at tt with band 13 measured too (build/sim_vco_tt) showed that the
+coefficients interpolate linearly between the bands (a = 0.930 and q =
+0.459 on band 13 against 0.929 and 0.465 measured).
+
+**In-band run missed the worst band at ss.** A first version of the in-band
+run measured only the lowest and highest selectable bands and took the
+lowest to pull least over its step. At ss band 12 pulls least (4.04 against
+4.42 on band 11, interpolated) because its step to band 13 is 16 % larger
+than band 11's step, so the checks needed a third transient of three
+windows (build/sim_vco_ss). Before the in-band run the bench now estimates
+every selectable band's pull over step from the vmid curve and the ring
+currents with one exponent for all bands, and measures the band that comes
+out worst.
+
+**VCO bench past its time-out at ss.** Under `signoff sim` the vco bench at
+ss ran out of its 12 minutes of wall time on a machine shared with about six
+other simulations, both as it was (build/sim_vco_ss_base, stopped in its
+check transient after 452 s of analysis in its curve) and with the first
+in-band version (build/sim_vco_ss). The figures of the table above come from
+runs by hand of the bench, which set no time limit. With the pairs at both
+ends of the window the second transient holds 16 windows at ss, and the
+bench took 875 s of CPU there (495 s of it in that transient), so it does not
+fit its 12 minutes on a busy machine.
 
 **Start under mismatch on the new core.** The ring was run with 20 mV of
 threshold offset drawn for every device instance of the bias, V-I,
@@ -496,17 +576,75 @@ devices off and the ring runs on its diodes (seeds 4, 10 and 11 at ff). More
 instances in the amplifier and the half-cell would narrow this, and the
 ring-start and duty benches have not been run on the new core.
 
-**Model bench refuses the new core's bias sensitivities.** The model bench
-stopped at ss and tt (build/model_ss, build/model_tt) because the Kvco that
-it rebuilds from the ISF and the DC gains of the bias nets (4.33 and 4.83
-GHz/V) differs from the measured one (2.91 and 3.60 GHz/V at N = 16) by more
-than its 30 % limit. The vco bench reads Kvco/f of 0.94 /V on the same band
-at ss (band 18, vmid), that is about 3.8 GHz/V, nearer the rebuilt value.
-A 40 mV step of vctrl at ss, band 18, in a prototype deck of the vco level
-(transistors) moves the frequency from 3.854 to 3.983 GHz, that is 3.23 GHz/V
-or 0.82 /V, and the frequency settles within 0.7 ns with a 0.2 % overshoot,
-so the replica loop is not what the bench sees. The rebuilt value is the one
-that is off, and no jitter estimate exists for the new core yet.
+**Bias-net sensitivities of the held ring.** The model bench rebuilds Kvco
+at N = 16 from the ring's sensitivity to vbp and vbn and their DC gains from
+vctrl, and trusts its noise weighting only within 30 % of the measured Kvco.
+The sensitivities were taken from the ring held at 20 phases of its cycle,
+each bias net's AC current into the held nodes weighted by the ISF. On the
+band-switched core this over-reads them, most of all on vbp. On the cells
+of the vi and mult stacks (run build/sim_model_ss_base) the bench at ss
+passed at +29 % with 4.50 GHz/V rebuilt against 3.48 GHz/V measured, and
+earlier cells had stopped it at ss and tt (build/model_ss, build/model_tt).
+A probe by hand at ss, band 19, vmid - 14 mV, drove vbp and vbn in turn 5 mV
+either side of their means on the free-running ring. Driven at their means
+the ring ran at 4.0116 GHz against 4.0117 GHz free, and vctrl steps of
++-20 mV moved it by less than 0.01 %, so the control acts only through the
+two nets. The table gives the sensitivities.
+
+| Corner | vbp held, running | vbn held, running | DC gain vbp, vbn | Kvco rebuilt held, running | Kvco measured |
+|---|---|---|---|---|---|
+| ss | -11.89, -8.81 GHz/V | +10.84, +9.75 GHz/V | -0.289, +0.0975 | 4.50, 3.50 GHz/V | 3.48 GHz/V |
+| tt | -14.51, -9.70 GHz/V | +19.47, +18.83 GHz/V | -0.240, +0.0727 | 4.90, 3.70 GHz/V | 3.70 GHz/V |
+| ff | -16.55, -10.21 GHz/V | +26.40, +26.31 GHz/V | -0.213, +0.0544 | 4.96, 3.61 GHz/V | 3.59 GHz/V |
+
+The measured Kvco and the DC gains were right, and the held ring was wrong.
+At each held phase the floating source nodes of the switched-off load
+groups sit at their DC levels, which follow the output down to 0.380 V at
+ss, band 19, while in the running ring they stay above 0.425 V. The source
+nodes of the switched-on groups swing alike in both. The bench now steps
+each bias net on the free-running ring at the 4 GHz lock point (one
+transient of four windows, 60 to 82 s of CPU) and uses those slopes both
+for the check and to weight the bias nets' noise. The held values are
+printed beside them. The ring's own device noise is still weighted by the
+held ring, so its share carries the same reservation.
+
+The jitter estimate at 4 GHz, 100 kHz to 100 MHz (model from simulated ISF
+and .noise, BSIM-CMG default noise model, noiseless reference, supply noise
+not estimated) is given below, with the shares in ps as the bench prints
+them. At ss the held weights had given 3.74 ps (vbn 2.45, vbp 1.92 ps).
+
+| Figure | ss | tt | ff |
+|---|---|---|---|
+| Jitter estimate | 3.150 ps | 2.618 ps | 2.315 ps |
+| ring | 1.844 | 1.525 | 1.411 |
+| vbn | 1.906 | 1.666 | 1.454 |
+| vbp | 1.425 | 1.109 | 0.977 |
+| bias_other | 0.229 | 0.081 | 0.031 |
+| resistor | 0.824 | 0.654 | 0.496 |
+| pump | 0.355 | 0.289 | 0.227 |
+| divider_pfd | 0.023 | 0.014 | 0.010 |
+| buffer | 0.025 | 0.013 | 0.009 |
+| Power, figure of merit | 11.84 mW, -219.3 dB | 13.69 mW, -220.3 dB | 16.95 mW, -220.4 dB |
+| Bandwidth, peaking | 5.26 to 5.80 MHz, 0.84 dB | 5.99 to 6.42 MHz, 0.98 dB | 6.26 to 6.67 MHz, 1.31 dB |
+| Cold start to lock | 2.72 us | 2.35 us | 2.07 us |
+| CPU of the bench | 882 s | 882 s | 1157 s |
+
+The runs are build/sim_model_ss and build/sim_model_tt (bench of commit
+a4a12c2) and build/sim_model_ff (the same bench with the shunt below), all
+`signoff sim signoff/pll.toml model --corner CORNER` on the cells of
+797e0a9. At ss the ring noise deck found its operating point with source
+stepping at all 20 phases, with the vi and mult stacks.
+
+**Held ring without an operating point at ff.** At ff and -40 C source
+stepping failed at 8 of the 20 held phases of the ring noise deck (band 7),
+and the rerun with gmin stepping had not ended after 21 minutes of CPU when
+the bench's time ran out (build/sim_model_ff_stopped). With a conductance of
+1e-10 S from every node to ground (`.options rshunt=1e10`) source stepping
+found those phases in seconds, so the held ring is run once more with it
+before gmin stepping. Its current at a ring node is under 1e-7 of the node's
+own, and its noise, near 1 fA/rtHz, lies four orders below the ring nodes'
+15 pA/rtHz. At tt and ss the first attempt succeeds and the shunt is not
+used.
 
 **Self-biased replica loses the tuning gain.** With the half-cell's vbp
 devices tied to its output (attempt 1), the swing follows the load's Vsg at
@@ -635,7 +773,9 @@ needed 2 ns of settling after a band or vctrl step, against 1.2 and 0.8 ns,
 because the wider stacked devices settle the V-I loop and the multiplier
 more slowly, and the model bench's curve had to take band 31 at the top of
 the window, since the lock point for N = 20 at ss lay beyond its span. vi
-and mult stay at 40 and 80 nm (`kit_gate_length`).
+and mult stay at 40 and 80 nm (`kit_gate_length`). With the band-switched
+core the same stacks pass that deck at ss, whose operating point is found
+with source stepping at every held phase (build/sim_model_ss).
 
 ## Divider
 
