@@ -28,6 +28,8 @@ WINDOW = 0.13
 LOCK_GRID = 0.0325
 CURVE_BANDS = (0, 10, 20, 31)
 KVCO_STEP = 0.04
+# step of each bias net, either side of its mean, on the free-running ring
+BIAS_STEP = 0.005
 CYCLES = 3
 # window lengths in periods of the guess: a slow-corner guess for the curve,
 # and the curve itself, good to a few percent, for the Kvco windows
@@ -127,6 +129,12 @@ OP_OPTIONS = ".options gminsteps=0 noopiter\n"
 # of transient, which on the held ring ran into the bench's time-out.
 OPTRAN_OFF = ("optran 0 0 1 0 1n 0", "optran 1 1 1 0 1n 0")
 
+# A conductance from every node to ground, tried on the held ring before gmin
+# stepping. At ff and -40 C source stepping failed at 8 of its 20 phases, and
+# gmin stepping ran past the bench's time-out. 1e-10 S moves the ring nodes'
+# currents by under 1e-7 of their own and adds current noise near 1 fA/rtHz.
+SHUNT_OPTION = ".options rshunt=1e10\n"
+
 # bench loads and sources
 REFERENCE_EDGE = 20e-12
 COUNTER_CLOCK_EDGE = 15e-12
@@ -144,6 +152,7 @@ class Window:
     start: float = 0.0
     settle: float = 0.0
     end: float = 0.0
+    levels: tuple = ()
 
 
 def load_capacitance(cell, port):
@@ -246,7 +255,7 @@ class Bench:
     def includes(self):
         return (f".include {self.header}\n.include {self.cells}\n.include {self.level}\n")
 
-    def simulate(self, name, body, control, options="", transient_op=True):
+    def simulate(self, name, body, control, options="", transient_op=True, shunt=False):
         """Run one deck, and once more with gmin stepping if its first operating point fails
 
         With KLU and source stepping alone, the first operating point of the
@@ -254,10 +263,15 @@ class Bench:
         it did, at the divider's clock net). Gmin stepping, ngspice's default,
         finds it there, so the deck is run again with it. With transient_op
         false neither attempt falls back to a transient operating point, so a
-        point that gmin stepping cannot find either fails in seconds.
+        point that gmin stepping cannot find either fails in seconds. With
+        shunt, source stepping is tried once more with SHUNT_OPTION first.
         """
         deck = self.run_dir / f"{name}.sp"
-        for op_options, optran in zip((OP_OPTIONS, ""), OPTRAN_OFF):
+        attempts = [(OP_OPTIONS, OPTRAN_OFF[0], "source stepping")]
+        if shunt:
+            attempts.append((OP_OPTIONS + SHUNT_OPTION, OPTRAN_OFF[0], "source stepping and a shunt on every node"))
+        attempts.append(("", OPTRAN_OFF[1], "gmin stepping"))
+        for index, (op_options, optran, method) in enumerate(attempts):
             optran = "" if transient_op else optran + "\n"
             deck.write_text(
                 f"* model bench: {name}\n" + self.includes() + op_options + options + body
@@ -277,8 +291,8 @@ class Bench:
             log_text = (self.run_dir / f"{name}.log").read_text()
             if not op_options or not re.search(r"source stepping failed", log_text):
                 raise failed
-            print(f"{name}: the operating point failed with source stepping alone, running again with gmin "
-                  "stepping", flush=True)
+            print(f"{name}: the operating point failed with {method}, running again with {attempts[index + 1][2]}",
+                  flush=True)
 
     def at_steps(self, name, steps, run):
         """Result of run(step) and the step, at the first of steps at which the transient does not stop"""
@@ -390,8 +404,12 @@ class Bench:
 
     # loaded ring frequency over windows
 
-    def frequencies(self, windows, name, guess, periods):
-        """Frequency in each window of one transient, the band and vctrl stepped between windows"""
+    def frequencies(self, windows, name, guess, periods, forced=None):
+        """Frequency in each window of one transient, the band and vctrl stepped between windows
+
+        With forced, a list of nets, each window's levels are driven onto
+        those nets in turn, so that the ring runs on them instead of its bias.
+        """
         time_now = 300e-12
         previous = None
         for window in windows:
@@ -416,6 +434,10 @@ class Bench:
         start = self.ring_nodes[0]
         body = (self.oscillator("\n".join(lines), vctrl_source)
                 + f".ic v({self.hierarchical(start)})={{vdd}} v({self.hierarchical(self.ring_nodes[1])})=0\n")
+        if forced:
+            body += "* nets driven in each window\n" + "".join(
+                f"bforce{index} {self.hierarchical(net)} 0 {self.stepped(windows, lambda w, index=index: w.levels[index])}\n"
+                for index, net in enumerate(forced))
         control = (
             "tran {step:.3e} " + f"{round(windows[-1].end * 1e12)}p 0 " + "{step:.3e}\n"
             "let diff = v(outp) - v(outn)\n"
@@ -442,6 +464,27 @@ class Bench:
                 raise spicerun.SimulationError(f"{name} window {index}: period drifts {100 * (first / mean - 1):.2f} %")
             found.append(1 / mean)
         return found
+
+    def bias_sensitivity(self, band, offset, frequency, bias_voltages):
+        """Frequency change per volt on each bias net of the free-running ring
+
+        Each net is driven BIAS_STEP either side of its mean while the others
+        are driven at theirs. The held ring is not used for this, because at
+        each held phase the floating source nodes of the switched-off load
+        groups sit at DC levels that the running ring never reaches, and its
+        sensitivity to vbp came out a third to a half too large.
+        """
+        nets = list(self.bias_nets.values())
+        if len(bias_voltages) != len(nets):
+            raise spicerun.SimulationError(f"{len(bias_voltages)} bias levels for {len(nets)} bias nets")
+        windows = []
+        for index in range(len(nets)):
+            for sign in (1, -1):
+                levels = tuple(level + (sign * BIAS_STEP if other == index else 0.0)
+                               for other, level in enumerate(bias_voltages))
+                windows.append(Window(band, offset, levels=levels))
+        found = self.frequencies(windows, "bias_steps", lambda w: frequency, KVCO_PERIODS, forced=nets)
+        return [(found[2 * index] - found[2 * index + 1]) / (2 * BIAS_STEP) for index in range(len(nets))]
 
     # pump current at the lock points
 
@@ -578,7 +621,8 @@ class Bench:
                     control += [f"let conductance = real(i(vhold{index}))",
                                 f"echo \"transfer_{phase_index}_{bias}_{index} = $&conductance\""]
                 control.append("setplot const")
-        found = spicerun.figures(self.simulate("ring_noise", body, "\n".join(control) + "\n", transient_op=False))
+        found = spicerun.figures(self.simulate("ring_noise", body, "\n".join(control) + "\n", transient_op=False,
+                                               shunt=True))
 
         # timing rate per volt on each bias net, the ISF-weighted node currents averaged over the cycle
         sensitivity = []
@@ -1139,7 +1183,7 @@ def main():
 
     # noise of the held ring at each phase
     print(f"ring noise at {NOISE_PHASES} bias points of the cycle", flush=True)
-    white_rate, node_flicker, sensitivity, node_white, ring_groups = bench.ring_noise(
+    white_rate, node_flicker, held_sensitivity, node_white, ring_groups = bench.ring_noise(
         band, bench.vmid + offset, phases, node_voltages, bias_voltages, weights, bench.ring_nodes.index("outp"))
     node_isf = noise.periodic_interpolate(kick_phases, isf, phases)
     ring_white, ring_flicker = noise.ring_timing_coefficients(white_rate, node_isf, node_flicker,
@@ -1155,6 +1199,14 @@ def main():
         print(f"ring {label} by group: " + ", ".join(f"{group} {100 * part:.1f} %" for group, part in parts
                                                      if part >= 0.001))
 
+    # sensitivity of the running ring to its bias nets
+    print(f"free-running ring with each bias net stepped {BIAS_STEP * 1e3:.0f} mV about its mean", flush=True)
+    bias_slopes = bench.bias_sensitivity(band, offset, lock_hz[NOMINAL_RATIO], bias_voltages)
+    print("ring sensitivity to the bias nets, free-running and held: " + ", ".join(
+        f"{port} {slope / 1e9:+.3f} and {-lock_hz[NOMINAL_RATIO] * rate / 1e9:+.3f} GHz/V"
+        for port, slope, rate in zip(bench.bias_nets, bias_slopes, held_sensitivity)))
+    sensitivity = [-slope / lock_hz[NOMINAL_RATIO] for slope in bias_slopes]
+
     # noise of the other blocks at their bias points
     print("noise of the bias chain, pump, filter resistor and edge stages", flush=True)
     stages, pfd_holds = bench.pfd_stage_holds()
@@ -1162,11 +1214,12 @@ def main():
     spectra, gains, groups = bench.block_noise(band, bench.vmid + offset, node_voltages[0], bench.vmid + offset,
                                                sensitivity)
     spectra.update(bench.pfd_noise(stages, pfd_holds, trips))
+    print("DC gain from vctrl to the bias nets: " + ", ".join(f"{port} {gain:+.4f}" for port, gain in gains.items()))
     predicted = -lock_hz[NOMINAL_RATIO] * sum(rate * gain for rate, gain in zip(sensitivity, gains.values()))
-    print(f"Kvco from the ISF and the bias nets' DC gains {predicted / 1e9:.3f} GHz/V, "
+    print(f"Kvco from the bias nets' sensitivities and DC gains {predicted / 1e9:.3f} GHz/V, "
           f"measured {kvco[NOMINAL_RATIO] / 1e9:.3f} GHz/V")
     if abs(predicted / kvco[NOMINAL_RATIO] - 1) > KVCO_AGREEMENT:
-        raise spicerun.SimulationError("the ISF and bias sensitivities do not reproduce the measured Kvco within "
+        raise spicerun.SimulationError("the bias nets' sensitivities and gains do not reproduce the measured Kvco within "
                                        f"{KVCO_AGREEMENT * 100:.0f} %, so the noise weighting is not trusted")
 
     # PFD reset, counter edges and power of the pump side
@@ -1240,8 +1293,6 @@ def main():
         nets = " ".join(f"{density_at(frequency, groups[port].get(group), 1e5):>9s} "
                         f"{density_at(frequency, groups[port].get(group), 1e7):>9s}" for port in bench.bias_nets)
         print(f"  {group:25s} {group_shares[group] * 1e15:6.0f} fs {rates} {slopes} {nets}")
-    print("ring sensitivity to the bias nets: " + ", ".join(
-        f"{port} {-lock_hz[NOMINAL_RATIO] * rate / 1e9:+.3f} GHz/V" for port, rate in zip(bench.bias_nets, sensitivity)))
 
     # cold start from the worst residual of the search
     steps = [abs(vmid_hz[b + 1] - vmid_hz[b]) for b in (band - 1, band) if 0 <= b < 31]

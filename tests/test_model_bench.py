@@ -129,3 +129,80 @@ def test_log_slope_and_density():
     assert bench.density_at(frequency, np.full(21, 4e-18), 3e5) == "2n"
     assert bench.density_at(frequency, 1e-12 / frequency, 1.5e5) == "2.58n"
     assert bench.density_at(frequency, None, 1e5) == "-"
+
+
+class SteppedRing:
+    """Stands in for the transient: a ring whose frequency is linear in its forced bias levels"""
+
+    def __init__(self, slopes, centre):
+        self.bias_nets = {"vbp": "vbp", "vbn": "vbn"}
+        self.slopes = slopes
+        self.centre = centre
+        self.calls = []
+
+    def frequencies(self, windows, name, guess, periods, forced=None):
+        self.calls.append((name, forced, [window.levels for window in windows]))
+        return [4e9 + sum(slope * (level - mid) for slope, level, mid in zip(self.slopes, window.levels, self.centre))
+                for window in windows]
+
+
+def test_bias_sensitivity_reads_each_net_apart():
+    print("vbp at -8.8 GHz/V and vbn at +9.7 GHz/V come back in the bias nets' order, whichever is larger")
+    for slopes in ((-8.8e9, 9.7e9), (9.7e9, -8.8e9)):
+        ring = SteppedRing(slopes, (0.375, 0.293))
+        found = bench.Bench.bias_sensitivity(ring, 19, -0.014, 4e9, [0.375, 0.293])
+        assert found == pytest.approx(list(slopes), rel=1e-9)
+        name, forced, levels = ring.calls[0]
+        assert forced == ["vbp", "vbn"] and len(levels) == 4
+        step = bench.BIAS_STEP
+        assert levels[0] == pytest.approx((0.375 + step, 0.293)) and levels[1] == pytest.approx((0.375 - step, 0.293))
+        assert levels[2] == pytest.approx((0.375, 0.293 + step)) and levels[3] == pytest.approx((0.375, 0.293 - step))
+
+
+def test_bias_sensitivity_needs_a_level_for_every_net():
+    print("a missing bias level fails")
+    ring = SteppedRing((1e9, 1e9), (0.3, 0.3))
+    with pytest.raises(bench.spicerun.SimulationError):
+        bench.Bench.bias_sensitivity(ring, 19, 0.0, 4e9, [0.3])
+
+
+class DeckRecorder:
+    """Stands in for a bench whose decks fail source stepping a given number of times"""
+
+    def __init__(self, run_dir, failures):
+        self.run_dir = run_dir
+        self.failures = failures
+        self.runs = 0
+        self.analysis_seconds = 0.0
+        self.decks = []
+
+    def includes(self):
+        return ""
+
+    def run(self, deck, run_dir):
+        self.decks.append(deck.read_text())
+        if len(self.decks) <= self.failures:
+            (run_dir / "held.log").write_text("Warning: source stepping failed\n")
+            raise bench.spicerun.SimulationError("no operating point")
+        return "done"
+
+
+@pytest.mark.parametrize("failures, shunt, shunted, source_stepping", [
+    (1, True, [False, True], True), (2, True, [False, True, False], False), (1, False, [False, False], False)])
+def test_simulate_tries_the_shunt_before_gmin_stepping(tmp_path, monkeypatch, failures, shunt, shunted,
+                                                       source_stepping):
+    print(f"{failures} failed source stepping, shunt {shunt}: the decks carry the shunt as {shunted}")
+    recorder = DeckRecorder(tmp_path, failures)
+    monkeypatch.setattr(bench.spicerun, "run", recorder.run)
+    assert bench.Bench.simulate(recorder, "held", "", "", transient_op=False, shunt=shunt) == "done"
+    assert ["rshunt" in deck for deck in recorder.decks] == shunted
+    assert ("gminsteps=0" in recorder.decks[-1]) == source_stepping
+
+
+def test_simulate_gives_up_after_gmin_stepping(tmp_path, monkeypatch):
+    print("a deck that fails every attempt fails")
+    recorder = DeckRecorder(tmp_path, 5)
+    monkeypatch.setattr(bench.spicerun, "run", recorder.run)
+    with pytest.raises(bench.spicerun.SimulationError):
+        bench.Bench.simulate(recorder, "held", "", "", transient_op=False, shunt=True)
+    assert len(recorder.decks) == 3
