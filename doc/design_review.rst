@@ -950,15 +950,16 @@ state of each in this revision follow.
        below vdd, and one sigma of offset between a stage and the replica
        stops the ring.
      - blocks duty_low and duty_high
-     - Symmetric loads switched with the band, with the replica's roles
-       averaged. A first core on band-switched symmetric loads was drawn
-       after its review (K1 to K4 below), and its cells are kept at commit
-       4007a17. It is not adopted, because its
-       balance misses 0.1 V at tt and ff under mismatch and the model bench
-       cannot yet estimate its jitter (``doc/failures.md``).
-     - ``benches/ring_start.py`` (``make ring-start``) prints the balance,
-       the stage gain and the start margin of every seed. The duty bench
-       counts the stopped seeds. Open in ``ring_stops_mismatch``.
+     - Symmetric loads switched with the band, reviewed before they were
+       drawn (K1 to K4 below). The replica's amplifier, half-cell loads and
+       tail and the stages' tails are split into unit devices, 30 tail
+       units a stage, so their offsets average. No seed stops at any corner.
+     - The duty bench measures the balance, the stage gain and the start
+       margin of every seed at its own 5 GHz point (rows ring_balance,
+       ring_start_margin, ring_stopped_seeds). The balance is 95 mV at tt
+       against 100 mV, and at ff two seeds run on their diodes and do not
+       settle, so those rows stay open (``doc/failures.md``, Replica
+       offset sets the balance).
    * - T2
      - The running seeds span 2.94 to 11.81 GHz on one band at tt, and two
        ss seeds reach only 4.42 GHz on band 31.
@@ -984,14 +985,14 @@ state of each in this revision follow.
        pfd, replica and vi.
      - every headroom, gain and mismatch figure of those cells rests on
        devices that cannot be drawn
-     - Series stacks of 20 nm devices where length was used. vi and mult
-       were drawn so and held every vco row, but the model bench's ring
-       noise deck then found no operating point at ss, so they are not
-       adopted yet. The new core, not adopted either, has delay_cell and
-       replica at 20 nm. bias, calsw, cpump and pfd follow.
-     - The vco bench at tt, ss and ff on the stacked vi and mult, and the
-       model bench at ss (``doc/failures.md``). Open in
-       ``kit_gate_length``.
+     - Series stacks of 20 nm devices where length was used, in bias,
+       cpump, pfd, vi and mult. delay_cell and replica are drawn at 20 nm.
+       calsw keeps four 40 nm switches, because its clamp deck finds no
+       operating point at ff with them at 20 nm.
+     - ``tests/test_netlists.py`` checks every device of the cells at
+       20 nm. pump_dc, pump, calsw_clamp, bias_start and pfd_window at tt,
+       ss and ff, and the vco, model and loop benches (``doc/failures.md``).
+       Open in ``kit_gate_length`` for calsw.
    * - T5
      - No device carried junction areas, so the junction capacitance was
        zero.
