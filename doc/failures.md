@@ -132,6 +132,24 @@ specification asks for an offset on every device, so the stopped-seed counts
 come from correlated stages. Found in the review of the band-switched loads
 (R4); the bench must give each instance its own draw, which is not done yet.
 
+**Duty retune swung between two bands.** On the band-switched core, seed 8
+at tt ran at 4.38 GHz on band 13 and at 5.69 GHz on band 16, and the duty
+bench went back and forth between the two for all eight runs, because it
+chose the band from the matched ring's band power and this seed's step from
+13 to 16 was twice the matched one. The bench now takes a seed's own power
+from its last two runs on different bands, so the seed settled on band 14
+(build/sim_duty2_tt, schematic).
+
+**Duty bench without a figure at ff.** At ff seeds 13 and 16 of the
+band-switched core do not settle (build/sim_duty2_ff). Near their 5 GHz
+point their frequency rises as vctrl falls, for example 5.10, 5.12 and
+5.62 GHz at vmid + 10, - 10 and - 92 mV on band 13 for a seed of the run
+before the tails were split. At those low currents the diode carries the
+half-cell's current at the reference swing, the replica amplifier turns the
+vbp devices off, and the ring runs on its diodes with a smaller swing. The
+same shape gives the low Kvco/f at the bottom of the window on the low
+bands (vco_gain_low). It is not mended (pending duty_low).
+
 **Bias off state moved when parallel devices were merged.** With every group
 of identical parallel devices written as one line with m, the bias bench's
 operating point with en low no longer converged by gmin stepping, and
