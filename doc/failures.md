@@ -143,8 +143,9 @@ from its last two runs on different bands, so the seed settled on band 14
 **Duty bench without a figure at ff.** At ff seeds 13 and 16 of the
 band-switched core do not settle (build/sim_duty2_ff). Near their 5 GHz
 point their frequency rises as vctrl falls, for example 5.10, 5.12 and
-5.62 GHz at vmid + 10, - 10 and - 92 mV on band 13 for a seed of the run
-before the tails were split. At those low currents the diode carries the
+5.62 GHz at vmid + 10, - 10 and - 92 mV on band 13 for seed 15 of the run
+before the bias cell went to 20 nm (build/sim_duty_ff). At those low
+currents the diode carries the
 half-cell's current at the reference swing, the replica amplifier turns the
 vbp devices off, and the ring runs on its diodes with a smaller swing. The
 same shape gives the low Kvco/f at the bottom of the window on the low
