@@ -282,6 +282,18 @@ PMOS halves all fail in the same way. A shunt of 1 GOhm on every node (rshunt)
 lets it converge, and 100 GOhm does not. calsw therefore stays at l=40n and is
 not in the test of kit-length cells.
 
+A second attempt, kept at commit e86b7c1 and not yet in this revision,
+traced the failure to the midpoints of stacks of two devices that are both
+far below threshold: each open switch on vc1 and vctrl sits between two
+mid-rail nodes with its gate at the opposite rail, and at -40 C its halves
+leak far less than the simulator's resolution, so the midpoint has no DC
+path. There the switches are single 20 nm devices (the isolation gate with
+400 fins instead of 800), the fast clamp's pairs share midpoints that 1-fin
+devices hold on mid while the clamp is off, and the always-on keeper is a
+pair. The clamp bench meets both rows at tt, ss and ff (9.49 and 9.99,
+15.73 and 15.27, 6.23 and 6.14 ns), but the pump, loop, vco, model and duty
+benches have not been run on it, so it is not merged.
+
 ## Oscillator
 
 **Replica amplifier inputs swapped.** vbn railed at vdd and the ring stopped.
