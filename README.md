@@ -33,7 +33,7 @@ described for integration in the datasheet, `doc/datasheet.md`.
 Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
 every net) or from the model, as the last column says, and each names the
 bench that made it. Unless a row says otherwise, every figure comes from
-the CI run of commit 2f1a79e (`signoff run signoff/pll.toml`, logs in
+the CI run of commit 23cb4af (`signoff run signoff/pll.toml`, logs in
 `build/signoff/pll/spec/BENCH/CORNER/command.log`). A corner is tt (0.70 V, 25 C), ss
 (0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
 Rows not met are listed in `signoff/pending`, which CI prints on every run.
@@ -47,27 +47,27 @@ that had none, and the three cells resized for them, are given in
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.46 to 5.87 GHz | 2.48 to 5.59 GHz | 2.46 to 6.13 GHz | vco bench, schematic, transient at the ends |
-| Pull over step, worst selectable band | 2 or more | 4.38 | 5.04 | 3.24 | vco bench, schematic, transient |
-| Band 0 and band 31 at vmid | | 1.26, 7.18 GHz | 1.05, 5.09 GHz | 1.83, 10.23 GHz | vco bench, schematic |
-| Kvco/f over vmid +-0.13 V and the selectable bands | 0.67 to 1.33 /V | 0.921 to 1.328 /V | 0.682 to 1.261 /V | 1.023 to 1.283 /V | vco bench, schematic |
-| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.244 to 0.311 V | 0.203 to 0.246 V | 0.305 to 0.374 V | vco bench, schematic |
-| Least headroom of the core's current sources | 50 mV | 117 mV | 52 mV | 151 mV | vco bench, schematic |
-| Pull with vihalf at the 4 GHz band | | +-7.5 % | +-5.9 % | +-7.4 % | vco bench, schematic |
-| 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.29e-16 | 1.79e-16 | 0.88e-16 | vco bench, schematic operating points |
-| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 6.52, 8.00 MHz | 4.78, 6.36 MHz | 7.38, 8.28 MHz | model bench, model on schematic block figures |
-| Peaking over N and band | 2 dB | 0.93 dB | 0.89 dB | 1.16 dB | model bench, model |
-| Cold start to lock, counted as the controller counts | 3 us | 2.33 us | 2.69 us | 2.06 us | model bench, model |
-| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 3.31 ps | 3.93 ps | 2.49 ps | model bench, model on schematic noise |
-| Jitter-power figure of merit (stretch -216 dB) | | -217.1 dB | -216.2 dB | -218.9 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.0 ps | 22.3 ps | 14.1 ps | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.5 % | 12.1 % | 2.5 % | loop bench lock run against the phase-step model |
-| Power at 4 GHz, buffer included | 20 mW at tt | 17.6 mW | 15.5 mW | 20.5 mW | loop bench lock run, schematic |
-| Preset error, whole deck with the pump idle | 0.01 % | 0.0008 % | 0.0002 % | 0.0000 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | +0.0027 % | +0.0017 % | +0.0003 % | loop bench lock run, schematic |
-| Oscillator gain at the lock point, N = 16 | | 4.53 GHz/V | 3.66 GHz/V | 4.68 GHz/V | loop bench preset runs, schematic |
-| Pump current up, down at the lock point | | 35.7, 35.6 uA | 28.2, 28.1 uA | 46.8, 46.8 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.57 ps | 0.97 ps | 0.69 ps | loop bench settling run, behavioural blocks fitted to the corner |
+| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.48 to 5.85 GHz | 2.62 to 5.71 GHz | 2.41 to 5.86 GHz | vco bench, schematic, transient at the ends |
+| Pull over step, worst selectable band | 2 or more | 3.13 | 4.01 | 2.33 | vco bench, schematic, transient |
+| Band 0 and band 31 at vmid | | 1.60, 7.12 GHz | 1.27, 5.60 GHz | 2.14, 9.35 GHz | vco bench, schematic |
+| Kvco/f inside each selectable band, vmid +-0.13 V | 0.67 to 1.33 /V | 0.613 to 0.979 /V | 0.765 to 0.992 /V | 0.405 to 0.980 /V | vco bench, schematic, transient |
+| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.296 to 0.329 V | 0.259 to 0.297 V | 0.326 to 0.355 V | vco bench, schematic |
+| Least headroom of the core's current sources | 50 mV | 105 mV | 58 mV | 140 mV | vco bench, schematic |
+| Pull with vihalf at the 4 GHz band | | +-6.0 % | +-5.5 % | +-6.0 % | vco bench, schematic |
+| 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.17e-16 | 1.69e-16 | 0.77e-16 | vco bench, schematic operating points |
+| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 6.03, 6.44 MHz | 5.32, 5.88 MHz | 6.29, 6.69 MHz | model bench, model on schematic block figures |
+| Peaking over N and band | 2 dB | 0.98 dB | 0.83 dB | 1.31 dB | model bench, model |
+| Cold start to lock, counted as the controller counts | 3 us | 2.35 us | 2.71 us | 2.07 us | model bench, model |
+| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 2.61 ps | 3.13 ps | 2.31 ps | model bench, model on schematic noise |
+| Jitter-power figure of merit (stretch -216 dB) | | -220.3 dB | -219.4 dB | -220.4 dB | model bench, model |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.4 ps | 18.5 ps | LOOPFF_LOCK | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.9 % | 10.3 % | LOOPFF_STEP | loop bench lock run against the phase-step model |
+| Power at 4 GHz, buffer included | 20 mW at tt | 13.6 mW | 11.8 mW | LOOPFF_POWER | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | 0.0004 % | 0.0010 % | 0.0000 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | -0.0019 % | -0.0058 % | LOOPFF_CLOSED | loop bench lock run, schematic |
+| Oscillator gain at the lock point, N = 16 | | 3.67 GHz/V | 3.49 GHz/V | 3.66 GHz/V | loop bench preset runs, schematic |
+| Pump current up, down at the lock point | | 35.8, 35.8 uA | 28.6, 28.3 uA | 47.1, 47.1 uA | loop bench, schematic |
+| Phase error over the last 100 ns of 2 us | | 0.93 ps | 0.97 ps | LOOPFF_SETTLE | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -79,20 +79,23 @@ that had none, and the three cells resized for them, are given in
 | Controller power, both clocks at 250 MHz | | 0.336 mW at the fast corner | | | flow bench, the flow's estimate |
 | PFD reset delay | 40 to 80 ps | 55.3 ps | 74.3 ps | 42.7 ps | pfd_window, schematic |
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
-| Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.27 (0.26) % | 3.84 (4.10) % | 0.08 (0.08) % | pump_dc, schematic |
-| Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 97.3 (97.4) % | 97.9 (98.0) % | 96.7 (96.7) % | pump_dc, schematic |
-| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -99.5 dBc | -98.1 dBc | -103.1 dBc | pump bench, schematic |
-| Static offset of PFD, pump and switches in lock | | -1.51 ps | -5.94 ps | -1.09 ps | pump bench, schematic |
-| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 99.9, 96.6 % | 101.6, 97.8 % | 96.5, 95.6 % | pump bench, schematic |
-| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 1 | 0 | pump bench, schematic |
-| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.44, 9.10 ns | 15.60, 14.92 ns | 5.82, 6.14 ns | calsw_clamp, schematic |
+| Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.46 (0.45) % | 2.57 (2.10) % | 0.21 (0.21) % | pump_dc, schematic |
+| Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 97.3 (97.3) % | 97.9 (98.0) % | 96.7 (96.6) % | pump_dc, schematic |
+| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -106.0 dBc | -98.9 dBc | -105.4 dBc | pump bench, schematic |
+| Static offset of PFD, pump and switches in lock | | -1.32 ps | -4.13 ps | -0.48 ps | pump bench, schematic |
+| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 100.7, 96.8 % | 102.4, 98.0 % | 97.6, 95.7 % | pump bench, schematic |
+| lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 0 | pump bench, schematic |
+| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.65, 9.29 ns | 16.18, 15.51 ns | 5.86, 6.18 ns | calsw_clamp, schematic |
 | The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic, before the junction areas |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
-| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 38.8 ns | 59.8 ns | 24.9 ns | bias_start, schematic |
+| Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 43.6 ns | 66.8 ns | 28.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.36 % | 49.83 % | 50.65 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.66 to 53.47 % over 18 seeds, 2 unsettled | 48.13 to 51.86 % over 18 seeds, 1 stopped, 1 unsettled | 48.69 to 52.98 % over 13 seeds, 3 stopped, 4 unsettled | duty, schematic |
-| Rise and fall at the bump under mismatch, slowest seed | | 17.90, 16.48 ps | 26.40, 22.94 ps | 12.91, 12.53 ps | duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.34 to 52.20 % over 20 seeds | 48.74 to 51.64 % over 20 seeds | DUTYFF_DUTY | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 17.83, 16.51 ps | 26.33, 22.83 ps | DUTYFF_EDGE | duty, schematic |
+| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.09 | 1.82 | DUTYFF_MARGIN | duty, schematic, opened ring |
+| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 95.0 mV | 110.3 mV | DUTYFF_BALANCE | duty, schematic |
+| Seeds that stop | 0 | 0 | 0 | DUTYFF_STOP | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
 with the divider held in reset and the pump idle, in three secant runs, and
@@ -108,10 +111,11 @@ offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
 The 2 us settling run on behavioural blocks fitted to each corner shows the
 error settling to under 1 ps. Every transistor run of one bench shares one
 maximum step, 4 ps, or 2.5 or 2 ps where a run stops on 'timestep too small'
-(in the CI run of 2f1a79e every corner ran at 4 ps, see
+(in the CI run of 23cb4af every corner ran at 4 ps, see
 `doc/failures.md`), and the settling run keeps its
-own 4 ps. The loop figures come from the CI run of 2f1a79e (978 transistors). The power
-row holds at tt only; at ff the PLL draws 20.5 mW. The controller adds
+own 4 ps. The loop figures come from the CI run of 23cb4af (1724 transistors,
+700 device lines once identical parallel devices are written with m). The
+power row holds at tt only; at ff the PLL draws LOOPFF_POWER. The controller adds
 0.34 mW with both clocks at 250 MHz (flow bench of the same run, the flow's
 estimate at its fast corner), which is not in the row. The plot is the tt lock run
 of that CI run (`benches/plot_lock.py` on its waveform and `step.txt`),
@@ -124,7 +128,7 @@ closed-loop state, the filter and the bias cell on transistors, with the V-I
 converter on vctrl. ref and fb come through 300 Ohm with 20 ps edges, each
 loaded by an inverter for the controller. The bench measures Kvco itself on
 the band nearest 4 GHz at vmid, from the loaded ring at vmid +-20 mV
-(4.53, 3.58 and 4.37 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
+(3.77, 3.50 and 3.45 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
 fb delay at which the filter takes no net charge over a reference cycle,
 which is the static offset. Each run begins with one 2 ns cycle that settles
 its start. The last run takes the fundamental of the vctrl
@@ -133,9 +137,9 @@ gives the first reference sideband for narrow-band FM as
 20 log10(Kvco A1 / (2 fref)). Eight cycles after lock, at a 2 ns period, give
 lead, lag and the pulse widths at 0, +-30 and +-90 ps, and the charge per ps
 at +-10 and +-94 ps against the pump's DC current at the lock point. Every
-run takes a 2 ps step, and the bench took 329, 324 and 399 s of CPU (tt,
-ss, ff) in the CI run of 2f1a79e. At ss the PFD keeps lead or lag low in one
-cycle at +90 ps with this drive (`pfd_lead_lag_slow_edge` in `signoff/pending`). The
+run takes a 2 ps step, and the bench took 448, 446 and 455 s of CPU (tt,
+ss, ff) in the CI run of 23cb4af. With the PFD's keepers at 20 nm, lead and
+lag are right in every case at every corner with this drive. The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump,
 and in the CI run of 2f1a79e the bench read -27.1 and -23.1 dBc at tt and ff,
@@ -145,11 +149,14 @@ so the fault is caught. At ss, with less pump current and a larger C2, it read
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
 and the noise of every other block from `.noise` at its bias point. At ss, in
-the model bench of the CI run of 2f1a79e, the ring's own devices give 2.41 ps,
-the replica half-cell 1.82 ps, the vbn diode 0.94 ps, the replica amplifier
-0.88 ps and the loop filter resistor 0.83 ps. The pedestal gate and the
+the model bench of the CI run of 23cb4af, the ring's own devices give 1.83 ps,
+the vbn path 1.90 ps, the vbp path 1.41 ps and the loop filter resistor
+0.82 ps. The bias-net shares are weighted by the free-running ring's
+sensitivity to vbp and vbn, which the bench measures by stepping each net
+(`doc/failures.md`). The pedestal gate and the
 swing reference are each filtered by 10 MOhm and 5 pF, which a start-up
-bypass charges while settle is high, so they add 0.45 and 0.29 ps. The ASAP7 cards set no noise parameters, so
+bypass charges while settle is high, and with the rest of the bias they
+give 0.23 ps at ss. The ASAP7 cards set no noise parameters, so
 BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
 noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
 reference is taken as noiseless and supply noise is not estimated. The plot
