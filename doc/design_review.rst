@@ -987,8 +987,9 @@ state of each in this revision follow.
        devices that cannot be drawn
      - Series stacks of 20 nm devices where length was used, in bias,
        cpump, pfd, vi and mult. delay_cell and replica are drawn at 20 nm.
-       calsw keeps four 40 nm switches, because its clamp deck finds no
-       operating point at ff with them at 20 nm.
+       calsw keeps its 22 devices at 40 nm, because its clamp deck found no
+       operating point at ff with them as 20 nm pairs. A redraw that mends
+       it (commit e86b7c1) is not yet run in the other benches.
      - ``tests/test_netlists.py`` checks every device of the cells at
        20 nm. pump_dc, pump, calsw_clamp, bias_start and pfd_window at tt,
        ss and ff, and the vco, model and loop benches (``doc/failures.md``).

@@ -11,7 +11,7 @@ Every figure below names the run that made it and says whether it comes
 from the schematic (leaf netlists from xschem with 0.15 fF of wire load on
 every net, and every device with junction areas and perimeters from its fin
 count) or from the model. Jitter figures are model estimates. Unless a
-table says otherwise, the figures come from the CI run of commit 2f1a79e (`.ci/run`, 2026-12-22).
+table says otherwise, the figures come from the CI run of commit 23cb4af (`.ci/run`, 2026-12-22).
 
 ```
 ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replica) -+-> OUTBUF -> clk_out (bump 100 fF)
@@ -112,18 +112,20 @@ would do, and its duty is taken at the bump over five whole cycles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty without mismatch | 50.90 % | 50.40 % | 50.67 % |
-| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.66 to 53.47 % | 48.13 to 51.86 % | 48.69 to 52.98 % |
-| Sigma of the duty | 0.90 % | 0.88 % | 1.22 % |
-| Seeds that settle, stop, or do not settle at 5 GHz | 18, 0, 2 | 18, 1, 1 | 13, 3, 4 |
+| Duty without mismatch | 50.30 % | 49.78 % | DUTYFF_NOMINAL |
+| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.34 to 52.20 % | 48.74 to 51.64 % | DUTYFF_DUTY |
+| Sigma of the duty | 0.77 % | 0.80 % | DUTYFF_SIGMA |
+| Seeds that settle, stop, or do not settle at 5 GHz | 20, 0, 0 | 20, 0, 0 | DUTYFF_SEEDS |
+| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.09, 95.0 mV | 1.82, 110.3 mV | DUTYFF_START |
 
 These come from the duty bench of that CI run (schematic).
 
-Note that the ring does not oscillate at all for some seeds with 20 mV on
-every device (`ring_stops_mismatch` in `signoff/pending`). The duty rows are
-therefore not met, and the figures cover the seeds that settle. For the seeds
-that settle, the buffer holds the duty within 48.1 to 53.5 % over the three
-corners.
+The ring starts on every seed at every corner. At ff two seeds run on their
+load diodes at the low currents of their 5 GHz band, where the frequency
+rises as vctrl falls, so the bench cannot settle them and gives no duty
+figure at ff (`duty_low` in `signoff/pending`). At tt and ss every seed
+settles within the duty limits. The least balance at tt is 5 mV short of
+the 100 mV that the ring-start row asks.
 
 ![Duty over the mismatch seeds](plots/duty.png)
 
@@ -133,8 +135,8 @@ supply.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.9 ps | 26.4 ps | 12.9 ps |
-| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.5 ps | 22.9 ps | 12.5 ps |
+| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.8 ps | 26.3 ps | DUTYFF_RISE |
+| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.5 ps | 22.8 ps | DUTYFF_FALL |
 | Rise and fall without mismatch, ideal ring drive | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps |
 
 The edges spread by a factor of about 2.1 from ff to ss, so allow 27 ps of
@@ -145,11 +147,11 @@ from the outbuf_duty bench of the same run.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.33 us | 2.69 us | 2.06 us | model bench, model on schematic block figures |
-| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.0 ps | 22.3 ps | 14.1 ps | loop bench, schematic |
-| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.5 % | 12.1 % | 2.5 % | loop bench, schematic and model |
-| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.52 to 8.00 MHz | 4.78 to 6.36 MHz | 7.38 to 8.28 MHz | model bench, model |
-| Jitter peaking (limit 2 dB) | 0.93 dB | 0.89 dB | 1.16 dB | model bench, model |
+| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.35 us | 2.71 us | 2.07 us | model bench, model on schematic block figures |
+| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.4 ps | 18.5 ps | LOOPFF_LOCK | loop bench, schematic |
+| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.9 % | 10.3 % | LOOPFF_STEP | loop bench, schematic and model |
+| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.03 to 6.44 MHz | 5.32 to 5.88 MHz | 6.29 to 6.69 MHz | model bench, model |
+| Jitter peaking (limit 2 dB) | 0.98 dB | 0.83 dB | 1.31 dB | model bench, model |
 
 ![Lock transient at tt](plots/lock_tt.png)
 
@@ -164,15 +166,16 @@ not estimated.
 
 | Share of the estimate, ps | tt | ss | ff |
 |---|---|---|---|
-| Ring devices | 1.80 | 2.41 | 1.26 |
-| Ring bias, vbn path | 1.96 | 2.15 | 1.70 |
-| Ring bias, vbp path | 1.79 | 2.05 | 1.16 |
-| Loop filter resistor | 0.74 | 0.83 | 0.55 |
-| Pump | 0.32 | 0.36 | 0.25 |
-| Divider and PFD | 0.02 | 0.02 | 0.01 |
-| Output buffer | 0.01 | 0.03 | 0.01 |
-| Total, summed in power (limit 4 ps, stretch 3 ps) | 3.31 | 3.93 | 2.49 |
-| Figure of merit (stretch -216 dB) | -217.1 dB | -216.2 dB | -218.9 dB |
+| Ring devices | 1.53 | 1.83 | 1.41 |
+| Ring bias, vbn path | 1.66 | 1.90 | 1.45 |
+| Ring bias, vbp path | 1.10 | 1.41 | 0.97 |
+| Other bias | 0.08 | 0.23 | 0.03 |
+| Loop filter resistor | 0.65 | 0.82 | 0.50 |
+| Pump | 0.28 | 0.34 | 0.22 |
+| Divider and PFD | 0.01 | 0.02 | 0.01 |
+| Output buffer | 0.01 | 0.02 | 0.01 |
+| Total, summed in power (limit 4 ps, stretch 3 ps) | 2.61 | 3.13 | 2.31 |
+| Figure of merit (stretch -216 dB) | -220.3 dB | -219.4 dB | -220.4 dB |
 
 The shares come from the model bench of that CI run. The divide-by-2 and the
 counter's TSPC stages are not in the estimate, because they have no DC
@@ -194,24 +197,21 @@ the control-voltage ripple as narrow-band FM.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference spur at 4 GHz (limit -32 dBc) | -99.5 dBc | -98.1 dBc | -103.1 dBc |
-| Static phase offset of PFD, pump and switches | -1.51 ps | -5.94 ps | -1.09 ps |
-| Oscillator gain on the band nearest 4 GHz | 4.53 GHz/V | 3.58 GHz/V | 4.37 GHz/V |
-| Charge per ps at 10 ps of error, share of the DC pump current | 99.9 % | 101.6 % | 96.5 % |
-| Charge per ps at 94 ps of error, share of the DC pump current | 96.6 % | 97.8 % | 95.6 % |
+| Reference spur at 4 GHz (limit -32 dBc) | -106.0 dBc | -98.9 dBc | -105.4 dBc |
+| Static phase offset of PFD, pump and switches | -1.32 ps | -4.13 ps | -0.48 ps |
+| Oscillator gain on the band nearest 4 GHz | 3.77 GHz/V | 3.50 GHz/V | 3.45 GHz/V |
+| Charge per ps at 10 ps of error, share of the DC pump current | 100.7 % | 102.4 % | 97.6 % |
+| Charge per ps at 94 ps of error, share of the DC pump current | 96.8 % | 98.0 % | 95.7 % |
 
-These come from the pump bench of that CI run (schematic). With these slow
-reference edges the PFD keeps lead or lag low at +90 ps of error at ss
-(one wrong cycle, `pfd_lead_lag_slow_edge` in `signoff/pending`), while
-with the pfd_window bench's faster edges every case is right at every
-corner. Lead and lag feed only the lock monitor, so at ss a cycle with up to 90 ps
-of error can count as good there. The loop itself does not use them.
+These come from the pump bench of that CI run (schematic). Lead, lag and
+the pulses are right in every case at every corner, with these slow
+reference edges as with the pfd_window bench's faster ones.
 
 ## Power
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 17.6 mW | 15.5 mW | 20.5 mW | loop bench lock run, schematic |
+| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 13.6 mW | 11.8 mW | LOOPFF_POWER | loop bench lock run, schematic |
 
 The controller is placed and routed by the OpenROAD flow (`flow/README.md`),
 and its power is the flow's estimate on the routed design with extracted
@@ -225,7 +225,7 @@ not the PLL's corners above.
 | Controller, ref_clk and fb at 250 MHz | 0.212 mW | 0.336 mW | flow bench, routed design |
 
 The PLL at tt plus the controller at its fast corner, the greater of its two
-figures, comes to 17.9 mW. The sum mixes corners, because the flow gives no
+figures, comes to 14.0 mW. The sum mixes corners, because the flow gives no
 typical figure for the controller.
 
 ## Controller timing
@@ -249,9 +249,12 @@ the flow bench of that CI run. The routed design holds 123 flip-flops and
 
 ## Tuning range
 
-The selectable bands cover 2.46 to 5.87 GHz at tt, 2.48 to 5.59 GHz at ss
-and 2.46 to 6.13 GHz at ff, and every selectable band pulls at least 3.24
-times its step to the next (vco bench, schematic).
+The selectable bands cover 2.48 to 5.85 GHz at tt, 2.62 to 5.71 GHz at ss
+and 2.41 to 5.86 GHz at ff, and every selectable band pulls at least 2.33
+times its step to the next (vco bench, schematic). Kvco/f, measured inside
+each band, falls to 0.61 /V at tt and 0.40 /V at ff at the bottom of the
+control window on the lowest bands, where the load diodes take the current
+(`vco_gain_low` in `signoff/pending`).
 
 ![Tuning curves](plots/tuning.png)
 
@@ -267,24 +270,29 @@ halved, so the allowance is smallest there.
 
 | Corner | Selectable bands | Least allowance | Least allowance with vihalf |
 |---|---|---|---|
-| tt | 9 to 20 | 8.9 % (band 9) | 3.4 % (band 9) |
-| ss | 13 to 31, except 16, 20, 24 and 28 | 6.2 % (band 30) | 3.1 % (band 30) |
-| ff | 5 to 14 | 6.8 % (band 5) | 1.9 % (band 5) |
+| tt | 6 to 19 | 3.9 % (band 6) | 1.0 % (band 6) |
+| ss | 11 to 27, except 17 and 24 | 4.6 % (band 11) | 1.6 % (band 11) |
+| ff | 2 to 12 | 1.6 % (band 2) | -0.8 % (band 2) |
 
-The fast corner sets the bound. Its bands, from the vco bench of that CI run
+The fast corner sets the bound, and with vihalf set the lowest ff bands
+cannot hold the target at all (a negative allowance), so leave vihalf
+clear at ff until the low bands' gain is mended. Its bands, from the vco
+bench of that CI run
 (schematic), are:
 
 | Band | GHz at vmid | Least pull | Worst residual | Drift allowance | Least pull, vihalf | Worst residual, vihalf | Drift allowance, vihalf |
-| 5 | 2.844 | 13.7 % | 7.0 % | 6.8 % | 6.9 % | 5.1 % | 1.9 % |
-| 6 | 3.100 | 14.2 % | 6.7 % | 7.6 % | 7.1 % | 4.8 % | 2.3 % |
-| 7 | 3.357 | 14.2 % | 6.4 % | 7.8 % | 7.1 % | 4.6 % | 2.6 % |
-| 8 | 3.621 | 14.2 % | 6.2 % | 8.1 % | 7.1 % | 4.3 % | 2.9 % |
-| 9 | 3.890 | 14.4 % | 6.0 % | 8.4 % | 7.2 % | 4.1 % | 3.1 % |
-| 10 | 4.164 | 14.5 % | 5.8 % | 8.7 % | 7.2 % | 4.0 % | 3.3 % |
-| 11 | 4.442 | 14.5 % | 5.7 % | 8.9 % | 7.3 % | 3.8 % | 3.5 % |
-| 12 | 4.723 | 14.6 % | 5.5 % | 9.1 % | 7.3 % | 3.7 % | 3.7 % |
-| 13 | 5.010 | 14.6 % | 5.4 % | 9.3 % | 7.3 % | 3.5 % | 3.8 % |
-| 14 | 5.302 | 14.7 % | 5.3 % | 9.5 % | 7.4 % | 3.4 % | 4.0 % |
+|---|---|---|---|---|---|---|---|
+| 2 | 2.651 | 8.9 % | 7.3 % | 1.6 % | 4.6 % | 5.4 % | -0.8 % |
+| 3 | 2.906 | 9.1 % | 6.9 % | 2.2 % | 4.7 % | 5.0 % | -0.3 % |
+| 4 | 3.159 | 9.2 % | 6.5 % | 2.7 % | 4.8 % | 4.6 % | 0.2 % |
+| 5 | 3.412 | 9.4 % | 6.2 % | 3.2 % | 4.9 % | 4.3 % | 0.5 % |
+| 6 | 3.664 | 9.6 % | 6.0 % | 3.6 % | 5.0 % | 4.1 % | 0.9 % |
+| 7 | 3.917 | 9.7 % | 5.7 % | 4.0 % | 5.0 % | 3.9 % | 1.2 % |
+| 8 | 4.171 | 9.9 % | 5.5 % | 4.3 % | 5.1 % | 3.7 % | 1.5 % |
+| 9 | 4.424 | 10.0 % | 5.4 % | 4.7 % | 5.2 % | 3.5 % | 1.7 % |
+| 10 | 4.676 | 10.2 % | 5.2 % | 5.0 % | 5.3 % | 3.3 % | 2.0 % |
+| 11 | 4.925 | 10.3 % | 5.0 % | 5.3 % | 5.4 % | 3.2 % | 2.2 % |
+| 12 | 5.172 | 10.5 % | 4.9 % | 5.6 % | 5.4 % | 3.0 % | 2.4 % |
 
 The pull with vihalf is measured at the band nearest 4 GHz and scaled to
 the others by each band's nominal pull (`benches/drift_allowance.py`, which
@@ -335,17 +343,18 @@ ring's swing left 0.25 to 0.3 V at both hot crossings.
 The open items are kept in `signoff/pending`, which every CI run prints.
 The ones that matter when you integrate the PLL are these:
 
-- With 20 mV of threshold offset on every device, the ring does not start
-  for some mismatch samples (3 to 5 of 20 in the duty bench), and the
-  frequency on a given band spreads far wider than the calibration was
-  planned for. The duty rows are not met for that reason. With an
-  independent offset on every device instance, the duty bench stops 0, 1
-  and 3 seeds and leaves 2, 1 and 4 unsettled at 5 GHz (tt, ss, ff), and
-  the ring start bench at tt stops 3 seeds (doc/failures.md).
-- The ring's single-ended swing at ss falls to 0.20 V on the upper bands,
-  below the 0.25 V of the plan, and at the crossings (doc/crossings.md) the
-  oscillator misses its gain, headroom and swing rows.
-- At ss, with 20 ps reference edges, lead or lag stays low in one cycle at
-  +90 ps of phase error.
-- Every figure is pre-layout. Devices drawn at 40 and 80 nm gate length are
-  beyond the kit's 20 nm rule and would be stacks in a layout.
+- With 20 mV of threshold offset on every device the ring starts on every
+  seed at every corner, but at ff two of the 20 seeds run on their load
+  diodes at the low currents of their 5 GHz band, where the frequency rises
+  as vctrl falls. The duty bench cannot settle them, so the duty rows have
+  no figure at ff. At tt the least balance below vdd is 95 mV against the
+  100 mV of the ring-start row.
+- Kvco/f inside a band falls to 0.61 /V at tt and 0.40 /V at ff at the
+  bottom of the control window on the lowest bands, against 0.67 /V, and at
+  ff with vihalf set the lowest bands cannot hold their target.
+- At the crossings (doc/crossings.md, run before the band-switched core)
+  the oscillator missed its gain, headroom and swing rows, and the crossings
+  have not been run on this core.
+- Every figure is pre-layout. The calibration switches keep 22 devices at
+  40 nm gate length, beyond the kit's 20 nm rule. Every other device is
+  drawn at 20 nm.
