@@ -964,7 +964,9 @@ state of each in this revision follow.
      - The running seeds span 2.94 to 11.81 GHz on one band at tt, and two
        ss seeds reach only 4.42 GHz on band 31.
      - calibration cannot cover the range on every die
-     - Follows from T1.
+     - Follows from T1. On the band-switched core with split tails the
+       seeds run at 4.29 to 6.64 GHz on band 18 at tt (ring start bench,
+       matched point), and at ff at 4.15 to 7.48 GHz on band 11.
      - ``benches/vco_mismatch.py`` (``make vco-mismatch``) runs the range,
        band order, pull over step and Kvco/f of every seed. It has not run
        a whole corner yet, since one DC sweep of a seed did not end
@@ -1011,10 +1013,11 @@ state of each in this revision follow.
      - The jitter estimate is 3.92 ps at ss against 4 ps, and T1, T4 and T5
        move the ring and the bias chain.
      - the jitter row can fall with the repairs
-     - Size the new core toward 2.3 ps.
-     - Model bench at every corner. With the junctions the estimate is
-       3.31, 3.93 and 2.49 ps at tt, ss and ff (CI run of 2f1a79e, model on
-       schematic noise).
+     - The band-switched core halves the ring's power, and the model bench
+       weights the bias nets by the free-running ring's sensitivity.
+     - Model bench at every corner. The estimate is 2.61, 3.13 and 2.31 ps
+       at tt, ss and ff (CI run of 23cb4af, model on schematic noise), so
+       the 3 ps stretch is missed at ss only.
    * - T7
      - CI took 315 core-minutes and 65 minutes on 8 cores.
      - over the plan's 200 core-minutes
@@ -1025,9 +1028,13 @@ state of each in this revision follow.
    * - T8
      - At ff four seeds jump between about 2 and 8 GHz from band to band.
      - a band search that picks the wrong band
-     - Follows from T1.
+     - Follows from T1. On the band-switched core the jumps come from seeds
+       whose ring runs on its load diodes at low currents, with a smaller
+       swing and a higher frequency. Two ff seeds of the duty bench do so
+       at their 5 GHz band and do not settle.
      - ``benches/vco_mismatch.py`` runs one band from its operating point
-       with a kick and from a full swing and compares the two.
+       with a kick and from a full swing and compares the two. The duty
+       bench at ff (open in ``duty_low``).
 
 Review of the symmetric-load core
 ---------------------------------
