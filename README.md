@@ -167,12 +167,17 @@ the junction areas).
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves come from nine transient points a corner (bands 0, 3, 6,
-12, 18, 24 and 31 at vmid, and the two ends of the range), with every other
-band and control voltage interpolated on frequency against ring current. The
+The tuning curves come from transient points at vmid on bands 0, 6, 12,
+18, 24 and 31, with every other band and control voltage interpolated on
+frequency against ring current, and from a second transient on the lowest
+and highest selectable bands and the band that pulls least over its step,
+each at vmid and at vmid -0.14, -0.12, +0.12 and +0.14 V. Kvco/f at each end
+of the window is read from the pair of points there, because inside a band
+the frequency follows the current less than it does across the bands. The
 points that set the range and the pull over step are simulated again, and
 the vco bench prints the interpolation error of each. `make tuning-plot`
-draws the plot from the vco bench logs of a sign-off run.
+draws the plot from the vco bench logs of a sign-off run (here the CI run
+of 23cb4af).
 
 The duty bench (`benches/duty.py`) runs the VCO core of `spice/vco.spice`,
 the output buffer into the 100 fF bump, and the divider's input buffer and
