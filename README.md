@@ -60,14 +60,14 @@ that had none, and the three cells resized for them, are given in
 | Cold start to lock, counted as the controller counts | 3 us | 2.35 us | 2.71 us | 2.07 us | model bench, model |
 | Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 2.61 ps | 3.13 ps | 2.31 ps | model bench, model on schematic noise |
 | Jitter-power figure of merit (stretch -216 dB) | | -220.3 dB | -219.4 dB | -220.4 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.4 ps | 18.5 ps | LOOPFF_LOCK | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.9 % | 10.3 % | LOOPFF_STEP | loop bench lock run against the phase-step model |
-| Power at 4 GHz, buffer included | 20 mW at tt | 13.6 mW | 11.8 mW | LOOPFF_POWER | loop bench lock run, schematic |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.4 ps | 18.5 ps | 13.8 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.9 % | 10.3 % | 3.1 % | loop bench lock run against the phase-step model |
+| Power at 4 GHz, buffer included | 20 mW at tt | 13.6 mW | 11.8 mW | 17.1 mW | loop bench lock run, schematic |
 | Preset error, whole deck with the pump idle | 0.01 % | 0.0004 % | 0.0010 % | 0.0000 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | -0.0019 % | -0.0058 % | LOOPFF_CLOSED | loop bench lock run, schematic |
+| Closed-loop frequency error from the feedback periods | | -0.0019 % | -0.0058 % | +0.0013 % | loop bench lock run, schematic |
 | Oscillator gain at the lock point, N = 16 | | 3.67 GHz/V | 3.49 GHz/V | 3.66 GHz/V | loop bench preset runs, schematic |
 | Pump current up, down at the lock point | | 35.8, 35.8 uA | 28.6, 28.3 uA | 47.1, 47.1 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.93 ps | 0.97 ps | LOOPFF_SETTLE | loop bench settling run, behavioural blocks fitted to the corner |
+| Phase error over the last 100 ns of 2 us | | 0.93 ps | 0.97 ps | 0.69 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -91,11 +91,11 @@ that had none, and the three cells resized for them, are given in
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 43.6 ns | 66.8 ns | 28.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.36 % | 49.83 % | 50.65 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.34 to 52.20 % over 20 seeds | 48.74 to 51.64 % over 20 seeds | DUTYFF_DUTY | duty, schematic |
-| Rise and fall at the bump under mismatch, slowest seed | | 17.83, 16.51 ps | 26.33, 22.83 ps | DUTYFF_EDGE | duty, schematic |
-| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.09 | 1.82 | DUTYFF_MARGIN | duty, schematic, opened ring |
-| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 95.0 mV | 110.3 mV | DUTYFF_BALANCE | duty, schematic |
-| Seeds that stop | 0 | 0 | 0 | DUTYFF_STOP | duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.34 to 52.20 % over 20 seeds | 48.74 to 51.64 % over 20 seeds | 49.22 to 52.48 % over 18 seeds, 2 unsettled | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 17.83, 16.51 ps | 26.33, 22.83 ps | 12.82, 12.52 ps | duty, schematic |
+| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.09 | 1.82 | 2.46 | duty, schematic, opened ring |
+| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 95.0 mV | 110.3 mV | 84.1 mV | duty, schematic |
+| Seeds that stop | 0 | 0 | 0 | 0 | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
 with the divider held in reset and the pump idle, in three secant runs, and
@@ -115,7 +115,7 @@ maximum step, 4 ps, or 2.5 or 2 ps where a run stops on 'timestep too small'
 `doc/failures.md`), and the settling run keeps its
 own 4 ps. The loop figures come from the CI run of 23cb4af (1724 transistors,
 700 device lines once identical parallel devices are written with m). The
-power row holds at tt only; at ff the PLL draws LOOPFF_POWER. The controller adds
+power row holds at tt only; at ff the PLL draws 17.1 mW. The controller adds
 0.34 mW with both clocks at 250 MHz (flow bench of the same run, the flow's
 estimate at its fast corner), which is not in the row. The plot is the tt lock run
 of that CI run (`benches/plot_lock.py` on its waveform and `step.txt`),

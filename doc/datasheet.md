@@ -112,11 +112,11 @@ would do, and its duty is taken at the bump over five whole cycles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty without mismatch | 50.30 % | 49.78 % | DUTYFF_NOMINAL |
-| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.34 to 52.20 % | 48.74 to 51.64 % | DUTYFF_DUTY |
-| Sigma of the duty | 0.77 % | 0.80 % | DUTYFF_SIGMA |
-| Seeds that settle, stop, or do not settle at 5 GHz | 20, 0, 0 | 20, 0, 0 | DUTYFF_SEEDS |
-| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.09, 95.0 mV | 1.82, 110.3 mV | DUTYFF_START |
+| Duty without mismatch | 50.30 % | 49.78 % | 50.61 % |
+| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.34 to 52.20 % | 48.74 to 51.64 % | 49.22 to 52.48 % |
+| Sigma of the duty | 0.77 % | 0.80 % | 0.93 % |
+| Seeds that settle, stop, or do not settle at 5 GHz | 20, 0, 0 | 20, 0, 0 | 18, 0, 2 |
+| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.09, 95.0 mV | 1.82, 110.3 mV | 2.46, 84.1 mV |
 
 These come from the duty bench of that CI run (schematic).
 
@@ -135,8 +135,8 @@ supply.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.8 ps | 26.3 ps | DUTYFF_RISE |
-| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.5 ps | 22.8 ps | DUTYFF_FALL |
+| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.8 ps | 26.3 ps | 12.8 ps |
+| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.5 ps | 22.8 ps | 12.5 ps |
 | Rise and fall without mismatch, ideal ring drive | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps |
 
 The edges spread by a factor of about 2.1 from ff to ss, so allow 27 ps of
@@ -148,8 +148,8 @@ from the outbuf_duty bench of the same run.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Cold start to lock, band search included, N = 16 (limit 3 us) | 2.35 us | 2.71 us | 2.07 us | model bench, model on schematic block figures |
-| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.4 ps | 18.5 ps | LOOPFF_LOCK | loop bench, schematic |
-| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.9 % | 10.3 % | LOOPFF_STEP | loop bench, schematic and model |
+| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.4 ps | 18.5 ps | 13.8 ps | loop bench, schematic |
+| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.9 % | 10.3 % | 3.1 % | loop bench, schematic and model |
 | Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.03 to 6.44 MHz | 5.32 to 5.88 MHz | 6.29 to 6.69 MHz | model bench, model |
 | Jitter peaking (limit 2 dB) | 0.98 dB | 0.83 dB | 1.31 dB | model bench, model |
 
@@ -211,7 +211,7 @@ reference edges as with the pfd_window bench's faster ones.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 13.6 mW | 11.8 mW | LOOPFF_POWER | loop bench lock run, schematic |
+| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 13.6 mW | 11.8 mW | 17.1 mW | loop bench lock run, schematic |
 
 The controller is placed and routed by the OpenROAD flow (`flow/README.md`),
 and its power is the flow's estimate on the routed design with extracted
