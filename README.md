@@ -205,10 +205,10 @@ not oscillate is counted in `stopped_seeds`, one that does not settle in 8
 runs in `unsettled_seeds`, and either makes the bench fail. At the band
 and vctrl where each seed settled, the bench then runs the ring start
 measurement without its kick (`benches/ring_start.py`, below), and it prints
-the least balance, stage gain and start margin over the seeds. A seed that
-does not settle at 5 GHz after 8 runs, because its band steps differ from
-the matched ring's, is retuned on its own band power from its last two
-runs on different bands. `make duty-plot`
+the least balance, stage gain and start margin over the seeds. After a
+seed has run on two bands, its retune takes the seed's own band power from
+those runs, because under mismatch a band step can be twice the matched
+ring's. `make duty-plot`
 draws the duty over the seeds from the bench logs of a sign-off run.
 
 ![Duty over the mismatch seeds](doc/plots/duty.png)
