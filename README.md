@@ -141,10 +141,12 @@ run takes a 2 ps step, and the bench took 448, 446 and 455 s of CPU (tt,
 ss, ff) in the CI run of 23cb4af. With the PFD's keepers at 20 nm, lead and
 lag are right in every case at every corner with this drive. The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
-the up steering switches. No fb delay within 1 ns then balances the pump,
-and in the CI run of 2f1a79e the bench read -27.1 and -23.1 dBc at tt and ff,
-so the fault is caught. At ss, with less pump current and a larger C2, it read
--32.6 dBc, just inside the limit.
+the up steering switches. No fb delay within 1 ns then balances the pump.
+In the CI run of 23cb4af the faulted bench read -28.6 dBc at tt, against
+the -32 dBc limit, and -32.7 dBc at ss, with less pump current and a larger
+C2. At ff its first lock run stopped on 'timestep too small' at 2 and 1 ps,
+so the spur item errors there and signoff counts the fault as not caught
+(`pll:faults:pump_up_switch_phase` in `signoff/pending`).
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
