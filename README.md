@@ -268,38 +268,39 @@ sign-off, and prints the pending list.
 
 ### Cost of CI
 
-`.ci/run` on a clean clone of commit 2f1a79e, on this machine (8 cores, an
-empty HOME), took 48.2 minutes and 247.5 core-minutes in all, and ended
-SIGNOFF OPEN (exit 0), with 40 of 43 spec items and 4 of 4 faults passed.
-Each bench prints its own CPU seconds (`cpu_s`), and `.ci/run` prints their
-sum and the run's total. The run keeps every core busy with its own
-benches, and a bench then takes more CPU than it does alone.
+`.ci/run` on a clean clone of commit 23cb4af, on this machine (8 cores, an
+empty HOME), took 63.9 minutes and 375.5 core-minutes in all, and ended
+SIGNOFF FAIL (exit 1): 40 of 46 spec items passed, the six others being
+pending rows, and 2 of 4 faults were caught. The model fault's patch no
+longer applied to the redrawn pump, and the pump fault's bench stalled at
+ff. The patch has since been drawn again on the 20 nm pump
+(`tests/faults/model_pump_half_source.patch`), and the pump fault is listed
+as not caught in `signoff/pending`. Each bench prints its own CPU seconds
+(`cpu_s`), and `.ci/run` prints their sum and the run's total. The run
+keeps every core busy with its own benches, and a bench then takes more
+CPU than it does alone.
 
 | Job | Runs | CPU (core-minutes) |
 |---|---|---|
-| loop bench | tt, ss and ff at 4 ps | 80.2 |
-| duty bench | tt, ss, ff | 39.6 |
-| model bench | tt, ss, ff | 24.3 |
-| model fault (`model_pump_half_source`), model bench again | tt, ss, ff | 17.9 |
-| pump bench | tt, ss, ff | 17.6 |
-| vco bench | tt, ss, ff | 16.1 |
-| pump fault (`pump_up_switch_phase`), pump bench again | tt, ss, ff | 13.8 |
-| flow bench | once | 10.3 |
-| logic fault (`logic_race_sign`), logic bench again | once | 4.4 |
-| wire-load fault (`wireload_pf`), pump_dc bench again | tt, ss, ff | 1.9 |
-| divider, calsw_clamp, logic, bias_start, pfd_window, outbuf_duty and pump_dc benches | | 20.5 |
-| Sum of the benches' `cpu_s` | | 246.4 |
+| loop bench | tt, ss and ff at 4 ps | 103.8 |
+| duty bench, ring start at each seed included | tt, ss, ff | 103.0 |
+| model bench | tt, ss, ff | 54.7 |
+| vco bench | tt, ss, ff | 25.1 |
+| fault reruns (pump, logic and wire-load faults; the model fault did not apply) | | 24.5 |
+| pump bench | tt, ss, ff | 22.5 |
+| flow bench | once | 11.7 |
+| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 25.9 |
+| Sum of the benches' `cpu_s` | | 371.1 |
 
-This is still over the architecture's 200 core-minutes, and a machine with
-two cores would need at least about 124 minutes against CI's limit of 120
-(`ci_budget` in `signoff/pending`). Against the CI run of 9b44057 (315.2
-core-minutes, 78.2 minutes) the loop bench fell from 122.5 to 80.2
-core-minutes, because the junction capacitance on the nodes that carried
-only wire lets ff run at the shared 4 ps step in one attempt, and the duty
-bench fell from 52.6 to 39.6. The loop bench's lock run alone, 163.6 ns of
-978 transistors, still takes more than the architecture's 20 minutes a
-corner (`loop_bench_cost`), and the duty bench still takes up to 8 runs a
-seed (`duty_bench_cost`).
+This is far over the architecture's 200 core-minutes and 45 minutes
+(`ci_budget` in `signoff/pending`), and the model fault adds about one more
+model bench. Writing identical parallel devices as one line with m cut the
+vco bench at tt from 397 to 124 s and the pump bench from 288 to 193 s on
+the old core, but the band-switched core, the 20 nm stacks and the split
+tails add devices: the loop deck holds 1724 transistors against 978, and
+the duty bench's mismatch decks, where every device is split out with its
+own draw, hold the 30 tail units of every stage and the replica's unit
+devices.
 
 While you work on one block, run one bench at one corner:
 
