@@ -1021,10 +1021,13 @@ state of each in this revision follow.
    * - T7
      - CI took 315 core-minutes and 65 minutes on 8 cores.
      - over the plan's 200 core-minutes
-     - The ff loop deck now runs at 4 ps. Device lines with m in nominal
-       runs are the next cut.
-     - ``.ci/run`` prints the total: 247.5 core-minutes and 48.2 minutes on
-       8 cores in the CI run of 2f1a79e. Open in ``ci_budget``.
+     - The ff loop deck runs at 4 ps, and identical parallel devices are
+       written as one line with m in nominal runs (``scripts/collapse.py``,
+       a test that both forms give one operating point). The band-switched
+       core and the 20 nm stacks added devices.
+     - ``.ci/run`` prints the total: 375.5 core-minutes and 63.9 minutes on
+       8 cores in the CI run of 23cb4af, without the model fault. Open in
+       ``ci_budget``.
    * - T8
      - At ff four seeds jump between about 2 and 8 GHz from band to band.
      - a band search that picks the wrong band
