@@ -132,6 +132,16 @@ specification asks for an offset on every device, so the stopped-seed counts
 come from correlated stages. Found in the review of the band-switched loads
 (R4); the bench must give each instance its own draw, which is not done yet.
 
+**Fault patches on a redrawn cell.** In the CI run of 23cb4af the model
+fault's patch no longer applied, because the pump's sources had become
+pairs of 20 nm devices with twice the fins, and the faults check failed. The
+patch now halves both devices of each source stack (28 to 14 fins). With it
+the model bench at tt reads a least bandwidth of 3.36 MHz against 4 MHz
+(`signoff sim ... model --corner tt` on a patched copy), so the fault is
+caught there. In the same CI run the pump fault's bench stalled at ff on
+'timestep too small' at 2 and 1 ps, which signoff counts as an error rather
+than a caught fault, so that fault is listed in `signoff/pending`.
+
 **Duty retune swung between two bands.** On the band-switched core, seed 8
 at tt ran at 4.38 GHz on band 13 and at 5.69 GHz on band 16, and the duty
 bench went back and forth between the two for all eight runs, because it
