@@ -136,9 +136,9 @@ come from correlated stages. Found in the review of the band-switched loads
 fault's patch no longer applied, because the pump's sources had become
 pairs of 20 nm devices with twice the fins, and the faults check failed. The
 patch now halves both devices of each source stack (28 to 14 fins). With it
-the model bench at tt reads a least bandwidth of 3.36 MHz against 4 MHz
-(`signoff sim ... model --corner tt` on a patched copy), so the fault is
-caught there. In the same CI run the pump fault's bench stalled at ff on
+the model bench reads a least bandwidth of 3.36, 2.95 and 3.66 MHz at tt,
+ss and ff against 4 MHz (`signoff sim ... model --corner CORNER` on a
+patched copy of 23cb4af), so the fault is caught at every corner. In the same CI run the pump fault's bench stalled at ff on
 'timestep too small' at 2 and 1 ps, which signoff counts as an error rather
 than a caught fault, so that fault is listed in `signoff/pending`.
 
