@@ -192,11 +192,18 @@ def read_nodes(path):
     return values
 
 
-def operating_point(setup, levels, band, offset, name):
-    """Node voltages at the operating point, with the divider cut to its input"""
+def operating_point(setup, levels, band, offset, name, start=None):
+    """Node voltages at the operating point, with the divider cut to its input
+
+    From scratch ngspice reaches it only through gmin stepping, about 12 s on
+    a mismatch deck, so a nearby solution (start) is given as a nodeset.
+    """
     values = setup.run_dir / f"{name}.txt"
     values.unlink(missing_ok=True)
     body = circuit(f"voffset offset 0 {offset:.6f}") + pin_lines(band)
+    if start:
+        body += ["", "* a nearby operating point as a start"]
+        body += [line.replace(".ic ", ".nodeset ", 1) for line in ic_lines(start)]
     spicerun.simulate(setup, name, f"duty bench: operating point, band {band}", body,
                       ["op", f"print all > {values.name}"], includes=levels)
     return read_nodes(values)
@@ -559,7 +566,7 @@ class Bench:
         the edge of the window, and its frequency is printed.
         """
         setup = self.seed_setup(seed)
-        seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}")
+        seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}", start=nominal["op"])
         state = shifted_state(nominal["state"], nominal["op"], seed_op)
         try:
             found = self.probe(setup, f"seed{seed:02d}a", band, offset, state, SETTLE_CYCLES, SLOWEST)
@@ -612,7 +619,8 @@ class Bench:
             at_edge = abs(offset) >= WINDOW and ((error < 0 and new_band == 31) or (error > 0 and new_band == 0))
             if (full and (abs(error) <= SEED_FREQUENCY_TOLERANCE or at_edge) and gate_error <= SEED_GATE_TOLERANCE
                     and found["duty"] is not None):
-                found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1)
+                found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1,
+                             op=seed_op)
                 return setup, found
             settle = SETTLE_CYCLES
             if abs(error) > RETUNE_ERROR or (abs(offset) >= WINDOW and abs(error) > SEED_FREQUENCY_TOLERANCE):
@@ -660,12 +668,12 @@ def kicked(state):
     return dict(state, outp=state["outp"] + KICK_V, outn=state["outn"] - KICK_V)
 
 
-def start_at(setup, seed, band, offset):
+def start_at(setup, seed, band, offset, start=None):
     """Balance and start margin of the opened ring at a seed's own band and vctrl"""
     import ring_start
 
     bench = ring_start.Bench(setup, band, offset, kick=False, prefix="start_")
-    found = bench.measure(seed)
+    found = bench.measure(seed, start)
     print(f"  {ring_start.seed_line(found)}", flush=True)
     return found
 
@@ -711,7 +719,7 @@ def measure_corner(setup, bench):
 
     # every seed from the matched periodic state
     rows = []
-    starts = [start_at(setup, 0, band, offset)]
+    starts = [start_at(setup, 0, band, offset, nominal["op"])]
     stopped = []
     unsettled = []
     for seed in SEEDS:
@@ -734,7 +742,7 @@ def measure_corner(setup, bench):
             continue
         print(seed_line(seed, found), flush=True)
         rows.append((seed, found["duty"], found["rise"], found["fall"], found["frequency"]))
-        starts.append(start_at(setup, seed, found["band"], found["offset"]))
+        starts.append(start_at(setup, seed, found["band"], found["offset"], found["op"]))
         if seed == setup.options.check:
             check_op = operating_point(seed_setup, bench.cut, found["band"], found["offset"], f"op_check{seed:02d}")
             print(f"running seed {seed} for {CHECK_NS} ns from its own operating point", flush=True)

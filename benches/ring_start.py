@@ -353,9 +353,10 @@ class Bench:
                           body, control, includes=self.opened, options=("method=trap", "keepopinfo"))
         return duty.read_nodes(values), read_response(waves, len(self.pairs))
 
-    def measure(self, seed):
+    def measure(self, seed, start=None):
         setup = self.seed_setup(seed)
-        closed = duty.operating_point(setup, self.cut, self.band, self.offset, f"{self.prefix}op_seed{seed:02d}")
+        closed = duty.operating_point(setup, self.cut, self.band, self.offset, f"{self.prefix}op_seed{seed:02d}",
+                                      start)
         balances = balance(closed, setup.vdd, self.outputs)
 
         # check that the opened ring sits at the closed ring's operating point

@@ -125,6 +125,19 @@ stepping (`.option gminsteps=0 noopiter`), about 250 iterations, and the
 32-band sweep at tt takes 7,800 iterations in place of 24,800. The ring
 currents move by at most 7e-5, the spread of the Newton tolerance.
 
+**Operating points of the duty bench from scratch.** Each seed's
+operating point and the closed ring's point behind its start figures were
+found from scratch, and ngspice reached them only through dynamic gmin
+stepping, 12 s of CPU each at tt. Given a nearby solution as a nodeset (the
+matched point for a seed, the seed's own point for its start figures), a
+point takes 4 to 6 s. The ring nodes agree with the point from scratch to
+1.4 uV. Only the output buffer's inverter chain can settle in another DC
+state (xob.dummy 0.534 V from scratch, 0.001 V from the nodeset), which the
+bench's gate trim sets again in its first run. At tt the bench then gives
+the same duty, balance and start figures to the last printed digit
+(`build/sim_duty_tt` on branch budget, 890.5 s of CPU with five other
+benches running).
+
 **Mismatch draws shared by every instance.** The duty bench and the ring
 probe add delvtrand to the devices of each subcircuit's definition, so the
 four delay_cell instances of the ring carry the same offsets. The
@@ -303,6 +316,23 @@ devices hold on mid while the clamp is off, and the always-on keeper is a
 pair. The clamp bench meets both rows at tt, ss and ff (9.49 and 9.99,
 15.73 and 15.27, 6.23 and 6.14 ns), but the pump, loop, vco, model and duty
 benches have not been run on it, so it is not merged.
+
+The second attempt was then run on the cells of commit 0babd90 (branch
+calsw-m, one bench at one corner each, schematic). At ff both decks that hold
+calsw beside the pump fail before their first step. The pump bench's lock
+run accepts an operating point with node voltages near 2.5e8 V at the lead
+and lag loads, and ngspice stops with 'timestep too small' at the initial
+timepoint, naming node en (`build/sim_pump_ff`). The loop bench's preset run
+stops in the same way (`build/sim_loop_ff`). At tt and ss every row that
+these benches judge is met, so the failure is the ff operating point alone.
+The cause has not been found, and calsw stays at l=40n in this revision.
+
+| Bench and row | tt | ss | ff |
+|---|---|---|---|
+| calsw_clamp, clamp_vctrl and clamp_vc1 (ns) | 9.43, 9.92 | 15.61, 15.16 | 6.19, 6.11 |
+| pump, spur (dBc) | -106.0 | -98.9 | no operating point |
+| loop, lock_error (ps) and power (mW) | 14.48, 13.62 | 18.58, 11.80 | no operating point |
+| model, jitter (ps) | 2.61 | not run | 2.31 (branch budget, held ring run with its shunt first) |
 
 ## Oscillator
 
