@@ -268,39 +268,33 @@ sign-off, and prints the pending list.
 
 ### Cost of CI
 
-`.ci/run` on a clean clone of commit 23cb4af, on this machine (8 cores, an
-empty HOME), took 63.9 minutes and 375.5 core-minutes in all, and ended
-SIGNOFF FAIL (exit 1): 40 of 46 spec items passed, the six others being
-pending rows, and 2 of 4 faults were caught. The model fault's patch no
-longer applied to the redrawn pump, and the pump fault's bench stalled at
-ff. The patch has since been drawn again on the 20 nm pump
-(`tests/faults/model_pump_half_source.patch`), and the pump fault is listed
-as not caught in `signoff/pending`. Each bench prints its own CPU seconds
-(`cpu_s`), and `.ci/run` prints their sum and the run's total. The run
-keeps every core busy with its own benches, and a bench then takes more
-CPU than it does alone.
+`.ci/run` on a clean clone of commit 8cd755f, on this machine (8 cores, an
+empty HOME), took 46.5 minutes and 216.5 core-minutes in all, and ended
+SIGNOFF OPEN (exit 0): 40 of 46 spec items passed, the six others being
+pending rows, and 3 of 4 faults were caught. The pump fault's bench still
+stalls at ff and is listed in `signoff/pending`. Each bench prints its own
+CPU seconds (`cpu_s`), and `.ci/run` prints their sum and the run's total.
 
 | Job | Runs | CPU (core-minutes) |
 |---|---|---|
-| loop bench | tt, ss and ff at 4 ps | 103.8 |
-| duty bench, ring start at each seed included | tt, ss, ff | 103.0 |
-| model bench | tt, ss, ff | 54.7 |
-| vco bench | tt, ss, ff | 25.1 |
-| fault reruns (pump, logic and wire-load faults; the model fault did not apply) | | 24.5 |
-| pump bench | tt, ss, ff | 22.5 |
-| flow bench | once | 11.7 |
-| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 25.9 |
-| Sum of the benches' `cpu_s` | | 371.1 |
+| loop bench | tt, ss and ff at 4 ps | 54.6 |
+| duty bench, ring start at each seed included | tt, ss, ff | 52.4 |
+| model bench | tt, ss, ff | 29.2 |
+| fault reruns (model, pump, logic and wire-load faults) | | 34.0 |
+| vco bench | tt, ss, ff | 14.1 |
+| pump bench | tt, ss, ff | 10.8 |
+| flow bench | once | 5.5 |
+| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 13.6 |
+| Sum of the benches' `cpu_s` | | 214.3 |
 
-This is far over the architecture's 200 core-minutes and 45 minutes
-(`ci_budget` in `signoff/pending`), and the model fault adds about one more
-model bench. Writing identical parallel devices as one line with m cut the
-vco bench at tt from 397 to 124 s and the pump bench from 288 to 193 s on
-the old core, but the band-switched core, the 20 nm stacks and the split
-tails add devices: the loop deck holds 1724 transistors against 978, and
-the duty bench's mismatch decks, where every device is split out with its
-own draw, hold the 30 tail units of every stage and the replica's unit
-devices.
+The circuits are those of the CI run of 23cb4af, which took 375.5
+core-minutes and 63.9 minutes without the model fault, and every figure of
+the two runs agrees. The loop bench at tt took 1123 s here against 2149 s
+there on the same deck, so most of the drop comes from the machine's state
+and not from a cut. The duty bench now starts each operating point from a
+nearby solution (`doc/failures.md`, Operating points of the duty bench from
+scratch). The run is still over the architecture's 45 minutes (`ci_budget`
+in `signoff/pending`).
 
 While you work on one block, run one bench at one corner:
 

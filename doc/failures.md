@@ -151,7 +151,8 @@ pairs of 20 nm devices with twice the fins, and the faults check failed. The
 patch now halves both devices of each source stack (28 to 14 fins). With it
 the model bench reads a least bandwidth of 3.36, 2.95 and 3.66 MHz at tt,
 ss and ff against 4 MHz (`signoff sim ... model --corner CORNER` on a
-patched copy of 23cb4af), so the fault is caught at every corner. In the same CI run the pump fault's bench stalled at ff on
+patched copy of 23cb4af), so the fault is caught at every corner. The CI run of 8cd755f caught it in the same way (3.36, 2.95 and
+3.66 MHz). In the same CI run the pump fault's bench stalled at ff on
 'timestep too small' at 2 and 1 ps, which signoff counts as an error rather
 than a caught fault, so that fault is listed in `signoff/pending`.
 
