@@ -288,8 +288,9 @@ CPU seconds (`cpu_s`), and `.ci/run` prints their sum and the run's total.
 | Sum of the benches' `cpu_s` | | 214.3 |
 
 The circuits are those of the CI run of 23cb4af, which took 375.5
-core-minutes and 63.9 minutes without the model fault, and every figure of
-the two runs agrees. The loop bench at tt took 1123 s here against 2149 s
+core-minutes and 63.9 minutes without the model fault. The lock error,
+power, Kvco/f, jitter, duty, balance and start-margin figures of the two
+runs agree to the digits that this README prints. The loop bench at tt took 1123 s here against 2149 s
 there on the same deck, so most of the drop comes from the machine's state
 and not from a cut. The duty bench now starts each operating point from a
 nearby solution (`doc/failures.md`, Operating points of the duty bench from
@@ -311,7 +312,9 @@ four crossings of those ranges, outside CI, with
 the report that it leaves in `build/signoff/crossings/`. Each row of those
 benches is judged by signoff at each crossing as a row of its own. The run
 that wrote the committed page took 29 minutes and 51.6 core-minutes, and
-five vco rows missed, each listed as a `crossing_` row in `signoff/pending`.
+five vco rows missed on the ring's fixed loads. `make crossings` has not
+been run on the band-switched core, so the crossings stay open as the row
+`crossings_core` in `signoff/pending`.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|

@@ -130,13 +130,13 @@ operating point and the closed ring's point behind its start figures were
 found from scratch, and ngspice reached them only through dynamic gmin
 stepping, 12 s of CPU each at tt. Given a nearby solution as a nodeset (the
 matched point for a seed, the seed's own point for its start figures), a
-point takes 4 to 6 s. The ring nodes agree with the point from scratch to
-1.4 uV. Only the output buffer's inverter chain can settle in another DC
-state (xob.dummy 0.534 V from scratch, 0.001 V from the nodeset), which the
-bench's gate trim sets again in its first run. At tt the bench then gives
-the same duty, balance and start figures to the last printed digit
-(`build/sim_duty_tt` on branch budget, 890.5 s of CPU with five other
-benches running).
+point took 3.9 and 5.8 s in a timing run at tt, band 18, seed 1. The ring
+nodes agreed with the point from scratch to 1.4 uV. Only the output
+buffer's inverter chain settled in another DC state (xob.dummy 0.534 V from
+scratch, 0.001 V from the nodeset). In the CI run of 8cd755f the bench gave
+the same least and greatest duty, least balance and least start margin at
+tt, ss and ff as in the CI run of 23cb4af, to the digits printed, and took
+1021, 805 and 1321 s of CPU.
 
 **Mismatch draws shared by every instance.** The duty bench and the ring
 probe add delvtrand to the devices of each subcircuit's definition, so the
@@ -255,7 +255,7 @@ when the two delay resets raced at the fall of cal, and ngspice stopped at
 that edge, so cal is now one of its inputs. At ff, mismatch seeds 2, 3 and 6
 of the clamp bench still stop 130 to 180 ps after cal falls, and seed 5 fails
 its operating point with cal held high. Seed 1, the row's seed, runs at every
-corner (``calsw_other_seeds``).
+corner, and the other seeds are not run in CI.
 
 **Fast clamp kicked C1 as it stopped.** The replica's NMOS and PMOS halves
 turned off one inverter delay apart, and the RC ramp turned them off slowly,
@@ -269,6 +269,10 @@ mid-rail, where the 20 mV threshold offset of a device is a large share of
 its overdrive. With mismatch seed 1 on the bias, the bias bench reads vmid
 28, 23 and 30 mV off its matched value (tt, ss, ff). The clamp's replica
 copies that divider without its mismatch, so it cannot follow this shift.
+In the CI run of 8cd755f the bias_start bench reads a vmid shift of 3.70,
+2.78 and 4.45 mV with mismatch (tt, ss, ff, vmid_mismatch_mv). The clamp
+settles C1 on the live vmid, so this sets no offset at release. Its effect on
+the centre of the control window against the pump's swing is not simulated.
 
 **Bias at the kit's gate length.** ASAP7 draws every gate at 20 nm, so the 80
 devices of the bias drawn at l=40n are now pairs of 20 nm devices in series
@@ -320,10 +324,12 @@ benches have not been run on it, so it is not merged.
 
 The second attempt was then run on the cells of commit 0babd90 (branch
 calsw-m, one bench at one corner each, schematic). At ff both decks that hold
-calsw beside the pump fail before their first step. The pump bench's lock
-run accepts an operating point with node voltages near 2.5e8 V at the lead
-and lag loads, and ngspice stops with 'timestep too small' at the initial
-timepoint, naming node en (`build/sim_pump_ff`). The loop bench's preset run
+calsw beside the pump fail before their first step. In the pump bench's
+lock run gmin and source stepping both fail, the transient operating point
+ends with nodes of calsw's nulling loop and of the bias far outside the
+rails (xsw.ovdd -2.2e6 V, xbias.byp -226 V), and ngspice stops with
+'timestep too small' at the initial timepoint, naming node en
+(`build/sim_pump_ff`). The loop bench's preset run
 stops in the same way (`build/sim_loop_ff`). At tt and ss every row that
 these benches judge is met, so the failure is the ff operating point alone.
 The cause has not been found, and calsw stays at l=40n in this revision.
@@ -1075,6 +1081,14 @@ transistors in place of 270 and fewer setup runs brought the first-loop
 bench to 935 s at tt and 957 s at ss of CPU, and 1711 s at ff, which ran at
 2 ps.
 
+**Frequency error of the closed loop from the divider's start.** The
+closed-loop frequency error measured from the first feedback periods at the
+preset voltage is -0.0019, -0.0058 and +0.0013 % (tt, ss, ff, loop bench of
+the CI run of 8cd755f). On the first-loop core at ss the first four periods
+ran 0.21 to 0.07 % slow, the same with the reference following fb itself, so
+it comes from the divider starting. The model takes the measured mean, and
+the cause inside the divider has not been isolated.
+
 **Cost of the lock run.** On 974 transistors the loop bench took 1656, 1474
 and 2754 s of CPU in CI (tt, ss, ff, every core busy), and 1262 s of the tt
 figure is the lock run alone: 163.6 ns at 4 ps, 41,400 time points,
@@ -1231,7 +1245,7 @@ stopped in divcount again, on stack nodes that already carried one fin of
 each. Loading node by node only moves the stop, so ff needs a rule for the
 least load on every internal node of these cells. None of the ff loads
 is adopted yet, since the divider, outbuf_duty, duty, vco and pump benches
-have not been run on them (`loop_bench_cost`).
+have not been run on them.
 
 **Reset line load that collapsed at low level.** The first gate loads of the
 new reset line were nmos alone (60 fins). Their capacitance falls away as a
