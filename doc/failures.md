@@ -466,6 +466,29 @@ swing at the lowest currents. The search selects bands 17 to 31 there, and
 every band up to 11 runs under 2.5 GHz, below the lowest target of 3 GHz, so
 no row reads it.
 
+**Crossings on the band-switched core.** `make crossings` was run on the
+cells of commit bb97b65 (doc/crossings.md, schematic, run of 2026-12-22
+19:13 UTC). Every block row outside the vco bench is met at all four
+crossings. The vco bench gives no figure at ss_cold and ff_rc_high, where a
+window's period drifts by -1.82 % (band 11 or 27 inside the window at ss_cold)
+and -2.25 % over its measured cycles, more than the bench accepts from a
+settled ring. Where it runs, the band-switched core misses these rows.
+
+| Crossing | Row | Figure | Limit |
+|---|---|---|---|
+| ff_hot | pull_over_step | 1.51 | at least 2 |
+| ff_hot | vco_gain_low | 0.326 /V | at least 0.67 |
+| ff_hot | ring_swing_low | 0.245 V | at least 0.25 |
+| ss_rc_low | vco_headroom | 0.0464 V | at least 0.05 |
+| ss_rc_low | vco_gain_low | 0.535 /V | at least 0.67 |
+| ss_rc_low | ring_swing_low | 0.2435 V | at least 0.25 |
+
+The low Kvco/f and pull at ff_hot come from the same low bands where the
+load diodes take the half-cell current at the reference swing (vco_gain_low
+and Duty bench without a figure at ff). The unsettled windows at ss_cold and
+ff_rc_high have not been traced. None is mended, and the row crossings_core
+in `signoff/pending` lists them.
+
 **Ring stops under mismatch.** With 20 mV of threshold offset on every
 device, the ring of the duty bench does not oscillate at all for some seeds,
 from the matched periodic state or from the seed's own operating point with
