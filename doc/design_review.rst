@@ -1099,3 +1099,111 @@ reviewer's. The plan was fixed for each finding before the core was drawn.
        They are single 20 nm devices at one current density in the drawn
        core.
      - vco bench band 0 and 31 at vmid on the new core.
+
+Review of the quadrature plan
+-----------------------------
+
+The first plan for the quadrature output takes clk_q from p2/n2, two stages
+after the ring output outp/outn, through a second outbuf into its own
+100 fF bump. A dummy divbuf on p2/n2 gives each half of the ring one outbuf
+and one divbuf to drive, and the duty bench prints clk_q's duty, the
+quadrature error and the added power over its 20 seeds. It was read by one
+reviewer who had only the specification and the plan. The reviewer's
+figures come from a four-inverter chain into 100 fF at tt, a stand-in for
+outbuf, not the project's cell. The output is not built in this revision,
+so every finding is open under ``quadrature_output`` in
+``signoff/pending``, and the last column names the test that will close it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The plan asserts that p2 lags outp by 90 degrees without deriving it
+       from the cell's polarity and the crossing. A swapped pair at the
+       buffer would make clk_q lead.
+     - every quadrature row rests on it
+     - delay_cell is non-inverting by name (the pair device on inp drains
+       outn) and only d4 is crossed, so each stage lags its input by an
+       eighth of a period and p2 lags outp by 90 degrees. The port table
+       states it.
+     - A ring transient at tt prints the order of the rising crossings of
+       outp, p1, p2 and p3.
+   * - Q2
+     - A one-sided limit on a signed error passes a tap on p1 (-45
+       degrees) or an early outlier.
+     - a wrong tap would be signed off
+     - Two rows, quad_error_low and quad_error_high, with the worst seed
+       chosen by magnitude and printed with its sign.
+     - pytest on the measure with errors of both signs, and a copy with
+       the tap on p1 that must fail.
+   * - Q3
+     - A DDR lane uses both edges of clk_q. With 54 % and 46 % duty and no
+       rise-to-rise error the falling edge is 16 ps off at 5 GHz.
+     - clk_q useless for centring while every row passes
+     - Measure each clk_q edge against the middle of the clk_out half
+       period that it must centre in, rise and fall, and hold the worse.
+     - pytest on a synthetic edge train with known duty and offset.
+   * - Q4
+     - The worst of 20 seeds sits near 1.9 sigma, and the two buffers'
+       mismatch does not cancel.
+     - a yield loss that the rows pass
+     - Print the mean and sigma over the seeds beside the worst seed, with
+       a draw on every device that sets a stage delay.
+     - The duty bench's printed mean and sigma.
+   * - Q5
+     - Supplies of their own hide the coupling of the two buffers through
+       a shared grid (0.2 to 0.75 ps per 10 mV in the reviewer's chain).
+     - a systematic skew and jitter that no run shows
+     - Both buffers and the ring on one supply behind a grid resistance,
+       with a 0 V sense source for quad_power.
+     - The duty bench with the shared grid.
+   * - Q6
+     - The added loads must be in every bench that holds the ring.
+     - range and model figures on a lighter ring
+     - clk_q's buffer and the dummy are placed in the vco level that every
+       bench includes.
+     - range_high at ss with its margin before and after.
+   * - Q7
+     - Only 5 GHz is run, where the tails have most overdrive.
+     - the worst quadrature case can be missed
+     - The quadrature rows at 3 and 5 GHz, and once at the crossings.
+     - The duty bench and make crossings.
+   * - Q8
+     - No enable, and an enable on one buffer alone builds in a skew.
+     - an integrator cannot turn clk_q off
+     - The same gated last stage in both buffers, clk_out's tied on, the
+       output held low when off, the enable changed only in reset or
+       calibration, a register bit with a stated reset value.
+     - The logic bench and the reset test, and a transient that toggles
+       the enable.
+   * - Q9
+     - The dummy's fixed capacitor does not copy the TSPC stage's changing
+       input, and the bumps may see different wire loads.
+     - a small even and odd cycle error
+     - The dummy drives a copy of the divide-by-2 stage, and the error is
+       reported per cycle.
+     - The duty bench and the doubled wire-load table.
+   * - Q10
+     - No jitter figure for clk_q or between the two clocks.
+     - a DDR timing budget cannot be closed
+     - Model estimates of clk_q's jitter and of the jitter between clk_out
+       and clk_q, labelled as estimates.
+     - The model bench.
+   * - Q11
+     - A flat or missing clk_q could give no value, zero or NaN.
+     - the measure could pass a dead output
+     - The measure fails on a missing edge.
+     - pytest cases at +5, -5, 45 and -90 degrees, a swapped pair and a
+       flat clk_q.
+   * - Q12
+     - The power row gains the buffer and the dummy.
+     - the figure of merit worsens
+     - The power row run with clk_q on, and its margin stated before and
+       after.
+     - The loop bench's power at tt.
