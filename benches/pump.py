@@ -62,6 +62,12 @@ PROBE = 10e-12
 # the runs take 2 ps, or all start again at 1 ps where one stalls
 MAX_STEPS = (2e-12, 1e-12)
 
+# A run whose operating point is not found stops at its initial timepoint,
+# where no step helps. All runs then start again with a shunt from every node
+# to ground, largest first. At 1e14 Ohm a node at vdd leaks 7 fA, or 3e-11 fC
+# over a reference cycle.
+SHUNTS = spicerun.SHUNTS
+
 
 # run layout
 
@@ -204,21 +210,54 @@ def pulse_errors(cycles, tolerance_ps=PULSE_TOLERANCE_PS):
 
 
 class Stalled(spicerun.SimulationError):
-    pass
+    def __init__(self, text, place):
+        super().__init__(text)
+        self.place = place
 
 
-def lock_run(setup, name, cycles, skews, vstart, band, max_step):
+def stall_place(log):
+    """Where a run stopped on a time step too small: "operating point", "transient", or None if it did not"""
+    text = log.lower()
+    if "timestep too small" not in text:
+        return None
+    if "initial timepoint" in text or "transient op failed" in text:
+        return "operating point"
+    return "transient"
+
+
+def next_setting(max_step, shunt, place):
+    """Maximum step and shunt of the runs after a stall, or None when none is left
+
+    A stall in the transient takes the next smaller step, one at the
+    operating point the next smaller shunt with the same step.
+    """
+    if place == "operating point":
+        smaller = [ohms for ohms in SHUNTS if shunt is None or ohms < shunt]
+        return (max_step, smaller[0]) if smaller else None
+    if place == "transient":
+        smaller = [step for step in MAX_STEPS if step < max_step]
+        return (smaller[0], shunt) if smaller else None
+    raise ValueError(f"no stall place {place!r}")
+
+
+def setting_text(max_step, shunt):
+    text = f"a {max_step * 1e12:g} ps step"
+    return text + (f" and {shunt:.0e} Ohm from every node to ground" if shunt else "")
+
+
+def lock_run(setup, name, cycles, skews, vstart, band, max_step, shunt=None):
     """One lock run and its waveforms"""
     table = setup.run_dir / f"{name}.txt"
     table.unlink(missing_ok=True)
     body, control, stop = deck(setup, cycles, skews, vstart, band, table.name, max_step)
+    options = ("method=trap", "klu") + ((f"rshunt={shunt:.0e}",) if shunt else ())
     try:
-        spicerun.simulate(setup, name, "PFD, pump and filter in lock", body, control,
-                          options=("method=trap", "klu"))
+        spicerun.simulate(setup, name, "PFD, pump and filter in lock", body, control, options=options)
     except spicerun.SimulationError as error:
         log = setup.run_dir / f"{name}.log"
-        if log.exists() and "timestep too small" in log.read_text().lower():
-            raise Stalled(f"{name} stalled at a {max_step * 1e12:g} ps step") from error
+        place = stall_place(log.read_text()) if log.exists() else None
+        if place:
+            raise Stalled(f"{name} stalled in its {place} with {setting_text(max_step, shunt)}", place) from error
         raise
     data = spicerun.read_waves(table, ["v(vctrl)", "v(vc1)", "i(vmv)", "i(vmc)", "v(up)", "v(dn)",
                                        "v(lead)", "v(lag)"])
@@ -250,7 +289,7 @@ def control_ripple(time, vctrl, kvco):
     return ripple, float(level.max() - level.min()), spur
 
 
-def search(setup, vstart, band, icp, capacitance, max_step):
+def search(setup, vstart, band, icp, capacitance, max_step, shunt=None):
     """Secant runs on the fb delay, the last with the step cycles after lock"""
     points = []
     for run in range(SKEW_RUNS):
@@ -263,7 +302,7 @@ def search(setup, vstart, band, icp, capacitance, max_step):
             cycles = cycle_starts(MEASURE_CYCLES, len(STEP_ERRORS_PS))
             skews = [skew * 1e12] * (1 + MEASURE_CYCLES) + [skew * 1e12 + error for error in STEP_ERRORS_PS]
             judged = slice(1, 1 + MEASURE_CYCLES)
-        data = lock_run(setup, f"lock{run}", cycles, skews, vstart, band, max_step)
+        data = lock_run(setup, f"lock{run}", cycles, skews, vstart, band, max_step, shunt)
         charges = filter_charges(data, cycles)
         charge = float(np.mean(charges[judged]))
         print(f"  lock run {run} at {max_step * 1e12:g} ps: fb delay {skew * 1e12:+.3f} ps, "
@@ -318,19 +357,22 @@ def main():
     print(f"icp_up_ua = {pump_up * 1e6:.3f}")
     print(f"icp_dn_ua = {pump_down * 1e6:.3f}", flush=True)
 
-    # search the fb delay for zero net charge, every run at one maximum step
+    # search the fb delay for zero net charge, every run on one setting
     res_scale = spicerun.corner_scale("res_scale", setup.corner)
     cap_scale = spicerun.corner_scale("cap_scale", setup.corner)
     _, c1, c2 = loop.loop_filter(setup.cells, res_scale, cap_scale)
     before_steps = 1 + MEASURE_CYCLES
-    for attempt, max_step in enumerate(MAX_STEPS):
+    max_step, shunt = MAX_STEPS[0], None
+    while True:
         try:
-            points, data, cycles, charges = search(setup, vlock, band, icp, c1 + c2, max_step)
+            points, data, cycles, charges = search(setup, vlock, band, icp, c1 + c2, max_step, shunt)
             break
         except Stalled as error:
-            if attempt + 1 == len(MAX_STEPS):
+            setting = next_setting(max_step, shunt, error.place)
+            if setting is None:
                 raise
-            print(f"  {error}; every lock run starts again at {MAX_STEPS[attempt + 1] * 1e12:g} ps", flush=True)
+            max_step, shunt = setting
+            print(f"  {error}; every lock run starts again with {setting_text(max_step, shunt)}", flush=True)
     offset, charge = points[-1]
     locked = abs(charge) <= icp * LOCK_TOLERANCE
     if not locked:
@@ -391,6 +433,8 @@ def main():
         else:
             print(f"  no share of the DC current, which is {icp * 1e6:.3f} uA")
     print(f"max_step_ps = {max_step * 1e12:g}")
+    if shunt:
+        print(f"shunt_ohms = {shunt:.0e}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
     return 0
 

@@ -168,3 +168,38 @@ def test_pulse_errors_catch_sign_and_width():
 def test_pulse_errors_count_a_missing_pulse():
     report("a cycle whose dn pulse could not be found")
     assert pump.pulse_errors([(27.0, 85.0, None), (27.0, 85.0, 58.0)]) == [0]
+
+
+# settings after a stall
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_stall_place_from_the_log():
+    report("a run without an operating point stops at its initial timepoint")
+    assert pump.stall_place((CASES / "pump_stall_operating_point.log").read_text()) == "operating point"
+    report("a run that stalls on an edge stops at a time")
+    assert pump.stall_place((CASES / "pump_stall_transient.log").read_text()) == "transient"
+    report("any other failure is no stall")
+    assert pump.stall_place("Error: no such vector v(vctrl)\n") is None
+
+
+def test_settings_after_stalls_run_out_by_count():
+    report("a stall at the operating point keeps the step and takes the largest shunt")
+    assert pump.next_setting(2 * PS, None, "operating point") == (2 * PS, pump.SHUNTS[0])
+    report("a stall in the transient keeps the shunt and takes the next step")
+    assert pump.next_setting(2 * PS, pump.SHUNTS[0], "transient") == (1 * PS, pump.SHUNTS[0])
+
+    report("every setting is tried once, then none is left")
+    setting = (pump.MAX_STEPS[0], None)
+    tried = [setting]
+    for place in ["operating point"] * len(pump.SHUNTS) + ["transient"] * len(pump.MAX_STEPS):
+        setting = pump.next_setting(*setting, place)
+        if setting is None:
+            break
+        tried.append(setting)
+    assert setting is None
+    assert len(tried) == len(set(tried)) == len(pump.SHUNTS) + len(pump.MAX_STEPS)
+    assert tried[-1] == (pump.MAX_STEPS[-1], pump.SHUNTS[-1])
+    with pytest.raises(ValueError):
+        pump.next_setting(2 * PS, None, "elsewhere")
