@@ -142,11 +142,15 @@ ss, ff) in the CI run of 23cb4af. With the PFD's keepers at 20 nm, lead and
 lag are right in every case at every corner with this drive. The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump.
-In the CI run of 23cb4af the faulted bench read -28.6 dBc at tt, against
-the -32 dBc limit, and -32.7 dBc at ss, with less pump current and a larger
-C2. At ff its first lock run stopped on 'timestep too small' at 2 and 1 ps,
-so the spur item errors there and signoff counts the fault as not caught
-(`pll:faults:pump_up_switch_phase` in `signoff/pending`).
+On a patched copy of 40b0b93 the faulted bench reads -28.6 and -25.1 dBc at
+tt and ff, against the -32 dBc limit, but -32.7 dBc at ss, with less pump
+current and a larger C2, so the fault is not caught at ss
+(`pll:faults:pump_up_switch_phase` in `signoff/pending`). At ff the faulted
+deck has no operating point that ngspice finds unaided. When a lock run
+stops at its operating point, every lock run starts again with a shunt from
+every node to ground, and when one stalls in the transient, every run starts
+again at 1 ps (`doc/failures.md`, Pump fault stopped at its operating point
+at ff).
 
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,

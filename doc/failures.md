@@ -186,6 +186,47 @@ a `.nodeset` of the old solution, the merged netlist holds it (vmid
 differs. No row reads the off-state figures, and they are left as the bench
 prints them.
 
+**Pump fault stopped at its operating point at ff.** With the pump fault's
+patch (`tests/faults/pump_up_switch_phase.patch`) the pump bench at ff
+stopped in its first lock run on 'timestep too small' at 2 ps and again at
+1 ps, so the spur row had no figure there and signoff counted the fault as
+not caught. The stop is at the initial timepoint and not on an edge. At
+-40 C dynamic gmin, true gmin and source stepping all fail to find the
+deck's operating point, then the transient operating point gives up, naming
+node en, so a smaller step cannot help. The operating point exists. With a
+1e14 Ohm shunt from every node to ground (rshunt) dynamic gmin stepping
+finds it in 7 s. There the swapped switch drives the up current into cpout
+while up is low (cpout 5.5 mV above vctrl), and the dummy buffer carries the
+whole down current (dummy 39 mV below out). The unfaulted deck at ff
+converges by dynamic gmin stepping alone, and with the shunt it needs source
+stepping, so both sit close to the edge of what ngspice finds at -40 C. A
+shunt on the nodes of calsw, of the bias or of the V-I converter alone lets
+source stepping finish on the faulted deck, while one on the nodes of the
+pump or of the PFD does not, so no single node is to blame.
+
+The bench now reads where a lock run stalled. A stall in the transient
+starts every lock run again at the next smaller step, as before. A stall at
+the operating point starts them again at the same step with the next shunt
+of 1e14, 1e12 and 1e10 Ohm (`spicerun.SHUNTS`), so at most five settings are
+tried, and the bench prints `shunt_ohms` when it used one. At 1e14 Ohm a
+node at vdd leaks 7 fA. The unfaulted bench takes no shunt at any corner,
+and every figure it prints but its CPU time is that of bb97b65. The patched
+copy now gives a spur at every corner. It misses the -32 dBc row at tt and
+ff but meets it at ss, so the fault is not caught at every corner and stays
+in `signoff/pending`.
+
+| Run, schematic, pump bench | Corner | Spur (dBc) | Static offset (ps) | Charge per ps at 10 and 94 ps (%) | Lock runs |
+|---|---|---|---|---|---|
+| bb97b65, build/sim_pump_CORNER of a copy | tt | -106.028 | -1.321 | 100.71, 96.83 | 2 ps |
+| | ss | -98.921 | -4.126 | 102.38, 97.97 | 2 ps |
+| | ff | -105.395 | -0.484 | 97.55, 95.67 | 2 ps |
+| 40b0b93, build/sim_pump_CORNER | tt | -106.028 | -1.321 | 100.71, 96.83 | 2 ps |
+| | ss | -98.921 | -4.126 | 102.38, 97.97 | 2 ps |
+| | ff | -105.395 | -0.484 | 97.55, 95.67 | 2 ps |
+| 40b0b93 with the fault, build/sim_pump_CORNER of a patched copy | tt | -28.634 | -1000, not in lock | no DC current | 2 ps |
+| | ss | -32.729 | -1000, not in lock | no DC current | 2 ps |
+| | ff | -25.111 | -1000, not in lock | no DC current | 2 ps, 1e14 Ohm |
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
