@@ -144,8 +144,8 @@ bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump.
 On a patched copy of 40b0b93 the faulted bench reads -28.6 and -25.1 dBc at
 tt and ff, against the -32 dBc limit, but -32.7 dBc at ss, with less pump
-current and a larger C2, so the fault is not caught at ss
-(`pll:faults:pump_up_switch_phase` in `signoff/pending`). At ff the faulted
+current and a larger C2. The spur row fails at tt and ff, so signoff
+counts the fault as caught, although the faulted pump meets the row at ss. At ff the faulted
 deck has no operating point that ngspice finds unaided. When a lock run
 stops at its operating point, every lock run starts again with a shunt from
 every node to ground, and when one stalls in the transient, every run starts

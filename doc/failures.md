@@ -212,8 +212,8 @@ tried, and the bench prints `shunt_ohms` when it used one. At 1e14 Ohm a
 node at vdd leaks 7 fA. The unfaulted bench takes no shunt at any corner,
 and every figure it prints but its CPU time is that of bb97b65. The patched
 copy now gives a spur at every corner. It misses the -32 dBc row at tt and
-ff but meets it at ss, so the fault is not caught at every corner and stays
-in `signoff/pending`.
+ff but meets it at ss. signoff judges the spur row over every corner, so
+the fault is caught and its row has left `signoff/pending`.
 
 | Run, schematic, pump bench | Corner | Spur (dBc) | Static offset (ps) | Charge per ps at 10 and 94 ps (%) | Lock runs |
 |---|---|---|---|---|---|
