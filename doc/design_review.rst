@@ -595,11 +595,13 @@ netlist. The answers come from the clamp bench on the cell.
      - The isolation gate and the keeper are at l = 40 nm, which the kit's
        rules do not allow, and the cards are extracted at 21 nm.
      - risks a drawn layout, wrong statement
-     - Not mended. The same holds for the 40 and 80 nm devices of seven
-       other cells (``kit_gate_length``). Two stacked kit-length devices
-       leak about the same (43 pA at tt, 1.78 nA at ff and 125 C in the
-       reviewer's decks).
-     - none yet
+     - Mended. The isolation gate is a single 20 nm device of 400 fins and
+       the keeper a single 20 nm inverter, because stacked pairs there left
+       decks at ff without an operating point (``doc/failures.md``). Two
+       stacked kit-length devices leak about the same as one 40 nm device
+       (43 pA at tt, 1.78 nA at ff and 125 C in the reviewer's decks).
+     - ``benches/calsw_clamp.py`` at tt, ss and ff, 5.5 nA into the filter
+       at ss (``build/a3i/sim_calsw_clamp_ss``, schematic)
    * - V5
      - The keeper draws 0.019 to 1.24 uA over the corners, not 0.2 to
        0.4 uA, and sits 17 to 35 mV above vdd/2.
@@ -989,13 +991,13 @@ state of each in this revision follow.
        devices that cannot be drawn
      - Series stacks of 20 nm devices where length was used, in bias,
        cpump, pfd, vi and mult. delay_cell and replica are drawn at 20 nm.
-       calsw keeps its 22 devices at 40 nm, because its clamp deck found no
-       operating point at ff with them as 20 nm pairs. A redraw that mends
-       it (commit e86b7c1) is not yet run in the other benches.
+       calsw's switches between mid-rail nodes and its keeper are single
+       20 nm devices, and its fast clamp keeps pairs with held midpoints.
      - ``tests/test_netlists.py`` checks every device of the cells at
        20 nm. pump_dc, pump, calsw_clamp, bias_start and pfd_window at tt,
        ss and ff, and the vco, model and loop benches (``doc/failures.md``).
-       Open in ``kit_gate_length`` for calsw.
+       calsw_clamp, pump and loop at tt, ss and ff on calsw at 20 nm
+       (``build/a3i``, schematic).
    * - T5
      - No device carried junction areas, so the junction capacitance was
        zero.

@@ -1,4 +1,4 @@
-"""Junction geometry of built devices"""
+"""Junction geometry and gate length of built devices"""
 
 import re
 from pathlib import Path
@@ -12,7 +12,6 @@ CELLS = ROOT / "build" / "cells"
 FIN_PITCH = 27e-9
 GATE_PITCH = 54e-9
 JUNCTION = ("asej", "adej", "psej", "pdej")
-KIT_LENGTH_CELLS = ("pfd", "cpump", "bias", "vi", "mult", "delay_cell", "replica")
 
 
 def built_netlists():
@@ -83,16 +82,18 @@ def test_every_device_has_its_junctions():
     assert not errors, "\n".join(errors[:20])
 
 
-def test_kit_length_cells_draw_every_gate_at_20nm():
-    paths = {path.stem: path for path in built_netlists()}
+def test_every_cell_draws_every_gate_at_20nm():
+    paths = built_netlists()
+    print(f"gate lengths in {len(paths)} netlists of {CELLS}")
+    devices = 0
     errors = []
-    for cell in KIT_LENGTH_CELLS:
-        assert cell in paths, f"{cell} is not built"
-        lines = device_lines(paths[cell].read_text())
-        assert lines, f"{cell}: no device line"
+    for path in paths:
+        lines = device_lines(path.read_text())
         lengths = [(line.split()[0], parameters(line).get("l")) for line in lines]
-        errors += [f"{cell}: {name} has l={length}" for name, length in lengths if length != "20n"]
-        print(f"{cell}: {len(lines)} devices, {sum(length == '20n' for _, length in lengths)} at l=20n")
+        errors += [f"{path.stem}: {name} has l={length}" for name, length in lengths if length != "20n"]
+        print(f"{path.stem}: {len(lines)} devices, {sum(length == '20n' for _, length in lengths)} at l=20n")
+        devices += len(lines)
+    assert devices > 0, "no device line in any netlist"
     assert not errors, "\n".join(errors[:20])
 
 

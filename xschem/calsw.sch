@@ -387,327 +387,424 @@ C {res.sym} 0 3960 0 0 {name=Rk1 value="'64.1*res_scale'" m=1}
 C {lab_pin.sym} 0 3930 0 0 {name=l241 lab=vdd}
 C {lab_pin.sym} 0 3990 0 0 {name=l242 lab=ht}
 T {64.1 ohm   40k of the bias divider over 624} -40 4010 0 0 0.2 0.2 {}
-C {nfet.sym} 520 3960 0 0 {name=Nk1a model=nmos_lvt l=40n nfin=312}
-C {lab_pin.sym} 540 3930 0 1 {name=l243 lab=ht}
-C {lab_pin.sym} 500 3960 0 0 {name=l244 lab=fast}
-C {lab_pin.sym} 540 3990 0 1 {name=l245 lab=mid}
-C {lab_pin.sym} 540 3960 0 1 {name=l246 lab=vss}
-T {nfin=312 l=40n   quarter of 624 x the bias NMOS switch} 480 4010 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 3960 0 0 {name=Nk1b model=nmos_lvt l=40n nfin=312}
-C {lab_pin.sym} 1060 3930 0 1 {name=l247 lab=ht}
-C {lab_pin.sym} 1020 3960 0 0 {name=l248 lab=fast}
-C {lab_pin.sym} 1060 3990 0 1 {name=l249 lab=mid}
-C {lab_pin.sym} 1060 3960 0 1 {name=l250 lab=vss}
-T {nfin=312 l=40n   repeated to average the mismatch} 1000 4010 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 3960 0 0 {name=Nk1c model=nmos_lvt l=40n nfin=312}
-C {lab_pin.sym} 1580 3930 0 1 {name=l251 lab=ht}
-C {lab_pin.sym} 1540 3960 0 0 {name=l252 lab=fast}
-C {lab_pin.sym} 1580 3990 0 1 {name=l253 lab=mid}
-C {lab_pin.sym} 1580 3960 0 1 {name=l254 lab=vss}
-T {nfin=312 l=40n   repeated to average the mismatch} 1520 4010 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 3960 0 0 {name=Nk1d model=nmos_lvt l=40n nfin=312}
-C {lab_pin.sym} 2100 3930 0 1 {name=l255 lab=ht}
-C {lab_pin.sym} 2060 3960 0 0 {name=l256 lab=fast}
-C {lab_pin.sym} 2100 3990 0 1 {name=l257 lab=mid}
-C {lab_pin.sym} 2100 3960 0 1 {name=l258 lab=vss}
-T {nfin=312 l=40n   repeated to average the mismatch} 2040 4010 0 0 0.2 0.2 {}
-C {pfet.sym} 2600 3960 0 0 {name=Nk2a model=pmos_lvt l=40n nfin=468}
-C {lab_pin.sym} 2620 3930 0 1 {name=l259 lab=mid}
-C {lab_pin.sym} 2580 3960 0 0 {name=l260 lab=fastb}
-C {lab_pin.sym} 2620 3990 0 1 {name=l261 lab=lt}
-C {lab_pin.sym} 2620 3960 0 1 {name=l262 lab=vdd}
-T {nfin=468 l=40n   quarter of 624 x the bias PMOS switch} 2560 4010 0 0 0.2 0.2 {}
-C {pfet.sym} 3120 3960 0 0 {name=Nk2b model=pmos_lvt l=40n nfin=468}
-C {lab_pin.sym} 3140 3930 0 1 {name=l263 lab=mid}
-C {lab_pin.sym} 3100 3960 0 0 {name=l264 lab=fastb}
-C {lab_pin.sym} 3140 3990 0 1 {name=l265 lab=lt}
-C {lab_pin.sym} 3140 3960 0 1 {name=l266 lab=vdd}
-T {nfin=468 l=40n   repeated to average the mismatch} 3080 4010 0 0 0.2 0.2 {}
-C {pfet.sym} 3640 3960 0 0 {name=Nk2c model=pmos_lvt l=40n nfin=468}
-C {lab_pin.sym} 3660 3930 0 1 {name=l267 lab=mid}
-C {lab_pin.sym} 3620 3960 0 0 {name=l268 lab=fastb}
-C {lab_pin.sym} 3660 3990 0 1 {name=l269 lab=lt}
-C {lab_pin.sym} 3660 3960 0 1 {name=l270 lab=vdd}
-T {nfin=468 l=40n   repeated to average the mismatch} 3600 4010 0 0 0.2 0.2 {}
-C {pfet.sym} 0 4200 0 0 {name=Nk2d model=pmos_lvt l=40n nfin=468}
-C {lab_pin.sym} 20 4170 0 1 {name=l271 lab=mid}
-C {lab_pin.sym} -20 4200 0 0 {name=l272 lab=fastb}
-C {lab_pin.sym} 20 4230 0 1 {name=l273 lab=lt}
-C {lab_pin.sym} 20 4200 0 1 {name=l274 lab=vdd}
-T {nfin=468 l=40n   repeated to average the mismatch} -40 4250 0 0 0.2 0.2 {}
-C {res.sym} 520 4200 0 0 {name=Rk2 value="'64.1*res_scale'" m=1}
-C {lab_pin.sym} 520 4170 0 0 {name=l275 lab=lt}
-C {lab_pin.sym} 520 4230 0 0 {name=l276 lab=vss}
-T {64.1 ohm   matched to Rk1} 480 4250 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 4200 0 0 {name=Ngn model=nmos_lvt l=40n nfin=800}
-C {lab_pin.sym} 1060 4170 0 1 {name=l277 lab=mid}
-C {lab_pin.sym} 1020 4200 0 0 {name=l278 lab=fastd}
-C {lab_pin.sym} 1060 4230 0 1 {name=l279 lab=vc1}
-C {lab_pin.sym} 1060 4200 0 1 {name=l280 lab=vss}
-T {nfin=800 l=40n   isolation gate, l=40n halves its leakage into the filter while open} 1000 4250 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 4200 0 0 {name=Ngp model=pmos_lvt l=40n nfin=800}
-C {lab_pin.sym} 1580 4170 0 1 {name=l281 lab=mid}
-C {lab_pin.sym} 1540 4200 0 0 {name=l282 lab=fastdb}
-C {lab_pin.sym} 1580 4230 0 1 {name=l283 lab=vc1}
-C {lab_pin.sym} 1580 4200 0 1 {name=l284 lab=vdd}
-T {nfin=800 l=40n   PMOS half of the isolation gate} 1520 4250 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 4200 0 0 {name=Nhn model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2100 4170 0 1 {name=l285 lab=mid}
-C {lab_pin.sym} 2060 4200 0 0 {name=l286 lab=calinv}
-C {lab_pin.sym} 2100 4230 0 1 {name=l287 lab=keep}
-C {lab_pin.sym} 2100 4200 0 1 {name=l288 lab=vss}
-T {nfin=1 l=40n   holds the idle divider node on the keeper, so the open gate and the divider see a negative Vgs} 2040 4250 0 0 0.2 0.2 {}
-C {pfet.sym} 2600 4200 0 0 {name=Nhp model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2620 4170 0 1 {name=l289 lab=mid}
-C {lab_pin.sym} 2580 4200 0 0 {name=l290 lab=calbuf}
-C {lab_pin.sym} 2620 4230 0 1 {name=l291 lab=keep}
-C {lab_pin.sym} 2620 4200 0 1 {name=l292 lab=vdd}
-T {nfin=1 l=40n   PMOS half of the idle hold} 2560 4250 0 0 0.2 0.2 {}
-C {pfet.sym} 3120 4200 0 0 {name=Nqp model=pmos_sram l=40n nfin=1}
-C {lab_pin.sym} 3140 4170 0 1 {name=l293 lab=keep}
-C {lab_pin.sym} 3100 4200 0 0 {name=l294 lab=keep}
-C {lab_pin.sym} 3140 4230 0 1 {name=l295 lab=vdd}
-C {lab_pin.sym} 3140 4200 0 1 {name=l296 lab=vdd}
-T {nfin=1 l=40n   keeper: self-biased inverter 17 to 35 mV above mid-rail, 0.02 to 1.2 uA over the corners, takes the idle leakage that would otherwise load vmid} 3080 4250 0 0 0.2 0.2 {}
-C {nfet.sym} 3640 4200 0 0 {name=Nqn model=nmos_sram l=40n nfin=1}
-C {lab_pin.sym} 3660 4170 0 1 {name=l297 lab=keep}
-C {lab_pin.sym} 3620 4200 0 0 {name=l298 lab=keep}
-C {lab_pin.sym} 3660 4230 0 1 {name=l299 lab=vss}
-C {lab_pin.sym} 3660 4200 0 1 {name=l300 lab=vss}
-T {nfin=1 l=40n   keeper NMOS, 67 to 74 kohm output} 3600 4250 0 0 0.2 0.2 {}
-C {nfet.sym} 0 4440 0 0 {name=Nvn model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 20 4410 0 1 {name=l301 lab=mid}
-C {lab_pin.sym} -20 4440 0 0 {name=l302 lab=delay2}
-C {lab_pin.sym} 20 4470 0 1 {name=l303 lab=vc1}
-C {lab_pin.sym} 20 4440 0 1 {name=l304 lab=vss}
-T {nfin=1 l=40n   holds the divider node on vc1 from the end of the fast clamp until cal falls} -40 4490 0 0 0.2 0.2 {}
-C {pfet.sym} 520 4440 0 0 {name=Nvp model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 540 4410 0 1 {name=l305 lab=mid}
-C {lab_pin.sym} 500 4440 0 0 {name=l306 lab=delayinv}
-C {lab_pin.sym} 540 4470 0 1 {name=l307 lab=vc1}
-C {lab_pin.sym} 540 4440 0 1 {name=l308 lab=vdd}
-T {nfin=1 l=40n   PMOS half} 480 4490 0 0 0.2 0.2 {}
-T {Nulling loop: a pair compares vc1 with vmid and two inverters follow. Each stage stores its own offset while drive is low, so the loop settles vc1 on vmid without the mismatch of its devices} 0 4770 0 0 0.3 0.3 {}
-C {pfet.sym} 0 4860 0 0 {name=Npw model=pmos_lvt l=20n nfin=8}
-C {lab_pin.sym} 20 4830 0 1 {name=l309 lab=avdd}
-C {lab_pin.sym} -20 4860 0 0 {name=l310 lab=enb}
-C {lab_pin.sym} 20 4890 0 1 {name=l311 lab=vdd}
-C {lab_pin.sym} 20 4860 0 1 {name=l312 lab=vdd}
-T {nfin=8   header of the pair and the second stage} -40 4910 0 0 0.2 0.2 {}
-C {pfet.sym} 520 4860 0 0 {name=Npo model=pmos_lvt l=20n nfin=96}
-C {lab_pin.sym} 540 4830 0 1 {name=l313 lab=ovdd}
-C {lab_pin.sym} 500 4860 0 0 {name=l314 lab=enb}
-C {lab_pin.sym} 540 4890 0 1 {name=l315 lab=vdd}
-C {lab_pin.sym} 540 4860 0 1 {name=l316 lab=vdd}
-T {nfin=96   header of the output stage, for its peak current} 480 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 4860 0 0 {name=Nfo model=nmos_lvt l=20n nfin=96}
-C {lab_pin.sym} 1060 4830 0 1 {name=l317 lab=ovss}
-C {lab_pin.sym} 1020 4860 0 0 {name=l318 lab=en}
-C {lab_pin.sym} 1060 4890 0 1 {name=l319 lab=vss}
-C {lab_pin.sym} 1060 4860 0 1 {name=l320 lab=vss}
-T {nfin=96   footer of the output stage, so that its idle output leaks through stacked off devices} 1000 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 4860 0 0 {name=Nia1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1580 4830 0 1 {name=l321 lab=pa}
-C {lab_pin.sym} 1540 4860 0 0 {name=l322 lab=vmid}
-C {lab_pin.sym} 1580 4890 0 1 {name=l323 lab=tail}
-C {lab_pin.sym} 1580 4860 0 1 {name=l324 lab=vss}
-T {nfin=2   reference side: gain about 3 with 20k loads, on vmid by its gate only} 1520 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 4860 0 0 {name=Nia2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2100 4830 0 1 {name=l325 lab=pa}
-C {lab_pin.sym} 2060 4860 0 0 {name=l326 lab=vmid}
-C {lab_pin.sym} 2100 4890 0 1 {name=l327 lab=tail}
-C {lab_pin.sym} 2100 4860 0 1 {name=l328 lab=vss}
-T {nfin=2   repeated to average the offset, which sets the pair's output level} 2040 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 2600 4860 0 0 {name=Nia3 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 2620 4830 0 1 {name=l329 lab=pa}
-C {lab_pin.sym} 2580 4860 0 0 {name=l330 lab=vmid}
-C {lab_pin.sym} 2620 4890 0 1 {name=l331 lab=tail}
-C {lab_pin.sym} 2620 4860 0 1 {name=l332 lab=vss}
-T {nfin=2   repeated to average the offset, which sets the pair's output level} 2560 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 3120 4860 0 0 {name=Nia4 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3140 4830 0 1 {name=l333 lab=pa}
-C {lab_pin.sym} 3100 4860 0 0 {name=l334 lab=vmid}
-C {lab_pin.sym} 3140 4890 0 1 {name=l335 lab=tail}
-C {lab_pin.sym} 3140 4860 0 1 {name=l336 lab=vss}
-T {nfin=2   repeated to average the offset, which sets the pair's output level} 3080 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 3640 4860 0 0 {name=Nib1 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 3660 4830 0 1 {name=l337 lab=pb}
-C {lab_pin.sym} 3620 4860 0 0 {name=l338 lab=sense}
-C {lab_pin.sym} 3660 4890 0 1 {name=l339 lab=tail}
-C {lab_pin.sym} 3660 4860 0 1 {name=l340 lab=vss}
-T {nfin=2   sense side} 3600 4910 0 0 0.2 0.2 {}
-C {nfet.sym} 0 5100 0 0 {name=Nib2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 20 5070 0 1 {name=l341 lab=pb}
-C {lab_pin.sym} -20 5100 0 0 {name=l342 lab=sense}
-C {lab_pin.sym} 20 5130 0 1 {name=l343 lab=tail}
-C {lab_pin.sym} 20 5100 0 1 {name=l344 lab=vss}
-T {nfin=2   repeated to average the offset} -40 5150 0 0 0.2 0.2 {}
-C {nfet.sym} 520 5100 0 0 {name=Nib3 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 540 5070 0 1 {name=l345 lab=pb}
-C {lab_pin.sym} 500 5100 0 0 {name=l346 lab=sense}
-C {lab_pin.sym} 540 5130 0 1 {name=l347 lab=tail}
-C {lab_pin.sym} 540 5100 0 1 {name=l348 lab=vss}
-T {nfin=2   repeated to average the offset} 480 5150 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 5100 0 0 {name=Nib4 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1060 5070 0 1 {name=l349 lab=pb}
-C {lab_pin.sym} 1020 5100 0 0 {name=l350 lab=sense}
-C {lab_pin.sym} 1060 5130 0 1 {name=l351 lab=tail}
-C {lab_pin.sym} 1060 5100 0 1 {name=l352 lab=vss}
-T {nfin=2   repeated to average the offset} 1000 5150 0 0 0.2 0.2 {}
-C {res.sym} 1560 5100 0 0 {name=Rpa value="'20k*res_scale'" m=1}
-C {lab_pin.sym} 1560 5070 0 0 {name=l353 lab=avdd}
-C {lab_pin.sym} 1560 5130 0 0 {name=l354 lab=pa}
-T {20k   load, about 11 uA a side} 1520 5150 0 0 0.2 0.2 {}
-C {res.sym} 2080 5100 0 0 {name=Rpb value="'20k*res_scale'" m=1}
-C {lab_pin.sym} 2080 5070 0 0 {name=l355 lab=avdd}
-C {lab_pin.sym} 2080 5130 0 0 {name=l356 lab=pb}
-T {20k   load, about 11 uA a side} 2040 5150 0 0 0.2 0.2 {}
-C {res.sym} 2600 5100 0 0 {name=Rtail value="'5k*res_scale'" m=1}
-C {lab_pin.sym} 2600 5070 0 0 {name=l357 lab=tail}
-C {lab_pin.sym} 2600 5130 0 0 {name=l358 lab=vss}
-T {5k   tail} 2560 5150 0 0 0.2 0.2 {}
-C {capa.sym} 3120 5100 0 0 {name=Cb value="'50f*cap_scale'" m=1}
-C {lab_pin.sym} 3120 5070 0 0 {name=l359 lab=pb}
-C {lab_pin.sym} 3120 5130 0 0 {name=l360 lab=gb}
-T {50f   stores the pair's offset, far above the next gate} 3080 5150 0 0 0.2 0.2 {}
-C {pfet.sym} 3640 5100 0 0 {name=Nbp model=pmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 3660 5070 0 1 {name=l361 lab=ob}
-C {lab_pin.sym} 3620 5100 0 0 {name=l362 lab=gb}
-C {lab_pin.sym} 3660 5130 0 1 {name=l363 lab=avdd}
-C {lab_pin.sym} 3660 5100 0 1 {name=l364 lab=vdd}
-T {nfin=2   second stage, gain 13 to 17} 3600 5150 0 0 0.2 0.2 {}
-C {nfet.sym} 0 5340 0 0 {name=Nbn model=nmos_slvt l=20n nfin=2}
-C {lab_pin.sym} 20 5310 0 1 {name=l365 lab=ob}
-C {lab_pin.sym} -20 5340 0 0 {name=l366 lab=gb}
-C {lab_pin.sym} 20 5370 0 1 {name=l367 lab=vss}
-C {lab_pin.sym} 20 5340 0 1 {name=l368 lab=vss}
-T {nfin=2   second stage, gain 13 to 17} -40 5390 0 0 0.2 0.2 {}
-C {nfet.sym} 520 5340 0 0 {name=Nzbn model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 5310 0 1 {name=l369 lab=gb}
-C {lab_pin.sym} 500 5340 0 0 {name=l370 lab=driveb}
-C {lab_pin.sym} 540 5370 0 1 {name=l371 lab=ob}
-C {lab_pin.sym} 540 5340 0 1 {name=l372 lab=vss}
-T {nfin=1   holds the second stage at its trip point while drive is low, one fin for little charge} 480 5390 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 5340 0 0 {name=Nzbp model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1060 5310 0 1 {name=l373 lab=gb}
-C {lab_pin.sym} 1020 5340 0 0 {name=l374 lab=drive}
-C {lab_pin.sym} 1060 5370 0 1 {name=l375 lab=ob}
-C {lab_pin.sym} 1060 5340 0 1 {name=l376 lab=vdd}
-T {nfin=1   PMOS half} 1000 5390 0 0 0.2 0.2 {}
-C {capa.sym} 1560 5340 0 0 {name=Cc value="'50f*cap_scale'" m=1}
-C {lab_pin.sym} 1560 5310 0 0 {name=l377 lab=ob}
-C {lab_pin.sym} 1560 5370 0 0 {name=l378 lab=gc}
-T {50f   stores the second stage's offset} 1520 5390 0 0 0.2 0.2 {}
-C {pfet.sym} 2080 5340 0 0 {name=Ncp model=pmos_lvt l=20n nfin=48}
-C {lab_pin.sym} 2100 5310 0 1 {name=l379 lab=oc}
-C {lab_pin.sym} 2060 5340 0 0 {name=l380 lab=gc}
-C {lab_pin.sym} 2100 5370 0 1 {name=l381 lab=ovdd}
-C {lab_pin.sym} 2100 5340 0 1 {name=l382 lab=vdd}
-T {nfin=48   output stage, sized for the slew of C1 after the fast clamp, lvt for a small trip current} 2040 5390 0 0 0.2 0.2 {}
-C {nfet.sym} 2600 5340 0 0 {name=Ncn model=nmos_lvt l=20n nfin=48}
-C {lab_pin.sym} 2620 5310 0 1 {name=l383 lab=oc}
-C {lab_pin.sym} 2580 5340 0 0 {name=l384 lab=gc}
-C {lab_pin.sym} 2620 5370 0 1 {name=l385 lab=ovss}
-C {lab_pin.sym} 2620 5340 0 1 {name=l386 lab=vss}
-T {nfin=48   output stage, sized for the slew of C1 after the fast clamp, lvt for a small trip current} 2560 5390 0 0 0.2 0.2 {}
-C {nfet.sym} 3120 5340 0 0 {name=Nzcn model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3140 5310 0 1 {name=l387 lab=gc}
-C {lab_pin.sym} 3100 5340 0 0 {name=l388 lab=driveb}
-C {lab_pin.sym} 3140 5370 0 1 {name=l389 lab=oc}
-C {lab_pin.sym} 3140 5340 0 1 {name=l390 lab=vss}
-T {nfin=1   holds the output stage at its trip point while drive is low} 3080 5390 0 0 0.2 0.2 {}
-C {pfet.sym} 3640 5340 0 0 {name=Nzcp model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3660 5310 0 1 {name=l391 lab=gc}
-C {lab_pin.sym} 3620 5340 0 0 {name=l392 lab=drive}
-C {lab_pin.sym} 3660 5370 0 1 {name=l393 lab=oc}
-C {lab_pin.sym} 3660 5340 0 1 {name=l394 lab=vdd}
-T {nfin=1   PMOS half} 3600 5390 0 0 0.2 0.2 {}
-C {nfet.sym} 0 5580 0 0 {name=Non model=nmos_lvt l=20n nfin=48}
-C {lab_pin.sym} 20 5550 0 1 {name=l395 lab=oc}
-C {lab_pin.sym} -20 5580 0 0 {name=l396 lab=en}
-C {lab_pin.sym} 20 5610 0 1 {name=l397 lab=oy}
-C {lab_pin.sym} 20 5580 0 1 {name=l398 lab=vss}
-T {nfin=48   output switch, about 240 ohm with its PMOS half at ss, closed while the loop is powered} -40 5630 0 0 0.2 0.2 {}
-C {pfet.sym} 520 5580 0 0 {name=Nop model=pmos_lvt l=20n nfin=48}
-C {lab_pin.sym} 540 5550 0 1 {name=l399 lab=oc}
-C {lab_pin.sym} 500 5580 0 0 {name=l400 lab=enb}
-C {lab_pin.sym} 540 5610 0 1 {name=l401 lab=oy}
-C {lab_pin.sym} 540 5580 0 1 {name=l402 lab=vdd}
-T {nfin=48   PMOS half} 480 5630 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 5580 0 0 {name=Nwn model=nmos_lvt l=20n nfin=48}
-C {lab_pin.sym} 1060 5550 0 1 {name=l403 lab=oy}
-C {lab_pin.sym} 1020 5580 0 0 {name=l404 lab=drived}
-C {lab_pin.sym} 1060 5610 0 1 {name=l405 lab=vc1}
-C {lab_pin.sym} 1060 5580 0 1 {name=l406 lab=vss}
-T {nfin=48   output switch to vc1, closed while driving, between two mid-rail nodes while open} 1000 5630 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 5580 0 0 {name=Nwp model=pmos_lvt l=20n nfin=48}
-C {lab_pin.sym} 1580 5550 0 1 {name=l407 lab=oy}
-C {lab_pin.sym} 1540 5580 0 0 {name=l408 lab=drivedb}
-C {lab_pin.sym} 1580 5610 0 1 {name=l409 lab=vc1}
-C {lab_pin.sym} 1580 5580 0 1 {name=l410 lab=vdd}
-T {nfin=48   PMOS half} 1520 5630 0 0 0.2 0.2 {}
-C {nfet.sym} 2080 5580 0 0 {name=Nyn model=nmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2100 5550 0 1 {name=l411 lab=oy}
-C {lab_pin.sym} 2060 5580 0 0 {name=l412 lab=enb}
-C {lab_pin.sym} 2100 5610 0 1 {name=l413 lab=keep}
-C {lab_pin.sym} 2100 5580 0 1 {name=l414 lab=vss}
-T {nfin=1 l=40n   holds the switch midpoint on the keeper while the loop is off} 2040 5630 0 0 0.2 0.2 {}
-C {pfet.sym} 2600 5580 0 0 {name=Nyp model=pmos_lvt l=40n nfin=1}
-C {lab_pin.sym} 2620 5550 0 1 {name=l415 lab=oy}
-C {lab_pin.sym} 2580 5580 0 0 {name=l416 lab=en}
-C {lab_pin.sym} 2620 5610 0 1 {name=l417 lab=keep}
-C {lab_pin.sym} 2620 5580 0 1 {name=l418 lab=vdd}
-T {nfin=1 l=40n   PMOS half} 2560 5630 0 0 0.2 0.2 {}
-C {nfet.sym} 3120 5580 0 0 {name=Nr1n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3140 5550 0 1 {name=l419 lab=sense}
-C {lab_pin.sym} 3100 5580 0 0 {name=l420 lab=drivedb}
-C {lab_pin.sym} 3140 5610 0 1 {name=l421 lab=vmid}
-C {lab_pin.sym} 3140 5580 0 1 {name=l422 lab=vss}
-T {nfin=1   sense input on vmid while not driving, so both gates sample vmid} 3080 5630 0 0 0.2 0.2 {}
-C {pfet.sym} 3640 5580 0 0 {name=Nr1p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 3660 5550 0 1 {name=l423 lab=sense}
-C {lab_pin.sym} 3620 5580 0 0 {name=l424 lab=drived}
-C {lab_pin.sym} 3660 5610 0 1 {name=l425 lab=vmid}
-C {lab_pin.sym} 3660 5580 0 1 {name=l426 lab=vdd}
+C {nfet.sym} 520 3960 0 0 {name=Nk1a model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 540 3930 0 1 {name=l451 lab=ht}
+C {lab_pin.sym} 500 3960 0 0 {name=l452 lab=fast}
+C {lab_pin.sym} 540 3990 0 1 {name=l453 lab=k1m}
+C {lab_pin.sym} 540 3960 0 1 {name=l454 lab=vss}
+T {nfin=312   quarter of 624 x the bias NMOS switch pair, drain half} 480 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 3960 0 0 {name=Nk1b model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 1060 3930 0 1 {name=l455 lab=ht}
+C {lab_pin.sym} 1020 3960 0 0 {name=l456 lab=fast}
+C {lab_pin.sym} 1060 3990 0 1 {name=l457 lab=k1m}
+C {lab_pin.sym} 1060 3960 0 1 {name=l458 lab=vss}
+T {nfin=312   repeated to average the mismatch} 1000 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 3960 0 0 {name=Nk1c model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 1580 3930 0 1 {name=l459 lab=ht}
+C {lab_pin.sym} 1540 3960 0 0 {name=l460 lab=fast}
+C {lab_pin.sym} 1580 3990 0 1 {name=l461 lab=k1m}
+C {lab_pin.sym} 1580 3960 0 1 {name=l462 lab=vss}
+T {nfin=312   repeated to average the mismatch} 1520 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 3960 0 0 {name=Nk1d model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 2100 3930 0 1 {name=l463 lab=ht}
+C {lab_pin.sym} 2060 3960 0 0 {name=l464 lab=fast}
+C {lab_pin.sym} 2100 3990 0 1 {name=l465 lab=k1m}
+C {lab_pin.sym} 2100 3960 0 1 {name=l466 lab=vss}
+T {nfin=312   repeated to average the mismatch} 2040 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 3960 0 0 {name=Nk1e model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 2620 3930 0 1 {name=l467 lab=k1m}
+C {lab_pin.sym} 2580 3960 0 0 {name=l468 lab=fast}
+C {lab_pin.sym} 2620 3990 0 1 {name=l469 lab=mid}
+C {lab_pin.sym} 2620 3960 0 1 {name=l470 lab=vss}
+T {nfin=312   source half, one midpoint for the four pairs} 2560 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 3120 3960 0 0 {name=Nk1f model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 3140 3930 0 1 {name=l471 lab=k1m}
+C {lab_pin.sym} 3100 3960 0 0 {name=l472 lab=fast}
+C {lab_pin.sym} 3140 3990 0 1 {name=l473 lab=mid}
+C {lab_pin.sym} 3140 3960 0 1 {name=l474 lab=vss}
+T {nfin=312   repeated to average the mismatch} 3080 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 3640 3960 0 0 {name=Nk1g model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 3660 3930 0 1 {name=l475 lab=k1m}
+C {lab_pin.sym} 3620 3960 0 0 {name=l476 lab=fast}
+C {lab_pin.sym} 3660 3990 0 1 {name=l477 lab=mid}
+C {lab_pin.sym} 3660 3960 0 1 {name=l478 lab=vss}
+T {nfin=312   repeated to average the mismatch} 3600 4010 0 0 0.2 0.2 {}
+C {nfet.sym} 0 4200 0 0 {name=Nk1h model=nmos_lvt l=20n nfin=312}
+C {lab_pin.sym} 20 4170 0 1 {name=l479 lab=k1m}
+C {lab_pin.sym} -20 4200 0 0 {name=l480 lab=fast}
+C {lab_pin.sym} 20 4230 0 1 {name=l481 lab=mid}
+C {lab_pin.sym} 20 4200 0 1 {name=l482 lab=vss}
+T {nfin=312   repeated to average the mismatch} -40 4250 0 0 0.2 0.2 {}
+C {nfet.sym} 520 4200 0 0 {name=Nkm1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 4170 0 1 {name=l483 lab=k1m}
+C {lab_pin.sym} 500 4200 0 0 {name=l484 lab=fastb}
+C {lab_pin.sym} 540 4230 0 1 {name=l485 lab=mid}
+C {lab_pin.sym} 540 4200 0 1 {name=l486 lab=vss}
+T {nfin=1   holds the NMOS midpoint on mid while the clamp is off} 480 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 4200 0 0 {name=Nkm1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 4170 0 1 {name=l487 lab=k1m}
+C {lab_pin.sym} 1020 4200 0 0 {name=l488 lab=fast}
+C {lab_pin.sym} 1060 4230 0 1 {name=l489 lab=mid}
+C {lab_pin.sym} 1060 4200 0 1 {name=l490 lab=vdd}
+T {nfin=1   PMOS half} 1000 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 4200 0 0 {name=Nk2a model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 1580 4170 0 1 {name=l491 lab=mid}
+C {lab_pin.sym} 1540 4200 0 0 {name=l492 lab=fastb}
+C {lab_pin.sym} 1580 4230 0 1 {name=l493 lab=k2m}
+C {lab_pin.sym} 1580 4200 0 1 {name=l494 lab=vdd}
+T {nfin=468   quarter of 624 x the bias PMOS switch pair, drain half} 1520 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 4200 0 0 {name=Nk2b model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 2100 4170 0 1 {name=l495 lab=mid}
+C {lab_pin.sym} 2060 4200 0 0 {name=l496 lab=fastb}
+C {lab_pin.sym} 2100 4230 0 1 {name=l497 lab=k2m}
+C {lab_pin.sym} 2100 4200 0 1 {name=l498 lab=vdd}
+T {nfin=468   repeated to average the mismatch} 2040 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 2600 4200 0 0 {name=Nk2c model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 2620 4170 0 1 {name=l499 lab=mid}
+C {lab_pin.sym} 2580 4200 0 0 {name=l500 lab=fastb}
+C {lab_pin.sym} 2620 4230 0 1 {name=l501 lab=k2m}
+C {lab_pin.sym} 2620 4200 0 1 {name=l502 lab=vdd}
+T {nfin=468   repeated to average the mismatch} 2560 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 3120 4200 0 0 {name=Nk2d model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 3140 4170 0 1 {name=l503 lab=mid}
+C {lab_pin.sym} 3100 4200 0 0 {name=l504 lab=fastb}
+C {lab_pin.sym} 3140 4230 0 1 {name=l505 lab=k2m}
+C {lab_pin.sym} 3140 4200 0 1 {name=l506 lab=vdd}
+T {nfin=468   repeated to average the mismatch} 3080 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 3640 4200 0 0 {name=Nk2e model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 3660 4170 0 1 {name=l507 lab=k2m}
+C {lab_pin.sym} 3620 4200 0 0 {name=l508 lab=fastb}
+C {lab_pin.sym} 3660 4230 0 1 {name=l509 lab=lt}
+C {lab_pin.sym} 3660 4200 0 1 {name=l510 lab=vdd}
+T {nfin=468   source half, one midpoint for the four pairs} 3600 4250 0 0 0.2 0.2 {}
+C {pfet.sym} 0 4440 0 0 {name=Nk2f model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 20 4410 0 1 {name=l511 lab=k2m}
+C {lab_pin.sym} -20 4440 0 0 {name=l512 lab=fastb}
+C {lab_pin.sym} 20 4470 0 1 {name=l513 lab=lt}
+C {lab_pin.sym} 20 4440 0 1 {name=l514 lab=vdd}
+T {nfin=468   repeated to average the mismatch} -40 4490 0 0 0.2 0.2 {}
+C {pfet.sym} 520 4440 0 0 {name=Nk2g model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 540 4410 0 1 {name=l515 lab=k2m}
+C {lab_pin.sym} 500 4440 0 0 {name=l516 lab=fastb}
+C {lab_pin.sym} 540 4470 0 1 {name=l517 lab=lt}
+C {lab_pin.sym} 540 4440 0 1 {name=l518 lab=vdd}
+T {nfin=468   repeated to average the mismatch} 480 4490 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 4440 0 0 {name=Nk2h model=pmos_lvt l=20n nfin=468}
+C {lab_pin.sym} 1060 4410 0 1 {name=l519 lab=k2m}
+C {lab_pin.sym} 1020 4440 0 0 {name=l520 lab=fastb}
+C {lab_pin.sym} 1060 4470 0 1 {name=l521 lab=lt}
+C {lab_pin.sym} 1060 4440 0 1 {name=l522 lab=vdd}
+T {nfin=468   repeated to average the mismatch} 1000 4490 0 0 0.2 0.2 {}
+C {res.sym} 1560 4440 0 0 {name=Rk2 value="'64.1*res_scale'" m=1}
+C {lab_pin.sym} 1560 4410 0 0 {name=l275 lab=lt}
+C {lab_pin.sym} 1560 4470 0 0 {name=l276 lab=vss}
+T {64.1 ohm   matched to Rk1} 1520 4490 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 4440 0 0 {name=Nkm2n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2100 4410 0 1 {name=l523 lab=k2m}
+C {lab_pin.sym} 2060 4440 0 0 {name=l524 lab=fastb}
+C {lab_pin.sym} 2100 4470 0 1 {name=l525 lab=mid}
+C {lab_pin.sym} 2100 4440 0 1 {name=l526 lab=vss}
+T {nfin=1   holds the PMOS midpoint on mid while the clamp is off} 2040 4490 0 0 0.2 0.2 {}
+C {pfet.sym} 2600 4440 0 0 {name=Nkm2p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2620 4410 0 1 {name=l527 lab=k2m}
+C {lab_pin.sym} 2580 4440 0 0 {name=l528 lab=fast}
+C {lab_pin.sym} 2620 4470 0 1 {name=l529 lab=mid}
+C {lab_pin.sym} 2620 4440 0 1 {name=l530 lab=vdd}
+T {nfin=1   PMOS half} 2560 4490 0 0 0.2 0.2 {}
+C {nfet.sym} 3120 4440 0 0 {name=Ngn model=nmos_lvt l=20n nfin=400}
+C {lab_pin.sym} 3140 4410 0 1 {name=l531 lab=mid}
+C {lab_pin.sym} 3100 4440 0 0 {name=l532 lab=fastd}
+C {lab_pin.sym} 3140 4470 0 1 {name=l533 lab=vc1}
+C {lab_pin.sym} 3140 4440 0 1 {name=l534 lab=vss}
+T {nfin=400   isolation gate, leaks about half as much into the open filter as 800 fins at 40 nm did} 3080 4490 0 0 0.2 0.2 {}
+C {pfet.sym} 3640 4440 0 0 {name=Ngp model=pmos_lvt l=20n nfin=400}
+C {lab_pin.sym} 3660 4410 0 1 {name=l535 lab=mid}
+C {lab_pin.sym} 3620 4440 0 0 {name=l536 lab=fastdb}
+C {lab_pin.sym} 3660 4470 0 1 {name=l537 lab=vc1}
+C {lab_pin.sym} 3660 4440 0 1 {name=l538 lab=vdd}
+T {nfin=400   PMOS half of the isolation gate} 3600 4490 0 0 0.2 0.2 {}
+C {nfet.sym} 0 4680 0 0 {name=Nhn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 4650 0 1 {name=l539 lab=mid}
+C {lab_pin.sym} -20 4680 0 0 {name=l540 lab=calinv}
+C {lab_pin.sym} 20 4710 0 1 {name=l541 lab=keep}
+C {lab_pin.sym} 20 4680 0 1 {name=l542 lab=vss}
+T {nfin=1   holds the idle divider node on the keeper, so the open gate and the divider see a negative Vgs} -40 4730 0 0 0.2 0.2 {}
+C {pfet.sym} 520 4680 0 0 {name=Nhp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 4650 0 1 {name=l543 lab=mid}
+C {lab_pin.sym} 500 4680 0 0 {name=l544 lab=calbuf}
+C {lab_pin.sym} 540 4710 0 1 {name=l545 lab=keep}
+C {lab_pin.sym} 540 4680 0 1 {name=l546 lab=vdd}
+T {nfin=1   PMOS half of the idle hold} 480 4730 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 4680 0 0 {name=Nqp model=pmos_sram l=20n nfin=1}
+C {lab_pin.sym} 1060 4650 0 1 {name=l547 lab=keep}
+C {lab_pin.sym} 1020 4680 0 0 {name=l548 lab=keep}
+C {lab_pin.sym} 1060 4710 0 1 {name=l549 lab=vdd}
+C {lab_pin.sym} 1060 4680 0 1 {name=l550 lab=vdd}
+T {nfin=1   keeper: self-biased inverter 17 to 34 mV above mid-rail, 0.04 to 2.1 uA over the corners, takes the idle leakage that would otherwise load vmid} 1000 4730 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 4680 0 0 {name=Nqn model=nmos_sram l=20n nfin=1}
+C {lab_pin.sym} 1580 4650 0 1 {name=l551 lab=keep}
+C {lab_pin.sym} 1540 4680 0 0 {name=l552 lab=keep}
+C {lab_pin.sym} 1580 4710 0 1 {name=l553 lab=vss}
+C {lab_pin.sym} 1580 4680 0 1 {name=l554 lab=vss}
+T {nfin=1   keeper NMOS} 1520 4730 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 4680 0 0 {name=Nvn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2100 4650 0 1 {name=l555 lab=mid}
+C {lab_pin.sym} 2060 4680 0 0 {name=l556 lab=delay2}
+C {lab_pin.sym} 2100 4710 0 1 {name=l557 lab=vc1}
+C {lab_pin.sym} 2100 4680 0 1 {name=l558 lab=vss}
+T {nfin=1   holds the divider node on vc1 from the end of the fast clamp until cal falls} 2040 4730 0 0 0.2 0.2 {}
+C {pfet.sym} 2600 4680 0 0 {name=Nvp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2620 4650 0 1 {name=l559 lab=mid}
+C {lab_pin.sym} 2580 4680 0 0 {name=l560 lab=delayinv}
+C {lab_pin.sym} 2620 4710 0 1 {name=l561 lab=vc1}
+C {lab_pin.sym} 2620 4680 0 1 {name=l562 lab=vdd}
+T {nfin=1   PMOS half} 2560 4730 0 0 0.2 0.2 {}
+T {Nulling loop: a pair compares vc1 with vmid and two inverters follow. Each stage stores its own offset while drive is low, so the loop settles vc1 on vmid without the mismatch of its devices} 0 5010 0 0 0.3 0.3 {}
+C {pfet.sym} 0 5100 0 0 {name=Npw model=pmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 20 5070 0 1 {name=l309 lab=avdd}
+C {lab_pin.sym} -20 5100 0 0 {name=l310 lab=enb}
+C {lab_pin.sym} 20 5130 0 1 {name=l311 lab=vdd}
+C {lab_pin.sym} 20 5100 0 1 {name=l312 lab=vdd}
+T {nfin=8   header of the pair and the second stage} -40 5150 0 0 0.2 0.2 {}
+C {pfet.sym} 520 5100 0 0 {name=Npo model=pmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 540 5070 0 1 {name=l313 lab=ovdd}
+C {lab_pin.sym} 500 5100 0 0 {name=l314 lab=enb}
+C {lab_pin.sym} 540 5130 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 540 5100 0 1 {name=l316 lab=vdd}
+T {nfin=96   header of the output stage, for its peak current} 480 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 5100 0 0 {name=Nfo model=nmos_lvt l=20n nfin=96}
+C {lab_pin.sym} 1060 5070 0 1 {name=l317 lab=ovss}
+C {lab_pin.sym} 1020 5100 0 0 {name=l318 lab=en}
+C {lab_pin.sym} 1060 5130 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 1060 5100 0 1 {name=l320 lab=vss}
+T {nfin=96   footer of the output stage} 1000 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 5100 0 0 {name=Nia1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1580 5070 0 1 {name=l321 lab=pa}
+C {lab_pin.sym} 1540 5100 0 0 {name=l322 lab=vmid}
+C {lab_pin.sym} 1580 5130 0 1 {name=l323 lab=tail}
+C {lab_pin.sym} 1580 5100 0 1 {name=l324 lab=vss}
+T {nfin=2   reference side: gain about 3 with 20k loads, on vmid by its gate only} 1520 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 5100 0 0 {name=Nia2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2100 5070 0 1 {name=l325 lab=pa}
+C {lab_pin.sym} 2060 5100 0 0 {name=l326 lab=vmid}
+C {lab_pin.sym} 2100 5130 0 1 {name=l327 lab=tail}
+C {lab_pin.sym} 2100 5100 0 1 {name=l328 lab=vss}
+T {nfin=2   repeated to average the offset, which sets the pair's output level} 2040 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 5100 0 0 {name=Nia3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 2620 5070 0 1 {name=l329 lab=pa}
+C {lab_pin.sym} 2580 5100 0 0 {name=l330 lab=vmid}
+C {lab_pin.sym} 2620 5130 0 1 {name=l331 lab=tail}
+C {lab_pin.sym} 2620 5100 0 1 {name=l332 lab=vss}
+T {nfin=2   repeated to average the offset, which sets the pair's output level} 2560 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 3120 5100 0 0 {name=Nia4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3140 5070 0 1 {name=l333 lab=pa}
+C {lab_pin.sym} 3100 5100 0 0 {name=l334 lab=vmid}
+C {lab_pin.sym} 3140 5130 0 1 {name=l335 lab=tail}
+C {lab_pin.sym} 3140 5100 0 1 {name=l336 lab=vss}
+T {nfin=2   repeated to average the offset, which sets the pair's output level} 3080 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 3640 5100 0 0 {name=Nib1 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 3660 5070 0 1 {name=l337 lab=pb}
+C {lab_pin.sym} 3620 5100 0 0 {name=l338 lab=sense}
+C {lab_pin.sym} 3660 5130 0 1 {name=l339 lab=tail}
+C {lab_pin.sym} 3660 5100 0 1 {name=l340 lab=vss}
+T {nfin=2   sense side} 3600 5150 0 0 0.2 0.2 {}
+C {nfet.sym} 0 5340 0 0 {name=Nib2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 5310 0 1 {name=l341 lab=pb}
+C {lab_pin.sym} -20 5340 0 0 {name=l342 lab=sense}
+C {lab_pin.sym} 20 5370 0 1 {name=l343 lab=tail}
+C {lab_pin.sym} 20 5340 0 1 {name=l344 lab=vss}
+T {nfin=2   repeated to average the offset} -40 5390 0 0 0.2 0.2 {}
+C {nfet.sym} 520 5340 0 0 {name=Nib3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 540 5310 0 1 {name=l345 lab=pb}
+C {lab_pin.sym} 500 5340 0 0 {name=l346 lab=sense}
+C {lab_pin.sym} 540 5370 0 1 {name=l347 lab=tail}
+C {lab_pin.sym} 540 5340 0 1 {name=l348 lab=vss}
+T {nfin=2   repeated to average the offset} 480 5390 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 5340 0 0 {name=Nib4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1060 5310 0 1 {name=l349 lab=pb}
+C {lab_pin.sym} 1020 5340 0 0 {name=l350 lab=sense}
+C {lab_pin.sym} 1060 5370 0 1 {name=l351 lab=tail}
+C {lab_pin.sym} 1060 5340 0 1 {name=l352 lab=vss}
+T {nfin=2   repeated to average the offset} 1000 5390 0 0 0.2 0.2 {}
+C {res.sym} 1560 5340 0 0 {name=Rpa value="'20k*res_scale'" m=1}
+C {lab_pin.sym} 1560 5310 0 0 {name=l353 lab=avdd}
+C {lab_pin.sym} 1560 5370 0 0 {name=l354 lab=pa}
+T {20k   load, about 11 uA a side} 1520 5390 0 0 0.2 0.2 {}
+C {res.sym} 2080 5340 0 0 {name=Rpb value="'20k*res_scale'" m=1}
+C {lab_pin.sym} 2080 5310 0 0 {name=l355 lab=avdd}
+C {lab_pin.sym} 2080 5370 0 0 {name=l356 lab=pb}
+T {20k   load, about 11 uA a side} 2040 5390 0 0 0.2 0.2 {}
+C {res.sym} 2600 5340 0 0 {name=Rtail value="'5k*res_scale'" m=1}
+C {lab_pin.sym} 2600 5310 0 0 {name=l357 lab=tail}
+C {lab_pin.sym} 2600 5370 0 0 {name=l358 lab=vss}
+T {5k   tail} 2560 5390 0 0 0.2 0.2 {}
+C {capa.sym} 3120 5340 0 0 {name=Cb value="'50f*cap_scale'" m=1}
+C {lab_pin.sym} 3120 5310 0 0 {name=l359 lab=pb}
+C {lab_pin.sym} 3120 5370 0 0 {name=l360 lab=gb}
+T {50f   stores the pair's offset, far above the next gate} 3080 5390 0 0 0.2 0.2 {}
+C {pfet.sym} 3640 5340 0 0 {name=Nbp model=pmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 3660 5310 0 1 {name=l361 lab=ob}
+C {lab_pin.sym} 3620 5340 0 0 {name=l362 lab=gb}
+C {lab_pin.sym} 3660 5370 0 1 {name=l363 lab=avdd}
+C {lab_pin.sym} 3660 5340 0 1 {name=l364 lab=vdd}
+T {nfin=2   second stage, gain 13 to 17} 3600 5390 0 0 0.2 0.2 {}
+C {nfet.sym} 0 5580 0 0 {name=Nbn model=nmos_slvt l=20n nfin=2}
+C {lab_pin.sym} 20 5550 0 1 {name=l365 lab=ob}
+C {lab_pin.sym} -20 5580 0 0 {name=l366 lab=gb}
+C {lab_pin.sym} 20 5610 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 20 5580 0 1 {name=l368 lab=vss}
+T {nfin=2   second stage, gain 13 to 17} -40 5630 0 0 0.2 0.2 {}
+C {nfet.sym} 520 5580 0 0 {name=Nzbn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 5550 0 1 {name=l369 lab=gb}
+C {lab_pin.sym} 500 5580 0 0 {name=l370 lab=driveb}
+C {lab_pin.sym} 540 5610 0 1 {name=l371 lab=ob}
+C {lab_pin.sym} 540 5580 0 1 {name=l372 lab=vss}
+T {nfin=1   holds the second stage at its trip point while drive is low, one fin for little charge} 480 5630 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 5580 0 0 {name=Nzbp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 5550 0 1 {name=l373 lab=gb}
+C {lab_pin.sym} 1020 5580 0 0 {name=l374 lab=drive}
+C {lab_pin.sym} 1060 5610 0 1 {name=l375 lab=ob}
+C {lab_pin.sym} 1060 5580 0 1 {name=l376 lab=vdd}
+T {nfin=1   PMOS half} 1000 5630 0 0 0.2 0.2 {}
+C {capa.sym} 1560 5580 0 0 {name=Cc value="'50f*cap_scale'" m=1}
+C {lab_pin.sym} 1560 5550 0 0 {name=l377 lab=ob}
+C {lab_pin.sym} 1560 5610 0 0 {name=l378 lab=gc}
+T {50f   stores the second stage's offset} 1520 5630 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 5580 0 0 {name=Ncp model=pmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 2100 5550 0 1 {name=l379 lab=oc}
+C {lab_pin.sym} 2060 5580 0 0 {name=l380 lab=gc}
+C {lab_pin.sym} 2100 5610 0 1 {name=l381 lab=ovdd}
+C {lab_pin.sym} 2100 5580 0 1 {name=l382 lab=vdd}
+T {nfin=48   output stage, sized for the slew of C1 after the fast clamp, lvt for a small trip current} 2040 5630 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 5580 0 0 {name=Ncn model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 2620 5550 0 1 {name=l383 lab=oc}
+C {lab_pin.sym} 2580 5580 0 0 {name=l384 lab=gc}
+C {lab_pin.sym} 2620 5610 0 1 {name=l385 lab=ovss}
+C {lab_pin.sym} 2620 5580 0 1 {name=l386 lab=vss}
+T {nfin=48   output stage, sized for the slew of C1 after the fast clamp, lvt for a small trip current} 2560 5630 0 0 0.2 0.2 {}
+C {nfet.sym} 3120 5580 0 0 {name=Nzcn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3140 5550 0 1 {name=l387 lab=gc}
+C {lab_pin.sym} 3100 5580 0 0 {name=l388 lab=driveb}
+C {lab_pin.sym} 3140 5610 0 1 {name=l389 lab=oc}
+C {lab_pin.sym} 3140 5580 0 1 {name=l390 lab=vss}
+T {nfin=1   holds the output stage at its trip point while drive is low} 3080 5630 0 0 0.2 0.2 {}
+C {pfet.sym} 3640 5580 0 0 {name=Nzcp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3660 5550 0 1 {name=l391 lab=gc}
+C {lab_pin.sym} 3620 5580 0 0 {name=l392 lab=drive}
+C {lab_pin.sym} 3660 5610 0 1 {name=l393 lab=oc}
+C {lab_pin.sym} 3660 5580 0 1 {name=l394 lab=vdd}
 T {nfin=1   PMOS half} 3600 5630 0 0 0.2 0.2 {}
-C {nfet.sym} 0 5820 0 0 {name=Nr2n model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 5790 0 1 {name=l427 lab=sense}
-C {lab_pin.sym} -20 5820 0 0 {name=l428 lab=drived}
-C {lab_pin.sym} 20 5850 0 1 {name=l429 lab=vc1}
-C {lab_pin.sym} 20 5820 0 1 {name=l430 lab=vss}
-T {nfin=1   sense input on vc1 while driving} -40 5870 0 0 0.2 0.2 {}
-C {pfet.sym} 520 5820 0 0 {name=Nr2p model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 540 5790 0 1 {name=l431 lab=sense}
-C {lab_pin.sym} 500 5820 0 0 {name=l432 lab=drivedb}
-C {lab_pin.sym} 540 5850 0 1 {name=l433 lab=vc1}
-C {lab_pin.sym} 540 5820 0 1 {name=l434 lab=vdd}
-T {nfin=1   PMOS half} 480 5870 0 0 0.2 0.2 {}
-T {SW2 ties vctrl to vc1 while cal = 1, and vc1 to the bias vmid after the nulling loop} 0 6150 0 0 0.3 0.3 {}
-C {nfet.sym} 0 6240 0 0 {name=Nl1 model=nmos_lvt l=40n nfin=80}
-C {lab_pin.sym} 20 6210 0 1 {name=l435 lab=vctrl}
-C {lab_pin.sym} -20 6240 0 0 {name=l436 lab=cal}
-C {lab_pin.sym} 20 6270 0 1 {name=l437 lab=vc1}
-C {lab_pin.sym} 20 6240 0 1 {name=l438 lab=vss}
-T {nfin=80 l=40n   vctrl follows vc1 within 1 ns} -40 6290 0 0 0.2 0.2 {}
-C {pfet.sym} 520 6240 0 0 {name=Nl2 model=pmos_lvt l=40n nfin=80}
-C {lab_pin.sym} 540 6210 0 1 {name=l439 lab=vctrl}
-C {lab_pin.sym} 500 6240 0 0 {name=l440 lab=calb}
-C {lab_pin.sym} 540 6270 0 1 {name=l441 lab=vc1}
-C {lab_pin.sym} 540 6240 0 1 {name=l442 lab=vdd}
-T {nfin=80 l=40n   PMOS half of the vctrl link} 480 6290 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 6240 0 0 {name=Nt1 model=nmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 1060 6210 0 1 {name=l443 lab=vmid}
-C {lab_pin.sym} 1020 6240 0 0 {name=l444 lab=tie}
-C {lab_pin.sym} 1060 6270 0 1 {name=l445 lab=vc1}
-C {lab_pin.sym} 1060 6240 0 1 {name=l446 lab=vss}
-T {nfin=8 l=40n   holds vc1 on the bias vmid for the rest of cal, small so that its release barely moves vmid} 1000 6290 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 6240 0 0 {name=Nt2 model=pmos_lvt l=40n nfin=8}
-C {lab_pin.sym} 1580 6210 0 1 {name=l447 lab=vmid}
-C {lab_pin.sym} 1540 6240 0 0 {name=l448 lab=tieb}
-C {lab_pin.sym} 1580 6270 0 1 {name=l449 lab=vc1}
-C {lab_pin.sym} 1580 6240 0 1 {name=l450 lab=vdd}
-T {nfin=8 l=40n   PMOS half of the vmid tie} 1520 6290 0 0 0.2 0.2 {}
-T {At the end of the first delay the divider stops, the isolation gate opens two stages later, the loop's holds open three stages after that, and the sense input and output switch move to vc1 two stages later again.} 0 6570 0 0 0.25 0.25 {}
-T {The loop stores its offsets with both pair gates on the bias vmid and reaches vmid by gates only, so vc1 settles on the live bias output. The tie stays open while the loop runs, because a closed tie drags the 20 kOhm vmid onto C1.} 0 6610 0 0 0.25 0.25 {}
-T {The idle holds of the divider node and of the output switch go to the keeper, not to vmid. Their leakage of tens of nA at 125 C would otherwise lift the idle vmid by tenths of a mV, which then relaxes while cal is high.} 0 6650 0 0 0.25 0.25 {}
-T {Every switch on vc1 and vctrl sits between two mid-rail nodes while open, so an open NMOS (gate at vss) and an open PMOS (gate at vdd) both see a negative Vgs. The clamp bench reads 8.0 nA into the filter at ss with mismatch seed 1.} 0 6690 0 0 0.25 0.25 {}
+C {nfet.sym} 0 5820 0 0 {name=Non model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 20 5790 0 1 {name=l395 lab=oc}
+C {lab_pin.sym} -20 5820 0 0 {name=l396 lab=en}
+C {lab_pin.sym} 20 5850 0 1 {name=l397 lab=oy}
+C {lab_pin.sym} 20 5820 0 1 {name=l398 lab=vss}
+T {nfin=48   output switch, about 240 ohm with its PMOS half at ss, closed while the loop is powered} -40 5870 0 0 0.2 0.2 {}
+C {pfet.sym} 520 5820 0 0 {name=Nop model=pmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 540 5790 0 1 {name=l399 lab=oc}
+C {lab_pin.sym} 500 5820 0 0 {name=l400 lab=enb}
+C {lab_pin.sym} 540 5850 0 1 {name=l401 lab=oy}
+C {lab_pin.sym} 540 5820 0 1 {name=l402 lab=vdd}
+T {nfin=48   PMOS half} 480 5870 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 5820 0 0 {name=Nwn model=nmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 1060 5790 0 1 {name=l403 lab=oy}
+C {lab_pin.sym} 1020 5820 0 0 {name=l404 lab=drived}
+C {lab_pin.sym} 1060 5850 0 1 {name=l405 lab=vc1}
+C {lab_pin.sym} 1060 5820 0 1 {name=l406 lab=vss}
+T {nfin=48   output switch to vc1, closed while driving, between two mid-rail nodes while open} 1000 5870 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 5820 0 0 {name=Nwp model=pmos_lvt l=20n nfin=48}
+C {lab_pin.sym} 1580 5790 0 1 {name=l407 lab=oy}
+C {lab_pin.sym} 1540 5820 0 0 {name=l408 lab=drivedb}
+C {lab_pin.sym} 1580 5850 0 1 {name=l409 lab=vc1}
+C {lab_pin.sym} 1580 5820 0 1 {name=l410 lab=vdd}
+T {nfin=48   PMOS half} 1520 5870 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 5820 0 0 {name=Nyn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2100 5790 0 1 {name=l563 lab=oy}
+C {lab_pin.sym} 2060 5820 0 0 {name=l564 lab=enb}
+C {lab_pin.sym} 2100 5850 0 1 {name=l565 lab=keep}
+C {lab_pin.sym} 2100 5820 0 1 {name=l566 lab=vss}
+T {nfin=1   holds the switch midpoint on the keeper while the loop is off} 2040 5870 0 0 0.2 0.2 {}
+C {pfet.sym} 2600 5820 0 0 {name=Nyp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2620 5790 0 1 {name=l567 lab=oy}
+C {lab_pin.sym} 2580 5820 0 0 {name=l568 lab=en}
+C {lab_pin.sym} 2620 5850 0 1 {name=l569 lab=keep}
+C {lab_pin.sym} 2620 5820 0 1 {name=l570 lab=vdd}
+T {nfin=1   PMOS half} 2560 5870 0 0 0.2 0.2 {}
+C {nfet.sym} 3120 5820 0 0 {name=Nr1n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3140 5790 0 1 {name=l419 lab=sense}
+C {lab_pin.sym} 3100 5820 0 0 {name=l420 lab=drivedb}
+C {lab_pin.sym} 3140 5850 0 1 {name=l421 lab=vmid}
+C {lab_pin.sym} 3140 5820 0 1 {name=l422 lab=vss}
+T {nfin=1   sense input on vmid while not driving, so both gates sample vmid} 3080 5870 0 0 0.2 0.2 {}
+C {pfet.sym} 3640 5820 0 0 {name=Nr1p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 3660 5790 0 1 {name=l423 lab=sense}
+C {lab_pin.sym} 3620 5820 0 0 {name=l424 lab=drived}
+C {lab_pin.sym} 3660 5850 0 1 {name=l425 lab=vmid}
+C {lab_pin.sym} 3660 5820 0 1 {name=l426 lab=vdd}
+T {nfin=1   PMOS half} 3600 5870 0 0 0.2 0.2 {}
+C {nfet.sym} 0 6060 0 0 {name=Nr2n model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 6030 0 1 {name=l427 lab=sense}
+C {lab_pin.sym} -20 6060 0 0 {name=l428 lab=drived}
+C {lab_pin.sym} 20 6090 0 1 {name=l429 lab=vc1}
+C {lab_pin.sym} 20 6060 0 1 {name=l430 lab=vss}
+T {nfin=1   sense input on vc1 while driving} -40 6110 0 0 0.2 0.2 {}
+C {pfet.sym} 520 6060 0 0 {name=Nr2p model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 540 6030 0 1 {name=l431 lab=sense}
+C {lab_pin.sym} 500 6060 0 0 {name=l432 lab=drivedb}
+C {lab_pin.sym} 540 6090 0 1 {name=l433 lab=vc1}
+C {lab_pin.sym} 540 6060 0 1 {name=l434 lab=vdd}
+T {nfin=1   PMOS half} 480 6110 0 0 0.2 0.2 {}
+T {SW2 ties vctrl to vc1 while cal = 1, and vc1 to the bias vmid after the nulling loop} 0 6390 0 0 0.3 0.3 {}
+C {nfet.sym} 0 6480 0 0 {name=Nl1 model=nmos_lvt l=20n nfin=54}
+C {lab_pin.sym} 20 6450 0 1 {name=l571 lab=vctrl}
+C {lab_pin.sym} -20 6480 0 0 {name=l572 lab=cal}
+C {lab_pin.sym} 20 6510 0 1 {name=l573 lab=vc1}
+C {lab_pin.sym} 20 6480 0 1 {name=l574 lab=vss}
+T {nfin=54   vctrl follows vc1 within 1 ns} -40 6530 0 0 0.2 0.2 {}
+C {pfet.sym} 520 6480 0 0 {name=Nl2 model=pmos_lvt l=20n nfin=54}
+C {lab_pin.sym} 540 6450 0 1 {name=l575 lab=vctrl}
+C {lab_pin.sym} 500 6480 0 0 {name=l576 lab=calb}
+C {lab_pin.sym} 540 6510 0 1 {name=l577 lab=vc1}
+C {lab_pin.sym} 540 6480 0 1 {name=l578 lab=vdd}
+T {nfin=54   PMOS half of the vctrl link} 480 6530 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 6480 0 0 {name=Nt1 model=nmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 1060 6450 0 1 {name=l579 lab=vmid}
+C {lab_pin.sym} 1020 6480 0 0 {name=l580 lab=tie}
+C {lab_pin.sym} 1060 6510 0 1 {name=l581 lab=vc1}
+C {lab_pin.sym} 1060 6480 0 1 {name=l582 lab=vss}
+T {nfin=5   holds vc1 on the bias vmid for the rest of cal, small so that its release barely moves vmid} 1000 6530 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 6480 0 0 {name=Nt2 model=pmos_lvt l=20n nfin=5}
+C {lab_pin.sym} 1580 6450 0 1 {name=l583 lab=vmid}
+C {lab_pin.sym} 1540 6480 0 0 {name=l584 lab=tieb}
+C {lab_pin.sym} 1580 6510 0 1 {name=l585 lab=vc1}
+C {lab_pin.sym} 1580 6480 0 1 {name=l586 lab=vdd}
+T {nfin=5   PMOS half of the vmid tie} 1520 6530 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 6060 0 0 {name=Nhon model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1060 6030 0 1 {name=l587 lab=oc}
+C {lab_pin.sym} 1020 6060 0 0 {name=l588 lab=enb}
+C {lab_pin.sym} 1060 6090 0 1 {name=l589 lab=oy}
+C {lab_pin.sym} 1060 6060 0 1 {name=l590 lab=vss}
+T {nfin=1   ties the unpowered output stage to the switch midpoint while the loop is off, so that the stage has a DC path} 1000 6110 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 6060 0 0 {name=Nhop model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1580 6030 0 1 {name=l591 lab=oc}
+C {lab_pin.sym} 1540 6060 0 0 {name=l592 lab=en}
+C {lab_pin.sym} 1580 6090 0 1 {name=l593 lab=oy}
+C {lab_pin.sym} 1580 6060 0 1 {name=l594 lab=vdd}
+T {nfin=1   PMOS half} 1520 6110 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 6060 0 0 {name=Nhdp model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2100 6030 0 1 {name=l595 lab=ovdd}
+C {lab_pin.sym} 2060 6060 0 0 {name=l596 lab=en}
+C {lab_pin.sym} 2100 6090 0 1 {name=l597 lab=oc}
+C {lab_pin.sym} 2100 6060 0 1 {name=l598 lab=vdd}
+T {nfin=1   ties the open header node to the output while the loop is off} 2040 6110 0 0 0.2 0.2 {}
+C {nfet.sym} 2600 6060 0 0 {name=Nhsn model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 2620 6030 0 1 {name=l599 lab=ovss}
+C {lab_pin.sym} 2580 6060 0 0 {name=l600 lab=enb}
+C {lab_pin.sym} 2620 6090 0 1 {name=l601 lab=oc}
+C {lab_pin.sym} 2620 6060 0 1 {name=l602 lab=vss}
+T {nfin=1   ties the open footer node to the output while the loop is off} 2560 6110 0 0 0.2 0.2 {}
+T {At the end of the first delay the divider stops, the isolation gate opens two stages later, the loop's holds open three stages after that, and the sense input and output switch move to vc1 two stages later again.} 0 6810 0 0 0.25 0.25 {}
+T {The loop stores its offsets with both pair gates on the bias vmid and reaches vmid by gates only, so vc1 settles on the live bias output. The tie stays open while the loop runs, because a closed tie drags the 20 kOhm vmid onto C1.} 0 6850 0 0 0.25 0.25 {}
+T {The idle holds of the divider node and of the output switch go to the keeper, not to vmid. Their leakage of tens of nA at 125 C would otherwise lift the idle vmid by tenths of a mV, which then relaxes while cal is high.} 0 6890 0 0 0.25 0.25 {}
+T {Every switch on vc1 and vctrl sits between two mid-rail nodes while open, so an open NMOS (gate at vss) and an open PMOS (gate at vdd) both see a negative Vgs. The clamp bench reads 5.5 nA into the filter at ss with mismatch seed 1.} 0 6930 0 0 0.25 0.25 {}
+T {The switches on mid, vc1 and vctrl and the keeper are single 20 nm devices. A stack of two between mid-rail nodes leaves a midpoint that neither open half holds at ff, and a keeper drawn as a stacked pair left the pump and loop decks at ff without an operating point. The fast clamp keeps its pairs, which share one midpoint a side, held on mid while the clamp is off. While the loop is off, 1-fin holds tie the output stage's header, footer and output to the switch midpoint, so that the unpowered stage has a DC path.} 0 6970 0 0 0.25 0.25 {}

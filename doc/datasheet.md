@@ -355,6 +355,5 @@ The ones that matter when you integrate the PLL are these:
 - At the crossings (doc/crossings.md, run before the band-switched core)
   the oscillator missed its gain, headroom and swing rows, and the crossings
   have not been run on this core.
-- Every figure is pre-layout. The calibration switches keep 22 devices at
-  40 nm gate length, beyond the kit's 20 nm rule. Every other device is
-  drawn at 20 nm.
+- Every figure is pre-layout, and every device is drawn at the kit's 20 nm
+  gate length.

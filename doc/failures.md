@@ -341,6 +341,63 @@ The cause has not been found, and calsw stays at l=40n in this revision.
 | loop, lock_error (ps) and power (mW) | 14.48, 13.62 | 18.58, 11.80 | no operating point |
 | model, jitter (ps) | 2.61 | not run | 2.31 (branch budget, held ring run with its shunt first) |
 
+The third attempt found the cause in the keeper. The second attempt was
+rebuilt, and on copies of the pump bench's ff lock deck each of its changes
+was made alone on the 40 nm cell. Only the keeper drawn as a stacked pair
+lost the operating point. Its midpoints lie on a path that carries about
+0.15 uA at ff, so the failure is one of convergence rather than of a missing
+path, and the nodes of the output stage and the bias that left the rails
+followed from it. The
+keeper is now a single 20 nm inverter. On its own it draws 0.40, 0.62 and
+0.34 uA (tt, ss, ff), about 1.8 times the 40 nm keeper, and sits 17 to
+34 mV above mid-rail. The other switches follow the second attempt: the
+isolation gate (400 fins), the vc1 hold, the idle holds of the divider node
+and the output switch, the vctrl link (54 fins for the conductance of 80 at
+40 nm) and the vmid tie (5 fins for 8) are single 20 nm devices. The fast
+clamp's NMOS and PMOS are pairs whose four copies share one midpoint a side,
+held on mid by 1-fin switches while the clamp is off.
+
+While the nulling loop is off, its output stage was joined to the rest of
+the cell only through open devices (the header, the footer and the output
+switch). Four 1-fin devices now tie the output to the switch midpoint, which
+the keeper holds, and the header and footer nodes to the output, so every
+node of the idle stage sits near mid-rail. Holds at vdd on the inner nodes
+of the tie and drive NAND stacks, which float only while cal is low, were
+tried as well. With both groups of holds an operating point of the ff pump
+deck without its initial conditions converged, which it did not on the cell
+without holds, but the ff clamp deck stopped with 'timestep too small' at
+1.04 ns, on the rise of cal (`build/a3s/sim_calsw_clamp_ff`), while either
+group alone ran, so the NAND stacks are left as in the 40 nm cell.
+
+| Bench and row | Corner | 40 nm cell | Attempt 3 |
+|---|---|---|---|
+| calsw_clamp, clamp_vctrl and clamp_vc1 (ns) | tt | 9.65, 9.29 | 9.70, 10.05 |
+| | ss | 16.18, 15.51 | 16.14, 15.44 |
+| | ff | 5.86, 6.18 | 6.24, 6.17 |
+| pump, spur (dBc) | tt | -106.0 | -106.21 |
+| | ss | -98.9 | -98.88 |
+| | ff | -105.39 | -106.29 |
+| pump, static offset (ps) | tt, ss, ff | -1.32, -4.13, -0.48 | -1.34, -4.16, -0.30 |
+| pump_dc, pump_mismatch (%) | tt, ss | 0.46, 2.57 | 0.456, 2.57 |
+| loop, lock (ps) | tt, ss, ff | 14.4, 18.5, 13.8 | 14.43, 18.57, 13.80 |
+| loop, power (mW) | tt, ss, ff | 13.6, 11.8, 17.1 | 13.62, 11.80, 17.08 |
+| loop, agreement (%) | tt, ss, ff | 5.9, 10.3, 3.1 | 5.85, 10.29, 3.11 |
+| bias_start, iped within 1 % (ns) and start_ok | ff | 28.0, 1 | 28.03, 1 |
+
+The 40 nm figures come from the CI run of 23cb4af, except the pump at ff,
+which was rerun on the cells of bb97b65 (`build/base/sim_pump_ff`). The
+attempt 3 figures come from `signoff sim` of one bench at one corner on the
+schematic, in `build/a3i/sim_BENCH_CORNER`. The clamp times move by up to
+0.8 ns, within the 20 ns row, and the spur and the loop barely move. At ss
+the open SW2 leaks 5.50 nA into the filter (sw2_leak_na).
+pump_dc and bias_start hold no calsw device and read as before. The same
+cell without the output-stage holds (`build/a3/sim_BENCH_CORNER`) read
+-106.35 dBc at ff in the pump bench, 6.24 and 6.18 ns at ff and 9.70 and
+10.07 ns at tt in the clamp bench, and 13.79 ps and 17.08 mW at ff in the
+loop bench. The model bench, which also holds calsw, has not been rerun on
+this cell. `tests/test_netlists.py` now checks every device of every cell at
+20 nm.
+
 ## Oscillator
 
 **Replica amplifier inputs swapped.** vbn railed at vdd and the ring stopped.
