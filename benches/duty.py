@@ -35,6 +35,7 @@ FIRST_SLOPE = -3.0
 SLOPE_RANGE = (-8.0, -1.5)
 SHIFT_LIMIT = 0.1
 SEED_RUNS = 8
+BAND_CHOICES = 4
 SEED_SLOPE_RANGE = (-8.0, -0.3)
 SEED_FREQUENCY_TOLERANCE = 0.01
 RETUNE_ERROR = 0.08
@@ -50,7 +51,7 @@ STOP_SWING = 0.1
 START_CYCLES = 10
 NOMINAL_CYCLES = 3
 SETTLE_CYCLES = 2
-BAND_CYCLES = 6
+BAND_CYCLES = 2
 STOP_CYCLES = 4
 GATE_CYCLES = 1
 PROBE_CYCLES = 2
@@ -58,7 +59,7 @@ DUTY_CYCLES = 5
 
 # least speed of a seed before it is retuned and once retuned, as a share of the target
 SLOWEST = 0.75
-TRIMMED = 0.9
+TRIMMED = 0.95
 
 # the long run of --check, started from the seed's own operating point
 CHECK_NS = 50
@@ -220,6 +221,11 @@ def shifted_state(nominal_state, nominal_op, seed_op):
         shift = seed_op.get(node, 0.0) - nominal_op.get(node, 0.0)
         state[node] = value + shift if abs(shift) <= SHIFT_LIMIT else value
     return state
+
+
+def moved_point(point, matched_from, matched_to):
+    """A seed's operating point carried to another band by the matched ring's shift between the bands"""
+    return {node: value + matched_to.get(node, 0.0) - matched_from.get(node, 0.0) for node, value in point.items()}
 
 
 def corrected(state, gates, slopes):
@@ -402,12 +408,22 @@ class Bench:
         self.vdd = setup.vdd
         self.whole, self.cut = level_files(setup)
         self.period = 1 / TARGET_HZ
+        self.matched_points = {}
 
     def seed_setup(self, seed):
         """The corner's netlist with the seed's offsets"""
         path = self.setup.run_dir / f"cells_seed{seed:02d}.spice"
         path.write_text(spicerun.with_mismatch(self.setup.cells, CELLS, seed, SIGMA_V))
         return dataclasses.replace(self.setup, cells=path)
+
+    def matched_point(self, band, offset, nominal_op, nominal_band):
+        """Operating point of the matched ring on a band, kept for every later seed"""
+        self.matched_points.setdefault(nominal_band, nominal_op)
+        if band not in self.matched_points:
+            near = min(self.matched_points, key=lambda other: abs(other - band))
+            self.matched_points[band] = operating_point(self.setup, self.cut, band, offset, f"op_band{band:02d}",
+                                                        start=self.matched_points[near])
+        return self.matched_points[band]
 
     def band_windows(self, start):
         """Ring frequency at vmid on each search band, in one run"""
@@ -568,6 +584,19 @@ class Bench:
         setup = self.seed_setup(seed)
         seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}", start=nominal["op"])
         state = shifted_state(nominal["state"], nominal["op"], seed_op)
+        known = {band: seed_op}
+        matched_band, matched_offset = band, offset
+
+        def point(new_band, new_offset):
+            """The seed's operating point on a band, from its point on the nearest band it has run"""
+            if new_band not in known:
+                near = min(known, key=lambda other: abs(other - new_band))
+                start = moved_point(known[near], self.matched_point(near, matched_offset, nominal["op"], matched_band),
+                                    self.matched_point(new_band, matched_offset, nominal["op"], matched_band))
+                known[new_band] = operating_point(setup, self.cut, new_band, new_offset,
+                                                  f"op_seed{seed:02d}_band{new_band:02d}", start=start)
+            return known[new_band]
+
         try:
             found = self.probe(setup, f"seed{seed:02d}a", band, offset, state, SETTLE_CYCLES, SLOWEST)
         except RingStopped:
@@ -587,6 +616,7 @@ class Bench:
         points = []
         last = first
         last_band, last_offset = band, offset
+        bands = [new_band]
         for index in range(1, SEED_RUNS):
             # A run after a band change or a large vctrl step has never settled, so it is
             # a short probe for the frequency and the gate residuals.
@@ -595,10 +625,13 @@ class Bench:
                 # The ring goes on from where it stopped and only the gate levels move, and the
                 # duty then drifts by about 0.001 % a cycle.
                 settle = GATE_CYCLES
-            last_band, last_offset = new_band, offset
             state = corrected(found["state"], found["gates"], own_slopes(history, slopes))
+            if new_band != last_band:
+                # start the new band from the last state moved by the seed's own shift between the bands
+                state = shifted_state(state, point(last_band, offset), point(new_band, offset))
+            last_band, last_offset = new_band, offset
             name = f"seed{seed:02d}{'abcdefghij'[index]}"
-            speed = SLOWEST if index == 1 else TRIMMED * min(1.0, last / TARGET_HZ)
+            speed = TRIMMED * min(1.0, last / TARGET_HZ)
             if full:
                 found = self.run(setup, name, new_band, offset, state, settle, DUTY_CYCLES, speed)
             else:
@@ -620,12 +653,17 @@ class Bench:
             if (full and (abs(error) <= SEED_FREQUENCY_TOLERANCE or at_edge) and gate_error <= SEED_GATE_TOLERANCE
                     and found["duty"] is not None):
                 found.update(band=new_band, offset=offset, first=first, gate_error=gate_error, runs=index + 1,
-                             op=seed_op)
+                             op=point(new_band, offset))
                 return setup, found
             settle = SETTLE_CYCLES
             if abs(error) > RETUNE_ERROR or (abs(offset) >= WINDOW and abs(error) > SEED_FREQUENCY_TOLERANCE):
                 # still far off, so the band is chosen again from this run
                 retuned = retune(new_band, offset, found["frequency"], seed_power(tried, power))
+                if retuned[0] not in bands:
+                    bands.append(retuned[0])
+                if len(bands) > BAND_CHOICES:
+                    raise SeedUnsettled(f"not settled on {BAND_CHOICES} bands ({', '.join(map(str, bands[:-1]))}), "
+                                        f"last at {found['frequency'] / 1e9:.4f} GHz on band {last_band}")
                 settle = SETTLE_CYCLES if retuned[0] == new_band else BAND_CYCLES
                 new_band, offset = retuned
                 points = []
@@ -633,7 +671,7 @@ class Bench:
                 distinct = points[-2:] if len(points) > 1 and abs(points[-1][0] - points[-2][0]) > 1e-5 else points[-1:]
                 offset = clamp(loop.next_vctrl(distinct, TARGET_HZ, offset))
         raise SeedUnsettled(f"not settled in {SEED_RUNS} runs, last at {found['frequency'] / 1e9:.4f} GHz on band "
-                            f"{new_band} with a gate error of {gate_error * 1e3:.2f} mV")
+                            f"{last_band} with a gate error of {gate_error * 1e3:.2f} mV")
 
 
 def own_slopes(history, nominal):

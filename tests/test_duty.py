@@ -208,6 +208,21 @@ def test_shifted_state_leaves_logic_nodes():
     assert state == pytest.approx({"a": 0.31, "b": 0.6})
 
 
+def test_moved_point_carries_a_seed_to_another_band():
+    report("seed 4 at tt carried from band 18 to 13 by the matched ring's shift, against its own band-13 point")
+    matched_from = duty.read_nodes(CASES / "duty_matched_band18.txt")
+    matched_to = duty.read_nodes(CASES / "duty_matched_band13.txt")
+    seed_from = duty.read_nodes(CASES / "duty_seed04_band18.txt")
+    seed_to = duty.read_nodes(CASES / "duty_seed04_band13.txt")
+    moved = duty.moved_point(seed_from, matched_from, matched_to)
+    assert set(moved) == set(seed_from)
+    for node in ("band0", "band4", "xvco.vbn"):
+        assert moved[node] == pytest.approx(seed_to[node], abs=1e-3)
+    assert abs(seed_from["xvco.vbn"] - seed_to["xvco.vbn"]) > 10e-3
+    report("a node that the matched points lack keeps the seed's value")
+    assert duty.moved_point({"a": 0.2, "b": 0.5}, {"a": 0.3}, {"a": 0.35}) == pytest.approx({"a": 0.25, "b": 0.5})
+
+
 # the plot's log reader
 
 LOG = """duty: corner tt, vdd 0.7 V, 25 C, seeds 1 to 20, sigma 20 mV
