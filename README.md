@@ -295,7 +295,9 @@ there on the same deck, so most of the drop comes from the machine's state
 and not from a cut. The duty bench now starts each operating point from a
 nearby solution (`doc/failures.md`, Operating points of the duty bench from
 scratch). The run is still over the architecture's 45 minutes (`ci_budget`
-in `signoff/pending`).
+in `signoff/pending`). The duty bench has been cut since that run
+(`doc/failures.md`, Duty bench over its share of CI), and CI has not been
+run on the cut.
 
 While you work on one block, run one bench at one corner:
 

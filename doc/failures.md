@@ -186,6 +186,67 @@ a `.nodeset` of the old solution, the merged netlist holds it (vmid
 differs. No row reads the off-state figures, and they are left as the bench
 prints them.
 
+**Duty bench over its share of CI.** The duty bench took 1021, 805 and
+1321 s of CPU at tt, ss and ff in the CI run of 8cd755f, against the plan's
+5 minutes a corner. In a tt run of bb97b65 (build/sim_duty_tt, schematic)
+it took 1231 s. Its 20 seeds ran 77 transients of 130 ns in all, at about
+7 s of CPU a ns on the mismatch deck. The probe after each band change
+settled for six cycles (42 ns in all), and the operating point behind each
+seed's start figures started from the seed's point on the matched band and
+went through gmin stepping (118 s in all).
+
+A seed now carries its own operating point to a new band by the matched
+ring's shift between the two bands, and that point converges in about
+0.4 s. The matched points of each band are found once and kept for every
+seed. The run on the new band starts from the last state moved by the same
+shift, so its probe settles for two cycles. The start figures take the
+seed's point on its final band as their nodeset. Every run after the first
+is laid out at 0.95 of the last frequency, in place of 0.75 for the first
+retuned run and 0.9 for later ones. A seed is given up as not settled
+once it is retuned onto a fifth band, one more than any seed that settles
+at tt, ss or ff has needed, and otherwise after 8 runs as before.
+
+| Corner | CPU before (s) | CPU after (s) | Run after |
+|---|---|---|---|
+| tt | 1231 (build/sim_duty_tt) | 831 | build/sim_dutyfinal_tt |
+| ss | 805 (CI run of 8cd755f) | 620 | build/sim_dutyfinal_ss |
+| ff | 1321 (CI run of 8cd755f) | 1174 | build/sim_dutyfinal_ff |
+
+At tt the seeds ran 80 transients of 112 ns, and the operating points took
+90 s in place of 191 s. The CPU per simulated ns also fell from 7.4 to
+5.9 s with the decks unchanged, because the run before shared the machine
+with the loop bench at ff, so part of the drop at tt comes from the load.
+Seed by seed at tt every duty moved by at most 0.20 %, every balance by at
+most 0.2 mV and every start margin by at most 0.04. The largest duty moves
+come from the gate tolerance of 1 mV, since a seed accepted with a gate
+error near 1 mV reads up to 0.2 % away from the same seed near 0.1 mV
+(seed 12 at tt, 0.95 mV before and 0.21 mV after, and seed 9 at ss, which
+sets the least duty there, 0.99 and 0.12 mV, 48.74 and 48.86 %). At ss
+the greatest duty reads 51.65 % against 51.64 % in the CI run of 8cd755f,
+and the least balance (110.3 mV) and start margin (1.82) did not move.
+
+At ff seeds 16 and 20 do not settle in the run after, where seeds 13 and 16
+did not settle in the CI runs of 23cb4af and 8cd755f, so the bench still
+exits without figures there. Seed 13 now settles on band 5 at 4.969 GHz.
+Seed 20 ends its 8 runs on band 6, where its frequency moved by 1 % between
+two runs at the same vctrl and its gate error stayed near 2.7 mV. Both sit
+where the ring runs on its load diodes (Duty bench without a figure at ff),
+so whether the search lands on them depends on its path. Seed 16 is given
+up after 6 runs on its fifth band in place of 8 runs. Over the 18 seeds
+that settle at ff the least duty is 49.46 % (seed 13), the greatest
+52.48 %, the least balance 84.2 mV (seed 19) and the least start margin
+2.20 (seed 13), against 49.22 %, 52.48 %, 84.1 mV and 2.46 over the 18
+seeds that settled in the CI run of 8cd755f.
+
+The bench is still over 5 minutes a corner (duty_bench_cost in
+`signoff/pending`). A seed needs at least three transients (its first run,
+the probe on its band and a full run), which is about 25 s of CPU.
+
+The loop bench at ff already runs at the shared 4 ps step now that every
+device carries junction areas. Its log opens with "maximum step 4 ps in
+every run", no run falls back, and it prints `max_step_ps = 4` and
+`cpu_s = 1278.6` (build/sim_loop_ff, bb97b65, schematic).
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -1069,9 +1130,9 @@ stopped the same way, and on the new core one preset run at tt stopped at
 6 ns without a stop, and at 2.8 ps it stops.
 
 The bench therefore tries 4 ps and falls back to 2.5 ps, then 2 ps, and every
-run of one bench starts again at the new step. At ff it runs at 2.5 ps. Any
-4 ps run at ff needs slower edges in the divider buffer and the output buffer
-at ff, which is a change of the circuit.
+run of one bench starts again at the new step. At ff it ran at 2.5 ps
+then. Since every device carries junction areas, the ff run keeps 4 ps and
+no run of it falls back (Benches, Duty bench over its share of CI).
 
 **Cost of a corner.** The loop bench simulated 799 transistors at a 2 ps
 step. At tt the closed 40-cycle run took 81,000 time points, and the whole
