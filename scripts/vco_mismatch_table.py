@@ -10,14 +10,19 @@ from pathlib import Path
 STAMP = re.compile(r"^run_(commit|date|corner|schematic):\s*(.+?)\s*$")
 FIGURE = re.compile(r"^([a-z_]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?inf)\s*$")
 RECORD = re.compile(r"^seed_record((?:\s+\w+=\S+)+)\s*$")
+MISS = re.compile(r"^seed\s+(\d+): (failed, |stopped at )(.+?)\s*$")
 
 # summary rows: figure, label, digits
 SUMMARY = (
+    ("failed_seeds", "Seeds whose runs failed", 0),
     ("stopped_seeds", "Seeds whose ring stopped", 0),
-    ("uncovered_seeds", "Seeds that do not cover 3.0 to 5.0 GHz", 0),
+    ("uncovered_seeds", "Seeds that do not cover the range", 0),
     ("falling_seeds", "Seeds whose bands do not rise at vmid", 0),
+    ("low_pull_seeds", "Seeds with too little pull over step", 0),
+    ("kvco_outside_seeds", "Seeds with Kvco/f outside its window", 0),
     ("two_mode_seeds", "Seeds with two frequencies from the two starts", 0),
     ("pull_over_step_min", "Least pull over step", 3),
+    ("pull_over_step_seed", "Seed with the least pull over step", 0),
     ("kvco_over_f_min", "Least Kvco/f (/V)", 3),
     ("kvco_over_f_max", "Greatest Kvco/f (/V)", 3),
     ("cover_low_max_ghz", "Highest low end of the range (GHz)", 3),
@@ -27,13 +32,17 @@ SUMMARY = (
     ("reference_min_ghz", "Reference band at vmid, slowest seed (GHz)", 4),
     ("reference_max_ghz", "Reference band at vmid, fastest seed (GHz)", 4),
     ("reference_log_sigma_pct", "Log sigma of the reference band (%)", 2),
-    ("interpolation_max_pct", "Largest interpolation error at the reference band (%)", 2),
+    ("matched_pull_over_step", "Pull over step, matched", 3),
+    ("matched_kvco_over_f_min", "Least Kvco/f, matched (/V)", 3),
+    ("matched_kvco_over_f_max", "Greatest Kvco/f, matched (/V)", 3),
+    ("swing_min_v", "Least single-ended swing (V)", 3),
     ("cpu_s", "CPU time (s)", 0),
     ("wall_s", "Wall time (s)", 0),
 )
 
-# printed by every run that finished, even when every seed stopped
-REQUIRED = ("stopped_seeds", "uncovered_seeds", "falling_seeds", "two_mode_seeds", "reference_band", "cpu_s", "wall_s")
+# printed by every run that finished, even when no seed ran
+REQUIRED = ("failed_seeds", "stopped_seeds", "uncovered_seeds", "falling_seeds", "low_pull_seeds",
+            "kvco_outside_seeds", "two_mode_seeds", "reference_band", "cpu_s", "wall_s")
 
 SEED_COLUMNS = ("seed", "covers", "cover_low", "cover_high", "rises", "pull", "pull_band", "kvco_min", "kvco_max",
                 "reference_ghz", "same_start")
@@ -44,23 +53,26 @@ class LogError(ValueError):
 
 
 def read_log(path):
-    """Run stamp, figures and seed records of one corner's log"""
+    """Run stamp, figures, seed records and the reasons of the seeds without figures of one corner's log"""
     path = Path(path)
     if not path.is_file():
         raise LogError(f"{path}: no such log")
-    stamp, figures, records = {}, {}, []
+    stamp, figures, records, reasons = {}, {}, [], {}
     for line in path.read_text().splitlines():
         if match := STAMP.match(line):
             stamp[match.group(1)] = match.group(2)
         elif match := FIGURE.match(line):
             figures[match.group(1)] = float(match.group(2))
+        elif match := MISS.match(line):
+            reasons[match.group(1)] = ("failed: " if match.group(2).startswith("failed") else "stopped at ") \
+                + match.group(3)
         elif line.startswith("seed_record"):
             match = RECORD.match(line)
             if not match:
                 raise LogError(f"{path}: unreadable seed record {line!r}")
             fields = dict(field.split("=", 1) for field in match.group(1).split())
-            if "seed" not in fields or "stopped" not in fields:
-                raise LogError(f"{path}: seed record without seed or stopped: {line!r}")
+            if not {"seed", "stopped", "failed"} <= set(fields):
+                raise LogError(f"{path}: seed record without seed, stopped or failed: {line!r}")
             records.append(fields)
     missing = [key for key in ("commit", "date", "corner", "schematic") if key not in stamp]
     if missing:
@@ -70,6 +82,11 @@ def read_log(path):
         raise LogError(f"{path}: no value for {', '.join(needed)}, so the run did not finish")
     if not records:
         raise LogError(f"{path}: no seed records")
+    for record in records:
+        if "1" in (record["stopped"], record["failed"]):
+            if record["seed"] not in reasons:
+                raise LogError(f"{path}: seed {record['seed']} has no figures and no reason")
+            record["reason"] = reasons[record["seed"]]
     return stamp, figures, records
 
 
@@ -82,8 +99,10 @@ def number(value, digits):
 
 
 def seed_cell(record, column):
+    if record["failed"] == "1":
+        return "**failed**" if column == "covers" else ""
     if record["stopped"] == "1":
-        return "stopped" if column == "covers" else ""
+        return "**stopped**" if column == "covers" else ""
     value = record.get(column)
     if value is None:
         raise LogError(f"seed {record['seed']}: no {column}")
@@ -92,25 +111,35 @@ def seed_cell(record, column):
     return value
 
 
-def page(runs):
+def page(runs, missing=()):
     corners = [stamp["corner"] for stamp, _, _ in runs]
     out = [
         "# VCO range under mismatch",
         "",
         "This page is generated by `scripts/vco_mismatch_table.py` from the logs of",
         "`make vco-mismatch-all`, which runs `benches/vco_mismatch.py` at each corner. Do not edit it.",
+        "Every figure is from the schematic (pre-layout), on the cells built from the commit named below.",
         "",
-        "Every seed draws its own 20 mV threshold offset for each device of the bias, the VCO",
-        "and the ring's loads. Its band table comes from the ring current of each band at",
-        "vmid - 0.13 V, vmid and vmid + 0.13 V (DC sweeps) and the seed's own frequency against",
-        "ring current, measured by transient runs at five currents. The reference band is also",
-        "run from full swing and from its operating point with a small kick.",
+        "Every seed of the duty bench gives each device of the bias, the VCO, the output buffer and the",
+        "divider's front its own 20 mV threshold offset, each ring stage included. A seed's ring current",
+        "comes from a DC sweep of every band over vmid +-0.15 V. Its frequency at vmid is measured on the",
+        "vco bench's curve bands and the reference band, and its shape in vctrl on the lowest and highest",
+        "selectable band and the band likely to pull least, so Kvco/f is read inside each band as in the",
+        "vco bench. The reference band is also run from its operating point with a small kick. Every DC",
+        "point and sweep step is held to a count of Newton iterations, so a seed whose sweep does not",
+        "converge is listed as failed with its reason.",
+        "",
+        "A seed meets the range when its selectable bands cover 3.0 to 5.0 GHz without a gap, its bands",
+        "rise with the band code at vmid, its least pull over step is 2 or more and its Kvco/f stays",
+        "inside 0.67 to 1.33 /V. The aim for the log sigma of the reference band at vmid is about 5 %.",
         "",
         "| Corner | Commit | Date | Schematic |",
         "|---|---|---|---|",
     ]
     out += [f"| {stamp['corner']} | {stamp['commit']} | {stamp['date']} | {stamp['schematic']} |"
             for stamp, _, _ in runs]
+    if missing:
+        out += ["", f"No log was finished at {', '.join(missing)}, so {'that corner is' if len(missing) == 1 else 'those corners are'} not in the tables."]
     out += ["", "## Summary", "", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name, label, digits in SUMMARY:
         out.append(f"| {label} | " + " | ".join(number(figures.get(name), digits) for _, figures, _ in runs) + " |")
@@ -122,18 +151,23 @@ def page(runs):
         for record in records:
             out.append("| " + " | ".join(seed_cell(record, column) if column != "seed" else record["seed"]
                                          for column in SEED_COLUMNS) + " |")
+        notes = [record for record in records if "reason" in record]
+        if notes:
+            out += ["", "Seeds without figures:", ""]
+            out += [f"- Seed {record['seed']}: {record['reason']}." for record in notes]
     return "\n".join(out) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("logs", nargs="+", help="one log of benches/vco_mismatch.py a corner")
+    parser.add_argument("--missing", action="append", default=[], help="a corner whose run did not finish")
     parser.add_argument("--out", default="doc/vco_mismatch.md")
     args = parser.parse_args()
     try:
         runs = [read_log(path) for path in args.logs]
         print(f"read {len(runs)} corner logs", flush=True)
-        text = page(runs)
+        text = page(runs, args.missing)
     except LogError as error:
         print(f"vco mismatch page: {error}", file=sys.stderr)
         return 1

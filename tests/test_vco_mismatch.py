@@ -114,62 +114,126 @@ def test_window_without_crossings_gives_no_frequency():
         vco_mismatch.window_result({"w0_first": 1e-9}, 0)
 
 
-def test_anchors_span_the_needed_currents():
-    print("the anchors start at the least current and end at the greatest inside vmid +-0.14 V")
-    current = {(band, round(offset, 3)): (1 + band) * (1 + offset) * 1e-5
-               for band in range(32) for offset in (-0.15, -0.14, 0.0, 0.14, 0.15)}
-    points = vco_mismatch.anchors(current)
-    assert points[0] == (0, -0.14)
-    assert points[-1] == (31, 0.14)
-    assert len(points) == vco_mismatch.ANCHORS
+def test_counted_deck_turns_the_transient_operating_point_off():
+    print("a DC deck keeps source stepping alone, a transient deck ngspice's own steps, both with counted iterations")
+    sweep = f"* sweep\n{vco_mismatch.vco.OPERATING_POINT_OPTION}\n.control\ndc v1 0 1 0.1\n.endc\n.end\n"
+    transient = "* ring\n.option method=trap\n.control\ntran 2p 1n\n.endc\n.end\n"
+    counted = vco_mismatch.bounded(sweep)
+    assert "optran 1 0 1 0 1e-9 0" in counted
+    assert f"itl2={vco_mismatch.SWEEP_ITERATIONS}" in counted
+    assert counted.index(".option itl1") < counted.index(".control") < counted.index("optran")
+    assert "optran 0 1 1 0 1e-9 0" in vco_mismatch.bounded(transient)
 
 
-LOG = """\
-run_commit: abc1234
-run_date: 2000-01-01 00:00 UTC
-run_corner: tt
-run_schematic: xschem and spice/vco.spice last changed in abc1234, sha1 000000000000
-seed_record seed=1 stopped=0 covers=1 cover_low=2.5 cover_high=5.5 rises=1 pull=3.1 pull_band=9 kvco_min=0.8 \
-kvco_max=1.2 reference_ghz=4.0 kicked_ghz=4.0 full_ghz=4.0 same_start=1
-seed_record seed=2 stopped=1
-stopped_seeds = 1
-uncovered_seeds = 0
-falling_seeds = 0
-two_mode_seeds = 0
-reference_band = 18
-matched_reference_ghz = 3.9
-pull_over_step_min = 3.1
-cpu_s = 10.0
-wall_s = 5.0
-"""
+@pytest.mark.parametrize("deck", ["* no control\n.end\n", "* twice\n.control\n.endc\n.control\n.endc\n",
+                                  "* own limits\n.option itl2=20\n.control\n.endc\n"])
+def test_counted_deck_refuses_a_deck_it_cannot_count(deck):
+    print(f"no counted deck from {deck.splitlines()[0]!r}")
+    with pytest.raises(spicerun.SimulationError):
+        vco_mismatch.bounded(deck)
 
 
-def test_page_from_a_log(tmp_path):
-    print("a finished log gives a page that names its run and lists each seed")
-    path = tmp_path / "tt.log"
-    path.write_text(LOG)
-    text = vco_mismatch_table.page([vco_mismatch_table.read_log(path)])
-    assert "abc1234" in text and "2000-01-01" in text and "| tt |" in text
+def test_gain_limits_from_the_specification():
+    print("the Kvco/f window comes from the rows vco_gain_low and vco_gain_high")
+    assert vco_mismatch.spec_limit("vco_gain_low", "min") == pytest.approx(0.67)
+    assert vco_mismatch.spec_limit("vco_gain_high", "max") == pytest.approx(1.33)
+    with pytest.raises(ValueError):
+        vco_mismatch.spec_limit("vco_gain_low", "max")
+
+
+def even_currents(power=1.0):
+    """Ring current of each band rising by a tenth of band 0 a band, and by 1 % each 10 mV of vctrl"""
+    return {(band, offset): 1e-4 * (1 + 0.1 * band) * (1 + offset) ** power
+            for band in range(32) for offset in vco_mismatch.vco.sweep_offsets()}
+
+
+def test_shape_guess_takes_a_falling_band_first():
+    print("a selectable band whose upper neighbour is slower is the band to shape")
+    current = even_currents()
+    mid = [2.0 + 0.1 * band for band in range(32)]
+    bands = vco_mismatch.vco.selectable(mid)
+    assert vco_mismatch.shape_guess(bands, current, mid) in bands
+    mid[16] = mid[15] - 0.01
+    assert vco_mismatch.shape_guess(bands, current, mid) == 15
+
+
+def test_shape_points_add_the_upper_neighbour():
+    print("three bands at every shape offset, and the likely worst band's neighbour at vmid after it")
+    bands = [9, 10, 11, 14, 15, 16, 20, 21, 22]
+    measured, points = vco_mismatch.shape_points(bands, 15)
+    offsets = vco_mismatch.vco.SHAPE_OFFSETS
+    assert measured == [9, 15, 22]
+    assert len(points) == 3 * len(offsets) + 1
+    assert points[2 * len(offsets)] == (16, 0.0)
+    assert vco_mismatch.shape_points(bands, 21)[1][2 * len(offsets)] == (22, offsets[0])
+
+
+def test_table_and_gain_read_inside_each_band():
+    print("with f = I^0.5 inside every band, Kvco/f is half the log slope of the current, least at the top of the window")
+    current = even_currents()
+    middle_current = [current[(band, 0.0)] for band in range(32)]
+    middle_hz = [4e9 * (1 + 0.03 * band) for band in range(32)]
+    relation = vco_mismatch.vco.band_relation(middle_current, middle_hz, {0: (0.5, 0.0)})
+    low, mid, high = vco_mismatch.band_table(relation, current)
+    assert mid[10] == pytest.approx(4.0 * 1.3)
+    assert high[10] / mid[10] == pytest.approx(1.13 ** 0.5)
+    assert low[10] / mid[10] == pytest.approx(0.87 ** 0.5)
+    least, most = vco_mismatch.kvco_span(relation, current, [5, 10])
+    assert least == pytest.approx(0.5 * math.log(1.14 / 1.12) / 0.02, rel=1e-9)
+    assert most == pytest.approx(0.5 * math.log(0.88 / 0.86) / 0.02, rel=1e-9)
+
+
+def test_vmid_curve_passes_through_the_measured_bands():
+    print("the vmid curve gives each measured band its own frequency and lies between them elsewhere")
+    middle_current = [1e-4 * (1 + 0.1 * band) for band in range(32)]
+    points = [(band, 0.0) for band in (18, 0, 6, 12, 24, 31)]
+    frequencies = [3e9 * (1 + 0.1 * band) ** 0.9 for band, _ in points]
+    curve = vco_mismatch.vmid_curve(middle_current, points, frequencies)
+    for (band, _), hz in zip(points, frequencies):
+        assert curve[band] == pytest.approx(hz)
+    assert frequencies[1] < curve[3] < frequencies[2]
+
+
+def test_failure_reason_drops_the_log():
+    print("a failure keeps its message and loses the log it points to")
+    error = spicerun.SimulationError("sweep_h0.sp: 'doAnalyses: Too many iterations'; see /tmp/run/sweep_h0.log")
+    assert vco_mismatch.failure_reason(error) == "sweep_h0.sp: 'doAnalyses: Too many iterations'"
+
+
+CASE = ROOT / "tests/cases/vco_mismatch/tt.log"
+
+
+def test_page_from_a_log():
+    print("a finished log gives a page that names its run, lists each seed and gives the reason for each miss")
+    text = vco_mismatch_table.page([vco_mismatch_table.read_log(CASE)], missing=["ff"])
+    assert "abc1234" in text and "2000-01-01" in text and "| tt |" in text and "pre-layout" in text
     assert "| 1 | yes | 2.5 | 5.5 | yes | 3.1 |" in text
-    assert "| 2 | stopped |" in text
+    assert "| 2 | **stopped** |" in text and "| 3 | **failed** |" in text
+    assert "- Seed 3: failed: DC sweep of band 15" in text
+    assert "- Seed 2: stopped at band 31" in text
+    assert "at ff" in text
 
 
-@pytest.mark.parametrize("cut", ["run_commit: abc1234\n", "wall_s = 5.0\n", "seed_record seed=2 stopped=1\n"])
+@pytest.mark.parametrize("cut", ["run_commit: abc1234\n", "wall_s = 5.0\n", "failed_seeds = 1\n",
+                                 "seed_record seed=2 stopped=1 failed=0\n"])
 def test_page_from_an_unfinished_log_fails(tmp_path, cut):
     print(f"a log without {cut.strip()!r} fails, or gives fewer seeds")
     path = tmp_path / "tt.log"
-    path.write_text(LOG.replace(cut, ""))
+    path.write_text(CASE.read_text().replace(cut, ""))
     if cut.startswith("seed_record"):
-        assert len(vco_mismatch_table.read_log(path)[2]) == 1
+        assert len(vco_mismatch_table.read_log(path)[2]) == 2
         return
     with pytest.raises(vco_mismatch_table.LogError):
         vco_mismatch_table.read_log(path)
 
 
-def test_page_from_a_garbled_record_fails(tmp_path):
-    print("a seed record without its fields fails")
+@pytest.mark.parametrize("old, new", [("seed_record seed=2 stopped=1 failed=0", "seed_record garbled"),
+                                      ("seed_record seed=2 stopped=1 failed=0", "seed_record seed=2 stopped=1"),
+                                      ("seed  3: failed, ", "seed  3: ")])
+def test_page_from_a_garbled_log_fails(tmp_path, old, new):
+    print(f"a log with {new!r} in place of {old!r} fails")
     path = tmp_path / "tt.log"
-    path.write_text(LOG.replace("seed_record seed=2 stopped=1", "seed_record garbled"))
+    path.write_text(CASE.read_text().replace(old, new))
     with pytest.raises(vco_mismatch_table.LogError):
         vco_mismatch_table.read_log(path)
     with pytest.raises(vco_mismatch_table.LogError):

@@ -391,21 +391,24 @@ of the duty bench (Results).
 ### Range under mismatch
 
 `benches/vco_mismatch.py` runs the range, the band order, the pull over step
-and Kvco/f of every seed, and for one band compares the ring's frequency from
-its operating point with a kick and from a full-swing start. Per seed it
-sweeps the ring current of every band at DC and measures frequency against
-ring current at five currents in one transient, as the vco bench does. Run it
-outside CI:
+and Kvco/f of every seed of the duty bench, and for the reference band compares
+the ring's frequency from its operating point with a kick and from a full-swing
+start. Per seed it sweeps the ring current of every band at DC, measures the
+frequency at vmid on the vco bench's curve bands, and measures the shape of
+three bands inside the window, so Kvco/f is read inside each band as in the vco
+bench. Every DC point is held to a count of Newton iterations and ngspice's
+transient operating point is turned off, so a seed that does not converge is
+listed as failed with its reason. Run it outside CI:
 
 ```
 make vco-mismatch CORNER=tt
 make vco-mismatch-all
 ```
 
-The second target runs the three corners and writes `doc/vco_mismatch.md`
-(`scripts/vco_mismatch_table.py`). No corner has finished yet, because the DC
-sweep of one seed did not end (`vco_mismatch_range` in `signoff/pending`), so
-no table is committed.
+The first target leaves its log and exit status in `build/vco_mismatch/`. The
+second runs the three corners and writes `doc/vco_mismatch.md`
+(`scripts/vco_mismatch_table.py`). The misses of the committed run are listed
+under `vco_mismatch_range` in `signoff/pending`.
 
 ## Repository
 

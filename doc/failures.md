@@ -186,6 +186,29 @@ a `.nodeset` of the old solution, the merged netlist holds it (vmid
 differs. No row reads the off-state figures, and they are left as the bench
 prints them.
 
+**VCO mismatch bench hung on a DC sweep.** At tt, the sweep of band 15 on
+seed 3 lost convergence at vmid + 30 mV, source stepping failed there as
+well, and ngspice 45 then fell back on its transient operating point, a
+10 us transient of the free-running ring, which had not ended after 40
+minutes. Every deck of `benches/vco_mismatch.py` now sets `itl1=100` and
+`itl2=200` and turns the transient operating point off (`optran` with a step
+of 0), so a point that does not converge stops its run with ngspice's
+reason and the seed is listed as failed. Source stepping keeps ngspice's
+adaptive steps, each held to 200 iterations. With 200 iterations a sweep
+step, the sweep of that netlist ends in 105 s of CPU.
+
+**VCO mismatch bench read Kvco/f across the bands.** The bench took Kvco/f
+and the ends of each band from one curve of frequency against ring current
+through all bands, but the loads of a band stay fixed as vctrl moves, so the
+frequency inside a band does not follow that curve. It now measures each
+seed's frequency at vmid on the vco bench's curve bands and the shape of the
+lowest and highest selectable band and the band likely to pull least, and
+reads Kvco/f inside each band with the vco bench's functions. Its seeds
+also took their cells in alphabetical order, so a seed's offsets differed
+from those of the same seed in the duty bench. The cells now come in the
+duty bench's order, and seed 3 gives all 1184 devices the same offsets in
+both benches, each ring stage its own.
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
