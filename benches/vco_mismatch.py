@@ -231,6 +231,17 @@ def failure_reason(error):
     return re.sub(r";\s*see \S+$", "", str(error).strip()).replace("\n", " ")
 
 
+def sweep_failure(log):
+    """Band and offset at which a log of the DC sweeps, one a band in order, first stopped"""
+    stop = log.find("doAnalyses")
+    if stop < 0:
+        return ""
+    before = log[:stop]
+    band = before.count("No. of Data Rows")
+    offsets = re.findall(r"Reference value :\s*([-+]?\d+\.\d+e[-+]\d+)", before.split("Doing analysis at TEMP")[-1])
+    return f" of band {band}" + (f" at vmid{float(offsets[-1]):+.2f} V" if offsets else "")
+
+
 # ring runs
 
 def window_result(found, index):
@@ -279,7 +290,7 @@ class Ring:
                 raise StepTooLarge(f"seed {self.seed}: {name} stopped on 'timestep too small'") from error
             where = DECKS.get(re.sub(r"_h\d+$", "", name), name)
             if name.startswith("sweep"):
-                where += f" of band {found.count('No. of Data Rows')}"
+                where += sweep_failure(found)
             raise spicerun.SimulationError(f"{where}: {failure_reason(error)}") from error
 
     def currents(self):
@@ -448,10 +459,16 @@ def measure(ring, current, guess, reference=None):
     if record["stopped"]:
         return record, None
     found = {point: hz for point, (hz, _, _) in zip(shape, inside)}
-    shapes = {band: vco.band_shape([current[(band, offset)] for offset in vco.SHAPE_OFFSETS],
-                                   [found[(band, offset)] for offset in vco.SHAPE_OFFSETS],
-                                   vco.SHAPE_OFFSETS.index(0.0))
-              for band in measured}
+    shapes = {}
+    for band in measured:
+        try:
+            shapes[band] = vco.band_shape([current[(band, offset)] for offset in vco.SHAPE_OFFSETS],
+                                          [found[(band, offset)] for offset in vco.SHAPE_OFFSETS],
+                                          vco.SHAPE_OFFSETS.index(0.0))
+        except vco.BenchError as error:
+            frequencies = ", ".join(f"{found[(band, offset)] / 1e9:.3f}" for offset in vco.SHAPE_OFFSETS)
+            raise vco.BenchError(f"band {band}: {error} ({frequencies} GHz at vmid "
+                                 f"{', '.join(f'{offset:+.2f}' for offset in vco.SHAPE_OFFSETS)} V)") from error
     relation = vco.band_relation(middle_current, middle_hz, shapes)
 
     # the reference band from its own operating point

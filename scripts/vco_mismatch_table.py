@@ -14,7 +14,7 @@ MISS = re.compile(r"^seed\s+(\d+): (failed, |stopped at )(.+?)\s*$")
 
 # summary rows: figure, label, digits
 SUMMARY = (
-    ("failed_seeds", "Seeds whose runs failed", 0),
+    ("failed_seeds", "Seeds whose runs or band shapes failed", 0),
     ("stopped_seeds", "Seeds whose ring stopped", 0),
     ("uncovered_seeds", "Seeds that do not cover the range", 0),
     ("falling_seeds", "Seeds whose bands do not rise at vmid", 0),
@@ -126,8 +126,9 @@ def page(runs, missing=()):
         "vco bench's curve bands and the reference band, and its shape in vctrl on the lowest and highest",
         "selectable band and the band likely to pull least, so Kvco/f is read inside each band as in the",
         "vco bench. The reference band is also run from its operating point with a small kick. Every DC",
-        "point and sweep step is held to a count of Newton iterations, so a seed whose sweep does not",
-        "converge is listed as failed with its reason.",
+        "point and sweep step is held to a count of Newton iterations. A seed whose sweep does not",
+        "converge, or whose frequency inside a measured band does not rise with vctrl, has no figures",
+        "and is listed with its reason.",
         "",
         "A seed meets the range when its selectable bands cover 3.0 to 5.0 GHz without a gap, its bands",
         "rise with the band code at vmid, its least pull over step is 2 or more and its Kvco/f stays",

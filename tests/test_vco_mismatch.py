@@ -200,6 +200,13 @@ def test_failure_reason_drops_the_log():
     assert vco_mismatch.failure_reason(error) == "sweep_h0.sp: 'doAnalyses: Too many iterations'"
 
 
+def test_sweep_failure_names_the_first_band_that_stopped():
+    print("a sweep log names the band and offset of its first failure, not the bands that ran after it")
+    log = (ROOT / "tests/cases/vco_mismatch/sweep.log").read_text()
+    assert vco_mismatch.sweep_failure(log) == " of band 2 at vmid+0.08 V"
+    assert vco_mismatch.sweep_failure(log.replace("doAnalyses", "analyses")) == ""
+
+
 CASE = ROOT / "tests/cases/vco_mismatch/tt.log"
 
 
