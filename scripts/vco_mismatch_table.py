@@ -65,7 +65,7 @@ def read_log(path):
             figures[match.group(1)] = float(match.group(2))
         elif match := MISS.match(line):
             reasons[match.group(1)] = ("failed: " if match.group(2).startswith("failed") else "stopped at ") \
-                + match.group(3)
+                + re.sub(r"/\S*/", "", match.group(3))
         elif line.startswith("seed_record"):
             match = RECORD.match(line)
             if not match:
@@ -111,7 +111,22 @@ def seed_cell(record, column):
     return value
 
 
-def page(runs, missing=()):
+def notes_of(notes):
+    """Each note as (corner, text), from CORNER:TEXT"""
+    found = []
+    for note in notes:
+        corner, separator, text = note.partition(":")
+        if not separator or not text.strip():
+            raise LogError(f"a note must read CORNER:TEXT, not {note!r}")
+        found.append((corner.strip(), text.strip()))
+    return found
+
+
+def corner_list(corners):
+    return corners[0] if len(corners) == 1 else f"{', '.join(corners[:-1])} and {corners[-1]}"
+
+
+def page(runs, missing=(), notes=()):
     corners = [stamp["corner"] for stamp, _, _ in runs]
     out = [
         "# VCO range under mismatch",
@@ -140,7 +155,8 @@ def page(runs, missing=()):
     out += [f"| {stamp['corner']} | {stamp['commit']} | {stamp['date']} | {stamp['schematic']} |"
             for stamp, _, _ in runs]
     if missing:
-        out += ["", f"No log was finished at {', '.join(missing)}, so {'that corner is' if len(missing) == 1 else 'those corners are'} not in the tables."]
+        out += ["", f"No log was finished at {corner_list(list(missing))}, so "
+                    f"{'that corner is' if len(missing) == 1 else 'those corners are'} not in the tables."]
     out += ["", "## Summary", "", "| Figure | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
     for name, label, digits in SUMMARY:
         out.append(f"| {label} | " + " | ".join(number(figures.get(name), digits) for _, figures, _ in runs) + " |")
@@ -152,10 +168,13 @@ def page(runs, missing=()):
         for record in records:
             out.append("| " + " | ".join(seed_cell(record, column) if column != "seed" else record["seed"]
                                          for column in SEED_COLUMNS) + " |")
-        notes = [record for record in records if "reason" in record]
-        if notes:
+        missed = [record for record in records if "reason" in record]
+        if missed:
             out += ["", "Seeds without figures:", ""]
-            out += [f"- Seed {record['seed']}: {record['reason']}." for record in notes]
+            out += [f"- Seed {record['seed']}: {record['reason']}." for record in missed]
+        remarks = [text for corner, text in notes_of(notes) if corner == stamp["corner"]]
+        if remarks:
+            out += [""] + remarks
     return "\n".join(out) + "\n"
 
 
@@ -163,12 +182,17 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("logs", nargs="+", help="one log of benches/vco_mismatch.py a corner")
     parser.add_argument("--missing", action="append", default=[], help="a corner whose run did not finish")
+    parser.add_argument("--note", action="append", default=[], metavar="CORNER:TEXT",
+                        help="a sentence printed under the seeds of a corner")
     parser.add_argument("--out", default="doc/vco_mismatch.md")
     args = parser.parse_args()
     try:
         runs = [read_log(path) for path in args.logs]
         print(f"read {len(runs)} corner logs", flush=True)
-        text = page(runs, args.missing)
+        for corner, _ in notes_of(args.note):
+            if corner not in [stamp["corner"] for stamp, _, _ in runs]:
+                raise LogError(f"a note for {corner}, which has no log")
+        text = page(runs, args.missing, args.note)
     except LogError as error:
         print(f"vco mismatch page: {error}", file=sys.stderr)
         return 1

@@ -245,3 +245,17 @@ def test_page_from_a_garbled_log_fails(tmp_path, old, new):
         vco_mismatch_table.read_log(path)
     with pytest.raises(vco_mismatch_table.LogError):
         vco_mismatch_table.read_log(tmp_path / "none.log")
+
+
+def test_page_keeps_notes_under_their_corner_and_drops_folders(tmp_path):
+    print("a note lands under its own corner's seeds, and a failure names its deck without the run folder")
+    path = tmp_path / "tt.log"
+    path.write_text(CASE.read_text().replace("band 15: sweep_h0.sp:",
+                                             "band 15: ngspice exited 1 on /tmp/run/seed03/sweep_h0.sp:"))
+    text = vco_mismatch_table.page([vco_mismatch_table.read_log(path)], missing=["ss", "ff"],
+                                   notes=["tt: Seed 3 stopped at band 15.", "ss: Not shown."])
+    assert "ngspice exited 1 on sweep_h0.sp" in text and "/tmp/run" not in text
+    assert text.rstrip().endswith("Seed 3 stopped at band 15.") and "Not shown" not in text
+    assert "at ss and ff, so those corners are" in text
+    with pytest.raises(vco_mismatch_table.LogError):
+        vco_mismatch_table.notes_of(["no corner here"])

@@ -967,6 +967,20 @@ and mult stay at 40 and 80 nm (`kit_gate_length`). With the band-switched
 core the same stacks pass that deck at ss, whose operating point is found
 with source stepping at every held phase (build/sim_model_ss).
 
+**Range under mismatch.** Over the 20 seeds of the duty bench
+(`make vco-mismatch`, doc/vco_mismatch.md, schematic) every seed with
+figures covers 3.0 to 5.0 GHz at tt and ss, but the bands do not meet the
+rest of the range. On seeds 13 and 16 the frequency of a low band falls as
+vctrl rises, across the whole window at tt (3.264 to 2.497 GHz on band 5 of
+seed 13) and at its bottom at ss, the shape behind their missing duty
+figure at ff (Duty bench without a figure at ff). Band 16 runs slower
+than band 15 on seeds 7 and 18 at tt and on seeds 7, 17 and 18 at ss, so
+the step from the four low binary groups to the top one is not
+monotonic under mismatch. Kvco/f leaves 0.67 to 1.33 /V on 6 of 14 seeds
+at tt and 10 of 18 at ss, and the reference band spreads by a log sigma of
+8.96 and 6.59 % against about 5 %. Not mended (pending
+vco_mismatch_range).
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
