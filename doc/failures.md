@@ -978,8 +978,9 @@ than band 15 on seeds 7 and 18 at tt and on seeds 7, 17 and 18 at ss, so
 the step from the four low binary groups to the top one is not
 monotonic under mismatch. Kvco/f leaves 0.67 to 1.33 /V on 6 of 14 seeds
 at tt and 10 of 18 at ss, and the reference band spreads by a log sigma of
-8.96 and 6.59 % against about 5 %. Not mended (pending
-vco_mismatch_range).
+8.96 and 6.59 % against about 5 %. At ff the run was stopped after 13
+seeds, and four of them already have a low band whose frequency falls as
+vctrl rises. Not mended (pending vco_mismatch_range).
 
 ## Divider
 
