@@ -288,6 +288,29 @@ device carries junction areas. Its log opens with "maximum step 4 ps in
 every run", no run falls back, and it prints `max_step_ps = 4` and
 `cpu_s = 1278.6` (build/sim_loop_ff, bb97b65, schematic).
 
+**VCO mismatch bench hung on a DC sweep.** At tt, the sweep of band 15 on
+seed 3 lost convergence at vmid + 30 mV, source stepping failed there as
+well, and ngspice 45 then fell back on its transient operating point, a
+10 us transient of the free-running ring, which had not ended after 40
+minutes. Every deck of `benches/vco_mismatch.py` now sets `itl1=100` and
+`itl2=200` and turns the transient operating point off (`optran` with a step
+of 0), so a point that does not converge stops its run with ngspice's
+reason and the seed is listed as failed. Source stepping keeps ngspice's
+adaptive steps, each held to 200 iterations. With 200 iterations a sweep
+step, the sweep of that netlist ends in 105 s of CPU.
+
+**VCO mismatch bench read Kvco/f across the bands.** The bench took Kvco/f
+and the ends of each band from one curve of frequency against ring current
+through all bands, but the loads of a band stay fixed as vctrl moves, so the
+frequency inside a band does not follow that curve. It now measures each
+seed's frequency at vmid on the vco bench's curve bands and the shape of the
+lowest and highest selectable band and the band likely to pull least, and
+reads Kvco/f inside each band with the vco bench's functions. Its seeds
+also took their cells in alphabetical order, so a seed's offsets differed
+from those of the same seed in the duty bench. The cells now come in the
+duty bench's order, and seed 3 gives all 1184 devices the same offsets in
+both benches, each ring stage its own.
+
 ## Bias and calibration switches
 
 **Resistors read as milliohms.** The start-up and filter resistors were
@@ -1125,6 +1148,21 @@ the window, since the lock point for N = 20 at ss lay beyond its span. vi
 and mult stay at 40 and 80 nm (`kit_gate_length`). With the band-switched
 core the same stacks pass that deck at ss, whose operating point is found
 with source stepping at every held phase (build/sim_model_ss).
+
+**Range under mismatch.** Over the 20 seeds of the duty bench
+(`make vco-mismatch`, doc/vco_mismatch.md, schematic) every seed with
+figures covers 3.0 to 5.0 GHz at tt and ss, but the bands do not meet the
+rest of the range. On seeds 13 and 16 the frequency of a low band falls as
+vctrl rises, across the whole window at tt (3.264 to 2.497 GHz on band 5 of
+seed 13) and at its bottom at ss, the shape behind their missing duty
+figure at ff (Duty bench without a figure at ff). Band 16 runs slower
+than band 15 on seeds 7 and 18 at tt and on seeds 7, 17 and 18 at ss, so
+the step from the four low binary groups to the top one is not
+monotonic under mismatch. Kvco/f leaves 0.67 to 1.33 /V on 6 of 14 seeds
+at tt and 10 of 18 at ss, and the reference band spreads by a log sigma of
+8.96 and 6.59 % against about 5 %. At ff the run was stopped after 13
+seeds, and four of them already have a low band whose frequency falls as
+vctrl rises. Not mended (pending vco_mismatch_range).
 
 ## Divider
 
