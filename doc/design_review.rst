@@ -970,9 +970,12 @@ state of each in this revision follow.
        seeds run at 4.29 to 6.64 GHz on band 18 at tt (ring start bench,
        matched point), and at ff at 4.15 to 7.48 GHz on band 11.
      - ``benches/vco_mismatch.py`` (``make vco-mismatch``) runs the range,
-       band order, pull over step and Kvco/f of every seed. It has not run
-       a whole corner yet, since one DC sweep of a seed did not end
-       (``vco_mismatch_range``).
+       band order, pull over step and Kvco/f of every seed, and
+       ``doc/vco_mismatch.md`` tables the runs at tt and ss. There the
+       reference band spans 3.98 to 5.91 and 3.90 to 4.89 GHz (log sigma
+       8.96 and 6.59 % against about 5 %), and seeds miss the band order,
+       pull over step and Kvco/f. The ff run was stopped after 13 seeds.
+       Open in ``vco_mismatch_range``.
    * - T3
      - The mismatch writer put delvtrand into each subcircuit's
        definition, so the four ring stages shared one draw.
