@@ -1030,9 +1030,11 @@ state of each in this revision follow.
        written as one line with m in nominal runs (``scripts/collapse.py``,
        a test that both forms give one operating point). The band-switched
        core and the 20 nm stacks added devices.
-     - ``.ci/run`` prints the total: 375.5 core-minutes and 63.9 minutes on
-       8 cores in the CI run of 23cb4af, without the model fault. Open in
-       ``ci_budget``.
+     - ``.ci/run`` prints the total: 239.2 core-minutes and 53.1 minutes on
+       8 cores in the CI run of 552918a, with every fault, after 375.5 and
+       63.9 in the CI run of 23cb4af without the model fault. The duty
+       bench carries each seed's own state to a new band, and the ff loop
+       deck runs at the shared 4 ps. Open in ``ci_budget``.
    * - T8
      - At ff four seeds jump between about 2 and 8 GHz from band to band.
      - a band search that picks the wrong band

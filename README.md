@@ -272,36 +272,35 @@ sign-off, and prints the pending list.
 
 ### Cost of CI
 
-`.ci/run` on a clean clone of commit 8cd755f, on this machine (8 cores, an
-empty HOME), took 46.5 minutes and 216.5 core-minutes in all, and ended
+`.ci/run` on a clean clone of commit 552918a, on this machine (8 cores, an
+empty HOME), took 53.1 minutes and 239.2 core-minutes in all, and ended
 SIGNOFF OPEN (exit 0): 40 of 46 spec items passed, the six others being
-pending rows, and 3 of 4 faults were caught. The pump fault's bench still
-stalls at ff and is listed in `signoff/pending`. Each bench prints its own
-CPU seconds (`cpu_s`), and `.ci/run` prints their sum and the run's total.
+pending rows, and all 4 faults were caught. The spec stage took 29.6
+minutes and the fault reruns 23.2 minutes after it. Each bench prints its
+own CPU seconds (`cpu_s`), and `.ci/run` prints their sum and the run's
+total.
 
 | Job | Runs | CPU (core-minutes) |
 |---|---|---|
-| loop bench | tt, ss and ff at 4 ps | 54.6 |
-| duty bench, ring start at each seed included | tt, ss, ff | 52.4 |
-| model bench | tt, ss, ff | 29.2 |
-| fault reruns (model, pump, logic and wire-load faults) | | 34.0 |
-| vco bench | tt, ss, ff | 14.1 |
-| pump bench | tt, ss, ff | 10.8 |
-| flow bench | once | 5.5 |
-| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 13.6 |
-| Sum of the benches' `cpu_s` | | 214.3 |
+| loop bench | tt, ss and ff at 4 ps | 61.8 |
+| duty bench, ring start at each seed included | tt, ss, ff | 50.0 |
+| model bench | tt, ss, ff | 28.5 |
+| fault reruns (model 31.6, pump 14.1, logic 4.3, wire load 2.1) | | 52.1 |
+| vco bench | tt, ss, ff | 12.0 |
+| pump bench | tt, ss, ff | 11.3 |
+| flow bench | once | 5.7 |
+| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 16.8 |
+| Sum of the benches' `cpu_s` | | 238.2 |
 
-The circuits are those of the CI run of 23cb4af, which took 375.5
-core-minutes and 63.9 minutes without the model fault. The lock error,
-power, Kvco/f, jitter, duty, balance and start-margin figures of the two
-runs agree to the digits that this README prints. The loop bench at tt took 1123 s here against 2149 s
-there on the same deck, so most of the drop comes from the machine's state
-and not from a cut. The duty bench now starts each operating point from a
-nearby solution (`doc/failures.md`, Operating points of the duty bench from
-scratch). The run is still over the architecture's 45 minutes (`ci_budget`
-in `signoff/pending`). The duty bench has been cut since that run
-(`doc/failures.md`, Duty bench over its share of CI), and CI has not been
-run on the cut.
+Against the CI run of 8cd755f (216.5 core-minutes, 46.5 minutes) the duty
+bench fell from 52.4 to 50.0 core-minutes (`doc/failures.md`, Duty bench
+over its share of CI), and the fault reruns rose from 34.0 to 52.1, because
+the pump fault's bench now runs to its end at ff, where before it stopped
+at its first operating point. The loop bench ran the same decks in 61.8
+core-minutes against 54.6, so part of the rise is the machine's state. The
+run is over the architecture's 200 core-minutes and 45 minutes
+(`ci_budget` in `signoff/pending`). The model fault's rerun of the model
+bench at ff (about 1000 s) sets the length of the fault stage.
 
 While you work on one block, run one bench at one corner:
 
