@@ -81,20 +81,20 @@ that had none, and the three cells resized for them, are given in
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.46 (0.45) % | 2.57 (2.10) % | 0.21 (0.21) % | pump_dc, schematic |
 | Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 97.3 (97.3) % | 97.9 (98.0) % | 96.7 (96.6) % | pump_dc, schematic |
-| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -106.0 dBc | -98.9 dBc | -105.4 dBc | pump bench, schematic |
-| Static offset of PFD, pump and switches in lock | | -1.32 ps | -4.13 ps | -0.48 ps | pump bench, schematic |
-| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 100.7, 96.8 % | 102.4, 98.0 % | 97.6, 95.7 % | pump bench, schematic |
+| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -106.2 dBc | -98.9 dBc | -106.3 dBc | pump bench, schematic, CI run of 552918a |
+| Static offset of PFD, pump and switches in lock | | -1.34 ps | -4.16 ps | -0.29 ps | pump bench, schematic, CI run of 552918a |
+| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 100.9, 97.0 % | 102.5, 98.1 % | 97.7, 95.9 % | pump bench, schematic, CI run of 552918a |
 | lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 0 | pump bench, schematic |
-| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.65, 9.29 ns | 16.18, 15.51 ns | 5.86, 6.18 ns | calsw_clamp, schematic |
+| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.70, 10.05 ns | 16.14, 15.44 ns | 6.24, 6.17 ns | calsw_clamp, schematic, CI run of 552918a |
 | The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic, before the junction areas |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 43.6 ns | 66.8 ns | 28.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.36 % | 49.83 % | 50.65 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.34 to 52.20 % over 20 seeds | 48.74 to 51.64 % over 20 seeds | 49.22 to 52.48 % over 18 seeds, 2 unsettled | duty, schematic |
-| Rise and fall at the bump under mismatch, slowest seed | | 17.83, 16.51 ps | 26.33, 22.83 ps | 12.82, 12.52 ps | duty, schematic |
-| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.09 | 1.82 | 2.46 | duty, schematic, opened ring |
-| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 95.0 mV | 110.3 mV | 84.1 mV | duty, schematic |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.37 to 52.05 % over 20 seeds | 48.86 to 51.65 % over 20 seeds | 49.46 to 52.48 % over 18 seeds, 2 unsettled | duty, schematic, CI run of 552918a |
+| Rise and fall at the bump under mismatch, slowest seed | | 17.84, 16.51 ps | 26.34, 22.82 ps | 12.83, 12.49 ps | duty, schematic, CI run of 552918a |
+| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.09 | 1.82 | 2.20 over 18 seeds | duty, schematic, opened ring, CI run of 552918a |
+| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 94.9 mV | 110.3 mV | 84.2 mV over 18 seeds | duty, schematic, CI run of 552918a |
 | Seeds that stop | 0 | 0 | 0 | 0 | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck

@@ -113,12 +113,12 @@ would do, and its duty is taken at the bump over five whole cycles.
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Duty without mismatch | 50.30 % | 49.78 % | 50.61 % |
-| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.34 to 52.20 % | 48.74 to 51.64 % | 49.22 to 52.48 % |
-| Sigma of the duty | 0.77 % | 0.80 % | 0.93 % |
+| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.37 to 52.05 % | 48.86 to 51.65 % | 49.46 to 52.48 % |
+| Sigma of the duty | 0.76 % | 0.79 % | 0.90 % |
 | Seeds that settle, stop, or do not settle at 5 GHz | 20, 0, 0 | 20, 0, 0 | 18, 0, 2 |
-| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.09, 95.0 mV | 1.82, 110.3 mV | 2.46, 84.1 mV |
+| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.09, 94.9 mV | 1.82, 110.3 mV | 2.20, 84.2 mV |
 
-These come from the duty bench of that CI run (schematic).
+These come from the duty bench of the CI run of 552918a (schematic).
 
 The ring starts on every seed at every corner. At ff two seeds run on their
 load diodes at the low currents of their 5 GHz band, where the frequency
@@ -197,11 +197,14 @@ the control-voltage ripple as narrow-band FM.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference spur at 4 GHz (limit -32 dBc) | -106.0 dBc | -98.9 dBc | -105.4 dBc |
-| Static phase offset of PFD, pump and switches | -1.32 ps | -4.13 ps | -0.48 ps |
+| Reference spur at 4 GHz (limit -32 dBc) | -106.2 dBc | -98.9 dBc | -106.3 dBc |
+| Static phase offset of PFD, pump and switches | -1.34 ps | -4.16 ps | -0.29 ps |
 | Oscillator gain on the band nearest 4 GHz | 3.77 GHz/V | 3.50 GHz/V | 3.45 GHz/V |
-| Charge per ps at 10 ps of error, share of the DC pump current | 100.7 % | 102.4 % | 97.6 % |
-| Charge per ps at 94 ps of error, share of the DC pump current | 96.8 % | 98.0 % | 95.7 % |
+| Charge per ps at 10 ps of error, share of the DC pump current | 100.9 % | 102.5 % | 97.7 % |
+| Charge per ps at 94 ps of error, share of the DC pump current | 97.0 % | 98.1 % | 95.9 % |
+
+The pump figures come from the pump bench of the CI run of 552918a
+(schematic), with calsw at 20 nm.
 
 These come from the pump bench of that CI run (schematic). Lead, lag and
 the pulses are right in every case at every corner, with these slow
