@@ -203,10 +203,7 @@ the control-voltage ripple as narrow-band FM.
 | Charge per ps at 10 ps of error, share of the DC pump current | 100.9 % | 102.5 % | 97.7 % |
 | Charge per ps at 94 ps of error, share of the DC pump current | 97.0 % | 98.1 % | 95.9 % |
 
-The pump figures come from the pump bench of the CI run of 552918a
-(schematic), with calsw at 20 nm.
-
-These come from the pump bench of that CI run (schematic). Lead, lag and
+These come from the pump bench of the CI run of 552918a (schematic). Lead, lag and
 the pulses are right in every case at every corner, with these slow
 reference edges as with the pfd_window bench's faster ones.
 
