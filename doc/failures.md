@@ -227,6 +227,27 @@ the fault is caught and its row has left `signoff/pending`.
 | | ss | -32.729 | -1000, not in lock | no DC current | 2 ps |
 | | ff | -25.111 | -1000, not in lock | no DC current | 2 ps, 1e14 Ohm |
 
+**CI over its budget.** The architecture gives the whole CI run about 200
+core-minutes and 45 minutes on 8 cores. signoff runs the fault reruns after
+the spec stage, so the run's length is about the longest spec job's chain
+plus the longest fault rerun. Three cuts have been made and each was run
+whole in CI, and none has reached the budget.
+
+| CI run | Change before it | Core-minutes | Minutes | Note |
+|---|---|---|---|---|
+| 9b44057 | | 315.2 | 65 | |
+| 23cb4af | band-switched core, 20 nm stacks and junction areas added devices | 375.5 | 63.9 | without the model fault |
+| 8cd755f | cut 1, the ff loop deck at the shared 4 ps step and identical parallel devices merged with m; cut 2, the duty bench's operating points from a nearby solution | 216.5 | 46.5 | the pump fault stopped at its ff operating point |
+| 552918a | cut 3, the duty bench carries a seed's state to a new band (below) | 239.2 | 53.1 | the pump fault's bench now runs to its end at ff (14.1 core-minutes) |
+
+The loop bench took 54.6 and 61.8 core-minutes on the same decks in the last
+two runs, so the same tree varies by about a tenth from run to run. In the
+run of 552918a the spec stage took 29.6 minutes and the fault reruns 23.2,
+most of it the model fault's rerun of the model bench at ff (about 1000 s),
+whose held ring is found only by gmin stepping (`model_bench_cpu`). The
+next cut is that operating point. The row `ci_budget` in `signoff/pending`
+keeps the figure.
+
 **Duty bench over its share of CI.** The duty bench took 1021, 805 and
 1321 s of CPU at tt, ss and ff in the CI run of 8cd755f, against the plan's
 5 minutes a corner. In a tt run of bb97b65 (build/sim_duty_tt, schematic)
