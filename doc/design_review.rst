@@ -974,8 +974,9 @@ state of each in this revision follow.
        ``doc/vco_mismatch.md`` tables the runs at tt and ss. There the
        reference band spans 3.98 to 5.91 and 3.90 to 4.89 GHz (log sigma
        8.96 and 6.59 % against about 5 %), and seeds miss the band order,
-       pull over step and Kvco/f. The ff run was stopped after 13 seeds.
-       Open in ``vco_mismatch_range``.
+       pull over step and Kvco/f. At ff (``doc/vco_mismatch_ff.md``) 11 of
+       the 20 seeds give no figures, because a low band falls in vctrl or
+       a DC sweep does not converge. Open in ``vco_mismatch_range``.
    * - T3
      - The mismatch writer put delvtrand into each subcircuit's
        definition, so the four ring stages shared one draw.
