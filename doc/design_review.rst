@@ -1120,7 +1120,8 @@ reviewer who had only the specification and the plan. The reviewer's
 figures come from a four-inverter chain into 100 fF at tt, a stand-in for
 outbuf, not the project's cell. The output is not built in this revision,
 so every finding is open under ``quadrature_output`` in
-``signoff/pending``, and the last column names the test that will close it.
+``signoff/pending``. The fix column gives the planned change, and the last
+column names the test that will close it.
 
 .. list-table::
    :header-rows: 1
@@ -1138,8 +1139,8 @@ so every finding is open under ``quadrature_output`` in
      - every quadrature row rests on it
      - delay_cell is non-inverting by name (the pair device on inp drains
        outn) and only d4 is crossed, so each stage lags its input by an
-       eighth of a period and p2 lags outp by 90 degrees. The port table
-       states it.
+       eighth of a period and p2 lags outp by 90 degrees, as read from
+       the netlists and not yet simulated. The port table will state it.
      - A ring transient at tt prints the order of the rising crossings of
        outp, p1, p2 and p3.
    * - Q2

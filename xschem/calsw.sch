@@ -540,7 +540,7 @@ C {lab_pin.sym} 1060 4650 0 1 {name=l547 lab=keep}
 C {lab_pin.sym} 1020 4680 0 0 {name=l548 lab=keep}
 C {lab_pin.sym} 1060 4710 0 1 {name=l549 lab=vdd}
 C {lab_pin.sym} 1060 4680 0 1 {name=l550 lab=vdd}
-T {nfin=1   keeper: self-biased inverter 17 to 34 mV above mid-rail, 0.04 to 2.1 uA over the corners, takes the idle leakage that would otherwise load vmid} 1000 4730 0 0 0.2 0.2 {}
+T {nfin=1   keeper: self-biased inverter 17 to 34 mV above mid-rail, 0.34 to 0.62 uA at ff, tt and ss, takes the idle leakage that would otherwise load vmid} 1000 4730 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 4680 0 0 {name=Nqn model=nmos_sram l=20n nfin=1}
 C {lab_pin.sym} 1580 4650 0 1 {name=l551 lab=keep}
 C {lab_pin.sym} 1540 4680 0 0 {name=l552 lab=keep}
