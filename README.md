@@ -296,8 +296,9 @@ Against the CI run of 8cd755f (216.5 core-minutes, 46.5 minutes) the duty
 bench fell from 52.4 to 50.0 core-minutes (`doc/failures.md`, Duty bench
 over its share of CI), and the fault reruns rose from 34.0 to 52.1, because
 the pump fault's bench now runs to its end at ff, where before it stopped
-at its first operating point. The loop bench ran the same decks in 61.8
-core-minutes against 54.6, so part of the rise is the machine's state. The
+at its first operating point. The loop bench took 61.8 core-minutes
+against 54.6 on decks that differ only in calsw, with the same loop
+figures, so part of the rise is likely the machine's state. The
 run is over the architecture's 200 core-minutes and 45 minutes
 (`ci_budget` in `signoff/pending`). The model fault's rerun of the model
 bench at ff (about 1000 s) sets the length of the fault stage.

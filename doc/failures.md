@@ -236,12 +236,13 @@ whole in CI, and none has reached the budget.
 | CI run | Change before it | Core-minutes | Minutes | Note |
 |---|---|---|---|---|
 | 9b44057 | | 315.2 | 65 | |
-| 23cb4af | band-switched core, 20 nm stacks and junction areas added devices | 375.5 | 63.9 | without the model fault |
-| 8cd755f | cut 1, the ff loop deck at the shared 4 ps step and identical parallel devices merged with m; cut 2, the duty bench's operating points from a nearby solution | 216.5 | 46.5 | the pump fault stopped at its ff operating point |
+| 23cb4af | cut 1, the ff loop deck at the shared 4 ps step and identical parallel devices merged with m, with the band-switched core, the 20 nm stacks and the junction areas added | 375.5 | 63.9 | without the model fault |
+| 8cd755f | cut 2, the duty bench's operating points from a nearby solution | 216.5 | 46.5 | the same circuits as 23cb4af; the loop bench at tt took 1123 s against 2149 s there on the same deck, so most of the drop is the machine's state; the pump fault stopped at its ff operating point |
 | 552918a | cut 3, the duty bench carries a seed's state to a new band (below) | 239.2 | 53.1 | the pump fault's bench now runs to its end at ff (14.1 core-minutes) |
 
-The loop bench took 54.6 and 61.8 core-minutes on the same decks in the last
-two runs, so the same tree varies by about a tenth from run to run. In the
+The loop bench took 54.6 and 61.8 core-minutes in the last two runs, whose
+decks differ only in calsw and whose loop figures agree to the digits
+printed, so part of the rise is likely the machine's state. In the
 run of 552918a the spec stage took 29.6 minutes and the fault reruns 23.2,
 most of it the model fault's rerun of the model bench at ff (about 1000 s),
 whose held ring is found only by gmin stepping (`model_bench_cpu`). The
