@@ -29,6 +29,13 @@ START_SETTLE = 2.0e-9
 CYCLES = 3
 EDGE = 100e-12
 MAX_STEP = 2e-12
+
+# A point whose stepped window has not settled runs again on its own for HOLD and is
+# measured over its last HOLD_SPAN. Each rerun adds HOLD, up to MAX_HOLD.
+HOLD = 16e-9
+HOLD_SPAN = 5e-9
+MAX_HOLD = 48e-9
+
 BOLTZMANN = 1.380649e-23
 
 # rough band-0 frequency at vmid for sizing the windows only, by process at its CI corner
@@ -572,34 +579,96 @@ def measures(log):
     return found
 
 
+class Unsettled(BenchError):
+    """A window too short for its cycles, or whose period still drifts"""
+
+
+def window_result(found, index):
+    """Frequency and single-ended swing of one window"""
+    names = [f"w{index}_{part}" for part in ("first", "second", "last", "top", "bottom")]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"window {index}: no value for {', '.join(missing)}")
+    first, second, last, top, bottom = (found[name] for name in names)
+    period = second - first
+    if period <= 0:
+        raise BenchError(f"window {index}: no oscillation")
+    cycles = round((last - first) / period)
+    if cycles < 3:
+        raise Unsettled(f"window {index}: only {cycles} cycles measured")
+    mean = (last - first) / cycles
+    # a first period far from the mean means the window had not settled
+    if abs(period - mean) > 0.01 * mean:
+        raise Unsettled(f"window {index}: period drifts {100 * (period / mean - 1):.2f} %")
+    return 1.0 / mean, top - bottom
+
+
 def window_results(found, count):
     """Frequency and single-ended swing of each window"""
+    return [window_result(found, index) for index in range(count)]
+
+
+def held_frequencies(core, points, hold=HOLD, name="held", max_hold=MAX_HOLD):
+    """Frequency and swing of each (band, offset) point, each in a transient of its own
+
+    A point starts from its own operating point with the ring kicked, holds
+    its band and vctrl for hold seconds and is measured over the last
+    HOLD_SPAN. A point that has still not settled runs again, hold longer
+    each time, as long as the run stays within max_hold, and fails after
+    that. The result is a list of (Hz, V) in the order of the points.
+    """
+    if not HOLD_SPAN < hold <= max_hold:
+        raise BenchError(f"a hold of {hold * 1e9:.1f} ns does not fit a span of {HOLD_SPAN * 1e9:.1f} ns"
+                         f" and a limit of {max_hold * 1e9:.1f} ns")
     results = []
-    for index in range(count):
-        names = [f"w{index}_{part}" for part in ("first", "second", "last", "top", "bottom")]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise BenchError(f"window {index}: no value for {', '.join(missing)}")
-        first, second, last, top, bottom = (found[name] for name in names)
-        period = second - first
-        if period <= 0:
-            raise BenchError(f"window {index}: no oscillation")
-        cycles = round((last - first) / period)
-        if cycles < 3:
-            raise BenchError(f"window {index}: only {cycles} cycles measured")
-        mean = (last - first) / cycles
-        # a first period far from the mean means the window had not settled
-        if abs(period - mean) > 0.01 * mean:
-            raise BenchError(f"window {index}: period drifts {100 * (period / mean - 1):.2f} %")
-        results.append((1.0 / mean, top - bottom))
+    for index, (band, offset) in enumerate(points):
+        length = hold
+        while True:
+            window = Window(band, offset, 0.0, length - HOLD_SPAN, length)
+            label = f"{name}{index}_{round(length * 1e9)}ns"
+            title = f"{label}, band {band} held at vmid{offset:+.3f} V"
+            found = measures(core.run(label, transient_deck(core, [window], title)))
+            try:
+                frequency, swing = window_result(found, 0)
+            except Unsettled as error:
+                if length + hold > max_hold * (1 + 1e-9):
+                    raise BenchError(f"band {band} held at vmid{offset:+.3f} V for {length * 1e9:.0f} ns:"
+                                     f" {error}") from None
+                print(f"  band {band} at vmid{offset:+.3f} V, {length * 1e9:.0f} ns: {error}, so it runs again"
+                      f" for {(length + hold) * 1e9:.0f} ns", flush=True)
+                length += hold
+                continue
+            print(f"  band {band} at vmid{offset:+.3f} V held {length * 1e9:.0f} ns: {frequency / 1e9:.4f} GHz,"
+                  f" swing {swing:.4f} V", flush=True)
+            results.append((frequency, swing))
+            break
     return results
 
 
 def ring_frequencies(core, points, band0_ghz, name, start_settle=START_SETTLE, estimate=None):
+    """Frequency and swing at each point from one stepped transient
+
+    A window that has not settled there is measured again by
+    held_frequencies, and its held figure is used.
+    """
     windows = [Window(band, offset) for band, offset in points]
     plan(windows, band0_ghz, start_settle=start_settle, estimate=estimate)
     found = measures(core.run(name, transient_deck(core, windows, name)))
-    return window_results(found, len(windows))
+    results = []
+    unsettled = []
+    for index, window in enumerate(windows):
+        try:
+            results.append(window_result(found, index))
+        except Unsettled as error:
+            print(f"{name}: {error} at band {window.band}, vmid{window.offset:+.3f} V", flush=True)
+            results.append(None)
+            unsettled.append(index)
+    if unsettled:
+        print(f"{name}: {len(unsettled)} of {len(windows)} points held on their own", flush=True)
+        held = held_frequencies(core, [points[index] for index in unsettled], name=f"{name}_held")
+        for index, value in zip(unsettled, held):
+            results[index] = value
+    return results
 
 
 # the figures
@@ -610,7 +679,8 @@ def monotone_curve(xs, ys):
     if count < 2 or any(later <= earlier for earlier, later in zip(xs, xs[1:])):
         raise BenchError("a curve needs two or more points in rising order")
     slopes = [(ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i]) for i in range(count - 1)]
-    tangents = [slopes[0]] + [(slopes[i - 1] + slopes[i]) / 2 for i in range(1, count - 1)] + [slopes[-1]]
+    tangents = [slopes[0]] + [(slopes[i - 1] + slopes[i]) / 2 if slopes[i - 1] * slopes[i] > 0 else 0.0
+                              for i in range(1, count - 1)] + [slopes[-1]]
     for i, slope in enumerate(slopes):
         if slope == 0:
             tangents[i] = tangents[i + 1] = 0.0
@@ -635,8 +705,9 @@ def monotone_curve(xs, ys):
 def band_shape(currents, frequencies, centre):
     """Polynomial of ln(f/f0) in x = ln(I/I0) through every point of one band
 
-    Point centre is (I0, f0). The points must rise in current and in
-    frequency, and the coefficients of x, x^2 and so on come back in order.
+    Point centre is (I0, f0). The points must rise in current, and the
+    coefficients of x, x^2 and so on come back in order. A band whose
+    frequency falls gives a falling polynomial, so its Kvco/f reads negative.
     """
     count = len(currents)
     if count < 2 or len(frequencies) != count or not 0 <= centre < count:
@@ -647,8 +718,6 @@ def band_shape(currents, frequencies, centre):
     ys = [math.log(hz / frequencies[centre]) for hz in frequencies]
     if any(later <= earlier for earlier, later in zip(xs, xs[1:])):
         raise BenchError("ring current does not rise over the band's points")
-    if any(later <= earlier for earlier, later in zip(ys, ys[1:])):
-        raise BenchError("frequency does not rise with the ring current inside the band")
     rows = [[x ** power for power in range(1, count)] + [y]
             for index, (x, y) in enumerate(zip(xs, ys)) if index != centre]
 
@@ -1000,8 +1069,10 @@ def main():
               f"  {relative_error_pct(estimate, simulated[point]):7.3f}")
     cover_low_sim = simulated[(band_low, -WINDOW)]
     cover_high_sim = simulated[(band_high, WINDOW)]
-    pull_sim = ((simulated[(worst, WINDOW)] - simulated[(worst, -WINDOW)])
-                / (simulated[(worst + 1, 0.0)] - simulated[(worst, 0.0)]))
+    step_sim = simulated[(worst + 1, 0.0)] - simulated[(worst, 0.0)]
+    if step_sim <= 0:
+        raise BenchError(f"band {worst + 1} is not faster than band {worst} at vmid in the transient check")
+    pull_sim = (simulated[(worst, WINDOW)] - simulated[(worst, -WINDOW)]) / step_sim
     swings = [swing for (band, _), (_, swing) in list(zip(curve_points, measured)) + list(inside.items())
               + list(checked.items()) if band in bands]
 

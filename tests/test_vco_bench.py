@@ -1,6 +1,7 @@
 """Functions of the vco bench"""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -415,12 +416,21 @@ def test_band_shape_of_a_power_law_and_a_quartic():
         assert relation(7, amps) == pytest.approx(hz, rel=1e-9)
 
 
+def test_band_shape_of_a_falling_band():
+    print("f = c I^-0.5 gives slope -0.5, so a falling band reads a negative Kvco/f")
+    currents = [2.0e-3, 2.5e-3, 3.2e-3]
+    coefficients = vco.band_shape(currents, [1e8 * amps ** -0.5 for amps in currents], 1)
+    assert coefficients == pytest.approx((-0.5, 0.0), abs=1e-9)
+    current = {(9, round(offset / 100, 3)): 1e-4 * math.exp(offset / 100) for offset in range(-15, 16)}
+    relation = vco.band_relation([1e-4] * 32, [4e9] * 32, {9: coefficients})
+    _, _, kvco_over_f = vco.gains(current, lambda amps: relation(9, amps), 9, 0.0)
+    assert kvco_over_f == pytest.approx(-0.5, rel=1e-6)
+
+
 def test_band_shape_failures():
-    print("points out of order, a falling frequency, a bad centre or a zero fail")
+    print("points out of order, a bad centre or a zero fail")
     with pytest.raises(vco.BenchError):
         vco.band_shape([2.5e-3, 2.0e-3, 3.2e-3], [3e9, 3.5e9, 4e9], 1)
-    with pytest.raises(vco.BenchError):
-        vco.band_shape([2.0e-3, 2.5e-3, 3.2e-3], [4e9, 3.5e9, 3e9], 1)
     with pytest.raises(vco.BenchError):
         vco.band_shape([2.0e-3, 2.5e-3], [3e9, 3.5e9], 2)
     with pytest.raises(vco.BenchError):
@@ -500,3 +510,101 @@ def test_plan_sizes_windows_from_an_estimate():
                                                                abs=1e-12)
     with pytest.raises(vco.BenchError):
         vco.plan([vco.Window(3, 0.0)], 1.0, estimate=lambda window: 0.0)
+
+
+def test_window_result_marks_an_unsettled_window():
+    print("a drifting period or too few cycles is Unsettled, no oscillation is not")
+    drifting = window_log(1e-9, 250e-12, 5)
+    drifting["w0_last"] = 1e-9 + 5 * 260e-12
+    with pytest.raises(vco.Unsettled):
+        vco.window_result(drifting, 0)
+    with pytest.raises(vco.Unsettled):
+        vco.window_result(window_log(1e-9, 250e-12, 2), 0)
+    with pytest.raises(vco.BenchError) as stopped:
+        vco.window_result(window_log(1e-9, 0.0, 5), 0)
+    assert not isinstance(stopped.value, vco.Unsettled)
+    assert vco.window_result(window_log(1e-9, 200e-12, 10, index=3), 3) == (pytest.approx(5e9), pytest.approx(0.3))
+
+
+class FakeCore:
+    """Stands in for Core: each run's log gives the period that its hold length maps to"""
+
+    def __init__(self, periods):
+        self.periods = periods
+        self.runs = []
+        self.vdd = 0.7
+        self.inner = ["ivi", "iring"]
+
+    def includes(self):
+        return []
+
+    def run(self, name, text):
+        self.runs.append(name)
+        stop = float(re.search(r"^tran \S+ (\d+)p", text, re.M).group(1)) * 1e-12
+        first, drifted = self.periods[round(stop * 1e9)]
+        start = float(re.search(r"w0_first .* from=(\d+)p", text).group(1)) * 1e-12
+        log = window_log(start + 10e-12, first, 20)
+        log["w0_last"] = start + 10e-12 + 20 * drifted
+        return "\n".join(f"{name} = {value:.6e}" for name, value in log.items())
+
+
+def test_held_frequencies_rerun_until_settled():
+    print("a point drifting at 16 ns runs again at 32 ns and gives its settled 4 GHz figure")
+    core = FakeCore({16: (250e-12, 255e-12), 32: (250e-12, 250e-12)})
+    [(frequency, swing)] = vco.held_frequencies(core, [(5, 0.13)])
+    assert frequency == pytest.approx(4e9) and swing == pytest.approx(0.3)
+    assert core.runs == ["held0_16ns", "held0_32ns"]
+
+
+def test_held_frequencies_fail_past_the_longest_hold():
+    print("a point still drifting at the longest hold fails after a bounded number of runs")
+    core = FakeCore({length: (250e-12, 255e-12) for length in (16, 32, 48)})
+    with pytest.raises(vco.BenchError):
+        vco.held_frequencies(core, [(5, 0.0)])
+    assert len(core.runs) == round(vco.MAX_HOLD / vco.HOLD)
+    with pytest.raises(vco.BenchError):
+        vco.held_frequencies(core, [(5, 0.0)], hold=vco.HOLD_SPAN)
+
+
+def test_held_frequencies_start_from_the_operating_point():
+    print("a held deck holds its band and vctrl from time zero, with the ring kicked and measured at the end")
+    deck = vco.transient_deck(FakeCore({}), [vco.Window(5, 0.13, 0.0, vco.HOLD - vco.HOLD_SPAN, vco.HOLD)], "held")
+    assert "tanh" not in deck and "boffset offset 0 v = 0.13\n" in deck
+    assert ".ic v(outp)={vdd} v(outn)={vdd-0.3}" in deck
+    assert "from=11000p to=16000p" in deck and "tran 2.000e-12 16000p" in deck
+
+
+def test_ring_frequencies_hold_only_the_unsettled_windows(monkeypatch):
+    print("a stepped run with one drifting window holds that point alone; a settled run holds none")
+    held = []
+    monkeypatch.setattr(vco, "held_frequencies", lambda core, points, name: held.append(points) or [(3e9, 0.2)])
+
+    class Stepped(FakeCore):
+        def __init__(self, drifting):
+            super().__init__({})
+            self.drifting = drifting
+
+        def run(self, name, text):
+            self.runs.append(name)
+            found = {}
+            for index in range(3):
+                log = window_log(1e-9 * (index + 1), 250e-12, 5, index=index)
+                if index in self.drifting:
+                    log[f"w{index}_last"] = log[f"w{index}_first"] + 5 * 260e-12
+                found.update(log)
+            return "\n".join(f"{name} = {value:.6e}" for name, value in found.items())
+
+    points = [(4, 0.0), (4, 0.13), (5, 0.0)]
+    results = vco.ring_frequencies(Stepped({1}), points, 1.0, "inband")
+    assert held == [[(4, 0.13)]]
+    assert results[1] == (3e9, 0.2) and results[0][0] == pytest.approx(4e9) and results[2][0] == pytest.approx(4e9)
+    held.clear()
+    core = Stepped(set())
+    vco.ring_frequencies(core, points, 1.0, "inband")
+    assert held == [] and core.runs == ["inband"]
+
+
+def test_monotone_curve_flat_at_a_turn():
+    print("at a point where the data turn, the curve has zero slope and does not overshoot it")
+    curve = vco.monotone_curve([0.0, 1.0, 2.0], [0.0, 1.0, 0.5])
+    assert max(curve(x / 100) for x in range(201)) == pytest.approx(1.0, abs=1e-12)
