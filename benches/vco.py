@@ -793,12 +793,17 @@ def likely_worst(bands, current, mid, exponent=0.85):
     return min(ratios, key=ratios.get)
 
 
+def kept_band(vmid_ghz, ratio):
+    """Band nearest to ratio times FREF at vmid, which the controller's closest-band step keeps"""
+    target = ratio * FREF / 1e9
+    return min(range(len(vmid_ghz)), key=lambda band: abs(vmid_ghz[band] - target))
+
+
 def selectable(vmid_ghz):
     """Bands closest at vmid to each target, with both neighbours"""
     bands = set()
     for ratio in RATIOS:
-        target = ratio * FREF / 1e9
-        best = min(range(len(vmid_ghz)), key=lambda band: abs(vmid_ghz[band] - target))
+        best = kept_band(vmid_ghz, ratio)
         bands.update(band for band in (best - 1, best, best + 1) if 0 <= band < len(vmid_ghz))
     return sorted(bands)
 
@@ -852,6 +857,124 @@ def gains(current, frequency, band, offset, step=DELTA):
     if kappa <= 0:
         raise BenchError(f"band {band}, offset {offset:+.2f} V: ring current does not rise with vctrl")
     return kvco_over_f / kappa, kappa, kvco_over_f
+
+
+def falling_bands(bands, measured):
+    """Bands of the list whose frequency does not rise from each measured point to the next
+
+    measured maps (band, offset) to Hz. A band with fewer than two measured
+    points is not judged.
+    """
+    found = []
+    for band in bands:
+        points = sorted((offset, hz) for (which, offset), hz in measured.items() if which == band)
+        if any(later <= earlier for (_, earlier), (_, later) in zip(points, points[1:])):
+            found.append(band)
+    return found
+
+
+def lock_point(points, target):
+    """Offset where a band reaches target and Kvco/f there, or None if no point pair brackets it
+
+    points are (offset V, Hz) in rising offset. Between two points the
+    frequency is taken as exponential in the offset, and of several
+    crossings the one nearest vmid is kept.
+    """
+    best = None
+    for (first_offset, first_hz), (second_offset, second_hz) in zip(points, points[1:]):
+        if second_offset <= first_offset or min(first_hz, second_hz) <= 0:
+            raise BenchError("a lock point needs positive frequencies at rising offsets")
+        if (first_hz - target) * (second_hz - target) > 0:
+            continue
+        slope = math.log(second_hz / first_hz) / (second_offset - first_offset)
+        offset = first_offset if slope == 0 else first_offset + math.log(target / first_hz) / slope
+        if best is None or abs(offset) < abs(best[0]):
+            best = (offset, slope)
+    return best
+
+
+def lock_points(survey, ratios=RATIOS):
+    """(N, kept band, lock point or None) for each ratio, on the swept offsets inside the window"""
+    offsets = [offset for offset in sweep_offsets() if abs(offset) <= WINDOW + 1e-9]
+    found = []
+    for ratio in ratios:
+        band = kept_band(survey.mid, ratio)
+        found.append((ratio, band, lock_point([(offset, survey.hz(band, offset)) for offset in offsets],
+                                              ratio * FREF)))
+    return found
+
+
+# Kvco/f counted for a target that its kept band does not reach inside the window, so that
+# lock_gain_min_per_v fails its row rather than leave the ratio out
+UNREACHED_GAIN = -100.0
+
+
+def least_lock_gain(locks):
+    """Least Kvco/f at the lock points and the ratio that sets it, UNREACHED_GAIN for a target not reached"""
+    if not locks:
+        raise BenchError("no lock point")
+    gains_by_ratio = [(UNREACHED_GAIN if point is None else point[1], ratio) for ratio, _, point in locks]
+    return min(gains_by_ratio, key=lambda pair: pair[0])
+
+
+TABLE_OFFSETS = (-WINDOW, -0.06, 0.0, 0.06, WINDOW)
+TABLE_BEGIN = "begin band table, GHz at vctrl - vmid in V"
+TABLE_END = "end band table"
+
+
+def band_table(survey, offsets=TABLE_OFFSETS):
+    """Every band at each offset from the bench's relation
+
+    Returns a dict band -> list of (offset V, Hz): bands 0 to 31, each with
+    one pair for each offset from vmid in the order given, by default
+    vmid - 0.13, - 0.06, 0, + 0.06 and + 0.13 V.
+    """
+    return {band: [(offset, survey.hz(band, offset)) for offset in offsets] for band in range(32)}
+
+
+def band_table_lines(table):
+    """The band table as a block of the log"""
+    offsets = [offset for offset, _ in table[0]]
+    lines = [TABLE_BEGIN, "band  " + "  ".join(f"{offset:+9.3f}" for offset in offsets)]
+    for band in sorted(table):
+        if [offset for offset, _ in table[band]] != offsets:
+            raise BenchError(f"band {band}: offsets differ from band 0")
+        lines.append(f"{band:4d}  " + "  ".join(f"{hz / 1e9:9.6f}" for _, hz in table[band]))
+    return lines + [TABLE_END]
+
+
+def read_band_table(text):
+    """The band table of a vco bench log, in the form that band_table returns"""
+    lines = [line.strip() for line in text.splitlines()]
+    if lines.count(TABLE_BEGIN) != 1:
+        raise BenchError(f"{lines.count(TABLE_BEGIN)} band tables in the log, not one")
+    start = lines.index(TABLE_BEGIN) + 1
+    if TABLE_END not in lines[start:]:
+        raise BenchError("the band table has no end")
+    end = lines.index(TABLE_END, start)
+    if start >= end or not lines[start].startswith("band "):
+        raise BenchError("the band table has no heading")
+    try:
+        offsets = [float(field) for field in lines[start].split()[1:]]
+    except ValueError:
+        raise BenchError(f"unreadable band table heading {lines[start]!r}") from None
+    if not offsets:
+        raise BenchError("the band table names no offset")
+    table = {}
+    for line in lines[start + 1:end]:
+        fields = line.split()
+        try:
+            band, values = int(fields[0]), [float(field) * 1e9 for field in fields[1:]]
+        except (ValueError, IndexError):
+            raise BenchError(f"unreadable band table line {line!r}") from None
+        if len(values) != len(offsets) or not all(math.isfinite(value) and value > 0 for value in values):
+            raise BenchError(f"band table line {line!r}: {len(values)} values for {len(offsets)} offsets")
+        if band in table:
+            raise BenchError(f"band {band} twice in the band table")
+        table[band] = list(zip(offsets, values))
+    if sorted(table) != list(range(32)):
+        raise BenchError(f"the band table holds {len(table)} bands, not 0 to 31")
+    return table
 
 
 def relative_error_pct(estimate, simulated):
@@ -933,35 +1056,54 @@ def stack_pairs(found, nominal, position):
     return pairs, count, position
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="corner for a run by hand")
-    parser.add_argument("--run-dir", default="build/run/vco", help="run folder for a run by hand")
-    parser.add_argument("--include", action="append", default=[], help="extra netlist to include")
-    parser.add_argument("--cells", help="folder of cell netlists for a run by hand (default build/cells)")
-    args = parser.parse_args()
+@dataclass
+class Bands:
+    """What the bench measures of the bands, and the relation it draws from them"""
 
-    under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    corner = None if under_signoff else (args.corner or "tt")
-    corner_name = os.environ.get("SIGNOFF_CORNER", corner or "tt")
-    run_dir = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else Path(args.run_dir)
-    core = Core(run_dir, corner, args.include, None if under_signoff else args.cells)
-    process = os.environ.get("SIGNOFF_PROCESS", corner or "tt").lower()
+    current: dict
+    gain: dict
+    curve_points: list
+    curve: list
+    middle_current: list
+    middle_hz: list
+    mid: list
+    selectable: list
+    band_4ghz: int
+    shaped: list
+    inside: dict
+    shapes: dict
+    relation: object
+
+    def hz(self, band, offset):
+        """Frequency of any band at a swept offset from vmid, from the relation"""
+        point = (band, round(offset, 3))
+        if point not in self.current:
+            raise BenchError(f"band {band}: no ring current at vmid{offset:+.3f} V")
+        return self.relation(band, self.current[point])
+
+
+def band0_guess(corner_name, process):
+    """Band-0 frequency at vmid in GHz for sizing the first windows"""
     if process not in BAND0_GHZ:
         raise BenchError(f"no band-0 guess for process {process}")
     band0_ghz = BAND0_GHZ[process]
     if corner_name not in BAND0_GHZ:
         band0_ghz *= OTHER_CORNER_MARGIN
-    kelvin = core.temperature + 273.15
+    return band0_ghz
 
+
+def measure_bands(core, band0_ghz):
+    """Ring currents, the vmid curve and the in-band shapes, with their tables in the log
+
+    Every band's frequency at any swept offset then follows from the
+    relation (Bands.hz), which band_table tabulates.
+    """
     # ring current of every band over the window
     print(f"ring current of 32 bands over vmid +-{SWEEP} V", flush=True)
     current, gain = sweep_currents(core, range(32))
     print("band  mult gain per unit at vmid-0.13, vmid, vmid+0.13")
-    unit_gains = []
     for band in range(32):
         row = [gain[(band, offset)] for offset in (-WINDOW, 0.0, WINDOW)]
-        unit_gains += [value / (8 + band) for value in row]
         print(f"{band:4d}  " + "  ".join(f"{value / (8 + band):.5f}" for value in row))
 
     # frequency at vmid against ring current, measured with the real loads
@@ -981,7 +1123,7 @@ def main():
     # the bands the search can reach
     mid = [value / 1e9 for value in middle_hz]
     bands = selectable(mid)
-    band_4ghz = min(range(32), key=lambda band: abs(mid[band] - NOMINAL_RATIO * FREF / 1e9))
+    band_4ghz = kept_band(mid, NOMINAL_RATIO)
     print(f"selectable bands: {' '.join(str(band) for band in bands)}", flush=True)
 
     # Inside a band the loads stay fixed, so the frequency does not follow the
@@ -1016,15 +1158,42 @@ def main():
             found, swing = inside[point]
             print(f"{band:4d}  {point[1]:+8.3f}  {current[point] * 1e6:7.2f}  {found / 1e9:7.4f}  {swing:.4f}"
                   + (f"  {relative_error_pct(middle_hz[band], found):+.3f}" if point[1] == 0.0 else ""))
-
-        # each end of the window as the geometric mean of its pair
-        for sign in (-1, 1):
-            pair = [inside[(band, round(sign * WINDOW + step, 3))] for step in (-DELTA, DELTA)]
-            inside[(band, sign * WINDOW)] = (math.sqrt(pair[0][0] * pair[1][0]), (pair[0][1] + pair[1][1]) / 2)
     print("band  coefficients of ln(f/f0) in x = ln(I/I0), x first")
     for band, coefficients in shapes.items():
         print(f"{band:4d}  " + "  ".join(f"{value:+.4f}" for value in coefficients))
     relation = band_relation(middle_current, middle_hz, shapes)
+    return Bands(current, gain, curve_points, measured, middle_current, middle_hz, mid, bands, band_4ghz,
+                 measured_bands, inside, shapes, relation)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", choices=sorted(spicerun.CORNERS), help="corner for a run by hand")
+    parser.add_argument("--run-dir", default="build/run/vco", help="run folder for a run by hand")
+    parser.add_argument("--include", action="append", default=[], help="extra netlist to include")
+    parser.add_argument("--cells", help="folder of cell netlists for a run by hand (default build/cells)")
+    args = parser.parse_args()
+
+    under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    corner = None if under_signoff else (args.corner or "tt")
+    corner_name = os.environ.get("SIGNOFF_CORNER", corner or "tt")
+    run_dir = Path(os.environ["SIGNOFF_DIR"]) if under_signoff else Path(args.run_dir)
+    core = Core(run_dir, corner, args.include, None if under_signoff else args.cells)
+    process = os.environ.get("SIGNOFF_PROCESS", corner or "tt").lower()
+    kelvin = core.temperature + 273.15
+
+    band0_ghz = band0_guess(corner_name, process)
+    survey = measure_bands(core, band0_ghz)
+    current, relation, mid, bands = survey.current, survey.relation, survey.mid, survey.selectable
+    curve_points, measured, inside = survey.curve_points, survey.curve, dict(survey.inside)
+    band_4ghz, middle_hz = survey.band_4ghz, survey.middle_hz
+    unit_gains = [survey.gain[(band, offset)] / (8 + band) for band in range(32) for offset in (-WINDOW, 0.0, WINDOW)]
+
+    # each end of the window as the geometric mean of its pair
+    for band in survey.shaped:
+        for sign in (-1, 1):
+            pair = [inside[(band, round(sign * WINDOW + step, 3))] for step in (-DELTA, DELTA)]
+            inside[(band, sign * WINDOW)] = (math.sqrt(pair[0][0] * pair[1][0]), (pair[0][1] + pair[1][1]) / 2)
 
     def ghz(band, offset):
         return relation(band, current[(band, round(offset, 3))]) / 1e9
@@ -1056,11 +1225,13 @@ def main():
                      (worst, 0.0), (worst + 1, 0.0)})
     missing = [point for point in checks if point not in inside]
     checked = {point: inside[point] for point in checks if point in inside}
+    runs = {}
     if missing:
         print(f"transient check at {len(missing)} more points", flush=True)
-        checked.update(zip(missing, ring_frequencies(
+        runs = dict(zip(missing, ring_frequencies(
             core, missing, band0_ghz, "check",
             estimate=lambda window: relation(window.band, current[(window.band, round(window.offset, 3))]))))
+        checked.update(runs)
     simulated = {point: found / 1e9 for point, (found, _) in checked.items()}
     print("band  offset V  interpolated GHz  simulated GHz  error %")
     for point in checks:
@@ -1128,6 +1299,23 @@ def main():
         print(f"{name}: {count} devices in {len(pairs)} stacks, 4kT gm / I^2 = {shares[name]:.3e} /Hz")
     noise = shares["V-I output and mult input"]
 
+    # bands that fall somewhere on their measured points
+    measured_hz = {point: hz for point, (hz, _) in [*zip(curve_points, measured), *survey.inside.items(),
+                                                    *runs.items()]}
+    falling = falling_bands(bands, measured_hz)
+    print(f"selectable bands falling on their measured points: {' '.join(map(str, falling)) or 'none'}")
+
+    # the band the controller keeps for each ratio, and where it locks
+    print("N  band  target GHz  vctrl - vmid V  Kvco/f /V")
+    locks = lock_points(survey)
+    for ratio, band, point in locks:
+        where = ("            none       none" if point is None else f"  {point[0]:+14.4f}  {point[1]:9.3f}")
+        print(f"{ratio:2d}  {band:4d}  {ratio * FREF / 1e9:10.4f}{where}")
+    lock_gain, lock_ratio = least_lock_gain(locks)
+
+    for line in band_table_lines(band_table(survey)):
+        print(line)
+
     print(f"cover_low_ghz = {cover_low_sim:.4f}")
     print(f"cover_low_error_pct = {relative_error_pct(cover_low, cover_low_sim):.3f}")
     print(f"cover_high_ghz = {cover_high_sim:.4f}")
@@ -1156,6 +1344,15 @@ def main():
     print(f"chain_noise_per_hz = {sum(shares.values()):.4e}")
     print(f"vimult_power_mw = {-nominal['vimult'] * core.vdd * 1e3:.4f}")
     print(f"ring_power_mw = {-nominal['ring'] * core.vdd * 1e3:.4f}")
+    for ratio, band, point in locks:
+        print(f"lock_band_n{ratio} = {band}")
+        if point is not None:
+            print(f"lock_offset_n{ratio}_v = {point[0]:.4f}")
+            print(f"lock_gain_n{ratio}_per_v = {point[1]:.4f}")
+    print(f"lock_unreached = {sum(point is None for _, _, point in locks)}")
+    print(f"lock_gain_min_per_v = {lock_gain:.4f}")
+    print(f"lock_gain_min_ratio = {lock_ratio}")
+    print(f"falling_bands = {len(falling)}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
 

@@ -608,3 +608,111 @@ def test_monotone_curve_flat_at_a_turn():
     print("at a point where the data turn, the curve has zero slope and does not overshoot it")
     curve = vco.monotone_curve([0.0, 1.0, 2.0], [0.0, 1.0, 0.5])
     assert max(curve(x / 100) for x in range(201)) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_falling_bands_on_measured_points():
+    print("a band that falls between two of its points counts, one that rises or has one point does not")
+    measured = {(4, -0.14): 3.0e9, (4, 0.0): 3.3e9, (4, 0.14): 3.6e9,
+                (5, -0.14): 3.7e9, (5, -0.12): 3.6e9, (5, 0.0): 3.8e9, (5, 0.14): 4.2e9,
+                (9, 0.14): 4.0e9, (9, -0.14): 4.4e9, (9, 0.0): 4.2e9,
+                (6, 0.0): 3.9e9}
+    assert vco.falling_bands([4, 5, 6, 9], measured) == [5, 9]
+    assert vco.falling_bands([4, 6], measured) == []
+
+
+def test_lock_point_known_and_none():
+    print("3.5 GHz on a band rising 3.4 to 3.6 GHz is found between its points, with its log slope")
+    points = [(-0.1, 3.4e9), (0.0, 3.5e9 * math.exp(-0.01)), (0.1, 3.6e9)]
+    offset, slope = vco.lock_point(points, 3.5e9)
+    assert offset == pytest.approx(0.0 + 0.01 / (math.log(3.6e9 / (3.5e9 * math.exp(-0.01))) / 0.1), rel=1e-9)
+    assert slope == pytest.approx(math.log(3.6e9 / (3.5e9 * math.exp(-0.01))) / 0.1, rel=1e-9)
+    assert vco.lock_point(points, 3.7e9) is None
+    assert vco.lock_point(points, 3.3e9) is None
+
+
+def test_lock_point_of_a_falling_band_and_nearest_crossing():
+    print("a falling band locks with a negative gain; a band that dips locks at the crossing nearest vmid")
+    falling = [(-0.13, 4.774e9), (-0.06, 4.518e9), (0.0, 3.852e9), (0.06, 3.008e9), (0.13, 2.792e9)]
+    offset, slope = vco.lock_point(falling, 4.0e9)
+    assert -0.06 < offset < 0.0 and slope == pytest.approx(math.log(3.852 / 4.518) / 0.06)
+    dipping = [(-0.13, 3.9e9), (-0.06, 3.5e9), (0.0, 3.6e9), (0.06, 3.8e9), (0.13, 4.0e9)]
+    for points in (dipping, [(-offset, hz) for offset, hz in reversed(dipping)]):
+        offset, slope = vco.lock_point(points, 3.85e9)
+        assert abs(offset) == pytest.approx(0.06 + 0.07 * math.log(3.85 / 3.8) / math.log(4.0 / 3.8))
+    with pytest.raises(vco.BenchError):
+        vco.lock_point([(0.0, 3e9), (0.0, 3.1e9)], 3.05e9)
+
+
+def test_least_lock_gain_in_either_order_and_unreached():
+    print("the least gain over N wherever it lies, and a target not reached counts as UNREACHED_GAIN")
+    locks = [(12, 2, (0.01, 0.9)), (14, 4, (-0.02, 0.7)), (16, 6, (0.0, 1.1))]
+    assert vco.least_lock_gain(locks) == (0.7, 14)
+    assert vco.least_lock_gain(list(reversed(locks))) == (0.7, 14)
+    assert vco.least_lock_gain(locks + [(18, 9, (0.0, -0.3))]) == (-0.3, 18)
+    assert vco.least_lock_gain([(20, 12, None)] + locks) == (vco.UNREACHED_GAIN, 20)
+    assert vco.UNREACHED_GAIN < -10
+    with pytest.raises(vco.BenchError):
+        vco.least_lock_gain([])
+
+
+class Survey:
+    """Stands in for Bands: band b runs at (2 + 0.2 b) GHz times exp(0.8 offset)"""
+
+    def __init__(self):
+        self.mid = [2.0 + 0.2 * band for band in range(32)]
+
+    def hz(self, band, offset):
+        return (2.0 + 0.2 * band) * 1e9 * math.exp(0.8 * offset)
+
+
+def test_lock_points_keep_the_nearest_band():
+    print("3.0 GHz keeps band 5 at vmid; 5.0 GHz keeps band 15; each locks at vmid with Kvco/f 0.8")
+    locks = vco.lock_points(Survey())
+    assert [(ratio, band) for ratio, band, _ in locks] == [(12, 5), (14, 7), (16, 10), (18, 12), (20, 15)]
+    for ratio, band, (offset, slope) in locks:
+        target = ratio * vco.FREF
+        assert Survey().hz(band, offset) == pytest.approx(target, rel=1e-9)
+        assert slope == pytest.approx(0.8, rel=1e-9)
+    assert locks[0][2][0] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_band_table_round_trip():
+    print("the band table is written as a block and read back, 32 bands at five offsets")
+    table = vco.band_table(Survey())
+    assert sorted(table) == list(range(32))
+    assert [offset for offset, _ in table[3]] == [-0.13, -0.06, 0.0, 0.06, 0.13]
+    assert table[5][2][1] == pytest.approx(3.0e9)
+    log = "\n".join(["band0_vmid_ghz = 2.0000", *vco.band_table_lines(table), "cpu_s = 1.0"])
+    read = vco.read_band_table(log)
+    for band in range(32):
+        for (offset, hz), (read_offset, read_hz) in zip(table[band], read[band]):
+            assert read_offset == pytest.approx(offset) and read_hz == pytest.approx(hz, abs=1e3)
+
+
+def test_read_band_table_missing_or_garbled():
+    print("no block, no end, a garbled line, a missing or repeated band must fail")
+    lines = vco.band_table_lines(vco.band_table(Survey()))
+    cases = {
+        "none": lines[2:-1],
+        "open": lines[:-1],
+        "garbled": lines[:5] + ["   3  3.1  x  3.2  3.3  3.4"] + lines[6:],
+        "short": lines[:5] + ["   3  3.1  3.2"] + lines[6:],
+        "missing": lines[:5] + lines[6:],
+        "twice": lines[:5] + [lines[4]] + lines[6:],
+        "two": lines + lines,
+        "headless": lines[:1] + lines[2:],
+    }
+    for name, case in cases.items():
+        with pytest.raises(vco.BenchError):
+            vco.read_band_table("\n".join(case))
+
+
+def test_bands_hz_reads_the_relation_at_the_swept_current():
+    print("Bands.hz takes the band's ring current at the rounded offset through the relation")
+    current = {(band, offset): 1e-4 * (8 + band) * (1 + offset) for band in range(32) for offset in vco.sweep_offsets()}
+    middle = [current[(band, 0.0)] for band in range(32)]
+    relation = vco.band_relation(middle, [1e13 * amps for amps in middle], {4: (0.5,)})
+    survey = vco.Bands(current, {}, [], [], middle, [], [], [], 0, [4], {}, {}, relation)
+    assert survey.hz(4, 0.06000000001) == pytest.approx(1e13 * middle[4] * 1.06 ** 0.5)
+    with pytest.raises(vco.BenchError):
+        survey.hz(4, 0.2)
