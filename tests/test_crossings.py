@@ -25,10 +25,16 @@ CI_CORNERS = [
 def small_config(rows):
     return {
         "kind": "models", "kit": "asap7", "vars": {"cells": "build/cells"}, "corner": CI_CORNERS,
-        "cell": [{"name": "pfd", "netlist": "$cells/pfd.spice", "bench": "loop", "reason": "r"}],
-        "bench": [{"name": name, "cell": ["pfd"], "command": "true"} for name in crossings_config.BENCHES],
+        "cell": [{"name": "pfd", "netlist": "$cells/pfd.spice", "bench": "loop", "reason": "r"},
+                 {"name": "cpump", "netlist": "$cells/cpump.spice", "bench": "loop", "reason": "r"}],
+        "bench": [{"name": name, "cell": ["pfd"], "command": "true"} for name in crossings_config.BENCHES]
+        + [{"name": "loop", "cell": ["pfd", "cpump"], "command": "true", "minutes": 75}],
         "spec": rows,
     }
+
+
+def block_rows_only(config):
+    return tomllib.loads(crossings_config.build(config, crossing_rows=[], crossing_benches=[]))
 
 
 def test_committed_configuration_is_current():
@@ -41,9 +47,10 @@ def test_every_block_row_at_every_crossing():
     print("each row of a chosen bench once at each crossing")
     row = {"name": "pfd_lead_lag", "figure": "pfd_window.lead_lag_errors", "max": 0, "about": "a"}
     other = {"name": "lock", "figure": "loop.lock_error_ps", "max": 50, "about": "b"}
-    config = tomllib.loads(crossings_config.build(small_config([row, other])))
+    config = block_rows_only(small_config([row, other]))
     names = [spec["name"] for spec in config["spec"]]
     assert names == [f"pfd_lead_lag__{crossing[0]}" for crossing in crossings_config.CROSSINGS]
+    assert len(names) == 5
     assert all(spec["corners"] == [spec["name"].rpartition("__")[2]] for spec in config["spec"])
     assert config["cell"][0]["bench"] == "pfd_window"
 
@@ -54,7 +61,7 @@ def test_corner_rows_follow_supply_and_temperature():
     cold = {"name": "cold", "figure": "vco.swing_max_v", "max": 0.3, "corners": ["ff"], "reason": "r", "about": "a"}
     typical = {"name": "typ", "figure": "vco.headroom_min_v", "min": 0.05, "corners": ["tt"], "reason": "r",
                "about": "a"}
-    config = tomllib.loads(crossings_config.build(small_config([hot, cold, typical])))
+    config = block_rows_only(small_config([hot, cold, typical]))
     names = [spec["name"] for spec in config["spec"]]
     assert names == ["swing__ff_hot", "swing__ss_rc_low", "cold__ff_rc_high"]
 
@@ -67,7 +74,73 @@ def test_crossing_values():
         "ff_hot": ("ff", 0.665, 125, 0.8),
         "ss_rc_low": ("ss", 0.665, 125, 0.8),
         "ff_rc_high": ("ff", 0.735, -40, 1.2),
+        "ff_hot_high": ("ff", 0.735, 125, 0.8),
     }
+
+
+def test_crossing_rows_and_bench_at_every_crossing():
+    print("the crossing rows and the lock_sweep bench, with the loop bench's cells, at each of five crossings")
+    config = tomllib.loads(crossings_config.build(small_config([])))
+    crossings = [crossing[0] for crossing in crossings_config.CROSSINGS]
+    [bench] = [bench for bench in config["bench"] if bench["name"] == "lock_sweep"]
+    assert bench == {"name": "lock_sweep", "cell": ["pfd", "cpump"], "command": "python3 benches/lock_sweep.py",
+                     "minutes": 240}
+    assert "loop" not in [bench["name"] for bench in config["bench"]]
+    rows = {spec["name"]: spec for spec in config["spec"]}
+    limits = {"lock_gain_low": ("vco.lock_gain_min_per_v", "min", 0.67),
+              "falling_bands": ("vco.falling_bands", "max", 0),
+              "lock_every_n_logic": ("lock_sweep.logic_unlocked_n", "max", 0),
+              "lock_every_n_loop": ("lock_sweep.loop_unlocked_n", "max", 0)}
+    assert sorted(rows) == sorted(f"{name}__{corner}" for name in limits for corner in crossings)
+    for name, (figure, side, value) in limits.items():
+        for corner in crossings:
+            row = rows[f"{name}__{corner}"]
+            assert row["figure"] == figure and row[side] == value and row["corners"] == [corner]
+            assert ({"min", "max"} - {side}).isdisjoint(row)
+
+
+def test_committed_configuration_holds_the_crossing_rows():
+    print("the committed configuration runs lock_sweep and judges the new rows at ff_hot_high")
+    with open(crossings_config.OUTPUT, "rb") as handle:
+        config = tomllib.load(handle)
+    assert "ff_hot_high" in [corner["name"] for corner in config["corner"]]
+    names = {spec["name"] for spec in config["spec"]}
+    assert {"lock_gain_low__ff_hot_high", "falling_bands__ff_rc_high", "lock_every_n_loop__ff_hot_high"} <= names
+    [bench] = [bench for bench in config["bench"] if bench["name"] == "lock_sweep"]
+    loop = [bench for bench in crossings_config.load(crossings_config.CONFIG)["bench"] if bench["name"] == "loop"]
+    assert bench["cell"] == loop[0]["cell"]
+
+
+def test_crossing_bench_without_its_cells_bench_fails():
+    print("a crossing bench whose model bench is missing must fail")
+    config = small_config([])
+    config["bench"] = [bench for bench in config["bench"] if bench["name"] != "loop"]
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(config)
+
+
+def test_crossing_names_that_clash_fail():
+    print("a configuration row or bench with a crossing row's or bench's name must fail")
+    clash = {"name": "falling_bands", "figure": "vco.falling_bands", "max": 0, "about": "a"}
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(small_config([clash]))
+    elsewhere = {"name": "lock_gain_low", "figure": "loop.lock_error_ps", "max": 50, "about": "a"}
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(small_config([elsewhere]))
+    config = small_config([])
+    config["bench"].append({"name": "lock_sweep", "cell": ["pfd"], "command": "true"})
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(config)
+
+
+def test_crossing_row_of_a_bench_not_run_fails():
+    print("a crossing row whose bench does not run at the crossings, or that names corners, must fail")
+    stray = {"name": "stray", "figure": "loop.lock_error_ps", "max": 50, "about": "a"}
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(small_config([]), crossing_rows=[stray])
+    narrow = {"name": "narrow", "figure": "vco.falling_bands", "max": 0, "corners": ["ff"], "about": "a"}
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(small_config([]), crossing_rows=[narrow])
 
 
 def test_missing_bench_fails():
