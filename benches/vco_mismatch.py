@@ -333,6 +333,17 @@ class Ring:
         return duty.read_nodes(values)
 
 
+def rising_shape(currents, frequencies):
+    """The vco bench's shape of one band through the points at SHAPE_OFFSETS, failing on a falling band
+
+    The vco bench fits a falling band as well, but this bench lists a seed
+    with one as failed, with the band's frequencies in its reason.
+    """
+    if any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise vco.BenchError("frequency does not rise with the ring current inside the band")
+    return vco.band_shape(currents, frequencies, vco.SHAPE_OFFSETS.index(0.0))
+
+
 def mismatch_cells(core):
     """Every subcircuit under the deck's top instances that holds a device"""
     tops = ["bias", "vco_metered", "outbuf", "divbuf", "div2"]
@@ -462,9 +473,8 @@ def measure(ring, current, guess, reference=None):
     shapes = {}
     for band in measured:
         try:
-            shapes[band] = vco.band_shape([current[(band, offset)] for offset in vco.SHAPE_OFFSETS],
-                                          [found[(band, offset)] for offset in vco.SHAPE_OFFSETS],
-                                          vco.SHAPE_OFFSETS.index(0.0))
+            shapes[band] = rising_shape([current[(band, offset)] for offset in vco.SHAPE_OFFSETS],
+                                        [found[(band, offset)] for offset in vco.SHAPE_OFFSETS])
         except vco.BenchError as error:
             frequencies = ", ".join(f"{found[(band, offset)] / 1e9:.3f}" for offset in vco.SHAPE_OFFSETS)
             raise vco.BenchError(f"band {band}: {error} ({frequencies} GHz at vmid "

@@ -259,3 +259,13 @@ def test_page_keeps_notes_under_their_corner_and_drops_folders(tmp_path):
     assert "at ss and ff, so those corners are" in text
     with pytest.raises(vco_mismatch_table.LogError):
         vco_mismatch_table.notes_of(["no corner here"])
+
+
+def test_rising_shape_stops_a_falling_band():
+    print("a band rising as I^0.8 gives its shape, one that falls between two points stops the seed")
+    currents = [2.0e-3, 2.05e-3, 2.5e-3, 2.95e-3, 3.0e-3]
+    shape = vco_mismatch.rising_shape(currents, [1e12 * amps ** 0.8 for amps in currents])
+    assert shape == pytest.approx((0.8, 0.0, 0.0, 0.0), abs=1e-6)
+    falling = [4.574e9, 4.297e9, 2.773e9, 2.828e9, 2.887e9]
+    with pytest.raises(vco_mismatch.vco.BenchError):
+        vco_mismatch.rising_shape(currents, falling)
