@@ -72,9 +72,10 @@ NOISE_GROUPS = (
     ("replica", "vbn diode", "", None, ("iin",)),
     ("replica", "swing bypass", "n", "g", ("settle", "settleb")),
     ("replica", "swing divider", "r", None, ("ref", "div")),
+    ("replica", "swing reference", "", None, ("dq", "sq*", "ro", "ct", "cm", "cg")),
     ("replica", "replica amplifier", "", None, ("am", "at", "ref")),
     ("replica", "replica half-cell", "", None, ("rep", "rtail", "rs*")),
-    ("replica", "irep load", "", None, ("irep",)),
+    ("replica", "irep load", "", None, ("irep", "ri*")),
     ("replica", "band inverters", "n", "d", ("bandb*",)),
     ("bias", "bias iped sources", "", None, ("iped", "sip*")),
     ("bias", "bias pedestal filter", "", None, ("vgf",)),
@@ -97,7 +98,7 @@ NOISE_PATHS = {
             "V-I driver and copy", "V-I amplifier", "V-I output sinks", "V-I vmid loop", "mult input diode",
             "mult output units", "mult band switches", "vbn diode", "bias iped sources", "bias pedestal filter",
             "bias generator"),
-    "vbp": ("swing divider", "swing bypass", "replica amplifier", "replica half-cell", "irep load"),
+    "vbp": ("swing divider", "swing reference", "swing bypass", "replica amplifier", "replica half-cell", "irep load"),
 }
 
 # BSIM-CMG noise parameters, printed as the simulator holds them

@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 LABELS = {
     "ring": "ring devices (ISF)",
     "vbn": "vbn path (V-I, multiplier, vbn diode, bias)",
-    "vbp": "vbp path (replica amplifier, swing divider)",
+    "vbp": "vbp path (replica amplifier, swing reference)",
     "bias_other": "other devices through vbp and vbn",
     "resistor": "filter resistor",
     "pump": "charge pump",

@@ -64,6 +64,7 @@ SOURCES = (
     ("mult", "unit", "iout", None, None),
     ("replica", "tail", "rtail", "vbn", "vss"),
     ("replica", "amplifier mirror", "vbp", "am", "vdd"),
+    ("replica", "swing reference sink", "dq", "irep", "ro"),
     ("delay_cell", "tail", "tail", "vbn", "vss"),
 )
 
