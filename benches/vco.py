@@ -342,7 +342,8 @@ class Core:
     def run(self, name, text):
         deck = self.run_dir / f"{name}.sp"
         deck.write_text(text)
-        return spicerun.run(deck, self.run_dir)
+        # At ss and -40 C the core's operating point can fail unaided, so a failed deck runs again with shunts
+        return spicerun.run_operating_point(deck, self.run_dir)
 
 
 # operating points

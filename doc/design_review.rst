@@ -1216,3 +1216,77 @@ column names the test that will close it.
      - The power row run with clk_q on, and its margin stated before and
        after.
      - The loop bench's power at tt.
+
+Review of the diode-tracking swing reference
+--------------------------------------------
+
+At ff, 0.735 V and -40 C with R and C 20 % high, a load diode carried the
+whole half-cell current at the fixed swing of 0.55 vdd, and every band's
+frequency fell as vctrl rose. The plan replaced the swing divider with
+copies of a load unit's diode and switch, sunk by a fixed share of irep, so
+that the diode's share of the current stays near a set value at every
+corner. It was reviewed before it was drawn, by one reviewer who had only
+the specification and the plan. The reviewer's figures come from its own
+decks (a half-cell with an ideal amplifier and tail current, a mirror, the
+tail alone), not the project's cells. The plan was then changed: the
+reference keeps the divider as a clamp, so the swing never exceeds
+0.55 vdd, and the diode's share was lowered. The figures in the last
+column come from the vco bench on the drawn cells (``signoff sim``,
+schematic, runs of commit 879bd1d).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The prototype's reference switch was 8 fins at a share of a unit's
+       current, so the diode carried 0.38 to 0.44 of the current at vmid,
+       not 0.55, and 4.4 fins cannot be drawn.
+     - major
+     - A 4-fin switch and 5-fin diode in each of four copies, sunk by a
+       degenerated mirror of 13 irep, about half a unit's current.
+     - vco bench at tt, ss and ff, and at the crossings
+   * - G2
+     - With the swing set by the diode alone, ref falls to 0.18 V at ss,
+       0.665 V, 125 C with R and C low, and the half-cell tail is left
+       with 0.13 V.
+     - blocking
+     - The reference node is clamped to the divider, so ref never falls
+       below 0.45 vdd. Where the clamp acts it holds dq 12 mV below the
+       divider.
+     - vco bench at ss_rc_low: least headroom 0.0464 V before and after
+   * - G3
+     - The static swing spreads from 0.308 to 0.482 V over the processes
+       and the passive spread at 0.665 V and 125 C.
+     - major
+     - The clamp bounds the swing at 0.55 vdd. The diode's drop sets it
+       only where it is smaller.
+     - vco bench swing at ss (0.255 to 0.292 V) and at ss_rc_low
+   * - G4
+     - A single 2-fin irep diode puts a 12 to 42 % sigma on the sink
+       current, and +27 % brings back a diode that carries the whole
+       current at vmid - 0.13 V.
+     - blocking
+     - The irep diode is four 1-fin instances with 0.1 V of degeneration,
+       the sink 13 instances, and the share at vmid about 0.5, so the
+       window's bottom sits near 0.6.
+     - ``make vco-mismatch`` and the duty bench
+   * - G5
+     - Below the window, at 0.65 of a unit's current, the diode takes the
+       whole current again.
+     - minor
+     - None. The V-I converter holds the ring current within its window,
+       and a loss of lock recalibrates.
+     - none
+   * - G6
+     - The amplifier's input level follows ref, which moves its pair current
+       by 4.5 times between the crossings.
+     - minor, to check
+     - ref now stays between 0.45 vdd and the diode's level, a smaller
+       range than the plan's.
+     - vco bench at the crossings
