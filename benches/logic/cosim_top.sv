@@ -119,6 +119,33 @@ module logic_cosim (
     relock(step, 1500);
   endtask
 
+  // follow one calibration to lock or cal_fail, then hold the lock
+  task automatic sweep_lock(input int n);
+    int         cycles;
+    int         held;
+    logic [7:0] status;
+    logic [7:0] kept;
+    wait_status(CAL_BUSY, 1'b1, 10, cycles);
+
+    // a lock timeout recalibrates once before cal_fail, so wait out both tries
+    cycles = 0;
+    read_reg(STATUS, status);
+    while (!status[LOCKED] && !status[CAL_FAIL] && cycles < 2000) begin
+      read_reg(STATUS, status);
+      cycles = cycles + 1;
+    end
+    held = 0;
+    while (status[LOCKED] && held < 250) begin
+      read_reg(STATUS, status);
+      held = held + 1;
+    end
+    read_reg(BAND, kept);
+    $display("lock_sweep n %0d band %0d locked %0d cal_fail %0d lock_cycles %0d held %0d",
+             n, kept, status[LOCKED], status[CAL_FAIL], cycles, held);
+    check($sformatf("n%0d.locked", n), status[LOCKED] && !status[CAL_FAIL] && held == 250,
+          $sformatf("band %0d, status %02h, held %0d cycles", kept, status, held));
+  endtask
+
   // write N unless it is the reset value
   task automatic set_start_n();
     if (start_n != 16) begin
@@ -131,6 +158,7 @@ module logic_cosim (
     int         cycles;
     logic [7:0] status;
     logic [7:0] value;
+    int         retune [4] = '{12, 14, 18, 20};
 
     // assert reset with an edge, so the flip-flops see it
     rst_n = 1'b0;
@@ -209,6 +237,12 @@ module logic_cosim (
         write_reg(CTRL, 8'h40 | 8'h08 | 8'((start_n - 12) / 2));
         calibrate("vihalf", 1'b0);
         relock("vihalf", 500);
+    end else if (name == "lock_sweep") begin
+        sweep_lock(16);
+        foreach (retune[index]) begin
+          write_reg(CTRL, 8'((retune[index] - 12) / 2));
+          sweep_lock(retune[index]);
+        end
     end else if (name == "sweep") begin
         set_start_n();
         calibrate("sweep", 1'b0);
