@@ -336,6 +336,60 @@ the benches. After you change it or a row of those benches, run
 `python3 scripts/crossings_config.py`, since `make test` fails while the
 configuration is stale.
 
+### Lock at every N
+
+`benches/lock_sweep.py` checks that the PLL locks at N = 12, 14, 16, 18 and
+20 on the corner's own oscillator, once with the controller and once on
+transistors. It starts from the vco bench's band table, which gives every
+band's frequency at vmid - 0.13, - 0.06, 0, + 0.06 and + 0.13 V, each level
+held from its own operating point. The table is written to `table.txt` in
+the run folder.
+
+The controller run closes the RTL, unchanged, around a Verilog-A oscillator
+that the bench generates from the table (`logic/fitted_oscillator.va`). Each
+band is linear between its points and held at vmid +-0.13 V, and vihalf
+halves the control offset. The deck is the logic bench's `loop.cir` with the
+corner's pump current, measured at vmid on the bias and pump cells, and the
+corner's own R, C1 and C2, unscaled. The sequence `lock_sweep` in
+`benches/logic/cosim_top.sv` makes a cold start at N = 16 and then writes
+each other N. For each N it waits up to 2000 cycles for locked or cal_fail,
+which covers one lock timeout and its recalibration. A case locks when
+locked is set and held for 250 cycles with cal_fail low.
+
+The transistor run is the loop bench's whole deck at each N, on the band
+nearest N x 250 MHz at vmid in the table, which is the band that the
+closest-band step keeps. vctrl and vc1 start at vmid, the divider is
+released at 7 ns on a reference edge, and the run lasts 150 ns. It locks when,
+over the last 40 ns, the mean fb period is within 0.1 % of 4.00 ns, vctrl
+stays inside vmid +-0.13 V, and the mean of vctrl over the last reference
+cycle is within 2 mV of its mean over the first. At the plan's Kvco/f of
+1.0 /V, 2 mV is 0.2 % of frequency, so a larger move is a loop that is still
+slewing. Two runs go at a time, and each takes about 12 minutes of CPU at a
+4 ps step at ff.
+
+| Figure | Meaning |
+|---|---|
+| `logic_band_nN`, `logic_locked_nN`, `logic_cal_fail_nN` | band kept, lock held (1 or 0) and cal_fail of the controller run at N |
+| `logic_unlocked_n` | N values without lock in the controller run |
+| `loop_band_nN`, `loop_locked_nN` | band and lock of the transistor run at N |
+| `loop_vctrl_offset_v_nN`, `loop_vctrl_drift_mv_nN` | vctrl - vmid over the last reference cycle, and its move over the last 40 ns |
+| `loop_fb_period_ns_nN` | mean fb period over the last 40 ns |
+| `loop_unlocked_n` | N values without lock in the transistor run |
+
+Under signoff the bench runs at the configuration's corner. By hand, give a
+CI corner or a crossing by its values, and the bench writes the header as
+`benches/spicerun.py` does:
+
+```
+python3 benches/lock_sweep.py --corner tt
+python3 benches/lock_sweep.py --process ff --vdd 0.735 --temp -40 --res-scale 1.2 --cap-scale 1.2
+```
+
+`--only logic` or `--only loop` runs one part, `--ratios` limits the
+transistor runs to some N, and `--table` reads a table that an earlier run
+wrote. `--band` with one N in `--ratios` runs that N on a given band
+without a table.
+
 ### Ring start
 
 `benches/ring_start.py` shows how far the ring is from stopping under
