@@ -19,6 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import logic  # noqa: E402
 import loop  # noqa: E402
 import spicerun  # noqa: E402
+import vco  # noqa: E402
 from model import measure  # noqa: E402
 
 ROOT = spicerun.ROOT
@@ -28,7 +29,7 @@ RATIOS = (12, 14, 16, 18, 20)
 COLD_RATIO = 16
 BANDS = tuple(range(32))
 WINDOW = 0.13
-TABLE_OFFSETS = (-0.13, -0.06, 0.0, 0.06, 0.13)
+TABLE_OFFSETS = vco.TABLE_OFFSETS
 OFFSET_TOLERANCE = 1e-3
 
 # logic run
@@ -154,13 +155,12 @@ def read_table(path, bands=BANDS):
     return check_table(table, bands)
 
 
-def measured_table(run_dir, corner):
+def measured_table(run_dir, corner, process):
     """Every band at the table offsets, from the vco bench's own measurement"""
-    import vco
-
-    if not hasattr(vco, "band_table"):
-        raise spicerun.SimulationError("benches/vco.py has no band_table, so the band table cannot be measured")
-    return check_table(vco.band_table(Path(run_dir), corner, TABLE_OFFSETS))
+    core = vco.Core(run_dir, corner)
+    corner_name = os.environ.get("SIGNOFF_CORNER", corner or "tt")
+    survey = vco.measure_bands(core, vco.band0_guess(corner_name, process))
+    return check_table(vco.band_table(survey, TABLE_OFFSETS))
 
 
 # fitted oscillator
@@ -459,7 +459,8 @@ def main():
         print(f"band table read from {origin}")
     else:
         print("band table from the vco bench's own measurement", flush=True)
-        table = measured_table(run_dir / "vco", corner)
+        process = os.environ.get("SIGNOFF_PROCESS", "") if signoff else spicerun.CORNERS[corner][0]
+        table = measured_table(run_dir / "vco", corner, process.lower())
         origin = run_dir / "table.txt"
     if table is not None:
         if origin == run_dir / "table.txt":
@@ -488,6 +489,10 @@ def main():
             print(f"logic_cal_fail_n{ratio} = {cal_fail}")
             unlocked += not (locked and not cal_fail)
         print(f"logic_unlocked_n = {unlocked}", flush=True)
+        for ratio, (band, _, _) in results.items():
+            if ratio in bands and band != bands[ratio]:
+                print(f"N = {ratio}: the controller kept band {band}, the table's nearest band at vmid is "
+                      f"{bands[ratio]}, which the transistor run takes", flush=True)
 
     # whole transistor PLL at every N
     if args.only != "logic":
