@@ -337,6 +337,7 @@ def judge_lock(time, vctrl, fb_edges, vmid, stop, span=JUDGED):
     stop = min(stop, time[-1])
 
     judged = edges[(edges >= start) & (edges <= stop)]
+    before = edges[(edges >= start - span) & (edges <= start)]
     inside = (time >= start) & (time <= stop)
     lowest = float(vctrl[inside].min()) - vmid
     highest = float(vctrl[inside].max()) - vmid
@@ -345,6 +346,7 @@ def judge_lock(time, vctrl, fb_edges, vmid, stop, span=JUDGED):
     result = {
         "edges": int(judged.size),
         "period": (judged[-1] - judged[0]) / (judged.size - 1) if judged.size >= 2 else None,
+        "period_before": (before[-1] - before[0]) / (before.size - 1) if before.size >= 2 else None,
         "offset": last,
         "drift": last - first,
         "lowest": lowest,
@@ -371,7 +373,7 @@ def transistor_run(run_dir, corner, ratio, band):
         except loop.StepTooLarge as error:
             if attempt + 1 == len(loop.MAX_STEPS):
                 raise
-            print(f"  N = {ratio}: {error} at {max_step * 1e12:g} ps, again at {loop.MAX_STEPS[attempt + 1] * 1e12:g} ps",
+            print(f"  N {ratio}: {error} at {max_step * 1e12:g} ps, again at {loop.MAX_STEPS[attempt + 1] * 1e12:g} ps",
                   flush=True)
             continue
         data = spicerun.read_waves(Path(run_dir) / "lock.txt", ("v(fb)", "v(vctrl)"))
@@ -392,7 +394,7 @@ def loop_runs(run_dir, corner, bands):
             results[ratio] = future.result()
             found = results[ratio]
             period = "no fb edges" if found["period"] is None else f"fb period {found['period'] * 1e9:.4f} ns"
-            print(f"  N = {ratio} on band {found['band']}: {period}, vctrl - vmid {found['offset']:+.4f} V, "
+            print(f"  N {ratio} on band {found['band']}: {period}, vctrl - vmid {found['offset']:+.4f} V, "
                   f"drift {found['drift'] * 1e3:+.2f} mV, {found['timepoints']} points, "
                   f"{found['seconds']:.0f} s of analysis", flush=True)
     return dict(sorted(results.items()))
@@ -491,7 +493,7 @@ def main():
         print(f"logic_unlocked_n = {unlocked}", flush=True)
         for ratio, (band, _, _) in results.items():
             if ratio in bands and band != bands[ratio]:
-                print(f"N = {ratio}: the controller kept band {band}, the table's nearest band at vmid is "
+                print(f"at N {ratio} the controller kept band {band}, and the table's nearest band at vmid is "
                       f"{bands[ratio]}, which the transistor run takes", flush=True)
 
     # whole transistor PLL at every N
@@ -505,6 +507,8 @@ def main():
             print(f"loop_vctrl_offset_v_n{ratio} = {result['offset']:.4f}")
             if result["period"] is not None:
                 print(f"loop_fb_period_ns_n{ratio} = {result['period'] * 1e9:.4f}")
+            if result["period_before"] is not None:
+                print(f"loop_fb_period_before_ns_n{ratio} = {result['period_before'] * 1e9:.4f}")
             print(f"loop_vctrl_drift_mv_n{ratio} = {result['drift'] * 1e3:.3f}")
             print(f"loop_locked_n{ratio} = {int(result['locked'])}")
             unlocked += not result["locked"]

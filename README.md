@@ -357,8 +357,9 @@ which covers one lock timeout and its recalibration. A case locks when
 locked is set and held for 250 cycles with cal_fail low.
 
 The transistor run is the loop bench's whole deck at each N, on the band
-nearest N x 250 MHz at vmid in the table, which is the band that the
-closest-band step keeps. vctrl and vc1 start at vmid, the divider is
+nearest N x 250 MHz at vmid in the table. The closest-band step counts to
+2.5 % of frequency, so the controller can keep the band next to it, and the
+bench then prints both. vctrl and vc1 start at vmid, the divider is
 released at 7 ns on a reference edge, and the run lasts 150 ns. It locks when,
 over the last 40 ns, the mean fb period is within 0.1 % of 4.00 ns, vctrl
 stays inside vmid +-0.13 V, and the mean of vctrl over the last reference
@@ -373,7 +374,7 @@ slewing. Two runs go at a time, and each takes about 12 minutes of CPU at a
 | `logic_unlocked_n` | N values without lock in the controller run |
 | `loop_band_nN`, `loop_locked_nN` | band and lock of the transistor run at N |
 | `loop_vctrl_offset_v_nN`, `loop_vctrl_drift_mv_nN` | vctrl - vmid over the last reference cycle, and its move over the last 40 ns |
-| `loop_fb_period_ns_nN` | mean fb period over the last 40 ns |
+| `loop_fb_period_ns_nN`, `loop_fb_period_before_ns_nN` | mean fb period over the last 40 ns, and over the 40 ns before them |
 | `loop_unlocked_n` | N values without lock in the transistor run |
 
 Under signoff the bench runs at the configuration's corner. By hand, give a
