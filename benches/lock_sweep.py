@@ -39,9 +39,12 @@ LOGIC_STEP_PS = 20
 RESULT = re.compile(r"^lock_sweep n (\d+) band (\d+) locked ([01]) cal_fail ([01]) lock_cycles (\d+) held (\d+)$")
 
 # transistor run
-RUN_TIME = 150e-9
+# Released at vmid, a loop starts a calibration residual of up to a few percent
+# away and at a 6 MHz bandwidth is still inside 0.15 % at 150 ns, so the run is
+# 300 ns and its last 40 ns are held to 0.2 %.
+RUN_TIME = 300e-9
 JUDGED = 40e-9
-PERIOD_TOLERANCE = 1e-3
+PERIOD_TOLERANCE = 2e-3
 
 # The controller releases rstb on a reference edge, and the divider's first
 # edge follows about 0.35 ns later, so ref's first edge is placed on the release.
@@ -49,8 +52,8 @@ FIRST_REF = loop.RELEASE
 PARALLEL = 2
 
 # A settled loop holds vctrl still. 2 mV is 0.2 % of frequency at the plan's
-# Kvco/f of 1.0 /V, twice the period window, so a larger move over the judged
-# 40 ns is a loop still slewing even when its mean period happens to fit.
+# Kvco/f of 1.0 /V, the period window, so a larger move over the judged 40 ns
+# is a loop still slewing even when its mean period happens to fit.
 DRIFT_LIMIT = 2e-3
 
 

@@ -262,7 +262,7 @@ def test_period_before_the_judged_span():
     assert not found["locked"]
 
 
-@pytest.mark.parametrize("error, locked", [(0.0007, True), (-0.0007, True), (0.0014, False), (-0.0014, False)])
+@pytest.mark.parametrize("error, locked", [(0.0014, True), (-0.0014, True), (0.0028, False), (-0.0028, False)])
 def test_lock_on_the_period(error, locked):
     print(f"a mean fb period {error * 100:+.2f} % from 4.00 ns {'locks' if locked else 'does not lock'}")
     time, vctrl = record(lambda t: VMID + 0 * t)

@@ -360,13 +360,14 @@ The transistor run is the loop bench's whole deck at each N, on the band
 nearest N x 250 MHz at vmid in the table. The closest-band step counts to
 2.5 % of frequency, so the controller can keep the band next to it, and the
 bench then prints both. vctrl and vc1 start at vmid, the divider is
-released at 7 ns on a reference edge, and the run lasts 150 ns. It locks when,
-over the last 40 ns, the mean fb period is within 0.1 % of 4.00 ns, vctrl
+released at 7 ns on a reference edge, and the run lasts 300 ns. It locks when,
+over the last 40 ns, the mean fb period is within 0.2 % of 4.00 ns, vctrl
 stays inside vmid +-0.13 V, and the mean of vctrl over the last reference
 cycle is within 2 mV of its mean over the first. At the plan's Kvco/f of
 1.0 /V, 2 mV is 0.2 % of frequency, so a larger move is a loop that is still
-slewing. Two runs go at a time, and each takes about 12 minutes of CPU at a
-4 ps step at ff.
+slewing. A loop released a calibration residual of a few percent away is
+still about 0.15 % off at 150 ns, hence the 300 ns. Two runs go at a time,
+and each takes about 25 minutes of CPU at a 4 ps step at ff.
 
 | Figure | Meaning |
 |---|---|
