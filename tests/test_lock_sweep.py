@@ -254,10 +254,10 @@ def test_lock_on_a_steady_loop():
 
 def test_period_before_the_judged_span():
     print("a loop still pulling in shows its period moving towards 4.00 ns")
-    edges = np.concatenate((np.arange(11e-9, 108e-9, 4.02e-9), 111.5e-9 + np.arange(0, 38e-9, 4.006e-9)))
+    edges = np.concatenate((np.arange(11e-9, 108e-9, 4.02e-9), 111.5e-9 + np.arange(0, 38e-9, 4.012e-9)))
     time, vctrl = record(lambda t: VMID - 0.02 + 0 * t)
     found = lock_sweep.judge_lock(time, vctrl, edges, VMID, 150e-9)
-    assert found["period"] == pytest.approx(4.006e-9, rel=1e-9)
+    assert found["period"] == pytest.approx(4.012e-9, rel=1e-9)
     assert found["period_before"] == pytest.approx(4.02e-9, rel=1e-6)
     assert not found["locked"]
 
