@@ -33,10 +33,14 @@ CROSSING_ROWS = [
 
 # benches run at the crossings only: the bench, the bench whose cells it takes, and its rows
 CROSSING_BENCHES = [
+    # Five 300 ns runs of the whole transistor PLL take about two hours of CPU a crossing,
+    # so the lock rows hold at the two fast crossings where the oscillator once turned over.
     ({"name": "lock_sweep", "command": "python3 benches/lock_sweep.py", "minutes": 240}, "loop", [
         {"name": "lock_every_n_logic", "figure": "lock_sweep.logic_unlocked_n", "max": 0,
+         "crossings": ["ff_rc_high", "ff_hot_high"],
          "about": "ratios N from 12 to 20 that the lock sweep's logic run leaves unlocked"},
         {"name": "lock_every_n_loop", "figure": "lock_sweep.loop_unlocked_n", "max": 0,
+         "crossings": ["ff_rc_high", "ff_hot_high"],
          "about": "ratios N from 12 to 20 that the lock sweep's loop run leaves unlocked"},
     ]),
 ]
@@ -144,7 +148,10 @@ def build(config, benches=BENCHES, crossing_rows=CROSSING_ROWS, crossing_benches
         if row["figure"].split(".")[0] not in judged:
             raise ConfigError(f"row {row['name']}: its bench is not run at the crossings")
         if "corners" in row:
-            raise ConfigError(f"row {row['name']}: a crossing row holds at every crossing")
+            raise ConfigError(f"row {row['name']}: a crossing row names crossings, not corners")
+        unknown = sorted(set(row.get("crossings", [])) - {crossing[0] for crossing in CROSSINGS})
+        if unknown:
+            raise ConfigError(f"row {row['name']}: no crossing {', '.join(unknown)}")
     ci_corners = {corner["name"]: corner for corner in config.get("corner", [])}
     cells_by_name = {cell["name"]: cell for cell in config.get("cell", [])}
 
@@ -211,7 +218,8 @@ def build(config, benches=BENCHES, crossing_rows=CROSSING_ROWS, crossing_benches
         for row in own_rows:
             if row["name"] in names:
                 raise ConfigError(f"row {row['name']} is in the configuration and among the crossing rows")
-            out += spec_lines(row, every, lambda corner, row=row: (
+            entry = {key: value for key, value in row.items() if key != "crossings"}
+            out += spec_lines(entry, row.get("crossings", every), lambda corner, row=row: (
                 f"the crossing row {row['name']} judged at {corner} on its own, since CI does not judge it"))
     return "\n".join(out).rstrip() + "\n"
 

@@ -106,7 +106,9 @@ def page(config, report, items, values, run_date, commit):
         params = corner.get("params", {})
         corner_lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C"
                             f" | {params.get('res_scale', 1):g} and {params.get('cap_scale', 1):g} |")
-    benches = ", ".join(bench["name"] for bench in config["bench"])
+    # the lock sweep is the crossings' own bench, not a block's shortest
+    blocks = ", ".join(bench["name"] for bench in config["bench"] if bench["name"] != "lock_sweep")
+    own = [bench["name"] for bench in config["bench"] if bench["name"] == "lock_sweep"]
     out = [
         "# Block benches at the crossings",
         "",
@@ -117,7 +119,9 @@ def page(config, report, items, values, run_date, commit):
         "",
         "The CI corners pair each process with one end of the supply, temperature and",
         "passive ranges. The crossings below pair them the other way, and each block's",
-        f"shortest bench ({benches}) runs once at each.",
+        f"shortest bench ({blocks}) runs once at each."
+        + (" The lock sweep, the controller and the whole transistor PLL at every N, runs"
+           " where its rows name a crossing." if own else ""),
         "",
         *corner_lines,
         "",

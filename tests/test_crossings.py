@@ -79,7 +79,7 @@ def test_crossing_values():
 
 
 def test_crossing_rows_and_bench_at_every_crossing():
-    print("the crossing rows and the lock_sweep bench, with the loop bench's cells, at each of five crossings")
+    print("the crossing rows at each of five crossings, the lock_sweep bench's at the two it names")
     config = tomllib.loads(crossings_config.build(small_config([])))
     crossings = [crossing[0] for crossing in crossings_config.CROSSINGS]
     [bench] = [bench for bench in config["bench"] if bench["name"] == "lock_sweep"]
@@ -91,9 +91,10 @@ def test_crossing_rows_and_bench_at_every_crossing():
               "falling_bands": ("vco.falling_bands", "max", 0),
               "lock_every_n_logic": ("lock_sweep.logic_unlocked_n", "max", 0),
               "lock_every_n_loop": ("lock_sweep.loop_unlocked_n", "max", 0)}
-    assert sorted(rows) == sorted(f"{name}__{corner}" for name in limits for corner in crossings)
+    held = {name: ["ff_rc_high", "ff_hot_high"] if name.startswith("lock_every") else crossings for name in limits}
+    assert sorted(rows) == sorted(f"{name}__{corner}" for name in limits for corner in held[name])
     for name, (figure, side, value) in limits.items():
-        for corner in crossings:
+        for corner in held[name]:
             row = rows[f"{name}__{corner}"]
             assert row["figure"] == figure and row[side] == value and row["corners"] == [corner]
             assert ({"min", "max"} - {side}).isdisjoint(row)
@@ -141,6 +142,9 @@ def test_crossing_row_of_a_bench_not_run_fails():
     narrow = {"name": "narrow", "figure": "vco.falling_bands", "max": 0, "corners": ["ff"], "about": "a"}
     with pytest.raises(crossings_config.ConfigError):
         crossings_config.build(small_config([]), crossing_rows=[narrow])
+    elsewhere = {"name": "elsewhere", "figure": "vco.falling_bands", "max": 0, "crossings": ["nowhere"], "about": "a"}
+    with pytest.raises(crossings_config.ConfigError):
+        crossings_config.build(small_config([]), crossing_rows=[elsewhere])
 
 
 def test_missing_bench_fails():
