@@ -12,8 +12,11 @@ multiplier that sets its band. Each load is a diode and a vbp device in
 binary groups that the band bits switch with the multiplier, so the current
 per load fin and the swing stay the same on every band. The V-I converter holds vctrl across a
 resistor with a local loop, so its gain does not depend on device
-transconductance, and the replica holds the ring's swing at a fixed share of
-the supply. A controller (`rtl/`) opens the loop, clamps the control node to
+transconductance. The replica sets the ring's swing to the drop of a copy of
+its load diode at about half a load unit's current, so the diodes take about
+the same share of the tail current at every corner and the frequency keeps
+rising with the current, and a clamp holds the swing within 0.55 vdd where
+the diodes are weak. A controller (`rtl/`) opens the loop, clamps the control node to
 mid-rail and races a reference counter against a feedback counter to pick the
 band, so the loop only has to pull out the band's quantisation and drift and
 the oscillator gain stays small.

@@ -1186,6 +1186,55 @@ at tt and 10 of 18 at ss, and the reference band spreads by a log sigma of
 seeds, and four of them already have a low band whose frequency falls as
 vctrl rises. Not mended (pending vco_mismatch_range).
 
+**Frequency falling with the current at the fast corner.** At ff, 0.735 V
+and -40 C with R and C 20 % high, every selectable band ran slower as vctrl
+rose (band 5 at 4.774 GHz at vmid - 0.13 V and 2.792 GHz at vmid + 0.13 V,
+swing 0.132 to 0.316 V), so the loop could not lock at any N, and at ff,
+0.735 V and 125 C with R and C low bands 3 and 4 turned over at the bottom of
+the window and left 3.5 GHz between them. The swing was fixed at 0.55 vdd,
+so the share of a unit's current that a load diode carried at the low level
+followed the diode's strength: 0.28 at ss, 0.735 V, 125 C with R and C low,
+and the whole current at ff, 0.735 V, -40 C with R and C high, where the
+replica amplifier lifted vbp to within 0.07 V of vdd and the ring ran on its
+diodes. Replica operating points and the vco bench show that the gain inside
+a band collapses once that share passes about 0.65 at the bottom of the
+window, which is also what set the listed Kvco/f of 0.61 /V at tt and
+0.40 /V at ff.
+
+The swing reference is now the drop of four copies of a load unit's diode and
+switch, sunk by a degenerated mirror of irep, so that the share stays near
+0.5 at vmid at every corner. A one-sided clamp holds the reference node at or
+above the old divider, so the swing never exceeds 0.55 vdd where the diode is
+weak. The variants below ran the vco bench by hand (`signoff sim`, schematic,
+netlists patched outside the tree) at the corner or crossing named, and give
+Kvco/f inside the bands (least), the least single-ended swing and the pull
+over step.
+
+| Variant | Reference | tt | ss | ff | ff_hot (0.665 V, 125 C, R and C low) | Result |
+|---|---|---|---|---|---|---|
+| before | 0.55 vdd divider | 0.613 /V, 0.296 V, 3.13 | 0.765 /V, 0.259 V, 4.01 | 0.405 /V, 0.326 V, 2.33 | 0.326 /V, 0.245 V, 1.51 | listed |
+| A | copies sunk by an ideal 0.55 share, no clamp | DC sweep without an operating point | 0.773 /V, 0.258 V, 4.03 | operating point failed | | not drawn |
+| B | a mirror of 14 irep, no clamp | 0.278 /V, 0.307 V, 3.04 | 0.191 /V, 0.272 V, 3.41 | 0.477 /V, 0.322 V, 2.42 | | share 0.57 to 0.64 at vmid |
+| C | divider and copies into one amplifier pair | | | | | the pair averaged the two, rep 25 to 63 mV above the divider |
+| E | 12 irep, 4-fin switch, clamp | 0.870 /V, 0.274 V, 3.36 | 0.803 /V, 0.249 V, 3.70 | 0.956 /V, 0.282 V, 2.74 | | misses the swing at ss |
+| F | 13 irep, 4-fin switch, clamp | 0.730 /V, 0.290 V, 3.24 | 0.781 /V, 0.255 V, 4.06 | 0.880 /V, 0.303 V, 2.70 | 0.499 /V, 0.2385 V, 1.77 | adopted |
+| G | 12 irep, 3-fin switch, clamp | 0.658 /V, 0.294 V, 3.17 | 0.778 /V, 0.256 V, 4.05 | 0.656 /V, 0.315 V, 2.57 | | |
+| M | 15 irep, 4-fin switch, clamp | 0.555 /V, 0.298 V, 3.07 | 0.758 /V, 0.260 V, 4.00 | 0.358 /V, 0.328 V, 2.25 | 0.379 /V, 0.244 V, 1.58 | worse than before at tt and ff |
+| P | 11 irep, 3-fin switch, clamp | 0.846 /V, 0.280 V, 3.34 | 0.800 /V, 0.252 V, 3.68 | | 0.589 /V, 0.2333 V, 1.92 | |
+
+With the clamp at 0.43 vdd instead of 0.45 vdd, F gave 0.726 /V at tt and
+0.455 /V, 0.2407 V and 1.70 at ff_hot, and G gave 0.526 /V at tt and
+0.318 /V, 0.245 V and 1.50 at ff_hot. At ff_hot the swing and the gain
+inside a band move against each other with the share, and every variant
+that keeps 0.245 V there keeps its 0.32 /V, so the adopted core lowers the
+listed swing there from 0.245 to 0.2385 V while it raises the gain and the
+pull. Not mended further (pending crossings_core). A clamp device of 32
+fins instead of 8 held dq within 0.1 mV of the divider where the clamp
+acts, but it also acted at tt, where it raised the diode's share on band 16
+at vmid - 0.13 V from 0.58 to 0.66 in an operating point, and it is not
+used. Where the clamp acts (ss_rc_low), dq sits
+12 mV below the divider.
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
