@@ -41,7 +41,7 @@ CROSSING_BENCHES = [
          "about": "ratios N from 12 to 20 that the lock sweep's logic run leaves unlocked"},
         {"name": "lock_every_n_loop", "figure": "lock_sweep.loop_unlocked_n", "max": 0,
          "crossings": ["ff_rc_high", "ff_hot_high"],
-         "about": "ratios N from 12 to 20 that the lock sweep's loop run leaves unlocked"},
+         "about": "ratios N from 12 to 20 that the lock sweep's transistor run leaves neither locked nor pulling in"},
     ]),
 ]
 

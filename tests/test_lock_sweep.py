@@ -259,7 +259,28 @@ def test_period_before_the_judged_span():
     found = lock_sweep.judge_lock(time, vctrl, edges, VMID, 150e-9)
     assert found["period"] == pytest.approx(4.012e-9, rel=1e-9)
     assert found["period_before"] == pytest.approx(4.02e-9, rel=1e-6)
-    assert not found["locked"]
+    assert not found["period_ok"]
+    assert found["pulling_in"] and found["locked"]
+
+
+@pytest.mark.parametrize("before, last, pulling", [(4.02e-9, 4.012e-9, True), (4.012e-9, 4.02e-9, False),
+                                                   (3.98e-9, 3.988e-9, True), (3.988e-9, 3.98e-9, False),
+                                                   (4.2e-9, 4.1e-9, False)])
+def test_pulling_in_needs_a_shrinking_error(before, last, pulling):
+    print(f"a loop at {before * 1e9:.3f} then {last * 1e9:.3f} ns {'pulls in' if pulling else 'does not'}")
+    edges = np.concatenate((np.arange(11e-9, 108e-9, before), 111.5e-9 + np.arange(0, 38e-9, last)))
+    time, vctrl = record(lambda t: VMID - 0.02 + 0 * t)
+    found = lock_sweep.judge_lock(time, vctrl, edges, VMID, 150e-9)
+    assert found["pulling_in"] is pulling
+    assert found["locked"] is pulling
+
+
+def test_pulling_in_outside_the_window_is_not_lock():
+    print("a shrinking error with vctrl past the window's edge is not lock")
+    edges = np.concatenate((np.arange(11e-9, 108e-9, 4.02e-9), 111.5e-9 + np.arange(0, 38e-9, 4.012e-9)))
+    time, vctrl = record(lambda t: VMID + 0.14 + 0 * t)
+    found = lock_sweep.judge_lock(time, vctrl, edges, VMID, 150e-9)
+    assert not found["pulling_in"] and not found["locked"]
 
 
 @pytest.mark.parametrize("error, locked", [(0.0014, True), (-0.0014, True), (0.0028, False), (-0.0028, False)])

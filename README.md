@@ -368,15 +368,21 @@ over the last 40 ns, the mean fb period is within 0.2 % of 4.00 ns, vctrl
 stays inside vmid +-0.13 V, and the mean of vctrl over the last reference
 cycle is within 2 mV of its mean over the first. At the plan's Kvco/f of
 1.0 /V, 2 mV is 0.2 % of frequency, so a larger move is a loop that is still
-slewing. A loop released a calibration residual of a few percent away is
-still about 0.15 % off at 150 ns, hence the 300 ns. Two runs go at a time,
-and each takes about 25 minutes of CPU at a 4 ps step at ff.
+slewing. A loop released a calibration residual of a few percent away ends
+its fast response within about 150 ns, and its frequency error then falls
+with the R C1 time constant (190 to 350 ns over the corners), so a run that
+is not yet within 0.2 % also counts as locked when it is pulling in: its
+period error over the last 40 ns is under 2 % and smaller than over the
+40 ns before, and vctrl stays inside the window. A loop whose band falls as
+vctrl rises runs away instead. Two runs go at a time, and each takes about
+25 minutes of CPU at a 4 ps step at ff, and a run that stops on 'timestep
+too small' runs again at 2.5, 2 and then 1 ps.
 
 | Figure | Meaning |
 |---|---|
 | `logic_band_nN`, `logic_locked_nN`, `logic_cal_fail_nN` | band kept, lock held (1 or 0) and cal_fail of the controller run at N |
 | `logic_unlocked_n` | N values without lock in the controller run |
-| `loop_band_nN`, `loop_locked_nN` | band and lock of the transistor run at N |
+| `loop_band_nN`, `loop_pulling_in_nN`, `loop_locked_nN` | band, pull-in and lock of the transistor run at N |
 | `loop_vctrl_offset_v_nN`, `loop_vctrl_drift_mv_nN` | vctrl - vmid over the last reference cycle, and its move over the last 40 ns |
 | `loop_fb_period_ns_nN`, `loop_fb_period_before_ns_nN` | mean fb period over the last 40 ns, and over the 40 ns before them |
 | `loop_unlocked_n` | N values without lock in the transistor run |
