@@ -445,8 +445,9 @@ class Bench:
             "set wr_singlescale\nset wr_vecnames\nset numdgt=15\n"
             f"wrdata {name}.txt diff\n"
         )
+        # At ss the core with the diode-tracking reference can need the shunt for its first operating point
         _, step = self.at_steps(name, self.max_steps, lambda step: self.simulate(
-            name, body, control.format(step=step), ".options method=trap klu\n"))
+            name, body, control.format(step=step), ".options method=trap klu\n", shunt=True))
         self.max_steps = self.max_steps[self.max_steps.index(step):]
         data = measure.read_wrdata(self.run_dir / f"{name}.txt")
         edges = measure.edge_times(data["time"], data["diff"], 0.0, "rising")
