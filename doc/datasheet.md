@@ -249,12 +249,14 @@ the flow bench of that CI run. The routed design holds 123 flip-flops and
 
 ## Tuning range
 
-The selectable bands cover 2.48 to 5.85 GHz at tt, 2.62 to 5.71 GHz at ss
-and 2.41 to 5.86 GHz at ff, and every selectable band pulls at least 2.33
-times its step to the next (vco bench, schematic). Kvco/f, measured inside
-each band, falls to 0.61 /V at tt and 0.40 /V at ff at the bottom of the
-control window on the lowest bands, where the load diodes take the current
-(`vco_gain_low` in `signoff/pending`).
+The selectable bands cover 2.48 to 5.94 GHz at tt, 2.63 to 5.78 GHz at ss
+and 2.41 to 6.16 GHz at ff, and every selectable band pulls at least 2.70
+times its step to the next (vco bench, schematic, CI run of 1ae33d1).
+Kvco/f, measured inside each band, stays between 0.73 and 0.99 /V at tt,
+0.78 and 1.05 /V at ss and 0.88 and 1.07 /V at ff over vmid +-0.13 V. The
+replica sets the swing to the drop of a copy of the load diode at about half
+a load unit's current, so every band's frequency keeps rising with vctrl over
+the whole window.
 
 ![Tuning curves](plots/tuning.png)
 
@@ -270,29 +272,26 @@ halved, so the allowance is smallest there.
 
 | Corner | Selectable bands | Least allowance | Least allowance with vihalf |
 |---|---|---|---|
-| tt | 6 to 19 | 3.9 % (band 6) | 1.0 % (band 6) |
-| ss | 11 to 27, except 17 and 24 | 4.6 % (band 11) | 1.6 % (band 11) |
-| ff | 2 to 12 | 1.6 % (band 2) | -0.8 % (band 2) |
+| tt | 6 to 19 | 4.6 % (band 6) | 1.3 % (band 6) |
+| ss | 11 to 27, except 20 and 24 | 4.9 % (band 11) | 1.7 % (band 11) |
+| ff | 2 to 12 | 4.9 % (band 2) | 0.8 % (band 2) |
 
-The fast corner sets the bound, and with vihalf set the lowest ff bands
-cannot hold the target at all (a negative allowance), so leave vihalf
-clear at ff until the low bands' gain is mended. Its bands, from the vco
-bench of that CI run
-(schematic), are:
+The lowest ff bands set the bound with vihalf set. Their bands, from the vco
+bench of that CI run (schematic), are:
 
 | Band | GHz at vmid | Least pull | Worst residual | Drift allowance | Least pull, vihalf | Worst residual, vihalf | Drift allowance, vihalf |
 |---|---|---|---|---|---|---|---|
-| 2 | 2.651 | 8.9 % | 7.3 % | 1.6 % | 4.6 % | 5.4 % | -0.8 % |
-| 3 | 2.906 | 9.1 % | 6.9 % | 2.2 % | 4.7 % | 5.0 % | -0.3 % |
-| 4 | 3.159 | 9.2 % | 6.5 % | 2.7 % | 4.8 % | 4.6 % | 0.2 % |
-| 5 | 3.412 | 9.4 % | 6.2 % | 3.2 % | 4.9 % | 4.3 % | 0.5 % |
-| 6 | 3.664 | 9.6 % | 6.0 % | 3.6 % | 5.0 % | 4.1 % | 0.9 % |
-| 7 | 3.917 | 9.7 % | 5.7 % | 4.0 % | 5.0 % | 3.9 % | 1.2 % |
-| 8 | 4.171 | 9.9 % | 5.5 % | 4.3 % | 5.1 % | 3.7 % | 1.5 % |
-| 9 | 4.424 | 10.0 % | 5.4 % | 4.7 % | 5.2 % | 3.5 % | 1.7 % |
-| 10 | 4.676 | 10.2 % | 5.2 % | 5.0 % | 5.3 % | 3.3 % | 2.0 % |
-| 11 | 4.925 | 10.3 % | 5.0 % | 5.3 % | 5.4 % | 3.2 % | 2.2 % |
-| 12 | 5.172 | 10.5 % | 4.9 % | 5.6 % | 5.4 % | 3.0 % | 2.4 % |
+| 2 | 2.746 | 12.2 % | 7.3 % | 4.9 % | 6.2 % | 5.4 % | 0.8 % |
+| 3 | 3.009 | 12.2 % | 6.9 % | 5.4 % | 6.2 % | 5.0 % | 1.2 % |
+| 4 | 3.272 | 12.2 % | 6.5 % | 5.7 % | 6.2 % | 4.6 % | 1.6 % |
+| 5 | 3.534 | 12.2 % | 6.2 % | 6.0 % | 6.2 % | 4.3 % | 1.9 % |
+| 6 | 3.796 | 12.2 % | 6.0 % | 6.3 % | 6.2 % | 4.1 % | 2.1 % |
+| 7 | 4.059 | 12.2 % | 5.7 % | 6.5 % | 6.2 % | 3.9 % | 2.3 % |
+| 8 | 4.323 | 12.2 % | 5.5 % | 6.7 % | 6.2 % | 3.7 % | 2.5 % |
+| 9 | 4.587 | 12.2 % | 5.4 % | 6.8 % | 6.2 % | 3.5 % | 2.7 % |
+| 10 | 4.849 | 12.2 % | 5.2 % | 7.0 % | 6.2 % | 3.3 % | 2.8 % |
+| 11 | 5.111 | 12.2 % | 5.1 % | 7.1 % | 6.2 % | 3.2 % | 3.0 % |
+| 12 | 5.370 | 12.2 % | 4.9 % | 7.3 % | 6.2 % | 3.0 % | 3.1 % |
 
 The pull with vihalf is measured at the band nearest 4 GHz and scaled to
 the others by each band's nominal pull (`benches/drift_allowance.py`, which
