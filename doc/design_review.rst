@@ -1221,8 +1221,8 @@ Review of the diode-tracking swing reference
 --------------------------------------------
 
 At ff, 0.735 V and -40 C with R and C 20 % high, a load diode carried the
-whole half-cell current at the fixed swing of 0.55 vdd, and every band's
-frequency fell as vctrl rose. The plan replaced the swing divider with
+whole half-cell current at the fixed swing of 0.55 vdd, so every band's
+frequency fell as vctrl rose and no N locked. The plan replaced the swing divider with
 copies of a load unit's diode and switch, sunk by a fixed share of irep, so
 that the diode's share of the current stays near a set value at every
 corner. It was reviewed before it was drawn, by one reviewer who had only
@@ -1231,8 +1231,9 @@ decks (a half-cell with an ideal amplifier and tail current, a mirror, the
 tail alone), not the project's cells. The plan was then changed: the
 reference keeps the divider as a clamp, so the swing never exceeds
 0.55 vdd, and the diode's share was lowered. The figures in the last
-column come from the vco bench on the drawn cells (``signoff sim``,
-schematic, runs of commit 879bd1d).
+column come from the vco bench on the drawn cells (schematic), at tt, ss
+and ff in the CI run of 1ae33d1 and at the crossings in ``make crossings``
+(doc/crossings.md).
 
 .. list-table::
    :header-rows: 1
