@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff/pll.toml"
 OUTPUT = ROOT / "benches/crossings.toml"
 
-# the shortest bench of each block
-BENCHES = ["pfd_window", "pump_dc", "calsw_clamp", "bias_start", "divider", "outbuf_duty", "vco"]
+# the shortest bench of each block, and the model bench, which judges the loop's bandwidth and peaking
+BENCHES = ["pfd_window", "pump_dc", "calsw_clamp", "bias_start", "divider", "outbuf_duty", "vco", "model"]
 
 # name, process, supply, temperature, resistor and capacitor scale
 CROSSINGS = [
