@@ -348,9 +348,6 @@ The ones that matter when you integrate the PLL are these:
   as vctrl falls. The duty bench cannot settle them, so the duty rows have
   no figure at ff. At tt the least balance below vdd is 95 mV against the
   100 mV of the ring-start row.
-- Kvco/f inside a band falls to 0.61 /V at tt and 0.40 /V at ff at the
-  bottom of the control window on the lowest bands, against 0.67 /V, and at
-  ff with vihalf set the lowest bands cannot hold their target.
 - At the crossings (doc/crossings.md, run before the band-switched core)
   the oscillator missed its gain, headroom and swing rows, and the crossings
   have not been run on this core.
