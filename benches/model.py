@@ -30,6 +30,9 @@ CURVE_BANDS = (0, 10, 20, 31)
 KVCO_STEP = 0.04
 # step of each bias net, either side of its mean, on the free-running ring
 BIAS_STEP = 0.005
+# centre and tanh width of the ramp from a forced net's own DC level to its first window's
+FORCE_RAMP_CENTRE = 150e-12
+FORCE_RAMP_WIDTH = 20e-12
 CYCLES = 3
 # window lengths in periods of the guess: a slow-corner guess for the curve,
 # and the curve itself, good to a few percent, for the Kvco windows
@@ -135,6 +138,9 @@ OPTRAN_OFF = ("optran 0 0 1 0 1n 0", "optran 1 1 1 0 1n 0")
 # gmin stepping ran past the bench's time-out. 1e-10 S moves the ring nodes'
 # currents by under 1e-7 of their own and adds current noise near 1 fA/rtHz.
 SHUNT_OPTION = ".options rshunt=1e10\n"
+
+# ngspice's words when a transient has started from no operating point
+OPERATING_POINT_FAILED = r"operating point could not be simulated"
 
 # bench loads and sources
 REFERENCE_EDGE = 20e-12
@@ -405,11 +411,14 @@ class Bench:
 
     # loaded ring frequency over windows
 
-    def frequencies(self, windows, name, guess, periods, forced=None):
+    def frequencies(self, windows, name, guess, periods, forced=None, ramped=False):
         """Frequency in each window of one transient, the band and vctrl stepped between windows
 
         With forced, a list of nets, each window's levels are driven onto
         those nets in turn, so that the ring runs on them instead of its bias.
+        With ramped, each forced net starts at the level that the bias gives it
+        at DC, read from an operating point of the same deck left unforced,
+        and is ramped to its first window's level before that window starts.
         """
         time_now = 300e-12
         previous = None
@@ -435,10 +444,14 @@ class Bench:
         start = self.ring_nodes[0]
         body = (self.oscillator("\n".join(lines), vctrl_source)
                 + f".ic v({self.hierarchical(start)})={{vdd}} v({self.hierarchical(self.ring_nodes[1])})=0\n")
+        ramps = [""] * len(forced or ())
+        if forced and ramped:
+            own = self.dc_levels(f"{name}_dc", body, forced)
+            ramps = [self.ramp_from(level, windows[0].levels[index]) for index, level in enumerate(own)]
         if forced:
             body += "* nets driven in each window\n" + "".join(
-                f"bforce{index} {self.hierarchical(net)} 0 {self.stepped(windows, lambda w, index=index: w.levels[index])}\n"
-                for index, net in enumerate(forced))
+                f"bforce{index} {self.hierarchical(net)} 0 {self.stepped(windows, lambda w, index=index: w.levels[index])}"
+                f"{ramps[index]}\n" for index, net in enumerate(forced))
         control = (
             "tran {step:.3e} " + f"{round(windows[-1].end * 1e12)}p 0 " + "{step:.3e}\n"
             "let diff = v(outp) - v(outn)\n"
@@ -467,6 +480,20 @@ class Bench:
             found.append(1 / mean)
         return found
 
+    @staticmethod
+    def ramp_from(level, first):
+        """Term of a forced net's source that takes it from level at time 0 to first by 2 * FORCE_RAMP_CENTRE"""
+        return (f" + {level - first:.6g}*(1-tanh((time-{FORCE_RAMP_CENTRE * 1e12:.0f}p)/"
+                f"{FORCE_RAMP_WIDTH * 1e12:.0f}p))/2")
+
+    def dc_levels(self, name, body, nets):
+        """Level of each net at the operating point of a deck"""
+        control = [line for index, net in enumerate(nets) for line in
+                   (f"let level_{index} = v({self.hierarchical(net)})", f"echo \"level_{index} = $&level_{index}\"")]
+        found = spicerun.figures(self.simulate(name, body, "op\n" + "\n".join(control) + "\n", transient_op=False,
+                                               shunt=True))
+        return spicerun.need(found, [f"level_{index}" for index in range(len(nets))], name)
+
     def bias_sensitivity(self, band, offset, frequency, bias_voltages):
         """Frequency change per volt on each bias net of the free-running ring
 
@@ -485,7 +512,18 @@ class Bench:
                 levels = tuple(level + (sign * BIAS_STEP if other == index else 0.0)
                                for other, level in enumerate(bias_voltages))
                 windows.append(Window(band, offset, levels=levels))
-        found = self.frequencies(windows, "bias_steps", lambda w: frequency, KVCO_PERIODS, forced=nets)
+        try:
+            found = self.frequencies(windows, "bias_steps", lambda w: frequency, KVCO_PERIODS, forced=nets)
+        except TimestepTooSmall:
+            # At ss and -40 C, with vbn held 0.4 mV off its own DC level and the ring's start condition, no
+            # method found the operating point. The deck then runs again with each net started at its own level.
+            if not re.search(OPERATING_POINT_FAILED, (self.run_dir / "bias_steps.log").read_text()):
+                raise
+            print("bias_steps: no operating point with the bias nets at their cycle means, running again with each "
+                  f"started at its own DC level and ramped to its mean by {2 * FORCE_RAMP_CENTRE * 1e12:.0f} ps",
+                  flush=True)
+            found = self.frequencies(windows, "bias_steps", lambda w: frequency, KVCO_PERIODS, forced=nets,
+                                     ramped=True)
         return [(found[2 * index] - found[2 * index + 1]) / (2 * BIAS_STEP) for index in range(len(nets))]
 
     # pump current at the lock points
@@ -891,7 +929,17 @@ class Bench:
         control = [f"tran 2p {stop * 1e12:.0f}p 0 2p"]
         control += [f"let {name} = {expression}" for name, expression in vectors.items()]
         control += ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", f"wrdata pump.txt {' '.join(vectors)}"]
-        self.simulate("pump_transient", body, "\n".join(control) + "\n", ".options method=trap klu\n")
+        try:
+            self.simulate("pump_transient", body, "\n".join(control) + "\n", ".options method=trap klu\n")
+        except spicerun.SimulationError:
+            # At ss and -40 C neither source nor gmin stepping found this deck's operating point, which the
+            # shunt on every node gives. The deck tries the shunt only then, to leave the other corners as they are.
+            if not re.search(OPERATING_POINT_FAILED, (self.run_dir / "pump_transient.log").read_text()):
+                raise
+            print("pump_transient: no operating point by source or gmin stepping, running again with the shunt",
+                  flush=True)
+            self.simulate("pump_transient", body, "\n".join(control) + "\n", ".options method=trap klu\n",
+                          shunt=True)
         return measure.read_wrdata(self.run_dir / "pump.txt"), ref_start
 
 

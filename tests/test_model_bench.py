@@ -1,6 +1,7 @@
 """Figures computed inside the model bench"""
 
 import importlib.util
+import math
 from pathlib import Path
 
 import numpy as np
@@ -164,6 +165,50 @@ def test_bias_sensitivity_needs_a_level_for_every_net():
     ring = SteppedRing((1e9, 1e9), (0.3, 0.3))
     with pytest.raises(bench.spicerun.SimulationError):
         bench.Bench.bias_sensitivity(ring, 19, 0.0, 4e9, [0.3])
+
+
+class UnstartedRing(SteppedRing):
+    """A stepped ring whose deck with the nets forced at their means finds no operating point"""
+
+    def __init__(self, run_dir, log):
+        super().__init__((-8.8e9, 9.7e9), (0.375, 0.293))
+        self.run_dir = run_dir
+        self.log = log
+
+    def frequencies(self, windows, name, guess, periods, forced=None, ramped=False):
+        if not ramped:
+            (self.run_dir / f"{name}.log").write_text(self.log)
+            raise bench.TimestepTooSmall(f"{name} stops on 'timestep too small' at every step")
+        return super().frequencies(windows, name, guess, periods, forced)
+
+
+def test_bias_sensitivity_ramps_the_nets_without_an_operating_point(tmp_path):
+    print("no operating point with the nets at their means: the deck runs again with the nets ramped")
+    ring = UnstartedRing(tmp_path, "Error: The operating point could not be simulated successfully.\n")
+    found = bench.Bench.bias_sensitivity(ring, 19, -0.014, 4e9, [0.375, 0.293])
+    assert found == pytest.approx([-8.8e9, 9.7e9], rel=1e-9)
+    assert len(ring.calls) == 1
+
+
+def test_bias_sensitivity_stops_on_a_step_failure(tmp_path):
+    print("a transient that stops after its operating point is not run again with the nets ramped")
+    ring = UnstartedRing(tmp_path, "doAnalyses: TRAN:  Timestep too small; trouble with node \"xbias.enb\"\n")
+    with pytest.raises(bench.TimestepTooSmall):
+        bench.Bench.bias_sensitivity(ring, 19, -0.014, 4e9, [0.375, 0.293])
+    assert ring.calls == []
+
+
+def evaluate_ramp(term, time):
+    expression = term.replace("time", repr(time)).replace("p)", "e-12)").lstrip(" +")
+    return eval(expression, {"tanh": math.tanh})
+
+
+def test_ramp_takes_a_net_from_its_own_level_to_its_first():
+    print("a net at 0.326 V at DC reaches its first window's 0.329 V before the first window starts")
+    term = bench.Bench.ramp_from(0.3263145, 0.329396)
+    assert 0.329396 + evaluate_ramp(term, 0.0) == pytest.approx(0.3263145, abs=1e-9)
+    assert 0.329396 + evaluate_ramp(term, 2 * bench.FORCE_RAMP_CENTRE) == pytest.approx(0.329396, abs=1e-9)
+    assert 2 * bench.FORCE_RAMP_CENTRE <= 300e-12
 
 
 class DeckRecorder:

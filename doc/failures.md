@@ -1672,3 +1672,20 @@ step that ran, so ff pays for one stopped Kvco attempt.
 device's spectrum in the noise1 plot, but the integrated noise2 values are
 mislabelled. The bench integrates noise1 itself and checks that the devices
 add up to the total.
+
+**Bias-step deck found no operating point at ss_cold.** The deck holds vbp
+and vbn at their cycle means from the kick run. At ss, 0.665 V and -40 C vbn
+sat 0.4 mV above the level that the bias gives it at DC, and with the ring's
+start condition source stepping, the shunt and gmin stepping all failed. The
+transient then stopped at its first time point, which the bench read as a
+step too large and ran again at 2 and 1.25 ps to no effect. With vbn held at
+its own DC level, or without the start condition, the operating point is
+found. Where the deck finds none, the bench reads each net's DC level from an
+operating point of the same deck left unforced, starts the forced source
+there and ramps it to its mean in the first 300 ps, well ahead of the 1.5 ns
+that the first window settles.
+
+**Pump transient found no operating point at ss_cold.** Source and gmin
+stepping both failed on the PFD, pump and counter deck at -40 C. Where they
+do, the deck runs again with the shunt on every node, with which source
+stepping completes.
