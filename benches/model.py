@@ -1191,6 +1191,15 @@ def main():
     paired = crossings[:2] + [edges[edges <= end] for edges in crossings[2:]]
     period_guess = 1 / lock_hz[NOMINAL_RATIO]
     period, shifts, kick_phases, residual = ring.kick_shifts(*paired, kicks, KICK_SETTLE_PERIODS * period_guess)
+
+    # A crossing in the leading half of a kick's triangle is moved by the charge already in, though the fit
+    # counts it before the kick. At ss and 125 C one fell 0.7 ps ahead of a kick's centre and alone took the
+    # residual past the check, so where the check fails the fit runs again with those crossings dropped.
+    if residual > ISF_RESIDUAL * float(np.sqrt(np.mean(shifts ** 2))):
+        print(f"the kick fit leaves {residual * 1e15:.1f} fs, fitting again without the crossings in the leading "
+              f"{KICK_WIDTH / 2 * 1e12:g} ps of each kick", flush=True)
+        period, shifts, kick_phases, residual = ring.kick_shifts(*paired, kicks, KICK_SETTLE_PERIODS * period_guess,
+                                                                 lead=KICK_WIDTH / 2)
     isf = shifts / bench.kick_charge
     if residual > ISF_RESIDUAL * float(np.sqrt(np.mean(shifts ** 2))):
         raise spicerun.SimulationError(f"the kick fit leaves {residual * 1e15:.1f} fs, over "

@@ -17,16 +17,17 @@ def _merged(rising, falling):
     return times, is_falling
 
 
-def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle):
+def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle, lead=0.0):
     """Timing shift that each kick leaves on the output, by least squares
 
     rising and falling are the crossings of the differential output in a run
     with the kicks, mirror_rising and mirror_falling those of the same deck
     with every kick of the opposite sign. Half the difference of each pair of
     crossings is fitted as the sum of the shifts of the kicks that came more
-    than settle before it, and crossings closer than settle after a kick are
-    dropped. Returns the period, the shifts, the phase of each kick after the
-    rising crossing of the two runs' mean (0 to 1), and the rms residual.
+    than settle before it, and crossings closer than settle after a kick or
+    than lead before it are dropped. Returns the period, the shifts, the
+    phase of each kick after the rising crossing of the two runs' mean (0 to
+    1), and the rms residual.
 
     The difference removes the slow drift of the free-running period while
     the loads' coupling capacitors and the bias nodes settle, which a fit on
@@ -37,6 +38,8 @@ def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle):
     kicks = measure._edges(kicks, 1)
     if not settle > 0:
         raise ValueError(f"settle must be positive, got {settle!r}")
+    if not lead >= 0:
+        raise ValueError(f"lead must not be negative, got {lead!r}")
     times, is_falling = _merged(measure._edges(rising, 3), measure._edges(falling, 3))
     mirror, mirror_falling_flag = _merged(measure._edges(mirror_rising, 3), measure._edges(mirror_falling, 3))
 
@@ -61,7 +64,7 @@ def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle):
     # drop the crossings a kick is still moving, in either run
     keep = np.ones(count, dtype=bool)
     for kick in kicks:
-        keep &= ~((np.maximum(times, mirror) > kick) & (np.minimum(times, mirror) < kick + settle))
+        keep &= ~((np.maximum(times, mirror) > kick - lead) & (np.minimum(times, mirror) < kick + settle))
     for index, kick in enumerate(kicks):
         following = kicks[index + 1] if index + 1 < kicks.size else np.inf
         between = np.count_nonzero(keep & (middle > kick + settle) & (middle < following))

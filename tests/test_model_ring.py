@@ -10,14 +10,14 @@ from model import ring
 PERIOD = 250e-12
 
 
-def synthetic(shifts, spacing=2.05, high=0.52, first=1.0e-9, drift=0.0, even=0.0):
+def synthetic(shifts, spacing=2.05, high=0.52, first=1.0e-9, drift=0.0, even=0.0, lead_in=3.3):
     """Crossings of a ring kicked with the shifts given, and of the same ring kicked the other way
 
     drift is the relative change of the period over the record, which both
-    runs share. even is a part of every shift that keeps its sign when the
+    runs share. The first kick comes lead_in periods after the first crossing. even is a part of every shift that keeps its sign when the
     kick changes its own, as a square of the charge does.
     """
-    kicks = first + 3.3 * PERIOD + np.arange(len(shifts)) * spacing * PERIOD
+    kicks = first + lead_in * PERIOD + np.arange(len(shifts)) * spacing * PERIOD
     stop = kicks[-1] + 4 * PERIOD
     cycles = int((stop - first) / PERIOD) + 1
     rising = first + np.cumsum(np.concatenate(([0.0], PERIOD * (1 + drift * np.arange(cycles - 1) / cycles))))
@@ -78,6 +78,53 @@ def test_runs_in_the_wrong_order_flip_the_sign():
     rising, falling, mirror_rising, mirror_falling, kicks = synthetic(shifts)
     _, found, _, _ = ring.kick_shifts(mirror_rising, mirror_falling, rising, falling, kicks, settle=PERIOD)
     assert found == pytest.approx(-shifts, abs=1e-16)
+
+
+def partly_moved(shifts, lead, part):
+    """Crossings with one crossing lead before a kick, moved by part of that kick's shift"""
+    rising, falling, mirror_rising, mirror_falling, kicks = synthetic(shifts)
+
+    # move kick 14, which synthetic places on a rising crossing, lead after it
+    index = 14
+    middle = (rising + mirror_rising) / 2
+    crossing = int(np.argmin(np.abs(middle - kicks[index])))
+    assert abs(middle[crossing] - kicks[index]) < 1e-18
+    kicks = kicks.copy()
+    kicks[index] = middle[crossing] + lead
+
+    # let the kick's leading half move that crossing
+    rising, mirror_rising = rising.copy(), mirror_rising.copy()
+    rising[crossing] += part * shifts[index]
+    mirror_rising[crossing] -= part * shifts[index]
+    return rising, falling, mirror_rising, mirror_falling, kicks
+
+
+def test_crossing_in_the_lead_of_a_kick_is_dropped():
+    print("a crossing 0.7 ps ahead of a kick, moved by 30 % of its shift, is dropped with a 2 ps lead")
+    shifts = np.linspace(-0.15e-12, 0.15e-12, 20)
+    *crossings, kicks = partly_moved(shifts, 0.7e-12, 0.3)
+    _, spoiled, _, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
+    assert residual > 1e-15
+    _, found, _, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD, lead=2e-12)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert residual < 1e-16
+
+
+def test_lead_without_a_crossing_in_it_changes_nothing():
+    print("with no crossing in the 2 ps ahead of any kick, the lead leaves the fit exactly as it was")
+    shifts = np.linspace(-0.8e-12, 1.1e-12, 20)
+    *crossings, kicks = synthetic(shifts, lead_in=3.33, drift=1e-3)
+    without = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
+    with_lead = ring.kick_shifts(*crossings, kicks, settle=PERIOD, lead=2e-12)
+    assert without[0] == with_lead[0] and without[3] == with_lead[3]
+    assert np.array_equal(without[1], with_lead[1]) and np.array_equal(without[2], with_lead[2])
+
+
+def test_negative_lead_fails():
+    print("a negative lead is refused")
+    *crossings, kicks = synthetic(np.zeros(5))
+    with pytest.raises(ValueError):
+        ring.kick_shifts(*crossings, kicks, settle=PERIOD, lead=-1e-12)
 
 
 def test_kicks_too_close_fail():
