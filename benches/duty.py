@@ -65,6 +65,20 @@ TRIMMED = 0.95
 CHECK_NS = 50
 CHECK_CYCLES = 20
 
+# Gain of the band each seed keeps for 5 GHz. Each level is held from its own operating
+# point with the ring kicked, and after HOLD_SETTLE_CYCLES its frequency over the last
+# span must agree with the span before within HOLD_TOLERANCE. A span holds at least
+# HOLD_SPAN_CYCLES whole cycles of a ring at SLOWEST times the target. A level that has
+# not settled runs again with both stretched by the run's count, up to HOLD_RUNS runs.
+# The holds are far shorter than the vco bench's HOLD, which would cost about 160 s of
+# CPU a level on a mismatch deck. On seed 13 at tt the frequency after 1 ns of a hold
+# lies within 0.03 % of its value after 16 ns.
+GAIN_LEVELS = (-WINDOW, 0.0, WINDOW)
+HOLD_SETTLE_CYCLES = 5
+HOLD_SPAN_CYCLES = 3
+HOLD_TOLERANCE = 1e-3
+HOLD_RUNS = 3
+
 # AC-coupled gates and the self-biased stage that sets each one's level
 GATES = (
     ("xob.gate_p", "xob.first_p"),
@@ -346,6 +360,59 @@ def clamp(offset):
     return min(max(offset, -WINDOW), WINDOW)
 
 
+def band_walk(found, first, target=TARGET_HZ):
+    """Next band to hold at vmid, or None once the walk from first brackets the target or leaves the bands
+
+    found maps each band held so far to its frequency at vmid. The walk goes
+    up from first while the bands are slow and down while they are fast.
+    """
+    if first not in found:
+        raise ValueError(f"band {first} has not been held")
+    slow = found[first] < target
+    band = first
+    while band in found and (found[band] < target) == slow:
+        band += 1 if slow else -1
+    if band in found or not 0 <= band < 32:
+        return None
+    return band
+
+
+def nearest_band(found, target=TARGET_HZ):
+    """Held band nearest the target at vmid, as the controller's closest-band step keeps it"""
+    if not found:
+        raise ValueError("no band held")
+    return min(sorted(found), key=lambda band: abs(found[band] - target))
+
+
+def level_gains(levels):
+    """Kvco/f between neighbouring levels, from (vctrl offset V, Hz) in rising offset"""
+    if len(levels) < 2:
+        raise ValueError("a gain needs two levels")
+    gains = []
+    for (low, low_hz), (high, high_hz) in zip(levels, levels[1:]):
+        if not high > low:
+            raise ValueError("levels must rise in vctrl")
+        if not (low_hz > 0 and high_hz > 0 and math.isfinite(low_hz) and math.isfinite(high_hz)):
+            raise ValueError(f"no frequency at vmid{low:+.3f} or vmid{high:+.3f} V")
+        gains.append(math.log(high_hz / low_hz) / (high - low))
+    return gains
+
+
+def least_gain(rows):
+    """Least Kvco/f over the seeds and where it lies: rows are (seed, band, gains)"""
+    if not rows:
+        raise ValueError("no seed gain measured")
+    value, seed, band = min((min(gains), seed, band) for seed, band, gains in rows)
+    return value, seed, band
+
+
+def spans_agree(before, last, tolerance=HOLD_TOLERANCE):
+    """Whether the frequencies of the last span and the span before agree"""
+    if not (before > 0 and last > 0):
+        raise ValueError("a span without a frequency")
+    return abs(last / before - 1) <= tolerance
+
+
 def summary(rows):
     """Worst figures over the seeds: rows are (seed, duty %, rise s, fall s, frequency Hz)"""
     if not rows:
@@ -390,10 +457,10 @@ class SeedUnsettled(spicerun.SimulationError):
     pass
 
 
-def simulate(setup, name, title, body, control, includes):
+def simulate(setup, name, title, body, control, includes, may_fail=()):
     """spicerun.simulate, telling a stop on 'timestep too small' apart"""
     try:
-        return spicerun.simulate(setup, name, title, body, control, includes=includes)
+        return spicerun.simulate(setup, name, title, body, control, includes=includes, may_fail=may_fail)
     except spicerun.SimulationError as error:
         log = setup.run_dir / f"{name}.log"
         if log.exists() and re.search(r"timestep too small", log.read_text(), re.I):
@@ -409,6 +476,7 @@ class Bench:
         self.whole, self.cut = level_files(setup)
         self.period = 1 / TARGET_HZ
         self.matched_points = {}
+        self.seed_points = {}
 
     def seed_setup(self, seed):
         """The corner's netlist with the seed's offsets"""
@@ -583,6 +651,7 @@ class Bench:
         """
         setup = self.seed_setup(seed)
         seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}", start=nominal["op"])
+        self.seed_points[seed] = seed_op
         state = shifted_state(nominal["state"], nominal["op"], seed_op)
         known = {band: seed_op}
         matched_band, matched_offset = band, offset
@@ -672,6 +741,100 @@ class Bench:
                 offset = clamp(loop.next_vctrl(distinct, TARGET_HZ, offset))
         raise SeedUnsettled(f"not settled in {SEED_RUNS} runs, last at {found['frequency'] / 1e9:.4f} GHz on band "
                             f"{last_band} with a gate error of {gate_error * 1e3:.2f} mV")
+
+    def held(self, setup, name, band, offset, start):
+        """Frequency and swing of a band held at vmid + offset from its own operating point, ring kicked"""
+        step = self.max_step
+        run = 1
+        while True:
+            settle = run * HOLD_SETTLE_CYCLES * self.period
+            span = run * (HOLD_SPAN_CYCLES + 1.5) * self.period / SLOWEST
+            stop = settle + 2 * span
+            state = dict(kicked(start), offset=offset)
+            state["vctrl_src"] = state["vmid"] + offset
+            body = circuit(f"voffset offset 0 {offset:.6f}") + pin_lines(band) + ["", "* operating point, ring kicked"]
+            body += ic_lines(state)
+            control = [f"tran 1p {round(stop * 1e12)}p 0 {step:.3e}"]
+            crossings = []
+            for index, begin in enumerate((settle, settle + span)):
+                window = f"from={round(begin * 1e12)}p to={round((begin + span) * 1e12)}p"
+                for part, rise in (("first", "1"), ("second", "2"), ("last", "last")):
+                    crossings.append(f"w{index}_{part}")
+                    control.append(f"meas tran w{index}_{part} when v(outp)=v(outn) rise={rise} {window}")
+                control += [f"meas tran w{index}_top max v(outp) {window}",
+                            f"meas tran w{index}_bottom min v(outp) {window}"]
+            label = f"{name}_{run}"
+            try:
+                log = simulate(setup, label, f"duty bench: band {band} held at vmid{offset:+.3f} V", body, control,
+                               self.whole, may_fail=crossings)
+            except StepTooLarge:
+                if step == MAX_STEPS[-1]:
+                    raise
+                print(f"  {label} stopped on 'timestep too small', so it runs again at {MAX_STEPS[-1] * 1e12:g} ps",
+                      flush=True)
+                step = MAX_STEPS[-1]
+                continue
+            found = vco.measures(log)
+            if any(f"w1_{part}" not in found for part in ("first", "second")):
+                raise RingStopped(f"band {band} held at vmid{offset:+.3f} V: the ring stopped, no whole cycle "
+                                  f"after {(settle + span) * 1e9:.2f} ns")
+            try:
+                if any(f"w0_{part}" not in found for part in ("first", "second")):
+                    raise vco.Unsettled("no whole cycle in the span before the last")
+                (before, _), (last, swing) = (vco.window_result(found, index) for index in (0, 1))
+                if not spans_agree(before, last):
+                    raise vco.Unsettled(f"the last span is {100 * (last / before - 1):+.3f} % off the span before")
+            except vco.Unsettled as error:
+                if run == HOLD_RUNS:
+                    raise SeedUnsettled(f"band {band} held at vmid{offset:+.3f} V for {stop * 1e9:.2f} ns: "
+                                        f"{error}") from None
+                print(f"  {label}: {error}, so it runs again {run + 1} times as long", flush=True)
+                run += 1
+                continue
+            print(f"  {label}: band {band} at vmid{offset:+.3f} V, {last / 1e9:.4f} GHz, swing {swing:.4f} V",
+                  flush=True)
+            return last, swing
+
+    def seed_gain(self, seed, band, offset, nominal):
+        """Band a seed keeps for 5 GHz, from holds at vmid, and its frequency at each level of the window
+
+        The walk starts on the matched circuit's band from the seed's point
+        there, and each new band starts from the nearest band held, moved by
+        the matched ring's shift between the two.
+        """
+        setup = self.seed_setup(seed)
+        points = {band: operating_point(setup, self.cut, band, 0.0, f"op_gain{seed:02d}_band{band:02d}",
+                                        start=self.seed_points.get(seed, nominal["op"]))}
+        middle = {}
+        walk = band
+        while walk is not None:
+            if walk not in points:
+                near = min(points, key=lambda other: abs(other - walk))
+                start = moved_point(points[near], self.matched_point(near, offset, nominal["op"], band),
+                                    self.matched_point(walk, offset, nominal["op"], band))
+                points[walk] = operating_point(setup, self.cut, walk, 0.0, f"op_gain{seed:02d}_band{walk:02d}",
+                                               start=start)
+            middle[walk], _ = self.held(setup, f"gain{seed:02d}_band{walk:02d}_mid", walk, 0.0, points[walk])
+            walk = band_walk(middle, band)
+        kept = nearest_band(middle)
+
+        levels = []
+        for level in GAIN_LEVELS:
+            if level == 0.0:
+                levels.append((level, middle[kept]))
+                continue
+            name = f"gain{seed:02d}_band{kept:02d}_{'low' if level < 0 else 'high'}"
+            start = operating_point(setup, self.cut, kept, level, f"op_{name}", start=points[kept])
+            levels.append((level, self.held(setup, name, kept, level, start)[0]))
+        return kept, middle, levels
+
+
+def gain_line(seed, kept, middle, levels, gains):
+    held = ", ".join(f"band {band} {hz / 1e9:.4f}" for band, hz in sorted(middle.items()))
+    offsets = ", ".join(f"{offset:+.3f}" for offset, _ in levels)
+    return (f"gain of seed {seed}: band {kept} kept for 5 GHz ({held} GHz at vmid); at vmid {offsets} V "
+            f"{', '.join(f'{hz / 1e9:.4f}' for _, hz in levels)} GHz, Kvco/f "
+            f"{', '.join(f'{gain:+.3f}' for gain in gains)} /V")
 
 
 def own_slopes(history, nominal):
@@ -794,6 +957,24 @@ def measure_corner(setup, bench):
     if setup.options.check is not None and setup.options.check not in SEEDS:
         raise ValueError(f"--check {setup.options.check}: not one of the seeds")
 
+    # the band every seed keeps for 5 GHz, settled or not, held across the window
+    held_at = ", ".join(f"vmid{level:+.2f} V" for level in GAIN_LEVELS)
+    print(f"gain of the band each seed keeps for 5 GHz, held at {held_at}", flush=True)
+    gain_start = spicerun.cpu_seconds()
+    gain_rows = []
+    gain_failed = []
+    for seed in SEEDS:
+        try:
+            kept, middle, levels = bench.seed_gain(seed, band, offset, nominal)
+        except spicerun.SimulationError as error:
+            print(f"gain of seed {seed}: not measured, {error}", flush=True)
+            gain_failed.append(seed)
+            continue
+        gains = level_gains(levels)
+        print(gain_line(seed, kept, middle, levels, gains), flush=True)
+        gain_rows.append((seed, kept, gains))
+    gain_cpu = spicerun.cpu_seconds() - gain_start
+
     print(f"band = {band}")
     print(f"vctrl_offset_mv = {offset * 1e3:.2f}")
     print(f"freq_ghz = {nominal['frequency'] / 1e9:.4f}")
@@ -813,12 +994,26 @@ def measure_corner(setup, bench):
         print(f"stage_gain_balance_min = {min(min(start.stage_gain) for start in starts):.4f}")
     print(f"stopped_seeds = {len(stopped)}")
     print(f"unsettled_seeds = {len(unsettled)}")
+    if gain_rows:
+        least, least_seed, least_band = least_gain(gain_rows)
+        print(f"least Kvco/f of a kept band over the {len(gain_rows)} seeds measured: seed {least_seed}, "
+              f"band {least_band}")
+        print(f"seed_gain_min_per_v = {least:.4f}")
+        print(f"seed_gain_min_seed = {least_seed}")
+        print(f"seed_gain_min_band = {least_band}")
+    print(f"seed_gain_unmeasured = {len(gain_failed)}")
+    print(f"seed_gain_cpu_s = {gain_cpu:.1f}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
+    failed = 0
     if stopped or unsettled:
         print(f"seeds {', '.join(map(str, stopped + unsettled))} did not oscillate or did not settle at 5 GHz, "
               "so their duty is not known", file=sys.stderr)
-        return 1
-    return 0
+        failed = 1
+    if gain_failed:
+        print(f"seeds {', '.join(map(str, gain_failed))} have no gain of their kept band, so "
+              "seed_gain_min_per_v leaves them out", file=sys.stderr)
+        failed = 1
+    return failed
 
 
 if __name__ == "__main__":

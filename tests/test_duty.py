@@ -263,3 +263,59 @@ def test_seed_power_falls_back_to_the_matched_one():
     assert duty.seed_power([(13, 0.0, 4.4e9)], 1.1) == 1.1
     assert duty.seed_power([(13, 0.0, 4.4e9), (13, 0.01, 4.5e9)], 1.1) == 1.1
     assert duty.seed_power([(13, 0.0, 4.4e9), (16, 0.0, 4.3e9)], 1.1) == 1.1
+
+
+# the band a seed keeps and its gain across the window
+
+def test_band_walk_steps_until_the_target_is_bracketed():
+    report("band 18 slow at 4.77 GHz steps up to 19, which brackets 5 GHz")
+    assert duty.band_walk({18: 4.77e9}, 18) == 19
+    assert duty.band_walk({18: 4.77e9, 19: 5.03e9}, 18) is None
+    report("a fast first band steps down, past a second fast one")
+    assert duty.band_walk({5: 5.56e9}, 5) == 4
+    assert duty.band_walk({5: 5.56e9, 4: 5.16e9}, 5) == 3
+    assert duty.band_walk({5: 5.56e9, 4: 5.16e9, 3: 4.8e9}, 5) is None
+    report("the walk stops at the last band")
+    assert duty.band_walk({31: 4.5e9}, 31) is None
+    assert duty.band_walk({0: 5.5e9}, 0) is None
+    with pytest.raises(ValueError):
+        duty.band_walk({17: 4.8e9}, 18)
+
+
+def test_nearest_band_is_the_one_closest_to_the_target():
+    report("seed 13 at tt: band 17 4.767 GHz, band 18 5.030 GHz, so band 18")
+    assert duty.nearest_band({17: 4.767e9, 18: 5.030e9}) == 18
+    assert duty.nearest_band({4: 5.102e9, 5: 5.276e9}) == 4
+    with pytest.raises(ValueError):
+        duty.nearest_band({})
+
+
+def test_level_gains_of_a_falling_band():
+    report("band 18 of seed 13 at tt falls from 6.263 to 5.030 to 4.540 GHz over vmid -+0.13 V")
+    levels = [(-0.13, 6.263e9), (0.0, 5.030e9), (0.13, 4.540e9)]
+    gains = duty.level_gains(levels)
+    assert gains == pytest.approx([math.log(5.030 / 6.263) / 0.13, math.log(4.540 / 5.030) / 0.13])
+    assert all(gain < 0 for gain in gains)
+    report("an exponential band gives its own Kvco/f")
+    assert duty.level_gains([(-0.13, 5e9 * math.exp(-0.13)), (0.13, 5e9 * math.exp(0.13))]) == pytest.approx([1.0])
+    report("one level, a missing frequency or falling offsets fail")
+    for bad in ([(0.0, 5e9)], [(-0.13, 0.0), (0.0, 5e9)], [(-0.13, math.nan), (0.0, 5e9)],
+                [(0.0, 5e9), (-0.13, 4e9)]):
+        with pytest.raises(ValueError):
+            duty.level_gains(bad)
+
+
+def test_least_gain_names_its_seed_and_band():
+    rows = [(1, 20, [0.95, 0.81]), (13, 18, [-1.693, -0.788]), (20, 19, [0.12, 0.30])]
+    assert duty.least_gain(rows) == (pytest.approx(-1.693), 13, 18)
+    assert duty.least_gain(rows[::-1]) == (pytest.approx(-1.693), 13, 18)
+    with pytest.raises(ValueError):
+        duty.least_gain([])
+
+
+def test_spans_agree_within_the_tolerance():
+    report(f"spans agree within {duty.HOLD_TOLERANCE * 100:g} %")
+    assert duty.spans_agree(5.0e9, 5.0e9 * (1 + duty.HOLD_TOLERANCE / 2))
+    assert not duty.spans_agree(5.0e9, 5.0e9 * (1 - 2 * duty.HOLD_TOLERANCE))
+    with pytest.raises(ValueError):
+        duty.spans_agree(0.0, 5e9)
