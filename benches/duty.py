@@ -477,6 +477,7 @@ class Bench:
         self.period = 1 / TARGET_HZ
         self.matched_points = {}
         self.seed_points = {}
+        self.seed_bands = {}
 
     def seed_setup(self, seed):
         """The corner's netlist with the seed's offsets"""
@@ -651,9 +652,9 @@ class Bench:
         """
         setup = self.seed_setup(seed)
         seed_op = operating_point(setup, self.cut, band, offset, f"op_seed{seed:02d}", start=nominal["op"])
-        self.seed_points[seed] = seed_op
         state = shifted_state(nominal["state"], nominal["op"], seed_op)
-        known = {band: seed_op}
+        known = self.seed_points[seed] = {band: seed_op}
+        self.seed_bands[seed] = band
         matched_band, matched_offset = band, offset
 
         def point(new_band, new_offset):
@@ -705,6 +706,7 @@ class Bench:
                 found = self.run(setup, name, new_band, offset, state, settle, DUTY_CYCLES, speed)
             else:
                 found = self.probe(setup, name, new_band, offset, state, settle, speed)
+            self.seed_bands[seed] = new_band
             points.append((offset, found["frequency"]))
             tried.append((new_band, offset, found["frequency"]))
             last = found["frequency"]
@@ -798,24 +800,28 @@ class Bench:
     def seed_gain(self, seed, band, offset, nominal):
         """Band a seed keeps for 5 GHz, from holds at vmid, and its frequency at each level of the window
 
-        The walk starts on the matched circuit's band from the seed's point
-        there, and each new band starts from the nearest band held, moved by
-        the matched ring's shift between the two.
+        The walk starts on the last band of the seed's duty runs, or on the
+        matched circuit's band for a seed that ran none. A band's operating
+        point starts from the seed's own point there, or else from the
+        nearest band held, moved by the matched ring's shift between the two.
         """
         setup = self.seed_setup(seed)
-        points = {band: operating_point(setup, self.cut, band, 0.0, f"op_gain{seed:02d}_band{band:02d}",
-                                        start=self.seed_points.get(seed, nominal["op"]))}
+        first = self.seed_bands.get(seed, band)
+        known = self.seed_points.get(seed, {band: nominal["op"]})
+        points = {}
         middle = {}
-        walk = band
+        walk = first
         while walk is not None:
-            if walk not in points:
+            if walk in known:
+                start = known[walk]
+            else:
                 near = min(points, key=lambda other: abs(other - walk))
                 start = moved_point(points[near], self.matched_point(near, offset, nominal["op"], band),
                                     self.matched_point(walk, offset, nominal["op"], band))
-                points[walk] = operating_point(setup, self.cut, walk, 0.0, f"op_gain{seed:02d}_band{walk:02d}",
-                                               start=start)
+            points[walk] = operating_point(setup, self.cut, walk, 0.0, f"op_gain{seed:02d}_band{walk:02d}",
+                                           start=start)
             middle[walk], _ = self.held(setup, f"gain{seed:02d}_band{walk:02d}_mid", walk, 0.0, points[walk])
-            walk = band_walk(middle, band)
+            walk = band_walk(middle, first)
         kept = nearest_band(middle)
 
         levels = []
