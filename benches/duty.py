@@ -75,7 +75,7 @@ CHECK_CYCLES = 20
 # lies within 0.03 % of its value after 16 ns.
 GAIN_LEVELS = (-WINDOW, 0.0, WINDOW)
 HOLD_SETTLE_CYCLES = 5
-HOLD_SPAN_CYCLES = 3
+HOLD_SPAN_CYCLES = 2
 HOLD_TOLERANCE = 1e-3
 HOLD_RUNS = 3
 
@@ -797,15 +797,28 @@ class Bench:
                   flush=True)
             return last, swing
 
-    def seed_gain(self, seed, band, offset, nominal):
-        """Band a seed keeps for 5 GHz, from holds at vmid, and its frequency at each level of the window
+    def seed_gain(self, seed, band, offset, nominal, settled=None):
+        """Band a seed keeps for 5 GHz and its frequency at each level of the window
 
-        The walk starts on the last band of the seed's duty runs, or on the
+        A seed that settled keeps the band of its duty run, whose vctrl and
+        frequency stand in for the middle level, so only the window's ends
+        are held. For any other seed the band comes from holds at vmid. The
+        walk starts on the last band of the seed's duty runs, or on the
         matched circuit's band for a seed that ran none. A band's operating
         point starts from the seed's own point there, or else from the
         nearest band held, moved by the matched ring's shift between the two.
         """
         setup = self.seed_setup(seed)
+        if settled is not None:
+            kept = settled["band"]
+            levels = [(settled["offset"], settled["frequency"])]
+            for level in (-WINDOW, WINDOW):
+                if abs(level - settled["offset"]) < 1e-6:
+                    continue
+                name = f"gain{seed:02d}_band{kept:02d}_{'low' if level < 0 else 'high'}"
+                start = operating_point(setup, self.cut, kept, level, f"op_{name}", start=settled["op"])
+                levels.append((level, self.held(setup, name, kept, level, start)[0]))
+            return kept, {}, sorted(levels)
         first = self.seed_bands.get(seed, band)
         known = self.seed_points.get(seed, {band: nominal["op"]})
         points = {}
@@ -836,9 +849,13 @@ class Bench:
 
 
 def gain_line(seed, kept, middle, levels, gains):
-    held = ", ".join(f"band {band} {hz / 1e9:.4f}" for band, hz in sorted(middle.items()))
+    if middle:
+        held = ", ".join(f"band {band} {hz / 1e9:.4f}" for band, hz in sorted(middle.items()))
+        source = f"({held} GHz at vmid)"
+    else:
+        source = "(its duty run)"
     offsets = ", ".join(f"{offset:+.3f}" for offset, _ in levels)
-    return (f"gain of seed {seed}: band {kept} kept for 5 GHz ({held} GHz at vmid); at vmid {offsets} V "
+    return (f"gain of seed {seed}: band {kept} kept for 5 GHz {source}; at vmid {offsets} V "
             f"{', '.join(f'{hz / 1e9:.4f}' for _, hz in levels)} GHz, Kvco/f "
             f"{', '.join(f'{gain:+.3f}' for gain in gains)} /V")
 
@@ -929,6 +946,7 @@ def measure_corner(setup, bench):
     starts = [start_at(setup, 0, band, offset, nominal["op"])]
     stopped = []
     unsettled = []
+    settled = {}
     for seed in SEEDS:
         try:
             try:
@@ -949,6 +967,7 @@ def measure_corner(setup, bench):
             continue
         print(seed_line(seed, found), flush=True)
         rows.append((seed, found["duty"], found["rise"], found["fall"], found["frequency"]))
+        settled[seed] = found
         starts.append(start_at(setup, seed, found["band"], found["offset"], found["op"]))
         if seed == setup.options.check:
             check_op = operating_point(seed_setup, bench.cut, found["band"], found["offset"], f"op_check{seed:02d}")
@@ -965,13 +984,14 @@ def measure_corner(setup, bench):
 
     # the band every seed keeps for 5 GHz, settled or not, held across the window
     held_at = ", ".join(f"vmid{level:+.2f} V" for level in GAIN_LEVELS)
-    print(f"gain of the band each seed keeps for 5 GHz, held at {held_at}", flush=True)
+    print(f"gain of the band each seed keeps for 5 GHz: a settled seed from its duty run to the window's ends "
+          f"held, any other held at {held_at}", flush=True)
     gain_start = spicerun.cpu_seconds()
     gain_rows = []
     gain_failed = []
     for seed in SEEDS:
         try:
-            kept, middle, levels = bench.seed_gain(seed, band, offset, nominal)
+            kept, middle, levels = bench.seed_gain(seed, band, offset, nominal, settled.get(seed))
         except spicerun.SimulationError as error:
             print(f"gain of seed {seed}: not measured, {error}", flush=True)
             gain_failed.append(seed)
