@@ -1020,26 +1020,26 @@ def measure_corner(setup, bench):
         print(f"stage_gain_balance_min = {min(min(start.stage_gain) for start in starts):.4f}")
     print(f"stopped_seeds = {len(stopped)}")
     print(f"unsettled_seeds = {len(unsettled)}")
+    # A seed without a gain leaves seed_gain_min_per_v unprinted, so that row alone has no figure
     if gain_rows:
         least, least_seed, least_band = least_gain(gain_rows)
-        print(f"least Kvco/f of a kept band over the {len(gain_rows)} seeds measured: seed {least_seed}, "
-              f"band {least_band}")
-        print(f"seed_gain_min_per_v = {least:.4f}")
-        print(f"seed_gain_min_seed = {least_seed}")
-        print(f"seed_gain_min_band = {least_band}")
+        print(f"least Kvco/f of a kept band over the {len(gain_rows)} seeds measured: {least:+.4f} /V, "
+              f"seed {least_seed}, band {least_band}")
+        if not gain_failed:
+            print(f"seed_gain_min_per_v = {least:.4f}")
+            print(f"seed_gain_min_seed = {least_seed}")
+            print(f"seed_gain_min_band = {least_band}")
     print(f"seed_gain_unmeasured = {len(gain_failed)}")
     print(f"seed_gain_cpu_s = {gain_cpu:.1f}")
     print(f"cpu_s = {spicerun.cpu_seconds():.1f}")
-    failed = 0
+    if gain_failed:
+        print(f"seeds {', '.join(map(str, gain_failed))} have no gain of their kept band, so "
+              "seed_gain_min_per_v is not given", file=sys.stderr)
     if stopped or unsettled:
         print(f"seeds {', '.join(map(str, stopped + unsettled))} did not oscillate or did not settle at 5 GHz, "
               "so their duty is not known", file=sys.stderr)
-        failed = 1
-    if gain_failed:
-        print(f"seeds {', '.join(map(str, gain_failed))} have no gain of their kept band, so "
-              "seed_gain_min_per_v leaves them out", file=sys.stderr)
-        failed = 1
-    return failed
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
