@@ -16,7 +16,12 @@ transconductance. The replica sets the ring's swing to the drop of a copy of
 its load diode at about half a load unit's current, so the diodes take about
 the same share of the tail current at every corner and the frequency keeps
 rising with the current, and a clamp holds the swing within 0.55 vdd where
-the diodes are weak. A controller (`rtl/`) opens the loop, clamps the control node to
+the diodes are weak. The V-I converter's pedestal mirror and vctrl driver,
+the replica's amplifier, tail and vbn diode, and the stage tails set the
+ring current against that fixed reference, so each is drawn as many
+instances of few fins, which averages their offsets in the project's
+mismatch model of 20 mV on every device instance. In silicon an offset
+falls with the gate area instead, and the same margin needs larger devices. A controller (`rtl/`) opens the loop, clamps the control node to
 mid-rail and races a reference counter against a feedback counter to pick the
 band, so the loop only has to pull out the band's quantisation and drift and
 the oscillator gain stays small.
@@ -219,6 +224,19 @@ seed has run on two bands, its retune takes the seed's own band power from
 those runs, because under mismatch a band step can be twice the matched
 ring's. `make duty-plot`
 draws the duty over the seeds from the bench logs of a sign-off run.
+
+The bench then checks that the band each seed keeps for 5 GHz speeds up
+as vctrl rises over the whole control window, which the loop needs to lock
+on that die. A seed that settled keeps its band, and the band is held at
+vmid - 0.13 V and vmid + 0.13 V, each level from its own operating point
+with the ring kicked. For a seed that did not settle, the bands around the
+one it ended on are held at vmid until 5 GHz is bracketed, and the nearest
+is held at the two ends and at vmid. A hold settles for 5 cycles and is
+measured over two spans of at least 2 whole cycles, which must agree within
+0.1 %, or it runs again two and three times as long. The bench prints the
+least Kvco/f between neighbouring levels over the seeds
+(`seed_gain_min_per_v`, row `seed_gain_low`), and no figure if any seed's
+gain could not be measured.
 
 ![Duty over the mismatch seeds](doc/plots/duty.png)
 
