@@ -1291,3 +1291,10 @@ and ff in the CI run of 1ae33d1 and at the crossings in ``make crossings``
      - ref now stays between 0.45 vdd and the diode's level, a smaller
        range than the plan's.
      - vco bench at the crossings
+   * - G7
+     - Offsets of the V-I converter and the replica cut the ring current
+       against the fixed 13 irep, so seed 13's 5 GHz band slowed as vctrl
+       rose.
+     - blocking
+     - Those devices and the stage tails are split into more instances.
+     - duty bench, seed_gain_low
