@@ -106,9 +106,10 @@ def page(config, report, items, values, run_date, commit):
         params = corner.get("params", {})
         corner_lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C"
                             f" | {params.get('res_scale', 1):g} and {params.get('cap_scale', 1):g} |")
-    # the lock sweep is the crossings' own bench, not a block's shortest
-    blocks = ", ".join(bench["name"] for bench in config["bench"] if bench["name"] != "lock_sweep")
+    # the lock sweep and the model bench judge the loop, not one block
+    blocks = ", ".join(bench["name"] for bench in config["bench"] if bench["name"] not in ("lock_sweep", "model"))
     own = [bench["name"] for bench in config["bench"] if bench["name"] == "lock_sweep"]
+    model = any(bench["name"] == "model" for bench in config["bench"])
     out = [
         "# Block benches at the crossings",
         "",
@@ -120,6 +121,8 @@ def page(config, report, items, values, run_date, commit):
         "The CI corners pair each process with one end of the supply, temperature and",
         "passive ranges. The crossings below pair them the other way, and each block's",
         f"shortest bench ({blocks}) runs once at each."
+        + (" So does the model bench, which judges the loop's bandwidth, peaking, jitter and lock time"
+           " from the blocks at that crossing." if model else "")
         + (" The lock sweep, the controller and the whole transistor PLL at every N, runs"
            " where its rows name a crossing." if own else ""),
         "",
