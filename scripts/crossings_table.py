@@ -78,6 +78,11 @@ def tables(config, items, values):
                 cells.append("not judged here")
                 continue
             name = names[corner]
+            if spec.get("stretch"):
+                # signoff prints a stretch row's figure but judges no item for it
+                value = values.get((name, corner))
+                cells.append("no value, stretch, not judged" if value is None else f"{value}, stretch, not judged")
+                continue
             if name not in items:
                 raise ReportError(f"the report holds no item for {name}")
             item = items[name]

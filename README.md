@@ -55,19 +55,19 @@ that had none, and the three cells resized for them, are given in
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.48 to 5.85 GHz | 2.62 to 5.71 GHz | 2.41 to 5.86 GHz | vco bench, schematic, transient at the ends |
-| Pull over step, worst selectable band | 2 or more | 3.13 | 4.01 | 2.33 | vco bench, schematic, transient |
-| Band 0 and band 31 at vmid | | 1.60, 7.12 GHz | 1.27, 5.60 GHz | 2.14, 9.35 GHz | vco bench, schematic |
-| Kvco/f inside each selectable band, vmid +-0.13 V | 0.67 to 1.33 /V | 0.613 to 0.979 /V | 0.765 to 0.992 /V | 0.405 to 0.980 /V | vco bench, schematic, transient |
-| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.296 to 0.329 V | 0.259 to 0.297 V | 0.326 to 0.355 V | vco bench, schematic |
+| Range covered by the selectable bands | 3.0 to 5.0 GHz | 2.48 to 5.94 GHz | 2.63 to 5.78 GHz | 2.41 to 6.16 GHz | vco bench, schematic, transient at the ends |
+| Pull over step, worst selectable band | 2 or more | 3.24 | 4.06 | 2.70 | vco bench, schematic, transient |
+| Band 0 and band 31 at vmid | | 1.61, 7.24 GHz | 1.28, 5.68 GHz | 2.22, 9.88 GHz | vco bench, schematic |
+| Kvco/f inside each selectable band, vmid +-0.13 V | 0.67 to 1.33 /V | 0.730 to 0.990 /V | 0.781 to 1.053 /V | 0.880 to 1.070 /V | vco bench, schematic, transient |
+| Ring single-ended swing, selectable bands | 0.25 to 0.3 V at ss | 0.290 to 0.324 V | 0.255 to 0.292 V | 0.303 to 0.345 V | vco bench, schematic |
 | Least headroom of the core's current sources | 50 mV | 105 mV | 58 mV | 140 mV | vco bench, schematic |
-| Pull with vihalf at the 4 GHz band | | +-6.0 % | +-5.5 % | +-6.0 % | vco bench, schematic |
+| Pull with vihalf at the 4 GHz band | | +-6.1 % | +-5.6 % | +-6.7 % | vco bench, schematic |
 | 8kT gamma/(I Veff), V-I output and multiplier input | 2e-16 /Hz | 1.17e-16 | 1.69e-16 | 0.77e-16 | vco bench, schematic operating points |
-| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 6.03, 6.44 MHz | 5.32, 5.88 MHz | 6.29, 6.69 MHz | model bench, model on schematic block figures |
-| Peaking over N and band | 2 dB | 0.98 dB | 0.83 dB | 1.31 dB | model bench, model |
-| Cold start to lock, counted as the controller counts | 3 us | 2.35 us | 2.71 us | 2.07 us | model bench, model |
-| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 2.61 ps | 3.13 ps | 2.31 ps | model bench, model on schematic noise |
-| Jitter-power figure of merit (stretch -216 dB) | | -220.3 dB | -219.4 dB | -220.4 dB | model bench, model |
+| Least and greatest bandwidth over N and selected band | 4 to 10 MHz | 6.17, 6.57 MHz | 5.43, 5.97 MHz | 7.10, 7.37 MHz | model bench, model on schematic block figures |
+| Peaking over N and band | 2 dB | 0.96 dB | 0.82 dB | 1.20 dB | model bench, model |
+| Cold start to lock, counted as the controller counts | 3 us | 2.35 us | 2.72 us | 2.07 us | model bench, model |
+| Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 2.78 ps | 3.24 ps | 2.51 ps | model bench, model on schematic noise |
+| Jitter-power figure of merit (stretch -216 dB) | | -219.6 dB | -219.0 dB | -219.8 dB | model bench, model |
 | Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.4 ps | 18.5 ps | 13.8 ps | loop bench lock run, schematic |
 | Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.9 % | 10.3 % | 3.1 % | loop bench lock run against the phase-step model |
 | Power at 4 GHz, buffer included | 20 mW at tt | 13.6 mW | 11.8 mW | 17.1 mW | loop bench lock run, schematic |
@@ -163,14 +163,14 @@ at ff).
 Every jitter figure of this project is a model estimate. The model bench
 takes the ring's impulse sensitivity from small charge kicks in one transient,
 and the noise of every other block from `.noise` at its bias point. At ss, in
-the model bench of the CI run of 23cb4af, the ring's own devices give 1.83 ps,
-the vbn path 1.90 ps, the vbp path 1.41 ps and the loop filter resistor
-0.82 ps. The bias-net shares are weighted by the free-running ring's
+the model bench of the CI run of 961ccb1, the ring's own devices give 1.91 ps,
+the vbn path 1.92 ps, the vbp path 1.52 ps and the loop filter resistor
+0.81 ps. The bias-net shares are weighted by the free-running ring's
 sensitivity to vbp and vbn, which the bench measures by stepping each net
 (`doc/failures.md`). The pedestal gate and the
 swing reference are each filtered by 10 MOhm and 5 pF, which a start-up
 bypass charges while settle is high, and with the rest of the bias they
-give 0.23 ps at ss. The ASAP7 cards set no noise parameters, so
+give 0.26 ps at ss. The ASAP7 cards set no noise parameters, so
 BSIM-CMG's defaults apply (charge-based thermal noise, TNOIMOD 0, and flicker
 noise with NOIA 6.25e39, NOIB 3.125e24, NOIC 8.75e7, EF 1, EM 4.1e7). The
 reference is taken as noiseless and supply noise is not estimated. The plot

@@ -147,11 +147,11 @@ from the outbuf_duty bench of the same run.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.35 us | 2.71 us | 2.07 us | model bench, model on schematic block figures |
+| Cold start to lock, band search included, N = 16 (limit 3 us) | 2.35 us | 2.72 us | 2.07 us | model bench, model on schematic block figures |
 | Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.4 ps | 18.5 ps | 13.8 ps | loop bench, schematic |
 | Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.9 % | 10.3 % | 3.1 % | loop bench, schematic and model |
-| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.03 to 6.44 MHz | 5.32 to 5.88 MHz | 6.29 to 6.69 MHz | model bench, model |
-| Jitter peaking (limit 2 dB) | 0.98 dB | 0.83 dB | 1.31 dB | model bench, model |
+| Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.17 to 6.57 MHz | 5.43 to 5.97 MHz | 7.10 to 7.37 MHz | model bench, model |
+| Jitter peaking (limit 2 dB) | 0.96 dB | 0.82 dB | 1.20 dB | model bench, model |
 
 ![Lock transient at tt](plots/lock_tt.png)
 
@@ -166,16 +166,16 @@ not estimated.
 
 | Share of the estimate, ps | tt | ss | ff |
 |---|---|---|---|
-| Ring devices | 1.53 | 1.83 | 1.41 |
-| Ring bias, vbn path | 1.66 | 1.90 | 1.45 |
-| Ring bias, vbp path | 1.10 | 1.41 | 0.97 |
-| Other bias | 0.08 | 0.23 | 0.03 |
-| Loop filter resistor | 0.65 | 0.82 | 0.50 |
-| Pump | 0.28 | 0.34 | 0.22 |
+| Ring devices | 1.56 | 1.91 | 1.37 |
+| Ring bias, vbn path | 1.72 | 1.92 | 1.53 |
+| Ring bias, vbp path | 1.35 | 1.52 | 1.31 |
+| Other bias | 0.11 | 0.26 | 0.04 |
+| Loop filter resistor | 0.66 | 0.81 | 0.53 |
+| Pump | 0.28 | 0.33 | 0.23 |
 | Divider and PFD | 0.01 | 0.02 | 0.01 |
-| Output buffer | 0.01 | 0.02 | 0.01 |
-| Total, summed in power (limit 4 ps, stretch 3 ps) | 2.61 | 3.13 | 2.31 |
-| Figure of merit (stretch -216 dB) | -220.3 dB | -219.4 dB | -220.4 dB |
+| Output buffer | 0.01 | 0.03 | 0.01 |
+| Total, summed in power (limit 4 ps, stretch 3 ps) | 2.78 | 3.24 | 2.51 |
+| Figure of merit (stretch -216 dB) | -219.6 dB | -219.0 dB | -219.8 dB |
 
 The shares come from the model bench of that CI run. The divide-by-2 and the
 counter's TSPC stages are not in the estimate, because they have no DC
@@ -327,15 +327,63 @@ bandwidth, as the run of 3aa1a3d did at 0.15 fF.
 ## Crossings of the ranges
 
 The CI corners pair each process with one end of the supply, temperature and
-passive ranges. Each block's shortest bench was also run once at ss and
--40 C, at ff, 125 C and 0.665 V, and with R and C against the process (ss at
--20 %, ff at +20 %), on the schematic of commit 5d83eec, before the later
-loads on the PFD's reset line and samplers (doc/crossings.md,
-`make crossings`). Every row of the PFD, pump, clamp, bias, divider and output
-buffer benches held there. The oscillator missed five rows: Kvco/f reached
-1.69 /V at ss and -40 C against 1.33, the replica amplifier's mirror lost its
-headroom at ff and 125 C (-20 mV) and at ss with low R and C (11 mV), and the
-ring's swing left 0.25 to 0.3 V at both hot crossings.
+passive ranges. Five crossings pair them the other way.
+
+| Crossing | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | -40 C | +20 % |
+| ff_hot | ff | 0.665 V | 125 C | -20 % |
+| ss_rc_low | ss | 0.665 V | 125 C | -20 % |
+| ff_rc_high | ff | 0.735 V | -40 C | +20 % |
+| ff_hot_high | ff | 0.735 V | 125 C | -20 % |
+
+Each block's shortest bench and the model bench ran once at each crossing,
+and the lock sweep ran at ff_rc_high and ff_hot_high (`make crossings`,
+doc/crossings.md, schematic, run on commit a798b1a). The oscillator's
+offset-setting devices were split into more instances after that run. The
+split leaves the matched netlist electrically the same, and the vco bench
+gives the same figures at tt, ss and ff on the split cells.
+
+Every row of the PFD, pump, clamp, bias, divider and output buffer benches
+holds at every crossing. The selectable bands cover 3.0 to 5.0 GHz at every
+crossing, and every selectable band speeds up as vctrl rises over the whole
+window. The model bench gives 4.30 to 8.50 MHz of bandwidth over N and band
+and at most 1.76 dB of peaking at ff_hot, ff_rc_high and ff_hot_high. At
+ss_cold and ss_rc_low it stopped in that run, because a held-bias deck had
+no operating point and a kick fit took crossings inside the kick. With both
+mended (`signoff sim benches/crossings.toml model`, commit 298381b) it gives
+8.40 to 8.56 MHz and 0.62 dB at ss_cold and 4.65 to 5.01 MHz and 1.65 dB at
+ss_rc_low, so the bandwidth and peaking rows hold at every crossing. The
+oscillator misses these rows.
+
+| Row | Limit | Figure |
+|---|---|---|
+| Pull over step, worst selectable band | 2 or more | 1.77 at ff_hot (band 2), 1.57 at ff_hot_high (band 1) |
+| Kvco/f inside each selectable band | 0.67 to 1.33 /V | 0.499 at ff_hot, 0.487 at ff_hot_high, 0.552 at ss_rc_low, and 1.357 at ss_cold |
+| Kvco/f at the lock point of each N | 0.67 /V or more | 0.661 at ff_hot, 0.605 at ff_hot_high |
+| Ring single-ended swing | 0.25 V or more | 0.2385 V at ff_hot |
+| Least headroom of the core's current sources | 50 mV | 46.4 mV at ss_rc_low |
+
+At ff, 0.735 V and 125 C, and at ff and 0.665 V, the lowest selectable
+bands pull less than twice their step to the next, so a band kept by the
+search leaves less pull for drift after calibration there than at the CI
+corners.
+
+The model bench's jitter estimate is 3.21 ps at ff_rc_high, 2.82 ps at
+ff_hot and 2.73 ps at ff_hot_high in the crossings run, and 3.48 ps at
+ss_cold and 3.17 ps at ss_rc_low in the mended runs, all within the 4 ps
+limit, and above the 3 ps stretch at ss_cold, ss_rc_low and ff_rc_high.
+
+The lock sweep runs the controller's RTL around a loop fitted to the
+crossing's band table, pump and filter, and a 300 ns transistor PLL released
+at vmid on the band that the search keeps. At both crossings the controller
+locks at every N from 12 to 20, on a cold start and on a write of N, and
+N = 14 at ff_hot_high reaches 3.5 GHz on band 4. At ff_hot_high every
+transistor run is locked or still pulling in at 300 ns, with fb at 4.0035,
+4.0126, 3.9856, 3.9952 and 4.0009 ns at N = 12 to 20. At ff_rc_high the
+N = 14 transistor run stops on 'timestep too small' down to a 1 ps step, so
+the bench stops there, and signoff takes neither of its figures, although
+its log shows the controller locked at every N.
 
 ## Limitations
 
@@ -348,8 +396,10 @@ The ones that matter when you integrate the PLL are these:
   as vctrl falls. The duty bench cannot settle them, so the duty rows have
   no figure at ff. At tt the least balance below vdd is 95 mV against the
   100 mV of the ring-start row.
-- At the crossings (doc/crossings.md, run before the band-switched core)
-  the oscillator missed its gain, headroom and swing rows, and the crossings
-  have not been run on this core.
+- At the crossings of the ranges the oscillator misses its pull over step
+  at ff and 0.665 V and at ff, 0.735 V and 125 C, its Kvco/f at four
+  crossings, its swing at ff and 0.665 V and its headroom at ss and 125 C
+  with R and C low (Crossings of the ranges). The transistor lock run of
+  N = 14 at ff, 0.735 V and -40 C with R and C high gives no figure.
 - Every figure is pre-layout, and every device is drawn at the kit's 20 nm
   gate length.
