@@ -14,14 +14,21 @@ per load fin and the swing stay the same on every band. The V-I converter holds 
 resistor with a local loop, so its gain does not depend on device
 transconductance. The replica sets the ring's swing to the drop of a copy of
 its load diode at about half a load unit's current, so the diodes take about
-the same share of the tail current at every corner and the frequency keeps
-rising with the current, and a clamp holds the swing within 0.55 vdd where
-the diodes are weak. The V-I converter's pedestal mirror and vctrl driver,
-the replica's amplifier, tail and vbn diode, and the stage tails set the
-ring current against that fixed reference, so each is drawn as many
-instances of few fins, which averages their offsets in the project's
+the same share of the tail current at every corner, and a clamp holds the
+swing within 0.55 vdd where the diodes are weak. Without mismatch the
+frequency of every selectable band then keeps rising with the current over
+the whole control window, at the CI corners and at the crossings of the
+ranges. Offsets that lower the ring current against the fixed reference
+raise the diodes' share, and a band can then run slower as vctrl rises. The
+V-I converter's pedestal mirror and vctrl driver, the replica's amplifier,
+tail and vbn diode, and the stage tails set that current, so each is drawn
+as many instances of few fins, which averages their offsets in the project's
 mismatch model of 20 mV on every device instance. In silicon an offset
-falls with the gate area instead, and the same margin needs larger devices. A controller (`rtl/`) opens the loop, clamps the control node to
+falls with the gate area instead, and the same margin needs larger devices.
+The duty bench checks the band that each mismatch seed keeps for 5 GHz
+(`seed_gain_low`).
+
+A controller (`rtl/`) opens the loop, clamps the control node to
 mid-rail and races a reference counter against a feedback counter to pick the
 band, so the loop only has to pull out the band's quantisation and drift and
 the oscillator gain stays small.
@@ -89,9 +96,9 @@ that had none, and the three cells resized for them, are given in
 | lead and lag wrong at 0, +-30, +-90 ps | 0 | 0 | 0 | 0 | pfd_window, schematic |
 | Pump up/down mismatch over vmid +-0.13 V (icp2x) | 5 % | 0.46 (0.45) % | 2.57 (2.10) % | 0.21 (0.21) % | pump_dc, schematic |
 | Pump charge per ps at 94 ps of error, share of the DC current (icp2x) | 95 to 105 % | 97.3 (97.3) % | 97.9 (98.0) % | 96.7 (96.6) % | pump_dc, schematic |
-| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -106.2 dBc | -98.9 dBc | -106.3 dBc | pump bench, schematic, CI run of 552918a |
-| Static offset of PFD, pump and switches in lock | | -1.34 ps | -4.16 ps | -0.29 ps | pump bench, schematic, CI run of 552918a |
-| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 100.9, 97.0 % | 102.5, 98.1 % | 97.7, 95.9 % | pump bench, schematic, CI run of 552918a |
+| Reference spur at 4 GHz, first sideband, in lock | -32 dBc | -102.2 dBc | -97.6 dBc | -109.6 dBc | pump bench, schematic |
+| Static offset of PFD, pump and switches in lock | | -0.41 ps | -2.19 ps | -1.09 ps | pump bench, schematic |
+| Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 100.6, 96.9 % | 102.8, 98.0 % | 99.0, 96.1 % | pump bench, schematic |
 | lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 0 | pump bench, schematic |
 | Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.70, 10.05 ns | 16.14, 15.44 ns | 6.24, 6.17 ns | calsw_clamp, schematic, CI run of 552918a |
 | The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic, before the junction areas |
@@ -136,7 +143,7 @@ closed-loop state, the filter and the bias cell on transistors, with the V-I
 converter on vctrl. ref and fb come through 300 Ohm with 20 ps edges, each
 loaded by an inverter for the controller. The bench measures Kvco itself on
 the band nearest 4 GHz at vmid, from the loaded ring at vmid +-20 mV
-(3.77, 3.50 and 3.45 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
+(3.72, 3.42 and 4.25 GHz/V at tt, ss and ff in the CI run). Three secant runs then find the
 fb delay at which the filter takes no net charge over a reference cycle,
 which is the static offset. Each run begins with one 2 ns cycle that settles
 its start. The last run takes the fundamental of the vctrl
@@ -145,8 +152,9 @@ gives the first reference sideband for narrow-band FM as
 20 log10(Kvco A1 / (2 fref)). Eight cycles after lock, at a 2 ns period, give
 lead, lag and the pulse widths at 0, +-30 and +-90 ps, and the charge per ps
 at +-10 and +-94 ps against the pump's DC current at the lock point. Every
-run takes a 2 ps step, and the bench took 448, 446 and 455 s of CPU (tt,
-ss, ff) in the CI run of 23cb4af. With the PFD's keepers at 20 nm, lead and
+run takes a 2 ps step, and the bench took 374, 340 and 713 s of CPU (tt,
+ss, ff) in the CI run of 961ccb1, where a lock run at ff stalled at 2 ps and
+every ff run started again at 1 ps. With the PFD's keepers at 20 nm, lead and
 lag are right in every case at every corner with this drive. The
 bench's fault (`tests/faults/pump_up_switch_phase.patch`) swaps the gates of
 the up steering switches. No fb delay within 1 ns then balances the pump.

@@ -197,13 +197,13 @@ the control-voltage ripple as narrow-band FM.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Reference spur at 4 GHz (limit -32 dBc) | -106.2 dBc | -98.9 dBc | -106.3 dBc |
-| Static phase offset of PFD, pump and switches | -1.34 ps | -4.16 ps | -0.29 ps |
-| Oscillator gain on the band nearest 4 GHz | 3.77 GHz/V | 3.50 GHz/V | 3.45 GHz/V |
-| Charge per ps at 10 ps of error, share of the DC pump current | 100.9 % | 102.5 % | 97.7 % |
-| Charge per ps at 94 ps of error, share of the DC pump current | 97.0 % | 98.1 % | 95.9 % |
+| Reference spur at 4 GHz (limit -32 dBc) | -102.2 dBc | -97.6 dBc | -109.6 dBc |
+| Static phase offset of PFD, pump and switches | -0.41 ps | -2.19 ps | -1.09 ps |
+| Oscillator gain on the band nearest 4 GHz | 3.72 GHz/V | 3.42 GHz/V | 4.25 GHz/V |
+| Charge per ps at 10 ps of error, share of the DC pump current | 100.6 % | 102.8 % | 99.0 % |
+| Charge per ps at 94 ps of error, share of the DC pump current | 96.9 % | 98.0 % | 96.1 % |
 
-These come from the pump bench of the CI run of 552918a (schematic). Lead, lag and
+These come from the pump bench of the CI run of 961ccb1 (schematic). Lead, lag and
 the pulses are right in every case at every corner, with these slow
 reference edges as with the pfd_window bench's faster ones.
 
@@ -251,12 +251,14 @@ the flow bench of that CI run. The routed design holds 123 flip-flops and
 
 The selectable bands cover 2.48 to 5.94 GHz at tt, 2.63 to 5.78 GHz at ss
 and 2.41 to 6.16 GHz at ff, and every selectable band pulls at least 2.70
-times its step to the next (vco bench, schematic, CI run of 1ae33d1).
+times its step to the next (vco bench, schematic, CI run of 961ccb1).
 Kvco/f, measured inside each band, stays between 0.73 and 0.99 /V at tt,
 0.78 and 1.05 /V at ss and 0.88 and 1.07 /V at ff over vmid +-0.13 V. The
 replica sets the swing to the drop of a copy of the load diode at about half
-a load unit's current, so every band's frequency keeps rising with vctrl over
-the whole window.
+a load unit's current. Without mismatch, every selectable band's frequency
+then keeps rising with vctrl over the whole window at the CI corners and at
+the crossings. Under mismatch the band that each seed keeps for 5 GHz is
+checked by the duty bench (Forwarded-clock output).
 
 ![Tuning curves](plots/tuning.png)
 
