@@ -1368,6 +1368,14 @@ over its last 20 cycles, 0.017 % apart. The same check for seed 1 stopped on
 
 ## Closed loop
 
+**Lock sweep stopped at ff with R and C high.** In the crossings run of
+a798b1a (`make crossings`, schematic) the transistor PLL at ff, 0.735 V,
+-40 C with R and C 20 % high locked at N = 12, but its N = 14 run stopped on
+'timestep too small' at 4, 2.5, 2 and 1 ps, so the bench stopped and signoff
+took neither lock row there, although the controller's run around the
+fitted loop had locked at every N. An earlier run on the same cells reached
+300 ns at 1 ps. Not mended (pending crossings_core).
+
 **Pull over step short at ss, range high at ss.** The first ring ran at
 3.26 GHz at band 0 at ss, so the range began at 3.09 GHz, and kappa fell at
 ss to give a pull over step of 1.89. Three attempts were recorded with the
