@@ -1373,8 +1373,7 @@ a798b1a (`make crossings`, schematic) the transistor PLL at ff, 0.735 V,
 -40 C with R and C 20 % high locked at N = 12, but its N = 14 run stopped on
 'timestep too small' at 4, 2.5, 2 and 1 ps, so the bench stopped and signoff
 took neither lock row there, although the controller's run around the
-fitted loop had locked at every N. An earlier run on the same cells reached
-300 ns at 1 ps. Not mended (pending crossings_core).
+fitted loop had locked at every N. Not mended (pending crossings_core).
 
 **Pull over step short at ss, range high at ss.** The first ring ran at
 3.26 GHz at band 0 at ss, so the range began at 3.09 GHz, and kappa fell at
