@@ -75,14 +75,14 @@ that had none, and the three cells resized for them, are given in
 | Cold start to lock, counted as the controller counts | 3 us | 2.35 us | 2.72 us | 2.07 us | model bench, model |
 | Integrated jitter, 100 kHz to 100 MHz at 4 GHz (estimate) | 4 ps | 2.78 ps | 3.24 ps | 2.51 ps | model bench, model on schematic noise |
 | Jitter-power figure of merit (stretch -216 dB) | | -219.6 dB | -219.0 dB | -219.8 dB | model bench, model |
-| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 14.4 ps | 18.5 ps | 13.8 ps | loop bench lock run, schematic |
-| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 5.9 % | 10.3 % | 3.1 % | loop bench lock run against the phase-step model |
-| Power at 4 GHz, buffer included | 20 mW at tt | 13.6 mW | 11.8 mW | 17.1 mW | loop bench lock run, schematic |
-| Preset error, whole deck with the pump idle | 0.01 % | 0.0004 % | 0.0010 % | 0.0000 % | loop bench preset runs, schematic |
-| Closed-loop frequency error from the feedback periods | | -0.0019 % | -0.0058 % | +0.0013 % | loop bench lock run, schematic |
-| Oscillator gain at the lock point, N = 16 | | 3.67 GHz/V | 3.49 GHz/V | 3.66 GHz/V | loop bench preset runs, schematic |
-| Pump current up, down at the lock point | | 35.8, 35.8 uA | 28.6, 28.3 uA | 47.1, 47.1 uA | loop bench, schematic |
-| Phase error over the last 100 ns of 2 us | | 0.93 ps | 0.97 ps | 0.69 ps | loop bench settling run, behavioural blocks fitted to the corner |
+| Phase error over the last 10 of 40 cycles, N = 16, after a 100 ps step | 50 ps | 13.1 ps | 16.8 ps | 14.2 ps | loop bench lock run, schematic |
+| Largest difference between model and transistors over the 40 cycles, share of the step | 20 % | 6.1 % | 9.2 % | 3.1 % | loop bench lock run against the phase-step model |
+| Power at 4 GHz, buffer included | 20 mW at tt | 14.1 mW | 12.1 mW | 16.7 mW | loop bench lock run, schematic |
+| Preset error, whole deck with the pump idle | 0.01 % | 0.0008 % | 0.0007 % | 0.0001 % | loop bench preset runs, schematic |
+| Closed-loop frequency error from the feedback periods | | -0.0016 % | -0.0053 % | +0.0015 % | loop bench lock run, schematic |
+| Oscillator gain at the lock point, N = 16 | | 3.79 GHz/V | 3.42 GHz/V | 4.15 GHz/V | loop bench preset runs, schematic |
+| Pump current up, down at the lock point | | 35.9, 35.8 uA | 28.6, 28.4 uA | 47.1, 47.0 uA | loop bench, schematic |
+| Phase error over the last 100 ns of 2 us | | 0.15 ps | 0.97 ps | 0.69 ps | loop bench settling run, behavioural blocks fitted to the corner |
 | Failed checks of the logic bench | 0 | 0 | | | logic bench, behavioural loop through d_cosim |
 | Output bits unknown after reset | 0 | 0 | | | logic bench, Icarus reset test |
 | Worst calibration residual over 8 targets | 7.5 % | 4.70 % | | | logic bench, behavioural loop |
@@ -100,7 +100,7 @@ that had none, and the three cells resized for them, are given in
 | Static offset of PFD, pump and switches in lock | | -0.41 ps | -2.19 ps | -1.09 ps | pump bench, schematic |
 | Charge per ps at 10 and 94 ps of error, PFD driving the pump, share of the DC current | | 100.6, 96.9 % | 102.8, 98.0 % | 99.0, 96.1 % | pump bench, schematic |
 | lead, lag or pulses wrong at 0, +-30, +-90 ps, ref and fb through 300 Ohm | | 0 | 0 | 0 | pump bench, schematic |
-| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.70, 10.05 ns | 16.14, 15.44 ns | 6.24, 6.17 ns | calsw_clamp, schematic, CI run of 552918a |
+| Clamp of vctrl and vc1 to the idle vmid, to 1 mV, mismatch seed 1 | 20 ns | 9.70, 10.05 ns | 16.14, 15.44 ns | 6.24, 6.17 ns | calsw_clamp, schematic |
 | The same without mismatch | | 9.23, 8.83 ns | 15.48, 14.69 ns | 5.61, 5.43 ns | calsw_clamp --mismatch-mv 0, by hand, schematic, before the junction areas |
 | Divider ratio and restart errors | 0 | 0 | 0 | 0 | divider, schematic |
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 43.6 ns | 66.8 ns | 28.0 ns | bias_start, schematic |
@@ -126,11 +126,11 @@ offset, which is about -2 to -4.5 ps for the PFD, pump and divider together.
 The 2 us settling run on behavioural blocks fitted to each corner shows the
 error settling to under 1 ps. Every transistor run of one bench shares one
 maximum step, 4 ps, or 2.5 or 2 ps where a run stops on 'timestep too small'
-(in the CI run of 23cb4af every corner ran at 4 ps, see
+(in the CI run of 961ccb1 every corner ran at 4 ps, see
 `doc/failures.md`), and the settling run keeps its
-own 4 ps. The loop figures come from the CI run of 23cb4af (1724 transistors,
-700 device lines once identical parallel devices are written with m). The
-power row holds at tt only; at ff the PLL draws 17.1 mW. The controller adds
+own 4 ps. The loop figures come from the CI run of 961ccb1, whose deck
+holds 2659 devices as the bench counts them. The
+power row holds at tt only; at ff the PLL draws 16.7 mW. The controller adds
 0.34 mW with both clocks at 250 MHz (flow bench of the same run, the flow's
 estimate at its fast corner), which is not in the row. The plot is the tt lock run
 of that CI run (`benches/plot_lock.py` on its waveform and `step.txt`),
@@ -199,7 +199,7 @@ the frequency follows the current less than it does across the bands. The
 points that set the range and the pull over step are simulated again, and
 the vco bench prints the interpolation error of each. `make tuning-plot`
 draws the plot from the vco bench logs of a sign-off run (here the CI run
-of 23cb4af).
+of 961ccb1).
 
 The duty bench (`benches/duty.py`) runs the VCO core of `spice/vco.spice`,
 the output buffer into the 100 fF bump, and the divider's input buffer and

@@ -11,7 +11,7 @@ Every figure below names the run that made it and says whether it comes
 from the schematic (leaf netlists from xschem with 0.15 fF of wire load on
 every net, and every device with junction areas and perimeters from its fin
 count) or from the model. Jitter figures are model estimates. Unless a
-table says otherwise, the figures come from the CI run of commit 23cb4af (`.ci/run`, 2026-12-22).
+table says otherwise, the figures come from the CI run of commit 961ccb1 (`.ci/run`, 2026-12-23).
 
 ```
 ref -> PFD -up/dn-> CP -> SW1 -+- vctrl -> V-I -> MULT -> ring (4 stages, replica) -+-> OUTBUF -> clk_out (bump 100 fF)
@@ -148,8 +148,8 @@ from the outbuf_duty bench of the same run.
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
 | Cold start to lock, band search included, N = 16 (limit 3 us) | 2.35 us | 2.72 us | 2.07 us | model bench, model on schematic block figures |
-| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 14.4 ps | 18.5 ps | 13.8 ps | loop bench, schematic |
-| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 5.9 % | 10.3 % | 3.1 % | loop bench, schematic and model |
+| Phase error over the last 10 of 40 cycles after a 100 ps step (limit 50 ps) | 13.1 ps | 16.8 ps | 14.2 ps | loop bench, schematic |
+| Model against transistors over the 40 cycles, share of the step (limit 20 %) | 6.1 % | 9.2 % | 3.1 % | loop bench, schematic and model |
 | Closed-loop bandwidth over N and selected band (limit 4 to 10 MHz) | 6.17 to 6.57 MHz | 5.43 to 5.97 MHz | 7.10 to 7.37 MHz | model bench, model |
 | Jitter peaking (limit 2 dB) | 0.96 dB | 0.82 dB | 1.20 dB | model bench, model |
 
@@ -211,7 +211,7 @@ reference edges as with the pfd_window bench's faster ones.
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 13.6 mW | 11.8 mW | 17.1 mW | loop bench lock run, schematic |
+| PLL at 4 GHz, output buffer included (limit 20 mW at tt) | 14.1 mW | 12.1 mW | 16.7 mW | loop bench lock run, schematic |
 
 The controller is placed and routed by the OpenROAD flow (`flow/README.md`),
 and its power is the flow's estimate on the routed design with extracted
@@ -225,7 +225,7 @@ not the PLL's corners above.
 | Controller, ref_clk and fb at 250 MHz | 0.212 mW | 0.336 mW | flow bench, routed design |
 
 The PLL at tt plus the controller at its fast corner, the greater of its two
-figures, comes to 14.0 mW. The sum mixes corners, because the flow gives no
+figures, comes to 14.4 mW. The sum mixes corners, because the flow gives no
 typical figure for the controller.
 
 ## Controller timing
