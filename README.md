@@ -48,7 +48,7 @@ described for integration in the datasheet, `doc/datasheet.md`.
 Figures come from the schematic (leaf netlists from xschem with 0.15 fF on
 every net) or from the model, as the last column says, and each names the
 bench that made it. Unless a row says otherwise, every figure comes from
-the CI run of commit 23cb4af (`signoff run signoff/pll.toml`, logs in
+the CI run of commit 961ccb1 (`signoff run signoff/pll.toml`, logs in
 `build/signoff/pll/spec/BENCH/CORNER/command.log`). A corner is tt (0.70 V, 25 C), ss
 (0.665 V, 125 C, R and C +20 %) or ff (0.735 V, -40 C, R and C -20 %).
 Rows not met are listed in `signoff/pending`, which CI prints on every run.
@@ -106,10 +106,11 @@ that had none, and the three cells resized for them, are given in
 | Bias: iped within 1 % after a supply ramp, settle high | 100 ns | 43.6 ns | 66.8 ns | 28.0 ns | bias_start, schematic |
 | Duty at 5 GHz into 100 fF, no mismatch | 46 to 54 % under mismatch, not judged here | 50.36 % | 49.83 % | 50.65 % | outbuf_duty, schematic, ideal ring drive |
 | Rise and fall at the bump, 20 to 80 % | | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps | outbuf_duty, schematic |
-| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 49.37 to 52.05 % over 20 seeds | 48.86 to 51.65 % over 20 seeds | 49.46 to 52.48 % over 18 seeds, 2 unsettled | duty, schematic, CI run of 552918a |
-| Rise and fall at the bump under mismatch, slowest seed | | 17.84, 16.51 ps | 26.34, 22.82 ps | 12.83, 12.49 ps | duty, schematic, CI run of 552918a |
-| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.09 | 1.82 | 2.20 over 18 seeds | duty, schematic, opened ring, CI run of 552918a |
-| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 94.9 mV | 110.3 mV | 84.2 mV over 18 seeds | duty, schematic, CI run of 552918a |
+| Duty at 5 GHz, 20 seeds of 20 mV on every device instance | 46 to 54 % | 48.35 to 52.13 % over 20 seeds | 47.24 to 51.62 % over 20 seeds | 48.67 to 52.04 % over 20 seeds | duty, schematic |
+| Rise and fall at the bump under mismatch, slowest seed | | 17.83, 16.39 ps | 26.32, 22.70 ps | 12.74, 12.47 ps | duty, schematic |
+| Least start margin, seeds at their own 5 GHz point | 1.5 | 2.48 | 1.91 | 2.52 | duty, schematic, opened ring |
+| Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 103.6 mV | 119.1 mV | 89.8 mV | duty, schematic, opened ring |
+| Least Kvco/f of the band each seed keeps for 5 GHz, vmid +-0.13 V | above 0 | 0.156 /V | 0.712 /V | -1.910 /V on seed 5 | duty, schematic, held levels |
 | Seeds that stop | 0 | 0 | 0 | 0 | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck

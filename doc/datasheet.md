@@ -112,20 +112,34 @@ would do, and its duty is taken at the bump over five whole cycles.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Duty without mismatch | 50.30 % | 49.78 % | 50.61 % |
-| Least and greatest duty over the seeds that settle (limit 46 to 54 %) | 49.37 to 52.05 % | 48.86 to 51.65 % | 49.46 to 52.48 % |
-| Sigma of the duty | 0.76 % | 0.79 % | 0.90 % |
-| Seeds that settle, stop, or do not settle at 5 GHz | 20, 0, 0 | 20, 0, 0 | 18, 0, 2 |
-| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.09, 94.9 mV | 1.82, 110.3 mV | 2.20, 84.2 mV |
+| Duty without mismatch | 50.34 % | 49.80 % | 51.07 % |
+| Least and greatest duty over the seeds (limit 46 to 54 %) | 48.35 to 52.13 % | 47.24 to 51.62 % | 48.67 to 52.04 % |
+| Sigma of the duty | 0.96 % | 1.08 % | 0.94 % |
+| Seeds that settle, stop, or do not settle at 5 GHz | 20, 0, 0 | 20, 0, 0 | 20, 0, 0 |
+| Least start margin and balance below vdd (limits 1.5 and 100 mV) | 2.48, 103.6 mV | 1.91, 119.1 mV | 2.52, 89.8 mV |
 
-These come from the duty bench of the CI run of 552918a (schematic).
+These come from the duty bench of the CI run of 961ccb1 (schematic).
 
-The ring starts on every seed at every corner. At ff two seeds run on their
-load diodes at the low currents of their 5 GHz band, where the frequency
-rises as vctrl falls, so the bench cannot settle them and gives no duty
-figure at ff (`duty_low` in `signoff/pending`). At tt and ss every seed
-settles within the duty limits. The least balance at tt is 5 mV short of
-the 100 mV that the ring-start row asks.
+The ring starts on every seed at every corner, and every seed settles at
+5 GHz within the duty limits. The bench also holds the band that each seed
+keeps for 5 GHz at both ends of the control window (row `seed_gain_low`).
+At tt and ss that band runs faster as vctrl rises on every seed. At ff
+seed 5 keeps band 12, which runs at 6.595 GHz at vmid - 0.13 V, 5.016 GHz
+at its 5 GHz point (vmid + 0.013 V) and 5.180 GHz at vmid + 0.13 V, so below
+its lock point the band runs slower as vctrl rises. A loop released below
+that point on such a die is pushed the wrong way and cannot lock at 5 GHz.
+The least balance at ff is 10 mV short of the 100 mV that the ring-start
+row asks.
+
+These figures rest on the project's mismatch model, a 20 mV sigma threshold
+offset on every device instance whatever its size. The devices that set the
+ring current against the swing reference (the V-I converter's pedestal
+mirror and vctrl driver, the replica's amplifier, tail and vbn diode, and
+the stage tails) are drawn as many instances of few fins, which averages
+their offsets in that model. In silicon an offset falls with the gate area,
+not with the number of instances, and an offset that lowers the ring
+current raises the load diodes' share until a band runs slower as vctrl
+rises. Budget larger devices there if you carry the design to silicon.
 
 ![Duty over the mismatch seeds](plots/duty.png)
 
@@ -135,8 +149,8 @@ supply.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.8 ps | 26.3 ps | 12.8 ps |
-| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.5 ps | 22.8 ps | 12.5 ps |
+| Rise, 20 to 80 %, into 100 fF, slowest seed | 17.8 ps | 26.3 ps | 12.7 ps |
+| Fall, 20 to 80 %, into 100 fF, slowest seed | 16.4 ps | 22.7 ps | 12.5 ps |
 | Rise and fall without mismatch, ideal ring drive | 17.3, 15.9 ps | 25.6, 22.1 ps | 12.3, 12.0 ps |
 
 The edges spread by a factor of about 2.1 from ff to ss, so allow 27 ps of
@@ -392,12 +406,15 @@ its log shows the controller locked at every N.
 The open items are kept in `signoff/pending`, which every CI run prints.
 The ones that matter when you integrate the PLL are these:
 
-- With 20 mV of threshold offset on every device the ring starts on every
-  seed at every corner, but at ff two of the 20 seeds run on their load
-  diodes at the low currents of their 5 GHz band, where the frequency rises
-  as vctrl falls. The duty bench cannot settle them, so the duty rows have
-  no figure at ff. At tt the least balance below vdd is 95 mV against the
-  100 mV of the ring-start row.
+- With 20 mV of threshold offset on every device instance, each of the 20
+  seeds starts and settles within the duty limits at every corner, but
+  under mismatch a seed's 5 GHz band can run slower as vctrl rises: at ff
+  seed 5's band falls from 6.60 to 5.02 GHz between vmid - 0.13 V and its
+  5 GHz point, so the loop cannot lock at 5 GHz on such a die when it starts
+  below that point. At ff the least balance below vdd is 89.8 mV against
+  the 100 mV of the ring-start row. The oscillator's current-setting
+  devices are split into many small instances, which lowers their offset
+  only in the per-instance mismatch model.
 - At the crossings of the ranges the oscillator misses its pull over step
   at ff and 0.665 V and at ff, 0.735 V and 125 C, its Kvco/f at four
   crossings, its swing at ff and 0.665 V and its headroom at ss and 125 C

@@ -1292,6 +1292,15 @@ and T on the cells of e787575.
 | S | R, the multiplier's input diode and the clamp | 0.628, 0.101, 0.793 (15) | not run | not run | no better than R |
 | T | R and the stage tails | not run | 20 settled, balance 103.6 mV, start margin 2.48 | tt band 17: 4.475 to 5.697 GHz, ff band 10: 4.418 to 5.598 GHz, rising | adopted |
 
+In the CI run of 961ccb1 the duty bench on T settles every seed at tt, ss
+and ff, and holds the band each seed keeps for 5 GHz at vmid - 0.13 V and
+vmid + 0.13 V. At tt and ss every kept band rises (least Kvco/f 0.156 /V on
+seed 5 at tt). At ff seed 5 of the new draw keeps band 12, which runs
+6.595 GHz at vmid - 0.13 V and 5.016 GHz at its 5 GHz point, -1.91 /V. The
+fixed 13 irep of the swing reference is still the cause, and a reference
+that follows the ring current is a change of the replica's topology. Not
+mended further (pending seed_gain_low).
+
 ## Divider
 
 **No operating point with a symmetric buffer.** An idle differential-to-CMOS
