@@ -348,7 +348,7 @@ the two fast crossings at 0.735 V, outside CI, with
 `signoff run benches/crossings.toml -j 2`, and writes `doc/crossings.md` from
 the report that it leaves in `build/signoff/crossings/`. Each row of those
 benches is judged by signoff at each crossing as a row of its own. The run
-that wrote the committed page (commit a798b1a, started at 19:17 UTC and run
+that wrote the committed page (commit a798b1a, run
 with `-j 4` beside other jobs) took about 3 hours and 319 core-minutes, most
 of it in the lock sweep's transistor runs. Its misses are listed as the row
 `crossings_core` in `signoff/pending`.
