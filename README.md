@@ -302,36 +302,32 @@ sign-off, and prints the pending list.
 
 ### Cost of CI
 
-`.ci/run` on a clean clone of commit 552918a, on this machine (8 cores, an
-empty HOME), took 53.1 minutes and 239.2 core-minutes in all, and ended
-SIGNOFF OPEN (exit 0): 40 of 46 spec items passed, the six others being
-pending rows, and all 4 faults were caught. The spec stage took 29.6
-minutes and the fault reruns 23.2 minutes after it. Each bench prints its
-own CPU seconds (`cpu_s`), and `.ci/run` prints their sum and the run's
-total.
+`.ci/run` on a clean clone of commit 961ccb1, on this machine (8 cores, an
+empty HOME), took 105.0 minutes and 431.5 core-minutes in all. For its first
+half hour the crossings run and two bench runs shared the machine. It ended
+SIGNOFF FAIL: 45 of 47 spec items passed, and of the two others
+`ring_balance` was a pending row and `seed_gain_low` was not, a row that
+is pending since. All 4 faults were caught. The spec stage took 88.5 minutes
+and the fault reruns 16.0 minutes after it. Each bench prints its own CPU
+seconds (`cpu_s`), and `.ci/run` prints their sum and the run's total.
 
 | Job | Runs | CPU (core-minutes) |
 |---|---|---|
-| loop bench | tt, ss and ff at 4 ps | 61.8 |
-| duty bench, ring start at each seed included | tt, ss, ff | 50.0 |
-| model bench | tt, ss, ff | 28.5 |
-| fault reruns (model 31.6, pump 14.1, logic 4.3, wire load 2.1) | | 52.1 |
-| vco bench | tt, ss, ff | 12.0 |
-| pump bench | tt, ss, ff | 11.3 |
-| flow bench | once | 5.7 |
-| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 16.8 |
-| Sum of the benches' `cpu_s` | | 238.2 |
+| duty bench, ring start and held ends of each seed's band included | tt, ss, ff | 212.7 |
+| loop bench | tt, ss and ff at 4 ps | 77.7 |
+| fault reruns | | 41.5 |
+| model bench | tt, ss, ff | 26.6 |
+| pump bench | tt, ss, ff | 23.8 |
+| vco bench | tt, ss, ff | 20.4 |
+| flow bench | once | 7.7 |
+| bias_start, calsw_clamp, divider, pfd_window, logic, pump_dc and outbuf_duty benches | | 19.7 |
+| Sum of the benches' `cpu_s` | | 430.1 |
 
-Against the CI run of 8cd755f (216.5 core-minutes, 46.5 minutes) the duty
-bench fell from 52.4 to 50.0 core-minutes (`doc/failures.md`, Duty bench
-over its share of CI), and the fault reruns rose from 34.0 to 52.1, because
-the pump fault's bench now runs to its end at ff, where before it stopped
-at its first operating point. The loop bench took 61.8 core-minutes
-against 54.6 on decks that differ only in calsw, with the same loop
-figures, so part of the rise is likely the machine's state. The
-run is over the architecture's 200 core-minutes and 45 minutes
-(`ci_budget` in `signoff/pending`). The model fault's rerun of the model
-bench at ff (about 1000 s) sets the length of the fault stage.
+The duty bench sets the length of the spec stage (4612 s at ff). Its held
+ends of each seed's kept band take about 2400 s a corner, and its mismatch
+deck grew by the split offset-setting devices of the oscillator. The run is
+over the architecture's 200 core-minutes and 45 minutes (`ci_budget` in
+`signoff/pending`).
 
 While you work on one block, run one bench at one corner:
 
