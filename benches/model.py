@@ -1199,7 +1199,7 @@ def main():
         print(f"the kick fit leaves {residual * 1e15:.1f} fs, fitting again without the crossings in the leading "
               f"{KICK_WIDTH / 2 * 1e12:g} ps of each kick", flush=True)
         period, shifts, kick_phases, residual = ring.kick_shifts(*paired, kicks, KICK_SETTLE_PERIODS * period_guess,
-                                                                 lead=KICK_WIDTH / 2)
+                                                                 ahead=KICK_WIDTH / 2)
     isf = shifts / bench.kick_charge
     if residual > ISF_RESIDUAL * float(np.sqrt(np.mean(shifts ** 2))):
         raise spicerun.SimulationError(f"the kick fit leaves {residual * 1e15:.1f} fs, over "

@@ -17,7 +17,7 @@ def _merged(rising, falling):
     return times, is_falling
 
 
-def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle, lead=0.0):
+def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle, ahead=0.0):
     """Timing shift that each kick leaves on the output, by least squares
 
     rising and falling are the crossings of the differential output in a run
@@ -25,7 +25,7 @@ def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle, l
     with every kick of the opposite sign. Half the difference of each pair of
     crossings is fitted as the sum of the shifts of the kicks that came more
     than settle before it, and crossings closer than settle after a kick or
-    than lead before it are dropped. Returns the period, the shifts, the
+    than ahead before it are dropped. Returns the period, the shifts, the
     phase of each kick after the rising crossing of the two runs' mean (0 to
     1), and the rms residual.
 
@@ -38,8 +38,8 @@ def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle, l
     kicks = measure._edges(kicks, 1)
     if not settle > 0:
         raise ValueError(f"settle must be positive, got {settle!r}")
-    if not lead >= 0:
-        raise ValueError(f"lead must not be negative, got {lead!r}")
+    if not ahead >= 0:
+        raise ValueError(f"ahead must not be negative, got {ahead!r}")
     times, is_falling = _merged(measure._edges(rising, 3), measure._edges(falling, 3))
     mirror, mirror_falling_flag = _merged(measure._edges(mirror_rising, 3), measure._edges(mirror_falling, 3))
 
@@ -64,7 +64,7 @@ def kick_shifts(rising, falling, mirror_rising, mirror_falling, kicks, settle, l
     # drop the crossings a kick is still moving, in either run
     keep = np.ones(count, dtype=bool)
     for kick in kicks:
-        keep &= ~((np.maximum(times, mirror) > kick - lead) & (np.minimum(times, mirror) < kick + settle))
+        keep &= ~((np.maximum(times, mirror) > kick - ahead) & (np.minimum(times, mirror) < kick + settle))
     for index, kick in enumerate(kicks):
         following = kicks[index + 1] if index + 1 < kicks.size else np.inf
         between = np.count_nonzero(keep & (middle > kick + settle) & (middle < following))

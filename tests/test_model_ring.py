@@ -80,17 +80,17 @@ def test_runs_in_the_wrong_order_flip_the_sign():
     assert found == pytest.approx(-shifts, abs=1e-16)
 
 
-def partly_moved(shifts, lead, part):
-    """Crossings with one crossing lead before a kick, moved by part of that kick's shift"""
+def partly_moved(shifts, ahead, part):
+    """Zero crossings with one crossing ahead of a kick by that time, moved by part of that kick's shift"""
     rising, falling, mirror_rising, mirror_falling, kicks = synthetic(shifts)
 
-    # move kick 14, which synthetic places on a rising crossing, lead after it
+    # move kick 14, which synthetic places on a rising crossing, ahead after it
     index = 14
     middle = (rising + mirror_rising) / 2
     crossing = int(np.argmin(np.abs(middle - kicks[index])))
     assert abs(middle[crossing] - kicks[index]) < 1e-18
     kicks = kicks.copy()
-    kicks[index] = middle[crossing] + lead
+    kicks[index] = middle[crossing] + ahead
 
     # let the kick's leading half move that crossing
     rising, mirror_rising = rising.copy(), mirror_rising.copy()
@@ -99,32 +99,32 @@ def partly_moved(shifts, lead, part):
     return rising, falling, mirror_rising, mirror_falling, kicks
 
 
-def test_crossing_in_the_lead_of_a_kick_is_dropped():
-    print("a crossing 0.7 ps ahead of a kick, moved by 30 % of its shift, is dropped with a 2 ps lead")
+def test_zero_crossing_just_ahead_of_a_kick_is_dropped():
+    print("a zero crossing 0.7 ps ahead of a kick, moved by 30 % of its shift, is dropped when 2 ps ahead are dropped")
     shifts = np.linspace(-0.15e-12, 0.15e-12, 20)
     *crossings, kicks = partly_moved(shifts, 0.7e-12, 0.3)
     _, spoiled, _, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
     assert residual > 1e-15
-    _, found, _, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD, lead=2e-12)
+    _, found, _, residual = ring.kick_shifts(*crossings, kicks, settle=PERIOD, ahead=2e-12)
     assert found == pytest.approx(shifts, abs=1e-16)
     assert residual < 1e-16
 
 
-def test_lead_without_a_crossing_in_it_changes_nothing():
-    print("with no crossing in the 2 ps ahead of any kick, the lead leaves the fit exactly as it was")
+def test_dropping_ahead_of_kicks_without_zero_crossings_changes_nothing():
+    print("with no zero crossing in the 2 ps ahead of any kick, dropping that time gives the same fit")
     shifts = np.linspace(-0.8e-12, 1.1e-12, 20)
     *crossings, kicks = synthetic(shifts, lead_in=3.33, drift=1e-3)
     without = ring.kick_shifts(*crossings, kicks, settle=PERIOD)
-    with_lead = ring.kick_shifts(*crossings, kicks, settle=PERIOD, lead=2e-12)
-    assert without[0] == with_lead[0] and without[3] == with_lead[3]
-    assert np.array_equal(without[1], with_lead[1]) and np.array_equal(without[2], with_lead[2])
+    with_ahead = ring.kick_shifts(*crossings, kicks, settle=PERIOD, ahead=2e-12)
+    assert without[0] == with_ahead[0] and without[3] == with_ahead[3]
+    assert np.array_equal(without[1], with_ahead[1]) and np.array_equal(without[2], with_ahead[2])
 
 
-def test_negative_lead_fails():
-    print("a negative lead is refused")
+def test_negative_time_ahead_fails():
+    print("a negative time ahead of the kicks is refused")
     *crossings, kicks = synthetic(np.zeros(5))
     with pytest.raises(ValueError):
-        ring.kick_shifts(*crossings, kicks, settle=PERIOD, lead=-1e-12)
+        ring.kick_shifts(*crossings, kicks, settle=PERIOD, ahead=-1e-12)
 
 
 def test_kicks_too_close_fail():
