@@ -394,9 +394,10 @@ The lock sweep runs the controller's RTL around a loop fitted to the
 crossing's band table, pump and filter, and a 300 ns transistor PLL released
 at vmid on the band that the search keeps. At both crossings the controller
 locks at every N from 12 to 20, on a cold start and on a write of N, and
-N = 14 at ff_hot_high reaches 3.5 GHz on band 4. At ff_hot_high every
+at ff_hot_high it keeps band 4 for N = 14. At ff_hot_high every
 transistor run is locked or still pulling in at 300 ns, with fb at 4.0035,
-4.0126, 3.9856, 3.9952 and 4.0009 ns at N = 12 to 20. At ff_rc_high the
+4.0126, 3.9856, 3.9952 and 4.0009 ns at N = 12 to 20 against 4 ns (lock
+sweep of that run, schematic). At ff_rc_high the
 N = 14 transistor run stops on 'timestep too small' down to a 1 ps step, so
 the bench stops there, and signoff takes neither of its figures, although
 its log shows the controller locked at every N.
