@@ -110,7 +110,7 @@ that had none, and the three cells resized for them, are given in
 | Rise and fall at the bump under mismatch, slowest seed | | 17.83, 16.39 ps | 26.32, 22.70 ps | 12.74, 12.47 ps | duty, schematic |
 | Least start margin, seeds at their own 5 GHz point | 1.5 | 2.48 | 1.91 | 2.52 | duty, schematic, opened ring |
 | Least balance below vdd, seeds at their own 5 GHz point | 100 mV | 103.6 mV | 119.1 mV | 89.8 mV | duty, schematic, opened ring |
-| Least Kvco/f of the band each seed keeps for 5 GHz, vmid +-0.13 V | above 0 | 0.156 /V | 0.712 /V | -1.910 /V on seed 5 | duty, schematic, held levels |
+| Least Kvco/f of the band each seed keeps for 5 GHz, vmid +-0.13 V | 0 or more | 0.156 /V | 0.712 /V | -1.910 /V on seed 5 | duty, schematic, held levels |
 | Seeds that stop | 0 | 0 | 0 | 0 | duty, schematic |
 
 The loop bench picks the band at vmid, presets vctrl on the whole PLL deck
