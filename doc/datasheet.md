@@ -126,8 +126,9 @@ keeps for 5 GHz at both ends of the control window (row `seed_gain_low`).
 At tt and ss that band runs faster as vctrl rises on every seed. At ff
 seed 5 keeps band 12, which runs at 6.595 GHz at vmid - 0.13 V, 5.016 GHz
 at its 5 GHz point (vmid + 0.013 V) and 5.180 GHz at vmid + 0.13 V, so below
-its lock point the band runs slower as vctrl rises. A loop released below
-that point on such a die is pushed the wrong way and cannot lock at 5 GHz.
+its lock point the band runs slower as vctrl rises. The controller releases
+the loop at vmid, below that point, so at ff that die does not lock at 5 GHz
+(N = 20).
 The least balance at ff is 10 mV short of the 100 mV that the ring-start
 row asks.
 
@@ -411,11 +412,12 @@ The ones that matter when you integrate the PLL are these:
   seeds starts and settles within the duty limits at every corner, but
   under mismatch a seed's 5 GHz band can run slower as vctrl rises: at ff
   seed 5's band falls from 6.60 to 5.02 GHz between vmid - 0.13 V and its
-  5 GHz point, so the loop cannot lock at 5 GHz on such a die when it starts
-  below that point. At ff the least balance below vdd is 89.8 mV against
-  the 100 mV of the ring-start row. The oscillator's current-setting
-  devices are split into many small instances, which lowers their offset
-  only in the per-instance mismatch model.
+  5 GHz point. The controller releases the loop at vmid, below that point,
+  so at ff that die does not lock at 5 GHz (N = 20). At ff the least
+  balance below vdd is 89.8 mV against the 100 mV of the ring-start row.
+  The oscillator's current-setting devices are split into many small
+  instances, which lowers their offset only in the per-instance mismatch
+  model.
 - At the crossings of the ranges the oscillator misses its pull over step
   at ff and 0.665 V and at ff, 0.735 V and 125 C, its Kvco/f at four
   crossings, its swing at ff and 0.665 V and its headroom at ss and 125 C
