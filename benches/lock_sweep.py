@@ -50,8 +50,16 @@ JUDGED = 40e-9
 PERIOD_TOLERANCE = 2e-3
 PULL_IN_LIMIT = 2e-2
 
-# the loop bench's maximum steps, then 1 ps, which the ff_rc_high deck at N = 14 needs
+# the loop bench's maximum steps, then 1 ps
 MAX_STEPS = loop.MAX_STEPS + (1e-12,)
+
+# A deck whose operating point fails (gmin and source stepping both fail, so the
+# transient's first point is too small a step) is run again at the same step with a
+# shunt from every node to ground, largest first, as the static benches do. At ff,
+# 0.735 V, -40 C with R and C high the decks of N = 14 and 20 need one; 1e14 Ohm
+# leaks 4 fA from the filter at vmid against the pump's 30 uA.
+OPERATING_POINT_FAILURE = re.compile(r"Transient op failed|initial timepoint", re.I)
+SHUNTS = spicerun.SHUNTS
 
 # The controller releases rstb on a reference edge, and the divider's first
 # edge follows about 0.35 ns later, so ref's first edge is placed on the release.
@@ -373,28 +381,48 @@ def judge_lock(time, vctrl, fb_edges, vmid, stop, span=JUDGED):
     return result
 
 
+def operating_point_failed(run_dir):
+    """Whether the last lock deck stopped on its operating point, not inside the run"""
+    log = Path(run_dir) / "lock.log"
+    return log.exists() and bool(OPERATING_POINT_FAILURE.search(log.read_text()))
+
+
 def transistor_run(run_dir, corner, ratio, band):
-    """The whole PLL at one N from vmid, at the loop bench's steps, a smaller one if a run stops"""
+    """The whole PLL at one N from vmid, at the loop bench's steps, a smaller one if a run
+    stops, and with a shunt at the same step if its operating point fails"""
+    reference = (f"vrefs refs 0 pulse(0 {{vdd}} {FIRST_REF - 10e-12:.6g} 20p 20p "
+                 f"{TREF / 2 - 20e-12:.6g} {TREF:.6g})")
+    seconds, points = 0.0, 0
     for attempt, max_step in enumerate(MAX_STEPS):
-        pll = RatioLoop(run_dir, corner, max_step, ratio)
-        reference = (f"vrefs refs 0 pulse(0 {{vdd}} {FIRST_REF - 10e-12:.6g} 20p 20p "
-                     f"{TREF / 2 - 20e-12:.6g} {TREF:.6g})")
-        body = pll.closed_deck(band, pll.vmid, reference, loop.RELEASE)
-        control = (f"tran 1p {RUN_TIME * 1e9:.4f}n 0 {loop.step_text(max_step)}\n"
-                   + "\n".join(spicerun.wrdata_lines("lock.txt", ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"])) + "\n")
-        try:
-            pll.simulate("lock", body, control, "closed", loop.CLOSED_FORCED)
-        except loop.StepTooLarge as error:
-            if attempt + 1 == len(MAX_STEPS):
-                raise
-            print(f"  N {ratio}: {error} at {max_step * 1e12:g} ps, again at {MAX_STEPS[attempt + 1] * 1e12:g} ps",
-                  flush=True)
-            continue
-        data = spicerun.read_waves(Path(run_dir) / "lock.txt", ("v(fb)", "v(vctrl)"))
-        fb = measure.edge_times(data["time"], data["v(fb)"], pll.vdd / 2, "rising")
-        result = judge_lock(data["time"], data["v(vctrl)"], fb, pll.vmid, RUN_TIME)
-        result.update(band=band, max_step=max_step, timepoints=pll.timepoints, seconds=pll.analysis_seconds)
-        return result
+        for shunt in (None,) + SHUNTS:
+            pll = RatioLoop(run_dir, corner, max_step, ratio)
+            body = pll.closed_deck(band, pll.vmid, reference, loop.RELEASE)
+            if shunt is not None:
+                body += f".option rshunt={shunt:.0e}\n"
+            control = (f"tran 1p {RUN_TIME * 1e9:.4f}n 0 {loop.step_text(max_step)}\n"
+                       + "\n".join(spicerun.wrdata_lines("lock.txt", ["v(ref)", "v(fb)", "v(vctrl)", "v(vc1)"]))
+                       + "\n")
+            try:
+                pll.simulate("lock", body, control, "closed", loop.CLOSED_FORCED)
+            except loop.StepTooLarge as error:
+                if operating_point_failed(run_dir) and shunt != SHUNTS[-1]:
+                    following = SHUNTS[0] if shunt is None else SHUNTS[SHUNTS.index(shunt) + 1]
+                    print(f"  N {ratio}: {error} on its operating point at {max_step * 1e12:g} ps, "
+                          f"again with {following:.0e} Ohm from every node to ground", flush=True)
+                    continue
+                if attempt + 1 == len(MAX_STEPS):
+                    raise
+                print(f"  N {ratio}: {error} at {max_step * 1e12:g} ps, "
+                      f"again at {MAX_STEPS[attempt + 1] * 1e12:g} ps", flush=True)
+                break
+            seconds += pll.analysis_seconds
+            points += pll.timepoints
+            data = spicerun.read_waves(Path(run_dir) / "lock.txt", ("v(fb)", "v(vctrl)"))
+            fb = measure.edge_times(data["time"], data["v(fb)"], pll.vdd / 2, "rising")
+            result = judge_lock(data["time"], data["v(vctrl)"], fb, pll.vmid, RUN_TIME)
+            result.update(band=band, max_step=max_step, shunt=shunt, timepoints=points, seconds=seconds)
+            return result
+    raise AssertionError("every step either returns or raises")
 
 
 def loop_runs(run_dir, corner, bands):
@@ -408,9 +436,10 @@ def loop_runs(run_dir, corner, bands):
             results[ratio] = future.result()
             found = results[ratio]
             period = "no fb edges" if found["period"] is None else f"fb period {found['period'] * 1e9:.4f} ns"
+            shunt = "" if found["shunt"] is None else f", {found['shunt']:.0e} Ohm shunts"
             print(f"  N {ratio} on band {found['band']}: {period}, vctrl - vmid {found['offset']:+.4f} V, "
-                  f"drift {found['drift'] * 1e3:+.2f} mV, {found['timepoints']} points, "
-                  f"{found['seconds']:.0f} s of analysis", flush=True)
+                  f"drift {found['drift'] * 1e3:+.2f} mV, {found['max_step'] * 1e12:g} ps step{shunt}, "
+                  f"{found['timepoints']} points, {found['seconds']:.0f} s of analysis", flush=True)
     return dict(sorted(results.items()))
 
 

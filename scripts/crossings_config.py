@@ -33,14 +33,14 @@ CROSSING_ROWS = [
 
 # benches run at the crossings only: the bench, the bench whose cells it takes, and its rows
 CROSSING_BENCHES = [
-    # Five 300 ns runs of the whole transistor PLL take about two hours of CPU a crossing,
-    # so the lock rows hold at the two fast crossings where the oscillator once turned over.
+    # Five 300 ns runs of the whole transistor PLL take about two and a half hours of CPU a
+    # crossing, and every N must lock at every crossing.
     ({"name": "lock_sweep", "command": "python3 benches/lock_sweep.py", "minutes": 240}, "loop", [
         {"name": "lock_every_n_logic", "figure": "lock_sweep.logic_unlocked_n", "max": 0,
-         "crossings": ["ff_rc_high", "ff_hot_high"],
+         "crossings": [name for name, *_ in CROSSINGS],
          "about": "ratios N from 12 to 20 that the lock sweep's logic run leaves unlocked"},
         {"name": "lock_every_n_loop", "figure": "lock_sweep.loop_unlocked_n", "max": 0,
-         "crossings": ["ff_rc_high", "ff_hot_high"],
+         "crossings": [name for name, *_ in CROSSINGS],
          "about": "ratios N from 12 to 20 that the lock sweep's transistor run leaves neither locked nor pulling in"},
     ]),
 ]

@@ -79,7 +79,7 @@ def test_crossing_values():
 
 
 def test_crossing_rows_and_bench_at_every_crossing():
-    print("the crossing rows at each of five crossings, the lock_sweep bench's at the two it names")
+    print("the crossing rows and the lock_sweep bench's rows at each of five crossings")
     config = tomllib.loads(crossings_config.build(small_config([])))
     crossings = [crossing[0] for crossing in crossings_config.CROSSINGS]
     [bench] = [bench for bench in config["bench"] if bench["name"] == "lock_sweep"]
@@ -91,7 +91,7 @@ def test_crossing_rows_and_bench_at_every_crossing():
               "falling_bands": ("vco.falling_bands", "max", 0),
               "lock_every_n_logic": ("lock_sweep.logic_unlocked_n", "max", 0),
               "lock_every_n_loop": ("lock_sweep.loop_unlocked_n", "max", 0)}
-    held = {name: ["ff_rc_high", "ff_hot_high"] if name.startswith("lock_every") else crossings for name in limits}
+    held = {name: crossings for name in limits}
     assert sorted(rows) == sorted(f"{name}__{corner}" for name in limits for corner in held[name])
     for name, (figure, side, value) in limits.items():
         for corner in held[name]:

@@ -365,3 +365,87 @@ def test_deck_refuses_an_odd_ratio(tmp_path):
     print("N outside the sweep fails")
     with pytest.raises(ValueError):
         lock_sweep.RatioLoop(tmp_path, "tt", 4e-12, 15)
+
+
+# retries of a stopped transistor run
+
+OPERATING_POINT_LOG = """Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Error: Transient op failed, timestep too small
+doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with node "en"
+"""
+INSIDE_LOG = """Initial Transient Solution
+doAnalyses: TRAN:  Timestep too small; time = 1.2345e-07, timestep = 1.25e-20: trouble with node "xpll.vctrl"
+"""
+
+
+class ScriptedLoop:
+    """Stands in for the PLL deck: each run takes the next outcome of a script"""
+
+    def __init__(self, script, tried):
+        self.script = script
+        self.tried = tried
+
+    def __call__(self, run_dir, corner, max_step, ratio):
+        self.run_dir, self.max_step = Path(run_dir), max_step
+        self.vmid, self.vdd, self.timepoints, self.analysis_seconds = VMID, 0.735, 0, 0.0
+        return self
+
+    def closed_deck(self, band, vctrl, reference, release):
+        return "* deck\n"
+
+    def simulate(self, name, body, control, kind, forced=()):
+        shunt = next((line.split("=")[1] for line in body.splitlines() if line.startswith(".option rshunt")), None)
+        self.tried.append((self.max_step, shunt))
+        outcome = self.script.pop(0)
+        if outcome is not None:
+            (self.run_dir / "lock.log").write_text(outcome)
+            raise lock_sweep.loop.StepTooLarge(f"{name} stopped on 'timestep too small'")
+        self.timepoints, self.analysis_seconds = 1000, 10.0
+
+
+@pytest.fixture
+def scripted(monkeypatch):
+    def make(script):
+        tried = []
+        monkeypatch.setattr(lock_sweep, "RatioLoop", ScriptedLoop(list(script), tried))
+        monkeypatch.setattr(lock_sweep.spicerun, "read_waves", lambda path, names: {
+            "time": np.array([0.0, 300e-9]), "v(fb)": np.zeros(2), "v(vctrl)": np.full(2, VMID)})
+        monkeypatch.setattr(lock_sweep.measure, "edge_times", lambda *args: np.array([]))
+        monkeypatch.setattr(lock_sweep, "judge_lock", lambda *args: {"locked": False})
+        return tried
+    return make
+
+
+def test_operating_point_failure_is_shunted_at_the_same_step(tmp_path, scripted):
+    print("a deck without an operating point runs again at its step with the largest shunt first")
+    tried = scripted([OPERATING_POINT_LOG, OPERATING_POINT_LOG, None])
+    result = lock_sweep.transistor_run(tmp_path, "tt", 20, 18)
+    assert tried == [(4e-12, None), (4e-12, "1e+14"), (4e-12, "1e+12")]
+    assert result["max_step"] == 4e-12 and result["shunt"] == 1e12 and result["band"] == 18
+
+
+def test_run_stopped_inside_takes_a_smaller_step(tmp_path, scripted):
+    print("a deck that stops inside its run runs again at the next smaller step, unshunted")
+    tried = scripted([INSIDE_LOG, None])
+    result = lock_sweep.transistor_run(tmp_path, "tt", 20, 18)
+    assert tried == [(4e-12, None), (2.5e-12, None)]
+    assert result["max_step"] == 2.5e-12 and result["shunt"] is None
+
+
+def test_every_shunt_failing_takes_a_smaller_step(tmp_path, scripted):
+    print("when every shunt leaves the operating point failed, the next step is tried")
+    tried = scripted([OPERATING_POINT_LOG] * 4 + [None])
+    result = lock_sweep.transistor_run(tmp_path, "tt", 20, 18)
+    assert tried == [(4e-12, None), (4e-12, "1e+14"), (4e-12, "1e+12"), (4e-12, "1e+10"), (2.5e-12, None)]
+    assert result["max_step"] == 2.5e-12
+
+
+def test_run_that_stops_at_every_step_fails(tmp_path, scripted):
+    print("a deck that stops at the smallest step too fails the bench")
+    steps = len(lock_sweep.MAX_STEPS)
+    tried = scripted([INSIDE_LOG] * steps)
+    with pytest.raises(lock_sweep.loop.StepTooLarge):
+        lock_sweep.transistor_run(tmp_path, "tt", 20, 18)
+    assert [step for step, _ in tried] == list(lock_sweep.MAX_STEPS)
