@@ -339,15 +339,17 @@ signoff sim signoff/pll.toml loop --corner tt
 
 The CI corners pair each process with one end of the supply, temperature and
 passive ranges. `make crossings` runs each block's shortest bench and the
-model bench once at five crossings of those ranges, and the lock sweep at
-the two fast crossings at 0.735 V, outside CI, with
-`signoff run benches/crossings.toml -j 2`, and writes `doc/crossings.md` from
-the report that it leaves in `build/signoff/crossings/`. Each row of those
-benches is judged by signoff at each crossing as a row of its own. The run
-that wrote the committed page (commit a798b1a, run
-with `-j 4` beside other jobs) took about 3 hours and 319 core-minutes, most
-of it in the lock sweep's transistor runs. Its misses are listed as the row
-`crossings_core` in `signoff/pending`.
+model bench and the lock sweep once at each of five crossings of those
+ranges, outside CI, with `signoff run benches/crossings.toml -j 2`, and writes
+`doc/crossings.md` from the report that it leaves in
+`build/signoff/crossings/`. Each row of those benches is judged by signoff at
+each crossing as a row of its own. The run that wrote the committed page
+(commit a798b1a, run with `-j 4` beside other jobs) ran the lock sweep at
+ff_rc_high and ff_hot_high only, and took about 3 hours and 319
+core-minutes, most of it in the lock sweep's transistor runs. The lock sweep
+takes about 3 hours of CPU a crossing (five runs of about 2000 s each), so
+the whole run at all five takes about 15 core-hours. Its misses are listed as
+the row `crossings_core` in `signoff/pending`.
 
 | Crossing | Process | Supply | Temperature | R and C |
 |---|---|---|---|---|
@@ -399,9 +401,13 @@ with the R C1 time constant (190 to 350 ns over the corners), so a run that
 is not yet within 0.2 % also counts as locked when it is pulling in: its
 period error over the last 40 ns is under 2 % and smaller than over the
 40 ns before, and vctrl stays inside the window. A loop whose band falls as
-vctrl rises runs away instead. Two runs go at a time, and each takes about
-25 minutes of CPU at a 4 ps step at ff, and a run that stops on 'timestep
-too small' runs again at 2.5, 2 and then 1 ps.
+vctrl rises runs away instead. Two runs go at a time, and each takes 30 to
+45 minutes of CPU at a 4 ps step. A run that stops on 'timestep too small'
+inside its run goes again at 2.5, 2 and then 1 ps. A deck whose operating
+point fails (gmin and source stepping both fail, and the transient stops at
+its first point) goes again at the same step with 1e14, 1e12 and then
+1e10 Ohm from every node to ground, and the transistor run's line names the
+step and the shunt that it took.
 
 | Figure | Meaning |
 |---|---|

@@ -356,10 +356,12 @@ passive ranges. Five crossings pair them the other way.
 
 Each block's shortest bench and the model bench ran once at each crossing,
 and the lock sweep ran at ff_rc_high and ff_hot_high (`make crossings`,
-doc/crossings.md, schematic, run on commit a798b1a). The oscillator's
-offset-setting devices were split into more instances after that run. The
-split leaves the matched netlist electrically the same, and the vco bench
-gives the same figures at tt, ss and ff on the split cells.
+doc/crossings.md, schematic, run on commit a798b1a). The lock sweep at the
+other crossings, and its transistor runs at ff_rc_high, were run by hand on
+the split cells (below). The oscillator's offset-setting devices were split
+into more instances after that run. The split leaves the matched netlist
+electrically the same, and the vco bench gives the same figures at tt, ss
+and ff on the split cells.
 
 Every row of the PFD, pump, clamp, bias, divider and output buffer benches
 holds at every crossing. The selectable bands cover 3.0 to 5.0 GHz at every
@@ -393,15 +395,30 @@ limit, and above the 3 ps stretch at ss_cold, ss_rc_low and ff_rc_high.
 
 The lock sweep runs the controller's RTL around a loop fitted to the
 crossing's band table, pump and filter, and a 300 ns transistor PLL released
-at vmid on the band that the search keeps. At both crossings the controller
-locks at every N from 12 to 20, on a cold start and on a write of N, and
-at ff_hot_high it keeps band 4 for N = 14. At ff_hot_high every
-transistor run is locked or still pulling in at 300 ns, with fb at 4.0035,
-4.0126, 3.9856, 3.9952 and 4.0009 ns at N = 12 to 20 against 4 ns (lock
-sweep of that run, schematic). At ff_rc_high the
-N = 14 transistor run stops on 'timestep too small' down to a 1 ps step, so
-the bench stops there, and signoff takes neither of its figures, although
-its log shows the controller locked at every N.
+at vmid on the band nearest N x 250 MHz at vmid in that table. In the
+crossings run the controller locked at every N from 12 to 20 at ff_rc_high
+and ff_hot_high, on a cold start and on a write of N, and at ff_hot_high,
+where it keeps band 4 for N = 14, every transistor run was locked or still
+pulling in at 300 ns, with fb at 4.0035, 4.0126, 3.9856, 3.9952 and
+4.0009 ns at N = 12 to 20 against 4 ns. The table below comes from
+`benches/lock_sweep.py` run by hand on the cells of 62d350d with the bench of
+f415962 (schematic): the controller at ff_hot, ss_rc_low and ss_cold, and the
+transistor runs at those three and at ff_rc_high, where the controller ran
+with them.
+
+| Crossing | Controller, N = 12 to 20 | Transistor fb period at N = 12, 14, 16, 18, 20 |
+|---|---|---|
+| ff_rc_high | locked at every N | 4.0029, 3.9961, 3.9992, 4.0012, 3.9964 ns |
+| ff_hot | locked at every N | 3.9997, 4.0028, 4.0040, 4.0044, 4.0057 ns |
+| ss_rc_low | locked at every N | 4.0152, 4.0051, 3.9969, 4.0119, 4.0063 ns |
+| ss_cold | locked at every N | 4.0011, 3.9973, 4.0001, 3.9968, 3.9980 ns |
+
+Every one of those transistor runs is locked or still pulling in at 300 ns,
+so the PLL locks at every N at each of the five crossings. The deck of
+N = 20 at ff_rc_high found its operating point only with 1e14 Ohm from every
+node to ground, and those of every N at ss_cold only with 1e10 Ohm, which
+the bench then adds. These runs are not in doc/crossings.md, which comes from the run of
+a798b1a.
 
 ## Limitations
 
@@ -421,7 +438,7 @@ The ones that matter when you integrate the PLL are these:
 - At the crossings of the ranges the oscillator misses its pull over step
   at ff and 0.665 V and at ff, 0.735 V and 125 C, its Kvco/f at four
   crossings, its swing at ff and 0.665 V and its headroom at ss and 125 C
-  with R and C low (Crossings of the ranges). The transistor lock run of
-  N = 14 at ff, 0.735 V and -40 C with R and C high gives no figure.
+  with R and C low (Crossings of the ranges). The loop locks at every N at
+  each crossing, in runs made by hand outside the committed crossings page.
 - Every figure is pre-layout, and every device is drawn at the kit's 20 nm
   gate length.

@@ -1382,7 +1382,17 @@ a798b1a (`make crossings`, schematic) the transistor PLL at ff, 0.735 V,
 -40 C with R and C 20 % high locked at N = 12, but its N = 14 run stopped on
 'timestep too small' at 4, 2.5, 2 and 1 ps, so the bench stopped and signoff
 took neither lock row there, although the controller's run around the
-fitted loop had locked at every N. Not mended (pending crossings_core).
+fitted loop had locked at every N. The deck had no operating point: gmin and
+source stepping both failed, and the transient stopped at its first point,
+which no smaller step mends. On the split cells of 62d350d the N = 20 deck of
+that crossing failed the same way, and so did N = 12 and 14 at ss, 0.665 V,
+-40 C with R and C high. A deck whose operating point fails now runs again at
+the same step with 1e14, 1e12 and then 1e10 Ohm from every node to ground, as
+the static benches do. 1e14 Ohm was enough for N = 20 at ff_rc_high and
+1e10 Ohm for N = 12 and 14 at ss_cold, where it leaks 33 pA from the filter
+at vmid against the pump's 28 uA. Raising the DC iteration limit to 1000
+without the 1e10 Ohm shunt did not give the ss_cold N = 12 deck an operating
+point.
 
 **Pull over step short at ss, range high at ss.** The first ring ran at
 3.26 GHz at band 0 at ss, so the range began at 3.09 GHz, and kappa fell at
