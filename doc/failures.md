@@ -245,7 +245,7 @@ decks differ only in calsw and whose loop figures agree to the digits
 printed, so part of the rise is likely the machine's state. In the
 run of 552918a the spec stage took 29.6 minutes and the fault reruns 23.2,
 most of it the model fault's rerun of the model bench at ff (about 1000 s),
-whose held ring is found only by gmin stepping (`model_bench_cpu`). The
+whose held ring is found only by gmin stepping. The
 next cut is that operating point. The row `ci_budget` in `signoff/pending`
 keeps the figure.
 
